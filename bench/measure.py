@@ -1,0 +1,237 @@
+"""Lane measurements: PRBS, bit comparison, eye, sampling offset, energy"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def prbs7(count, seed=1):
+    """PRBS7 (x^7 + x^6 + 1) from a seven-bit start state."""
+    state = seed & 0x7F
+    if state == 0:
+        raise MeasureError("PRBS7 start state must be non-zero")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return np.array(bits, dtype=int)
+
+
+def prbs9(count, seed=1):
+    """PRBS9 (x^9 + x^5 + 1) from a nine-bit start state."""
+    state = seed & 0x1FF
+    if state == 0:
+        raise MeasureError("PRBS9 start state must be non-zero")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 8) ^ (state >> 4)) & 1
+        state = ((state << 1) | new) & 0x1FF
+        bits.append(new)
+    return np.array(bits, dtype=int)
+
+
+def _check_trace(time, *traces):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("trace has fewer than two points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("time axis is not finite and increasing")
+    out = [time]
+    for trace in traces:
+        trace = np.asarray(trace, dtype=float)
+        if trace.shape != time.shape:
+            raise MeasureError("trace and time axis differ in length")
+        if not np.all(np.isfinite(trace)):
+            raise MeasureError("trace holds a non-finite value")
+        out.append(trace)
+    return out
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    time, value = _check_trace(time, value)
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_at(time, value, instants):
+    time, value = _check_trace(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("sampling instant outside the trace")
+    return np.interp(instants, time, value)
+
+
+def align(sent, received, settle, compare, max_latency=None):
+    """Find the latency at which received best matches sent, then count errors.
+
+    received[k] is compared with sent[k - latency]. The first `settle` bits of
+    the sent stream are skipped and the next `compare` bits are counted.
+    Returns (errors, bits, latency).
+    """
+    sent = np.asarray(sent, dtype=int)
+    received = np.asarray(received, dtype=int)
+    if sent.size == 0 or received.size == 0:
+        raise MeasureError("empty bit stream")
+    if not (np.isin(sent, (0, 1)).all() and np.isin(received, (0, 1)).all()):
+        raise MeasureError("bit stream holds a value other than 0 or 1")
+    if max_latency is None:
+        max_latency = received.size
+    best = None
+    for latency in range(0, max_latency + 1):
+        first = settle + latency
+        last = first + compare
+        if last > received.size or settle + compare > sent.size:
+            break
+        errors = int(np.count_nonzero(received[first:last] != sent[settle:settle + compare]))
+        if best is None or errors < best[0]:
+            best = (errors, compare, latency)
+    if best is None:
+        raise MeasureError(f"too few received bits ({received.size}) to compare {compare} "
+                           f"after {settle} of settling")
+    return best
+
+
+def interleave(first, second):
+    first = np.asarray(first, dtype=int)
+    second = np.asarray(second, dtype=int)
+    if first.shape != second.shape:
+        raise MeasureError("interleaved streams differ in length")
+    out = np.empty(first.size * 2, dtype=int)
+    out[0::2] = first
+    out[1::2] = second
+    return out
+
+
+def words_to_stream(lines, level, time, strobe_times):
+    """Sample four demux lines (q0 first) at each strobe; return the serial stream."""
+    if len(lines) != 4:
+        raise MeasureError("a demultiplexer has exactly four lines")
+    samples = [sample_at(time, line, strobe_times) > level for line in lines]
+    return np.array(samples, dtype=int).T.reshape(-1)
+
+
+def eye(time, value, bits, first_bit_time, ui, delays, threshold=0.0):
+    """Eye height and width of value against the bits launched at first_bit_time.
+
+    Bit i is expected at first_bit_time + i*ui + delay. For every delay in
+    `delays` the inner opening is the smallest sample of the ones less the
+    largest sample of the zeros. The eye is the longest run of delays at
+    which every one lies above the threshold and every zero below it. Its
+    width is that run's length over ui, its centre the run's midpoint, and
+    its height the inner opening at the centre.
+    Returns (height, width_ui, centre_delay).
+    """
+    time, value = _check_trace(time, value)
+    bits = np.asarray(bits, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if bits.size < 8 or delays.size < 3:
+        raise MeasureError("too few bits or delays for an eye")
+    if np.count_nonzero(bits) == 0 or np.count_nonzero(bits) == bits.size:
+        raise MeasureError("eye needs both ones and zeros")
+    step = delays[1] - delays[0]
+    if not np.allclose(np.diff(delays), step) or step <= 0:
+        raise MeasureError("delays must be evenly spaced and increasing")
+    base = first_bit_time + np.arange(bits.size) * ui
+    ones = bits == 1
+    opening = np.empty(delays.size)
+    positive = np.empty(delays.size, dtype=bool)
+    for index, delay in enumerate(delays):
+        samples = sample_at(time, value, base + delay) - threshold
+        low_one, high_zero = samples[ones].min(), samples[~ones].max()
+        opening[index] = low_one - high_zero
+        positive[index] = low_one > 0 and high_zero < 0
+    best_start, best_length, start = 0, 0, None
+    for index, flag in enumerate(np.append(positive, False)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best_length:
+                best_start, best_length = start, index - start
+            start = None
+    if best_length == 0:
+        centre = int(np.argmax(opening))
+        return float(opening[centre]), 0.0, float(delays[centre])
+    if best_start == 0 or best_start + best_length == delays.size:
+        raise MeasureError("eye opening reaches the end of the delay scan")
+    centre_delay = delays[best_start] + (best_length - 1) * step / 2
+    height = float(np.interp(centre_delay, delays, opening))
+    return height, best_length * step / ui, float(centre_delay)
+
+
+def sampling_offset(sample_times, eye_centres, ui):
+    """Distance in UI between the mean sampling phase and the eye centre.
+
+    sample_times are the slicer's sampling instants and eye_centres the
+    times of eye centres; both are reduced modulo ui.
+    """
+    sample_times = np.asarray(sample_times, dtype=float)
+    if sample_times.size == 0:
+        raise MeasureError("no sampling instants")
+    phase = np.angle(np.mean(np.exp(2j * np.pi * sample_times / ui)))
+    centre = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(eye_centres, dtype=float) / ui)))
+    distance = np.angle(np.exp(1j * (phase - centre))) / (2 * np.pi)
+    return abs(float(distance))
+
+
+def worst(values):
+    """Largest magnitude of a set of named figures; returns (name, value)."""
+    if not values:
+        raise MeasureError("nothing to pick a worst from")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, values[name]
+
+
+def energy_per_bit(time, currents, volts, start, stop, bits):
+    """Energy per bit from supply currents (A, drawn from the supply) over [start, stop]."""
+    if stop <= start or bits <= 0:
+        raise MeasureError("empty energy window")
+    total = 0.0
+    for current, volt in zip(currents, volts):
+        time_axis, current = _check_trace(time, current)
+        if start < time_axis[0] or stop > time_axis[-1]:
+            raise MeasureError("energy window outside the trace")
+        grid = np.linspace(start, stop, 20001)
+        total += volt * np.trapezoid(np.interp(grid, time_axis, current), grid)
+    return total / bits
+
+
+def edge_check(sent, edges, settle, compare, max_latency=None, latency=None):
+    """Compare edge samples with the bits on either side where those are equal.
+
+    edges[k] is the sample of the crossing between sent[k - latency] and
+    sent[k - latency + 1]. Returns (errors, checked, latency) at the given
+    latency, or else at the latency with the fewest errors.
+    """
+    sent = np.asarray(sent, dtype=int)
+    edges = np.asarray(edges, dtype=int)
+    if sent.size < settle + compare + 1 or edges.size == 0:
+        raise MeasureError("too few bits for an edge check")
+    if not np.isin(edges, (0, 1)).all():
+        raise MeasureError("edge stream holds a value other than 0 or 1")
+    window = sent[settle:settle + compare + 1]
+    equal = window[:-1] == window[1:]
+    if max_latency is None:
+        max_latency = edges.size
+    candidates = range(0, max_latency + 1) if latency is None else [latency]
+    best = None
+    for shift in candidates:
+        first = settle + shift
+        if first + compare > edges.size:
+            break
+        got = edges[first:first + compare]
+        errors = int(np.count_nonzero(got[equal] != window[:-1][equal]))
+        if best is None or errors < best[0]:
+            best = (errors, int(np.count_nonzero(equal)), shift)
+    if best is None:
+        raise MeasureError("too few edge samples to compare")
+    return best

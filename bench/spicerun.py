@@ -1,0 +1,125 @@
+"""ngspice runs for the benches"""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+CARDS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+LEAF_BLOCKS = ["rx_term", "bias_gen", "ctle", "cml_gain", "strongarm", "trim_dac",
+               "pi", "clk_buf", "clkdiv", "retime", "demux4"]
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"[{Path(sys.argv[0]).stem}] {message}", file=sys.stderr, flush=True)
+
+
+def corner(name):
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SimError(f"no corner named {name} in {LIMITS.name}")
+
+
+def header_text(name, wire=None, rscale=None, cscale=None):
+    entry = corner(name)
+    params = dict(entry.get("params", {}))
+    if wire is not None:
+        params["wire"] = wire
+    if rscale is not None:
+        params["rscale"] = rscale
+    if cscale is not None:
+        params["cscale"] = cscale
+    card = PDK_ROOT / "asap7" / "models" / "ngspice" / CARDS[entry["process"]]
+    lines = [f"* {name} wire={params['wire']}", f".include {card}", ".option seed=1",
+             f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={params[key]}" for key in ("rscale", "cscale", "wire")]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_text(blocks=LEAF_BLOCKS):
+    parts = []
+    for block in blocks:
+        path = ROOT / "spice" / f"{block}.sp"
+        if not path.exists():
+            raise SimError(f"block file missing: {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def prepare(workdir, corner_name=None, wire=None, rscale=None, cscale=None, blocks=LEAF_BLOCKS):
+    """Write header.spice, cells.spice and .spiceinit into workdir.
+
+    Under signoff the header and netlist come from SIGNOFF_HEADER and
+    SIGNOFF_NETLIST, which carry the corner's own parameters.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and corner_name is None:
+        text = Path(header).read_text()
+        overrides = {"wire": wire, "rscale": rscale, "cscale": cscale}
+        for key, value in overrides.items():
+            if value is not None:
+                text = re.sub(rf"^\.param {key}=.*$", f".param {key}={value}", text, flags=re.M)
+        (workdir / "header.spice").write_text(text)
+    else:
+        (workdir / "header.spice").write_text(
+            header_text(corner_name or "tt", wire, rscale, cscale))
+    if netlist and corner_name is None:
+        (workdir / "cells.spice").write_text(Path(netlist).read_text())
+    else:
+        (workdir / "cells.spice").write_text(netlist_text(blocks))
+    (workdir / ".spiceinit").write_text(
+        f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
+    return workdir
+
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#:]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+def run(deck, workdir, name="deck", timeout_steps=None):
+    """Run one deck in batch mode and return the 'name = value' lines it printed.
+
+    A missing end time, an ngspice error or a failed measurement raises.
+    """
+    workdir = Path(workdir)
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = workdir / f"{name}.log"
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    problems = []
+    if result.returncode != 0:
+        problems.append(f"exit code {result.returncode}")
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "timestep too small" in low:
+            problems.append(line.strip())
+        if "measure" in low and "failed" in low:
+            problems.append(line.strip())
+    if "simulation interrupted" in text.lower():
+        problems.append("simulation interrupted")
+    if problems:
+        raise SimError(f"{deck_path}: " + "; ".join(problems[:5]))
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values, text

@@ -1,0 +1,76 @@
+* pigeon-latch lane
+
+.subckt lane padp padn ic icb qc qcb
++ ctle1_1 ctle1_0 ctle2_1 ctle2_0 cal
++ pd5 pd4 pd3 pd2 pd1 pd0 pe5 pe4 pe3 pe2 pe1 pe0 load
++ td0_5 td0_4 td0_3 td0_2 td0_1 td0_0 td1_5 td1_4 td1_3 td1_2 td1_1 td1_0
++ te0_5 te0_4 te0_3 te0_2 te0_1 te0_0 te1_5 te1_4 te1_3 te1_2 te1_1 te1_0
++ d0q3 d0q2 d0q1 d0q0 d1q3 d1q2 d1q1 d1q0
++ e0q3 e0q2 e0q1 e0q0 e1q3 e1q2 e1q1 e1q0 c4 c4b
++ vdda vddc vddd vss
++ dv_c1p=0 dv_c1n=0 dv_c2p=0 dv_c2n=0 dv_gp=0 dv_gn=0 dv_ip=0 dv_in=0
++ dv_d0p=0 dv_d0n=0 dv_d0tp=0 dv_d0tn=0 dv_d1p=0 dv_d1n=0 dv_d1tp=0 dv_d1tn=0
++ dv_e0p=0 dv_e0n=0 dv_e0tp=0 dv_e0tn=0 dv_e1p=0 dv_e1n=0 dv_e1tp=0 dv_e1tn=0
++ dv_pdi=0 dv_pdq=0 dv_pei=0 dv_peq=0
+
+* termination and bias
+xterm padp padn inp inn vcm vdda vss rx_term
+xbias nb_fe nb_pi vdda vss bias_gen
+
+* equaliser and gain stage
+xctle1 inp inn a1p a1n ctle1_1 ctle1_0 nb_fe vdda vss ctle dvp={dv_c1p} dvn={dv_c1n}
+xctle2 a1p a1n a2p a2n ctle2_1 ctle2_0 nb_fe vdda vss ctle dvp={dv_c2p} dvn={dv_c2n}
+xgain a2p a2n sp sn cal nb_fe vdda vss cml_gain dvp={dv_gp} dvn={dv_gn} dvip={dv_ip} dvin={dv_in}
+
+* slicers and trim
+xd0 sp sn clk_d trp_d0 trn_d0 d0p d0n vddd vss strongarm dvp={dv_d0p} dvn={dv_d0n} dvtp={dv_d0tp} dvtn={dv_d0tn}
+xd1 sp sn clk_db trp_d1 trn_d1 d1p d1n vddd vss strongarm dvp={dv_d1p} dvn={dv_d1n} dvtp={dv_d1tp} dvtn={dv_d1tn}
+xe0 sp sn clk_e trp_e0 trn_e0 e0p e0n vddd vss strongarm dvp={dv_e0p} dvn={dv_e0n} dvtp={dv_e0tp} dvtn={dv_e0tn}
+xe1 sp sn clk_eb trp_e1 trn_e1 e1p e1n vddd vss strongarm dvp={dv_e1p} dvn={dv_e1n} dvtp={dv_e1tp} dvtn={dv_e1tn}
+xtd0 td0_5 td0_4 td0_3 td0_2 td0_1 td0_0 trp_d0 trn_d0 vddd vss trim_dac
+xtd1 td1_5 td1_4 td1_3 td1_2 td1_1 td1_0 trp_d1 trn_d1 vddd vss trim_dac
+xte0 te0_5 te0_4 te0_3 te0_2 te0_1 te0_0 trp_e0 trn_e0 vddd vss trim_dac
+xte1 te1_5 te1_4 te1_3 te1_2 te1_1 te1_0 trp_e1 trn_e1 vddd vss trim_dac
+
+* interpolators and clock buffers
+xpid ic icb qc qcb pd5 pd4 pd3 pd2 pd1 pd0 load pdp pdn nb_pi vddc vss pi dvi={dv_pdi} dvq={dv_pdq}
+xpie ic icb qc qcb pe5 pe4 pe3 pe2 pe1 pe0 load pep pen nb_pi vddc vss pi dvi={dv_pei} dvq={dv_peq}
+xbufd pdp pdn clk_d clk_db dclk dclkb vddc vss clk_buf
+xbufe pep pen clk_e clk_eb dclk_e dclkb_e vddc vss clk_buf
+
+* divider, retime and demultiplexers
+xdiv dclk dclkb c4 c4b c2 c2b vddc vss clkdiv
+xre0 e0p dclk e0r vddd vss retime
+xre1 e1p dclkb e1r vddd vss retime
+xdm_d0 d0p dclk c4 c2 d0q3 d0q2 d0q1 d0q0 vddd vss demux4
+xdm_d1 d1p dclkb c4 c2 d1q3 d1q2 d1q1 d1q0 vddd vss demux4
+xdm_e0 e0r dclk c4 c2 e0q3 e0q2 e0q1 e0q0 vddd vss demux4
+xdm_e1 e1r dclkb c4 c2 e1q3 e1q2 e1q1 e1q0 vddd vss demux4
+
+* top-level nets
+cw_inp inp vss {0.15f*wire}
+cw_inn inn vss {0.15f*wire}
+cw_a1p a1p vss {0.15f*wire}
+cw_a1n a1n vss {0.15f*wire}
+cw_a2p a2p vss {0.15f*wire}
+cw_a2n a2n vss {0.15f*wire}
+cw_sp sp vss {0.15f*wire}
+cw_sn sn vss {0.15f*wire}
+cw_clkd clk_d vss {0.15f*wire}
+cw_clkdb clk_db vss {0.15f*wire}
+cw_clke clk_e vss {0.15f*wire}
+cw_clkeb clk_eb vss {0.15f*wire}
+cw_dclk dclk vss {0.15f*wire}
+cw_dclkb dclkb vss {0.15f*wire}
+cw_d0p d0p vss {0.15f*wire}
+cw_d1p d1p vss {0.15f*wire}
+cw_e0p e0p vss {0.15f*wire}
+cw_e1p e1p vss {0.15f*wire}
+cw_e0r e0r vss {0.15f*wire}
+cw_e1r e1r vss {0.15f*wire}
+cw_pdp pdp vss {0.15f*wire}
+cw_pdn pdn vss {0.15f*wire}
+cw_pep pep vss {0.15f*wire}
+cw_pen pen vss {0.15f*wire}
+cw_c2 c2 vss {0.15f*wire}
+.ends lane

@@ -1,0 +1,208 @@
+"""Lane measurement tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
+
+UI = 62.5e-12
+
+
+def nrz(bits, amplitude, edge, first=100e-12, step=0.25e-12, tail=200e-12, jitter=0.0):
+    """Differential NRZ with linear edges centred on the bit boundaries.
+
+    Boundaries move by +jitter and -jitter in turn.
+    """
+    time = np.arange(0, first + len(bits) * UI + tail, step)
+    levels = np.where(np.asarray(bits) == 1, amplitude, -amplitude)
+    value = np.full(time.size, levels[0], dtype=float)
+    for index in range(1, len(bits)):
+        boundary = first + index * UI + (jitter if index % 2 else -jitter)
+        ramp = np.clip((time - boundary + edge / 2) / edge, 0, 1)
+        value += (levels[index] - levels[index - 1]) * ramp
+    return time, value
+
+
+# PRBS generators
+def test_prbs7_period_and_balance():
+    bits = measure.prbs7(254, seed=5)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert np.count_nonzero(bits[:127]) == 64
+    assert not np.array_equal(measure.prbs7(20, seed=5), measure.prbs7(20, seed=6))
+
+
+def test_prbs9_period():
+    bits = measure.prbs9(1022, seed=3)
+    assert np.array_equal(bits[:511], bits[511:])
+    assert np.count_nonzero(bits[:511]) == 256
+
+
+def test_prbs_zero_seed_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.prbs7(10, seed=0)
+
+
+# bit alignment and comparison
+def test_align_finds_latency_and_counts_errors():
+    sent = measure.prbs7(400, seed=9)
+    received = np.concatenate([np.zeros(37, dtype=int), sent])
+    received[37 + 100] ^= 1
+    received[37 + 200] ^= 1
+    received[37 + 10] ^= 1
+    errors, bits, latency = measure.align(sent, received, settle=64, compare=254)
+    assert (errors, bits, latency) == (2, 254, 37)
+
+
+def test_align_off_by_one_is_not_a_match():
+    sent = measure.prbs7(400, seed=9)
+    received = np.concatenate([np.zeros(5, dtype=int), sent])
+    errors, _, _ = measure.align(sent, received, settle=64, compare=254, max_latency=4)
+    assert errors > 60
+
+
+def test_align_rejects_short_and_garbled_streams():
+    sent = measure.prbs7(400, seed=9)
+    with pytest.raises(measure.MeasureError):
+        measure.align(sent, sent[:200], settle=64, compare=254)
+    with pytest.raises(measure.MeasureError):
+        measure.align(sent, np.array([], dtype=int), settle=64, compare=254)
+    garbled = sent.copy()
+    garbled[3] = 2
+    with pytest.raises(measure.MeasureError):
+        measure.align(sent, garbled, settle=64, compare=254)
+
+
+def test_interleave_order():
+    assert list(measure.interleave([1, 3], [2, 4])) == [1, 2, 3, 4]
+    with pytest.raises(measure.MeasureError):
+        measure.interleave([1, 2], [3])
+
+
+def test_words_to_stream_order():
+    time = np.linspace(0, 1e-9, 101)
+    lines = [np.full(101, 0.7 if bit else 0.0) for bit in (1, 0, 0, 1)]
+    stream = measure.words_to_stream(lines, 0.35, time, [0.5e-9])
+    assert list(stream) == [1, 0, 0, 1]
+    with pytest.raises(measure.MeasureError):
+        measure.words_to_stream(lines[:3], 0.35, time, [0.5e-9])
+
+
+# crossings
+def test_crossings_direction_and_position():
+    time = np.linspace(0, 100e-12, 1001)
+    value = np.where(time < 40e-12, 0.0, np.where(time < 70e-12, 0.7, 0.0))
+    value = np.convolve(value, np.ones(11) / 11, mode="same")
+    rise = measure.crossings(time, value, 0.35, rising=True)
+    fall = measure.crossings(time, value, 0.35, rising=False)
+    assert rise == pytest.approx([40e-12], abs=0.2e-12)
+    assert fall == pytest.approx([70e-12], abs=0.2e-12)
+
+
+def test_crossings_rejects_garbled_trace():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 1], [0, 1, 0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, np.nan, 0], 0.5)
+
+
+# eye
+def test_eye_of_known_trapezoid():
+    bits = measure.prbs7(127, seed=17)
+    time, value = nrz(bits, 0.1, edge=20e-12, jitter=5e-12)
+    delays = np.arange(-10e-12, 80e-12, 0.25e-12)
+    height, width, centre = measure.eye(time, value, bits, 100e-12, UI, delays)
+    assert height == pytest.approx(0.2, rel=0.02)
+    assert width == pytest.approx((UI - 10e-12) / UI, abs=0.01)
+    assert centre == pytest.approx(UI / 2, abs=1e-12)
+
+
+def test_eye_follows_a_delay():
+    bits = measure.prbs7(127, seed=17)
+    time, value = nrz(bits, 0.05, edge=10e-12)
+    delays = np.arange(-20e-12, 120e-12, 0.25e-12)
+    _, _, centre = measure.eye(time, value, bits, 80e-12, UI, delays)
+    assert centre == pytest.approx(20e-12 + UI / 2, abs=1e-12)
+
+
+def test_eye_inverted_signal_is_closed():
+    bits = measure.prbs7(127, seed=17)
+    time, value = nrz(bits, 0.1, edge=20e-12)
+    delays = np.arange(-10e-12, 80e-12, 0.25e-12)
+    height, width, _ = measure.eye(time, -value, bits, 100e-12, UI, delays)
+    assert width == 0.0
+    assert height < 0
+
+
+def test_eye_rejects_bad_input():
+    bits = measure.prbs7(127, seed=17)
+    time, value = nrz(bits, 0.1, edge=20e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.eye(time, value, np.ones(127, dtype=int), 100e-12, UI,
+                    np.arange(0, 60e-12, 1e-12))
+    with pytest.raises(measure.MeasureError):
+        measure.eye(time, value, bits, 100e-12, UI, np.arange(0, 60e-12, 1e-12) + 1e-6)
+
+
+# sampling offset and worst pick
+def test_sampling_offset_known_distance():
+    centres = 100e-12 + np.arange(50) * UI
+    samples = centres + 10e-12
+    assert measure.sampling_offset(samples, centres, UI) == pytest.approx(0.16, abs=1e-6)
+    assert measure.sampling_offset(centres - 5e-12, centres, UI) == pytest.approx(0.08, abs=1e-6)
+
+
+def test_sampling_offset_wraps_around_the_ui():
+    centres = np.arange(50) * UI + 2e-12
+    samples = np.arange(50) * UI + UI - 2e-12
+    assert measure.sampling_offset(samples, centres, UI) == pytest.approx(0.064, abs=1e-6)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst({"d0": 0.05, "d1": -0.12}) == ("d1", -0.12)
+    assert measure.worst({"d1": -0.12, "d0": 0.05}) == ("d1", -0.12)
+    assert measure.worst({"d0": 0.2, "d1": 0.1}) == ("d0", 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.worst({})
+
+
+# energy
+def test_energy_per_bit_known_value():
+    time = np.linspace(0, 10e-9, 1001)
+    currents = [np.full(time.size, 2e-3), np.full(time.size, 1e-3)]
+    energy = measure.energy_per_bit(time, currents, [0.7, 0.7], 1e-9, 9e-9, 128)
+    assert energy == pytest.approx(2.1e-3 * 8e-9 / 128, rel=1e-6)
+
+
+def test_energy_rejects_bad_window():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(time, [np.ones(11)], [0.7], 5e-9, 11e-9, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(time, [np.ones(11)], [0.7], 5e-9, 4e-9, 10)
+
+
+# edge samples
+def test_edge_check_counts_only_equal_neighbours():
+    sent = measure.prbs7(400, seed=21)
+    edges = np.zeros(sent.size + 11, dtype=int)
+    either = np.random.default_rng(4).integers(0, 2, sent.size - 1)
+    edges[11:11 + sent.size - 1] = np.where(sent[:-1] == sent[1:], sent[:-1], either)
+    errors, checked, latency = measure.edge_check(sent, edges, settle=64, compare=254)
+    assert (errors, latency) == (0, 11)
+    assert measure.edge_check(sent, edges, settle=64, compare=254, latency=12)[0] > 10
+    window = sent[64:64 + 255]
+    assert checked == int(np.count_nonzero(window[:-1] == window[1:]))
+    flipped = edges.copy()
+    equal_positions = [k for k in range(64, 64 + 254) if sent[k] == sent[k + 1]]
+    flipped[11 + equal_positions[3]] ^= 1
+    assert measure.edge_check(sent, flipped, settle=64, compare=254)[0] == 1
+
+
+def test_edge_check_rejects_short_stream():
+    sent = measure.prbs7(400, seed=21)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_check(sent, np.zeros(100, dtype=int), settle=64, compare=254)
