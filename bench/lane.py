@@ -199,7 +199,7 @@ def frontend(codes, mismatch):
 
 # front-end pulse
 def frontend_delay(work, codes, mismatch, stop_bits=50):
-    """Time from a one-UI pulse's launch centre to its peak at the slicer input."""
+    """Time from a one-UI pulse's launch centre to its centre at the slicer input."""
     pattern = [0] * 24 + [1] + [0] * (stop_bits - 25)
     start = DATA_START
     body = supply_network() + driver(pattern, start)
@@ -210,11 +210,18 @@ def frontend_delay(work, codes, mismatch, stop_bits=50):
     spicerun.run(text, work, "pulse")
     table = read_table(work / "pulse.dat", ["time", "v(sp)", "v(sn)"])
     time, diff = table["time"], table["v(sp)"] - table["v(sn)"]
-    window = time > start + 24 * UI
-    peak_time = time[window][np.argmax(diff[window])]
-    if peak_time >= time[-1] - UI:
-        raise measure.MeasureError("pulse peak lies at the end of the run")
-    return peak_time - (start + 24.5 * UI)
+    window = time > start + 20 * UI
+    time, diff = time[window], diff[window]
+    base = np.median(diff[time < start + 24 * UI])
+    peak = diff.max()
+    if peak - base < 0.02:
+        raise measure.MeasureError("no pulse reaches the slicer input")
+    # take the midpoint of the half-level crossings, because a limited pulse has a flat top
+    rise = measure.crossings(time, diff, (base + peak) / 2, rising=True)
+    fall = measure.crossings(time, diff, (base + peak) / 2, rising=False)
+    if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
+        raise measure.MeasureError("pulse at the slicer input is not a single clean pulse")
+    return (rise[0] + fall[0]) / 2 - (start + 24.5 * UI)
 
 
 def slicer_clock():
@@ -455,10 +462,38 @@ def evaluate(sent, table, codes, aperture_time, vdd):
     }
 
 
+def mixed_cells(stand_ins):
+    """Transistor blocks, with the named blocks taken from the behavioural stand-ins."""
+    text = (ROOT / "bench" / "behave" / "stand_ins.sp").read_text()
+    shared, blocks, current = [], {}, None
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            current = line.split()[1]
+            blocks[current] = [line]
+        elif current:
+            blocks[current].append(line)
+            if word == ".ends":
+                current = None
+        elif word == ".model":
+            shared.append(line)
+    unknown = [name for name in stand_ins if name not in blocks]
+    if unknown:
+        raise spicerun.SimError(f"no stand-in for {unknown}")
+    parts = ["\n".join(shared)]
+    for block in spicerun.LEAF_BLOCKS:
+        if block in stand_ins:
+            parts.append("\n".join(blocks[block]))
+        else:
+            parts.append((ROOT / "spice" / f"{block}.sp").read_text())
+    return "\n\n".join(parts) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--lane", action="store_true", help="run the whole lane after characterisation")
     parser.add_argument("--behave", action="store_true", help="behavioural stand-ins in place of the blocks")
+    parser.add_argument("--stand-in", help="comma-separated blocks to replace by stand-ins")
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--wire", type=float)
     parser.add_argument("--dir", help="run folder when run outside signoff")
@@ -468,8 +503,10 @@ def main():
     # run folder, header and cells
     work = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build" / "lane")
     work = spicerun.prepare(work, args.corner, args.wire)
-    if args.behave:
-        (work / "cells.spice").write_text((ROOT / "bench" / "behave" / "stand_ins.sp").read_text())
+    if args.behave or args.stand_in:
+        chosen = spicerun.LEAF_BLOCKS if args.behave else args.stand_in.split(",")
+        (work / "cells.spice").write_text(mixed_cells(chosen))
+        log(f"behavioural stand-ins for {', '.join(chosen)}")
     header = (work / "header.spice").read_text()
     vdd = float([line for line in header.splitlines() if line.startswith(".param vdd=")][0].split("=")[1])
     log(f"run folder {work}, vdd {vdd} V")
@@ -497,7 +534,7 @@ def main():
 
     # front-end delay and interpolator code
     codes["frontend_delay"] = frontend_delay(work, codes, mismatch)
-    log(f"pulse peak {codes['frontend_delay'] * 1e12:.1f} ps after launch at CTLE codes {CTLE_CODES}")
+    log(f"pulse centre {codes['frontend_delay'] * 1e12:.1f} ps after launch at CTLE codes {CTLE_CODES}")
     target = (DATA_START + UI / 2 + codes["frontend_delay"] - aperture_time - 10e-12) % UI
     data_code, table, residual = pick_data_code(work, mismatch, target)
     codes["data"] = data_code
