@@ -1,0 +1,121 @@
+* Six-bit R-2R trim DAC
+
+.subckt trim_dac t5 t4 t3 t2 t1 t0 trp trn vddd vss
+
+* bit complements
+Nbp0 t0b t0 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
+Nbn0 t0b t0 vss vss nmos_lvt l=20n nfin=1 $ static select line
+Nbp1 t1b t1 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
+Nbn1 t1b t1 vss vss nmos_lvt l=20n nfin=1 $ static select line
+Nbp2 t2b t2 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
+Nbn2 t2b t2 vss vss nmos_lvt l=20n nfin=1 $ static select line
+Nbp3 t3b t3 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
+Nbn3 t3b t3 vss vss nmos_lvt l=20n nfin=1 $ static select line
+Nbp4 t4b t4 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
+Nbn4 t4b t4 vss vss nmos_lvt l=20n nfin=1 $ static select line
+Nbp5 t5b t5 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
+Nbn5 t5b t5 vss vss nmos_lvt l=20n nfin=1 $ static select line
+
+* leg drivers
+* A leg of the trp ladder sits high when its bit is low, and the trn ladder's
+* the other way, so a higher code lowers trp, raises trn and moves the
+* slicer threshold up. At ss a leg's 5k on-resistance is 1/100 of R.
+Npp0 lp0 t0 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npn0 lp0 t0 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnp0 ln0 t0b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn0 ln0 t0b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npp1 lp1 t1 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npn1 lp1 t1 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnp1 ln1 t1b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn1 ln1 t1b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npp2 lp2 t2 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npn2 lp2 t2 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnp2 ln2 t2b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn2 ln2 t2b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npp3 lp3 t3 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npn3 lp3 t3 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnp3 ln3 t3b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn3 ln3 t3b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npp4 lp4 t4 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npn4 lp4 t4 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnp4 ln4 t4b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn4 ln4 t4b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npp5 lp5 t5 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npn5 lp5 t5 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnp5 ln5 t5b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn5 ln5 t5b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+
+* trp ladder
+* Its termination goes to vddd, which adds one LSB and puts the zero of
+* trp - trn exactly at code 32.
+Rpterm np0 vddd {1000k*rscale}
+Rpleg0 np0 lp0 {1000k*rscale}
+Rpleg1 np1 lp1 {1000k*rscale}
+Rpleg2 np2 lp2 {1000k*rscale}
+Rpleg3 np3 lp3 {1000k*rscale}
+Rpleg4 np4 lp4 {1000k*rscale}
+Rpleg5 np5 lp5 {1000k*rscale}
+Rprung0 np0 np1 {500k*rscale}
+Rprung1 np1 np2 {500k*rscale}
+Rprung2 np2 np3 {500k*rscale}
+Rprung3 np3 np4 {500k*rscale}
+Rprung4 np4 np5 {500k*rscale}
+
+* trn ladder
+Rnterm nn0 vss {1000k*rscale}
+Rnleg0 nn0 ln0 {1000k*rscale}
+Rnleg1 nn1 ln1 {1000k*rscale}
+Rnleg2 nn2 ln2 {1000k*rscale}
+Rnleg3 nn3 ln3 {1000k*rscale}
+Rnleg4 nn4 ln4 {1000k*rscale}
+Rnleg5 nn5 ln5 {1000k*rscale}
+Rnrung0 nn0 nn1 {500k*rscale}
+Rnrung1 nn1 nn2 {500k*rscale}
+Rnrung2 nn2 nn3 {500k*rscale}
+Rnrung3 nn3 nn4 {500k*rscale}
+Rnrung4 nn4 nn5 {500k*rscale}
+
+* output dividers
+* They scale each ladder to 0.31 of its span and centre it at 0.785 vddd,
+* the input common mode, so the trim pair's gain holds over corners.
+Rpup np5 vddd {245k*rscale}
+Rpdown np5 vss {2555k*rscale}
+Rnup nn5 vddd {245k*rscale}
+Rndown nn5 vss {2555k*rscale}
+Rpout np5 trp {1k*rscale}
+Rnout nn5 trn {1k*rscale}
+Cpf trp vss {20f*cscale} $ holds kT/C noise near 0.5 mV
+Cnf trn vss {20f*cscale} $ matches Cpf
+
+* wire load
+Cwt0b t0b vss {0.15f*wire}
+Cwt1b t1b vss {0.15f*wire}
+Cwt2b t2b vss {0.15f*wire}
+Cwt3b t3b vss {0.15f*wire}
+Cwt4b t4b vss {0.15f*wire}
+Cwt5b t5b vss {0.15f*wire}
+Cwlp0 lp0 vss {0.15f*wire}
+Cwlp1 lp1 vss {0.15f*wire}
+Cwlp2 lp2 vss {0.15f*wire}
+Cwlp3 lp3 vss {0.15f*wire}
+Cwlp4 lp4 vss {0.15f*wire}
+Cwlp5 lp5 vss {0.15f*wire}
+Cwln0 ln0 vss {0.15f*wire}
+Cwln1 ln1 vss {0.15f*wire}
+Cwln2 ln2 vss {0.15f*wire}
+Cwln3 ln3 vss {0.15f*wire}
+Cwln4 ln4 vss {0.15f*wire}
+Cwln5 ln5 vss {0.15f*wire}
+Cwnp0 np0 vss {0.15f*wire}
+Cwnp1 np1 vss {0.15f*wire}
+Cwnp2 np2 vss {0.15f*wire}
+Cwnp3 np3 vss {0.15f*wire}
+Cwnp4 np4 vss {0.15f*wire}
+Cwnp5 np5 vss {0.15f*wire}
+Cwnn0 nn0 vss {0.15f*wire}
+Cwnn1 nn1 vss {0.15f*wire}
+Cwnn2 nn2 vss {0.15f*wire}
+Cwnn3 nn3 vss {0.15f*wire}
+Cwnn4 nn4 vss {0.15f*wire}
+Cwnn5 nn5 vss {0.15f*wire}
+.ends trim_dac
