@@ -1,0 +1,188 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in
+it, working concrete cases by hand. A second review of the plan added the
+cases marked S1 to S5. The table keeps each failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. A row
+of ``signoff/pending`` is named where the covering test is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Model codes miss the transistor eye centre by 15 to 35 ps, because
+       the interpolator, clock buffer and slicer delays and the front-end
+       delay were left out.
+     - Serious
+     - The lane bench measures the delay from the bench I phase to the clock
+       edge per code with real loads, the slicer's sampling instant against
+       its clock edge, and the pulse delay from the driver to the slicer
+       input at the chosen CTLE codes, and picks the data code from them.
+     - Row ``sampling_centre`` in the lane bench (every corner). The model's
+       use of these delays is pending (``block-model``).
+   * - R2
+     - An unregistered 6-bit code skews at a quadrant boundary, asks for a
+       far code and puts a runt on ``clk_d`` that slips the divider.
+     - Serious
+     - The interpolator registers its code on one local edge after a
+       synchronised ``load``, moves one unit per code step and changes a
+       pair's sign only at zero current.
+     - Rows ``pi_code_step`` and ``pi_divider``, pending until the code-step
+       bench is built.
+   * - R3
+     - A gain stage at 0.15 V of I·R neither limits nor amplifies, and a
+       passive offset loop leaves 7 to 30 mV of CTLE offset at the slicers.
+     - Serious
+     - The gain stage runs at about 0.3 V of I·R with a gm-C integrating
+       offset loop that shares its loads, and ``cal`` shorts its input while
+       the loop stays closed.
+     - Row ``offset_loop`` (deck ``bench/offset_loop.sp``) and the per-stage
+       gains of ``bench/ctle_ac.sp``. Both rows are pending in sign-off
+       until the decks are benches of the configuration.
+   * - R4
+     - Duty error and static skew between ``clk_d`` and ``clk_e`` take the
+       timing loss to 0.50 UI.
+     - Serious
+     - AC-coupled self-biased inverters in ``clk_buf``, equal slicer loads on
+       both clocks, a separate divider driver, and a data offset set by
+       bring-up.
+     - Row ``clock_duty`` (pending), and the logic bench case of R6
+       (pending).
+   * - R5
+     - The sign-off run did not fit the CI time, and the lane needed 770
+       bits to settle from a mid-level start.
+     - Serious
+     - No fault aims at a lane row, the driver holds zero differential
+       through the operating point, and characterisation stays short.
+     - The README records the CPU and wall time of each whole sign-off run.
+   * - R6
+     - The CTLE search could not move the data code, because the edge code
+       followed it.
+     - Serious
+     - The loop's state is the edge phase, and the data code is the edge
+       code minus 16 plus a data offset.
+     - Logic bench case at +200 and -200 ppm, pending (``block-rtl``).
+   * - R7
+     - A 6-bit trim with a 3 mV cap cannot reach 90 mV.
+     - Moderate
+     - A 3.5 mV nominal step, at most 4 mV, and at least 90 mV of range at
+       every corner.
+     - Row ``slicer_trim_range``, pending until the slicer bench is part of
+       the configuration. The lane bench prints each slicer's step.
+   * - R8
+     - 20 ps bench edges give 10 to 27 degrees of interpolator INL.
+     - Moderate
+     - The interpolator slows its phases to 40 ps or more at the unit pairs.
+     - Rows ``pi_inl`` and ``pi_monotonic``, pending.
+   * - R9
+     - The -12 dB return-loss budget was below what the pad allows.
+     - Moderate
+     - Budget of -11 dB against the -10 dB row.
+     - Row ``return_loss`` (deck ``bench/return_loss.sp``), pending.
+   * - S1
+     - Nothing drives the interpolators' ``load`` pin, so a code can be
+       captured while its bits change.
+     - Serious
+     - The interpolator synchronises ``load`` to its own clock and captures
+       the six bits on one edge. The logic must raise ``load`` one word
+       clock after a code change and hold the code meanwhile.
+     - Skewed-bit interpolator bench and the logic's ``load`` timing are
+       pending (``case-pi-load``).
+   * - S2
+     - Edge samples reach the logic one bit pair after the data, and a
+       ``bbpd`` that pairs equal positions never locks.
+     - Serious
+     - The line order and latency are stated in the block conventions (edge
+       lines lag the data by one bit pair).
+     - The lane bench checks every edge sample between two equal bits at
+       that latency (``edge_errors``). The ``bbpd`` side is pending
+       (``block-rtl``).
+   * - S3
+     - Slicers trimmed before the offset loop settles keep about 70 mV of
+       error.
+     - Moderate
+     - The loop corner lies between 1 MHz and 10 MHz. Bring-up must wait
+       five time constants after each change of ``cal`` or CTLE code, and
+       the model must hold the loop's time constant.
+     - Pending (``case-offset-settle``) until bring-up and the model exist.
+   * - S4
+     - The 2 GHz boundary between the demultiplexers and the logic had no
+       launch or capture edge.
+     - Moderate
+     - Lines launch on the rising edge of ``c4`` and are captured on its
+       falling edge. The flow's input delays must come from the measured
+       clock-to-output range of ``demux4``.
+     - The lane bench samples every line on the falling edge of ``c4``. The
+       flow constraint is pending (``block-flow``).
+   * - S5
+     - A change of data offset moves the data code many steps in one
+       update and can glitch ``clk_d``.
+     - Serious
+     - The one-step limit applies to each final interpolator code, after the
+       data offset and any override, and the logic bench asserts it.
+     - Pending (``block-rtl``).
+
+Trim DAC change
+---------------
+
+A first-cut tapped string with switch trees made the four static DACs half
+of the lane's simulation time. The plan's ``trim_dac`` was changed to a
+pair of R-2R ladders, and the change was reviewed by a reviewer who had no
+part in it, given only the requirements, the plan and the change. Its
+findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The leg drivers' on-resistance weights the MSB low, so the step at
+       code 32 shrinks by about 9.4 Ron/R of a step and reverses at ss for
+       Ron/R of 0.1.
+     - Serious
+     - Legs driven by nfin=2 inverters against R of 500 kOhm (Ron/R near
+       1/100).
+     - ``bench/slicer_offset.sp`` (step from codes 28 and 36 around 32,
+       3.42 to 3.57 mV at tt, ss and ff), and the step per slicer that the
+       lane bench prints. Row ``slicer_trim_range`` is pending.
+   * - D2
+     - Codes found on the model are off by the DNL at code 32 if the model
+       keeps one step per slicer.
+     - Moderate
+     - The model must take all 64 DAC outputs per corner.
+     - Pending (``block-model``).
+   * - D3
+     - An inverter puts its leg high for a low bit, which reverses the code
+       and sends calibration to a rail.
+     - Minor
+     - The trp ladder's legs follow the inverted bits and the trn ladder's
+       the true bits, so a higher code moves the threshold up.
+     - ``bench/slicer_offset.sp`` reads a positive step.
+   * - D4
+     - A fixed trn makes the trim drive single-ended, shifts the trim pair's
+       common mode and bends the step at the code ends.
+     - Moderate
+     - trn comes from a second ladder on the complementary bits, with its
+       termination to the other rail, so trp - trn is zero at code 32 and
+       the common mode is constant.
+     - ``bench/trim_dac_dc.sp``, an operating point at each of the 64 codes
+       (common mode 0.522 V at every code at ss).
+   * - D5
+     - Resistor noise on trp and trn is not in any budget.
+     - Moderate
+     - 20 fF on each output. Calibration must wait ten output time
+       constants (about 30 ns) after a code change, and the model must
+       state this noise.
+     - Pending (``block-rtl``, ``block-model``).
