@@ -199,7 +199,10 @@ def frontend(codes, mismatch):
 
 # front-end pulse
 def frontend_delay(work, codes, mismatch, stop_bits=50):
-    """Time from a one-UI pulse's launch centre to its centre at the slicer input."""
+    """Time from a one-UI pulse's launch centre to its centre at the slicer input.
+
+    Also returns the slicer input common mode before the pulse.
+    """
     pattern = [0] * 24 + [1] + [0] * (stop_bits - 25)
     start = DATA_START
     body = supply_network() + driver(pattern, start)
@@ -210,6 +213,8 @@ def frontend_delay(work, codes, mismatch, stop_bits=50):
     spicerun.run(text, work, "pulse")
     table = read_table(work / "pulse.dat", ["time", "v(sp)", "v(sn)"])
     time, diff = table["time"], table["v(sp)"] - table["v(sn)"]
+    settled = (time > start / 2) & (time < start)
+    common = float(np.mean(table["v(sp)"][settled] + table["v(sn)"][settled]) / 2)
     window = time > start + 20 * UI
     time, diff = time[window], diff[window]
     base = np.median(diff[time < start + 24 * UI])
@@ -221,16 +226,16 @@ def frontend_delay(work, codes, mismatch, stop_bits=50):
     fall = measure.crossings(time, diff, (base + peak) / 2, rising=False)
     if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
         raise measure.MeasureError("pulse at the slicer input is not a single clean pulse")
-    return (rise[0] + fall[0]) / 2 - (start + 24.5 * UI)
+    return (rise[0] + fall[0]) / 2 - (start + 24.5 * UI), common
 
 
 def slicer_clock():
     return [f"v_sclk sclk_src 0 PULSE(0 {{vdd}} 100p 15p 15p 47.5p 125p)", "r_sclk sclk_src sclk 50"]
 
 
-def slicer_bench(inputs, trims, mismatch):
-    """Four slicers with their DACs, differential inputs around 0.55 V."""
-    lines = ["* slicers under test", "v_cm cm 0 0.55"]
+def slicer_bench(inputs, trims, mismatch, common):
+    """Four slicers with their DACs, differential inputs around the gain stage's common mode."""
+    lines = ["* slicers under test", f"v_cm cm 0 {common:.4f}"]
     for slicer in SLICERS:
         m = {key: mismatch[f"dv_{slicer}{key}"] for key in ("p", "n", "tp", "tn")}
         half = inputs[slicer] / 2
@@ -245,10 +250,10 @@ def slicer_bench(inputs, trims, mismatch):
     return lines
 
 
-def slicer_decisions(work, inputs, trims, mismatch, name):
+def slicer_decisions(work, inputs, trims, mismatch, common, name):
     """Latched decision of each slicer after three clock cycles."""
     stop = 520e-12
-    body = supply_network() + slicer_clock() + slicer_bench(inputs, trims, mismatch)
+    body = supply_network() + slicer_clock() + slicer_bench(inputs, trims, mismatch, common)
     control = ["run"]
     for slicer in SLICERS:
         control += [f"let decision_{slicer} = v({slicer}p)[length(time)-1]", f"print decision_{slicer}"]
@@ -263,13 +268,13 @@ def slicer_decisions(work, inputs, trims, mismatch, name):
     return result
 
 
-def slicer_offsets(work, trims, mismatch, steps=9, span=0.12):
+def slicer_offsets(work, trims, mismatch, common, steps=9, span=0.12):
     """Input-referred offset of each slicer by bisection at the given trims."""
     low = {slicer: -span for slicer in SLICERS}
     high = {slicer: span for slicer in SLICERS}
     for step in range(steps):
         middle = {slicer: (low[slicer] + high[slicer]) / 2 for slicer in SLICERS}
-        decisions = slicer_decisions(work, middle, trims, mismatch, f"offset_{step}")
+        decisions = slicer_decisions(work, middle, trims, mismatch, common, f"offset_{trims['d0']}_{step}")
         for slicer in SLICERS:
             if decisions[slicer] > 0.35:
                 high[slicer] = middle[slicer]
@@ -282,7 +287,7 @@ def slicer_offsets(work, trims, mismatch, steps=9, span=0.12):
     return offsets
 
 
-def aperture(work, mismatch, steps=9):
+def aperture(work, mismatch, common, steps=9):
     """Data step time, relative to the clock's mid-level crossing, at which D0's decision flips."""
     clock_mid = 100e-12 + 125e-12 + 7.5e-12
     low, high = -40e-12, 40e-12
@@ -291,7 +296,7 @@ def aperture(work, mismatch, steps=9):
         arrive = clock_mid + middle
         body = supply_network() + slicer_clock() + slicer_bench(
             {slicer: 0.0 for slicer in SLICERS}, {slicer: 32 for slicer in SLICERS},
-            {name: 0.0 for name in mismatch})
+            {name: 0.0 for name in mismatch}, common)
         body = [line for line in body if not line.startswith(("v_d0p", "v_d0n"))]
         body += [f"v_d0p d0_inp cm PWL(0 -0.05 {arrive - 7.5e-12:.5e} -0.05 {arrive + 7.5e-12:.5e} 0.05)",
                  f"v_d0n cm d0_inn PWL(0 -0.05 {arrive - 7.5e-12:.5e} -0.05 {arrive + 7.5e-12:.5e} 0.05)"]
@@ -312,14 +317,14 @@ def aperture(work, mismatch, steps=9):
     return -result
 
 
-def clock_body(code, mismatch):
+def clock_body(code, mismatch, common):
     m = mismatch
     lines = supply_network() + clock_sources() + [
         "* data clock path with its own loads",
         "xbias nb_fe nb_pi vdda vss bias_gen",
         f"xpid ic icb qc qcb pd5 pd4 pd3 pd2 pd1 pd0 load pdp pdn nb_pi vddc vss pi dvi={m['dv_pdi']:.6g} dvq={m['dv_pdq']:.6g}",
         "xbufd pdp pdn clk_d clk_db dclk dclkb vddc vss clk_buf",
-        "v_cm cm 0 0.55",
+        f"v_cm cm 0 {common:.4f}",
         "xd0 cm cm clk_d trp trn d0p d0n vddd vss strongarm",
         "xd1 cm cm clk_db trp trn d1p d1n vddd vss strongarm",
         "xtd t5 t4 t3 t2 t1 t0 trp trn vddd vss trim_dac",
@@ -336,10 +341,10 @@ def clock_body(code, mismatch):
     return lines
 
 
-def clock_delay(work, code, mismatch, cycles=10):
+def clock_delay(work, code, mismatch, common, cycles=10):
     """Delay from the bench I phase's mid-level crossing to clk_d and clk_db rising, mod one period."""
     stop = cycles * PERIOD
-    body = clock_body(code, mismatch)
+    body = clock_body(code, mismatch, common)
     control = ["run", "set wr_singlescale", "set wr_vecnames",
                f"wrdata clock_{code}.dat v(clk_d) v(clk_db) v(ic_src)"]
     text = deck(f"clock delay code {code}", body, f".tran 0.5p {stop:.4e} 0 0.5p", control)
@@ -359,20 +364,20 @@ def clock_delay(work, code, mismatch, cycles=10):
     return result
 
 
-def pick_data_code(work, mismatch, target, coarse=8):
+def pick_data_code(work, mismatch, common, target, coarse=8):
     """Data code whose D0 sampling instant lands on the eye centre (target, mod one UI)."""
     def error(delay):
         return ((delay - target + UI / 2) % UI) - UI / 2
 
     table = {}
     for code in range(0, 64, coarse):
-        table[code] = clock_delay(work, code, mismatch)["clk_d"]
+        table[code] = clock_delay(work, code, mismatch, common)["clk_d"]
         log(f"code {code}: clk_d {table[code] * 1e12:.2f} ps after the I phase")
     best = min(table, key=lambda code: abs(error(table[code])))
     for code in range(best - 3, best + 4):
         code %= 64
         if code not in table:
-            table[code] = clock_delay(work, code, mismatch)["clk_d"]
+            table[code] = clock_delay(work, code, mismatch, common)["clk_d"]
             log(f"code {code}: clk_d {table[code] * 1e12:.2f} ps after the I phase")
     best = min(table, key=lambda code: abs(error(table[code])))
     return best, table, error(table[best])
@@ -516,10 +521,16 @@ def main():
     log(f"mismatch seed {MISMATCH_SEED}, {MISMATCH_SIGMA * 1e3:.0f} mV sigma on {len(mismatch)} devices")
     codes = {"ctle": CTLE_CODES}
 
+    # front-end delay and common mode
+    codes["trim"] = {slicer: 32 for slicer in SLICERS}
+    codes["frontend_delay"], common = frontend_delay(work, codes, mismatch)
+    log(f"pulse centre {codes['frontend_delay'] * 1e12:.1f} ps after launch at CTLE codes {CTLE_CODES}, "
+        f"slicer input common mode {common:.3f} V")
+
     # slicer offsets and trims
     mid = {slicer: 32 for slicer in SLICERS}
-    raw = slicer_offsets(work, mid, mismatch)
-    shifted = slicer_offsets(work, {slicer: 40 for slicer in SLICERS}, mismatch)
+    raw = slicer_offsets(work, mid, mismatch, common)
+    shifted = slicer_offsets(work, {slicer: 40 for slicer in SLICERS}, mismatch, common)
     steps = {slicer: (shifted[slicer] - raw[slicer]) / 8 for slicer in SLICERS}
     trims = {}
     for slicer in SLICERS:
@@ -529,14 +540,12 @@ def main():
             trims[slicer] = int(np.clip(32 - round(raw[slicer] / steps[slicer]), 0, 63))
         log(f"slicer {slicer}: raw offset {raw[slicer] * 1e3:+.2f} mV, step {steps[slicer] * 1e3:.2f} mV, trim {trims[slicer]}")
     codes["trim"] = trims
-    aperture_time = aperture(work, mismatch)
+    aperture_time = aperture(work, mismatch, common)
     log(f"sampling instant {aperture_time * 1e12:+.2f} ps from the clock's mid-level crossing")
 
-    # front-end delay and interpolator code
-    codes["frontend_delay"] = frontend_delay(work, codes, mismatch)
-    log(f"pulse centre {codes['frontend_delay'] * 1e12:.1f} ps after launch at CTLE codes {CTLE_CODES}")
+    # interpolator code
     target = (DATA_START + UI / 2 + codes["frontend_delay"] - aperture_time - 10e-12) % UI
-    data_code, table, residual = pick_data_code(work, mismatch, target)
+    data_code, table, residual = pick_data_code(work, mismatch, common, target)
     codes["data"] = data_code
     codes["edge"] = (data_code + 16) % 64
     log(f"data code {data_code}, edge code {codes['edge']}, alignment residual {residual * 1e12:+.2f} ps")
@@ -549,6 +558,7 @@ def main():
         print(f"trim_{slicer} = {trims[slicer]}")
     print(f"aperture_ps = {aperture_time * 1e12:.3f}")
     print(f"frontend_delay_ps = {codes['frontend_delay'] * 1e12:.2f}")
+    print(f"slicer_common_mode_v = {common:.4f}")
     print(f"code_data = {codes['data']}")
     print(f"code_edge = {codes['edge']}")
     if not args.lane:

@@ -2,7 +2,7 @@ Slicer aperture, clock-to-output delay and supply current
 .param dvp=0 dvn=0 dvtp=0 dvtn=0
 .param code=32
 * CML output common mode and load resistance
-.param vcm='vdd-0.15'
+.param vcm='vdd-0.185'
 .param rsource=400
 .include header.spice
 .include cells.spice

@@ -76,12 +76,13 @@ Rnrung3 nn3 nn4 {500k*rscale}
 Rnrung4 nn4 nn5 {500k*rscale}
 
 * output dividers
-* They scale each ladder to 0.31 of its span and centre it at 0.785 vddd,
-* the input common mode, so the trim pair's gain holds over corners.
-Rpup np5 vddd {245k*rscale}
-Rpdown np5 vss {2555k*rscale}
-Rnup nn5 vddd {245k*rscale}
-Rndown nn5 vss {2555k*rscale}
+* They scale each ladder to 0.31 of its span and centre it at 0.74 vddd,
+* near the gain stage's output common mode, so the trim pair's gain holds
+* over corners.
+Rpup np5 vddd {264k*rscale}
+Rpdown np5 vss {1464k*rscale}
+Rnup nn5 vddd {264k*rscale}
+Rndown nn5 vss {1464k*rscale}
 Rpout np5 trp {1k*rscale}
 Rnout nn5 trn {1k*rscale}
 Cpf trp vss {20f*cscale} $ holds kT/C noise near 0.5 mV
