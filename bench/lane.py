@@ -140,7 +140,9 @@ def lane_instance(codes, mismatch, cal=0):
     lines.append("rtie_load load vddc 1k")
     for slicer in SLICERS:
         lines += ties(f"t{slicer}_", codes["trim"][slicer], "vddd")
-    lines += [f"cl_{line} {line} vss 2f" for line in LINES] + ["cl_c4 c4 vss 5f", "cl_c4b c4b vss 5f"]
+    lines += ["* logic input load on the lines and the word clock"]
+    lines += [f"cl_{line} {line} vss {{2f+0.15f*wire}}" for line in LINES]
+    lines += ["cl_c4 c4 vss {5f+0.15f*wire}", "cl_c4b c4b vss {5f+0.15f*wire}"]
     return lines
 
 

@@ -15,8 +15,12 @@ Netlists
   with ``l=20n`` or longer and an ``nfin`` count.
 - Every ideal resistor is written ``{value*rscale}`` and every ideal
   capacitor ``{value*cscale}``.
-- Every local net of a subcircuit carries ``{0.15f*wire}`` to ``vss``.
-  Ports are loaded by the block that owns the driving net.
+- Every local net of a subcircuit carries ``{0.15f*wire}`` to ``vss``, and
+  so does every net between blocks, exactly once. Most blocks load the
+  output ports they drive. The outputs of ``trim_dac``, ``retime`` and
+  ``clkdiv``'s ``c2`` are loaded in ``spice/lane.sp``, and the lines and
+  ``c4`` that leave the lane are loaded by the bench with the logic's
+  input load.
 - Every input-pair device takes ``delvtrand`` from a subcircuit parameter
   (``dvp``, ``dvn`` and so on) whose default is zero. The lane bench draws
   these with a seeded generator at 12 mV sigma. In the ASAP7 cards a

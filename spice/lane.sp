@@ -47,30 +47,16 @@ xdm_d1 d1p dclkb c4 c2 d1q3 d1q2 d1q1 d1q0 vddd vss demux4
 xdm_e0 e0r dclk c4 c2 e0q3 e0q2 e0q1 e0q0 vddd vss demux4
 xdm_e1 e1r dclkb c4 c2 e1q3 e1q2 e1q1 e1q0 vddd vss demux4
 
-* top-level nets
-cw_inp inp vss {0.15f*wire}
-cw_inn inn vss {0.15f*wire}
-cw_a1p a1p vss {0.15f*wire}
-cw_a1n a1n vss {0.15f*wire}
-cw_a2p a2p vss {0.15f*wire}
-cw_a2n a2n vss {0.15f*wire}
-cw_sp sp vss {0.15f*wire}
-cw_sn sn vss {0.15f*wire}
-cw_clkd clk_d vss {0.15f*wire}
-cw_clkdb clk_db vss {0.15f*wire}
-cw_clke clk_e vss {0.15f*wire}
-cw_clkeb clk_eb vss {0.15f*wire}
-cw_dclk dclk vss {0.15f*wire}
-cw_dclkb dclkb vss {0.15f*wire}
-cw_d0p d0p vss {0.15f*wire}
-cw_d1p d1p vss {0.15f*wire}
-cw_e0p e0p vss {0.15f*wire}
-cw_e1p e1p vss {0.15f*wire}
+* nets whose driver leaves them unloaded
 cw_e0r e0r vss {0.15f*wire}
 cw_e1r e1r vss {0.15f*wire}
-cw_pdp pdp vss {0.15f*wire}
-cw_pdn pdn vss {0.15f*wire}
-cw_pep pep vss {0.15f*wire}
-cw_pen pen vss {0.15f*wire}
 cw_c2 c2 vss {0.15f*wire}
+cw_trp_d0 trp_d0 vss {0.15f*wire}
+cw_trn_d0 trn_d0 vss {0.15f*wire}
+cw_trp_d1 trp_d1 vss {0.15f*wire}
+cw_trn_d1 trn_d1 vss {0.15f*wire}
+cw_trp_e0 trp_e0 vss {0.15f*wire}
+cw_trn_e0 trn_e0 vss {0.15f*wire}
+cw_trp_e1 trp_e1 vss {0.15f*wire}
+cw_trn_e1 trn_e1 vss {0.15f*wire}
 .ends lane
