@@ -154,8 +154,11 @@ def deck(title, body, analysis, control):
     return "\n".join(text)
 
 
-def read_table(path, names):
-    """Read a wrdata table written with a single scale and vector names."""
+def read_table(path, names, stop=None):
+    """Read a wrdata table written with a single scale and vector names.
+
+    With stop given, a table that ends early (an aborted transient) raises.
+    """
     path = Path(path)
     if not path.exists():
         raise measure.MeasureError(f"missing simulation table {path}")
@@ -175,6 +178,8 @@ def read_table(path, names):
     missing = [name for name in names if name.lower() not in columns]
     if missing:
         raise measure.MeasureError(f"{path}: no column for {missing}")
+    if stop is not None and columns["time"][-1] < stop * (1 - 1e-6):
+        raise measure.MeasureError(f"{path}: transient ends at {columns['time'][-1]:.4e} s, before {stop:.4e} s")
     return columns
 
 
@@ -213,7 +218,7 @@ def frontend_delay(work, codes, mismatch, stop_bits=50):
     control = ["run", "set wr_singlescale", "set wr_vecnames", "wrdata pulse.dat v(sp) v(sn)"]
     text = deck("lane front-end pulse", body, f".tran 1p {stop:.4e} 0 1p", control)
     spicerun.run(text, work, "pulse")
-    table = read_table(work / "pulse.dat", ["time", "v(sp)", "v(sn)"])
+    table = read_table(work / "pulse.dat", ["time", "v(sp)", "v(sn)"], stop)
     time, diff = table["time"], table["v(sp)"] - table["v(sn)"]
     settled = (time > start / 2) & (time < start)
     common = float(np.mean(table["v(sp)"][settled] + table["v(sn)"][settled]) / 2)
@@ -351,7 +356,7 @@ def clock_delay(work, code, mismatch, common, cycles=10):
                f"wrdata clock_{code}.dat v(clk_d) v(clk_db) v(ic_src)"]
     text = deck(f"clock delay code {code}", body, f".tran 0.5p {stop:.4e} 0 0.5p", control)
     spicerun.run(text, work, f"clock_{code}")
-    table = read_table(work / f"clock_{code}.dat", ["time", "v(clk_d)", "v(clk_db)", "v(ic_src)"])
+    table = read_table(work / f"clock_{code}.dat", ["time", "v(clk_d)", "v(clk_db)", "v(ic_src)"], stop)
     vdd_level = table["v(ic_src)"].max()
     result = {}
     for name in ("clk_d", "clk_db"):
@@ -406,7 +411,7 @@ def run_lane(work, codes, mismatch, aperture_time):
     spicerun.run(text, work, "lane")
     cpu = clock.process_time() - started
     log(f"lane transient done in {clock.time() - wall:.0f} s")
-    table = read_table(work / "lane.dat", ["time"] + vectors)
+    table = read_table(work / "lane.dat", ["time"] + vectors, stop)
     return sent, table, stop
 
 

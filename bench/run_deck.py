@@ -20,7 +20,7 @@ def main():
     args = parser.parse_args()
 
     # prepare the run folder
-    blocks = args.blocks.split(",") if args.blocks else spicerun.LEAF_BLOCKS
+    blocks = spicerun.LEAF_BLOCKS if args.blocks is None else [b for b in args.blocks.split(",") if b]
     work = spicerun.prepare(args.dir, args.corner, args.wire, args.rscale, args.cscale, blocks)
     deck = Path(args.deck).read_text()
 

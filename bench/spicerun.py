@@ -94,7 +94,8 @@ VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#:]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 def run(deck, workdir, name="deck", timeout_steps=None):
     """Run one deck in batch mode and return the 'name = value' lines it printed.
 
-    A missing end time, an ngspice error or a failed measurement raises.
+    A non-zero exit, an ngspice error, an aborted analysis or a failed
+    measurement raises. Callers that read waveforms check the end time.
     """
     workdir = Path(workdir)
     deck_path = workdir / f"{name}.sp"
@@ -113,8 +114,9 @@ def run(deck, workdir, name="deck", timeout_steps=None):
             problems.append(line.strip())
         if "measure" in low and "failed" in low:
             problems.append(line.strip())
-    if "simulation interrupted" in text.lower():
-        problems.append("simulation interrupted")
+    for phrase in ("simulation interrupted", "aborted"):
+        if phrase in text.lower():
+            problems.append(phrase)
     if problems:
         raise SimError(f"{deck_path}: " + "; ".join(problems[:5]))
     values = {}
