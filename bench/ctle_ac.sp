@@ -1,6 +1,7 @@
 ctle and gain stage ac
-.include header.spice
-.include cells.spice
+
+* wire load factor of this run, printed with the figures
+.csparam wire_load={wire}
 
 * supply, with a sense source per block
 vdda vdda 0 {vdd}
@@ -41,6 +42,8 @@ nln3 0 outn 0 0 nmos_lvt l=20n nfin=8
 nln4 0 outn 0 0 nmos_lvt l=20n nfin=8
 
 .control
+* run conditions
+print wire_load
 * operating point, currents and common modes
 op
 let i_bias_ma = 1000*i(vsbias)

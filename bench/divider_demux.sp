@@ -1,6 +1,4 @@
 * clkdiv, retime and demux4 testbench
-.include header.spice
-.include cells.spice
 
 * define the bench inverter
 .subckt bench_inv in out vdd vss np=2 nn=2

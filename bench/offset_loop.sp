@@ -1,6 +1,7 @@
 offset loop
-.include header.spice
-.include cells.spice
+
+* wire load factor of this run, printed with the figures
+.csparam wire_load={wire}
 
 * input-pair offsets, 12 mV sigma drawn with numpy default_rng(1) in this order
 * The lane bench replaces them with the lane seed.
@@ -42,6 +43,8 @@ nln4 0 outn 0 0 nmos_lvt l=20n nfin=8
 iprobe outp outn dc 0 ac 1u
 
 .control
+* run conditions
+print wire_load
 op
 let high = v(vdda)
 set high = "$&high"

@@ -21,6 +21,8 @@ SUPPLY_STEP = 0.01
 def circuit_text():
     """Return the testbench circuit of pi_phase.sp without its analysis."""
     text = BENCH.read_text()
+    title, _, body = text.partition("\n")
+    text = f"{title}\n.include header.spice\n.include cells.spice\n{body}"
     return text[:text.index("* Analysis")]
 
 

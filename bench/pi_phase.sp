@@ -1,6 +1,4 @@
 Interpolator and clock buffer at one code
-.include header.spice
-.include cells.spice
 
 .param code=37
 .param per=125p

@@ -1,6 +1,7 @@
 input return loss
-.include header.spice
-.include cells.spice
+
+* wire load factor of this run, printed with the figures
+.csparam wire_load={wire}
 
 * supply, bias and codes
 vdda vdda 0 {vdd}
@@ -20,6 +21,8 @@ xctle1 inp inn c1p c1n b1 b0 nb_fe vdda 0 ctle
 xctle2 c1p c1n c2p c2n b1 b0 nb_fe vdda 0 ctle
 
 .control
+* run conditions
+print wire_load
 * S11 at the top code; the input is purely resistive below 1 MHz
 ac lin 801 1e6 8e9
 let s11 = db(mag(2*(v(padp)-v(padn)) - 1))

@@ -23,6 +23,10 @@ def main():
     blocks = spicerun.LEAF_BLOCKS if args.blocks is None else [b for b in args.blocks.split(",") if b]
     work = spicerun.prepare(args.dir, args.corner, args.wire, args.rscale, args.cscale, blocks)
     deck = Path(args.deck).read_text()
+    if ".include header.spice" not in deck:
+        # add the corner header and the cells, as signoff does for its own runs
+        title, _, body = deck.partition("\n")
+        deck = f"{title}\n.include header.spice\n.include cells.spice\n{body}"
 
     # run and report
     spicerun.log(f"{args.deck} at {args.corner} in {work}")

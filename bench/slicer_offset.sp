@@ -4,8 +4,6 @@ Slicer offset and trim step
 * CML output common mode and load resistance
 .param vcm='vdd-0.185'
 .param rsource=400
-.include header.spice
-.include cells.spice
 
 .csparam vsupply={vdd}
 .csparam vcommon={vcm}

@@ -4,8 +4,6 @@ Slicer aperture, clock-to-output delay and supply current
 * CML output common mode and load resistance
 .param vcm='vdd-0.185'
 .param rsource=400
-.include header.spice
-.include cells.spice
 
 .csparam vsupply={vdd}
 .csparam vcommon={vcm}

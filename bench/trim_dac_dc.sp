@@ -1,6 +1,4 @@
 Trim DAC transfer over 64 codes
-.include header.spice
-.include cells.spice
 
 * supply and code pins
 vd vddd 0 {vdd}
