@@ -22,7 +22,7 @@ MISMATCH_SEED = 1
 PRBS_SEED = 0x5A
 SETTLE_BITS = 64
 COMPARE_BITS = 254
-TAIL_BITS = 40
+TAIL_BITS = 8
 DATA_START = 400e-12
 CTLE_CODES = (3, 3)
 EDGE_LAG_BITS = 2
@@ -98,11 +98,14 @@ def aggressor_points(start, count, edge=15e-12):
     return points
 
 
-def supply_network():
+def supply_network(currents=None):
+    """Bumps and damped decoupling; currents sets the bump inductors' starting current."""
+    currents = currents or {}
     lines = ["* supplies, bumps and damped decoupling"]
     for domain in ("vdda", "vddc", "vddd"):
+        start = f" ic={currents[domain]:.6g}" if domain in currents else ""
         lines += [f"vs_{domain} {domain}_board 0 {{vdd}}",
-                  f"lb_{domain} {domain}_board {domain}_bump 100p",
+                  f"lb_{domain} {domain}_board {domain}_bump 100p{start}",
                   f"rb_{domain} {domain}_bump {domain} 0.1",
                   f"cd_{domain} {domain} {domain}_esr {{100p*cscale}}",
                   f"rd_{domain} {domain}_esr vss {{0.5*rscale}}"]
@@ -207,7 +210,7 @@ def frontend(codes, mismatch):
         lines.append(f"x{slicer} sp sn vss trp_{slicer} trn_{slicer} {slicer}p {slicer}n vddd vss strongarm")
         lines.append(f"xt{slicer} " + " ".join(f"t{slicer}_{bit}" for bit in range(5, -1, -1))
                      + f" trp_{slicer} trn_{slicer} vddd vss trim_dac")
-        lines += ties(f"t{slicer}_", 32, "vddd")
+        lines += ties(f"t{slicer}_", codes["trim"][slicer], "vddd")
     return lines
 
 
@@ -241,6 +244,42 @@ def frontend_delay(work, codes, mismatch, stop_bits=50):
     if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
         raise measure.MeasureError("pulse at the slicer input is not a single clean pulse")
     return (rise[0] + fall[0]) / 2 - (start + 24.5 * UI), common
+
+
+# Newton iteration finds no operating point once flip-flops hang on the
+# AC-coupled clock buffers, whose outputs sit at mid level without a clock.
+# Those decks take their operating point from a 2 ns transient instead,
+# starting from the front end's own operating point.
+OPTRAN = "optran 0 0 0 1p 2n 0"
+TOP_LEVEL = ("vdd", "vss", "drv", "xch.", "pad", "ctle1_", "ctle2_", "cal", "td0_", "td1_", "te0_", "te1_")
+
+
+def frontend_state(work, codes, mismatch):
+    """Operating point of the channel, supplies and front end, as starting values for the lane.
+
+    Returns node voltages under the lane's names and the bump currents.
+    """
+    sent = measure.prbs7(8, seed=PRBS_SEED)
+    body = supply_network() + driver(sent, DATA_START) + ["xch drvp drvn padp padn channel"]
+    body += frontend(codes, mismatch)
+    text = deck("lane front-end operating point", body, "", ["op", "print all"])
+    values, _ = spicerun.run(text, work, "frontend_op")
+    state, currents = {}, {}
+    for name, value in values.items():
+        if name.endswith("#branch"):
+            for domain in ("vdda", "vddc", "vddd"):
+                if name == f"lb_{domain}#branch":
+                    currents[domain] = value
+            continue
+        # skip the devices' own internal nodes
+        if "#" in name or name.startswith(("v(", "@", "i(")) or name in ("stack",):
+            continue
+        lane_name = name if name.startswith(TOP_LEVEL) else f"xlane.{name}"
+        state[lane_name] = value
+    for node in ("padp", "xlane.vcm", "xlane.sp", "xlane.sn", "vdda"):
+        if node not in state:
+            raise measure.MeasureError(f"front-end operating point has no value for {node}")
+    return state, currents
 
 
 def slicer_clock():
@@ -331,9 +370,9 @@ def aperture(work, mismatch, common, steps=9):
     return -result
 
 
-def clock_body(code, mismatch, common):
+def clock_body(code, mismatch, common, bias_state):
     m = mismatch
-    lines = supply_network() + clock_sources() + [
+    lines = supply_network() + clock_sources() + [f".ic v({node})={value:.6g}" for node, value in bias_state.items()] + [
         "* data clock path with its own loads",
         "xbias nb_fe nb_pi vdda vss bias_gen",
         f"xpid ic icb qc qcb pd5 pd4 pd3 pd2 pd1 pd0 load pdp pdn nb_pi vddc vss pi dvi={m['dv_pdi']:.6g} dvq={m['dv_pdq']:.6g}",
@@ -355,11 +394,11 @@ def clock_body(code, mismatch, common):
     return lines
 
 
-def clock_delay(work, code, mismatch, common, cycles=8):
+def clock_delay(work, code, mismatch, common, bias_state, cycles=8):
     """Delay from the bench I phase's mid-level crossing to clk_d and clk_db rising, mod one period."""
     stop = cycles * PERIOD
-    body = clock_body(code, mismatch, common)
-    control = ["run", "set wr_singlescale", "set wr_vecnames",
+    body = clock_body(code, mismatch, common, bias_state)
+    control = [OPTRAN, "run", "set wr_singlescale", "set wr_vecnames",
                f"wrdata clock_{code}.dat v(clk_d) v(clk_db) v(ic_src)"]
     text = deck(f"clock delay code {code}", body, f".tran 0.5p {stop:.4e} 0 0.5p", control)
     spicerun.run(text, work, f"clock_{code}")
@@ -378,7 +417,7 @@ def clock_delay(work, code, mismatch, common, cycles=8):
     return result
 
 
-def pick_data_code(work, mismatch, common, target, tries=4):
+def pick_data_code(work, mismatch, common, bias_state, target, tries=4):
     """Data code whose D0 sampling instant lands on the eye centre (target, mod one UI).
 
     The code is first predicted from the delay at code 0 and the nominal
@@ -389,12 +428,12 @@ def pick_data_code(work, mismatch, common, target, tries=4):
         return ((delay - target + UI / 2) % UI) - UI / 2
 
     step = PERIOD / 64
-    table = {0: clock_delay(work, 0, mismatch, common)["clk_d"]}
+    table = {0: clock_delay(work, 0, mismatch, common, bias_state)["clk_d"]}
     log(f"code 0: clk_d {table[0] * 1e12:.2f} ps after the I phase")
     best = min(range(64), key=lambda code: abs(error(table[0] + code * step)))
     for _ in range(tries):
         if best not in table:
-            table[best] = clock_delay(work, best, mismatch, common)["clk_d"]
+            table[best] = clock_delay(work, best, mismatch, common, bias_state)["clk_d"]
             log(f"code {best}: clk_d {table[best] * 1e12:.2f} ps after the I phase")
         miss = error(table[best])
         if abs(miss) <= step / 2:
@@ -402,7 +441,7 @@ def pick_data_code(work, mismatch, common, target, tries=4):
         neighbour = (best - 1) % 64 if miss > 0 else (best + 1) % 64
         if neighbour in table:
             break
-        table[neighbour] = clock_delay(work, neighbour, mismatch, common)["clk_d"]
+        table[neighbour] = clock_delay(work, neighbour, mismatch, common, bias_state)["clk_d"]
         log(f"code {neighbour}: clk_d {table[neighbour] * 1e12:.2f} ps after the I phase")
         if abs(error(table[neighbour])) >= abs(miss):
             break
@@ -415,8 +454,11 @@ def run_lane(work, codes, mismatch, aperture_time):
     """The whole lane: driver, channel, supplies, aggressor, clocks and every block."""
     total = SETTLE_BITS + COMPARE_BITS + TAIL_BITS
     sent = measure.prbs7(total, seed=PRBS_SEED)
-    body = supply_network() + clock_sources() + driver(sent, DATA_START)
+    state, currents = frontend_state(work, codes, mismatch)
+    body = supply_network(currents) + clock_sources() + driver(sent, DATA_START)
     body += ["xch drvp drvn padp padn channel"]
+    body += ["* front end from its own operating point"]
+    body += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
     body += ["* neighbouring lane on the shared ground",
              f"i_agg 0 vss {pwl(aggressor_points(DATA_START, total + 40))}"]
     body += lane_instance(codes, mismatch)
@@ -424,7 +466,7 @@ def run_lane(work, codes, mismatch, aperture_time):
     vectors = (["v(xlane.sp)", "v(xlane.sn)", "v(xlane.clk_d)", "v(xlane.clk_db)", "v(c4)"]
                + [f"v({line})" for line in LINES]
                + ["i(vs_vdda)", "i(vs_vddc)", "i(vs_vddd)"])
-    control = ["run", "set wr_singlescale", "set wr_vecnames", "wrdata lane.dat " + " ".join(vectors)]
+    control = [OPTRAN, "run", "set wr_singlescale", "set wr_vecnames", "wrdata lane.dat " + " ".join(vectors)]
     text = deck("pigeon-latch lane, PRBS7 through the channel", body,
                 f".tran 1p {stop:.4e} 0 1p", control)
     cpu, wall = child_cpu(), clock.time()
@@ -547,11 +589,16 @@ def main():
     log(f"mismatch seed {MISMATCH_SEED}, {MISMATCH_SIGMA * 1e3:.0f} mV sigma on {len(mismatch)} devices")
     codes = {"ctle": CTLE_CODES}
 
-    # front-end delay and common mode
+    # front-end operating point and delay
     codes["trim"] = {slicer: 32 for slicer in SLICERS}
-    codes["frontend_delay"], common = frontend_delay(work, codes, mismatch)
+    state, _ = frontend_state(work, codes, mismatch)
+    common = (state["xlane.sp"] + state["xlane.sn"]) / 2
+    residual = state["xlane.sp"] - state["xlane.sn"]
+    bias_state = {node[len("xlane."):]: value for node, value in state.items()
+                  if node.startswith(("xlane.xbias.", "xlane.nb_"))}
+    codes["frontend_delay"], _ = frontend_delay(work, codes, mismatch)
     log(f"pulse centre {codes['frontend_delay'] * 1e12:.1f} ps after launch at CTLE codes {CTLE_CODES}, "
-        f"slicer input common mode {common:.3f} V")
+        f"slicer input common mode {common:.3f} V, offset {residual * 1e3:+.2f} mV")
 
     log(f"front end done, {child_cpu():.0f} CPU s so far")
 
@@ -565,7 +612,8 @@ def main():
         if abs(steps[slicer]) < 1e-4:
             trims[slicer] = 32
         else:
-            trims[slicer] = int(np.clip(32 - round(raw[slicer] / steps[slicer]), 0, 63))
+            # move each threshold onto the front end's residual offset
+            trims[slicer] = int(np.clip(32 + round((residual - raw[slicer]) / steps[slicer]), 0, 63))
         log(f"slicer {slicer}: raw offset {raw[slicer] * 1e3:+.2f} mV, step {steps[slicer] * 1e3:.2f} mV, trim {trims[slicer]}")
     codes["trim"] = trims
     aperture_time = aperture(work, mismatch, common)
@@ -575,10 +623,10 @@ def main():
 
     # interpolator code
     target = (DATA_START + UI / 2 + codes["frontend_delay"] - aperture_time - 10e-12) % UI
-    data_code, table, residual = pick_data_code(work, mismatch, common, target)
+    data_code, table, miss = pick_data_code(work, mismatch, common, bias_state, target)
     codes["data"] = data_code
     codes["edge"] = (data_code + 16) % 64
-    log(f"data code {data_code}, edge code {codes['edge']}, alignment residual {residual * 1e12:+.2f} ps")
+    log(f"data code {data_code}, edge code {codes['edge']}, alignment residual {miss * 1e12:+.2f} ps")
 
     # characterisation figures
     print(f"char_seconds = {clock.time() - started:.1f}")
@@ -590,6 +638,7 @@ def main():
     print(f"aperture_ps = {aperture_time * 1e12:.3f}")
     print(f"frontend_delay_ps = {codes['frontend_delay'] * 1e12:.2f}")
     print(f"slicer_common_mode_v = {common:.4f}")
+    print(f"frontend_offset_mv = {residual * 1e3:.3f}")
     print(f"code_data = {codes['data']}")
     print(f"code_edge = {codes['edge']}")
     if not args.lane:
