@@ -596,6 +596,7 @@ def main():
     residual = state["xlane.sp"] - state["xlane.sn"]
     bias_state = {node[len("xlane."):]: value for node, value in state.items()
                   if node.startswith(("xlane.xbias.", "xlane.nb_"))}
+    bias_state.update({node: value for node, value in state.items() if node.startswith(("vdd", "vss"))})
     codes["frontend_delay"], _ = frontend_delay(work, codes, mismatch)
     log(f"pulse centre {codes['frontend_delay'] * 1e12:.1f} ps after launch at CTLE codes {CTLE_CODES}, "
         f"slicer input common mode {common:.3f} V, offset {residual * 1e3:+.2f} mV")

@@ -1,0 +1,115 @@
+pigeon-latch datasheet
+======================
+
+pigeon-latch is a 16 Gb/s NRZ receiver lane for ASAP7 at 0.7 V, with a
+half-rate bang-bang CDR. It takes the differential signal from a board
+stripline at two pads and delivers 16 lines at 2 GHz, with the word clock
+``c4``, to the logic. Every block of its data and clock paths is a
+hand-written transistor circuit. Resistors and capacitors are ideal with
+the specification's spread, because the kit has none.
+
+Operation
+---------
+
+The pads are terminated in 50 ohm to ``vcm``, which a divider holds at
+about 0.8 of ``vdda``. Two source-degenerated CTLE stages, each with its
+own 2-bit boost code, equalise the channel, and a limiting CML stage with
+an integrating offset loop brings the signal to about 600 mVppd at the
+slicers. Four StrongARM slicers sample at half rate: D0 and D1 on the two
+edges of ``clk_d``, E0 and E1 on the two edges of ``clk_e``, which lags by
+half a UI. Each slicer has a 6-bit trim DAC on an auxiliary input pair.
+Two phase interpolators of 64 codes per 8 GHz period make ``clk_d`` and
+``clk_e`` from the bench's quadrature phases. The edge decisions are
+retimed onto the data clock, and four 1:4 demultiplexers bring every
+stream to 2 GHz.
+
+You load a code into an interpolator by setting its six code bits and
+raising ``load``. The interpolator synchronises ``load`` to its own clock
+and takes all six bits on one edge in the quiet half of its output, so a
+code never changes while the bits settle. A code step moves exactly one
+unit of tail current, and a pair changes sign only while it carries no
+current.
+
+The lines change after the rising edge of ``c4`` and you capture them on
+its falling edge. ``q0`` of a demultiplexer holds the earliest of its four
+decisions. The edge lines lag the data lines by one bit pair, so an edge
+decision belongs to the data decisions one pair earlier in the stream.
+
+Ports
+-----
+
+=========================  =========  ===============================================
+Port                       Direction  Function
+=========================  =========  ===============================================
+``padp``, ``padn``         in         differential line input, AC-coupled on the board
+``ic``, ``icb``            in         quadrature 8 GHz phase I and its complement
+``qc``, ``qcb``            in         quadrature 8 GHz phase Q and its complement
+``ctle1_1``, ``ctle1_0``   in         boost code of the first CTLE stage
+``ctle2_1``, ``ctle2_0``   in         boost code of the second CTLE stage
+``cal``                    in         shorts the gain stage's input for trim search
+``pd5`` to ``pd0``         in         data interpolator code
+``pe5`` to ``pe0``         in         edge interpolator code
+``load``                   in         takes both interpolator codes
+``td0_5`` .. ``te1_0``     in         trim codes of D0, D1, E0 and E1 (32 is zero)
+``d0q3`` .. ``e1q0``       out        16 lines at 2 GHz
+``c4``, ``c4b``            out        2 GHz word clock and its complement
+``vdda``                   supply     front end
+``vddc``                   supply     interpolators, clock buffers and divider
+``vddd``                   supply     slicers, trim DACs, retime and demultiplexers
+``vss``                    ground     shared by every block
+=========================  =========  ===============================================
+
+Operating conditions
+--------------------
+
+=================  =====================================
+Supply             0.7 V +-5 %, three domains, one ground
+Temperature        0 to 105 C
+Data rate          16 Gb/s NRZ
+Channel            100 ohm stripline, 14 dB loss at 8 GHz
+Input              450 mVppd into a matched load
+=================  =====================================
+
+Results
+-------
+
+RESULTS
+
+Changes from the 5 Gb/s design
+------------------------------
+
+The starting point is the 5 Gb/s transceiver of "A 5-Gb/s 156-mW
+Transceiver with FFE/Analog Equalizer in 90-nm CMOS Technology" (sections
+"Structure of Transceiver" and "Structure of Receiver"). Its receiver has
+one CTLE with 6 to 8 dB of peaking set by a 2-bit switch, a limiting
+amplifier with offset cancellation, one full-rate slicer and a 1:8
+demultiplexer, and its clock comes from an off-chip clock recovery
+circuit. Four things change at 16 Gb/s on ASAP7.
+
+On-chip CDR
+  The 5 Gb/s receiver recovers its clock off chip. Here two phase
+  interpolators driven by the logic's bang-bang loop place the sampling
+  clock, because a switch or accelerator ASIC has no room for an external
+  recovery circuit on every lane and the lane must train itself.
+
+Half-rate clocking
+  A full-rate slicer at 16 Gb/s would need a 16 GHz clock and a 31 ps
+  window in which to resolve. Sampling on both edges of an 8 GHz clock
+  gives each StrongARM 62.5 ps and halves the clock power.
+
+Two CTLE stages
+  The channel loses 14 dB at 8 GHz, about twice what one degenerated
+  stage can boost on ASAP7 with enough gain left at the slow corner. Two
+  stages, each with its own 2-bit code, reach the boost with gain to spare.
+
+Slicer trim
+  The 5 Gb/s design relies on its amplifier's offset loop alone. With 12 mV
+  of threshold offset sigma on each ASAP7 input device and a slow-corner
+  eye of tens of millivolts, each slicer needs its own offset trim, so a
+  6-bit trim DAC drives an auxiliary pair in every StrongARM.
+
+Limits and open items
+---------------------
+
+Every row that is not met yet, and every part that is not built, is listed
+in ``signoff/pending`` with its reason.
