@@ -1,7 +1,9 @@
 ctle and gain stage ac
 
-* wire load factor of this run, printed with the figures
+* wire and passive spread of this run, printed with the figures
 .csparam wire_load={wire}
+.csparam resistor_scale={rscale}
+.csparam capacitor_scale={cscale}
 
 * supply, with a sense source per block
 vdda vdda 0 {vdd}
@@ -43,7 +45,7 @@ nln4 0 outn 0 0 nmos_lvt l=20n nfin=8
 
 .control
 * run conditions
-print wire_load
+print wire_load resistor_scale capacitor_scale
 * operating point, currents and common modes
 op
 let i_bias_ma = 1000*i(vsbias)

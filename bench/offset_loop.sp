@@ -1,7 +1,9 @@
 offset loop
 
-* wire load factor of this run, printed with the figures
+* wire and passive spread of this run, printed with the figures
 .csparam wire_load={wire}
+.csparam resistor_scale={rscale}
+.csparam capacitor_scale={cscale}
 
 * input-pair offsets, 12 mV sigma drawn with numpy default_rng(1) in this order
 * The lane bench replaces them with the lane seed.
@@ -44,7 +46,7 @@ iprobe outp outn dc 0 ac 1u
 
 .control
 * run conditions
-print wire_load
+print wire_load resistor_scale capacitor_scale
 op
 let high = v(vdda)
 set high = "$&high"

@@ -1,5 +1,8 @@
 Interpolator code change with skewed bits
 
+.param per=125p
+.param vddcv={vdd}
+
 * Supplies and bias
 * The bias current follows 1/rscale as the bias generator's does.
 Vpi vddpi 0 {vddcv}

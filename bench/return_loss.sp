@@ -1,7 +1,9 @@
 input return loss
 
-* wire load factor of this run, printed with the figures
+* wire and passive spread of this run, printed with the figures
 .csparam wire_load={wire}
+.csparam resistor_scale={rscale}
+.csparam capacitor_scale={cscale}
 
 * supply, bias and codes
 vdda vdda 0 {vdd}
@@ -22,7 +24,7 @@ xctle2 c1p c1n c2p c2n b1 b0 nb_fe vdda 0 ctle
 
 .control
 * run conditions
-print wire_load
+print wire_load resistor_scale capacitor_scale
 * S11 at the top code; the input is purely resistive below 1 MHz
 ac lin 801 1e6 8e9
 let s11 = db(mag(2*(v(padp)-v(padn)) - 1))
