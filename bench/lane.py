@@ -394,7 +394,7 @@ def clock_body(code, mismatch, common, bias_state):
     return lines
 
 
-def clock_delay(work, code, mismatch, common, bias_state, cycles=8):
+def clock_delay(work, code, mismatch, common, bias_state, cycles=12):
     """Delay from the bench I phase's mid-level crossing to clk_d and clk_db rising, mod one period."""
     stop = cycles * PERIOD
     body = clock_body(code, mismatch, common, bias_state)
