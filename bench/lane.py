@@ -188,7 +188,8 @@ def read_table(path, names, stop=None):
     missing = [name for name in names if name.lower() not in columns]
     if missing:
         raise measure.MeasureError(f"{path}: no column for {missing}")
-    if stop is not None and columns["time"][-1] < stop * (1 - 1e-6):
+    # allow for the stop time's rounding in the deck
+    if stop is not None and columns["time"][-1] < stop - 1e-12:
         raise measure.MeasureError(f"{path}: transient ends at {columns['time'][-1]:.4e} s, before {stop:.4e} s")
     return columns
 

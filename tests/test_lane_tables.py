@@ -79,3 +79,11 @@ def test_mismatch_draw_is_fixed_and_scaled():
     values = np.array(list(lane.draw_mismatch(7).values()))
     assert 0.006 < values.std() < 0.02
     assert len(first) == len(lane.MISMATCH_NAMES)
+
+
+def test_table_end_allows_rounding_of_the_stop_time(tmp_path):
+    path = write(tmp_path / "f.dat", "time v(a)\n0 0\n2.2994e-08 1\n")
+    table = lane.read_table(path, ["time", "v(a)"], stop=2.299431e-08)
+    assert table["time"][-1] == 2.2994e-08
+    with pytest.raises(measure.MeasureError):
+        lane.read_table(path, ["time", "v(a)"], stop=2.3e-08)
