@@ -7,30 +7,28 @@ class MeasureError(ValueError):
     pass
 
 
-def prbs7(count, seed=1):
-    """PRBS7 (x^7 + x^6 + 1) from a seven-bit start state."""
-    state = seed & 0x7F
+def lfsr(count, width, tap, seed):
+    """Fibonacci LFSR of x^width + x^tap + 1 from a non-zero start state."""
+    mask = (1 << width) - 1
+    state = seed & mask
     if state == 0:
-        raise MeasureError("PRBS7 start state must be non-zero")
+        raise MeasureError("PRBS start state must be non-zero")
     bits = []
     for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (width - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | new) & mask
         bits.append(new)
     return np.array(bits, dtype=int)
+
+
+def prbs7(count, seed=1):
+    """PRBS7 (x^7 + x^6 + 1)."""
+    return lfsr(count, 7, 6, seed)
 
 
 def prbs9(count, seed=1):
-    """PRBS9 (x^9 + x^5 + 1) from a nine-bit start state."""
-    state = seed & 0x1FF
-    if state == 0:
-        raise MeasureError("PRBS9 start state must be non-zero")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 8) ^ (state >> 4)) & 1
-        state = ((state << 1) | new) & 0x1FF
-        bits.append(new)
-    return np.array(bits, dtype=int)
+    """PRBS9 (x^9 + x^5 + 1)."""
+    return lfsr(count, 9, 5, seed)
 
 
 def _check_trace(time, *traces):

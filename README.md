@@ -19,7 +19,42 @@ interpolators. Each slicer feeds a 1:4 demultiplexer, so the logic receives
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the hand-written transistor
+netlists of `spice/`, simulated in ngspice with estimated wire loads. No
+layout exists. The lane figures come from the lane bench
+(`bench/lane.py --lane`) with mismatch seed 1 (12 mV sigma on every
+input-pair device), PRBS7 from a seeded generator, CTLE codes 3 and 3,
+the bump and decoupling network, and the aggressor current on the shared
+ground.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| PRBS7 errors, ff, wire 1 | 0 of 254 bits, after 64 bits of settling | 0 | lane bench, ff, wire 1 |
+| edge samples between equal bits that disagree, ff, wire 1 | 0 of 125 | | lane bench, ff, wire 1 |
+| eye at the slicer input, ff, wire 1 | 653 mVppd, 0.74 UI | | lane bench, ff, wire 1 |
+| sampling offset from the eye centre, ff, wire 1 | 0.023 UI | 0.1 UI | lane bench, ff, wire 1 |
+| energy per bit, ff, wire 1 | 0.39 pJ/bit | | lane bench, ff, wire 1 |
+| CTLE boost, both stages, code 3 / code 0 | 14.6 dB / -0.2 dB at ss | at least 11 dB / at most 4 dB | `signoff sim signoff/lane.toml ctle` |
+| 8 GHz gain at ss: CTLE 1, CTLE 2, gain stage | 1.99, 1.78, 2.04 | | same run |
+| return loss, DC to 8 GHz, worst of 32 points | -11.0 dB (ff, wire 2, R and C at +20 %) | -10 dB | `signoff sim signoff/lane.toml rl` |
+| offset shift between `cal` asserted and released | 0.044 mV at most | 3 mV | `signoff sim signoff/lane.toml cml` |
+| offset loop corner, released / with `cal` | 2.8 to 8.9 MHz / 1.3 to 3.0 MHz | | same run |
+| slicer offset after trim, seeds 1 to 3 | 1.64 mV (raw 47.1 mV) | 12 mV | `bench/slicer_seeds.py`, tt, wire 1 |
+| trim step and range | 3.11 to 3.75 mV, 101 mV | at most 4 mV, at least 90 mV | same run |
+| interpolator INL | 1.3 degrees (tt) to 6.9 degrees (ss, wire 2) | 15 degrees | `bench/pi_phase.py` at tt, ss, ss_rc and ff, no mismatch |
+| clock duty-cycle error | 0.97 ps (tt) to 3.50 ps (ss, wire 2) | 3.1 ps | same runs |
+
+SIGNOFF_FIGURES
+
+### CPU time
+
+One lane point takes about 50 CPU-minutes for its transient and about
+9 CPU-minutes of characterisation (ff, wire 1, measured while eight points
+ran at once on eight cores: 3369 s of wall time for the transient). The
+plan's budgets are 2 CPU-minutes of characterisation per point and
+180 CPU-minutes for a whole sign-off run, so both are exceeded, and a whole
+run takes about an hour on eight cores and would take several hours on
+two. CPU_WHOLE
 
 ## Running it
 
