@@ -284,7 +284,7 @@ def frontend_state(work, codes, mismatch):
 
 
 def slicer_clock():
-    return [f"v_sclk sclk_src 0 PULSE(0 {{vdd}} 100p 15p 15p 47.5p 125p)", "r_sclk sclk_src sclk 50"]
+    return ["v_sclk sclk_src 0 PULSE(0 {vdd} 100p 15p 15p 47.5p 125p)", "r_sclk sclk_src sclk 50"]
 
 
 def slicer_bench(inputs, trims, mismatch, common):
@@ -625,7 +625,7 @@ def main():
 
     # interpolator code
     target = (DATA_START + UI / 2 + codes["frontend_delay"] - aperture_time - 10e-12) % UI
-    data_code, table, miss = pick_data_code(work, mismatch, common, bias_state, target)
+    data_code, _, miss = pick_data_code(work, mismatch, common, bias_state, target)
     codes["data"] = data_code
     codes["edge"] = (data_code + 16) % 64
     log(f"data code {data_code}, edge code {codes['edge']}, alignment residual {miss * 1e12:+.2f} ps")
