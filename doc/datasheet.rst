@@ -73,7 +73,25 @@ Input              450 mVppd into a matched load
 Results
 -------
 
-RESULTS
+The README holds the table of measured figures, each with the run that
+made it. Every figure comes from the schematic. The supply currents of the
+blocks at the typical corner, from their own benches, are these.
+
+=============================  ==========  =======================================
+Block                          Current     Run
+=============================  ==========  =======================================
+bias_gen and vcm divider       0.30 mA     ``bench/ctle_ac.sp``, tt
+ctle, first and second stage   3.25 mA     ``bench/ctle_ac.sp``, tt
+cml_gain with offset loop      2.53 mA     ``bench/ctle_ac.sp``, tt
+pi, each                       1.05 mA     ``bench/pi_phase.py``, tt, wire 1
+clk_buf, each                  0.16 mA     ``bench/pi_phase.py``, tt, wire 1
+strongarm, each                0.04 mA     slicer bench with the earlier string DAC
+clkdiv                         0.05 mA     ``bench/divider_demux.sp``, tt, wire 1
+demux4, each                   0.05 mA     ``bench/divider_demux.sp``, tt, wire 1
+=============================  ==========  =======================================
+
+The lane's energy per bit over the compared bits, all three supplies
+included, is given in the README for each run.
 
 Changes from the 5 Gb/s design
 ------------------------------
