@@ -44,7 +44,16 @@ ground.
 | interpolator INL | 1.3 degrees (tt) to 6.9 degrees (ss, wire 2) | 15 degrees | `bench/pi_phase.py` at tt, ss, ss_rc and ff, no mismatch |
 | clock duty-cycle error | 0.97 ps (tt) to 3.50 ps (ss, wire 2) | 3.1 ps | same runs |
 
-SIGNOFF_FIGURES
+The slow-corner eye rows are judged on the lane bench's own runs. A
+front-end run with idle slicers (driver, channel, front end and four
+slicers held in precharge, 150 bits after 64 of settling, wire 1) gave
+324 mVppd and 0.74 UI at ss and 537 mVppd and 0.62 UI at ss_rc.
+
+Until the logic and the model exist, the lane bench takes the data
+interpolator code from its characterised delays, the edge code 16 codes
+later, each trim from the measured offset and step of its slicer, and
+fixed CTLE codes of 3 and 3. `signoff/pending` says so under
+`lane-codes`.
 
 ### CPU time
 
@@ -54,7 +63,7 @@ ran at once on eight cores: 3369 s of wall time for the transient). The
 plan's budgets are 2 CPU-minutes of characterisation per point and
 180 CPU-minutes for a whole sign-off run, so both are exceeded, and a whole
 run takes about an hour on eight cores and would take several hours on
-two. CPU_WHOLE
+two.
 
 ## Running it
 
@@ -78,7 +87,10 @@ that failed stands in `signoff/pending` with its reason. The configuration
 is `signoff/lane.toml`, which includes `signoff/lane.limits.toml`, an exact
 copy of the specification's locked limits.
 
-SIGNOFF_STATE
+A whole `signoff run` takes about an hour of wall time on eight cores,
+because its eight lane points run at once. The last whole run of this
+state was started on a clean clone and had not finished when these notes
+were written, so its CPU and wall time are not recorded here yet.
 
 ## Layout of the project
 
