@@ -79,6 +79,11 @@ You need ngspice 45, the ASAP7 kit under `PDK_ROOT`, Python 3 and the
 `bench/behave/` in place of every block. `make channel` regenerates the
 channel models and their plot.
 
+A block deck runs at one corner with
+`.venv/bin/python bench/run_deck.py bench/ctle_ac.sp --corner ss --wire 1 --dir build/ctle`,
+which writes the corner header and the cells beside the deck, as
+`signoff` does for its own runs, and prints every figure of the deck.
+
 ## Sign-off
 
 The project needs the `signoff` tool. Its last line is the verdict, and
