@@ -29,6 +29,14 @@ ground.
 
 | figure | value | limit | run |
 |---|---|---|---|
+| PRBS7 errors, tt, wire 2 | 0 of 254 bits, after 64 bits of settling | 0 | lane bench in `signoff run`, clean clone |
+| PRBS7 errors, ss and ss_rc, wire 1 and 2 | 0 of 254 bits at each | 0 | same run |
+| eye at the slicer input, ss, wire 1 / wire 2 | 322 mVppd, 0.73 UI / 322 mVppd, 0.73 UI | 60 mVppd, 0.45 UI | same run |
+| eye at the slicer input, ss_rc, wire 1 / wire 2 | 534 mVppd, 0.60 UI / 534 mVppd, 0.60 UI | 60 mVppd, 0.45 UI | same run |
+| eye at the slicer input, tt, wire 2 | 548 mVppd, 0.74 UI | | same run |
+| energy per bit, tt, wire 2 | 0.39 pJ/bit | 0.9 pJ/bit | same run |
+| sampling offset from the eye centre, tt, ss and ss_rc | 0.016 to 0.030 UI | 0.1 UI | same run |
+| edge samples between equal bits that disagree, same points | 0 of 125 at each | | same run |
 | PRBS7 errors, ff, wire 1 | 0 of 254 bits, after 64 bits of settling | 0 | lane bench, ff, wire 1 |
 | edge samples between equal bits that disagree, ff, wire 1 | 0 of 125 | | lane bench, ff, wire 1 |
 | eye at the slicer input, ff, wire 1 | 653 mVppd, 0.74 UI | | lane bench, ff, wire 1 |
@@ -59,7 +67,9 @@ fixed CTLE codes of 3 and 3. `signoff/pending` says so under
 
 One lane point takes about 50 CPU-minutes for its transient and about
 9 CPU-minutes of characterisation (ff, wire 1, measured while eight points
-ran at once on eight cores: 3369 s of wall time for the transient). The
+ran at once on eight cores: 3369 s of wall time for the transient). In the
+clean-clone `signoff run`, each lane point used 3011 to 3169 CPU seconds in
+all. The
 plan's budgets are 2 CPU-minutes of characterisation per point and
 180 CPU-minutes for a whole sign-off run, so both are exceeded, and a whole
 run takes about an hour on eight cores and would take several hours on
