@@ -103,9 +103,11 @@ is `signoff/lane.toml`, which includes `signoff/lane.limits.toml`, an exact
 copy of the specification's locked limits.
 
 A whole `signoff run` takes about an hour of wall time on eight cores,
-because its eight lane points run at once. The last whole run of this
-state was started on a clean clone and had not finished when these notes
-were written, so its CPU and wall time are not recorded here yet.
+because its eight lane points run at once, each using 3011 to 3169 CPU
+seconds. The last whole run, on a clean clone of the state before the
+current pending list, met `prbs_tt` at wire 1 and 2 and ended SIGNOFF FAIL
+only on nine pending rows under which nothing failed. Those rows are gone
+from the current list, and the run has not been repeated on it.
 
 ## Layout of the project
 
