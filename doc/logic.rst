@@ -1,0 +1,644 @@
+Lane logic
+==========
+
+The lane logic (``rtl/``, top module ``rx_logic``) turns the 16 demultiplexer
+lines into 32-bit words at 500 MHz, recovers the clock with a bang-bang loop
+that steers both interpolators, trims the four slicers, trains the CTLE codes
+and checks PRBS7. It is synthesisable SystemVerilog, one module a file, and
+compiles without warnings in Icarus Verilog 13 (``-g2012 -Wall``), Verilator 5
+(``--lint-only -Wall``) and Yosys with ``read_slang``. Every file carries
+``timescale 1ps/1fs`` so that it links with the real-number model.
+
+Design
+------
+
+Clocks and reset
+~~~~~~~~~~~~~~~~
+
+Two clocks run in the logic. ``c4`` (2 GHz) comes from the lane, and
+``word_clk`` (500 MHz) is bit 1 of a 2-bit counter on the rising edge of
+``c4``. Each word clock is one pass of four ``c4`` cycles, numbered phase 0
+to phase 3. Phase 0 starts at the rising edge of ``c4`` where ``word_clk``
+falls, so ``word_clk`` is low in phases 0 and 1 and high in phases 2 and 3.
+
+``rst_n`` is asserted asynchronously. It is synchronised to ``c4`` by two
+flops, and the word-clock reset is a ``c4`` flop that follows it and is
+released at the next fall of ``word_clk``. Every flop of the design has a
+reset, so every output is known as soon as ``rst_n`` falls. When ``rst_n`` is
+low from time zero in simulation, the outputs are known from the first rising
+edge of ``c4``.
+
+Capture
+~~~~~~~
+
+``rx_capture`` samples the 16 lines on the falling edge of ``c4`` and collects
+four ``c4`` cycles, the earliest in the low bits. Within one ``c4`` cycle the
+data decisions are placed in the order D0 q0, D1 q0, D0 q1, D1 q1 and so on to
+D1 q3, and the edge decisions in the same order with E0 and E1. With
+``pair_swap`` set, D1 and E1 come first in each pair. The word then holds 32
+data bits d[0..31] (d[0] earliest, in bit 0) and 32 edge bits. Edge bit j is
+the crossing between d[j-2] and d[j-1], because the retime stage delays the
+edge decisions by one bit pair. Edge bits 0 and 1 therefore belong to the
+previous word's d[30] and d[31]. ``rx_data`` is this data word, and
+``rx_valid`` rises with the first word after reset and stays high.
+
+Phase detector and loop
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``bbpd`` applies the Alexander rule to all 32 crossings of a word. At a
+crossing between unequal bits, an edge sample equal to the earlier bit votes
+early (move the clock later, codes up) and one equal to the later bit votes
+late (codes down). Equal neighbours give no vote. The word's vote is up when
+early votes outnumber late ones, down in the opposite case and none on a tie.
+
+``cdr_loop`` holds the edge phase as 6 integer and 16 fraction bits of a code,
+wrapping modulo 64 codes. For each word with a vote v of +1, 0 or -1 it
+computes
+
+- ``freq = freq + v * ki``, saturated at +-65535,
+- ``step = v * kp * 256 + freq``, clamped at +-65536 (one code),
+- ``phase = phase + step``.
+
+All three are in units of 1/65536 code. The clamp keeps the integer part of
+the phase within one code of its last value. The edge code is that integer
+part, and the data code is the edge code minus 16 plus the signed data offset,
+modulo 64. The register overrides replace either code.
+
+Each final code (after the data offset and any override) moves at most one
+step per word toward its target, the short way round the 64 codes, and up when
+the target is exactly 32 codes away. A large change of data offset or
+override therefore walks the code one step per word. The loop holds its phase
+and frequency while bring-up has not yet started it, while the edge override
+is set, and while the edge code differs from the integer part of the phase,
+which happens after a phase load or when the edge override is released.
+
+Interpolator update
+~~~~~~~~~~~~~~~~~~~
+
+``pi_update`` runs on ``c4`` and copies the word-clock codes to ``code_d``
+and ``code_e`` at the rising edge of ``c4`` that starts phase 0. If either
+code changed, ``pi_load`` is high for phase 1 only, so it rises 0.5 ns after
+the code change and falls 0.5 ns later. The codes then hold through phases 2
+and 3, 1 ns after ``pi_load`` falls, and change again at the earliest at the
+next phase 0. ``pi_load`` stays low in a pass where neither code changed.
+Because the word-clock codes move one step per word, each output code moves
+at most one step per pass. The output codes lag the loop's word-clock codes
+(register CODES) by half a word clock.
+
+Offset calibration
+~~~~~~~~~~~~~~~~~~
+
+``offset_cal`` trims the four slicers at once while ``cal`` is asserted. Every
+trim starts at 32. One step of the search takes 53 word clocks: 20 to let the
+trim DACs settle, 32 to count each slicer's 16 decisions per word (512
+decisions), and one to update. The capture takes at most 3 word clocks, so
+every decision counted was made at least 17 word clocks (34 ns) after the last
+trim change, more than the 30 ns that the DACs need. A slicer that decided 1
+more than 256 times has its threshold too low, and its trim goes up by one,
+otherwise down. A slicer is done when exactly 256 of its decisions were 1, or when the
+wanted direction reverses after a move. After a reversal the code whose count
+was closer to 256 is kept. A slicer that has not finished at its 40th update
+times out, keeps its trim (at 0 or 63 when the offset is beyond the trim
+range) and raises its own fail flag, while the others go on. Calibration ends
+when every slicer is done or failed, at most 40 steps (2120 word clocks) after
+it starts.
+
+PRBS7 checker
+~~~~~~~~~~~~~
+
+``prbs7_check`` predicts each received bit from the received bits seven and
+six before it (x^7 + x^6 + 1) and counts every bit that differs. The checker
+is self-synchronising, so one flipped bit gives exactly 3 errors. A word of 32
+zeros predicts itself but cannot occur in PRBS7, so it counts 32 errors.
+Inverted PRBS7 fails on every bit. The first word after reset only fills the
+history. The error count (register ERROR_COUNT) saturates at 2^32 - 1 and is
+cleared by a write. Lock is set after 4 consecutive error-free words and lost
+after a word with 8 or more errors.
+
+Bring-up
+--------
+
+Bring-up starts by itself when reset is released. You can change registers
+during the bias wait, or change them at any time and then write CONTROL with
+the restart bit set, which starts bring-up again from the bias wait with the
+new settings. The steps, their state codes (register STATUS) and their lengths
+follow. tau is register TAU (reset 62), so 5 tau is 310 word clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 50 28
+
+   * - Code
+     - State
+     - Action
+     - Word clocks
+   * - 0
+     - BIAS_WAIT
+     - waits for the bias, loop held, ``cal`` low
+     - 256
+   * - 1
+     - CAL_SETTLE
+     - asserts ``cal`` and sets the CTLE pair of register CTLE
+     - 5 tau
+   * - 2
+     - CAL_TRIM
+     - runs the offset calibration
+     - 53 n + 1, n at most 40
+   * - 3
+     - CAL_RELEASE
+     - releases ``cal``
+     - 5 tau
+   * - 4
+     - ACQUIRE
+     - starts the loop and lets it lock
+     - 1024
+   * - 5
+     - PAIR_WAIT
+     - sets the next CTLE pair and walks the data offset to the scan start
+     - 5 tau
+   * - 6
+     - SCAN_MOVE
+     - steps the data offset once and waits for the data code to follow
+     - 3 per offset (4 when the edge code moved the same way)
+   * - 7
+     - SCAN_SETTLE
+     - lets the new sampling point reach the checker
+     - 8 per offset
+   * - 8
+     - SCAN_WINDOW
+     - counts checker errors at one offset
+     - 32 per offset
+   * - 9
+     - FINAL_WAIT
+     - sets the widest pair
+     - 5 tau
+   * - 10
+     - CENTRE_MOVE
+     - walks the data offset to the centre of its opening
+     - one per code, plus 2
+   * - 11
+     - CHECK_SETTLE
+     - lets the sampling point settle
+     - 8
+   * - 12
+     - CHECK
+     - counts checker errors at the chosen codes
+     - 1024
+   * - 13
+     - DONE
+     - ``ready`` high, loop running
+     -
+   * - 14
+     - FAILED
+     - ``fault`` high, loop running
+     -
+
+Every change of ``cal`` or of a CTLE code is followed by a wait of 5 tau
+before the next trim or measurement, and ``cal`` and the CTLE codes never
+change while STATUS bit ``measuring`` is high (states CAL_TRIM, SCAN_WINDOW
+and CHECK). The loop keeps running through the whole search.
+
+The search takes the 16 CTLE pairs in order, pair index p = 4 ctle1 + ctle2.
+For each pair it starts at the centre of the widest opening found so far (0
+for the first pair) and measures one offset per 43 word clocks, stepping the
+data offset up until a window of 32 words holds at least one checker error or
+the offset reaches +31. It then walks back to one below the start and steps
+down until a window fails or the offset reaches -32. The first failing offset
+above is R (32 when none failed) and below is L (-33 when none failed). The
+opening is R - L - 1 codes wide, and its centre is (R + L) / 2 rounded down.
+When the start offset itself fails, the opening is 0 codes wide and centred
+on the start. Bring-up keeps the first of the widest pairs, sets it, waits
+5 tau, walks the data offset to its centre, and checks 1024 words. It ends in
+DONE when that check has no error and the checker is locked and no slicer
+failed calibration, otherwise in FAILED. It also ends in FAILED, without the
+check, when no pair has an opening.
+
+With CONTROL bit ``ctle_skip`` set, the search measures only the pair of
+register CTLE. With bit ``centre_skip`` set, bring-up skips the search, sets
+the pair of register CTLE after ACQUIRE, waits 5 tau and checks at the data
+offset of register DATA_OFFSET.
+
+In run 2 of the table under Verification, where the openings were 0 to 16
+codes wide, a whole bring-up took 16,242 word clocks. The longest possible
+one, with the slowest calibration and every pair open over all 64 offsets, is
+about 55,200 word clocks: 256 + 310 + 2121 + 310 + 1024 for reset and
+calibration, 16 times 3110 for the search, and 310 + 50 + 8 + 1024 for the
+final pair and the check.
+
+Starting from a given code
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Parameter ``START_CODE`` of ``rx_logic`` (default 16) sets the edge phase and
+edge code after reset, and the data code starts 16 codes lower. At any time,
+a write to register PHASE_LOAD loads the phase with the written code and
+clears the frequency. The codes then walk there one step per word while the
+loop holds, and the loop resumes once the edge code has arrived.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 50
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``c4``
+     - in
+     - 1
+     - 2 GHz line clock from the lane
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``lines``
+     - in
+     - 16
+     - demultiplexer lines, ``lines[4s + q]`` for slicer s (D0, D1, E0, E1) and line q
+   * - ``word_clk``
+     - out
+     - 1
+     - ``c4`` / 4, the logic's 500 MHz clock
+   * - ``ctle1``, ``ctle2``
+     - out
+     - 2 each
+     - CTLE boost codes, 0 flat, 3 most boost
+   * - ``cal``
+     - out
+     - 1
+     - shorts the gain stage's input during calibration
+   * - ``trim_d0``, ``trim_d1``, ``trim_e0``, ``trim_e1``
+     - out
+     - 6 each
+     - trim codes, offset binary, 32 is zero, a higher code moves the threshold up
+   * - ``code_d``, ``code_e``
+     - out
+     - 6 each
+     - interpolator codes, changing only at the start of phase 0
+   * - ``pi_load``
+     - out
+     - 1
+     - interpolator load, high in phase 1 after a code change
+   * - ``rx_data``
+     - out
+     - 32
+     - recovered data word, d[0] earliest in bit 0
+   * - ``rx_valid``
+     - out
+     - 1
+     - ``rx_data`` holds a new word, high every word clock after the first
+   * - ``reg_addr``
+     - in
+     - 6
+     - register word address
+   * - ``reg_write``
+     - in
+     - 1
+     - write strobe, sampled on the rising edge of ``word_clk``
+   * - ``reg_wdata``
+     - in
+     - 32
+     - write data
+   * - ``reg_rdata``
+     - out
+     - 32
+     - registered read data, one word clock after ``reg_addr``
+   * - ``ready``
+     - out
+     - 1
+     - bring-up ended in DONE
+   * - ``fault``
+     - out
+     - 1
+     - bring-up ended in FAILED
+
+``ready`` and ``fault`` are never high together. A slicer that failed
+calibration makes bring-up end in FAILED even when the final check passed.
+All outputs are registered. ``code_d``, ``code_e`` and ``pi_load`` belong to
+the ``c4`` domain and every other output to ``word_clk``.
+
+Registers
+---------
+
+The register port is synchronous to ``word_clk``. A write takes effect at the
+rising edge where ``reg_write`` is high, and ``reg_rdata`` shows the register
+that ``reg_addr`` named at the previous rising edge. Unused bits read 0 and
+reserved write bits are ignored. Addresses 0x00 to 0x06 are read-write, the
+rest are read-only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 15 12 10 55
+
+   * - Address
+     - Name
+     - Field
+     - Reset
+     - Meaning
+   * - 0x00
+     - CONTROL
+     - 0
+     - 0
+     - restart bring-up, written 1, reads 0
+   * -
+     -
+     - 1
+     - 0
+     - ``pair_swap``, D1 and E1 first in each pair
+   * -
+     -
+     - 2
+     - 0
+     - ``ctle_skip``, search only the pair of register CTLE
+   * -
+     -
+     - 3
+     - 0
+     - ``centre_skip``, no search, use registers CTLE and DATA_OFFSET
+   * - 0x01
+     - CTLE
+     - 3:0
+     - 0xA
+     - CTLE pair for calibration, acquisition and the skips, ctle1 in
+       bits 3:2 and ctle2 in bits 1:0
+   * - 0x02
+     - GAIN
+     - 7:0
+     - 64
+     - ``kp``, proportional gain in 1/256 code per vote (64 is 0.25 code)
+   * -
+     -
+     - 15:8
+     - 32
+     - ``ki``, integral gain in 1/65536 code per word per vote
+   * - 0x03
+     - DATA_OFFSET
+     - 5:0
+     - 0
+     - signed data offset, -32 to 31 codes, reads sign-extended, written by
+       bring-up while it searches and centres
+   * - 0x04
+     - CODE_OVERRIDE
+     - 5:0
+     - 0
+     - data code override value
+   * -
+     -
+     - 8
+     - 0
+     - data code override enable
+   * -
+     -
+     - 21:16
+     - 0
+     - edge code override value
+   * -
+     -
+     - 24
+     - 0
+     - edge code override enable, holds the loop
+   * - 0x05
+     - PHASE_LOAD
+     - 5:0
+     - 0
+     - a write loads the loop phase with this code and clears the frequency,
+       reads the last code written
+   * - 0x06
+     - TAU
+     - 7:0
+     - 62
+     - offset-loop time constant in word clocks
+   * - 0x07
+     - WORDS
+     - 19:0
+     - 0
+     - word clocks from reset or restart to DONE or FAILED, saturating
+   * - 0x08
+     - STATUS
+     - 3:0
+     - 0
+     - bring-up state code
+   * -
+     -
+     - 4, 5
+     - 0
+     - ``ready``, ``fault``
+   * -
+     -
+     - 6
+     - 0
+     - ``measuring``, a trim or checker window is counting
+   * -
+     -
+     - 7
+     - 0
+     - checker lock
+   * -
+     -
+     - 8
+     - 0
+     - ``cal``
+   * -
+     -
+     - 9
+     - 0
+     - loop tracking (running and not walking)
+   * -
+     -
+     - 10
+     - 1
+     - data code equals its target
+   * -
+     -
+     - 15:12
+     - 0
+     - fault cause: calibration fail (bit 12), no opening (13), check errors
+       (14), checker not locked (15)
+   * -
+     -
+     - 19:16
+     - 0xA
+     - CTLE codes driven, ctle1 in bits 19:18
+   * -
+     -
+     - 25:20, 31:26
+     - 0
+     - late and early votes of the last word
+   * - 0x09
+     - CODES
+     - 5:0, 13:8
+     - 0, 16
+     - final data and edge codes in the word-clock domain
+   * -
+     -
+     - 21:16
+     - 16
+     - integer part of the loop phase
+   * - 0x0A
+     - FREQ
+     - 31:0
+     - 0
+     - loop frequency, signed, 1/65536 code per word
+   * - 0x0B
+     - ERROR_COUNT
+     - 31:0
+     - 0
+     - checker errors, saturating, a write clears it
+   * - 0x0C
+     - TRIM
+     - 5:0, 13:8, 21:16, 29:24
+     - 32 each
+     - trims of D0, D1, E0 and E1
+   * - 0x0D
+     - CAL_STATUS
+     - 3:0, 7:4
+     - 0
+     - done and fail flags, D0 in bits 0 and 4 up to E1 in bits 3 and 7
+   * -
+     -
+     - 13:8 to 31:26
+     - 0
+     - updates taken by D0, D1, E0 and E1 (6 bits each)
+   * - 0x0E
+     - SEARCH
+     - 6:0, 13:8
+     - 0
+     - width and signed centre of the widest opening so far
+   * -
+     -
+     - 19:16, 23:20
+     - 0
+     - its pair, and the pair being measured
+   * -
+     -
+     - 24
+     - 1
+     - scanning upward
+   * - 0x0F
+     - CHECK
+     - 15:0
+     - 0
+     - errors of the final check window, saturating
+   * - 0x10 to 0x1F
+     - OPENING
+     - 6:0, 13:8, 15
+     - 0
+     - width, signed centre and measured flag of pair p at address 0x10 + p
+   * - 0x20
+     - PHASE
+     - 21:0
+     - 0x100000
+     - loop phase, 6 integer and 16 fraction bits of a code
+
+One unit of FREQ is 1/65536 code per word, which is 0.0149 ppm. A data rate
+200 ppm below the rate of the bench clock needs a FREQ of about +13,400, and
+the saturation at 65,535 is about 980 ppm. Each vote moves the phase by
+``kp`` / 256 code plus FREQ, and FREQ by ``ki``.
+
+Timing exceptions
+-----------------
+
+The flow must know four crossings between ``c4`` and ``word_clk``, each of
+which is arranged to have at least half a word clock:
+
+- The lines launch on the rising edge of ``c4`` and are captured on its
+  falling edge, and the captured lines reach the assembly flops half a ``c4``
+  cycle later.
+- The assembled word changes at the ``c4`` edge where ``word_clk`` falls and is
+  taken at the next rise of ``word_clk``, 1 ns later.
+- The word-clock codes change at the rise of ``word_clk`` and are taken by
+  ``pi_update`` at the next fall, 1 ns later, a two-cycle path of ``c4``.
+- The word-clock reset is released at a fall of ``word_clk``, 1 ns before its
+  next rise.
+
+Verification
+------------
+
+You run the checks from the project root:
+
+.. code-block:: console
+
+   mkdir -p build/logic
+   verilator --lint-only -Wall --top-module rx_logic rtl/*.sv
+   iverilog -g2012 -Wall -s rx_logic -o build/logic/rx_logic.vvp rtl/*.sv
+   iverilog -g2012 -Wall -s unit_bbpd -o build/logic/unit_bbpd.vvp tb/unit_bbpd.sv rtl/*.sv
+   vvp -n build/logic/unit_bbpd.vvp
+   python3 tb/run_reset.py --require-zero
+   tb/synth_check.sh
+
+The other module tests (``unit_prbs7_check``, ``unit_cdr_loop`` and
+``unit_rx_logic``) build and run like ``unit_bbpd``. Each prints a PASS or
+FAIL line per check, then its count of checks and failures, and exits
+non-zero when a check failed. ``tb/run_reset.py`` prints
+``reset_unknown_outputs``, the number of outputs that held an x or z bit at any
+sample, as its last figure. It exits with 2 when it cannot run, and with
+``--require-zero`` also with 1 when an output was unknown or off its reset
+value. ``tb/synth_check.sh`` runs a generic Yosys synthesis without a Liberty
+file and prints the cell count, and fails on any error.
+
+``unit_rx_logic`` closes the loops around a behavioural lane in the
+testbench: a PRBS7 stream with a frequency offset and sinusoidal jitter, a
+hard eye whose width depends on the CTLE pair and is widest at pair 9
+(0.64 UI), a data skew of +0.1 UI (an expected centre of -3 codes), and
+slicers with a fixed offset, a 3.5 mV trim step and 4 mVpp of noise while
+``cal`` is asserted. It asserts the load protocol, the one-step rule and the
+5 tau waits at every edge. Its figures come from that behavioural lane, not
+from the real-number model, which is the subject of the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Run
+     - Check
+     - Result
+   * - 1
+     - Verilator lint, Icarus compile, both with ``-Wall``
+     - no warnings
+   * - 2
+     - ``unit_rx_logic`` (Icarus 13), full search at +200 ppm with 0.3 UIpp
+       at 4 MHz
+     - DONE after 16,242 word clocks, pair 9 with a 16-code opening centred
+       at -4, trims within one code of the slicer offsets, no error in 2000
+       words after bring-up
+   * - 2
+     - same test, E1 offset +150 mV, ``ctle_skip``
+     - E1 timed out after 40 updates at trim 63, D0, D1 and E0 done,
+       FAILED with cause calibration after 6376 word clocks
+   * - 2
+     - same test, ``centre_skip`` at -200 ppm from code 50, then ``pair_swap``
+       on a lane with D1 first
+     - DONE after 3402 word clocks, and DONE with correct trims
+   * - 2
+     - same test, phase loads 4 to 60 codes from lock at -200 ppm with jitter
+     - error-free for 64 words after at most 152 word clocks
+   * - 2
+     - same test, load protocol, one-step rule and 5 tau waits
+     - 0 violations in 7365 code changes
+   * - 3
+     - ``unit_rx_logic`` built with Verilator 5 (``--binary --timing``)
+     - output identical to run 2, 0.5 CPU seconds against about 60 in Icarus
+   * - 4
+     - ``unit_bbpd``, ``unit_prbs7_check``, ``unit_cdr_loop``
+     - 72, 11 and 22 checks, 0 failures
+   * - 5
+     - ``tb/run_reset.py``
+     - ``reset_unknown_outputs = 0``, ``reset_value_mismatches = 0``
+   * - 6
+     - ``tb/synth_check.sh`` (Yosys 0.69, generic gates)
+     - 6279 cells, 919 flops, 0 warnings
+
+The module tests were also run on copies of the logic with a deliberate slip,
+and each slip was caught: a swapped vote sign or an edge stream shifted by one
+bit fails ``unit_bbpd``, a data code without the step limit fails
+``unit_cdr_loop``, a wrong PRBS tap fails ``unit_prbs7_check``, a load in
+phase 0 fails the load protocol check of ``unit_rx_logic`` and a wait of 4 tau
+fails its 5 tau check, and the reset test counts one unknown output when the
+reset of register TAU or of ``pi_load`` is removed.
+
+The logic has not yet run against the real-number model, and it has not been
+through the OpenROAD flow or a timing analysis. The longest word-clock path is
+expected in ``cdr_loop``, from the vote through the integral and proportional
+sums and the phase to the final code targets.

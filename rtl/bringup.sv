@@ -1,0 +1,352 @@
+// Bring-up sequencer
+`timescale 1ps/1fs
+
+module bringup (
+  input  logic              clk,
+  input  logic              rst_n,
+
+  // settings
+  input  logic              restart,
+  input  logic              ctle_skip,
+  input  logic              centre_skip,
+  input  logic [3:0]        ctle_pair,       // ctle1 in bits 3:2, ctle2 in bits 1:0
+  input  logic [7:0]        tau,             // word clocks
+
+  // loop and data offset
+  input  logic signed [5:0] data_offset,     // -32..31 codes
+  input  logic              data_on_target,
+  output logic              loop_run,
+  output logic              offset_write,
+  output logic signed [5:0] offset_value,
+
+  // calibration
+  output logic              cal,
+  output logic              cal_start,
+  input  logic              cal_busy,
+  input  logic [3:0]        cal_fail,
+
+  // checker
+  input  logic [5:0]        word_errors,     // 0..32
+  input  logic              word_checked,
+  input  logic              prbs_lock,
+
+  // lane and status
+  output logic [1:0]        ctle1,
+  output logic [1:0]        ctle2,
+  output logic [3:0]        state_code,
+  output logic              measuring,
+  output logic              ready,
+  output logic              fault,
+  output logic [3:0]        fault_cause,     // calibration, no opening, check errors, no lock
+  output logic [31:0]       search,
+  output logic [15:0]       check_errors,
+  output logic [19:0]       words,           // word clocks from reset or restart to the end, saturating
+  output logic [15:0][15:0] openings         // per CTLE pair: width in 6:0, centre in 13:8, measured in 15
+);
+
+  localparam logic [11:0] BIAS_WORDS    = 12'd256;
+  localparam logic [11:0] ACQUIRE_WORDS = 12'd1024;
+  localparam logic [11:0] SETTLE_WORDS  = 12'd8;
+  localparam logic [11:0] WINDOW_WORDS  = 12'd32;
+  localparam logic [11:0] CHECK_WORDS   = 12'd1024;
+
+  typedef enum logic [3:0] {
+    BIAS_WAIT    = 4'd0,
+    CAL_SETTLE   = 4'd1,
+    CAL_TRIM     = 4'd2,
+    CAL_RELEASE  = 4'd3,
+    ACQUIRE      = 4'd4,
+    PAIR_WAIT    = 4'd5,
+    SCAN_MOVE    = 4'd6,
+    SCAN_SETTLE  = 4'd7,
+    SCAN_WINDOW  = 4'd8,
+    FINAL_WAIT   = 4'd9,
+    CENTRE_MOVE  = 4'd10,
+    CHECK_SETTLE = 4'd11,
+    CHECK        = 4'd12,
+    DONE         = 4'd13,
+    FAILED       = 4'd14
+  } state_t;
+
+  state_t             state;
+  logic [11:0]        count;               // word clocks in this state, saturating
+  logic [11:0]        five_tau;
+  logic               waited;
+  logic [3:0]         pair;
+  logic [3:0]         next_pair;
+  logic               scan_up;
+  logic signed [5:0]  scan_start;          // best centre so far, -17..16
+  logic signed [5:0]  offset_target;
+  logic               stepped;
+  logic               settled;
+  logic signed [7:0]  right_fail;          // first failing offset above the start, -17..32
+  logic [15:0]        window_errors;       // saturating
+  logic [16:0]        window_sum;
+  logic [15:0]        window_total;
+  logic               failing;
+  logic               cal_failed;
+  logic [6:0]         best_width;          // 0..64 codes
+  logic signed [5:0]  best_centre;
+  logic [3:0]         best_pair;
+
+  // record of the pair just scanned
+  logic signed [7:0]  left_edge;           // first failing offset below the start, -33..16
+  logic signed [7:0]  right_edge;
+  logic signed [7:0]  width_signed;
+  logic signed [7:0]  centre_sum;
+  logic [6:0]         width;
+  logic signed [5:0]  centre;
+  logic               better;
+  logic [3:0]         chosen_pair;
+  logic [6:0]         chosen_width;
+
+  assign next_pair = pair + 4'd1;
+
+  // five offset-loop time constants
+  assign five_tau = {2'd0, tau, 2'd0} + {4'd0, tau};
+  assign waited   = count + 12'd1 >= five_tau;
+
+  // step the data offset once per word toward its target
+  // One step per word keeps the data code within the slew of the loop, so
+  // the register always names the code in use once data_on_target is high.
+  always @* begin
+    offset_write = 1'b0;
+    offset_value = data_offset;
+    if ((state == PAIR_WAIT || state == SCAN_MOVE || state == CENTRE_MOVE)
+        && data_offset != offset_target) begin
+      offset_write = 1'b1;
+      offset_value = (offset_target > data_offset) ? data_offset + 6'sd1 : data_offset - 6'sd1;
+    end
+  end
+
+  assign settled = (data_offset == offset_target) && !stepped && data_on_target;
+
+  // errors of the window, this word included
+  assign window_sum   = {1'b0, window_errors} + {11'd0, word_checked ? word_errors : 6'd0};
+  assign window_total = window_sum[16] ? 16'hFFFF : window_sum[15:0];
+  assign failing      = window_total != 16'd0;
+
+  // opening of the pair, none when the start offset fails
+  always @* begin
+    if (scan_up) begin
+      right_edge = {{2{scan_start[5]}}, scan_start};
+      left_edge  = right_edge;
+    end else begin
+      right_edge = right_fail;
+      left_edge  = failing ? {{2{data_offset[5]}}, data_offset} : -8'sd33;
+    end
+    width_signed = right_edge - left_edge - 8'sd1;
+    width        = width_signed[7] ? 7'd0 : width_signed[6:0];
+    centre_sum   = right_edge + left_edge;
+    centre       = 6'(centre_sum >>> 1);
+    better       = width > best_width;
+    chosen_pair  = better ? pair : best_pair;
+    chosen_width = better ? width : best_width;
+  end
+
+  // sequence
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state         <= BIAS_WAIT;
+      count         <= '0;
+      cal           <= 1'b0;
+      ctle1         <= 2'd2;
+      ctle2         <= 2'd2;
+      pair          <= '0;
+      scan_up       <= 1'b1;
+      scan_start    <= '0;
+      offset_target <= '0;
+      stepped       <= 1'b0;
+      right_fail    <= '0;
+      window_errors <= '0;
+      cal_failed    <= 1'b0;
+      best_width    <= '0;
+      best_centre   <= '0;
+      best_pair     <= '0;
+      openings      <= '0;
+      check_errors  <= '0;
+      ready         <= 1'b0;
+      fault         <= 1'b0;
+      fault_cause   <= '0;
+      words         <= '0;
+    end else if (restart) begin
+      state         <= BIAS_WAIT;
+      count         <= '0;
+      cal           <= 1'b0;
+      stepped       <= 1'b0;
+      cal_failed    <= 1'b0;
+      ready         <= 1'b0;
+      fault         <= 1'b0;
+      fault_cause   <= '0;
+      words         <= '0;
+    end else begin
+      if (count != 12'hFFF) count <= count + 12'd1;
+      if (state != DONE && state != FAILED && words != 20'hFFFFF) words <= words + 20'd1;
+      stepped       <= offset_write;
+      window_errors <= window_total;
+
+      case (state)
+        // wait for the bias, then assert cal at the register codes
+        BIAS_WAIT:
+          if (count == BIAS_WORDS - 12'd1) begin
+            state <= CAL_SETTLE;
+            count <= '0;
+            cal   <= 1'b1;
+            ctle1 <= ctle_pair[3:2];
+            ctle2 <= ctle_pair[1:0];
+          end
+
+        CAL_SETTLE:
+          if (waited) state <= CAL_TRIM;
+
+        // trim all four slicers, then release cal
+        CAL_TRIM:
+          if (!cal_busy) begin
+            state      <= CAL_RELEASE;
+            count      <= '0;
+            cal        <= 1'b0;
+            cal_failed <= |cal_fail;
+          end
+
+        CAL_RELEASE:
+          if (waited) begin
+            state <= ACQUIRE;
+            count <= '0;
+          end
+
+        // let the loop lock, then start the search at the first pair
+        ACQUIRE:
+          if (count == ACQUIRE_WORDS - 12'd1) begin
+            count         <= '0;
+            offset_target <= '0;
+            best_width    <= '0;
+            best_centre   <= '0;
+            if (centre_skip) begin
+              state <= FINAL_WAIT;
+              ctle1 <= ctle_pair[3:2];
+              ctle2 <= ctle_pair[1:0];
+            end else begin
+              state     <= PAIR_WAIT;
+              openings  <= '0;
+              pair      <= ctle_skip ? ctle_pair : 4'd0;
+              best_pair <= ctle_skip ? ctle_pair : 4'd0;
+              ctle1     <= ctle_skip ? ctle_pair[3:2] : 2'd0;
+              ctle2     <= ctle_skip ? ctle_pair[1:0] : 2'd0;
+            end
+          end
+
+        // settle the offset loop at the new pair and bring the offset to the start
+        PAIR_WAIT:
+          if (waited && settled) begin
+            state      <= SCAN_SETTLE;
+            count      <= '0;
+            scan_up    <= 1'b1;
+            scan_start <= offset_target;
+          end
+
+        SCAN_MOVE:
+          if (settled) begin
+            state <= SCAN_SETTLE;
+            count <= '0;
+          end
+
+        SCAN_SETTLE:
+          if (count == SETTLE_WORDS - 12'd1) begin
+            state         <= SCAN_WINDOW;
+            count         <= '0;
+            window_errors <= '0;
+          end
+
+        // judge one offset, then step outward or turn
+        SCAN_WINDOW:
+          if (count == WINDOW_WORDS - 12'd1) begin
+            count <= '0;
+            if (scan_up && !(failing && data_offset == scan_start)) begin
+              state <= SCAN_MOVE;
+              if (failing || data_offset == 6'sd31) begin
+                right_fail    <= failing ? {{2{data_offset[5]}}, data_offset} : 8'sd32;
+                scan_up       <= 1'b0;
+                offset_target <= scan_start - 6'sd1;
+              end else begin
+                offset_target <= data_offset + 6'sd1;
+              end
+            end else if (scan_up || failing || data_offset == -6'sd32) begin
+              openings[pair] <= {1'b1, 1'b0, centre, 1'b0, width};
+              if (better) begin
+                best_width  <= width;
+                best_centre <= centre;
+                best_pair   <= pair;
+              end
+              offset_target <= better ? centre : best_centre;
+              if (!ctle_skip && pair != 4'd15) begin
+                state <= PAIR_WAIT;
+                pair  <= pair + 4'd1;
+                ctle1 <= next_pair[3:2];
+                ctle2 <= next_pair[1:0];
+              end else if (chosen_width == 7'd0) begin
+                state          <= FAILED;
+                fault          <= 1'b1;
+                fault_cause[1] <= 1'b1;
+                fault_cause[0] <= cal_failed;
+              end else begin
+                state <= FINAL_WAIT;
+                ctle1 <= chosen_pair[3:2];
+                ctle2 <= chosen_pair[1:0];
+              end
+            end else begin
+              state         <= SCAN_MOVE;
+              offset_target <= data_offset - 6'sd1;
+            end
+          end
+
+        // settle at the chosen pair, then move to the centre
+        FINAL_WAIT:
+          if (waited) begin
+            count         <= '0;
+            offset_target <= best_centre;
+            if (centre_skip) state <= CHECK_SETTLE;
+            else             state <= CENTRE_MOVE;
+          end
+
+        CENTRE_MOVE:
+          if (settled) begin
+            state <= CHECK_SETTLE;
+            count <= '0;
+          end
+
+        CHECK_SETTLE:
+          if (count == SETTLE_WORDS - 12'd1) begin
+            state         <= CHECK;
+            count         <= '0;
+            window_errors <= '0;
+          end
+
+        // count errors at the chosen codes
+        CHECK:
+          if (count == CHECK_WORDS - 12'd1) begin
+            check_errors <= window_total;
+            fault_cause  <= {!prbs_lock, failing, 1'b0, cal_failed};
+            if (!failing && prbs_lock && !cal_failed) begin
+              state <= DONE;
+              ready <= 1'b1;
+            end else begin
+              state <= FAILED;
+              fault <= 1'b1;
+            end
+          end
+
+        DONE, FAILED: ;
+
+        default: state <= BIAS_WAIT;
+      endcase
+    end
+
+  // status
+  assign cal_start  = (state == CAL_SETTLE) && waited;
+  assign loop_run   = state != BIAS_WAIT && state != CAL_SETTLE && state != CAL_TRIM
+                      && state != CAL_RELEASE;
+  assign measuring  = state == CAL_TRIM || state == SCAN_WINDOW || state == CHECK;
+  assign state_code = state;
+  assign search     = {7'd0, scan_up, pair, best_pair, 2'd0, best_centre, 1'b0, best_width};
+
+endmodule

@@ -1,0 +1,108 @@
+// CDR loop filter and code slew
+`timescale 1ps/1fs
+
+module cdr_loop #(
+  parameter logic [5:0] START_CODE = 6'd16
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               run,
+  input  logic               vote_up,
+  input  logic               vote_down,
+  input  logic [7:0]         kp,                  // 1/256 code per vote
+  input  logic [7:0]         ki,                  // 1/65536 code per word per vote
+  input  logic signed [5:0]  data_offset,         // -32..31 codes
+  input  logic               data_override,
+  input  logic [5:0]         data_override_code,
+  input  logic               edge_override,
+  input  logic [5:0]         edge_override_code,
+  input  logic               phase_load,
+  input  logic [5:0]         phase_load_code,
+  output logic [5:0]         code_d,
+  output logic [5:0]         code_e,
+  output logic [21:0]        phase,               // edge phase, 6 integer and 16 fraction bits of a code
+  output logic signed [17:0] freq,                // 1/65536 code per word, -65535..65535
+  output logic               tracking,
+  output logic               data_on_target
+);
+
+  localparam logic signed [18:0] FREQ_LIMIT = 19'sd65535;
+  localparam logic signed [19:0] STEP_LIMIT = 20'sd65536;
+
+  logic signed [18:0] freq_sum;
+  logic signed [17:0] freq_next;
+  logic signed [19:0] step_sum;
+  logic signed [19:0] step;
+  logic [21:0]        phase_next;
+  logic [5:0]         edge_target;
+  logic [5:0]         data_target;
+  logic [5:0]         code_d_next;
+  logic [5:0]         code_e_next;
+
+  // one step toward the target, the short way round
+  function automatic logic [5:0] step_toward(input logic [5:0] code, input logic [5:0] target);
+    logic [5:0] distance;
+    distance = target - code;
+    if (distance == 6'd0)        step_toward = code;
+    else if (distance <= 6'd32)  step_toward = code + 6'd1;
+    else                         step_toward = code - 6'd1;
+  endfunction
+
+  // hold the loop while the edge code walks to the phase
+  assign tracking = run && !edge_override && (code_e == phase[21:16]);
+
+  // integral path, saturated
+  always @* begin
+    freq_sum = {freq[17], freq};
+    if (vote_up)   freq_sum = freq_sum + $signed({11'd0, ki});
+    if (vote_down) freq_sum = freq_sum - $signed({11'd0, ki});
+    if (freq_sum > FREQ_LIMIT)       freq_next = FREQ_LIMIT[17:0];
+    else if (freq_sum < -FREQ_LIMIT) freq_next = -FREQ_LIMIT[17:0];
+    else                             freq_next = freq_sum[17:0];
+  end
+
+  // proportional path plus integral, at most one code per word
+  // The clamp keeps the integer part of the phase within one step of the
+  // edge code, so the edge code follows the phase without lagging.
+  always @* begin
+    step_sum = {{2{freq_next[17]}}, freq_next};
+    if (vote_up)   step_sum = step_sum + $signed({4'd0, kp, 8'd0});
+    if (vote_down) step_sum = step_sum - $signed({4'd0, kp, 8'd0});
+    if (step_sum > STEP_LIMIT)       step = STEP_LIMIT;
+    else if (step_sum < -STEP_LIMIT) step = -STEP_LIMIT;
+    else                             step = step_sum;
+  end
+
+  // next phase
+  always @*
+    if (phase_load)    phase_next = {phase_load_code, 16'd0};
+    else if (tracking) phase_next = phase + {{2{step[19]}}, step};
+    else               phase_next = phase;
+
+  // final codes after offset and overrides
+  always @* begin
+    edge_target = edge_override ? edge_override_code : phase_next[21:16];
+    data_target = data_override ? data_override_code
+                                : edge_target - 6'd16 + data_offset;
+    code_e_next = step_toward(code_e, edge_target);
+    code_d_next = step_toward(code_d, data_target);
+  end
+
+  // loop state and codes
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase          <= {START_CODE, 16'd0};
+      freq           <= '0;
+      code_e         <= START_CODE;
+      code_d         <= START_CODE - 6'd16;
+      data_on_target <= 1'b1;
+    end else begin
+      phase          <= phase_next;
+      code_e         <= code_e_next;
+      code_d         <= code_d_next;
+      data_on_target <= code_d_next == data_target;
+      if (phase_load)    freq <= '0;
+      else if (tracking) freq <= freq_next;
+    end
+
+endmodule

@@ -1,0 +1,80 @@
+// Line capture and word assembly
+`timescale 1ps/1fs
+
+module rx_capture (
+  input  logic        c4,
+  input  logic        rst_c4_n,
+  input  logic [15:0] lines,
+  output logic        word_clk,
+  output logic [1:0]  pass_phase,   // 0..3, phase 0 starts at the word clock's falling edge
+  output logic        rst_word_n,
+  input  logic        pair_swap,
+  output logic [31:0] data_word,    // d[0] earliest in bit 0
+  output logic [31:0] edge_word,    // bit j holds the crossing between d[j-2] and d[j-1]
+  output logic        word_valid
+);
+
+  logic [15:0] line_sample;
+  logic [47:0] staging;             // c4 cycles 0..2 of the word being assembled
+  logic [63:0] raw_word;            // four c4 cycles, cycle 0 in bits 15:0
+  logic [1:0]  count;
+  logic [31:0] data_order;
+  logic [31:0] edge_order;
+
+  // capture on the falling edge
+  always_ff @(negedge c4 or negedge rst_c4_n)
+    if (!rst_c4_n) line_sample <= '0;
+    else           line_sample <= lines;
+
+  // assemble four c4 cycles, divide by four
+  // raw_word changes on the edge where the word clock falls, so the word
+  // domain samples it half a word later on its rising edge.
+  always_ff @(posedge c4 or negedge rst_c4_n)
+    if (!rst_c4_n) begin
+      count    <= 2'd0;
+      staging  <= '0;
+      raw_word <= '0;
+    end else begin
+      count <= count + 2'd1;
+      case (count)
+        2'd0: staging[15:0]  <= line_sample;
+        2'd1: staging[31:16] <= line_sample;
+        2'd2: staging[47:32] <= line_sample;
+        2'd3: raw_word       <= {line_sample, staging};
+      endcase
+    end
+
+  assign word_clk   = count[1];
+  assign pass_phase = count;
+
+  // release the word-clock reset where the word clock falls
+  // A c4 flop makes this reset, so it is asserted at the first c4 edge even
+  // when rst_n is low from time zero, and it is released half a word before
+  // the word clock next rises.
+  always_ff @(posedge c4 or negedge rst_c4_n)
+    if (!rst_c4_n)          rst_word_n <= 1'b0;
+    else if (count == 2'd3) rst_word_n <= 1'b1;
+
+  // put decisions in time order
+  for (genvar g = 0; g < 4; g++) begin : cycle
+    for (genvar q = 0; q < 4; q++) begin : line
+      assign data_order[8*g + 2*q]     = pair_swap ? raw_word[16*g + 4 + q]  : raw_word[16*g + q];
+      assign data_order[8*g + 2*q + 1] = pair_swap ? raw_word[16*g + q]      : raw_word[16*g + 4 + q];
+      assign edge_order[8*g + 2*q]     = pair_swap ? raw_word[16*g + 12 + q] : raw_word[16*g + 8 + q];
+      assign edge_order[8*g + 2*q + 1] = pair_swap ? raw_word[16*g + 8 + q]  : raw_word[16*g + 12 + q];
+    end
+  end
+
+  // register the word
+  always_ff @(posedge word_clk or negedge rst_word_n)
+    if (!rst_word_n) begin
+      data_word  <= '0;
+      edge_word  <= '0;
+      word_valid <= 1'b0;
+    end else begin
+      data_word  <= data_order;
+      edge_word  <= edge_order;
+      word_valid <= 1'b1;
+    end
+
+endmodule
