@@ -17,9 +17,7 @@ Clocks and reset
 
 Two clocks run in the logic. ``c4`` (2 GHz) comes from the lane, and
 ``word_clk`` (500 MHz) is bit 1 of a 2-bit counter on the rising edge of
-``c4``. Each word clock is one pass of four ``c4`` cycles, numbered phase 0
-to phase 3. Phase 0 starts at the rising edge of ``c4`` where ``word_clk``
-falls, so ``word_clk`` is low in phases 0 and 1 and high in phases 2 and 3.
+``c4``, so one word clock spans four ``c4`` cycles.
 
 ``rst_n`` is asserted asynchronously. It is synchronised to ``c4`` by two
 flops, and the word-clock reset is a ``c4`` flop that follows it and is
@@ -60,30 +58,117 @@ computes
 - ``phase = phase + step``.
 
 All three are in units of 1/65536 code. The clamp keeps the integer part of
-the phase within one code of its last value. The edge code is that integer
-part, and the data code is the edge code minus 16 plus the signed data offset,
-modulo 64. The register overrides replace either code.
+the phase within one code of its last value. The edge target is that integer
+part, or the edge override. The data target is the edge code that the edge
+lines will stand for after the same update, minus 16, plus the signed data
+offset, modulo 64, or the data override. Because the data target follows the
+edge code and not the edge target, both interpolators walk the same way after
+a phase load, and the data clock does not slip a whole period against the
+edge clock.
 
-Each final code (after the data offset and any override) moves at most one
-step per word toward its target, the short way round the 64 codes, and up when
-the target is exactly 32 codes away. A large change of data offset or
-override therefore walks the code one step per word. The loop holds its phase
-and frequency while bring-up has not yet started it, while the edge override
-is set, and while the edge code differs from the integer part of the phase,
-which happens after a phase load or when the edge override is released.
+The loop holds its phase and frequency while bring-up has not yet started it,
+while the edge override is set, and while the edge code differs from the
+integer part of the phase. That happens after a phase load, when the edge
+override is released, and for one word after each sign update of the edge
+interpolator.
 
-Interpolator update
-~~~~~~~~~~~~~~~~~~~
+Interpolator lines
+~~~~~~~~~~~~~~~~~~
 
-``pi_update`` runs on ``c4`` and copies the word-clock codes to ``code_d``
-and ``code_e`` at the rising edge of ``c4`` that starts phase 0. If either
-code changed, ``pi_load`` is high for phase 1 only, so it rises 0.5 ns after
-the code change and falls 0.5 ns later. The codes then hold through phases 2
-and 3, 1 ns after ``pi_load`` falls, and change again at the earliest at the
-next phase 0. ``pi_load`` stays low in a pass where neither code changed.
-Because the word-clock codes move one step per word, each output code moves
-at most one step per pass. The output codes lag the loop's word-clock codes
-(register CODES) by half a word clock.
+Each interpolator takes 16 unit lines t0 to t15 and two sign lines si and sq
+from its own encoder (``pi_encode``), whose register drives them on
+``word_clk``. This line register is the loop's code register, so a vote
+reaches the lines at the next word clock with no stage in between. A high unit
+line steers its unit to the Q pair, si high makes the I pair negative and sq
+high makes the Q pair negative. Code c = 16 q + f, with quadrant q from 0 to
+3 and f from 0 to 15, puts n units on the Q pair and the rest on the I pair,
+with t_k high for every k below n.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 24 8 8
+
+   * - Quadrant
+     - Codes
+     - Units on Q (n)
+     - si
+     - sq
+   * - 0
+     - 0 to 15
+     - f
+     - 0
+     - 0
+   * - 1
+     - 16 to 31
+     - 16 - f
+     - 1
+     - 0
+   * - 2
+     - 32 to 47
+     - f
+     - 1
+     - 1
+   * - 3
+     - 48 to 63
+     - 16 - f
+     - 0
+     - 1
+
+The I pair carries no units at codes 16 and 48, and the Q pair none at codes
+0 and 32, so the sign of the empty pair does not matter there. ``code_d`` and
+``code_e`` are decoded from the lines.
+
+Each update, one per word clock, changes at most one of the 18 lines. Inside a
+quadrant one unit line moves the code one step toward its target, the short
+way round the 64 codes, and up when the target is exactly 32 codes away. A
+sign line changes only while its pair carries no units before and after, and
+only when the target lies beyond that quadrant boundary, so the code passes a
+boundary in two updates. Going up from 15 to 17, t15 rises (code 16), si rises
+(still code 16) and t15 falls (code 17). Going down from 17 to 15, t15 rises
+(code 16), si falls and t15 falls (code 15). In both directions a unit brings
+the code onto the boundary, the sign changes, and the next unit takes it
+beyond. A code that stops on a boundary keeps the sign it arrived with, and a
+code that dithers around a boundary therefore costs no sign update.
+
+The slew limit is one code per word inside a quadrant and 16 codes in 17 words
+across a boundary. The loop needs about 0.45 code per word at 200 ppm with
+0.3 UIpp of 4 MHz jitter (0.20 from the frequency offset and 0.24 from the
+jitter's slope). When the edge encoder spends a word on a sign, the edge code
+is one step behind the phase and the loop holds for that word. The data code
+takes its own sign updates at its own boundaries and catches up when the edge
+code stands still. Each final code still moves at most one step per update,
+and not at all in a sign update.
+
+Reset sets the lines of the start codes at once, each with the signs of its
+own quadrant. With the default ``START_CODE`` of 16 they are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 20 16
+
+   * - Interpolator
+     - Code
+     - Unit lines
+     - {si, sq}
+   * - data
+     - 0
+     - 0x0000
+     - 00
+   * - edge
+     - 16
+     - 0xFFFF
+     - 10
+
+A restart of bring-up leaves the codes where they are. A phase load, an
+override or a change of data offset walks them one update at a time.
+
+In simulation each encoder asserts the line rules on every update. At most one
+line changes, a sign changes only with no units on its pair before and after
+and only while the code differs from its target, and the unit lines stay a
+thermometer. The checks sit in an ``ifndef SYNTHESIS`` block, which Yosys'
+``read_slang`` leaves out. A failure prints an error and adds to the encoder's
+``violations`` count, which the testbenches check at the end. Verilator stops
+at the first failure, and Icarus goes on.
 
 Offset calibration
 ~~~~~~~~~~~~~~~~~~
@@ -159,7 +244,8 @@ follow. tau is register TAU (reset 62), so 5 tau is 310 word clocks.
    * - 6
      - SCAN_MOVE
      - steps the data offset once and waits for the data code to follow
-     - 3 per offset (4 when the edge code moved the same way)
+     - 3 per offset, one more when the edge code moved the same way and one
+       more when the data code passed a quadrant boundary
    * - 7
      - SCAN_SETTLE
      - lets the new sampling point reach the checker
@@ -175,7 +261,7 @@ follow. tau is register TAU (reset 62), so 5 tau is 310 word clocks.
    * - 10
      - CENTRE_MOVE
      - walks the data offset to the centre of its opening
-     - one per code, plus 2
+     - one per code and per quadrant boundary passed, plus 2
    * - 11
      - CHECK_SETTLE
      - lets the sampling point settle
@@ -218,12 +304,12 @@ register CTLE. With bit ``centre_skip`` set, bring-up skips the search, sets
 the pair of register CTLE after ACQUIRE, waits 5 tau and checks at the data
 offset of register DATA_OFFSET.
 
-In run 2 of the table under Verification, where the openings were 0 to 16
-codes wide, a whole bring-up took 16,242 word clocks. The longest possible
+In run 2 of the table under Verification, where the openings were 0 to 17
+codes wide, a whole bring-up took 16,187 word clocks. The longest possible
 one, with the slowest calibration and every pair open over all 64 offsets, is
-about 55,200 word clocks: 256 + 310 + 2121 + 310 + 1024 for reset and
-calibration, 16 times 3110 for the search, and 310 + 50 + 8 + 1024 for the
-final pair and the check.
+about 55,300 word clocks: 256 + 310 + 2121 + 310 + 1024 for reset and
+calibration, 16 times about 3116 for the search, and 310 + 53 + 8 + 1024 for
+the final pair and the check.
 
 Starting from a given code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -231,8 +317,8 @@ Starting from a given code
 Parameter ``START_CODE`` of ``rx_logic`` (default 16) sets the edge phase and
 edge code after reset, and the data code starts 16 codes lower. At any time,
 a write to register PHASE_LOAD loads the phase with the written code and
-clears the frequency. The codes then walk there one step per word while the
-loop holds, and the loop resumes once the edge code has arrived.
+clears the frequency. The codes then walk there one update at a time while
+the loop holds, and the loop resumes once the edge code has arrived.
 
 Ports
 -----
@@ -273,14 +359,26 @@ Ports
      - out
      - 6 each
      - trim codes, offset binary, 32 is zero, a higher code moves the threshold up
+   * - ``pi_d_unit``
+     - out
+     - 16
+     - data interpolator unit lines, bit k is t_k
+   * - ``pi_d_sign``
+     - out
+     - 2
+     - data interpolator sign lines {si, sq}
+   * - ``pi_e_unit``
+     - out
+     - 16
+     - edge interpolator unit lines, bit k is t_k
+   * - ``pi_e_sign``
+     - out
+     - 2
+     - edge interpolator sign lines {si, sq}
    * - ``code_d``, ``code_e``
      - out
      - 6 each
-     - interpolator codes, changing only at the start of phase 0
-   * - ``pi_load``
-     - out
-     - 1
-     - interpolator load, high in phase 1 after a code change
+     - codes that the data and edge lines stand for, for status only
    * - ``rx_data``
      - out
      - 32
@@ -316,8 +414,9 @@ Ports
 
 ``ready`` and ``fault`` are never high together. A slicer that failed
 calibration makes bring-up end in FAILED even when the final check passed.
-All outputs are registered. ``code_d``, ``code_e`` and ``pi_load`` belong to
-the ``c4`` domain and every other output to ``word_clk``.
+All outputs are registered except ``code_d`` and ``code_e``, which are decoded
+from the line registers. ``word_clk`` comes from a ``c4`` flop, and every
+other output belongs to the ``word_clk`` domain.
 
 Registers
 ---------
@@ -444,7 +543,7 @@ rest are read-only.
      -
      - 9
      - 0
-     - loop tracking (running and not walking)
+     - loop tracking (running, and the edge code at the phase)
    * -
      -
      - 10
@@ -470,7 +569,7 @@ rest are read-only.
      - CODES
      - 5:0, 13:8
      - 0, 16
-     - final data and edge codes in the word-clock domain
+     - codes that the data and edge lines stand for
    * -
      -
      - 21:16
@@ -540,7 +639,7 @@ the saturation at 65,535 is about 980 ppm. Each vote moves the phase by
 Timing exceptions
 -----------------
 
-The flow must know four crossings between ``c4`` and ``word_clk``, each of
+The flow must know three crossings between ``c4`` and ``word_clk``, each of
 which is arranged to have at least half a word clock:
 
 - The lines launch on the rising edge of ``c4`` and are captured on its
@@ -548,10 +647,13 @@ which is arranged to have at least half a word clock:
   cycle later.
 - The assembled word changes at the ``c4`` edge where ``word_clk`` falls and is
   taken at the next rise of ``word_clk``, 1 ns later.
-- The word-clock codes change at the rise of ``word_clk`` and are taken by
-  ``pi_update`` at the next fall, 1 ns later, a two-cycle path of ``c4``.
 - The word-clock reset is released at a fall of ``word_clk``, 1 ns before its
   next rise.
+
+The interpolator lines leave the logic from ``word_clk`` flops and are not
+timed against the interpolators' clocks. An update changes one line, so
+wherever it lands in the interpolator's period the phase moves by one code at
+most.
 
 Verification
 ------------
@@ -568,24 +670,44 @@ You run the checks from the project root:
    python3 tb/run_reset.py --require-zero
    tb/synth_check.sh
 
-The other module tests (``unit_prbs7_check``, ``unit_cdr_loop`` and
-``unit_rx_logic``) build and run like ``unit_bbpd``. Each prints a PASS or
-FAIL line per check, then its count of checks and failures, and exits
-non-zero when a check failed. ``tb/run_reset.py`` prints
+The other module tests (``unit_prbs7_check``, ``unit_cdr_loop``,
+``unit_pi_encode`` and ``unit_rx_logic``) build and run like ``unit_bbpd``.
+Each prints a PASS or FAIL line per check, then its count of checks and
+failures, and exits non-zero when a check failed. ``tb/run_reset.py`` prints
 ``reset_unknown_outputs``, the number of outputs that held an x or z bit at any
 sample, as its last figure. It exits with 2 when it cannot run, and with
 ``--require-zero`` also with 1 when an output was unknown or off its reset
 value. ``tb/synth_check.sh`` runs a generic Yosys synthesis without a Liberty
 file and prints the cell count, and fails on any error.
 
+``unit_pi_encode`` checks the encoder against a decoder of its own, built from
+the quadrant table. It walks every code to every code, with each boundary code
+entered from both sides, and requires each walk to take exactly its distance
+plus one update per boundary passed. It also checks the line sequences across
+the four boundaries and the 63/0 wrap in both directions, a code that stops on
+a boundary, a target that turns back after a sign update, targets 31 and 32
+codes away, a seeded wandering target and a reset. Its monitor checks the line
+rules on every update apart from the encoder's assertions. ``unit_cdr_loop``
+runs the loop with both encoders, including the slew of 16 codes in 17 words
+at full speed and a phase load 34 codes away while the data code is still
+walking.
+
 ``unit_rx_logic`` closes the loops around a behavioural lane in the
 testbench: a PRBS7 stream with a frequency offset and sinusoidal jitter, a
 hard eye whose width depends on the CTLE pair and is widest at pair 9
 (0.64 UI), a data skew of +0.1 UI (an expected centre of -3 codes), and
 slicers with a fixed offset, a 3.5 mV trim step and 4 mVpp of noise while
-``cal`` is asserted. It asserts the load protocol, the one-step rule and the
-5 tau waits at every edge. Its figures come from that behavioural lane, not
-from the real-number model, which is the subject of the logic bench.
+``cal`` is asserted. The lane decodes the lines into codes with its own table.
+The testbench checks the line rules, the one-step rule and the 5 tau waits at
+every edge, and that the lines change only at the rise of ``word_clk``. It
+measures the tracking over 2000 words after bring-up in the +200 ppm and
+-200 ppm cases. The edge error is the distance of the edge clock from the
+nearest data crossing, and the data point is the distance of the data clock
+from the eye centre, both without the lane's random noise. The data point must
+stay inside the eye less that noise (0.02 UI), and the loop must wait only for
+sign updates and never reach the step clamp. Its figures come
+from that behavioural lane, not from the real-number model, which is the
+subject of the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -600,45 +722,89 @@ from the real-number model, which is the subject of the logic bench.
    * - 2
      - ``unit_rx_logic`` (Icarus 13), full search at +200 ppm with 0.3 UIpp
        at 4 MHz
-     - DONE after 16,242 word clocks, pair 9 with a 16-code opening centred
-       at -4, trims within one code of the slicer offsets, no error in 2000
+     - DONE after 16,187 word clocks, pair 9 with a 17-code opening centred
+       at -3, trims within one code of the slicer offsets, no error in 2000
        words after bring-up
    * - 2
      - same test, E1 offset +150 mV, ``ctle_skip``
      - E1 timed out after 40 updates at trim 63, D0, D1 and E0 done,
        FAILED with cause calibration after 6376 word clocks
    * - 2
-     - same test, ``centre_skip`` at -200 ppm from code 50, then ``pair_swap``
-       on a lane with D1 first
-     - DONE after 3402 word clocks, and DONE with correct trims
+     - same test, ``centre_skip`` at -200 ppm with 0.3 UIpp at 4 MHz from
+       code 50, then ``pair_swap`` on a lane with D1 first
+     - DONE after 3402 word clocks with no error in 2000 words, and DONE
+       with correct trims
    * - 2
      - same test, phase loads 4 to 60 codes from lock at -200 ppm with jitter
-     - error-free for 64 words after at most 152 word clocks
+     - error-free for 64 words after at most 198 word clocks
    * - 2
-     - same test, load protocol, one-step rule and 5 tau waits
-     - 0 violations in 7365 code changes
+     - same test, line rules, one-step rule and 5 tau waits
+     - 0 violations over 35,458 updates with 15,391 code changes and 714
+       sign changes, no encoder assertion failed
    * - 3
      - ``unit_rx_logic`` built with Verilator 5 (``--binary --timing``)
-     - output identical to run 2, 0.5 CPU seconds against about 60 in Icarus
+     - output identical to run 2, about 0.4 CPU seconds against 45 to 62
+       in Icarus over three runs
    * - 4
-     - ``unit_bbpd``, ``unit_prbs7_check``, ``unit_cdr_loop``
-     - 72, 11 and 22 checks, 0 failures
+     - ``unit_bbpd``, ``unit_prbs7_check``, ``unit_cdr_loop``,
+       ``unit_pi_encode``
+     - 72, 11, 28 and 21 checks, 0 failures, ``unit_pi_encode`` with 4352
+       walks and 177,022 updates
    * - 5
      - ``tb/run_reset.py``
      - ``reset_unknown_outputs = 0``, ``reset_value_mismatches = 0``
    * - 6
      - ``tb/synth_check.sh`` (Yosys 0.69, generic gates)
-     - 6279 cells, 919 flops, 0 warnings
+     - 6540 cells, 929 flops, 0 warnings
+
+The tracking figures of run 2 follow, in codes. The eye half-opening of the
+lane at pair 9 is 10.24 codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - Case
+     - Edge error rms
+     - Edge error range
+     - Data point range
+     - Boundary passages (held words)
+     - Words at the step clamp
+   * - +200 ppm
+     - 0.86
+     - -2.44 to 2.22
+     - -2.24 to 2.53
+     - 25
+     - 0
+   * - -200 ppm
+     - 0.87
+     - -2.44 to 2.09
+     - -2.44 to 2.29
+     - 25
+     - 0
+
+The step clamp never engaged, so the loop never asked for more than one code
+per word, and the slew limit cost one held word at each boundary passage.
+With the same testbench and windows of 20,000 words, the rms edge error was
+0.85 and 0.88 codes, against 0.82 and 0.83 codes on a copy of the logic in
+which a sign moved together with its unit, which breaks the line rules.
 
 The module tests were also run on copies of the logic with a deliberate slip,
-and each slip was caught: a swapped vote sign or an edge stream shifted by one
-bit fails ``unit_bbpd``, a data code without the step limit fails
-``unit_cdr_loop``, a wrong PRBS tap fails ``unit_prbs7_check``, a load in
-phase 0 fails the load protocol check of ``unit_rx_logic`` and a wait of 4 tau
-fails its 5 tau check, and the reset test counts one unknown output when the
-reset of register TAU or of ``pi_load`` is removed.
+and each slip was caught. A swapped vote sign or an edge stream shifted by one
+bit fails ``unit_bbpd``, a wrong PRBS tap fails ``unit_prbs7_check``, and a
+wait of 4 tau fails the 5 tau check of ``unit_rx_logic``. The reset test counts
+one unknown output when the reset of register TAU is removed, and five when the
+sign lines lose their reset. An encoder that moves a sign together with its
+unit fails ``unit_pi_encode`` and ``unit_rx_logic``, both in their own line
+checks and in the encoder's assertions, which failed 9211 and 730 times in
+Icarus and stopped ``unit_pi_encode`` in Verilator at the first such update.
+An encoder that sets the sign of a boundary while the code stays at its target
+fails ``unit_pi_encode``, and a data target taken from the edge target instead
+of the edge code fails the phase-load check of ``unit_cdr_loop``, where the
+two codes walked 28 steps in opposite directions.
 
 The logic has not yet run against the real-number model, and it has not been
 through the OpenROAD flow or a timing analysis. The longest word-clock path is
 expected in ``cdr_loop``, from the vote through the integral and proportional
-sums and the phase to the final code targets.
+sums and the phase to the edge encoder's next code, and from there through the
+data target to the data lines.

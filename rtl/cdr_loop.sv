@@ -1,4 +1,4 @@
-// CDR loop filter and code slew
+// CDR loop filter and interpolator lines
 `timescale 1ps/1fs
 
 module cdr_loop #(
@@ -18,6 +18,10 @@ module cdr_loop #(
   input  logic [5:0]         edge_override_code,
   input  logic               phase_load,
   input  logic [5:0]         phase_load_code,
+  output logic [15:0]        pi_d_unit,
+  output logic [1:0]         pi_d_sign,           // {si, sq}
+  output logic [15:0]        pi_e_unit,
+  output logic [1:0]         pi_e_sign,
   output logic [5:0]         code_d,
   output logic [5:0]         code_e,
   output logic [21:0]        phase,               // edge phase, 6 integer and 16 fraction bits of a code
@@ -36,19 +40,11 @@ module cdr_loop #(
   logic [21:0]        phase_next;
   logic [5:0]         edge_target;
   logic [5:0]         data_target;
-  logic [5:0]         code_d_next;
   logic [5:0]         code_e_next;
-
-  // one step toward the target, the short way round
-  function automatic logic [5:0] step_toward(input logic [5:0] code, input logic [5:0] target);
-    logic [5:0] distance;
-    distance = target - code;
-    if (distance == 6'd0)        step_toward = code;
-    else if (distance <= 6'd32)  step_toward = code + 6'd1;
-    else                         step_toward = code - 6'd1;
-  endfunction
+  logic [5:0]         code_d_next;
 
   // hold the loop while the edge code walks to the phase
+  // This includes the word after a sign update at a quadrant boundary.
   assign tracking = run && !edge_override && (code_e == phase[21:16]);
 
   // integral path, saturated
@@ -63,7 +59,8 @@ module cdr_loop #(
 
   // proportional path plus integral, at most one code per word
   // The clamp keeps the integer part of the phase within one step of the
-  // edge code, so the edge code follows the phase without lagging.
+  // edge code, so the edge code reaches the phase in the same word, or one
+  // word later after a sign update.
   always @* begin
     step_sum = {{2{freq_next[17]}}, freq_next};
     if (vote_up)   step_sum = step_sum + $signed({4'd0, kp, 8'd0});
@@ -79,27 +76,35 @@ module cdr_loop #(
     else if (tracking) phase_next = phase + {{2{step[19]}}, step};
     else               phase_next = phase;
 
-  // final codes after offset and overrides
-  always @* begin
-    edge_target = edge_override ? edge_override_code : phase_next[21:16];
-    data_target = data_override ? data_override_code
-                                : edge_target - 6'd16 + data_offset;
-    code_e_next = step_toward(code_e, edge_target);
-    code_d_next = step_toward(code_d, data_target);
-  end
+  // edge lines
+  // The line registers are the code registers, so a vote reaches the lines
+  // at the word clock that follows it.
+  assign edge_target = edge_override ? edge_override_code : phase_next[21:16];
 
-  // loop state and codes
+  pi_encode #(.START_CODE(START_CODE)) u_edge (
+    .clk, .rst_n, .target(edge_target), .unit(pi_e_unit), .sign(pi_e_sign), .code(code_e),
+    .code_next(code_e_next)
+  );
+
+  // data lines after offset and override
+  // The data target follows the edge code that the lines will stand for, not
+  // the edge target, so both interpolators walk the same way after a phase
+  // load, and the data clock does not slip a whole period against the edge clock.
+  assign data_target = data_override ? data_override_code : code_e_next - 6'd16 + data_offset;
+
+  pi_encode #(.START_CODE(START_CODE - 6'd16)) u_data (
+    .clk, .rst_n, .target(data_target), .unit(pi_d_unit), .sign(pi_d_sign), .code(code_d),
+    .code_next(code_d_next)
+  );
+
+  // loop state
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase          <= {START_CODE, 16'd0};
       freq           <= '0;
-      code_e         <= START_CODE;
-      code_d         <= START_CODE - 6'd16;
       data_on_target <= 1'b1;
     end else begin
       phase          <= phase_next;
-      code_e         <= code_e_next;
-      code_d         <= code_d_next;
       data_on_target <= code_d_next == data_target;
       if (phase_load)    freq <= '0;
       else if (tracking) freq <= freq_next;

@@ -6,7 +6,6 @@ module rx_capture (
   input  logic        rst_c4_n,
   input  logic [15:0] lines,
   output logic        word_clk,
-  output logic [1:0]  pass_phase,   // 0..3, phase 0 starts at the word clock's falling edge
   output logic        rst_word_n,
   input  logic        pair_swap,
   output logic [31:0] data_word,    // d[0] earliest in bit 0
@@ -44,8 +43,7 @@ module rx_capture (
       endcase
     end
 
-  assign word_clk   = count[1];
-  assign pass_phase = count;
+  assign word_clk = count[1];
 
   // release the word-clock reset where the word clock falls
   // A c4 flop makes this reset, so it is asserted at the first c4 edge even

@@ -15,9 +15,12 @@ module rx_logic #(
   output logic [5:0]  trim_d1,
   output logic [5:0]  trim_e0,
   output logic [5:0]  trim_e1,
+  output logic [15:0] pi_d_unit,
+  output logic [1:0]  pi_d_sign,
+  output logic [15:0] pi_e_unit,
+  output logic [1:0]  pi_e_sign,
   output logic [5:0]  code_d,
   output logic [5:0]  code_e,
-  output logic        pi_load,
   output logic [31:0] rx_data,
   output logic        rx_valid,
   input  logic [5:0]  reg_addr,
@@ -30,7 +33,6 @@ module rx_logic #(
 
   logic               rst_c4_n;
   logic               rst_word_n;
-  logic [1:0]         pass_phase;
   logic [31:0]        data_word;
   logic [31:0]        edge_word;
   logic               word_valid;
@@ -57,8 +59,6 @@ module rx_logic #(
   logic [5:0]         early_count;
   logic [5:0]         late_count;
   logic               loop_run;
-  logic [5:0]         word_code_d;
-  logic [5:0]         word_code_e;
   logic [21:0]        phase;
   logic signed [17:0] freq;
   logic               tracking;
@@ -94,7 +94,7 @@ module rx_logic #(
 
   // capture the lines
   rx_capture u_capture (
-    .c4, .rst_c4_n, .lines, .word_clk, .pass_phase, .rst_word_n, .pair_swap,
+    .c4, .rst_c4_n, .lines, .word_clk, .rst_word_n, .pair_swap,
     .data_word, .edge_word, .word_valid
   );
 
@@ -107,14 +107,8 @@ module rx_logic #(
   cdr_loop #(.START_CODE(START_CODE)) u_loop (
     .clk(word_clk), .rst_n(rst_word_n), .run(loop_run), .vote_up, .vote_down, .kp, .ki,
     .data_offset, .data_override, .data_override_code, .edge_override, .edge_override_code,
-    .phase_load, .phase_load_code, .code_d(word_code_d), .code_e(word_code_e), .phase, .freq,
-    .tracking, .data_on_target
-  );
-
-  // load the interpolators
-  pi_update #(.START_CODE(START_CODE)) u_update (
-    .c4, .rst_n(rst_c4_n), .pass_phase, .word_code_d, .word_code_e, .code_d, .code_e,
-    .load(pi_load)
+    .phase_load, .phase_load_code, .pi_d_unit, .pi_d_sign, .pi_e_unit, .pi_e_sign, .code_d,
+    .code_e, .phase, .freq, .tracking, .data_on_target
   );
 
   // trim the slicers
@@ -140,7 +134,7 @@ module rx_logic #(
   // status words
   assign status = {early_count, late_count, ctle1, ctle2, fault_cause, 1'b0, data_on_target,
                    tracking, cal, prbs_lock, measuring, fault, ready, state_code};
-  assign codes  = {10'd0, phase[21:16], 2'd0, word_code_e, 2'd0, word_code_d};
+  assign codes  = {10'd0, phase[21:16], 2'd0, code_e, 2'd0, code_d};
 
   // serve the registers
   regs u_regs (

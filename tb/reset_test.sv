@@ -3,7 +3,7 @@
 
 module reset_test;
 
-  localparam int OUTPUTS = 16;
+  localparam int OUTPUTS = 19;
 
   logic        c4 = 1'b0;
   logic        rst_n = 1'b0;
@@ -16,9 +16,12 @@ module reset_test;
   logic [5:0]  trim_d1;
   logic [5:0]  trim_e0;
   logic [5:0]  trim_e1;
+  logic [15:0] pi_d_unit;
+  logic [1:0]  pi_d_sign;
+  logic [15:0] pi_e_unit;
+  logic [1:0]  pi_e_sign;
   logic [5:0]  code_d;
   logic [5:0]  code_e;
-  logic        pi_load;
   logic [31:0] rx_data;
   logic        rx_valid;
   logic [5:0]  reg_addr = '0;
@@ -33,8 +36,9 @@ module reset_test;
   always #250 c4 = ~c4;
 
   string       names [OUTPUTS] = '{"word_clk", "ctle1", "ctle2", "cal", "trim_d0", "trim_d1",
-                                   "trim_e0", "trim_e1", "code_d", "code_e", "pi_load", "rx_data",
-                                   "rx_valid", "reg_rdata", "ready", "fault"};
+                                   "trim_e0", "trim_e1", "pi_d_unit", "pi_d_sign", "pi_e_unit",
+                                   "pi_e_sign", "code_d", "code_e", "rx_data", "rx_valid",
+                                   "reg_rdata", "ready", "fault"};
   bit          unknown [OUTPUTS];
   int          unknown_samples = 0;
   int          samples = 0;
@@ -47,7 +51,8 @@ module reset_test;
   // documented values while reset is asserted
   function automatic bit [OUTPUTS-1:0] wrong_now();
     return {fault !== 1'b0, ready !== 1'b0, reg_rdata !== 32'd0, rx_valid !== 1'b0,
-            rx_data !== 32'd0, pi_load !== 1'b0, code_e !== 6'd16, code_d !== 6'd0,
+            rx_data !== 32'd0, code_e !== 6'd16, code_d !== 6'd0, pi_e_sign !== 2'b10,
+            pi_e_unit !== 16'hFFFF, pi_d_sign !== 2'b00, pi_d_unit !== 16'h0000,
             trim_e1 !== 6'd32, trim_e0 !== 6'd32, trim_d1 !== 6'd32, trim_d0 !== 6'd32,
             cal !== 1'b0, ctle2 !== 2'd2, ctle1 !== 2'd2, word_clk !== 1'b0};
   endfunction
@@ -55,7 +60,8 @@ module reset_test;
   // one bit per output that holds x or z anywhere
   function automatic bit [OUTPUTS-1:0] unknown_now();
     return {$isunknown(fault), $isunknown(ready), $isunknown(reg_rdata), $isunknown(rx_valid),
-            $isunknown(rx_data), $isunknown(pi_load), $isunknown(code_e), $isunknown(code_d),
+            $isunknown(rx_data), $isunknown(code_e), $isunknown(code_d), $isunknown(pi_e_sign),
+            $isunknown(pi_e_unit), $isunknown(pi_d_sign), $isunknown(pi_d_unit),
             $isunknown(trim_e1), $isunknown(trim_e0), $isunknown(trim_d1), $isunknown(trim_d0),
             $isunknown(cal), $isunknown(ctle2), $isunknown(ctle1), $isunknown(word_clk)};
   endfunction

@@ -17,6 +17,10 @@ module unit_cdr_loop;
   logic [5:0]         edge_override_code = '0;
   logic               phase_load = 1'b0;
   logic [5:0]         phase_load_code = '0;
+  logic [15:0]        pi_d_unit;
+  logic [1:0]         pi_d_sign;
+  logic [15:0]        pi_e_unit;
+  logic [1:0]         pi_e_sign;
   logic [5:0]         code_d;
   logic [5:0]         code_e;
   logic [21:0]        phase;
@@ -25,6 +29,12 @@ module unit_cdr_loop;
   logic               data_on_target;
   logic [5:0]         last_d;
   logic [5:0]         last_e;
+  logic [17:0]        last_lines_d;
+  logic [17:0]        last_lines_e;
+  logic [17:0]        moved_d;
+  logic [17:0]        moved_e;
+  int                 line_violations = 0;
+  int                 sign_updates = 0;
   int                 failures = 0;
   int                 checks = 0;
   int                 step_violations = 0;
@@ -48,7 +58,8 @@ module unit_cdr_loop;
       vote_down = !vote_up;
     end
 
-  // every update: each final code moves at most one step, modulo 64
+  // every update: each final code moves at most one step, modulo 64, and
+  // each interpolator changes one line at most
   always @(posedge clk) begin
     #1;
     if (rst_n) begin
@@ -58,9 +69,20 @@ module unit_cdr_loop;
         $display("FAIL step rule at update %0d: code_d %0d -> %0d, code_e %0d -> %0d", updates,
                  last_d, code_d, last_e, code_e);
       end
+      moved_d = last_lines_d ^ {pi_d_unit, pi_d_sign};
+      moved_e = last_lines_e ^ {pi_e_unit, pi_e_sign};
+      if ($countones(moved_d) > 1 || $countones(moved_e) > 1) begin
+        line_violations++;
+        $display("FAIL line rule at update %0d: data lines %h, edge lines %h changed", updates,
+                 moved_d, moved_e);
+      end
+      if (moved_d[1:0] != 2'b00) sign_updates++;
+      if (moved_e[1:0] != 2'b00) sign_updates++;
     end
     last_d = code_d;
     last_e = code_e;
+    last_lines_d = {pi_d_unit, pi_d_sign};
+    last_lines_e = {pi_e_unit, pi_e_sign};
   end
 
   task automatic check(input string name, input bit ok);
@@ -83,6 +105,8 @@ module unit_cdr_loop;
     #3500 rst_n = 1'b1;
     words(2);
     check($sformatf("reset codes: edge %0d, data %0d", code_e, code_d), code_e == 16 && code_d == 0);
+    check($sformatf("reset lines: data %h %b, edge %h %b", pi_d_unit, pi_d_sign, pi_e_unit, pi_e_sign),
+          pi_d_unit == 16'h0000 && pi_d_sign == 2'b00 && pi_e_unit == 16'hFFFF && pi_e_sign == 2'b10);
 
     // large data offset change walks one step per word
     data_offset = 6'sd20;
@@ -140,6 +164,29 @@ module unit_cdr_loop;
     ki = 8'd255;
     words(600);
     check($sformatf("frequency saturates at 65535: %0d", freq), freq == 18'sd65535);
+
+    // at full slew a quadrant boundary costs one word and holds the loop for it
+    begin
+      int         waited;
+      int         holds;
+      logic [5:0] lag;
+      waited = 0;
+      while (code_e != 6'd17 && waited < 100) begin
+        words(1);
+        waited++;
+      end
+      holds = 0;
+      lag = 0;
+      for (int n = 0; n < 34; n++) begin
+        words(1);
+        if (!tracking) holds++;
+        if (6'(code_e - 6'd16 - code_d) > lag) lag = 6'(code_e - 6'd16 - code_d);
+      end
+      check($sformatf("full slew from 17: code_e %0d after 34 words, %0d held words", code_e, holds),
+            code_e == 6'd49 && holds == 2);
+      check($sformatf("data code at most one code behind the edge code at full slew: %0d", lag),
+            lag <= 1);
+    end
     kp = 8'd64;
     ki = 8'd32;
     vote_up = 1'b0;
@@ -203,6 +250,39 @@ module unit_cdr_loop;
           code_e - phase_load_code <= 6'd2);
     vote_up = 1'b0;
 
+    // phase load 34 codes away while the data code is two codes short of its target
+    // Walked independently, the edge code would go down and the data code up.
+    begin
+      int         waited;
+      int         opposite;
+      logic [5:0] last_code_d;
+      logic [5:0] last_code_e;
+      words(4);
+      data_offset = -6'sd3;
+      waited = 0;
+      while (code_d != code_e - 6'd17 && waited < 10) begin
+        words(1);
+        waited++;
+      end
+      phase_load_code = code_e + 6'd34;
+      phase_load = 1'b1;
+      opposite = 0;
+      for (int n = 0; n < 40; n++) begin
+        last_code_d = code_d;
+        last_code_e = code_e;
+        words(1);
+        phase_load = 1'b0;
+        if ((code_d == last_code_d + 6'd1 && code_e == last_code_e - 6'd1)
+            || (code_d == last_code_d - 6'd1 && code_e == last_code_e + 6'd1)) opposite++;
+      end
+      check($sformatf("phase load during a data walk: %0d opposite steps, code_d %0d, code_e %0d",
+                      opposite, code_d, code_e),
+            waited < 10 && opposite == 0 && code_e == phase_load_code && code_d == code_e - 6'd19
+            && data_on_target);
+      data_offset = '0;
+      words(10);
+    end
+
     // edge override holds the loop
     edge_override_code = code_e - 6'd10;
     edge_override = 1'b1;
@@ -217,6 +297,10 @@ module unit_cdr_loop;
 
     check($sformatf("step rule held over %0d updates", updates), step_violations == 0);
     if (step_violations != 0) failures++;
+    check($sformatf("line rule held over %0d updates, %0d sign updates", updates, sign_updates),
+          line_violations == 0 && sign_updates > 0);
+    check($sformatf("encoder assertions: data %0d, edge %0d violations", dut.u_data.violations,
+                    dut.u_edge.violations), dut.u_data.violations == 0 && dut.u_edge.violations == 0);
     $display("unit_cdr_loop: checks = %0d", checks);
     $display("unit_cdr_loop: failures = %0d", failures);
     if (failures != 0) $fatal(1, "unit_cdr_loop failed");

@@ -17,9 +17,12 @@ module unit_rx_logic;
   logic [5:0]  trim_d1;
   logic [5:0]  trim_e0;
   logic [5:0]  trim_e1;
+  logic [15:0] pi_d_unit;
+  logic [1:0]  pi_d_sign;
+  logic [15:0] pi_e_unit;
+  logic [1:0]  pi_e_sign;
   logic [5:0]  code_d;
   logic [5:0]  code_e;
-  logic        pi_load;
   logic [31:0] rx_data;
   logic        rx_valid;
   logic [5:0]  reg_addr = '0;
@@ -60,9 +63,11 @@ module unit_rx_logic;
   logic [31:0] noise_state = 32'h1234_5678;
   int          unwrapped_d;
   int          unwrapped_e;
-  logic [5:0]  applied_d;
-  logic [5:0]  applied_e;
+  int          applied_d;
+  int          applied_e;
   bit          edge_previous [2];
+  logic [17:0] table_lines [64];        // {t15..t0, si, sq} of each code in its own quadrant
+  int          code_of [0:262143];      // code of each line state, -1 when none
 
   // seeded generator, uniform in [0, 1)
   function automatic real uniform();
@@ -97,14 +102,99 @@ module unit_rx_logic;
     return offset_mv[slicer] - STEP_MV * (real'(trim) - 32.0) + 4.0 * (uniform() - 0.5) > 0.0;
   endfunction
 
-  // take codes while load is high
-  always @(posedge c4)
-    if (pi_load) begin
-      unwrapped_d += int'($signed(code_d - applied_d));
-      unwrapped_e += int'($signed(code_e - applied_e));
-      applied_d = code_d;
-      applied_e = code_e;
+  // build the lines of every code from the quadrant rule
+  // At codes 0, 16, 32 and 48 one pair is empty, so both values of its sign
+  // stand for the code.
+  task automatic build_table();
+    for (int i = 0; i < 262144; i++) code_of[i] = -1;
+    for (int c = 0; c < 64; c++) begin
+      int q;
+      int n;
+      q = c / 16;
+      n = (q % 2 == 0) ? c % 16 : 16 - c % 16;
+      table_lines[c] = '0;
+      for (int k = 0; k < n; k++) table_lines[c][2 + k] = 1'b1;
+      table_lines[c][1] = (q == 1 || q == 2);
+      table_lines[c][0] = (q == 2 || q == 3);
+      code_of[table_lines[c]] = c;
+      if (n == 16) code_of[table_lines[c] ^ 18'b10] = c;
+      if (n == 0)  code_of[table_lines[c] ^ 18'b01] = c;
     end
+  endtask
+
+  // code of a line state, -1 when none
+  // Icarus 13 misjudges system functions of an expression here, so the key is a variable.
+  function automatic int decode(input logic [17:0] key);
+    if ($isunknown(key)) return -1;
+    return code_of[key];
+  endfunction
+
+  // signed short-way distance from one code to another, -31..32
+  function automatic int short_distance(input int from, input int to);
+    int d;
+    d = ((to - from) % 64 + 64) % 64;
+    return (d <= 32) ? d : d - 64;
+  endfunction
+
+  // follow the codes that the lines stand for
+  always @(posedge c4) begin
+    int now_d;
+    int now_e;
+    #1;
+    now_d = decode({pi_d_unit, pi_d_sign});
+    now_e = decode({pi_e_unit, pi_e_sign});
+    if (now_d >= 0) begin
+      unwrapped_d += short_distance(applied_d, now_d);
+      applied_d = now_d;
+    end
+    if (now_e >= 0) begin
+      unwrapped_e += short_distance(applied_e, now_e);
+      applied_e = now_e;
+    end
+  end
+
+  // tracking figures
+
+  bit          tracking_on = 1'b0;
+  longint      tracking_samples;
+  real         edge_sum;
+  real         edge_square_sum;
+  real         edge_low;
+  real         edge_high;
+  real         data_low;
+  real         data_high;
+  int          clamped;
+
+  // count the words whose phase step meets the one-code clamp
+  always @(negedge word_clk)
+    if (tracking_on && dut.u_loop.tracking
+        && (dut.u_loop.step_sum > 20'sd65536 || dut.u_loop.step_sum < -20'sd65536)) clamped++;
+
+  // take the sampling errors of the first bit of each c4 cycle, without noise
+  // The edge clock belongs on a crossing and the data clock half a UI after it.
+  task automatic record_tracking(input real sj);
+    real edge_position;
+    real data_position;
+    real edge_error;
+    real data_error;
+    edge_position = real'(sample) * (1.0 + ppm * 1.0e-6) + real'(unwrapped_e) / 32.0 - sj;
+    data_position = real'(sample) * (1.0 + ppm * 1.0e-6) + real'(unwrapped_d) / 32.0 + skew_data - sj;
+    edge_error = 32.0 * (edge_position - $floor(edge_position + 0.5));
+    data_error = 32.0 * (data_position - $floor(data_position) - 0.5);
+    if (tracking_samples == 0) begin
+      edge_low  = edge_error;
+      edge_high = edge_error;
+      data_low  = data_error;
+      data_high = data_error;
+    end
+    tracking_samples++;
+    edge_sum        += edge_error;
+    edge_square_sum += edge_error * edge_error;
+    if (edge_error < edge_low)  edge_low  = edge_error;
+    if (edge_error > edge_high) edge_high = edge_error;
+    if (data_error < data_low)  data_low  = data_error;
+    if (data_error > data_high) data_high = data_error;
+  endtask
 
   // launch the lines after each rising edge of c4
   always @(posedge c4) begin
@@ -120,6 +210,7 @@ module unit_rx_logic;
     // Take the jitter once per c4 cycle, because 8 UI is a small part of its period.
     sj = (sj_amplitude == 0.0) ? 0.0
          : sj_amplitude * $sin(2.0 * 3.14159265358979 * 4.0e6 * real'(sample) * UI_PS * 1.0e-12);
+    if (tracking_on) record_tracking(sj);
     for (int i = 0; i < 8; i++) begin
       position = real'(sample + longint'(i)) * (1.0 + ppm * 1.0e-6) + real'(unwrapped_d) / 32.0
                  + skew_data - sj + 0.04 * (uniform() - 0.5);
@@ -146,16 +237,17 @@ module unit_rx_logic;
 
   // rule monitors
 
-  int          pass_phase = 0;
   logic        word_clk_before = 1'b0;
-  logic [5:0]  code_d_before;
-  logic [5:0]  code_e_before;
-  bit          changed_this_pass = 1'b0;
+  logic [17:0] lines_d_before;
+  logic [17:0] lines_e_before;
+  logic [5:0]  target_d_before;
+  logic [5:0]  target_e_before;
   int          s1_violations = 0;
   int          s5_violations = 0;
   int          s3_violations = 0;
+  int          updates = 0;
   int          code_changes = 0;
-  int          loads = 0;
+  int          sign_changes = 0;
   longint      word_count = 0;
   longint      last_change_word = 0;
   logic        cal_before = 1'b0;
@@ -163,43 +255,71 @@ module unit_rx_logic;
   logic        measuring_before = 1'b0;
   bit          monitor = 1'b0;
 
-  function automatic bit one_step(input logic [5:0] old_code, input logic [5:0] new_code);
-    logic [5:0] change;
-    change = new_code - old_code;
-    return change == 6'd0 || change == 6'd1 || change == 6'd63;
-  endfunction
+  task automatic s1_fail(input string text);
+    s1_violations++;
+    if (s1_violations < 5) $display("FAIL S1: %s at %0t", text, $time);
+  endtask
+
+  // judge one interpolator's line change
+  // Lines may change only at the rise of the word clock, one line at a time,
+  // and a sign only while its pair is empty and the target lies beyond.
+  task automatic judge_lines(input string name, input logic [17:0] now, input logic [17:0] old,
+                             input logic [5:0] code, input logic [5:0] target, input bit update);
+    logic [17:0] moved;
+    int          old_code;
+    int          new_code;
+    int          beyond;
+    int          step;
+    moved    = now ^ old;
+    old_code = decode(old);
+    new_code = decode(now);
+    if (new_code < 0) s1_fail($sformatf("%s lines %b stand for no code", name, now));
+    if (new_code != int'(code)) s1_fail($sformatf("%s code output %0d, lines %0d", name, code, new_code));
+    if (moved == '0) return;
+    if (!update) s1_fail($sformatf("%s lines changed away from the rise of the word clock", name));
+    if ($countones(moved) > 1) s1_fail($sformatf("%s changed %0d lines, code %0d to %0d", name,
+                                                 $countones(moved), old_code, new_code));
+    if (moved[1] && (old[17:2] != 16'hFFFF || now[17:2] != 16'hFFFF))
+      s1_fail($sformatf("%s si changed with units on I, code %0d to %0d", name, old_code, new_code));
+    if (moved[0] && (old[17:2] != 16'h0000 || now[17:2] != 16'h0000))
+      s1_fail($sformatf("%s sq changed with units on Q, code %0d to %0d", name, old_code, new_code));
+    if (moved[1:0] != 2'b00) begin
+      sign_changes++;
+      beyond = (old_code + ((short_distance(old_code, int'(target)) > 0) ? 1 : -1) + 64) % 64;
+      if (old_code < 0 || int'(target) == old_code || (moved[1] && now[1] != table_lines[beyond][1])
+          || (moved[0] && now[0] != table_lines[beyond][0]))
+        s1_fail($sformatf("%s sign %b at code %0d with target %0d", name, now[1:0], old_code, target));
+    end
+    if (new_code != old_code) begin
+      code_changes++;
+      step = short_distance(old_code, new_code);
+      if (old_code < 0 || new_code < 0 || (step != 1 && step != -1)) begin
+        s5_violations++;
+        if (s5_violations < 5)
+          $display("FAIL S5: %s code %0d -> %0d at %0t", name, old_code, new_code, $time);
+      end
+    end
+  endtask
+
+  // take the targets that the next update uses
+  always @(negedge c4) begin
+    target_d_before = dut.u_loop.u_data.target;
+    target_e_before = dut.u_loop.u_edge.target;
+  end
 
   // S1 and S5 at every c4 edge
   always @(posedge c4) begin
+    bit update;
     #1;
-    if (word_clk_before && !word_clk) pass_phase = 0;
-    else pass_phase = (pass_phase + 1) % 4;
+    update = !word_clk_before && word_clk;
     if (monitor) begin
-      if (code_d !== code_d_before || code_e !== code_e_before) begin
-        code_changes++;
-        if (pass_phase != 0) begin
-          s1_violations++;
-          if (s1_violations < 5) $display("FAIL S1: code changed in phase %0d at %0t", pass_phase, $time);
-        end
-        if (!one_step(code_d_before, code_d) || !one_step(code_e_before, code_e)) begin
-          s5_violations++;
-          if (s5_violations < 5)
-            $display("FAIL S5: code_d %0d -> %0d, code_e %0d -> %0d at %0t", code_d_before, code_d,
-                     code_e_before, code_e, $time);
-        end
-      end
-      if (pass_phase == 0) changed_this_pass = (code_d !== code_d_before || code_e !== code_e_before);
-      if (pi_load) loads++;
-      if (pi_load !== ((pass_phase == 1) && changed_this_pass)) begin
-        s1_violations++;
-        if (s1_violations < 5)
-          $display("FAIL S1: load %0d in phase %0d, codes changed %0d at %0t", pi_load, pass_phase,
-                   changed_this_pass, $time);
-      end
+      if (update) updates++;
+      judge_lines("data", {pi_d_unit, pi_d_sign}, lines_d_before, code_d, target_d_before, update);
+      judge_lines("edge", {pi_e_unit, pi_e_sign}, lines_e_before, code_e, target_e_before, update);
     end
     word_clk_before = word_clk;
-    code_d_before   = code_d;
-    code_e_before   = code_e;
+    lines_d_before  = {pi_d_unit, pi_d_sign};
+    lines_e_before  = {pi_e_unit, pi_e_sign};
   end
 
   // print bring-up steps
@@ -263,13 +383,17 @@ module unit_rx_logic;
   task automatic start_lane(input real lane_ppm, input real amplitude);
     ppm          = lane_ppm;
     sj_amplitude = amplitude;
-    unwrapped_d  = 0;
-    unwrapped_e  = 16;
-    applied_d    = 6'd0;
-    applied_e    = 6'd16;
     monitor      = 1'b0;
     #1000 rst_n = 1'b0;
-    #20000 rst_n = 1'b1;
+
+    // start the lane at the reset codes
+    // The lines jump to the start codes at reset, which the lane does not follow.
+    #3;
+    unwrapped_d = 0;
+    unwrapped_e = 16;
+    applied_d   = 0;
+    applied_e   = 16;
+    #19997 rst_n = 1'b1;
     repeat (4) @(posedge word_clk);
     last_change_word = word_count;
     monitor = 1'b1;
@@ -282,6 +406,53 @@ module unit_rx_logic;
       @(posedge word_clk);
       waited++;
     end
+  endtask
+
+  // count errors and sampling errors over a number of words at lock
+  // The data point must stay inside the eye less the lane's noise of
+  // 0.02 UI, and the loop may wait only for sign updates, never at the clamp.
+  // The first word may still wait for a sign update made before the window.
+  task automatic tracking_window(input int count, output logic [31:0] errors);
+    int         edge_signs;
+    int         data_signs;
+    int         held;
+    logic [1:0] edge_sign;
+    logic [1:0] data_sign;
+    real        room;
+    reg_write_word(6'h0B, 0);
+    tracking_samples = 0;
+    edge_sum         = 0.0;
+    edge_square_sum  = 0.0;
+    edge_signs       = 0;
+    data_signs       = 0;
+    held             = 0;
+    clamped          = 0;
+    edge_sign        = pi_e_sign;
+    data_sign        = pi_d_sign;
+    tracking_on      = 1'b1;
+    for (int n = 0; n < count; n++) begin
+      @(posedge word_clk);
+      #3;
+      if (!dut.u_loop.tracking) held++;
+      if (pi_e_sign != edge_sign) edge_signs++;
+      if (pi_d_sign != data_sign) data_signs++;
+      edge_sign = pi_e_sign;
+      data_sign = pi_d_sign;
+    end
+    tracking_on = 1'b0;
+    reg_read_word(6'h0B, errors);
+    room = 32.0 * (eye_half(int'({ctle1, ctle2})) - 0.02);
+    $display("unit_rx_logic: tracking over %0d words: %0d errors, edge error mean %.2f, rms %.2f, min %.2f, max %.2f codes",
+             count, errors, edge_sum / real'(tracking_samples),
+             $sqrt(edge_square_sum / real'(tracking_samples)), edge_low, edge_high);
+    $display("unit_rx_logic: data point from the eye centre %.2f to %.2f codes, eye half-opening %.2f codes",
+             data_low, data_high, 32.0 * eye_half(int'({ctle1, ctle2})));
+    $display("unit_rx_logic: sign updates edge %0d, data %0d, words with the loop held %0d, at the step clamp %0d",
+             edge_signs, data_signs, held, clamped);
+    check($sformatf("data point %.2f to %.2f codes, inside %.2f", data_low, data_high, room),
+          tracking_samples >= 4 * longint'(count) - 4 && data_low > -room && data_high < room);
+    check($sformatf("loop held %0d words for %0d edge sign updates, %0d words at the clamp", held,
+                    edge_signs, clamped), held <= edge_signs + 1 && clamped == 0);
   endtask
 
   function automatic int signed6(input logic [5:0] value);
@@ -305,6 +476,7 @@ module unit_rx_logic;
     int          clean;
 
     $display("unit_rx_logic: start");
+    build_table();
 
     // full bring-up with frequency offset and jitter
     $display("unit_rx_logic: case full search, +200 ppm, 0.3 UIpp at 4 MHz");
@@ -343,9 +515,7 @@ module unit_rx_logic;
       check($sformatf("slicer %0d trim %0d, expected %0d within 1", s, trims[8*s +: 6], expected_trim),
             int'(trims[8*s +: 6]) - expected_trim <= 1 && expected_trim - int'(trims[8*s +: 6]) <= 1);
     end
-    reg_write_word(6'h0B, 0);
-    repeat (2000) @(posedge word_clk);
-    reg_read_word(6'h0B, count);
+    tracking_window(2000, count);
     check($sformatf("errors over 2000 words after bring-up: %0d", count), count == 0);
 
     // slicer beyond the trim range, one pair
@@ -383,6 +553,8 @@ module unit_rx_logic;
     $display("unit_rx_logic: state %0d, ready %0d, fault %0d, words %0d", status[3:0], ready, fault,
              words);
     check("ready with the search skipped", ready && !fault);
+    tracking_window(2000, count);
+    check($sformatf("errors over 2000 words after bring-up: %0d", count), count == 0);
 
     // lock from start codes around the circle
     $display("unit_rx_logic: lock from start codes, -200 ppm, 0.3 UIpp at 4 MHz");
@@ -421,8 +593,12 @@ module unit_rx_logic;
           trims[5:0] >= 6'd40 && trims[5:0] <= 6'd42 && trims[13:8] >= 6'd25 && trims[13:8] <= 6'd28);
     swapped = 1'b0;
 
-    check($sformatf("S1 load protocol: %0d violations, %0d code changes, %0d loads", s1_violations,
-                    code_changes, loads), s1_violations == 0 && code_changes > 0);
+    check($sformatf("S1 line rules: %0d violations over %0d updates, %0d code changes, %0d sign changes",
+                    s1_violations, updates, code_changes, sign_changes),
+          s1_violations == 0 && code_changes > 0 && sign_changes > 0);
+    check($sformatf("encoder assertions: data %0d, edge %0d violations", dut.u_loop.u_data.violations,
+                    dut.u_loop.u_edge.violations),
+          dut.u_loop.u_data.violations == 0 && dut.u_loop.u_edge.violations == 0);
     check($sformatf("S5 one step per update: %0d violations", s5_violations), s5_violations == 0);
     check($sformatf("S3 five tau before measuring: %0d violations", s3_violations), s3_violations == 0);
     $display("unit_rx_logic: checks = %0d", checks);
