@@ -2,6 +2,7 @@
 """Interpolator phase sweep"""
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pi_code
 import spicerun
 
 BENCH = Path(__file__).resolve().parent / "pi_phase.sp"
@@ -16,6 +18,7 @@ PERIOD = 125e-12
 I_RISE = 10e-12
 CODES = 64
 SUPPLY_STEP = 0.01
+LINE_EDGE = 20e-12
 
 
 def circuit_text():
@@ -27,35 +30,60 @@ def circuit_text():
 
 
 def change_time(start, hold, code):
-    """Code changes follow the output phase, so each one is taken by the register the
-    same time after it arrives, and the measured edge never sits at a window boundary."""
+    """Updates follow the output phase, so each one arrives at the same point of the
+    output period and the measured edge never sits at a window boundary."""
     return start + code * hold + code * PERIOD / CODES
 
 
-def code_sources(start, hold, vdd):
-    """Code sources that count up one code per hold time."""
+def sweep_updates(start, hold):
+    """Times and line states that count up one code per hold time.
+
+    A quadrant boundary takes two updates, the second one period after the first.
+    """
+    updates = [(0.0, pi_code.lines_of(0))]
+    for code in range(1, CODES):
+        for index, state in enumerate(pi_code.walk(code - 1, code)[1:]):
+            updates.append((change_time(start, hold, code) + index * PERIOD, state))
+    return updates
+
+
+def line_sources(updates, high, suffix=""):
+    """PWL sources of the 18 lines from (time, state) updates, each change a ramp of
+    LINE_EDGE. A line may change again as soon as its last ramp ends."""
+    names = pi_code.LINE_NAMES
+    levels = dict(zip(names, pi_code.levels(updates[0][1], 1)))
+    points = {name: [(0.0, levels[name])] for name in names}
+    for time, state in updates[1:]:
+        for name, level in zip(names, pi_code.levels(state, 1)):
+            if level == levels[name]:
+                continue
+            last = points[name][-1][0]
+            if time < last - 1e-15:
+                raise ValueError(f"line {name} changes at {time:.4e} before its last ramp ends")
+            if time > last + 1e-15:
+                points[name].append((time, levels[name]))
+            points[name].append((time + LINE_EDGE, level))
+            levels[name] = level
     lines = []
-    for bit in range(6):
-        points = []
-        level = 0
-        for code in range(CODES):
-            value = (code >> bit) & 1
-            if code == 0:
-                points.append(f"0 {vdd * value:g}")
-            elif value != level:
-                time = change_time(start, hold, code)
-                points.append(f"{time:.4e} {vdd * level:g} {time + 10e-12:.4e} {vdd * value:g}")
-            level = value
-        lines.append(f"Vc{bit} c{bit} 0 pwl({' '.join(points)})")
-    return "\n".join(lines)
+    for name in names:
+        body = " ".join(f"{time:.5e} {high * level:.6g}" for time, level in points[name])
+        lines.append(f"V{name}{suffix} {name}{suffix}s 0 pwl({body})")
+    return lines
+
+
+def replace_line_sources(text, sources):
+    """Put PWL line sources in place of the static ones of the deck."""
+    pattern = re.compile(r"^V(t\d+|si|sq) \S+ 0 \{.*\}$", re.M)
+    if len(pattern.findall(text)) != len(pi_code.LINE_NAMES):
+        raise RuntimeError("the deck does not hold one static source for each line")
+    by_name = {line.split()[0]: line for line in sources}
+    return pattern.sub(lambda match: by_name[match.group(0).split()[0]], text)
 
 
 def sweep_deck(start, hold, step, vdd):
-    text = circuit_text()
-    head, tail = text.split("* Code and load")
-    static, rest = tail.split("Vload", 1)
+    text = replace_line_sources(circuit_text(), line_sources(sweep_updates(start, hold), vdd))
     stop = change_time(start, hold, CODES) + PERIOD
-    return (f"{head}* Code and load\n{code_sources(start, hold, vdd)}\nVload{rest}"
+    return (f"{text}"
             f".meas tran ipi avg i(Vpi) from={start - 2 * PERIOD:.4e} to={start:.4e}\n"
             f".meas tran ibuf avg i(Vbuf) from={start - 2 * PERIOD:.4e} to={start:.4e}\n"
             f".control\ntran 1p {stop:.4e} 0 {step}\nwrdata sweep.txt v(clk) v(clkb)\n.endc\n.end\n")
@@ -118,6 +146,80 @@ def unwrap(delays):
         step = (value - out[-1] + PERIOD / 2) % PERIOD - PERIOD / 2
         out.append(out[-1] + step)
     return np.array(out)
+
+
+def folded(value):
+    """A time difference folded into half a period each way."""
+    return (value + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def outside(value, low, high):
+    """Distance of a value outside the range between low and high, zero within."""
+    low, high = min(low, high), max(low, high)
+    return max(0.0, low - value, value - high)
+
+
+def update_figures(rises, falls, start, stop):
+    """Phase step and transient of a clock around one update at start, the next at stop.
+
+    For rising and falling edges apart, the phase before is that of the last edge
+    before start and the phase after that of the last edge before stop. The
+    excursion is the largest distance of an edge in between outside the range of
+    those two phases. The period error is the largest distance of a period, from
+    the last edge before start on, outside one clock period plus the range
+    between zero and the step, and a period off by more than half a clock period
+    counts as a lost or extra cycle. The shortest pulse is the shortest high or
+    low time that ends after start.
+    """
+    result = {"excursion": 0.0, "period_error": 0.0, "bad_cycles": 0}
+    for sense, edges in (("rise", rises), ("fall", falls)):
+        edges = np.asarray(edges)
+        earlier = edges[edges < start]
+        inside = edges[(edges >= start) & (edges < stop)]
+        if len(earlier) == 0 or len(inside) < 2:
+            raise RuntimeError(f"too few clock edges around the update at {start:.4e}")
+        before = phase_delay(earlier[-1])
+        after = before + folded(phase_delay(inside[-1]) - before)
+        shifts = [before + folded(phase_delay(edge) - before) for edge in inside]
+        periods = np.diff(np.append(earlier[-1], inside)) - PERIOD
+        result["excursion"] = max(result["excursion"],
+                                  max(outside(shift, before, after) for shift in shifts))
+        result["period_error"] = max(result["period_error"],
+                                     max(outside(period, 0.0, after - before) for period in periods))
+        if sense == "rise":
+            result["step"] = after - before
+            result["bad_cycles"] = int(np.sum(np.abs(periods) > PERIOD / 2))
+    result["min_pulse"] = shortest_pulse(rises, falls, start, stop)
+    return result
+
+
+def shortest_pulse(rises, falls, start, stop):
+    """Shortest high or low time that ends between start and stop."""
+    edges = sorted([(edge, 1) for edge in rises] + [(edge, 0) for edge in falls])
+    widths = [later[0] - earlier[0] for earlier, later in zip(edges, edges[1:])
+              if start <= later[0] < stop]
+    if not widths:
+        raise RuntimeError(f"no clock pulse ends between {start:.4e} and {stop:.4e}")
+    for earlier, later in zip(edges, edges[1:]):
+        if earlier[1] == later[1]:
+            raise RuntimeError(f"two clock edges of one sense in a row at {later[0]:.4e}")
+    return min(widths)
+
+
+def divider_slips(rises, start, stop, ratio=4):
+    """Phase slips of a divided clock between start and stop.
+
+    Each rising edge is placed in whole clock periods after the first one,
+    modulo ratio, and a slip is a rising edge whose place differs from that of
+    the edge before it.
+    """
+    rises = np.asarray(rises)
+    if not np.any(rises < start):
+        raise RuntimeError(f"the divided clock has not risen by {start:.4e}")
+    places = np.round((rises - rises[0]) / PERIOD) % ratio
+    ends = rises[1:]
+    moved = (places[1:] != places[:-1]) & (ends >= start) & (ends < stop)
+    return int(np.sum(moved))
 
 
 def figures(clk_delay, duty_errors):

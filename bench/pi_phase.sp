@@ -3,12 +3,10 @@ Interpolator and clock buffer at one code
 .param code=37
 .param per=125p
 .param vddcv={vdd}
-.param cbit0={vdd*(floor(code/1)-2*floor(code/2))}
-.param cbit1={vdd*(floor(code/2)-2*floor(code/4))}
-.param cbit2={vdd*(floor(code/4)-2*floor(code/8))}
-.param cbit3={vdd*(floor(code/8)-2*floor(code/16))}
-.param cbit4={vdd*(floor(code/16)-2*floor(code/32))}
-.param cbit5={vdd*(floor(code/32)-2*floor(code/64))}
+.param quadrant={floor(code/16)}
+.param units={code-16*quadrant+(quadrant-2*floor(quadrant/2))*(16-2*(code-16*quadrant))}
+.param sign_i={min(quadrant,1)-floor(quadrant/3)}
+.param sign_q={floor(quadrant/2)}
 
 * Supplies and bias
 * The bias current follows 1/rscale as the bias generator's does.
@@ -30,17 +28,65 @@ Rq qsrc qp 50
 Rib ibsrc in 50
 Rqb qbsrc qn 50
 
-* Code and load
-Vc5 c5 0 {cbit5}
-Vc4 c4 0 {cbit4}
-Vc3 c3 0 {cbit3}
-Vc2 c2 0 {cbit2}
-Vc1 c1 0 {cbit1}
-Vc0 c0 0 {cbit0}
-Vload load 0 {vdd}
+* Unit and sign lines
+* Each line is driven through 1 kohm as from a register of the logic.
+Vt15 t15s 0 {vddcv*min(1,max(0,units-15))}
+Vt14 t14s 0 {vddcv*min(1,max(0,units-14))}
+Vt13 t13s 0 {vddcv*min(1,max(0,units-13))}
+Vt12 t12s 0 {vddcv*min(1,max(0,units-12))}
+Vt11 t11s 0 {vddcv*min(1,max(0,units-11))}
+Vt10 t10s 0 {vddcv*min(1,max(0,units-10))}
+Vt9 t9s 0 {vddcv*min(1,max(0,units-9))}
+Vt8 t8s 0 {vddcv*min(1,max(0,units-8))}
+Vt7 t7s 0 {vddcv*min(1,max(0,units-7))}
+Vt6 t6s 0 {vddcv*min(1,max(0,units-6))}
+Vt5 t5s 0 {vddcv*min(1,max(0,units-5))}
+Vt4 t4s 0 {vddcv*min(1,max(0,units-4))}
+Vt3 t3s 0 {vddcv*min(1,max(0,units-3))}
+Vt2 t2s 0 {vddcv*min(1,max(0,units-2))}
+Vt1 t1s 0 {vddcv*min(1,max(0,units-1))}
+Vt0 t0s 0 {vddcv*min(1,max(0,units-0))}
+Vsi sis 0 {vddcv*sign_i}
+Vsq sqs 0 {vddcv*sign_q}
+Rt15 t15s t15 1k
+Rt14 t14s t14 1k
+Rt13 t13s t13 1k
+Rt12 t12s t12 1k
+Rt11 t11s t11 1k
+Rt10 t10s t10 1k
+Rt9 t9s t9 1k
+Rt8 t8s t8 1k
+Rt7 t7s t7 1k
+Rt6 t6s t6 1k
+Rt5 t5s t5 1k
+Rt4 t4s t4 1k
+Rt3 t3s t3 1k
+Rt2 t2s t2 1k
+Rt1 t1s t1 1k
+Rt0 t0s t0 1k
+Rsi sis si 1k
+Rsq sqs sq 1k
+Cw_t15 t15 0 {0.15f*wire}
+Cw_t14 t14 0 {0.15f*wire}
+Cw_t13 t13 0 {0.15f*wire}
+Cw_t12 t12 0 {0.15f*wire}
+Cw_t11 t11 0 {0.15f*wire}
+Cw_t10 t10 0 {0.15f*wire}
+Cw_t9 t9 0 {0.15f*wire}
+Cw_t8 t8 0 {0.15f*wire}
+Cw_t7 t7 0 {0.15f*wire}
+Cw_t6 t6 0 {0.15f*wire}
+Cw_t5 t5 0 {0.15f*wire}
+Cw_t4 t4 0 {0.15f*wire}
+Cw_t3 t3 0 {0.15f*wire}
+Cw_t2 t2 0 {0.15f*wire}
+Cw_t1 t1 0 {0.15f*wire}
+Cw_t0 t0 0 {0.15f*wire}
+Cw_si si 0 {0.15f*wire}
+Cw_sq sq 0 {0.15f*wire}
 
 * Interpolator and buffer
-Xpi ip in qp qn c5 c4 c3 c2 c1 c0 load outp outn nb vddpi 0 pi
+Xpi ip in qp qn t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 si sq outp outn nb vddpi 0 pi
 Xbuf outp outn clk clkb dclk dclkb vddbuf 0 clk_buf
 
 * Slicer clock loads
@@ -61,7 +107,7 @@ Cdclkb dclkb 0 6f
 .tran 1p 1.45n 0 1p
 
 * Delay from the I phase
-* Three windows show how quickly the register takes the code after the operating point.
+* Three windows show how quickly the phase settles after the operating point.
 .meas tran rise_a when v(clk)={vdd/2} rise=1 td=0.45n
 .meas tran rise_b when v(clk)={vdd/2} rise=1 td=0.7n
 .meas tran rise_c when v(clk)={vdd/2} rise=1 td=1.2n

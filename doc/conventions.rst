@@ -20,7 +20,8 @@ Netlists
   output ports they drive. The outputs of ``trim_dac``, ``retime`` and
   ``clkdiv``'s ``c2`` are loaded in ``spice/lane.sp``, and the lines and
   ``c4`` that leave the lane are loaded by the bench with the logic's
-  input load.
+  input load. The interpolator lines that enter the lane are driven and
+  loaded by the bench as register outputs of the logic.
 - Every input-pair device takes ``delvtrand`` from a subcircuit parameter
   (``dvp``, ``dvn`` and so on) whose default is zero. The lane bench draws
   these with a seeded generator at 12 mV sigma. In the ASAP7 cards a
@@ -38,9 +39,9 @@ vddd      strongarm, trim_dac, retime, demux4                         vdd
 vss       every block                                                 0
 ========  ==========================================================  =========
 
-Control inputs (CTLE codes, ``cal``, trim bits, interpolator codes and
-``load``) are CMOS levels of the receiving block's supply. Bit 0 is the
-least significant.
+Control inputs (CTLE codes, ``cal``, trim bits and interpolator lines)
+are CMOS levels of the receiving block's supply. Bit 0 is the least
+significant.
 
 Bias
 ----
@@ -71,6 +72,50 @@ measures. The edge code is the data code plus 16.
 by 4 (``c4``, 2 GHz). ``retime`` moves an edge slicer's decision onto the
 data clock: E0's retime uses the rising edge of the divider driver and
 E1's the falling edge, which leaves each slicer at least 1.5 UI to decide.
+
+Interpolator control
+--------------------
+
+Each interpolator takes 16 unit lines (``t15`` to ``t0``) and two sign
+lines (``si`` and ``sq``) straight from registers in the logic. A high
+unit line ``tk`` steers unit k (50 uA) to the Q pair and a low one to the
+I pair, and the interpolator makes each complement with its own
+inverter. A high ``si`` makes the I pair negative, and a high ``sq`` the
+Q pair.
+
+Code c = 16q + f (quadrant q from 0 to 3, f from 0 to 15) puts n units on
+the Q pair, with n = f in quadrants 0 and 2 and n = 16 - f in quadrants 1
+and 3. The unit lines are a thermometer of n from ``t0`` up, so ``tk`` is
+high for k < n. ``si`` is high in quadrants 1 and 2, and ``sq`` in
+quadrants 2 and 3. The codes at the quadrant ends are these.
+
+=====  ==========  ======  ======
+Code   Units on Q  ``si``  ``sq``
+=====  ==========  ======  ======
+0      0           0       0
+15     15          0       0
+16     16          1       0
+31     1           1       0
+32     0           1       1
+47     15          1       1
+48     16          0       1
+63     1           0       1
+=====  ==========  ======  ======
+
+The interpolator has no register of its own, and a line acts as soon as
+it arrives. The logic keeps these rules on every update, one update per
+word clock at most:
+
+- An update changes at most one of the 18 lines.
+- A sign line changes only while its pair carries no units before and
+  after the update. The I pair carries none at codes 16 and 48, and the
+  Q pair none at codes 0 and 32.
+- The code moves at most one step per update.
+
+A step across a quadrant boundary therefore takes two updates. Going up,
+the unit moves first and the sign follows, and going down the sign
+changes first. ``bench/pi_code.py`` holds this map and the walk from one
+code to another, and the benches drive the lines with it.
 
 Line order and latency
 ----------------------

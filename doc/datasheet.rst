@@ -23,17 +23,20 @@ Two phase interpolators of 64 codes per 8 GHz period make ``clk_d`` and
 retimed onto the data clock, and four 1:4 demultiplexers bring every
 stream to 2 GHz.
 
-You load a code into an interpolator by setting its six code bits and
-raising ``load``. The interpolator synchronises ``load`` to its own clock
-and takes all six bits on one edge in the quiet half of its output, so a
-code never changes while the bits settle. A code step moves exactly one
-unit of tail current, and a pair changes sign only while it carries no
-current.
+You set the phase of each interpolator with 16 unit lines and two sign
+lines, which come straight from registers in the logic. A code is one
+state of the 18 lines, and a line acts as soon as it arrives, because the
+interpolator has no register of its own. The logic therefore changes one
+line per update, under the rules and with the map from code to lines
+given in "Block conventions", section "Interpolator control". A code step
+then moves exactly one unit of tail current, and a skew between lines has
+nothing to act on.
 
-The lines change after the rising edge of ``c4`` and you capture them on
-its falling edge. ``q0`` of a demultiplexer holds the earliest of its four
-decisions. The edge lines lag the data lines by one bit pair, so an edge
-decision belongs to the data decisions one pair earlier in the stream.
+The demultiplexer lines change after the rising edge of ``c4`` and you
+capture them on its falling edge. ``q0`` of a demultiplexer holds the
+earliest of its four decisions. The edge lines lag the data lines by one
+bit pair, so an edge decision belongs to the data decisions one pair
+earlier in the stream.
 
 Ports
 -----
@@ -47,9 +50,10 @@ Port                       Direction  Function
 ``ctle1_1``, ``ctle1_0``   in         boost code of the first CTLE stage
 ``ctle2_1``, ``ctle2_0``   in         boost code of the second CTLE stage
 ``cal``                    in         shorts the gain stage's input for trim search
-``pd5`` to ``pd0``         in         data interpolator code
-``pe5`` to ``pe0``         in         edge interpolator code
-``load``                   in         takes both interpolator codes
+``pdt15`` .. ``pdt0``      in         data interpolator unit lines
+``pdsi``, ``pdsq``         in         data interpolator sign lines (I, Q)
+``pet15`` .. ``pet0``      in         edge interpolator unit lines
+``pesi``, ``pesq``         in         edge interpolator sign lines (I, Q)
 ``td0_5`` .. ``te1_0``     in         trim codes of D0, D1, E0 and E1 (32 is zero)
 ``d0q3`` .. ``e1q0``       out        16 lines at 2 GHz
 ``c4``, ``c4b``            out        2 GHz word clock and its complement
@@ -83,7 +87,7 @@ Block                          Current     Run
 bias_gen and vcm divider       0.30 mA     ``bench/ctle_ac.sp``, tt
 ctle, first and second stage   3.25 mA     ``bench/ctle_ac.sp``, tt
 cml_gain with offset loop      2.53 mA     ``bench/ctle_ac.sp``, tt
-pi, each                       1.05 mA     ``bench/pi_phase.py``, tt, wire 1
+pi, each                       0.99 mA     ``bench/pi_phase.py``, tt, wire 1
 clk_buf, each                  0.16 mA     ``bench/pi_phase.py``, tt, wire 1
 strongarm, each                0.04 mA     slicer bench with the earlier string DAC
 clkdiv                         0.05 mA     ``bench/divider_demux.sp``, tt, wire 1

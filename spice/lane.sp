@@ -2,7 +2,8 @@
 
 .subckt lane padp padn ic icb qc qcb
 + ctle1_1 ctle1_0 ctle2_1 ctle2_0 cal
-+ pd5 pd4 pd3 pd2 pd1 pd0 pe5 pe4 pe3 pe2 pe1 pe0 load
++ pdt15 pdt14 pdt13 pdt12 pdt11 pdt10 pdt9 pdt8 pdt7 pdt6 pdt5 pdt4 pdt3 pdt2 pdt1 pdt0 pdsi pdsq
++ pet15 pet14 pet13 pet12 pet11 pet10 pet9 pet8 pet7 pet6 pet5 pet4 pet3 pet2 pet1 pet0 pesi pesq
 + td0_5 td0_4 td0_3 td0_2 td0_1 td0_0 td1_5 td1_4 td1_3 td1_2 td1_1 td1_0
 + te0_5 te0_4 te0_3 te0_2 te0_1 te0_0 te1_5 te1_4 te1_3 te1_2 te1_1 te1_0
 + d0q3 d0q2 d0q1 d0q0 d1q3 d1q2 d1q1 d1q0
@@ -33,8 +34,8 @@ xte0 te0_5 te0_4 te0_3 te0_2 te0_1 te0_0 trp_e0 trn_e0 vddd vss trim_dac
 xte1 te1_5 te1_4 te1_3 te1_2 te1_1 te1_0 trp_e1 trn_e1 vddd vss trim_dac
 
 * interpolators and clock buffers
-xpid ic icb qc qcb pd5 pd4 pd3 pd2 pd1 pd0 load pdp pdn nb_pi vddc vss pi dvi={dv_pdi} dvq={dv_pdq}
-xpie ic icb qc qcb pe5 pe4 pe3 pe2 pe1 pe0 load pep pen nb_pi vddc vss pi dvi={dv_pei} dvq={dv_peq}
+xpid ic icb qc qcb pdt15 pdt14 pdt13 pdt12 pdt11 pdt10 pdt9 pdt8 pdt7 pdt6 pdt5 pdt4 pdt3 pdt2 pdt1 pdt0 pdsi pdsq pdp pdn nb_pi vddc vss pi dvi={dv_pdi} dvq={dv_pdq}
+xpie ic icb qc qcb pet15 pet14 pet13 pet12 pet11 pet10 pet9 pet8 pet7 pet6 pet5 pet4 pet3 pet2 pet1 pet0 pesi pesq pep pen nb_pi vddc vss pi dvi={dv_pei} dvq={dv_peq}
 xbufd pdp pdn clk_d clk_db dclk dclkb vddc vss clk_buf
 xbufe pep pen clk_e clk_eb dclk_e dclkb_e vddc vss clk_buf
 

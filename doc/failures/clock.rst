@@ -35,3 +35,16 @@ The local clock now uses an AC-coupled self-biased inverter and a second inverte
 same ratio, which follow the crossing at any level, and the divider ahead of the pairs
 passes half of the phase swing instead of a third, which raised the output swing at
 ``ss`` to about 120 mV per side.
+
+No operating point for the line bench
+-------------------------------------
+
+The line bench places seven interpolators, each with its own clock buffer,
+divider and line sources, in one transient. ngspice found no operating
+point for it: the Newton iteration, gmin stepping, source stepping and the
+default transient operating point all failed, under KLU and under the
+sparse solver. One case alone converged only by source stepping, after
+gmin stepping had failed. The bench now skips the stepping and takes its
+operating point from ngspice's transient operating point run for 0.5 ns at
+1 ps steps (``optran 0 0 0 1p 0.5n 0``), which converges at every corner
+that was run.
