@@ -1,0 +1,1291 @@
+#!/usr/bin/env python3
+"""Block characterisation for the real-number model"""
+
+import argparse
+import os
+import resource
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import lane  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import log  # noqa: E402
+
+ROOT = spicerun.ROOT
+CHANNEL = ROOT / "channel" / "channel_14db.sp"
+UI = lane.UI
+PERIOD = lane.PERIOD
+CODES = 64
+PAIRS = 16
+SLICERS = lane.SLICERS
+I_CROSSING = 10e-12
+PARAMS_NAME = "rx_params.svh"
+
+# driver and pulse
+DRIVER_SWING = 0.45
+DRIVER_EDGE = 15e-12
+FREQ_STEP = 100e6
+FREQ_POINTS = 400
+PULSE_STEP = 1e-12
+PULSE_FLOOR = 2e-3
+PULSE_BEFORE = 2 * UI
+
+# front end
+LOOP_SWEEP = "dec 10 1e4 1e9"
+NOISE_SWEEP = "dec 10 1e6 1e11"
+NOISE_LOW = 10e6
+REFERENCE_PAIR = 0
+LOOP_PAIR = PAIRS - 1
+PAD_SWEEP = 1.5e-3
+PAD_STEP = 20e-6
+HOLD_STEP = 2e-3
+TRANSFER_SPAN = 0.3
+TRANSFER_POINTS = 121
+
+# slicers
+TRIM_POINTS = (0, 16, 48, 63, 32)
+TRIM_NOMINAL_STEP = 3.5e-3
+FIRST_STEP = 0.064
+FIRST_CYCLES = 11
+NEXT_STEP = 0.008
+NEXT_CYCLES = 9
+TIME_STEP = 16e-12
+TIME_CYCLES = 10
+SETTLE_CYCLES = 2
+DATA_STEP = 0.05
+DATA_EDGE = 7e-12
+CLOCK_RISE = PERIOD / 2
+TIME_START = CLOCK_RISE + 8e-12
+SLICER_TRAN_STEPS = ("1p", "0.9p", "0.8p")
+SLICER_NOISE_SWEEP = "dec 10 1e6 1e12"
+X_HOLD_DROP = 0.05
+# The update window ends 2 ps before the clock starts to rise; a window corner on the
+# clock's own corner gave ngspice two breakpoints 1e-23 s apart.
+GATE_FLAT = 29e-12
+GATE_AREA = GATE_FLAT + 5e-12
+
+# data eye per pair
+EYE_SIGMAS = 1.0
+EYE_STEP = 0.25e-12
+PRBS_START = 0x5A
+
+# interpolators
+START_PERIODS = 3
+END_PERIODS = 2
+SUPPLY_STEP = 0.01
+TRAN_STEPS = ("10p", "9p", "7p")
+
+
+def child_cpu():
+    """CPU seconds of this process and of every finished ngspice run."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def pair_codes(pair):
+    """CTLE codes of a pair index, first stage in the upper two bits."""
+    if not 0 <= pair < PAIRS:
+        raise measure.MeasureError(f"no CTLE pair {pair}")
+    return pair >> 2, pair & 3
+
+
+def read_columns(path, names):
+    """Read a wrdata table with vector names; the first column is the scale."""
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"missing simulation table {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: unreadable table ({error})") from None
+    if data.size == 0 or data.shape[1] != len(header):
+        raise measure.MeasureError(f"{path}: header and columns differ")
+    if not np.all(np.isfinite(data)):
+        raise measure.MeasureError(f"{path}: table holds a non-finite value")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise measure.MeasureError(f"{path}: no column for {missing}")
+    return columns
+
+
+def run_transient(text, work, name, steps):
+    """Run a transient deck whose maximum step is the placeholder {max_step}.
+
+    ngspice can stall on one BSIM-CMG evaluation and abort with "timestep too
+    small"; a slightly different maximum step moves the time points past it, so
+    the run is repeated with the next step before it counts as failed.
+    """
+    for index, step in enumerate(steps):
+        try:
+            return spicerun.run(text.replace("{max_step}", step), work, name)
+        except spicerun.SimError as error:
+            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+                raise
+            log(f"{name}: timestep too small at a {step} maximum step, repeating with {steps[index + 1]}")
+    raise spicerun.SimError(f"{name}: no maximum step given")
+
+
+def printed(values, name):
+    """A value that a deck printed, or an error naming it."""
+    key = name.lower()
+    if key not in values:
+        raise measure.MeasureError(f"the deck printed no value for {name}")
+    value = values[key]
+    if not np.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
+    return value
+
+
+# pulse response
+def source_pulse_spectrum(freq, ui=UI, edge=DRIVER_EDGE, swing=DRIVER_SWING):
+    """Spectrum of one driver bit: a UI-wide pulse with linear edges centred on its boundaries."""
+    freq = np.asarray(freq, dtype=float)
+    return swing * ui * np.sinc(freq * ui) * np.sinc(freq * edge) * np.exp(-1j * np.pi * freq * ui)
+
+
+def pulse_from_spectrum(freq, response, step=PULSE_STEP):
+    """Pulse response on a time grid from a transfer function sampled on 0, df, 2 df, ...
+
+    response is the transfer from the driver's open-circuit voltage; time zero is
+    the start of the bit. The grid spans one over df.
+    """
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freq.ndim != 1 or freq.size < 16 or response.shape != freq.shape:
+        raise measure.MeasureError("transfer function needs matching frequency and response arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(response))):
+        raise measure.MeasureError("transfer function holds a non-finite value")
+    df = freq[1] - freq[0]
+    if freq[0] != 0 or df <= 0 or not np.allclose(np.diff(freq), df, rtol=1e-6):
+        raise measure.MeasureError("transfer function must start at 0 Hz on an even grid")
+    spectrum = response * source_pulse_spectrum(freq)
+    peak = np.abs(spectrum).max()
+    if peak <= 0 or np.abs(spectrum[-1]) > 1e-3 * peak:
+        raise measure.MeasureError("pulse spectrum has not fallen off at the top of the sweep")
+    points = int(round(1 / (df * step)))
+    if points // 2 + 1 < freq.size:
+        raise measure.MeasureError("time step too coarse for the sweep")
+    padded = np.zeros(points // 2 + 1, dtype=complex)
+    padded[:freq.size] = spectrum
+    pulse = np.fft.irfft(padded, n=points) * points * df
+    return np.arange(points) * step, pulse
+
+
+def pulse_span(pulses, floor=PULSE_FLOOR, before=PULSE_BEFORE, step=PULSE_STEP):
+    """First and last sample that matter over a set of pulses on one grid.
+
+    The span runs from `before` ahead of the first sample above floor times the
+    pulse's peak to the last such sample, over every pulse.
+    """
+    first, last = None, None
+    for pulse in pulses:
+        pulse = np.asarray(pulse, dtype=float)
+        peak = np.abs(pulse).max()
+        if peak <= 0:
+            raise measure.MeasureError("empty pulse")
+        above = np.nonzero(np.abs(pulse) > floor * peak)[0]
+        start, stop = above[0], above[-1]
+        first = start if first is None else min(first, start)
+        last = stop if last is None else max(last, stop)
+    first = max(0, first - int(round(before / step)))
+    return first, last + 1
+
+
+def lone_pulse_delay(time, pulse, transfer=None):
+    """Delay from a lone one's launch centre to the midpoint of its half-level crossings.
+
+    The lone one sits among zeros, so the waveform is the zero level plus twice
+    the pulse. transfer, when given, maps that waveform through a limiter.
+    """
+    time = np.asarray(time, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    level = -pulse.sum() * (time[1] - time[0]) / UI
+    wave = level + 2 * pulse
+    if transfer is not None:
+        wave = transfer(wave)
+    base, peak = np.median(wave), wave.max()
+    if peak - base <= 0:
+        raise measure.MeasureError("lone pulse has no peak")
+    half = (base + peak) / 2
+    rise = measure.crossings(time, wave, half, rising=True)
+    fall = measure.crossings(time, wave, half, rising=False)
+    if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
+        raise measure.MeasureError("lone pulse is not a single clean pulse")
+    return (rise[0] + fall[0]) / 2 - UI / 2
+
+
+# loop corner and noise
+def first_order_corner(freq, magnitude, low=0.15, high=0.9):
+    """Corner of a first-order high pass from its magnitude, normalised at the top of the sweep.
+
+    Every point whose normalised magnitude r lies between low and high gives
+    fc = f sqrt(1/r^2 - 1); the median of those is returned.
+    """
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(magnitude, dtype=float))
+    if freq.ndim != 1 or freq.size < 8 or magnitude.shape != freq.shape:
+        raise measure.MeasureError("loop sweep needs matching frequency and magnitude arrays")
+    if not (np.all(np.isfinite(magnitude)) and np.all(np.diff(freq) > 0)):
+        raise measure.MeasureError("loop sweep is not finite and increasing in frequency")
+    top = magnitude[-1]
+    if top <= 0:
+        raise measure.MeasureError("loop sweep has no response at its top")
+    ratio = magnitude / top
+    chosen = (ratio > low) & (ratio < high)
+    if np.count_nonzero(chosen) < 3:
+        raise measure.MeasureError("loop sweep does not show a high-pass corner")
+    corners = freq[chosen] * np.sqrt(1 / ratio[chosen] ** 2 - 1)
+    spread = corners.max() / corners.min()
+    if spread > 1.5:
+        raise measure.MeasureError(f"loop response is not first order (corner spread {spread:.2f})")
+    return float(np.median(corners))
+
+
+def slowest_time_constant(corners):
+    """Time constant of the slowest of several first-order corners."""
+    corners = list(corners)
+    if not corners or min(corners) <= 0:
+        raise measure.MeasureError("no loop corner to take a time constant from")
+    return 1 / (2 * np.pi * min(corners))
+
+
+def integrated_noise(freq, density, window=None, low=NOISE_LOW):
+    """RMS of a noise density (V/sqrt(Hz)) above low, optionally through a boxcar of length window."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.size < 4 or density.shape != freq.shape:
+        raise measure.MeasureError("noise needs matching frequency and density arrays")
+    if not (np.all(np.isfinite(density)) and np.all(np.diff(freq) > 0) and np.all(density >= 0)):
+        raise measure.MeasureError("noise density is not finite, positive and increasing in frequency")
+    if freq[0] > low or freq[-1] <= low:
+        raise measure.MeasureError("noise sweep does not cover its lower limit")
+    # integrate on a fine logarithmic grid, because the boxcar's nulls are narrow
+    grid = np.geomspace(low, freq[-1], 20001)
+    power = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(density, 1e-30) ** 2)))
+    if window is not None:
+        if window <= 0:
+            raise measure.MeasureError("noise window must be positive")
+        power = power * np.sinc(grid * window) ** 2
+    return float(np.sqrt(np.trapezoid(power, grid)))
+
+
+# front end deck
+def slicer_loads():
+    """Gate loads of four slicer input pairs, as the project's CTLE bench places them."""
+    lines = ["* four slicer input devices per output"]
+    for index in range(4):
+        lines += [f"nlp{index} 0 sp 0 0 nmos_lvt l=20n nfin=8", f"nln{index} 0 sn 0 0 nmos_lvt l=20n nfin=8"]
+    return lines
+
+
+def channel_deck():
+    """The board channel alone, open and shorted at its far end, for its ABCD parameters."""
+    lines = ["board channel two-port", f".include {CHANNEL}", "",
+             "* far end open", "vap sap 0 dc 0 ac 0.5", "van san 0 dc 0 ac 0.5 180",
+             "vaip sap aip 0", "vain san ain 0",
+             "xcha aip ain aop aon channel", "rap aop 0 1e12", "ran aon 0 1e12", "",
+             "* far end shorted", "vbp sbp 0 dc 0 ac 0.5", "vbn sbn 0 dc 0 ac 0.5 180",
+             "vbip sbp bip 0", "vbin sbn bin 0",
+             "xchb bip bin bop bon channel", "vshort bop bon 0", "rbn bon 0 1e12", "",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"ac lin {FREQ_POINTS} {FREQ_STEP:g} {FREQ_STEP * FREQ_POINTS:g}",
+             "let a_re = real(1/(v(aop)-v(aon)))", "let a_im = imag(1/(v(aop)-v(aon)))",
+             "let c_re = real(i(vaip)/(v(aop)-v(aon)))", "let c_im = imag(i(vaip)/(v(aop)-v(aon)))",
+             "let b_re = real(1/i(vshort))", "let b_im = imag(1/i(vshort))",
+             "let d_re = real(i(vbip)/i(vshort))", "let d_im = imag(i(vbip)/i(vshort))",
+             "wrdata channel.dat a_re a_im b_re b_im c_re c_im d_re d_im",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def frontend_deck(mismatch, vdd):
+    m = mismatch
+    body = ["front end characterisation", ".include header.spice", ".include cells.spice", "",
+            "* supplies", "vdda vdda 0 {vdd}", "",
+            "* 50 ohm per side, AC coupled; the channel is composed with the pad load later",
+            "vdrvp drvp_src 0 dc 0 ac 0.5", "vdrvn drvn_src 0 dc 0 ac 0.5 180",
+            "rdrvp drvp_src drvp 50", "rdrvn drvn_src drvn 50",
+            "cdrvp drvp padp 10n", "cdrvn drvn padn 10n", "",
+            "* front end",
+            "xterm padp padn inp inn vcm vdda 0 rx_term",
+            "xbias nb_fe nb_pi vdda 0 bias_gen",
+            f"xctle1 inp inn a1p a1n k1b1 k1b0 nb_fe vdda 0 ctle dvp={m['dv_c1p']:.6g} dvn={m['dv_c1n']:.6g}",
+            f"xctle2 a1p a1n a2p a2n k2b1 k2b0 nb_fe vdda 0 ctle dvp={m['dv_c2p']:.6g} dvn={m['dv_c2n']:.6g}",
+            f"xgain a2p a2n sp sn cal nb_fe vdda 0 cml_gain dvp={m['dv_gp']:.6g} dvn={m['dv_gn']:.6g} "
+            f"dvip={m['dv_ip']:.6g} dvin={m['dv_in']:.6g}", ""]
+    body += slicer_loads()
+    body += ["", "* controls", "vk1b1 k1b1 0 0", "vk1b0 k1b0 0 0", "vk2b1 k2b1 0 0", "vk2b0 k2b0 0 0",
+             "vcal cal 0 0", "",
+             "* pad current for the transfer sweep, output current for the loop corner",
+             "ipad padp padn dc 0", "iout sp sn dc 0 ac 0", "",
+             "* The loop is frozen by holding the integrator output through rhold, whose",
+             "* value switches between open (1e12) and a short.",
+             "vhold hold 0 dc 0", "rhold hold xgain.vo 1e12", ""]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    control += frontend_reference_control(vdd)
+    control += ["* Newton alone never converges on these blocks, so the single operating points",
+                "* start gmin stepping at once. The sweeps above need Newton for their continuation.",
+                "option noopiter"]
+    for pair in range(PAIRS):
+        control += frontend_pair_control(pair, vdd)
+    control += [".endc", ".end", ""]
+    return "\n".join(body + control)
+
+
+def set_pair(pair, vdd):
+    first, second = pair_codes(pair)
+    return [f"alter vk1b1 dc = {vdd * (first >> 1):g}", f"alter vk1b0 dc = {vdd * (first & 1):g}",
+            f"alter vk2b1 dc = {vdd * (second >> 1):g}", f"alter vk2b0 dc = {vdd * (second & 1):g}"]
+
+
+def operating_point(name):
+    return ["op", f"let {name}_vo = v(xgain.vo)", f"let {name}_x = v(a2p)-v(a2n)",
+            f"let {name}_y = v(sp)-v(sn)", f"let {name}_cm = (v(sp)+v(sn))/2",
+            f"print {name}_vo {name}_x {name}_y {name}_cm", f'set {name}_hold = "$&{name}_vo"']
+
+
+def loop_sweep(name):
+    return ["alter vdrvp ac = 0", "alter vdrvn ac = 0", "alter iout ac = 1u",
+            f"ac {LOOP_SWEEP}", "let loop_z = mag(v(sp)-v(sn))", f"wrdata loop_{name}.dat loop_z",
+            "alter iout ac = 0", "alter vdrvp ac = 0.5", "alter vdrvn ac = 0.5"]
+
+
+def frontend_pair_control(pair, vdd):
+    tag = f"p{pair:02d}"
+    lines = [f"* CTLE pair {pair}"] + set_pair(pair, vdd) + ["alter vcal dc = 0", "alter rhold = 1e12"]
+
+    # settle the loop
+    lines += operating_point(tag)
+    if pair == LOOP_PAIR:
+        lines += loop_sweep(tag)
+
+    # freeze the loop for the pulse and the noise
+    lines += [f"alter vhold dc = ${tag}_hold", "alter rhold = 1e-3",
+              f"ac lin {FREQ_POINTS} {FREQ_STEP:g} {FREQ_STEP * FREQ_POINTS:g}",
+              "let pad_re = real(v(padp)-v(padn))", "let pad_im = imag(v(padp)-v(padn))",
+              "let load_re = real(-i(vdrvp))", "let load_im = imag(-i(vdrvp))",
+              "let ctle_re = real(v(a2p)-v(a2n))", "let ctle_im = imag(v(a2p)-v(a2n))",
+              "let slicer_re = real(v(sp)-v(sn))", "let slicer_im = imag(v(sp)-v(sn))",
+              f"wrdata pulse_{tag}.dat pad_re pad_im load_re load_im ctle_re ctle_im slicer_re slicer_im",
+              f"noise v(sp,sn) vdrvp {NOISE_SWEEP}", "setplot previous",
+              f"wrdata noise_{tag}.dat onoise_spectrum", "alter rhold = 1e12"]
+    return lines
+
+
+def frontend_reference_control(vdd):
+    lines = ["* gain stage transfer and loop sensitivity at the reference pair"]
+    lines += set_pair(REFERENCE_PAIR, vdd)
+    for cal in (0, 1):
+        name = f"ref_c{cal}"
+        lines += [f"alter vcal dc = {vdd * cal:g}", "alter rhold = 1e12"]
+        lines += operating_point(name) + loop_sweep(name)
+
+        # output offset against the frozen integrator output
+        lines += [f"let hold_low = ${name}_hold - {HOLD_STEP:g}", f"let hold_high = ${name}_hold + {HOLD_STEP:g}",
+                  "let hold_step = hold_high - hold_low", 'set hold_step = "$&hold_step"',
+                  "alter rhold = 1e-3", "dc vhold $&hold_low $&hold_high $&hold_step",
+                  "let offset_y = v(sp)-v(sn)", f"let {name}_dydvo = (offset_y[1]-offset_y[0])/$hold_step",
+                  f"print {name}_dydvo"]
+
+    # sweep the transfer with the loop frozen
+    lines += ["alter vcal dc = 0", "alter vdrvp ac = 0", "alter vdrvn ac = 0",
+              "alter vhold dc = $ref_c0_hold", "alter rhold = 1e-3",
+              f"dc ipad {-PAD_SWEEP:g} {PAD_SWEEP:g} {PAD_STEP:g}",
+              "let transfer_x = v(a2p)-v(a2n)", "let transfer_y = v(sp)-v(sn)",
+              "wrdata transfer.dat transfer_x transfer_y",
+              "alter vdrvp ac = 0.5", "alter vdrvn ac = 0.5"]
+    return lines
+
+
+def channel_abcd(path):
+    """Differential ABCD parameters of the channel over frequency."""
+    table = read_columns(path, ["frequency"] + [f"{name}_{part}" for name in "abcd" for part in ("re", "im")])
+    abcd = {name: table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in "abcd"}
+    return table["frequency"], abcd
+
+
+def compose_channel(abcd, load, source=100.0):
+    """Pad voltage over the driver's open-circuit voltage, for a pad load admittance."""
+    a, b, c, d = (np.asarray(abcd[name], dtype=complex) for name in "abcd")
+    load = np.asarray(load, dtype=complex)
+    return 1 / (a + b * load + source * (c + d * load))
+
+
+def dac_deck(vdd):
+    lines = ["trim DAC transfer", ".include header.spice", ".include cells.spice", "",
+             "vddd vddd 0 {vdd}"] + [f"vt{bit} t{bit} 0 0" for bit in range(6)]
+    lines += ["xt t5 t4 t3 t2 t1 t0 trp trn vddd 0 trim_dac", "", ".control"]
+    for code in range(CODES):
+        lines += [f"alter vt{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(6)]
+        lines += ["op", f"let dac{code:02d}_p = v(trp)", f"let dac{code:02d}_n = v(trn)",
+                  f"print dac{code:02d}_p dac{code:02d}_n"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def dac_table(values):
+    """Trim DAC outputs per code; the differential must fall as the code rises."""
+    table = np.array([[printed(values, f"dac{code:02d}_{side}") for side in "pn"] for code in range(CODES)])
+    if np.any(np.diff(table[:, 0] - table[:, 1]) >= 0):
+        raise measure.MeasureError("trim DAC differential is not monotonic in the code")
+    return table
+
+
+def frontend_responses(channel, pulse_path):
+    """Transfers from the driver's open-circuit voltage to the CTLE output and the slicer input.
+
+    The front-end run drives the pads through 50 ohm per side; its pad voltage and
+    current give the pad load, and the channel's ABCD parameters give the pad voltage
+    that the real driver and board make. The zero-frequency point copies the lowest
+    swept point, because the board is AC coupled but the offset loop is held.
+    """
+    freq, abcd = channel
+    table = read_columns(pulse_path, ["frequency"] + [f"{name}_{part}" for name in ("pad", "load", "ctle", "slicer")
+                                                      for part in ("re", "im")])
+    if table["frequency"].shape != freq.shape or not np.allclose(table["frequency"], freq):
+        raise measure.MeasureError(f"{pulse_path}: frequencies differ from the channel's")
+    pad = table["pad_re"] + 1j * table["pad_im"]
+    if np.any(np.abs(pad) == 0):
+        raise measure.MeasureError(f"{pulse_path}: no pad voltage")
+    load = (table["load_re"] + 1j * table["load_im"]) / pad
+    through = compose_channel(abcd, load)
+    result = {}
+    for name in ("ctle", "slicer"):
+        response = through * (table[f"{name}_re"] + 1j * table[f"{name}_im"]) / pad
+        zero = np.abs(response[0]) * np.sign(response[0].real)
+        result[name] = np.concatenate([[zero], response])
+    return np.concatenate([[0.0], freq]), result
+
+
+# slicers
+def search_segments():
+    """Segments of the slicer search: (kind, trim code, first period, cycles, first step)."""
+    segments, period = [], SETTLE_CYCLES
+    for index, code in enumerate(TRIM_POINTS):
+        cycles, step = (FIRST_CYCLES, FIRST_STEP) if index == 0 else (NEXT_CYCLES, NEXT_STEP)
+        segments.append(("offset", code, period, cycles, step))
+        period += cycles + 1
+    segments.append(("aperture", TRIM_POINTS[-1], period, TIME_CYCLES, TIME_STEP))
+    return segments, period + TIME_CYCLES + 1
+
+
+def held_levels(changes, stop, edge=1e-12):
+    """PWL corners of a piecewise-constant level from (time, value) changes."""
+    points = [(0.0, changes[0][1])]
+    for when, value in changes[1:]:
+        if value == points[-1][1]:
+            continue
+        if when - edge <= points[-1][0]:
+            raise measure.MeasureError("level changes closer than their edge")
+        points += [(when - edge, points[-1][1]), (when, value)]
+    if stop > points[-1][0]:
+        points.append((stop, points[-1][1]))
+    return "PWL(" + " ".join(f"{t:.4e} {v:.6g}" for t, v in points) + ")"
+
+
+def slicer_search_deck(mismatch, dac, common, vdd):
+    """Four slicers, each closing its own binary search of threshold and sampling time.
+
+    Each update is integrated onto a capacitor in a window of the precharge phase,
+    steered by the decision that the SR latch holds from the previous clock.
+    """
+    segments, periods = search_segments()
+    stop = periods * PERIOD + PERIOD
+    steps, time_steps, presets, trims, modes = [(0.0, 0.0)], [(0.0, 0.0)], [], [], []
+    for kind, code, first, cycles, step in segments:
+        # the first period of each search lets the trim inputs settle, and its decision is dropped
+        start = first * PERIOD
+        presets.append((start, (code - 32) * TRIM_NOMINAL_STEP if kind == "offset" else 0.0))
+        trims.append((start, code))
+        modes.append((start, 1.0 if kind == "aperture" else 0.0))
+        target = steps if kind == "offset" else time_steps
+        other = time_steps if kind == "offset" else steps
+        target.append(((first + 1) * PERIOD, 0.0))
+        for index in range(cycles):
+            when = (first + index + 2) * PERIOD
+            target.append((when, step / 2 ** index))
+            other.append((when, 0.0))
+    end = (segments[-1][2] + segments[-1][3] + 2) * PERIOD
+    steps.append((end, 0.0))
+    time_steps.append((end, 0.0))
+    presets[0], trims[0], modes[0] = (0.0, presets[0][1]), (0.0, trims[0][1]), (0.0, 0.0)
+
+    tm = f"(time-{PERIOD:.4e}*floor(time/{PERIOD:.4e}))"
+    lines = ["slicer threshold and sampling time", ".include header.spice", ".include cells.spice", "",
+             "vddd vddd 0 {vdd}",
+             "* clock, 15 ps edges through 50 ohm, mid-level rise at 62.5 ps in each period",
+             f"vclk clk_src 0 PULSE(0 {{vdd}} {CLOCK_RISE - 7.5e-12:.4e} 15p 15p 47.5p {PERIOD:.4e})",
+             "* update window in the precharge phase, step sizes, presets and data-step window",
+             f"vgate gate 0 PULSE(0 1 14p 5p 5p {GATE_FLAT * 1e12:g}p {PERIOD:.4e})",
+             f"vwin win 0 PULSE(0 1 20p 5p 5p 90p {PERIOD:.4e})",
+             f"vstep step 0 {held_levels(steps, stop)}",
+             f"vtstep tstep 0 {held_levels(time_steps, stop)}",
+             f"vpre pre 0 {held_levels(presets, stop)}",
+             f"vmode mode 0 {held_levels(modes, stop)}",
+             f"vtime tstart 0 {TIME_START / 100e-12:.4f}", ""]
+    for slicer in SLICERS:
+        m = {key: mismatch[f"dv_{slicer}{key}"] for key in ("p", "n", "tp", "tn")}
+        trp = [(when, dac[code][0]) for when, code in trims]
+        trn = [(when, dac[code][1]) for when, code in trims]
+        lines += [
+            f"* slicer {slicer}",
+            f"rclk_{slicer} clk_src clk_{slicer} 50",
+            f"cacc_{slicer} acc_{slicer} 0 1p", f"racc_{slicer} acc_{slicer} 0 1e12",
+            f"bacc_{slicer} 0 acc_{slicer} I=1p/{GATE_AREA * 1e12:g}p*v(step)*v(gate)"
+            f"*tanh(20*(v({slicer}n)-v({slicer}p)))",
+            f"ctau_{slicer} tau_{slicer} 0 1p", f"rtau_{slicer} tau_{slicer} tstart 1e12",
+            f"btau_{slicer} 0 tau_{slicer} I=1p/{GATE_AREA * 1e12:g}p*v(tstep)/100p*v(gate)"
+            f"*tanh(20*(v({slicer}p)-v({slicer}n)))",
+            f"bin_{slicer} din_{slicer} 0 V=v(pre)+v(acc_{slicer})+v(mode)*{DATA_STEP:g}*"
+            f"(v(win)*(1+tanh(({tm}-v(tau_{slicer})*100p)/{DATA_EDGE:.3e}))-1)",
+            f"bp_{slicer} inp_src_{slicer} 0 V={common:.5f}+0.5*v(din_{slicer})",
+            f"bn_{slicer} inn_src_{slicer} 0 V={common:.5f}-0.5*v(din_{slicer})",
+            f"rp_{slicer} inp_src_{slicer} inp_{slicer} {{260*rscale}}",
+            f"rn_{slicer} inn_src_{slicer} inn_{slicer} {{260*rscale}}",
+            f"vtp_{slicer} trp_src_{slicer} 0 {held_levels(trp, stop)}",
+            f"vtn_{slicer} trn_src_{slicer} 0 {held_levels(trn, stop)}",
+            f"rtp_{slicer} trp_src_{slicer} trp_{slicer} {{1k*rscale}}",
+            f"rtn_{slicer} trn_src_{slicer} trn_{slicer} {{1k*rscale}}",
+            f"ctp_{slicer} trp_{slicer} 0 {{20f*cscale}}", f"ctn_{slicer} trn_{slicer} 0 {{20f*cscale}}",
+            f"x{slicer} inp_{slicer} inn_{slicer} clk_{slicer} trp_{slicer} trn_{slicer} {slicer}p {slicer}n "
+            f"vddd 0 strongarm dvp={m['p']:.6g} dvn={m['n']:.6g} dvtp={m['tp']:.6g} dvtn={m['tn']:.6g}",
+            "* input of the next flop's pass gate and its wire",
+            f"cl_{slicer} {slicer}p 0 1f", ""]
+    vectors = [f"v(acc_{s}) v(tau_{s}) v(clk_{s})" for s in SLICERS] + ["v(xd0.setb) v(xd0.resetb)"]
+    lines += [".options method=gear", ".control", f"tran 1p {stop:.4e} 0 {{max_step}}",
+              "set wr_singlescale", "set wr_vecnames", "wrdata search.dat " + " ".join(vectors), ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def value_at(time, wave, when):
+    """Linear interpolation of a waveform at given instants inside it."""
+    return measure.sample_at(time, wave, when)
+
+
+def search_results(table, vdd):
+    """Thresholds per trim point, sampling delay and integration time of each slicer.
+
+    Each search ends with its last update, in the precharge window of the period
+    after its last decision; the accumulator is read just after that window.
+    """
+    segments, _ = search_segments()
+    time = table["time"]
+    reads = [(first + cycles + 1) * PERIOD + 56e-12 for _, _, first, cycles, _ in segments]
+    result = {}
+    for slicer in SLICERS:
+        acc = table[f"v(acc_{slicer})"]
+        thresholds = {}
+        for (kind, code, first, cycles, step), when in zip(segments, reads):
+            if kind != "offset":
+                continue
+            start, end = value_at(time, acc, [first * PERIOD + 56e-12, when])
+            if abs(end - start) > (2 * step - step / 2 ** (cycles - 1)) * 0.99:
+                raise measure.MeasureError(f"slicer {slicer} threshold at trim {code} lies at the end of its search")
+            thresholds[code] = (code - 32) * TRIM_NOMINAL_STEP + float(end)
+        # clock crossings at the pin in the aperture search
+        kind, code, first, cycles, step = segments[-1]
+        tau = float(value_at(time, table[f"v(tau_{slicer})"], [reads[-1]])[0]) * 100e-12
+        edges = measure.crossings(time, table[f"v(clk_{slicer})"], vdd / 2, rising=True)
+        edges = edges[(edges > (first + 1) * PERIOD) & (edges < (first + cycles + 1) * PERIOD)]
+        if edges.size < cycles - 1:
+            raise measure.MeasureError(f"slicer {slicer} clock does not toggle in the aperture search")
+        crossing = float(np.mean(edges % PERIOD))
+        if not abs(tau - TIME_START) < (2 * TIME_STEP - TIME_STEP / 2 ** (cycles - 1)) * 0.99:
+            raise measure.MeasureError(f"slicer {slicer} sampling time lies at the end of its search")
+        result[slicer] = {"thresholds": thresholds, "aperture": tau - crossing}
+    result["integration_time"] = integration_time(table, vdd, segments)
+    return result
+
+
+def integration_time(table, vdd, segments):
+    """Mean time from the clock's mid-level rise until D0's setb and resetb fall through mid-supply.
+
+    Until then the input pair integrates onto the x nodes and then onto setb and
+    resetb; the PMOS latch regenerates after it. Taken over the last threshold
+    search, where the inputs sit at the threshold.
+    """
+    kind, code, first, cycles, _ = segments[-2]
+    time = table["time"]
+    edges = measure.crossings(time, table["v(clk_d0)"], vdd / 2, rising=True)
+    middle = (table["v(xd0.setb)"] + table["v(xd0.resetb)"]) / 2
+    falls = measure.crossings(time, middle, vdd / 2, rising=False)
+    delays = []
+    for edge in edges[(edges > (first + 2) * PERIOD) & (edges < (first + cycles + 1) * PERIOD)]:
+        after = falls[(falls > edge) & (falls < edge + PERIOD / 2)]
+        if after.size == 0:
+            raise measure.MeasureError("D0's setb and resetb do not fall after a clock edge")
+        delays.append(after[0] - edge)
+    if not delays:
+        raise measure.MeasureError("no clock edge in the last threshold search")
+    return float(np.mean(delays))
+
+
+def slicer_noise_deck(mismatch, dac, common):
+    """D0 frozen at the start of its integration, for the input-referred noise of its input pair.
+
+    The clock is high, the x nodes are held just below the precharge level and
+    setb and resetb at it, so the latch cannot regenerate; the differential
+    current into the x nodes is read through zero-volt sources and
+    current-controlled sources, which add no noise.
+    """
+    m = {key: mismatch[f"dv_d0{key}"] for key in ("p", "n", "tp", "tn")}
+    lines = ["slicer input noise", ".include header.spice", ".include cells.spice", "",
+             "vddd vddd 0 {vdd}", "vclk clk 0 {vdd}", f"vcm cm 0 {common:.5f}",
+             "vin inp cm dc 0 ac 1",
+             f"vtp trp 0 {dac[32][0]:.5f}", f"vtn trn 0 {dac[32][1]:.5f}",
+             f"xd0 inp cm clk trp trn outp outn vddd 0 strongarm dvp={m['p']:.6g} dvn={m['n']:.6g} "
+             f"dvtp={m['tp']:.6g} dvtn={m['tn']:.6g}",
+             "cl outp 0 1f",
+             "* hold and read the integrating nodes",
+             f"vxh xh 0 {{vdd-{X_HOLD_DROP:g}}}",
+             "vsp xh xd0.xp 0", "vsn xh xd0.xn 0",
+             "vlp vddd xd0.setb 0", "vln vddd xd0.resetb 0",
+             "hsp sensep 0 vsp 1k", "hsn sensen 0 vsn 1k",
+             "* the noise run needs the sparse solver",
+             ".options sparse",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"noise v(sensep,sensen) vin {SLICER_NOISE_SWEEP}", "setplot previous",
+             "wrdata slicer_noise.dat inoise_spectrum onoise_spectrum", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# interpolators
+def bench_clocks():
+    """Bench quadrature 8 GHz through 50 ohm with 20 ps edges; I rises through mid level at 10 ps."""
+    lines = ["* bench quadrature clocks"]
+    for name, delay in (("ic", 0.0), ("qc", UI / 2), ("icb", UI), ("qcb", 1.5 * UI)):
+        lines += [f"v_{name} {name}_src 0 PULSE(0 {{vdd}} {delay:.5e} 20p 20p 42.5p {PERIOD:.5e})",
+                  f"r_{name} {name}_src {name} 50"]
+    return lines
+
+
+def code_change(code):
+    """Time at which the swept code arrives, one period per code after the start periods.
+
+    Each change follows the output phase by one code step, so the register takes
+    every code the same time after an output crossing.
+    """
+    return START_PERIODS * PERIOD + (code - 1) * (PERIOD + PERIOD / CODES) + PERIOD / 4
+
+
+def smooth_levels(name, node, changes, vdd):
+    """A B-source stepping smoothly through (time, level) changes; PWL corners would add breakpoints."""
+    terms, level = [f"{changes[0][1]}"], changes[0][1]
+    for when, value in changes[1:]:
+        if value != level:
+            terms.append(f"{'+' if value else '-'}0.5*(1+tanh((time-{when:.5e})/3p))")
+            level = value
+    return f"{name} {node} 0 V={vdd:g}*({''.join(terms)})"
+
+
+def unit_lines(code):
+    """Unit lines t15..t0 and sign lines (si, sq) of a code.
+
+    Code 16q + f puts f units on the Q pair in even quadrants and 16 - f in odd
+    ones, as a thermometer from t0 up; I is negative in quadrants 1 and 2 and Q
+    in quadrants 2 and 3.
+    """
+    if not 0 <= code < CODES:
+        raise measure.MeasureError(f"no interpolator code {code}")
+    quadrant, fine = divmod(code, 16)
+    count = fine if quadrant % 2 == 0 else 16 - fine
+    units = [int(k < count) for k in range(15, -1, -1)]
+    return units + [int(quadrant in (1, 2)), int(quadrant >= 2)]
+
+
+def interpolator_ports(work):
+    """Control ports of the interpolator in this run's cells."""
+    for line in (work / "cells.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == "pi":
+            ports = [word for word in words[2:] if "=" not in word]
+            if ports[:4] != ["ip", "in", "qp", "qn"] or ports[-5:] != ["outp", "outn", "nb", "vddc", "vss"]:
+                raise measure.MeasureError(f"interpolator ports {ports} are not understood")
+            return ports[4:-5]
+    raise measure.MeasureError("the cells hold no interpolator")
+
+
+def control_sources(controls, changes, vdd):
+    """Sources for the interpolator's control pins over a sweep of (time, code) changes.
+
+    With a 6-bit code the register takes it while load is high. With unit and
+    sign lines, a sign changes a quarter period after the unit move, when its
+    pair carries no units.
+    """
+    if controls == ["c5", "c4", "c3", "c2", "c1", "c0", "load"]:
+        lines = ["rload load vddc 1k"]
+        for bit in range(6):
+            lines.append(smooth_levels(f"bc{bit}", f"c{bit}", [(t, (c >> bit) & 1) for t, c in changes], vdd))
+        return lines
+    names = [f"t{k}" for k in range(15, -1, -1)] + ["si", "sq"]
+    if controls != names:
+        raise measure.MeasureError(f"interpolator controls {controls} are not understood")
+    lines = []
+    for index, name in enumerate(names):
+        delay = PERIOD / 4 if name in ("si", "sq") else 0.0
+        levels = [(t + (delay if t > 0 else 0.0), unit_lines(c)[index]) for t, c in changes]
+        lines.append(smooth_levels(f"b{name}", name, levels, vdd))
+    return lines
+
+
+def bias_deck():
+    return "\n".join(["bias generator", ".include header.spice", ".include cells.spice",
+                      "vdda vdda 0 {vdd}", "xbias nb_fe nb_pi vdda 0 bias_gen",
+                      ".control", "op", "let bias_pi = v(nb_pi)", "print bias_pi", ".endc", ".end", ""])
+
+
+def interpolator_deck(which, mismatch, vdd, bias, controls, supply_offset=0.0):
+    """One interpolator and clock buffer with the slicer clock pins and divider inputs they drive.
+
+    The sweep holds code 0, takes one code per period up to 63 and holds 63;
+    with supply_offset the code stays 0 and the deck is as long as the start hold.
+    """
+    prefix = "dv_pd" if which == "data" else "dv_pe"
+    dvi, dvq = mismatch[f"{prefix}i"], mismatch[f"{prefix}q"]
+    if supply_offset:
+        changes = [(0.0, 0)]
+        stop = START_PERIODS * PERIOD + PERIOD / 4
+    else:
+        changes = [(0.0, 0)] + [(code_change(code), code) for code in range(1, CODES)]
+        stop = code_change(CODES) + END_PERIODS * PERIOD
+    lines = [f"{which} interpolator sweep", ".include header.spice", ".include cells.spice", "",
+             "* supplies and bias",
+             f"vddc vddc 0 {{vdd+{supply_offset:g}}}", "vddd vddd 0 {vdd}",
+             "* The bias generator's servo stalls the transient at this step size, so its",
+             "* operating-point output drives nb_pi, which carries no signal in the lane.",
+             f"vbias nb_pi 0 {bias:.6f}"] + bench_clocks() + [
+             "* interpolator and buffer",
+             f"xpi ic icb qc qcb {' '.join(controls)} outp outn nb_pi vddc 0 pi dvi={dvi:.6g} dvq={dvq:.6g}",
+             "xbuf outp outn clk clkb dclk dclkb vddc 0 clk_buf",
+             "* clock pins of two slicers on each output: tails and precharge devices",
+             "nlck 0 clk 0 0 nmos_slvt l=20n nfin=20", "nlckp vddd clk vddd vddd pmos_slvt l=20n nfin=16",
+             "nlcb 0 clkb 0 0 nmos_slvt l=20n nfin=20", "nlcbp vddd clkb vddd vddd pmos_slvt l=20n nfin=16"]
+    if which == "data":
+        lines += ["* clock inputs of clkdiv, two retimes and four demultiplexers on the divider driver",
+                  "nldk 0 dclk 0 0 nmos_lvt l=20n nfin=11", "nldkp vddd dclk vddd vddd pmos_lvt l=20n nfin=11",
+                  "nldb 0 dclkb 0 0 nmos_lvt l=20n nfin=11", "nldbp vddd dclkb vddd vddd pmos_lvt l=20n nfin=11"]
+    else:
+        lines += ["* The edge buffer's divider outputs drive nothing in the lane. Left bare they stall",
+                  "* Newton iteration at a 10 ps step, so each carries 1 fF; it does not reach clk.",
+                  "cldk dclk 0 1f", "cldb dclkb 0 1f"]
+    lines += ["* codes"] + control_sources(controls, changes, vdd)
+    name = f"{which}_supply" if supply_offset else which
+    lines += [".control", f"tran 1p {stop:.5e} 0 {{max_step}}", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.dat v(clk) v(clkb)", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def unwrap_phase(phase, period=PERIOD):
+    """Unfold a phase sequence that wraps past one period."""
+    phase = np.asarray(phase, dtype=float)
+    steps = (np.diff(phase) + period / 2) % period - period / 2
+    return np.concatenate([[phase[0]], phase[0] + np.cumsum(steps)])
+
+
+def phase_table(edges, first_change, reference=I_CROSSING, period=PERIOD, codes=CODES):
+    """Delay of one clock edge after the bench I phase for every code of a sweep.
+
+    edges are that edge's crossing times over the whole sweep. Code 0 is the
+    last edge before the first code change. The code that each later edge shows
+    is found from the first edge that moves by more than half a step, because
+    the register takes a code a fixed number of edges after it arrives. The last
+    code is held at the end, and the difference between its held and its swept
+    edge corrects every swept code.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    step = period / codes
+    before = edges[edges < first_change]
+    if before.size < 2 or before[-1] < first_change - period:
+        raise measure.MeasureError("no settled clock edge before the first code change")
+    later = edges[edges > before[-1]]
+    phase = unwrap_phase(np.concatenate([before[-1:], later]) - reference, period)
+    phase = phase - period * np.floor(phase[0] / period)
+    moved = np.nonzero(phase[1:] - phase[0] > step / 2)[0]
+    if moved.size == 0:
+        raise measure.MeasureError("the clock never moves in the sweep")
+    first = moved[0] + 1
+    if first + codes - 1 > phase.size:
+        raise measure.MeasureError("the sweep ends before every code shows at the clock")
+    swept = phase[first:first + codes - 1]
+    tail = phase[first + codes - 1:]
+    if tail.size < 1:
+        raise measure.MeasureError("no held edge after the last code")
+    table = np.concatenate([[phase[0]], swept + (tail[-1] - swept[-1])])
+    span = table[-1] - table[0]
+    if abs(span - (codes - 1) * step) > 0.2 * period:
+        raise measure.MeasureError(f"the sweep covers {span / period:.2f} of a period, not {(codes - 1) / codes:.2f}")
+    return table
+
+
+def interpolator_tables(table, vdd):
+    """Phase tables of both clock outputs' rising edges: clk (D0, E0) and clkb (D1, E1)."""
+    time = table["time"]
+    result = {}
+    for name in ("clk", "clkb"):
+        edges = measure.crossings(time, table[f"v({name})"], vdd / 2, rising=True)
+        result[name] = phase_table(edges, code_change(1))
+    # place clkb's edge half a period after clk's
+    shift = np.round((result["clkb"][0] - result["clk"][0] - PERIOD / 2) / PERIOD)
+    result["clkb"] = result["clkb"] - shift * PERIOD
+    return result
+
+
+def supply_delay(table, sweep_table, vdd):
+    """Change of the code-0 clk delay with the supply offset, at the same edge as the sweep's code 0."""
+    edges = measure.crossings(table["time"], table["v(clk)"], vdd / 2, rising=True)
+    before = edges[edges < code_change(1)]
+    if before.size < 2 or before[-1] < code_change(1) - PERIOD:
+        raise measure.MeasureError("supply run has no settled clock edge")
+    return (before[-1] - I_CROSSING - sweep_table["clk"][0] + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+# front-end figures
+def transfer_table(path, centre, span=TRANSFER_SPAN, points=TRANSFER_POINTS):
+    """Gain stage output on a uniform grid of its input's deviation from the settled point.
+
+    Returns the grid, the output and the small-signal gain at the settled point.
+    """
+    table = read_columns(path, ["transfer_x", "transfer_y"])
+    order = np.argsort(table["transfer_x"])
+    deviation, output = table["transfer_x"][order] - centre, table["transfer_y"][order]
+    if np.any(np.diff(deviation) <= 0):
+        raise measure.MeasureError("gain stage input does not move monotonically in the sweep")
+    if deviation[0] > -span or deviation[-1] < span:
+        raise measure.MeasureError("gain stage sweep does not cover the transfer span")
+    grid = np.linspace(-span, span, points)
+    values = np.interp(grid, deviation, output)
+    if np.any(np.diff(values) <= 0):
+        raise measure.MeasureError("gain stage transfer is not monotonic")
+    probe = 2e-3
+    gain = float(np.diff(np.interp([-probe, probe], deviation, output))[0] / (2 * probe))
+    if gain <= 1:
+        raise measure.MeasureError(f"gain stage small-signal gain {gain:.3f} is not above 1")
+    return grid, values, gain
+
+
+def cubic_trim(dac_difference, thresholds):
+    """Threshold at every code from a cubic fit over the searched codes, and the fit's worst residual."""
+    codes = np.array(sorted(thresholds))
+    if codes.size < 5:
+        raise measure.MeasureError("a cubic trim fit needs five searched codes")
+    values = np.array([thresholds[code] for code in codes])
+    fit = np.polyfit(dac_difference[codes], values, 3)
+    residual = float(np.max(np.abs(values - np.polyval(fit, dac_difference[codes]))))
+    table = np.polyval(fit, dac_difference)
+    if np.any(np.diff(table) <= 0):
+        raise measure.MeasureError("fitted trim transfer does not rise with the code")
+    return table, residual
+
+
+def frontend_figures(work, values, channel):
+    """Pulses, gain stage, offset loop and noise of the front end."""
+    figures = {"pairs": []}
+    reference = f"p{REFERENCE_PAIR:02d}"
+    grid, transfer, gain = transfer_table(work / "transfer.dat", printed(values, "ref_c0_x"))
+    figures.update(grid=grid, transfer=transfer, gain=gain)
+
+    def input_referred(output):
+        if not transfer[0] < output < transfer[-1]:
+            raise measure.MeasureError("settled gain stage output lies outside its transfer")
+        return float(np.interp(output, transfer, grid))
+
+    # time the offset loop
+    corners = {}
+    for name in ("ref_c0", "ref_c1", f"p{LOOP_PAIR:02d}"):
+        table = read_columns(work / f"loop_{name}.dat", ["frequency", "loop_z"])
+        corners[name] = first_order_corner(table["frequency"], table["loop_z"])
+    figures["tau"] = slowest_time_constant([corners["ref_c0"], corners[f"p{LOOP_PAIR:02d}"]])
+    figures["tau_cal"] = slowest_time_constant([corners["ref_c1"]])
+    figures["corners"] = corners
+    figures["sense"] = printed(values, "ref_c0_dydvo") / gain
+    figures["sense_cal"] = printed(values, "ref_c1_dydvo") / gain
+    figures["vo_cal"] = printed(values, "ref_c1_vo")
+    figures["residual_cal"] = input_referred(printed(values, "ref_c1_y"))
+    figures["output_cal"] = printed(values, "ref_c1_y")
+    figures["common"] = printed(values, f"{reference}_cm")
+
+    # build the pulses and noise of each pair
+    time = None
+    for pair in range(PAIRS):
+        tag = f"p{pair:02d}"
+        freq, responses = frontend_responses(channel, work / f"pulse_{tag}.dat")
+        time, ctle = pulse_from_spectrum(freq, responses["ctle"])
+        _, slicer = pulse_from_spectrum(freq, responses["slicer"])
+        noise = read_columns(work / f"noise_{tag}.dat", ["frequency", "onoise_spectrum"])
+        residual = input_referred(printed(values, f"{tag}_y"))
+        figures["pairs"].append({
+            "ctle": ctle, "gain": slicer / gain, "vo": printed(values, f"{tag}_vo"),
+            "ctle_offset": printed(values, f"{tag}_x"), "output": printed(values, f"{tag}_y"),
+            "residual": residual,
+            "noise": integrated_noise(noise["frequency"], noise["onoise_spectrum"]) / gain,
+            "delay": lone_pulse_delay(time, slicer / gain,
+                                      lambda wave, r=residual: np.interp(wave + r, grid, transfer))})
+    figures["time"] = time
+    first, last = pulse_span([entry[key] for entry in figures["pairs"] for key in ("ctle", "gain")])
+    figures["span"] = (first, last)
+    return figures
+
+
+# data eye
+def prbs7_bits(count, start=PRBS_START):
+    """PRBS7 bits, b[n] = b[n-7] xor b[n-6], from a 7-bit start state as the model's source sends them."""
+    if not 0 < start < 128:
+        raise measure.MeasureError(f"PRBS7 start state {start} is not a nonzero 7-bit value")
+    state, bits = start, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return np.array(bits)
+
+
+def slicer_sigma(slicer_noise, gain, frontend_noise):
+    """Noise at a slicer: its own and the front end's through the gain stage's small-signal gain."""
+    sigma = float(np.hypot(slicer_noise, gain * frontend_noise))
+    if not np.isfinite(sigma):
+        raise measure.MeasureError("slicer noise is not finite")
+    return sigma
+
+
+def longest_run(flags):
+    """Start and length of the longest run of true values, the first of equal runs."""
+    best_start, best, start, run = 0, 0, 0, 0
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag:
+            start = index if run == 0 else start
+            run += 1
+        else:
+            if run > best:
+                best_start, best = start, run
+            run = 0
+    return best_start, best
+
+
+def slicer_eye(time, pulse, grid, transfer, residual, threshold, noise, sigmas=EYE_SIGMAS, step=EYE_STEP,
+               ui=UI):
+    """Longest run of ages of the decided bit at which a slicer decides every bit of a PRBS7 period.
+
+    The run is returned as its first and last age. The slicer input is the gain stage's transfer of the pair's residual plus the linear
+    sum of the pulse, taken positive for a one and negative for a zero, over one period
+    of 127 bits repeated. A decision counts when it clears the threshold by sigmas times
+    the noise. The ages are scanned over one UI either side of the pulse's peak; None
+    means that no age passes.
+    """
+    time = np.asarray(time, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    if time.ndim != 1 or time.size < 4 or pulse.shape != time.shape:
+        raise measure.MeasureError("the eye needs matching pulse time and value arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(pulse)) and np.all(np.diff(time) > 0)):
+        raise measure.MeasureError("the eye's pulse is not finite on an increasing time grid")
+    if np.abs(pulse).max() <= 0:
+        raise measure.MeasureError("the eye's pulse is empty")
+    try:
+        residual, threshold, noise = float(residual), float(threshold), float(noise)
+    except (TypeError, ValueError):
+        raise measure.MeasureError("the eye's residual, threshold and noise must be numbers") from None
+    if not (np.isfinite(residual) and np.isfinite(threshold) and np.isfinite(noise) and noise >= 0):
+        raise measure.MeasureError("the eye's residual, threshold and noise must be finite")
+    bits = 2.0 * prbs7_bits(127) - 1.0
+    peak = time[np.argmax(pulse)]
+    ages = peak + np.arange(-ui, ui, step)
+
+    # sum the pulses of every bit that reaches the decided one
+    first = int(np.floor((time[0] - ages[-1]) / ui))
+    last = int(np.ceil((time[-1] - ages[0]) / ui))
+    level = np.zeros((bits.size, ages.size))
+    for before in range(first, last + 1):
+        reach = np.interp(ages + before * ui, time, pulse, left=0.0, right=0.0)
+        level += np.roll(bits, before)[:, None] * reach[None, :]
+    output = np.interp(level + residual, grid, transfer)
+
+    # worst margin at each age
+    margin = (bits[:, None] * (output - threshold)).min(axis=0)
+    start, length = longest_run(margin > sigmas * noise)
+    if length == 0:
+        return None
+    if start == 0 or start + length == ages.size:
+        raise measure.MeasureError("the eye reaches the end of its scan")
+    if length * step >= ui:
+        raise measure.MeasureError("the eye is open over a whole UI")
+    return ages[start], ages[start + length - 1]
+
+
+def eye_width_codes(time, pulse, grid, transfer, residual, cal_residual, thresholds, noise, delays,
+                    sigmas=EYE_SIGMAS, step=EYE_STEP, ui=UI):
+    """Horizontal opening of the data slicers D0 and D1 at one CTLE pair, in data interpolator codes.
+
+    Each slicer's threshold is that of its trim code nearest the slicer input with cal
+    asserted and the loop settled, which is where its calibration ends. For one
+    alignment of the bit grid, a code is open when both slicers, sampling at their own
+    delays for that code, lie inside their eyes; the width is the longest run of
+    consecutive open codes, wrapping at 64. The figure is the mean width over the
+    alignments on the step grid across one UI.
+    """
+    grid = np.asarray(grid, dtype=float)
+    transfer = np.asarray(transfer, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if grid.ndim != 1 or grid.size < 2 or transfer.shape != grid.shape or np.any(np.diff(grid) <= 0):
+        raise measure.MeasureError("the gain stage transfer needs an increasing grid of its own size")
+    if thresholds.shape != (2, CODES) or delays.shape != (2, CODES):
+        raise measure.MeasureError(f"the eye needs thresholds and delays of D0 and D1 at {CODES} codes")
+    try:
+        cal_residual = float(cal_residual)
+    except (TypeError, ValueError):
+        raise measure.MeasureError("the eye's cal residual must be a number") from None
+    if not (np.all(np.isfinite(transfer)) and np.all(np.isfinite(thresholds)) and np.all(np.isfinite(delays))
+            and np.isfinite(cal_residual)):
+        raise measure.MeasureError("the eye's transfer, thresholds, delays and cal residual must be finite")
+    settled_cal = float(np.interp(cal_residual, grid, transfer))
+    eyes = []
+    for table in thresholds:
+        threshold = table[np.argmin(np.abs(table - settled_cal))]
+        eye = slicer_eye(time, pulse, grid, transfer, residual, threshold, noise, sigmas, step, ui)
+        if eye is None:
+            return 0.0
+        eyes.append(eye)
+
+    # open codes at each alignment
+    alignments = np.arange(0.0, ui, step)
+    is_open = np.ones((alignments.size, CODES), dtype=bool)
+    for (first, last), table in zip(eyes, delays):
+        age = first + np.mod(table[None, :] - alignments[:, None] - first, ui)
+        is_open &= age <= last
+    widths = [min(CODES, longest_run(np.concatenate([row, row]))[1]) for row in is_open]
+    return float(np.mean(widths))
+
+
+# parameter file
+def sv_real(values, digits=6):
+    return ", ".join(f"{value:.{digits}g}" for value in values)
+
+
+def sv_rows(rows, indent="    "):
+    return ",\n".join(f"{indent}'{{{sv_real(row)}}}" for row in rows)
+
+
+def params_text(label, frontend, slicers, clocks):
+    """The model's parameter package; every voltage in mV and every time in ps."""
+    first, last = frontend["span"]
+    pulse_ctle = [entry["ctle"][first:last] * 1e3 for entry in frontend["pairs"]]
+    pulse_gain = [entry["gain"][first:last] * 1e3 for entry in frontend["pairs"]]
+    pairs = frontend["pairs"]
+    lines = [f"// Generated by model/characterise.py at {label}",
+             "`timescale 1ps/1fs",
+             "",
+             "package rx_params;",
+             "",
+             "  // front end: pulse of one driver bit that starts at time zero",
+             f"  localparam int PULSE_POINTS = {last - first};",
+             f"  localparam real PULSE_STEP_PS = {PULSE_STEP * 1e12:g};",
+             f"  localparam real PULSE_START_PS = {frontend['time'][first] * 1e12:.6g};",
+             "  real pulse_ctle [0:15][0:PULSE_POINTS-1] = '{",
+             sv_rows(pulse_ctle) + "};",
+             "  real pulse_gain [0:15][0:PULSE_POINTS-1] = '{",
+             sv_rows(pulse_gain) + "};",
+             f"  real ctle_offset [0:15] = '{{{sv_real([entry['ctle_offset'] * 1e3 for entry in pairs])}}};",
+             f"  real frontend_noise [0:15] = '{{{sv_real([entry['noise'] * 1e3 for entry in pairs])}}};",
+             f"  real frontend_delay [0:15] = '{{{sv_real([entry['delay'] * 1e12 for entry in pairs])}}};",
+             "",
+             "  // gain stage and offset loop",
+             f"  localparam int TRANSFER_POINTS = {TRANSFER_POINTS};",
+             f"  localparam real TRANSFER_SPAN_MV = {TRANSFER_SPAN * 1e3:g};",
+             f"  real transfer [0:TRANSFER_POINTS-1] = '{{{sv_real(frontend['transfer'] * 1e3)}}};",
+             f"  localparam real GAIN_SMALL_SIGNAL = {frontend['gain']:.6g};",
+             f"  real loop_settled [0:15] = '{{{sv_real([entry['vo'] * 1e3 for entry in pairs])}}};",
+             f"  real loop_residual [0:15] = '{{{sv_real([entry['residual'] * 1e3 for entry in pairs])}}};",
+             f"  localparam real LOOP_SETTLED_CAL = {frontend['vo_cal'] * 1e3:.6g};",
+             f"  localparam real LOOP_RESIDUAL_CAL = {frontend['residual_cal'] * 1e3:.6g};",
+             f"  localparam real LOOP_SENSE = {frontend['sense']:.6g};",
+             f"  localparam real LOOP_SENSE_CAL = {frontend['sense_cal']:.6g};",
+             f"  localparam real LOOP_TAU_PS = {frontend['tau'] * 1e12:.6g};",
+             f"  localparam real LOOP_TAU_CAL_PS = {frontend['tau_cal'] * 1e12:.6g};",
+             "",
+             "  // slicers D0, D1, E0, E1: threshold per trim code and noise",
+             "  real threshold [0:3][0:63] = '{",
+             sv_rows([slicers[s]["table"] * 1e3 for s in SLICERS]) + "};",
+             f"  localparam real SLICER_NOISE_MV = {slicers['noise'] * 1e3:.6g};",
+             "",
+             "  // interpolators: bench I phase to each slicer's sampling instant per code",
+             "  real sampling_delay [0:3][0:63] = '{",
+             sv_rows([clocks[s] * 1e12 for s in SLICERS]) + "};",
+             f"  localparam real SUPPLY_PS_PER_MV = {clocks['supply'] * 1e12:.6g};",
+             "",
+             "  // data slicers' horizontal opening per CTLE pair, in data interpolator codes",
+             f"  localparam real EYE_SIGMAS = {EYE_SIGMAS:g};",
+             f"  real eye_width_codes [0:15] = '{{{sv_real([entry['eye_codes'] for entry in pairs])}}};",
+             "",
+             "endpackage", ""]
+    return "\n".join(lines)
+
+
+# runs
+def run_frontend(work, mismatch, vdd):
+    spicerun.run(channel_deck(), work, "channel")
+    channel = channel_abcd(work / "channel.dat")
+    values, _ = spicerun.run(frontend_deck(mismatch, vdd), work, "frontend")
+    return frontend_figures(work, values, channel)
+
+
+def run_slicers(work, mismatch, vdd, common):
+    values, _ = spicerun.run(dac_deck(vdd), work, "dac")
+    dac = dac_table(values)
+    text, stop = slicer_search_deck(mismatch, dac, common, vdd)
+    run_transient(text, work, "search", SLICER_TRAN_STEPS)
+    names = ["time"] + [f"v({kind}_{s})" for s in SLICERS for kind in ("acc", "tau", "clk")]
+    found = search_results(lane.read_table(work / "search.dat", names, stop), vdd)
+
+    # integrate the comparator noise over its window
+    _, noise_log = spicerun.run(slicer_noise_deck(mismatch, dac, common), work, "slicer_noise")
+    if "Using SPARSE" not in noise_log:
+        raise measure.MeasureError("the slicer noise run did not use the sparse solver")
+    noise = read_columns(work / "slicer_noise.dat", ["frequency", "inoise_spectrum"])
+    result = {"noise": integrated_noise(noise["frequency"], noise["inoise_spectrum"],
+                                        window=found["integration_time"]),
+              "integration_time": found["integration_time"], "dac": dac}
+    for slicer in SLICERS:
+        table, residual = cubic_trim(dac[:, 0] - dac[:, 1], found[slicer]["thresholds"])
+        result[slicer] = {"table": table, "residual": residual, "aperture": found[slicer]["aperture"],
+                          "thresholds": found[slicer]["thresholds"]}
+    return result
+
+
+def run_interpolator(work, which, mismatch, vdd, bias):
+    text, stop = interpolator_deck(which, mismatch, vdd, bias, interpolator_ports(work))
+    run_transient(text, work, which, TRAN_STEPS)
+    log(f"{which} interpolator done, {child_cpu():.0f} CPU s so far")
+    return interpolator_tables(lane.read_table(work / f"{which}.dat", ["time", "v(clk)", "v(clkb)"], stop), vdd)
+
+
+def run_supply(work, mismatch, vdd, bias):
+    text, stop = interpolator_deck("data", mismatch, vdd, bias, interpolator_ports(work), SUPPLY_STEP)
+    run_transient(text, work, "data_supply", TRAN_STEPS)
+    log(f"supply run done, {child_cpu():.0f} CPU s so far")
+    return lane.read_table(work / "data_supply.dat", ["time", "v(clk)", "v(clkb)"], stop)
+
+
+def corner_label(work, corner, wire):
+    header = (work / "header.spice").read_text()
+    first = header.splitlines()[0].lstrip("* ").strip() if header else ""
+    if corner:
+        return f"corner {corner}, wire {wire if wire is not None else 1:g}"
+    return f"the sign-off corner ({first or 'unnamed'})"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="corner when run outside signoff")
+    parser.add_argument("--wire", type=float)
+    parser.add_argument("--dir", help="run folder when run outside signoff")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    args = parser.parse_args()
+    started = clock.time()
+
+    # prepare the run folder
+    work = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build" / "characterise")
+    work = spicerun.prepare(work, args.corner, args.wire)
+    header = (work / "header.spice").read_text()
+    vdd = float([line for line in header.splitlines() if line.startswith(".param vdd=")][0].split("=")[1])
+    mismatch = lane.draw_mismatch()
+    log(f"run folder {work}, vdd {vdd} V, mismatch seed {lane.MISMATCH_SEED} at "
+        f"{lane.MISMATCH_SIGMA * 1e3:.0f} mV sigma")
+
+    # run the block simulations
+    def front_and_slicers():
+        frontend = run_frontend(work, mismatch, vdd)
+        log(f"front end done, slicer inputs at {frontend['common']:.3f} V, {child_cpu():.0f} CPU s so far")
+        slicers = run_slicers(work, mismatch, vdd, frontend["common"])
+        log(f"slicers done, {child_cpu():.0f} CPU s so far")
+        return frontend, slicers
+
+    values, _ = spicerun.run(bias_deck(), work, "bias")
+    bias = printed(values, "bias_pi")
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        jobs = {"data": pool.submit(run_interpolator, work, "data", mismatch, vdd, bias),
+                "edge": pool.submit(run_interpolator, work, "edge", mismatch, vdd, bias),
+                "front": pool.submit(front_and_slicers),
+                "supply": pool.submit(run_supply, work, mismatch, vdd, bias)}
+        results = {name: job.result() for name, job in jobs.items()}
+    frontend, slicers = results["front"]
+    clocks = {"d0": results["data"]["clk"], "d1": results["data"]["clkb"],
+              "e0": results["edge"]["clk"], "e1": results["edge"]["clkb"]}
+    clocks = {slicer: table + slicers[slicer]["aperture"] for slicer, table in clocks.items()}
+    clocks["supply"] = supply_delay(results["supply"], results["data"], vdd) / (SUPPLY_STEP * 1e3)
+
+    # open the data eye of each pair
+    first, last = frontend["span"]
+    for entry in frontend["pairs"]:
+        entry["eye_codes"] = eye_width_codes(
+            frontend["time"][first:last], entry["gain"][first:last], frontend["grid"], frontend["transfer"],
+            entry["residual"], frontend["residual_cal"], [slicers["d0"]["table"], slicers["d1"]["table"]],
+            slicer_sigma(slicers["noise"], frontend["gain"], entry["noise"]), [clocks["d0"], clocks["d1"]])
+
+    # write the parameter file
+    label = corner_label(work, args.corner, args.wire)
+    (work / PARAMS_NAME).write_text(params_text(label, frontend, slicers, clocks))
+    log(f"parameters in {work / PARAMS_NAME}")
+
+    # print the figures
+    figures = {}
+    for pair, entry in enumerate(frontend["pairs"]):
+        tag = f"p{pair:02d}"
+        figures[f"ctle_peak_mv_{tag}"] = entry["ctle"].max() * 1e3
+        figures[f"frontend_delay_ps_{tag}"] = entry["delay"] * 1e12
+        figures[f"frontend_noise_uv_{tag}"] = entry["noise"] * 1e6
+        figures[f"ctle_offset_mv_{tag}"] = entry["ctle_offset"] * 1e3
+        figures[f"loop_settled_mv_{tag}"] = entry["vo"] * 1e3
+        figures[f"gain_output_offset_mv_{tag}"] = entry["output"] * 1e3
+        figures[f"eye_width_codes_{tag}"] = entry["eye_codes"]
+    figures["pulse_span_ps"] = (frontend["span"][1] - frontend["span"][0]) * PULSE_STEP * 1e12
+    figures["gain_small_signal"] = frontend["gain"]
+    figures["gain_high_mv"] = frontend["transfer"][-1] * 1e3
+    figures["gain_low_mv"] = frontend["transfer"][0] * 1e3
+    figures["gain_output_offset_cal_mv"] = frontend["output_cal"] * 1e3
+    figures["loop_tau_ns"] = frontend["tau"] * 1e9
+    figures["loop_tau_cal_ns"] = frontend["tau_cal"] * 1e9
+    figures["loop_sense_mv_per_v"] = frontend["sense"] * 1e3
+    figures["loop_sense_cal_mv_per_v"] = frontend["sense_cal"] * 1e3
+    figures["slicer_common_mode_v"] = frontend["common"]
+    steps_all = []
+    for slicer in SLICERS:
+        entry = slicers[slicer]
+        steps = np.diff(entry["table"])
+        steps_all += list(steps)
+        figures[f"raw_offset_mv_{slicer}"] = entry["thresholds"][32] * 1e3
+        figures[f"trim_low_mv_{slicer}"] = entry["table"][0] * 1e3
+        figures[f"trim_high_mv_{slicer}"] = entry["table"][-1] * 1e3
+        figures[f"trim_step_min_mv_{slicer}"] = steps.min() * 1e3
+        figures[f"trim_step_max_mv_{slicer}"] = steps.max() * 1e3
+        figures[f"trim_fit_residual_mv_{slicer}"] = entry["residual"] * 1e3
+        figures[f"aperture_ps_{slicer}"] = entry["aperture"] * 1e12
+        figures[f"sampling_delay_code0_ps_{slicer}"] = clocks[slicer][0] * 1e12
+        ideal = clocks[slicer][0] + np.arange(CODES) * PERIOD / CODES
+        figures[f"sampling_inl_ps_{slicer}"] = np.max(np.abs(clocks[slicer] - ideal
+                                                             - np.mean(clocks[slicer] - ideal))) * 1e12
+    figures["slicer_noise_mv"] = slicers["noise"] * 1e3
+    figures["slicer_integration_ps"] = slicers["integration_time"] * 1e12
+    figures["supply_ps_per_mv"] = clocks["supply"] * 1e12
+    figures["char_seconds"] = clock.time() - started
+    figures["char_cpu_s"] = child_cpu()
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise measure.MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spicerun.SimError, measure.MeasureError) as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,60 @@
+// PRBS7 data source with frequency offset and sinusoidal jitter
+`timescale 1ps/1fs
+
+module data_source #(
+  parameter real START_PS = -3000.0              // launch of bit 0, early enough to fill every span
+) (
+  input  logic [6:0] prbs_start,                 // PRBS7 start state, not zero
+  input  real        ppm,                        // bit rate is 16 Gb/s times (1 + ppm/1e6)
+  input  real        sj_uipp,                    // sinusoidal jitter, UI peak to peak
+  input  real        sj_hz,
+  input  real        sj_phase                    // rad
+);
+
+  localparam real UI_PS = 62.5;
+
+  logic [6:0]  state;
+  logic [63:0] window;                           // bit 0 is the newest bit sent
+  real         launch [0:63];                    // launch instants by bit index modulo 64
+  int          newest = -1;
+  real         ui_ps;
+
+  // bits of the span that reaches an instant: bit 0 is the newest bit at least
+  // `earliest` old, span_age its age
+  logic [63:0] span_window;
+  real         span_age;
+
+  // send every bit whose nominal launch lies at or before t; b[n] = b[n-7] xor b[n-6]
+  function void advance(input real t);
+    real nominal;
+    logic value;
+    if (newest < 0) begin
+      if (prbs_start == 7'd0) $fatal(1, "data_source: PRBS7 start state must not be zero");
+      state = prbs_start;
+      window = '0;
+      ui_ps = UI_PS / (1.0 + ppm * 1e-6);
+    end
+    while (START_PS + (newest + 1) * ui_ps <= t) begin
+      newest++;
+      nominal = START_PS + newest * ui_ps;
+      value = state[6] ^ state[5];
+      state = {state[5:0], value};
+      window = {window[62:0], value};
+      launch[newest % 64] = sj_uipp == 0.0 ? nominal
+        : nominal + 0.5 * sj_uipp * UI_PS * $sin(6.283185307179586 * sj_hz * nominal * 1e-12 + sj_phase);
+    end
+  endfunction
+
+  // select the span of bits whose pulses reach instant t
+  // The newest bit of the span is found on the nominal grid; its own launch
+  // instant, jitter included, gives the span's age.
+  function void select(input real t, input real earliest);
+    int first;
+    if (newest < 0) advance(START_PS);
+    first = int'($floor((t - earliest - START_PS) / ui_ps));
+    if (first + 1 > newest) advance(START_PS + (first + 1) * ui_ps);
+    span_window = window >> (newest - first);
+    span_age = t - launch[first % 64];
+  endfunction
+
+endmodule

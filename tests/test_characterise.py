@@ -1,0 +1,386 @@
+"""Block characterisation measurement tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import characterise as ch  # noqa: E402
+import measure  # noqa: E402
+
+UI = ch.UI
+PERIOD = ch.PERIOD
+STEP = PERIOD / ch.CODES
+FREQ = np.arange(401) * 100e6
+SMOOTH = np.exp(-(FREQ / 19e9) ** 2)
+
+
+def write(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# pulse response
+def test_smooth_channel_gives_the_driver_pulse():
+    time, pulse = ch.pulse_from_spectrum(FREQ, SMOOTH * np.exp(-2j * np.pi * FREQ * 1e-9))
+    assert pulse.max() == pytest.approx(ch.DRIVER_SWING, rel=0.02)
+    rise = measure.crossings(time, pulse, ch.DRIVER_SWING / 2, rising=True)
+    fall = measure.crossings(time, pulse, ch.DRIVER_SWING / 2, rising=False)
+    assert rise[0] == pytest.approx(1e-9, abs=0.5e-12)
+    assert fall[0] - rise[0] == pytest.approx(UI, abs=0.5e-12)
+
+
+def test_delay_moves_the_pulse_later():
+    delay = 1e-9
+    time, pulse = ch.pulse_from_spectrum(FREQ, SMOOTH * np.exp(-2j * np.pi * FREQ * delay))
+    assert time[np.argmax(pulse)] == pytest.approx(delay + UI / 2, abs=2e-12)
+    assert ch.lone_pulse_delay(time, pulse) == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_pulse_needs_an_even_grid_from_zero_and_a_fall_off():
+    with pytest.raises(measure.MeasureError):
+        ch.pulse_from_spectrum(FREQ + 1e6, SMOOTH)
+    with pytest.raises(measure.MeasureError):
+        ch.pulse_from_spectrum(FREQ, np.ones(FREQ.size))
+    response = SMOOTH.copy()
+    response[7] = np.nan
+    with pytest.raises(measure.MeasureError):
+        ch.pulse_from_spectrum(FREQ, response)
+
+
+def test_span_covers_the_longer_pulse_in_either_order():
+    short = np.zeros(1000)
+    short[300:310] = 1.0
+    long = np.zeros(1000)
+    long[300:600] = 1.0
+    before = int(round(ch.PULSE_BEFORE / ch.PULSE_STEP))
+    assert ch.pulse_span([short, long]) == (300 - before, 600)
+    assert ch.pulse_span([long, short]) == (300 - before, 600)
+    with pytest.raises(measure.MeasureError):
+        ch.pulse_span([np.zeros(10)])
+
+
+def test_limited_lone_pulse_keeps_its_centre():
+    time = np.arange(0, 4e-9, 1e-12)
+    pulse = 0.3 * np.exp(-((time - 1.2e-9 - UI / 2) / 30e-12) ** 2)
+    delay = ch.lone_pulse_delay(time, pulse, lambda wave: np.tanh(wave / 0.1))
+    assert delay == pytest.approx(1.2e-9, abs=0.5e-12)
+
+
+def test_channel_composition():
+    # a through connection: the pad sees the source through its own resistance
+    ones, zeros = np.ones(3), np.zeros(3)
+    load = np.array([0.01, 0.02, 0.005 + 0.005j])
+    through = ch.compose_channel({"a": ones, "b": zeros, "c": zeros, "d": ones}, load)
+    assert np.allclose(through, 1 / (1 + 100 * load))
+
+    # a matched 100 ohm line, a quarter wave long, into a matched load
+    theta = np.pi / 2
+    line = {"a": np.cos(theta) * ones, "b": 1j * 100 * np.sin(theta) * ones,
+            "c": 1j * np.sin(theta) / 100 * ones, "d": np.cos(theta) * ones}
+    assert np.allclose(ch.compose_channel(line, ones / 100), -0.5j)
+
+
+# gain stage and offset loop
+def test_first_order_corner_is_found():
+    freq = np.geomspace(1e4, 1e9, 51)
+    for corner in (3e6, 6e6):
+        magnitude = 7.0 * freq / np.sqrt(freq ** 2 + corner ** 2)
+        assert ch.first_order_corner(freq, magnitude) == pytest.approx(corner, rel=0.01)
+
+
+def test_corner_rejects_a_second_order_or_flat_response():
+    freq = np.geomspace(1e4, 1e9, 51)
+    second = freq ** 2 / (freq ** 2 + 3e6 ** 2)
+    with pytest.raises(measure.MeasureError):
+        ch.first_order_corner(freq, second)
+    with pytest.raises(measure.MeasureError):
+        ch.first_order_corner(freq, np.ones(freq.size))
+    with pytest.raises(measure.MeasureError):
+        ch.first_order_corner(freq[::-1], freq[::-1])
+
+
+def test_slower_loop_sets_the_time_constant_in_either_order():
+    assert ch.slowest_time_constant([2e6, 5e6]) == pytest.approx(1 / (2 * np.pi * 2e6))
+    assert ch.slowest_time_constant([5e6, 2e6]) == pytest.approx(1 / (2 * np.pi * 2e6))
+    with pytest.raises(measure.MeasureError):
+        ch.slowest_time_constant([])
+
+
+def test_transfer_table_and_gain(tmp_path):
+    x = np.linspace(0.4, -0.4, 161) + 0.003
+    y = 0.3 * np.tanh(3.0 * (x - 0.003) / 0.3) + 0.0135
+    path = write(tmp_path / "transfer.dat", ["i-sweep", "transfer_x", "transfer_y"],
+                 np.column_stack([np.arange(x.size), x, y]))
+    grid, values, gain = ch.transfer_table(path, 0.003)
+    assert gain == pytest.approx(3.0, rel=0.01)
+    assert np.interp(0.0, grid, values) == pytest.approx(0.0135, abs=1e-4)
+    assert values[-1] > values[0]
+
+
+def test_transfer_rejects_a_short_or_folded_sweep(tmp_path):
+    x = np.linspace(-0.1, 0.1, 41)
+    path = write(tmp_path / "short.dat", ["i-sweep", "transfer_x", "transfer_y"],
+                 np.column_stack([np.arange(x.size), x, x]))
+    with pytest.raises(measure.MeasureError):
+        ch.transfer_table(path, 0.0)
+    x = np.linspace(-0.4, 0.4, 81)
+    path = write(tmp_path / "folded.dat", ["i-sweep", "transfer_x", "transfer_y"],
+                 np.column_stack([np.arange(x.size), x, -np.abs(x)]))
+    with pytest.raises(measure.MeasureError):
+        ch.transfer_table(path, 0.0)
+    with pytest.raises(measure.MeasureError):
+        ch.transfer_table(tmp_path / "missing.dat", 0.0)
+
+
+# noise
+def test_white_noise_integrates_over_band_and_window():
+    freq = np.geomspace(1e6, 1e12, 61)
+    density = np.full(freq.size, 8e-9)
+    band = ch.integrated_noise(freq, density, low=10e6)
+    assert band == pytest.approx(8e-9 * np.sqrt(1e12 - 10e6), rel=0.01)
+    window = 10e-12
+    assert ch.integrated_noise(freq, density, window=window) == pytest.approx(8e-9 / np.sqrt(2 * window), rel=0.02)
+    assert ch.integrated_noise(freq, 2 * density, window=window) == pytest.approx(
+        2 * ch.integrated_noise(freq, density, window=window), rel=1e-6)
+
+
+def test_noise_rejects_bad_input():
+    freq = np.geomspace(1e6, 1e12, 61)
+    with pytest.raises(measure.MeasureError):
+        ch.integrated_noise(freq, -np.ones(freq.size))
+    with pytest.raises(measure.MeasureError):
+        ch.integrated_noise(freq[::-1], np.ones(freq.size))
+    with pytest.raises(measure.MeasureError):
+        ch.integrated_noise(np.geomspace(1e8, 1e12, 41), np.ones(41))
+
+
+# slicers
+def search_table(thresholds, tau, cycles_off=0):
+    """Accumulator and clock waveforms of a search that lands on the given thresholds."""
+    segments, periods = ch.search_segments()
+    time = np.arange(0, (periods + 2) * PERIOD, 1e-12)
+    table = {"time": time}
+    for slicer in ch.SLICERS:
+        acc = np.zeros(time.size)
+        for kind, code, first, cycles, _ in segments:
+            if kind == "offset":
+                acc[time >= (first + 1) * PERIOD] = thresholds[slicer][code] - (code - 32) * ch.TRIM_NOMINAL_STEP
+        table[f"v(acc_{slicer})"] = acc
+        table[f"v(tau_{slicer})"] = np.full(time.size, tau[slicer] / 100e-12)
+        phase = (time - ch.CLOCK_RISE + 7.5e-12) % PERIOD
+        table[f"v(clk_{slicer})"] = np.clip(phase / 15e-12, 0, 1) * (phase < 62.5e-12) * 0.7
+    edges = (time - ch.CLOCK_RISE) % PERIOD
+    table["v(xd0.setb)"] = np.where(edges < 11e-12, 0.7, 0.0)
+    table["v(xd0.resetb)"] = table["v(xd0.setb)"]
+    return table
+
+
+def test_search_reads_thresholds_aperture_and_integration_time():
+    thresholds = {s: {c: (c - 32) * 3.4e-3 + offset for c in ch.TRIM_POINTS}
+                  for s, offset in zip(ch.SLICERS, (0.004, -0.012, 0.0, 0.021))}
+    tau = {s: ch.TIME_START + delta for s, delta in zip(ch.SLICERS, (1e-12, -2e-12, 0.5e-12, 3e-12))}
+    result = ch.search_results(search_table(thresholds, tau), 0.7)
+    for slicer in ch.SLICERS:
+        for code in ch.TRIM_POINTS:
+            assert result[slicer]["thresholds"][code] == pytest.approx(thresholds[slicer][code], abs=1e-6)
+        assert result[slicer]["aperture"] == pytest.approx(tau[slicer] - ch.CLOCK_RISE, abs=0.3e-12)
+    assert result["integration_time"] == pytest.approx(11e-12, abs=1e-12)
+
+
+def test_search_at_the_end_of_its_reach_fails():
+    thresholds = {s: {c: (c - 32) * 3.4e-3 for c in ch.TRIM_POINTS} for s in ch.SLICERS}
+    thresholds["e1"][32] = 0.2
+    tau = {s: ch.TIME_START for s in ch.SLICERS}
+    with pytest.raises(measure.MeasureError):
+        ch.search_results(search_table(thresholds, tau), 0.7)
+
+
+def test_cubic_trim_fit_and_its_checks():
+    difference = np.linspace(0.2, -0.2, ch.CODES)
+    thresholds = {code: -0.5 * difference[code] - 2.0 * difference[code] ** 3 + 0.003 for code in ch.TRIM_POINTS}
+    table, residual = ch.cubic_trim(difference, thresholds)
+    assert np.allclose(table, -0.5 * difference - 2.0 * difference ** 3 + 0.003)
+    assert residual < 1e-12
+    with pytest.raises(measure.MeasureError):
+        ch.cubic_trim(difference, {0: 0.1, 32: 0.0, 63: -0.1})
+    falling = {code: 0.5 * difference[code] for code in ch.TRIM_POINTS}
+    with pytest.raises(measure.MeasureError):
+        ch.cubic_trim(difference, falling)
+
+
+def test_dac_table_needs_a_falling_difference():
+    values = {}
+    for code in range(ch.CODES):
+        values[f"dac{code:02d}_p"] = 0.6 - 0.003 * code
+        values[f"dac{code:02d}_n"] = 0.4 + 0.003 * code
+    assert ch.dac_table(values).shape == (ch.CODES, 2)
+    values["dac40_p"] = 0.9
+    with pytest.raises(measure.MeasureError):
+        ch.dac_table(values)
+    del values["dac40_p"]
+    with pytest.raises(measure.MeasureError):
+        ch.dac_table(values)
+
+
+# interpolators
+def sweep_edges(table, lag):
+    """Rising edges of a one-period-per-code sweep whose register takes a code `lag` edges late."""
+    first = ch.code_change(1)
+    edges = []
+    for n in range(ch.START_PERIODS + ch.CODES + ch.END_PERIODS + lag + 2):
+        nominal = ch.I_CROSSING + n * PERIOD
+        code = 0 if nominal + table[0] < first else min(ch.CODES - 1, n - ch.START_PERIODS - lag + 1)
+        code = max(code, 0)
+        edges.append(nominal + table[code])
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("lag", [1, 2])
+def test_phase_table_from_a_sweep(lag):
+    table = 60e-12 + np.arange(ch.CODES) * STEP + 0.4e-12 * np.sin(np.arange(ch.CODES) * np.pi / 16)
+    found = ch.phase_table(sweep_edges(table, lag), ch.code_change(1))
+    assert np.allclose(found, table, atol=1e-15)
+
+
+def test_phase_table_rejects_a_sweep_that_never_moves_or_runs_at_twice_the_step():
+    flat = np.full(ch.CODES, 60e-12)
+    with pytest.raises(measure.MeasureError):
+        ch.phase_table(sweep_edges(flat, 1), ch.code_change(1))
+    double = 60e-12 + np.arange(ch.CODES) * 2 * STEP
+    with pytest.raises(measure.MeasureError):
+        ch.phase_table(sweep_edges(double % PERIOD, 1), ch.code_change(1))
+
+
+def test_supply_shift_keeps_its_sign():
+    sweep = {"clk": np.array([65e-12])}
+    time = np.arange(0, ch.code_change(1), 0.5e-12)
+    for shift in (-0.8e-12, 0.8e-12):
+        clock = (((time - ch.I_CROSSING - 65e-12 - shift) % PERIOD) < PERIOD / 2) * 0.7
+        table = {"time": time, "v(clk)": clock}
+        assert ch.supply_delay(table, sweep, 0.7) == pytest.approx(shift, abs=0.6e-12)
+
+
+def test_unit_lines_of_quadrant_codes():
+    def lines(code):
+        found = ch.unit_lines(code)
+        return sum(found[:16]), tuple(found[16:])
+    assert lines(0) == (0, (0, 0))
+    assert lines(15) == (15, (0, 0))
+    assert lines(16) == (16, (1, 0))
+    assert lines(31) == (1, (1, 0))
+    assert lines(32) == (0, (1, 1))
+    assert lines(48) == (16, (0, 1))
+    assert lines(63) == (1, (0, 1))
+    assert ch.unit_lines(5)[:16] == [0] * 11 + [1] * 5
+    with pytest.raises(measure.MeasureError):
+        ch.unit_lines(64)
+
+
+# data eye
+EYE_TIME = np.arange(0, 300e-12, 1e-12)
+EYE_CODES = np.arange(ch.CODES) * STEP
+EYE_GRID = np.linspace(-0.3, 0.3, 121)
+EYE_THRESHOLDS = (np.arange(ch.CODES) - 32) * 3.5e-3
+
+
+def trapezoid(ramp=20e-12, height=0.1, start=100e-12):
+    """A pulse that rises over ramp, stays flat to one UI after its start and falls over ramp."""
+    age = EYE_TIME - start
+    return height * np.clip(np.minimum(age / ramp, (UI + ramp - age) / ramp), 0, 1) * (age >= 0)
+
+
+def trapezoid_eye(noise, delays=None, thresholds=None, pulse=None):
+    delays = [EYE_CODES, EYE_CODES + UI] if delays is None else delays
+    thresholds = [EYE_THRESHOLDS, EYE_THRESHOLDS] if thresholds is None else thresholds
+    return ch.eye_width_codes(EYE_TIME, trapezoid() if pulse is None else pulse, EYE_GRID, 2 * EYE_GRID,
+                              0.0, 0.0, thresholds, noise, delays)
+
+
+def test_prbs7_has_its_period_and_balance():
+    bits = ch.prbs7_bits(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    assert all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, 254))
+    with pytest.raises(measure.MeasureError):
+        ch.prbs7_bits(10, start=0)
+
+
+def test_longest_run_in_either_order():
+    assert ch.longest_run([1, 1, 0, 1, 1, 1, 0]) == (3, 3)
+    assert ch.longest_run([1, 1, 1, 0, 1, 1, 0]) == (0, 3)
+    assert ch.longest_run([0, 0]) == (0, 0)
+
+
+def test_trapezoid_eye_has_its_known_width():
+    # The worst pattern puts the previous bit's falling ramp against the cursor's
+    # rising ramp, so the eye spans UI - ramp * k for a margin k of the swing.
+    for noise, k in ((0.05, 0.25), (0.1, 0.5), (0.15, 0.75)):
+        assert trapezoid_eye(noise) == pytest.approx((UI - 20e-12 * k) / STEP, abs=0.2)
+    assert ch.slicer_sigma(3e-3, 2.0, 2e-3) == pytest.approx(5e-3)
+    with pytest.raises(measure.MeasureError):
+        trapezoid_eye(0.0)
+
+
+def test_eye_takes_the_worse_slicer_in_either_order():
+    skewed = EYE_CODES + UI + 2 * STEP
+    assert trapezoid_eye(0.05, [EYE_CODES, skewed]) == pytest.approx((UI - 5e-12) / STEP - 2, abs=0.2)
+    assert trapezoid_eye(0.05, [skewed - UI, EYE_CODES + UI]) == pytest.approx((UI - 5e-12) / STEP - 2, abs=0.2)
+
+    # A coarse trim whose nearest code lies 40 mV above the settled cal input adds
+    # that to the margin of the ones, 0.45 of the swing in all.
+    coarse = (np.arange(ch.CODES) - 32) * 0.1 + 0.04
+    narrowed = (UI - 20e-12 * 0.45) / STEP
+    assert trapezoid_eye(0.05, thresholds=[EYE_THRESHOLDS, coarse]) == pytest.approx(narrowed, abs=0.2)
+    assert trapezoid_eye(0.05, thresholds=[coarse, EYE_THRESHOLDS]) == pytest.approx(narrowed, abs=0.2)
+
+
+def test_closed_eye_is_zero_wide():
+    pulse = trapezoid() + trapezoid(start=100e-12 + UI)
+    assert trapezoid_eye(0.0, pulse=pulse) == 0.0
+
+
+def test_eye_rejects_missing_or_garbled_input():
+    pulse = trapezoid()
+    pulse[150] = np.nan
+    with pytest.raises(measure.MeasureError):
+        trapezoid_eye(0.05, pulse=pulse)
+    with pytest.raises(measure.MeasureError):
+        trapezoid_eye(0.05, pulse=trapezoid()[:-1])
+    with pytest.raises(measure.MeasureError):
+        trapezoid_eye(0.05, delays=[EYE_CODES[:-1], EYE_CODES[:-1] + UI])
+    with pytest.raises(measure.MeasureError):
+        trapezoid_eye(0.05, thresholds=[EYE_THRESHOLDS])
+    with pytest.raises(measure.MeasureError):
+        trapezoid_eye(float("nan"))
+    with pytest.raises(measure.MeasureError):
+        trapezoid_eye(None)
+    with pytest.raises(measure.MeasureError):
+        ch.eye_width_codes(EYE_TIME, trapezoid(), EYE_GRID, 2 * EYE_GRID, 0.0, "garbled", [EYE_THRESHOLDS] * 2,
+                           0.05, [EYE_CODES, EYE_CODES + UI])
+    with pytest.raises(measure.MeasureError):
+        ch.eye_width_codes(None, None, EYE_GRID, 2 * EYE_GRID, 0.0, 0.0, [EYE_THRESHOLDS] * 2, 0.05,
+                           [EYE_CODES, EYE_CODES + UI])
+
+
+# tables and parameter file
+def test_columns_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        ch.read_columns(tmp_path / "none.dat", ["frequency"])
+    path = tmp_path / "bad.dat"
+    path.write_text("frequency a\n1 2\n3 nan\n")
+    with pytest.raises(measure.MeasureError):
+        ch.read_columns(path, ["frequency", "a"])
+    path.write_text("frequency a\n1 2\n3 4\n")
+    with pytest.raises(measure.MeasureError):
+        ch.read_columns(path, ["frequency", "b"])
+
+
+def test_printed_value_must_be_there():
+    assert ch.printed({"p00_vo": 0.4}, "P00_VO") == 0.4
+    with pytest.raises(measure.MeasureError):
+        ch.printed({}, "p00_vo")
