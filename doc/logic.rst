@@ -20,11 +20,16 @@ Two clocks run in the logic. ``c4`` (2 GHz) comes from the lane, and
 ``c4``, so one word clock spans four ``c4`` cycles.
 
 ``rst_n`` is asserted asynchronously. It is synchronised to ``c4`` by two
-flops, and the word-clock reset is a ``c4`` flop that follows it and is
-released at the next fall of ``word_clk``. Every flop of the design has a
-reset, so every output is known as soon as ``rst_n`` falls. When ``rst_n`` is
-low from time zero in simulation, the outputs are known from the first rising
-edge of ``c4``.
+flops. The word-clock reset comes from a ``c4`` flop that the ``c4`` reset
+sets and that clears at the next fall of ``word_clk``, and the word-domain
+flops take it inverted. The flop is set rather than cleared so that its first
+assertion is an edge even in a two-state simulator such as Verilator, where
+every flop starts at zero and a reset held low from time zero never falls.
+The word clock stands still during reset, so the word-domain flops depend on
+that edge. Every flop of the design has a reset, so every output is known as
+soon as ``rst_n`` falls. When ``rst_n`` is low from time zero, the outputs take
+their reset values at the first rising edge of ``c4``, in Icarus and in
+Verilator alike, without any option for the initial values.
 
 Capture
 ~~~~~~~
@@ -235,8 +240,9 @@ follow. tau is register TAU (reset 62), so 5 tau is 310 word clocks.
      - 5 tau
    * - 4
      - ACQUIRE
-     - starts the loop and lets it lock
-     - 1024
+     - starts the loop and lets it lock, and inverts ``pair_swap`` after an
+       attempt that ends without checker lock
+     - 1024 per attempt, at most 4 attempts
    * - 5
      - PAIR_WAIT
      - sets the next CTLE pair and walks the data offset to the scan start
@@ -279,6 +285,16 @@ follow. tau is register TAU (reset 62), so 5 tau is 310 word clocks.
      - ``fault`` high, loop running
      -
 
+The demultiplexers can deliver D1's decision ahead of D0's in each line pair,
+and the order can differ between corners. Bring-up finds the order by itself.
+At the end of each acquisition attempt of 1024 word clocks it goes on if the
+checker is locked, and otherwise inverts ``pair_swap`` and tries again, while
+the loop keeps running. After the fourth attempt without lock it ends in
+FAILED with the cause "checker not locked". The order found stays in register
+CONTROL, so a restart begins with it, and STATUS bit 11 shows the order in
+use. Calibration counts each slicer's own lines, so it does not depend on the
+order.
+
 Every change of ``cal`` or of a CTLE code is followed by a wait of 5 tau
 before the next trim or measurement, and ``cal`` and the CTLE codes never
 change while STATUS bit ``measuring`` is high (states CAL_TRIM, SCAN_WINDOW
@@ -297,7 +313,7 @@ on the start. Bring-up keeps the first of the widest pairs, sets it, waits
 5 tau, walks the data offset to its centre, and checks 1024 words. It ends in
 DONE when that check has no error and the checker is locked and no slicer
 failed calibration, otherwise in FAILED. It also ends in FAILED, without the
-check, when no pair has an opening.
+check, when no pair has an opening or when no acquisition attempt locks.
 
 With CONTROL bit ``ctle_skip`` set, the search measures only the pair of
 register CTLE. With bit ``centre_skip`` set, bring-up skips the search, sets
@@ -306,10 +322,11 @@ offset of register DATA_OFFSET.
 
 In run 2 of the table under Verification, where the openings were 0 to 17
 codes wide, a whole bring-up took 16,187 word clocks. The longest possible
-one, with the slowest calibration and every pair open over all 64 offsets, is
-about 55,300 word clocks: 256 + 310 + 2121 + 310 + 1024 for reset and
-calibration, 16 times about 3116 for the search, and 310 + 53 + 8 + 1024 for
-the final pair and the check.
+one, with the slowest calibration, lock only at the fourth acquisition attempt
+and every pair open over all 64 offsets, is about 58,300 word clocks: 256 +
+310 + 2121 + 310 + 4096 for reset, calibration and acquisition, 16 times
+about 3116 for the search, and 310 + 53 + 8 + 1024 for the final pair and the
+check.
 
 Starting from a given code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -445,7 +462,8 @@ rest are read-only.
      -
      - 1
      - 0
-     - ``pair_swap``, D1 and E1 first in each pair
+     - ``pair_swap``, D1 and E1 first in each pair, inverted by bring-up
+       after an acquisition attempt without checker lock
    * -
      -
      - 2
@@ -549,6 +567,11 @@ rest are read-only.
      - 10
      - 1
      - data code equals its target
+   * -
+     -
+     - 11
+     - 0
+     - ``pair_swap`` in use
    * -
      -
      - 15:12
@@ -668,7 +691,9 @@ You run the checks from the project root:
    iverilog -g2012 -Wall -s unit_bbpd -o build/logic/unit_bbpd.vvp tb/unit_bbpd.sv rtl/*.sv
    vvp -n build/logic/unit_bbpd.vvp
    python3 tb/run_reset.py --require-zero
+   python3 tb/run_reset.py --require-zero --simulator verilator
    tb/synth_check.sh
+   python3 tb/run_logic.py
 
 The other module tests (``unit_prbs7_check``, ``unit_cdr_loop``,
 ``unit_pi_encode`` and ``unit_rx_logic``) build and run like ``unit_bbpd``.
@@ -677,6 +702,9 @@ failures, and exits non-zero when a check failed. ``tb/run_reset.py`` prints
 ``reset_unknown_outputs``, the number of outputs that held an x or z bit at any
 sample, as its last figure. It exits with 2 when it cannot run, and with
 ``--require-zero`` also with 1 when an output was unknown or off its reset
+value. With ``--simulator verilator`` it runs the same test two-state, where
+every flop starts at zero, so an output that stays at zero instead of taking
+its reset value while ``rst_n`` is low from time zero counts as off its reset
 value. ``tb/synth_check.sh`` runs a generic Yosys synthesis without a Liberty
 file and prints the cell count, and fails on any error.
 
@@ -705,9 +733,13 @@ measures the tracking over 2000 words after bring-up in the +200 ppm and
 nearest data crossing, and the data point is the distance of the data clock
 from the eye centre, both without the lane's random noise. The data point must
 stay inside the eye less that noise (0.02 UI), and the loop must wait only for
-sign updates and never reach the step clamp. Its figures come
-from that behavioural lane, not from the real-number model, which is the
-subject of the logic bench.
+sign updates and never reach the step clamp. Two cases check the search for
+the pair order: a lane with D1 first where ``pair_swap`` is left at 0, which
+must end in DONE with ``pair_swap`` set after exactly one change, and a lane
+whose eye is shut, which must end in FAILED with the cause "checker not
+locked" alone after exactly three changes. Its figures come from that
+behavioural lane, not from the real-number model, which is the subject of the
+logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -738,24 +770,35 @@ subject of the logic bench.
      - same test, phase loads 4 to 60 codes from lock at -200 ppm with jitter
      - error-free for 64 words after at most 198 word clocks
    * - 2
+     - same test, D1 first with ``pair_swap`` left at 0, then the eye shut
+     - DONE after 4744 word clocks with ``pair_swap`` set after one change,
+       then FAILED with the cause "checker not locked" after three changes
+   * - 2
      - same test, line rules, one-step rule and 5 tau waits
-     - 0 violations over 35,458 updates with 15,391 code changes and 714
-       sign changes, no encoder assertion failed
+     - 0 violations over 45,356 updates with 18,848 code changes and 790
+       sign changes, no encoder assertion failed, 34 checks and 0 failures
    * - 3
      - ``unit_rx_logic`` built with Verilator 5 (``--binary --timing``)
-     - output identical to run 2, about 0.4 CPU seconds against 45 to 62
-       in Icarus over three runs
+     - output identical to run 2, about 1.2 CPU seconds against 96 in
+       Icarus
    * - 4
      - ``unit_bbpd``, ``unit_prbs7_check``, ``unit_cdr_loop``,
        ``unit_pi_encode``
      - 72, 11, 28 and 21 checks, 0 failures, ``unit_pi_encode`` with 4352
        walks and 177,022 updates
    * - 5
-     - ``tb/run_reset.py``
-     - ``reset_unknown_outputs = 0``, ``reset_value_mismatches = 0``
+     - ``tb/run_reset.py``, then with ``--simulator verilator``
+     - ``reset_unknown_outputs = 0``, ``reset_value_mismatches = 0`` in both,
+       against 9 mismatches two-state with the word-clock reset of the
+       previous revision, which was cleared rather than set
    * - 6
      - ``tb/synth_check.sh`` (Yosys 0.69, generic gates)
-     - 6540 cells, 929 flops, 0 warnings
+     - 6557 cells, 932 flops, 0 warnings
+   * - 7
+     - ``tb/run_logic.py``, the logic bench around the real-number model at
+       tt, wire 1 (Verilator 5), then ``tb/run_reset.py`` (Icarus 13)
+     - ``failures = 4`` of 26 cases, ``reset_unknown_outputs = 0``,
+       ``cpu_seconds = 123.9``, as detailed under Logic bench
 
 The tracking figures of run 2 follow, in codes. The eye half-opening of the
 lane at pair 9 is 10.24 codes.
@@ -803,8 +846,183 @@ fails ``unit_pi_encode``, and a data target taken from the edge target instead
 of the edge code fails the phase-load check of ``unit_cdr_loop``, where the
 two codes walked 28 steps in opposite directions.
 
-The logic has not yet run against the real-number model, and it has not been
-through the OpenROAD flow or a timing analysis. The longest word-clock path is
-expected in ``cdr_loop``, from the vote through the integral and proportional
-sums and the phase to the edge encoder's next code, and from there through the
-data target to the data lines.
+Logic bench
+~~~~~~~~~~~
+
+The logic bench (``tb/logic_bench.sv``) closes the logic's loops around the
+real-number model. Its top module instantiates ``rx_model``, which wraps the
+real ``rx_logic`` in the model of the channel, CTLE, gain stage, slicers,
+interpolators and demultiplexers with the parameters of the typical corner and
+wire load 1. You run it from the project root:
+
+.. code-block:: console
+
+   python3 tb/run_logic.py
+
+The runner builds the bench once with Verilator (``--binary --timing``), runs
+each case as a run of its own with a fixed seed, and then runs
+``tb/run_reset.py`` in Icarus. It prints every check as a PASS or FAIL line
+with its figures, a verdict line per case and a table of the cases, and ends
+with ``failures`` (the number of cases that failed), ``cpu_seconds`` and
+``reset_unknown_outputs``. The log of each case is kept in
+``build/logic_bench`` (in ``SIGNOFF_DIR`` when that is set), and the bench is
+built there from nothing on every run. The runner exits with 2 when it cannot
+build or run, when the reset test gives no figures, or when a case's output is
+missing, garbled or short of the checks that its kind must make, and such a
+case counts as failed. With ``--require-pass`` it also exits with 1 when a
+case failed or an output was unknown after reset.
+
+Every case runs twice, once with the model's demultiplexers delivering D0
+first and once D1 first (model plusarg ``d1_first``), and bring-up must find
+the order by itself both times. No case applies sinusoidal jitter, so tracking
+with 0.3 UIpp at 4 MHz is covered only by ``unit_rx_logic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 36 46
+
+   * - Case
+     - Settings
+     - Checks
+   * - ``lock_start``\ N
+     - 0 ppm, search skipped at the register codes (CTLE pair 10, data offset
+       0), start code N written to PHASE_LOAD during the bias wait. N is 16
+       first, then every 8 codes from the edge code where that case settled.
+     - DONE with the lane's pair order, lock within 1024 word clocks of the
+       loop's start or of the last change of pair order, no PRBS7 error from
+       lock to 3000 word clocks after DONE
+   * - ``full_0ppm``
+     - 0 ppm, full bring-up
+     - DONE with the lane's pair order, every trim within one code of the
+       model's, all 16 pairs measured, data offset at the chosen centre with
+       the chosen pair driven, no error in the final check of bring-up nor in
+       the 4096 words after DONE
+   * - ``full_p200ppm``, ``full_m200ppm``
+     - +200 ppm, -200 ppm, full bring-up
+     - as ``full_0ppm``, and every measured pair's opening within 2 codes of
+       the model's eye width, and a chosen pair whose model eye is within
+       1 code of the widest
+   * - ``cal_e1_p150mv``, ``cal_d0_m150mv``
+     - 0 ppm, +150 mV on E1 or -150 mV on D0, search at the register pair
+     - FAILED with the calibration cause, the slicer beyond the trim range
+       failed after exactly 40 updates at the rail toward its offset, the
+       other three done within one code of the model's trims
+
+Every case also makes these checks over its whole run:
+
+- While ``rst_n`` is low from time zero, the outputs hold their reset values
+  (the lines of codes 0 and 16, trims of 32, ``cal`` low, CTLE codes 2 and 2).
+  Verilator starts every flop at zero, so this fails when the word-domain
+  flops miss their reset.
+- S5: at every rising edge of ``c4``, each interpolator's lines are decoded
+  with the bench's own quadrant table, and the code may move by one step at
+  most.
+- S1 and C4: at most one of the 18 lines changes per update, the unit lines
+  stay a thermometer, and a sign changes only while its pair carries no units
+  before and after. The bench counts its own violations, those of the model's
+  interpolators and those of the logic's encoders, and all must be 0.
+- S3: ``cal`` and the CTLE codes never change while STATUS bit ``measuring``
+  is high, and every measurement starts at least 310 word clocks after the
+  last change. That is 5 tau with register TAU, and more than five times the
+  model's slowest offset-loop time constant (79.3 ns with ``cal``, 40 word
+  clocks, so 200).
+- D5: ``offset_cal`` counts no word within 18 word clocks of a trim change,
+  16 for the DACs' 30 ns and 2 for the capture of the decisions.
+
+Lock is 64 consecutive words in which the bench's own PRBS7 check finds no
+error and every sample of the model's E0 lies within 4 codes of a data
+crossing. A bit's pulse is centred at the slicers half a UI plus the
+front-end delay of the pair in force after its launch, and the crossings lie
+half a UI either side. Error-free words alone do not make lock, because the
+model's eye is wide enough to give them long before the loop arrives. The trim
+that the model calls for is the code whose threshold, with the slicer's extra
+offset, lies nearest the slicer input with ``cal`` asserted and the offset loop
+settled. Beyond the trim range, calibration must end at the rail toward it.
+
+The model's eye width per CTLE pair comes from the parameter file
+(``eye_width_codes``), where the characterisation writes it. For each data
+slicer the slicer input is built as the model builds it: the pulse at the gain
+stage input, positive for a one and negative for a zero, summed over a
+repeated PRBS7 period, plus the pair's settled residual offset, through the
+gain stage's transfer. The threshold is that of the trim code nearest the
+settled input with ``cal``. A sampling instant passes when every bit clears the
+threshold by one sigma of the slicer's total noise, its own and the front
+end's through the gain stage's small-signal gain. With D0 and D1 at their own
+sampling delays per data code, a code is open when both pass, and the width is
+the longest run of open codes, averaged over the alignment of the bit grid in
+0.25 ps steps across one UI. At tt, wire 1 it ranges from 0 codes (pair 0)
+to 29.63 codes (pair 2). The eye's edges are steep, so one sigma more or less
+moves a width by about 0.1 code.
+
+The results of run 7 follow. Each figure comes from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Case
+     - Result
+     - Figures (D0 first, D1 first)
+   * - ``lock_start``\ N, N = 16, 20, 28, 36, 44, 52, 60, 4
+     - PASS
+     - The first case settled at edge code 12, so the starts include 16 and
+       32 codes away. Lock after 0 to 269 word clocks from the loop's start
+       with D0 first (the longest from 28 and 60, 16 codes away), and 4 to
+       69 word clocks after the one change of pair order with D1 first. No
+       PRBS7 error in 5113 to 5382 words after lock, edge sampling error
+       -1.70 to 2.92 codes.
+   * - ``full_0ppm``
+     - PASS
+     - DONE after 25,912 and 26,935 word clocks, trims 35, 32, 36 and 37 as
+       the model calls for, pair 2 with a 29-code opening centred at 0, no
+       error in the final check nor in 4143 words after DONE
+   * - ``full_p200ppm``
+     - FAIL
+     - DONE after 25,201 and 26,305 word clocks at pair 2 (model eye 29.63
+       codes, the widest), no error after DONE, but the openings lie 0 to
+       -3.24 and 0 to -4.01 codes from the model's eye, more than 2 codes
+       off at 7 and 6 of the 16 pairs
+   * - ``full_m200ppm``
+     - FAIL
+     - DONE after 25,390 and 26,281 word clocks at pair 2, no error after
+       DONE, but the openings lie 0 to -3.24 and +0.15 to -4.03 codes from
+       the model's eye, more than 2 codes off at 5 and 8 pairs
+   * - ``cal_e1_p150mv``
+     - PASS
+     - E1 failed after 40 updates at trim 0, the others done at 35, 32 and
+       36, FAILED with cause calibration after 6866 and 7889 word clocks
+   * - ``cal_d0_m150mv``
+     - PASS
+     - D0 failed after 40 updates at trim 63, the others done at 32, 36 and
+       37, FAILED with cause calibration after 6775 and 7887 word clocks
+   * - every case
+     - PASS
+     - reset values, S5, S1 and C4 with 0 violations (up to 15,316 updates
+       per case), S3 with the shortest wait 310 word clocks, D5 with the
+       shortest settling 20 word clocks
+
+The eye-width check of R6 is a listed miss at both +200 and -200 ppm. The
+search counts a data offset as failing when any error falls in its window of
+32 words, so the opening it reports is the eye less the spread of the data
+clock within a window. The bench measures that spread from the model's D0
+sampling instants. It averaged 2.70 to 2.77 codes peak to peak over the
+windows of the four cases at +200 and -200 ppm, against 1.46 and 1.48 codes at
+0 ppm, from the bang-bang dither, the one-code steps that follow the frequency
+offset and the data code's sign updates at its own quadrant boundaries. At
+0 ppm, where the check is not made, the openings lie +1.15 to -2.12 codes from
+the model's eye. The choice of pair is not affected.
+
+The bench was also run on a copy of the project with
+``tests/faults/logic_cal_timeout.patch`` applied, which makes the calibration
+time-out compare the update count with 40 instead of 39. The slicer beyond
+the trim range then ends its search without its fail flag and bring-up ends in
+DONE, so the four calibration cases failed and the runner gave
+``failures = 8``.
+
+The runner took 123.9 CPU seconds in run 7, of which 84.0 went to building
+the bench, and 108 to 128 CPU seconds in four earlier runs of the same cases.
+
+The logic has not been through the OpenROAD flow or a timing analysis. The
+longest word-clock path is expected in ``cdr_loop``, from the vote through the
+integral and proportional sums and the phase to the edge encoder's next code,
+and from there through the data target to the data lines.

@@ -19,6 +19,9 @@ module bringup (
   output logic              offset_write,
   output logic signed [5:0] offset_value,
 
+  // pair order
+  output logic              swap_toggle,
+
   // calibration
   output logic              cal,
   output logic              cal_start,
@@ -46,6 +49,7 @@ module bringup (
 
   localparam logic [11:0] BIAS_WORDS    = 12'd256;
   localparam logic [11:0] ACQUIRE_WORDS = 12'd1024;
+  localparam logic [1:0]  ACQUIRE_TRIES = 2'd3;     // attempts after the first, alternating the pair order
   localparam logic [11:0] SETTLE_WORDS  = 12'd8;
   localparam logic [11:0] WINDOW_WORDS  = 12'd32;
   localparam logic [11:0] CHECK_WORDS   = 12'd1024;
@@ -74,6 +78,7 @@ module bringup (
   logic               waited;
   logic [3:0]         pair;
   logic [3:0]         next_pair;
+  logic [1:0]         retries;             // acquisitions repeated with the other pair order, 0..3
   logic               scan_up;
   logic signed [5:0]  scan_start;          // best centre so far, -17..16
   logic signed [5:0]  offset_target;
@@ -153,6 +158,8 @@ module bringup (
       ctle1         <= 2'd2;
       ctle2         <= 2'd2;
       pair          <= '0;
+      retries       <= '0;
+      swap_toggle   <= 1'b0;
       scan_up       <= 1'b1;
       scan_start    <= '0;
       offset_target <= '0;
@@ -172,6 +179,8 @@ module bringup (
     end else if (restart) begin
       state         <= BIAS_WAIT;
       count         <= '0;
+      retries       <= '0;
+      swap_toggle   <= 1'b0;
       cal           <= 1'b0;
       stepped       <= 1'b0;
       cal_failed    <= 1'b0;
@@ -184,6 +193,7 @@ module bringup (
       if (state != DONE && state != FAILED && words != 20'hFFFFF) words <= words + 20'd1;
       stepped       <= offset_write;
       window_errors <= window_total;
+      swap_toggle   <= 1'b0;
 
       case (state)
         // wait for the bias, then assert cal at the register codes
@@ -215,8 +225,18 @@ module bringup (
           end
 
         // let the loop lock, then start the search at the first pair
+        // Without checker lock the other pair order is tried, because a
+        // corner's demultiplexers can put D1 ahead of D0. The loop runs on.
         ACQUIRE:
-          if (count == ACQUIRE_WORDS - 12'd1) begin
+          if (count == ACQUIRE_WORDS - 12'd1 && !prbs_lock && retries != ACQUIRE_TRIES) begin
+            count       <= '0;
+            retries     <= retries + 2'd1;
+            swap_toggle <= 1'b1;
+          end else if (count == ACQUIRE_WORDS - 12'd1 && !prbs_lock) begin
+            state       <= FAILED;
+            fault       <= 1'b1;
+            fault_cause <= {1'b1, 2'b00, cal_failed};
+          end else if (count == ACQUIRE_WORDS - 12'd1) begin
             count         <= '0;
             offset_target <= '0;
             best_width    <= '0;

@@ -32,9 +32,10 @@ module regs (
   output logic [7:0]         tau,             // word clocks
   output logic               clear_errors,
 
-  // data offset from bring-up
+  // data offset and pair order from bring-up
   input  logic               offset_write,
   input  logic signed [5:0]  offset_value,
+  input  logic               swap_toggle,
 
   // status
   input  logic [31:0]        status,
@@ -118,7 +119,8 @@ module regs (
           default: ;
         endcase
 
-      // bring-up wins over the port for the data offset
+      // bring-up wins over the port for the data offset and the pair order
+      if (swap_toggle)                                    pair_swap   <= ~pair_swap;
       if (offset_write)                                   data_offset <= offset_value;
       else if (reg_write && reg_addr == DATA_OFFSET)      data_offset <= reg_wdata[5:0];
     end

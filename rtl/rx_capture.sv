@@ -19,6 +19,7 @@ module rx_capture (
   logic [1:0]  count;
   logic [31:0] data_order;
   logic [31:0] edge_order;
+  logic        hold_word;           // word-clock reset, asserted high
 
   // capture on the falling edge
   always_ff @(negedge c4 or negedge rst_c4_n)
@@ -46,12 +47,16 @@ module rx_capture (
   assign word_clk = count[1];
 
   // release the word-clock reset where the word clock falls
-  // A c4 flop makes this reset, so it is asserted at the first c4 edge even
-  // when rst_n is low from time zero, and it is released half a word before
-  // the word clock next rises.
+  // The flop is set, not cleared, by the c4 reset, so its first assertion is
+  // an edge even in a two-state simulator whose flops all start at zero with
+  // rst_n low from time zero. The word clock stands still during reset, so
+  // the word-domain flops need that edge. The reset is released half a word
+  // before the word clock next rises.
   always_ff @(posedge c4 or negedge rst_c4_n)
-    if (!rst_c4_n)          rst_word_n <= 1'b0;
-    else if (count == 2'd3) rst_word_n <= 1'b1;
+    if (!rst_c4_n)          hold_word <= 1'b1;
+    else if (count == 2'd3) hold_word <= 1'b0;
+
+  assign rst_word_n = ~hold_word;
 
   // put decisions in time order
   for (genvar g = 0; g < 4; g++) begin : cycle

@@ -65,6 +65,7 @@ module rx_logic #(
   logic               data_on_target;
   logic               offset_write;
   logic signed [5:0]  offset_value;
+  logic               swap_toggle;
 
   logic               cal_start;
   logic               cal_busy;
@@ -126,13 +127,14 @@ module rx_logic #(
   // sequence the bring-up
   bringup u_bringup (
     .clk(word_clk), .rst_n(rst_word_n), .restart, .ctle_skip, .centre_skip, .ctle_pair, .tau,
-    .data_offset, .data_on_target, .loop_run, .offset_write, .offset_value, .cal, .cal_start,
-    .cal_busy, .cal_fail, .word_errors, .word_checked, .prbs_lock, .ctle1, .ctle2, .state_code,
-    .measuring, .ready, .fault, .fault_cause, .search, .check_errors, .words, .openings
+    .data_offset, .data_on_target, .loop_run, .offset_write, .offset_value, .swap_toggle, .cal,
+    .cal_start, .cal_busy, .cal_fail, .word_errors, .word_checked, .prbs_lock, .ctle1, .ctle2,
+    .state_code, .measuring, .ready, .fault, .fault_cause, .search, .check_errors, .words,
+    .openings
   );
 
   // status words
-  assign status = {early_count, late_count, ctle1, ctle2, fault_cause, 1'b0, data_on_target,
+  assign status = {early_count, late_count, ctle1, ctle2, fault_cause, pair_swap, data_on_target,
                    tracking, cal, prbs_lock, measuring, fault, ready, state_code};
   assign codes  = {10'd0, phase[21:16], 2'd0, code_e, 2'd0, code_d};
 
@@ -141,8 +143,8 @@ module rx_logic #(
     .clk(word_clk), .rst_n(rst_word_n), .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
     .restart, .pair_swap, .ctle_skip, .centre_skip, .ctle_pair, .kp, .ki, .data_offset,
     .data_override, .data_override_code, .edge_override, .edge_override_code, .phase_load,
-    .phase_load_code, .tau, .clear_errors, .offset_write, .offset_value, .status, .codes, .freq,
-    .error_count, .trims, .cal_status({cal_steps, cal_fail, cal_done}), .search,
+    .phase_load_code, .tau, .clear_errors, .offset_write, .offset_value, .swap_toggle, .status,
+    .codes, .freq, .error_count, .trims, .cal_status({cal_steps, cal_fail, cal_done}), .search,
     .check({16'd0, check_errors}), .words, .phase, .openings
   );
 

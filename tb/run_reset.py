@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reset test of the lane logic in Icarus Verilog."""
+"""Reset test of the lane logic in Icarus Verilog, or two-state in Verilator."""
 
 import argparse
 import pathlib
@@ -31,10 +31,13 @@ def main():
     parser.add_argument("--dir", type=pathlib.Path, help="build folder (default: a temporary one)")
     parser.add_argument("--require-zero", action="store_true",
                         help="also exit non-zero when an output was unknown")
+    parser.add_argument("--simulator", choices=("icarus", "verilator"), default="icarus",
+                        help="verilator runs the test two-state, with every flop at zero at time zero")
     args = parser.parse_args()
 
     # find the tools and sources
-    for tool in ("iverilog", "vvp"):
+    tools = ("iverilog", "vvp") if args.simulator == "icarus" else ("verilator",)
+    for tool in tools:
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
     sources = sorted(args.rtl.glob("*.sv"))
@@ -50,21 +53,27 @@ def main():
         image = build / "reset_test.vvp"
 
         # compile
-        print(f"run_reset: compiling {len(sources)} sources from {args.rtl}", flush=True)
-        compiled = subprocess.run(
-            ["iverilog", "-g2012", "-Wall", "-s", "reset_test", "-o", str(image), str(bench)]
-            + [str(source) for source in sources],
-            capture_output=True, text=True)
-        if compiled.stdout or compiled.stderr:
-            print(compiled.stdout + compiled.stderr, end="", flush=True)
+        print(f"run_reset: compiling {len(sources)} sources from {args.rtl} for {args.simulator}", flush=True)
+        if args.simulator == "icarus":
+            command = ["iverilog", "-g2012", "-Wall", "-s", "reset_test", "-o", str(image), str(bench)]
+            simulate = ["vvp", "-n", str(image)]
+        else:
+            image = build / "reset_test"
+            command = ["verilator", "--binary", "--timing", "--top-module", "reset_test", "-Mdir",
+                       str(build / "verilator"), "-o", str(image), str(bench)]
+            simulate = [str(image)]
+        compiled = subprocess.run(command + [str(source) for source in sources], capture_output=True, text=True)
         if compiled.returncode != 0:
-            fail(f"iverilog exited with {compiled.returncode}")
+            print(compiled.stdout + compiled.stderr, end="", flush=True)
+            fail(f"{command[0]} exited with {compiled.returncode}")
+        if args.simulator == "icarus" and (compiled.stdout or compiled.stderr):
+            print(compiled.stdout + compiled.stderr, end="", flush=True)
 
         # simulate
         print("run_reset: simulating", flush=True)
         figures = {}
         done = False
-        with subprocess.Popen(["vvp", "-n", str(image)], stdout=subprocess.PIPE,
+        with subprocess.Popen(simulate, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True) as simulation:
             for line in simulation.stdout:
                 line = line.rstrip("\n")

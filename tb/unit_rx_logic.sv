@@ -56,6 +56,7 @@ module unit_rx_logic;
   real         offset_mv [4] = '{0.0, 0.0, 0.0, 0.0};
   int          best_pair = 9;
   bit          swapped = 1'b0;         // demultiplexers put D1 and E1 first
+  bit          eye_shut = 1'b0;        // data decisions at random
   longint      sample = 0;
   longint      generated = -1;
   logic [6:0]  prbs_state = 7'h3F;
@@ -206,7 +207,7 @@ module unit_rx_logic;
     int   pair;
     #50;
     pair = int'({ctle1, ctle2});
-    half = eye_half(pair);
+    half = eye_shut ? 0.0 : eye_half(pair);
     // Take the jitter once per c4 cycle, because 8 UI is a small part of its period.
     sj = (sj_amplitude == 0.0) ? 0.0
          : sj_amplitude * $sin(2.0 * 3.14159265358979 * 4.0e6 * real'(sample) * UI_PS * 1.0e-12);
@@ -320,6 +321,14 @@ module unit_rx_logic;
     word_clk_before = word_clk;
     lines_d_before  = {pi_d_unit, pi_d_sign};
     lines_e_before  = {pi_e_unit, pi_e_sign};
+  end
+
+  // count the pair-order changes of bring-up
+  int order_changes = 0;
+
+  always @(posedge word_clk) begin
+    #2;
+    if (dut.u_bringup.swap_toggle) order_changes++;
   end
 
   // print bring-up steps
@@ -591,7 +600,45 @@ module unit_rx_logic;
     check("ready with pair_swap on a swapped lane", ready && !fault);
     check($sformatf("D0 trim %0d for +30 mV, D1 trim %0d for -20 mV", trims[5:0], trims[13:8]),
           trims[5:0] >= 6'd40 && trims[5:0] <= 6'd42 && trims[13:8] >= 6'd25 && trims[13:8] <= 6'd28);
+
+    // demultiplexers with D1 first, the order left to bring-up
+    $display("unit_rx_logic: case pair order found by bring-up, register codes, -100 ppm");
+    offset_mv = '{-15.0, 25.0, 5.0, 12.0};
+    start_lane(-100.0, 0.0);
+    order_changes = 0;
+    reg_write_word(6'h01, 32'd9);
+    reg_write_word(6'h03, 32'h3D);
+    reg_write_word(6'h00, 32'h9);
+    wait_end(100000, waited);
+    reg_read_word(6'h08, status);
+    reg_read_word(6'h00, count);
+    reg_read_word(6'h0C, trims);
+    reg_read_word(6'h07, words);
+    $display("unit_rx_logic: state %0d, ready %0d, fault %0d, words %0d, pair_swap %0d after %0d changes",
+             status[3:0], ready, fault, words, count[1], order_changes);
+    check("ready on a swapped lane without pair_swap written", ready && !fault);
+    check($sformatf("pair_swap %0d in CONTROL and %0d in STATUS after %0d change", count[1], status[11],
+                    order_changes), count[1] && status[11] && order_changes == 1);
+    check($sformatf("D0 trim %0d for -15 mV, D1 trim %0d for +25 mV", trims[5:0], trims[13:8]),
+          trims[5:0] >= 6'd27 && trims[5:0] <= 6'd29 && trims[13:8] >= 6'd38 && trims[13:8] <= 6'd40);
     swapped = 1'b0;
+
+    // no PRBS7 in either pair order
+    $display("unit_rx_logic: case eye shut, no checker lock in either pair order");
+    offset_mv = '{5.0, -5.0, 2.0, -2.0};
+    eye_shut = 1'b1;
+    start_lane(0.0, 0.0);
+    order_changes = 0;
+    reg_write_word(6'h00, 32'h9);
+    wait_end(100000, waited);
+    reg_read_word(6'h08, status);
+    reg_read_word(6'h0D, cal_status);
+    $display("unit_rx_logic: state %0d, ready %0d, fault %0d, cause %b, %0d pair-order changes", status[3:0],
+             ready, fault, status[15:12], order_changes);
+    check($sformatf("fault with cause %b, checker not locked only", status[15:12]),
+          fault && !ready && status[15:12] == 4'b1000 && cal_status[3:0] == 4'b1111);
+    check($sformatf("%0d pair-order changes before the fault, 3 expected", order_changes), order_changes == 3);
+    eye_shut = 1'b0;
 
     check($sformatf("S1 line rules: %0d violations over %0d updates, %0d code changes, %0d sign changes",
                     s1_violations, updates, code_changes, sign_changes),
