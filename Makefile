@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: setup lane lane-behave channel unit test signoff clean
+.PHONY: setup lane channel model logic logic-unit unit test signoff clean
 
 setup: $(VENV)/.done
 
@@ -19,12 +19,24 @@ $(VENV)/.done:
 lane: setup
 	$(PYTHON) bench/lane.py --lane --corner $(CORNER) --wire $(WIRE) --dir build/lane_$(CORNER)_w$(WIRE)
 
-# same bench on the behavioural stand-ins
-lane-behave: setup
-	$(PYTHON) bench/lane.py --lane --behave --corner $(CORNER) --dir build/lane_behave_$(CORNER)
-
 channel: setup
 	$(PYTHON) channel/make_channel.py --plot
+
+# block characterisation and the model's parameter file at one corner
+model: setup
+	$(PYTHON) model/characterise.py --corner $(CORNER) --wire $(WIRE) --dir build/model_$(CORNER)_w$(WIRE)
+
+# logic: module tests, then the bench around the model and the reset test
+logic-unit:
+	mkdir -p build/logic
+	verilator --lint-only -Wall --top-module rx_logic rtl/*.sv
+	for test in unit_bbpd unit_prbs7_check unit_cdr_loop unit_pi_encode unit_rx_logic; do \
+	  iverilog -g2012 -Wall -s $$test -o build/logic/$$test.vvp tb/$$test.sv rtl/*.sv && \
+	  vvp -n build/logic/$$test.vvp || exit 1; done
+	tb/synth_check.sh
+
+logic: setup logic-unit
+	$(PYTHON) tb/run_logic.py
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -34,7 +46,7 @@ signoff: setup
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit signoff
+test: unit logic-unit signoff
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 import resource
 import time as clock
@@ -11,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import pi_code  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import log  # noqa: E402
 
@@ -20,12 +22,14 @@ PERIOD = 2 * UI
 MISMATCH_SIGMA = 0.012
 MISMATCH_SEED = 1
 PRBS_SEED = 0x5A
-SETTLE_BITS = 64
+SETTLE_BITS = 16
 COMPARE_BITS = 254
 TAIL_BITS = 8
-DATA_START = 400e-12
+DATA_START = 100e-12
 CTLE_CODES = (3, 3)
+TAIL_TIME = 0.7e-9
 EDGE_LAG_BITS = 2
+LANE_STEP = 1.5e-12
 
 MISMATCH_NAMES = [
     "dv_c1p", "dv_c1n", "dv_c2p", "dv_c2n", "dv_gp", "dv_gn", "dv_ip", "dv_in",
@@ -53,6 +57,17 @@ def bits_of(code, width=6):
     return [(code >> bit) & 1 for bit in reversed(range(width))]
 
 
+def pi_ties(prefix, code):
+    """Tie resistors that hold an interpolator's unit and sign lines at a code."""
+    units, signs = pi_code.lines_of(code)
+    names = [f"{prefix}t{k}" for k in range(pi_code.UNITS - 1, -1, -1)] + [f"{prefix}si", f"{prefix}sq"]
+    return [f"rtie_{name} {name} {'vddc' if level else 'vss'} 1k" for name, level in zip(names, units + signs)]
+
+
+def pi_pins(prefix):
+    return " ".join([f"{prefix}t{k}" for k in range(pi_code.UNITS - 1, -1, -1)] + [f"{prefix}si", f"{prefix}sq"])
+
+
 def ties(prefix, code, supply, width=6):
     """Tie resistors that hold a static code on control pins, MSB first."""
     lines = []
@@ -60,11 +75,6 @@ def ties(prefix, code, supply, width=6):
         pin = f"{prefix}{width - 1 - index}"
         lines.append(f"rtie_{pin} {pin} {supply if bit else 'vss'} 1k")
     return lines
-
-
-def pwl(points):
-    body = " ".join(f"{t:.4e} {v:.6g}" for t, v in points)
-    return f"PWL({body})"
 
 
 def nrz_points(bits, start, level, edge=15e-12, rest=0.0):
@@ -113,11 +123,66 @@ def supply_network(currents=None):
     return lines
 
 
+# Bench sources are behavioural expressions of time with smooth edges. A PWL or
+# PULSE corner is a breakpoint, and ngspice cuts the step to a tenth at every
+# one; with eleven of them per UI the transient spent most of its points
+# recovering. Stepping over a linear corner instead stalled Newton iteration
+# once both the supply and the ground bumps were in place, so every edge is a
+# tanh, whose 10-90% time equals that of the linear ramp it replaces.
+def ramp_terms(points):
+    """Start value and (step, centre, tau) terms of a piecewise-linear waveform's ramps."""
+    terms = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t1 < t0:
+            raise ValueError("waveform corners run backwards")
+        if v1 != v0:
+            if t1 == t0:
+                raise ValueError("waveform has a vertical step")
+            terms.append((v1 - v0, (t0 + t1) / 2, 0.8 * (t1 - t0) / 2.2))
+    return points[0][1], terms
+
+
+def smooth_value(points, time):
+    """The smoothed waveform at the given times, as the source expression computes it."""
+    start, terms = ramp_terms(points)
+    time = np.asarray(time, dtype=float)
+    value = np.full(time.shape, float(start))
+    for step, centre, tau in terms:
+        value += step / 2 * (1 + np.tanh((time - centre) / tau))
+    return value
+
+
+def smooth_source(name, nodes, points, kind="V", scale=1.0):
+    """A B-source line, with continuation lines, that follows smooth_value(points)."""
+    start, terms = ramp_terms(points)
+    parts = [f"{start * scale:.6g}"]
+    parts += [f"{step * scale / 2:.6g}*(1+tanh((time-{centre:.6e})/{tau:.4e}))" for step, centre, tau in terms]
+    lines = [f"{name} {nodes} {kind}={parts[0]}"]
+    lines += [f"+ +{part}" for part in parts[1:]]
+    return lines
+
+
+def clock_phase(delay, period=PERIOD, rise=20e-12, high=42.5e-12):
+    """Periodic clock from 0 to 1 with smooth edges, as an expression of time.
+
+    The period wraps in the middle of the low level, and both levels lie
+    within 4e-4 of the swing of the rails.
+    """
+    tau = 0.8 * rise / 2.2
+    rise_centre = rise / 2
+    fall_centre = rise + high + rise / 2
+    wrap = (rise_centre + period + fall_centre) / 2 - period
+    shifted = f"(time-{delay + wrap:.6e})"
+    phase = f"({shifted}-floor({shifted}/{period:.6e})*{period:.6e})"
+    return (f"0.25*(1+tanh(({phase}-{rise_centre - wrap:.6e})/{tau:.4e}))"
+            f"*(1-tanh(({phase}-{fall_centre - wrap:.6e})/{tau:.4e}))")
+
+
 def clock_sources():
     """Bench quadrature 8 GHz through 50 ohm, 20 ps edges; I rises through mid level at 10 ps."""
     lines = ["* bench quadrature clocks"]
     for name, delay in (("ic", 0.0), ("qc", UI / 2), ("icb", UI), ("qcb", 1.5 * UI)):
-        lines.append(f"v_{name} {name}_src 0 PULSE(0 {{vdd}} {delay:.5e} 20p 20p 42.5p 125p)")
+        lines.append(f"b_{name} {name}_src 0 V={{vdd}}*{clock_phase(delay)}")
         lines.append(f"r_{name} {name}_src {name} 50")
     return lines
 
@@ -126,16 +191,15 @@ def driver(bits, start):
     """450 mVppd into a matched load: 225 mV open-circuit per side behind 50 ohm."""
     points = nrz_points(bits, start, 0.225)
     return ["* bench driver",
-            f"v_drvp drvp_src 0 {pwl(points)}",
-            f"v_drvn drvn_src 0 {pwl([(t, -v) for t, v in points])}",
+            *smooth_source("b_drvp", "drvp_src 0", points),
+            *smooth_source("b_drvn", "drvn_src 0", points, scale=-1.0),
             "r_drvp drvp_src drvp 50",
             "r_drvn drvn_src drvn 50"]
 
 
 def lane_instance(codes, mismatch, cal=0):
     pins = ["padp padn ic icb qc qcb", "ctle1_1 ctle1_0 ctle2_1 ctle2_0 cal",
-            " ".join(f"pd{bit}" for bit in range(5, -1, -1)),
-            " ".join(f"pe{bit}" for bit in range(5, -1, -1)) + " load"]
+            pi_pins("pd"), pi_pins("pe")]
     for slicer in SLICERS:
         pins.append(" ".join(f"t{slicer}_{bit}" for bit in range(5, -1, -1)))
     pins.append(" ".join(f"{slicer}q{bit}" for slicer in SLICERS for bit in (3, 2, 1, 0)))
@@ -146,8 +210,7 @@ def lane_instance(codes, mismatch, cal=0):
     lines += ["* static controls"]
     lines += ties("ctle1_", ctle1, "vdda", 2) + ties("ctle2_", ctle2, "vdda", 2)
     lines.append(f"rtie_cal cal {'vdda' if cal else 'vss'} 1k")
-    lines += ties("pd", codes["data"], "vddc") + ties("pe", codes["edge"], "vddc")
-    lines.append("rtie_load load vddc 1k")
+    lines += pi_ties("pd", codes["data"]) + pi_ties("pe", codes["edge"])
     for slicer in SLICERS:
         lines += ties(f"t{slicer}_", codes["trim"][slicer], "vddd")
     lines += ["* logic input load on the lines and the word clock"]
@@ -215,43 +278,11 @@ def frontend(codes, mismatch):
     return lines
 
 
-# front-end pulse
-def frontend_delay(work, codes, mismatch, stop_bits=50):
-    """Time from a one-UI pulse's launch centre to its centre at the slicer input.
-
-    Also returns the slicer input common mode before the pulse.
-    """
-    pattern = [0] * 24 + [1] + [0] * (stop_bits - 25)
-    start = DATA_START
-    body = supply_network() + driver(pattern, start)
-    body += ["xch drvp drvn padp padn channel"] + frontend(codes, mismatch)
-    stop = start + stop_bits * UI + 0.5e-9
-    control = ["run", "set wr_singlescale", "set wr_vecnames", "wrdata pulse.dat v(sp) v(sn)"]
-    text = deck("lane front-end pulse", body, f".tran 1p {stop:.4e} 0 1p", control)
-    spicerun.run(text, work, "pulse")
-    table = read_table(work / "pulse.dat", ["time", "v(sp)", "v(sn)"], stop)
-    time, diff = table["time"], table["v(sp)"] - table["v(sn)"]
-    settled = (time > start / 2) & (time < start)
-    common = float(np.mean(table["v(sp)"][settled] + table["v(sn)"][settled]) / 2)
-    window = time > start + 20 * UI
-    time, diff = time[window], diff[window]
-    base = np.median(diff[time < start + 24 * UI])
-    peak = diff.max()
-    if peak - base < 0.02:
-        raise measure.MeasureError("no pulse reaches the slicer input")
-    # take the midpoint of the half-level crossings, because a limited pulse has a flat top
-    rise = measure.crossings(time, diff, (base + peak) / 2, rising=True)
-    fall = measure.crossings(time, diff, (base + peak) / 2, rising=False)
-    if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
-        raise measure.MeasureError("pulse at the slicer input is not a single clean pulse")
-    return (rise[0] + fall[0]) / 2 - (start + 24.5 * UI), common
-
-
 # Newton iteration finds no operating point once flip-flops hang on the
 # AC-coupled clock buffers, whose outputs sit at mid level without a clock.
 # Those decks take their operating point from a 2 ns transient instead,
 # starting from the front end's own operating point.
-OPTRAN = "optran 0 0 0 1p 2n 0"
+OPTRAN = "optran 0 0 0 2p 2n 0"
 TOP_LEVEL = ("vdd", "vss", "drv", "xch.", "pad", "ctle1_", "ctle2_", "cal", "td0_", "td1_", "te0_", "te1_")
 
 
@@ -283,175 +314,37 @@ def frontend_state(work, codes, mismatch):
     return state, currents
 
 
-def slicer_clock():
-    return ["v_sclk sclk_src 0 PULSE(0 {vdd} 100p 15p 15p 47.5p 125p)", "r_sclk sclk_src sclk 50"]
+def fold_ui(delay):
+    """A time folded into one UI centred on zero."""
+    return ((delay + UI / 2) % UI) - UI / 2
 
 
-def slicer_bench(inputs, trims, mismatch, common):
-    """Four slicers with their DACs, differential inputs around the gain stage's common mode."""
-    lines = ["* slicers under test", f"v_cm cm 0 {common:.4f}"]
-    for slicer in SLICERS:
-        m = {key: mismatch[f"dv_{slicer}{key}"] for key in ("p", "n", "tp", "tn")}
-        half = inputs[slicer] / 2
-        lines += [f"v_{slicer}p {slicer}_inp cm {half:.6g}",
-                  f"v_{slicer}n cm {slicer}_inn {half:.6g}",
-                  f"x{slicer} {slicer}_inp {slicer}_inn sclk trp_{slicer} trn_{slicer} {slicer}p {slicer}n "
-                  f"vddd vss strongarm dvp={m['p']:.6g} dvn={m['n']:.6g} dvtp={m['tp']:.6g} dvtn={m['tn']:.6g}",
-                  f"xt{slicer} " + " ".join(f"t{slicer}_{bit}" for bit in range(5, -1, -1))
-                  + f" trp_{slicer} trn_{slicer} vddd vss trim_dac",
-                  f"cl_{slicer} {slicer}p vss 2f"]
-        lines += ties(f"t{slicer}_", trims[slicer], "vddd")
-    return lines
+def pick_codes(sampling, frontend_delay, thresholds, residual, i_crossing=10e-12):
+    """Interpolator codes and trims from the characterisation.
 
-
-def slicer_decisions(work, inputs, trims, mismatch, common, name):
-    """Latched decision of each slicer after three clock cycles."""
-    stop = 520e-12
-    body = supply_network() + slicer_clock() + slicer_bench(inputs, trims, mismatch, common)
-    control = ["run"]
-    for slicer in SLICERS:
-        control += [f"let decision_{slicer} = v({slicer}p)[length(time)-1]", f"print decision_{slicer}"]
-    text = deck(f"slicer decisions {name}", body, f".tran 1p {stop:.4e} 0 1p", control)
-    values, log_text = spicerun.run(text, work, name)
-    result = {}
-    for slicer in SLICERS:
-        key = f"decision_{slicer}"
-        if key not in values:
-            raise measure.MeasureError(f"no decision printed for {slicer}")
-        result[slicer] = values[key]
-    return result
-
-
-def slicer_offsets(work, trims, mismatch, common, steps=9, span=0.12):
-    """Input-referred offset of each slicer by bisection at the given trims."""
-    low = {slicer: -span for slicer in SLICERS}
-    high = {slicer: span for slicer in SLICERS}
-    for step in range(steps):
-        middle = {slicer: (low[slicer] + high[slicer]) / 2 for slicer in SLICERS}
-        decisions = slicer_decisions(work, middle, trims, mismatch, common, f"offset_{trims['d0']}_{step}")
-        for slicer in SLICERS:
-            if decisions[slicer] > 0.35:
-                high[slicer] = middle[slicer]
-            else:
-                low[slicer] = middle[slicer]
-    offsets = {slicer: (low[slicer] + high[slicer]) / 2 for slicer in SLICERS}
-    for slicer in SLICERS:
-        if abs(offsets[slicer]) > span * 0.99:
-            raise measure.MeasureError(f"slicer {slicer} offset outside the search span")
-    return offsets
-
-
-def aperture(work, mismatch, common, steps=9):
-    """Data step time, relative to the clock's mid-level crossing, at which D0's decision flips."""
-    clock_mid = 100e-12 + 125e-12 + 7.5e-12
-    low, high = -40e-12, 40e-12
-    for step in range(steps):
-        middle = (low + high) / 2
-        arrive = clock_mid + middle
-        body = supply_network() + slicer_clock() + slicer_bench(
-            {slicer: 0.0 for slicer in SLICERS}, {slicer: 32 for slicer in SLICERS},
-            {name: 0.0 for name in mismatch}, common)
-        body = [line for line in body if not line.startswith(("v_d0p", "v_d0n"))]
-        body += [f"v_d0p d0_inp cm PWL(0 -0.05 {arrive - 7.5e-12:.5e} -0.05 {arrive + 7.5e-12:.5e} 0.05)",
-                 f"v_d0n cm d0_inn PWL(0 -0.05 {arrive - 7.5e-12:.5e} -0.05 {arrive + 7.5e-12:.5e} 0.05)"]
-        stop = clock_mid + 80e-12
-        control = ["run", "let decision = v(d0p)[length(time)-1]", "print decision"]
-        text = deck("slicer aperture", body, f".tran 0.5p {stop:.4e} 0 0.5p", control)
-        values, _ = spicerun.run(text, work, f"aperture_{step}")
-        if "decision" not in values:
-            raise measure.MeasureError("no aperture decision printed")
-        decided_one = values["decision"] > 0.35
-        if decided_one:
-            low = middle
-        else:
-            high = middle
-    result = (low + high) / 2
-    if abs(result) > 39e-12:
-        raise measure.MeasureError("aperture outside the search span")
-    return -result
-
-
-def clock_body(code, mismatch, common, bias_state):
-    m = mismatch
-    lines = supply_network() + clock_sources() + [f".ic v({node})={value:.6g}" for node, value in bias_state.items()] + [
-        "* data clock path with its own loads",
-        "xbias nb_fe nb_pi vdda vss bias_gen",
-        f"xpid ic icb qc qcb pd5 pd4 pd3 pd2 pd1 pd0 load pdp pdn nb_pi vddc vss pi dvi={m['dv_pdi']:.6g} dvq={m['dv_pdq']:.6g}",
-        "xbufd pdp pdn clk_d clk_db dclk dclkb vddc vss clk_buf",
-        f"v_cm cm 0 {common:.4f}",
-        "xd0 cm cm clk_d trp trn d0p d0n vddd vss strongarm",
-        "xd1 cm cm clk_db trp trn d1p d1n vddd vss strongarm",
-        "xtd t5 t4 t3 t2 t1 t0 trp trn vddd vss trim_dac",
-        "xdiv dclk dclkb c4 c4b c2 c2b vddc vss clkdiv",
-        "* Half of the divider driver's flip-flops are placed to keep this run short.",
-        "* They load dclk and dclkb, which reach clk_d only through clk_buf's input.",
-        "xre0 d0p dclk e0r vddd vss retime",
-        "xre1 d1p dclkb e1r vddd vss retime",
-        "xdm0 d0p dclk c4 c2 a3 a2 a1 a0 vddd vss demux4",
-        "xdm1 d1p dclkb c4 c2 b3 b2 b1 b0 vddd vss demux4",
-        "rtie_load load vddc 1k",
-    ]
-    lines += ties("pd", code, "vddc") + ties("t", 32, "vddd")
-    return lines
-
-
-def clock_delay(work, code, mismatch, common, bias_state, cycles=12):
-    """Delay from the bench I phase's mid-level crossing to clk_d and clk_db rising, mod one period."""
-    stop = cycles * PERIOD
-    body = clock_body(code, mismatch, common, bias_state)
-    control = [OPTRAN, "run", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata clock_{code}.dat v(clk_d) v(clk_db) v(ic_src)"]
-    text = deck(f"clock delay code {code}", body, f".tran 0.5p {stop:.4e} 0 0.5p", control)
-    spicerun.run(text, work, f"clock_{code}")
-    table = read_table(work / f"clock_{code}.dat", ["time", "v(clk_d)", "v(clk_db)", "v(ic_src)"], stop)
-    vdd_level = table["v(ic_src)"].max()
-    result = {}
-    for name in ("clk_d", "clk_db"):
-        edges = measure.crossings(table["time"], table[f"v({name})"], vdd_level / 2, rising=True)
-        edges = edges[edges > stop - 3.5 * PERIOD]
-        if edges.size < 3:
-            raise measure.MeasureError(f"{name} does not toggle at code {code}")
-        if np.ptp(np.diff(edges)) > 2e-12:
-            raise measure.MeasureError(f"{name} period is not settled at code {code}")
-        phase = np.angle(np.mean(np.exp(2j * np.pi * (edges - 10e-12) / PERIOD)))
-        result[name] = (phase % (2 * np.pi)) / (2 * np.pi) * PERIOD
-    return result
-
-
-def pick_data_code(work, mismatch, common, bias_state, target, tries=4):
-    """Data code whose D0 sampling instant lands on the eye centre (target, mod one UI).
-
-    The code is first predicted from the delay at code 0 and the nominal
-    step of one 64th of the period, then measured and moved one code at a
-    time while that brings the instant closer.
+    sampling holds, per slicer, the 64 sampling instants after the bench I
+    phase's mid-level crossing; thresholds holds each slicer's 64 trim
+    thresholds. The data code puts the worse of D0 and D1 nearest the eye
+    centre, the edge code lies half a UI later, and each trim moves its
+    threshold onto the front end's residual offset.
     """
-    def error(delay):
-        return ((delay - target + UI / 2) % UI) - UI / 2
-
-    step = PERIOD / 64
-    table = {0: clock_delay(work, 0, mismatch, common, bias_state)["clk_d"]}
-    log(f"code 0: clk_d {table[0] * 1e12:.2f} ps after the I phase")
-    best = min(range(64), key=lambda code: abs(error(table[0] + code * step)))
-    for _ in range(tries):
-        if best not in table:
-            table[best] = clock_delay(work, best, mismatch, common, bias_state)["clk_d"]
-            log(f"code {best}: clk_d {table[best] * 1e12:.2f} ps after the I phase")
-        miss = error(table[best])
-        if abs(miss) <= step / 2:
-            break
-        neighbour = (best - 1) % 64 if miss > 0 else (best + 1) % 64
-        if neighbour in table:
-            break
-        table[neighbour] = clock_delay(work, neighbour, mismatch, common, bias_state)["clk_d"]
-        log(f"code {neighbour}: clk_d {table[neighbour] * 1e12:.2f} ps after the I phase")
-        if abs(error(table[neighbour])) >= abs(miss):
-            break
-        best = neighbour
-    best = min(table, key=lambda code: abs(error(table[code])))
-    return best, table, error(table[best])
+    for slicer in SLICERS:
+        for table in (sampling.get(slicer), thresholds.get(slicer)):
+            values = np.asarray(table, dtype=float) if table is not None else np.array([])
+            if values.shape != (64,) or not np.all(np.isfinite(values)):
+                raise measure.MeasureError(f"characterisation table of {slicer} is missing or garbled")
+    if not np.isfinite(frontend_delay) or not np.isfinite(residual):
+        raise measure.MeasureError("front-end delay or residual offset is not finite")
+    centre = DATA_START + UI / 2 + frontend_delay
+    misses = np.max([np.abs(fold_ui(i_crossing + np.asarray(sampling[slicer]) - centre))
+                     for slicer in ("d0", "d1")], axis=0)
+    # codes half a period apart swap D0 and D1, so take the lower of a tie
+    data = int(np.flatnonzero(misses <= misses.min() + 1e-15)[0])
+    trims = {slicer: int(np.argmin(np.abs(np.asarray(thresholds[slicer]) - residual))) for slicer in SLICERS}
+    return data, (data + 16) % 64, float(misses[data]), trims
 
 
-def run_lane(work, codes, mismatch, aperture_time):
+def run_lane(work, codes, mismatch, max_step=LANE_STEP):
     """The whole lane: driver, channel, supplies, aggressor, clocks and every block."""
     total = SETTLE_BITS + COMPARE_BITS + TAIL_BITS
     sent = measure.prbs7(total, seed=PRBS_SEED)
@@ -461,20 +354,29 @@ def run_lane(work, codes, mismatch, aperture_time):
     body += ["* front end from its own operating point"]
     body += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
     body += ["* neighbouring lane on the shared ground",
-             f"i_agg 0 vss {pwl(aggressor_points(DATA_START, total + 40))}"]
+             *smooth_source("b_agg", "0 vss", aggressor_points(DATA_START, total + 40), kind="I")]
     body += lane_instance(codes, mismatch)
-    stop = DATA_START + total * UI + codes["frontend_delay"] + 1.0e-9
+    stop = DATA_START + total * UI + codes["frontend_delay"] + TAIL_TIME
     vectors = (["v(xlane.sp)", "v(xlane.sn)", "v(xlane.clk_d)", "v(xlane.clk_db)", "v(c4)"]
                + [f"v({line})" for line in LINES]
                + ["i(vs_vdda)", "i(vs_vddc)", "i(vs_vddd)"])
-    control = [OPTRAN, "run", "set wr_singlescale", "set wr_vecnames", "wrdata lane.dat " + " ".join(vectors)]
+    control = [OPTRAN, "run", "rusage totiter", "rusage tranpoints",
+               "set wr_singlescale", "set wr_vecnames", "wrdata lane.dat " + " ".join(vectors)]
+    # keep only what is read back, not every node at every point
+    body += [".save " + " ".join(vectors)]
     text = deck("pigeon-latch lane, PRBS7 through the channel", body,
-                f".tran 1p {stop:.4e} 0 1p", control)
+                f".tran {max_step:.3g} {stop:.4e} 0 {max_step:.3g}", control)
     cpu, wall = child_cpu(), clock.time()
-    spicerun.run(text, work, "lane")
+    _, log_text = spicerun.run(text, work, "lane")
     log(f"lane transient done in {clock.time() - wall:.0f} s, {child_cpu() - cpu:.0f} CPU s")
     table = read_table(work / "lane.dat", ["time"] + vectors, stop)
-    return sent, table, stop
+    effort = {}
+    for key, label in (("iterations", "Total iterations"), ("timepoints", "Transient timepoints")):
+        found = re.search(rf"{label}\s*=\s*(\d+)", log_text)
+        if found is None:
+            raise measure.MeasureError(f"the lane log gives no {label.lower()}")
+        effort[key] = int(found.group(1))
+    return sent, table, stop, effort
 
 
 def evaluate(sent, table, codes, aperture_time, vdd):
@@ -536,51 +438,39 @@ def evaluate(sent, table, codes, aperture_time, vdd):
     }
 
 
-def mixed_cells(stand_ins):
-    """Transistor blocks, with the named blocks taken from the behavioural stand-ins."""
-    text = (ROOT / "bench" / "behave" / "stand_ins.sp").read_text()
-    shared, blocks, current = [], {}, None
-    for line in text.splitlines():
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".subckt":
-            current = line.split()[1]
-            blocks[current] = [line]
-        elif current:
-            blocks[current].append(line)
-            if word == ".ends":
-                current = None
-        elif word == ".model":
-            shared.append(line)
-    unknown = [name for name in stand_ins if name not in blocks]
-    if unknown:
-        raise spicerun.SimError(f"no stand-in for {unknown}")
-    parts = ["\n".join(shared)]
-    for block in spicerun.LEAF_BLOCKS:
-        if block in stand_ins:
-            parts.append("\n".join(blocks[block]))
-        else:
-            parts.append((ROOT / "spice" / f"{block}.sp").read_text())
-    return "\n\n".join(parts) + "\n"
+def characterisation(work, mismatch, vdd):
+    """The model's block characterisation that sets the lane's codes."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import characterise
+
+    values, _ = spicerun.run(characterise.bias_deck(), work, "bias")
+    bias = characterise.printed(values, "bias_pi")
+    data = characterise.run_interpolator(work, "data", mismatch, vdd, bias)
+    edge = characterise.run_interpolator(work, "edge", mismatch, vdd, bias)
+    frontend = characterise.run_frontend(work, mismatch, vdd)
+    slicers = characterise.run_slicers(work, mismatch, vdd, frontend["common"])
+    pair = frontend["pairs"][(CTLE_CODES[0] << 2) | CTLE_CODES[1]]
+    sampling = {"d0": data["clk"], "d1": data["clkb"], "e0": edge["clk"], "e1": edge["clkb"]}
+    sampling = {slicer: table + slicers[slicer]["aperture"] for slicer, table in sampling.items()}
+    return {"sampling": sampling, "frontend_delay": pair["delay"], "residual": pair["output"],
+            "common": frontend["common"], "i_crossing": characterise.I_CROSSING,
+            "thresholds": {slicer: slicers[slicer]["table"] for slicer in SLICERS},
+            "aperture": float(np.mean([slicers[slicer]["aperture"] for slicer in ("d0", "d1")]))}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--lane", action="store_true", help="run the whole lane after characterisation")
-    parser.add_argument("--behave", action="store_true", help="behavioural stand-ins in place of the blocks")
-    parser.add_argument("--stand-in", help="comma-separated blocks to replace by stand-ins")
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--wire", type=float)
     parser.add_argument("--dir", help="run folder when run outside signoff")
+    parser.add_argument("--max-step", type=float, default=LANE_STEP, help="lane transient's maximum step, s")
     args = parser.parse_args()
     started = clock.time()
 
     # run folder, header and cells
     work = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build" / "lane")
     work = spicerun.prepare(work, args.corner, args.wire)
-    if args.behave or args.stand_in:
-        chosen = spicerun.LEAF_BLOCKS if args.behave else args.stand_in.split(",")
-        (work / "cells.spice").write_text(mixed_cells(chosen))
-        log(f"behavioural stand-ins for {', '.join(chosen)}")
     header = (work / "header.spice").read_text()
     vdd = float([line for line in header.splitlines() if line.startswith(".param vdd=")][0].split("=")[1])
     log(f"run folder {work}, vdd {vdd} V")
@@ -588,69 +478,38 @@ def main():
     # mismatch draw
     mismatch = draw_mismatch()
     log(f"mismatch seed {MISMATCH_SEED}, {MISMATCH_SIGMA * 1e3:.0f} mV sigma on {len(mismatch)} devices")
-    codes = {"ctle": CTLE_CODES}
 
-    # front-end operating point and delay
-    codes["trim"] = {slicer: 32 for slicer in SLICERS}
-    state, _ = frontend_state(work, codes, mismatch)
-    common = (state["xlane.sp"] + state["xlane.sn"]) / 2
-    residual = state["xlane.sp"] - state["xlane.sn"]
-    bias_state = {node[len("xlane."):]: value for node, value in state.items()
-                  if node.startswith(("xlane.xbias.", "xlane.nb_"))}
-    bias_state.update({node: value for node, value in state.items() if node.startswith(("vdd", "vss"))})
-    codes["frontend_delay"], _ = frontend_delay(work, codes, mismatch)
-    log(f"pulse centre {codes['frontend_delay'] * 1e12:.1f} ps after launch at CTLE codes {CTLE_CODES}, "
-        f"slicer input common mode {common:.3f} V, offset {residual * 1e3:+.2f} mV")
-
-    log(f"front end done, {child_cpu():.0f} CPU s so far")
-
-    # slicer offsets and trims
-    mid = {slicer: 32 for slicer in SLICERS}
-    raw = slicer_offsets(work, mid, mismatch, common)
-    shifted = slicer_offsets(work, {slicer: 40 for slicer in SLICERS}, mismatch, common)
-    steps = {slicer: (shifted[slicer] - raw[slicer]) / 8 for slicer in SLICERS}
-    trims = {}
-    for slicer in SLICERS:
-        if abs(steps[slicer]) < 1e-4:
-            trims[slicer] = 32
-        else:
-            # move each threshold onto the front end's residual offset
-            trims[slicer] = int(np.clip(32 + round((residual - raw[slicer]) / steps[slicer]), 0, 63))
-        log(f"slicer {slicer}: raw offset {raw[slicer] * 1e3:+.2f} mV, step {steps[slicer] * 1e3:.2f} mV, trim {trims[slicer]}")
-    codes["trim"] = trims
-    aperture_time = aperture(work, mismatch, common)
-    log(f"sampling instant {aperture_time * 1e12:+.2f} ps from the clock's mid-level crossing")
-
-    log(f"slicers done, {child_cpu():.0f} CPU s so far")
-
-    # interpolator code
-    target = (DATA_START + UI / 2 + codes["frontend_delay"] - aperture_time - 10e-12) % UI
-    data_code, _, miss = pick_data_code(work, mismatch, common, bias_state, target)
-    codes["data"] = data_code
-    codes["edge"] = (data_code + 16) % 64
-    log(f"data code {data_code}, edge code {codes['edge']}, alignment residual {miss * 1e12:+.2f} ps")
-
-    # characterisation figures
+    # characterisation and codes
+    found = characterisation(work, mismatch, vdd)
+    data, edge, miss, trims = pick_codes(found["sampling"], found["frontend_delay"], found["thresholds"],
+                                         found["residual"], found["i_crossing"])
+    codes = {"ctle": CTLE_CODES, "data": data, "edge": edge, "trim": trims,
+             "frontend_delay": found["frontend_delay"]}
+    log(f"data code {data}, edge code {edge}, {miss * 1e12:.2f} ps from the eye centre, trims {trims}, "
+        f"{child_cpu():.0f} CPU s so far")
     print(f"char_seconds = {clock.time() - started:.1f}")
     print(f"char_cpu_s = {child_cpu():.1f}")
     for slicer in SLICERS:
-        print(f"raw_offset_{slicer}_mv = {raw[slicer] * 1e3:.3f}")
-        print(f"trim_step_{slicer}_mv = {steps[slicer] * 1e3:.3f}")
+        print(f"raw_offset_{slicer}_mv = {found['thresholds'][slicer][32] * 1e3:.3f}")
+        print(f"trim_step_{slicer}_mv = {np.mean(np.diff(found['thresholds'][slicer][28:37])) * 1e3:.3f}")
         print(f"trim_{slicer} = {trims[slicer]}")
-    print(f"aperture_ps = {aperture_time * 1e12:.3f}")
-    print(f"frontend_delay_ps = {codes['frontend_delay'] * 1e12:.2f}")
-    print(f"slicer_common_mode_v = {common:.4f}")
-    print(f"frontend_offset_mv = {residual * 1e3:.3f}")
-    print(f"code_data = {codes['data']}")
-    print(f"code_edge = {codes['edge']}")
+    print(f"aperture_ps = {found['aperture'] * 1e12:.3f}")
+    print(f"frontend_delay_ps = {found['frontend_delay'] * 1e12:.2f}")
+    print(f"slicer_common_mode_v = {found['common']:.4f}")
+    print(f"frontend_offset_mv = {found['residual'] * 1e3:.3f}")
+    print(f"code_data = {data}")
+    print(f"code_edge = {edge}")
+    print(f"code_miss_ps = {miss * 1e12:.3f}")
     if not args.lane:
         return 0
 
     # whole lane
-    sent, table_lane, _ = run_lane(work, codes, mismatch, aperture_time)
-    figures = evaluate(sent, table_lane, codes, aperture_time, vdd)
+    sent, table_lane, _, effort = run_lane(work, codes, mismatch, args.max_step)
+    figures = evaluate(sent, table_lane, codes, found["aperture"], vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"lane_iterations = {effort['iterations']}")
+    print(f"lane_timepoints = {effort['timepoints']}")
     print(f"lane_seconds = {clock.time() - started:.1f}")
     print(f"lane_cpu_s = {child_cpu():.1f}")
     return 0

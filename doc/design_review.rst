@@ -31,11 +31,17 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - An unregistered 6-bit code skews at a quadrant boundary, asks for a
        far code and puts a runt on ``clk_d`` that slips the divider.
      - Serious
-     - The interpolator registers its code on one local edge after a
-       synchronised ``load``, moves one unit per code step and changes a
-       pair's sign only at zero current.
-     - Rows ``pi_code_step`` and ``pi_divider``, pending until the code-step
-       bench is built.
+     - First fixed with a code register in the interpolator behind a
+       synchronised ``load``. That register and its decoder were then moved
+       into the logic (case C1 below): the interpolator takes 16 unit lines
+       and two sign lines, the logic changes at most one line per update,
+       and a sign only while its pair carries no units.
+     - ``bench/pi_lines.py`` at tt and ss, wire 1: one-line updates across
+       all eight boundary passages and mid-quadrant, swept over an 8 GHz
+       period, lose no cycle and slip no divider, while a binary-style jump
+       from 31 to 32 with bits 20 ps apart loses 4 to 5 cycles and slips the
+       divider 4 to 10 times. Rows ``pi_code_step`` and ``pi_divider`` are
+       pending until that bench joins the configuration.
    * - R3
      - A gain stage at 0.15 V of I·R neither limits nor amplifies, and a
        passive offset loop leaves 7 to 30 mV of CTLE offset at the slicers.
@@ -90,11 +96,14 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - Nothing drives the interpolators' ``load`` pin, so a code can be
        captured while its bits change.
      - Serious
-     - The interpolator synchronises ``load`` to its own clock and captures
-       the six bits on one edge. The logic must raise ``load`` one word
-       clock after a code change and hold the code meanwhile.
-     - Skewed-bit interpolator bench and the logic's ``load`` timing are
-       pending (``case-pi-load``).
+     - The interface was changed so that no capture can see a code in
+       mid-change: ``load`` is gone, and the logic's encoder changes one of
+       the 18 control lines per update, so there is no multi-bit word to
+       skew.
+     - ``bench/pi_lines.py`` (the skewed multi-line case fails, the
+       one-line sequence does not), the encoder's assertions in
+       ``tb/unit_pi_encode.sv`` and ``tb/unit_rx_logic.sv``, and the logic
+       bench.
    * - S2
      - Edge samples reach the logic one bit pair after the data, and a
        ``bbpd`` that pairs equal positions never locks.
@@ -186,3 +195,76 @@ findings and their fixes follow.
        constants (about 30 ns) after a code change, and the model must
        state this noise.
      - Pending (``block-rtl``, ``block-model``).
+
+Interpolator control and lean flip-flops
+----------------------------------------
+
+The lane's transient was five times over its CPU budget, and every device
+costs the same at every Newton iteration whether it switches or not. The
+plan was changed in three blocks: the interpolator takes 16 unit lines and
+two sign lines from the logic's registers in place of a 6-bit code, ``load``
+and its own register and decoder; the demultiplexer's flip-flops become
+true single-phase-clock dynamic flip-flops; and each trim DAC bit drives
+its two ladder legs through two inverters in a chain. The change was
+reviewed by a reviewer who had no part in it, given only the requirements,
+the plan with its earlier findings, and the change. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The device cut alone (1,825 to about 1,009 devices) leaves a lane
+       point at 20 to 30 CPU-minutes, against 12.
+     - Serious
+     - The cut goes with a change of the transient's numerics (smooth
+       bench sources without breakpoints, 2 ps maximum step), and the CPU
+       is measured on the whole lane.
+     - The README's CPU record of the last whole run; ``lane-cpu`` stays
+       pending until a point fits.
+   * - C2
+     - A dynamic flip-flop's floating node has no DC path, and ngspice
+       found no operating point for a generic one at 0 C.
+     - Serious
+     - Every dynamic node gets a DC path, and the demultiplexer bench runs
+       at all four corners and both wire loads.
+     - ``bench/divider_demux.sp`` at tt, ss, ss_rc and ff, wire 1 and 2.
+   * - C3
+     - Charge sharing and clock feedthrough, not leakage, pull a held
+       dynamic node toward the restoring inverter's trip point (0.39 V at
+       ss, wire 2, in a generic cell).
+     - Moderate
+     - The clock device sits next to the output in the last stage, and the
+       criterion is the worst voltage at each restoring inverter's input.
+     - The same bench prints that voltage, also at the fast process with
+       105 C and 0.665 V.
+   * - C4
+     - The rule against changing several control lines at once lives only
+       in the logic, and a restart from code 40 to code 0 would change ten
+       lines in one word, flipping the sign of a pair that carries 8 units.
+     - Moderate
+     - The encoder and the model's interpolator assert the rules on every
+       update, reset sets the lines of the start code, and a restart walks
+       the code one step at a time.
+     - The logic's module tests and the logic bench, which run the
+       assertions on every update.
+   * - C5
+     - An extra word at each quadrant boundary, or an extra register after
+       the loop, adds 0.7 to 1.9 codes of tracking error at 200 ppm with
+       0.3 UIpp of 4 MHz jitter.
+     - Moderate
+     - The encoder's line register is the loop's code register, and a sign
+       changes only when the target lies beyond the boundary.
+     - The logic bench's cases at +200 and -200 ppm.
+   * - C6
+     - The dynamic flip-flop's hold time is longer than the static one's,
+       and the first shift flip-flop is clocked by another driver than its
+       slicer.
+     - Minor
+     - The hold margin is measured with real clock edges.
+     - ``bench/divider_demux.sp``.

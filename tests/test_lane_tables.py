@@ -64,12 +64,92 @@ def test_aggressor_mean_and_swing():
     assert values.max() - values.min() == pytest.approx(6e-3)
 
 
+# smooth bench sources
+def source_value(lines, time):
+    """Evaluate a B-source written by the bench, with time as an array."""
+    expression = lines[0].split("=", 1)[1] + "".join(line[2:] for line in lines[1:])
+    names = {"time": np.asarray(time, dtype=float), "tanh": np.tanh, "floor": np.floor, "vdd": 1.0}
+    return eval(expression.replace("{vdd}", "vdd"), {"__builtins__": {}}, names)
+
+
+def crossing(time, value, level, rising=True):
+    found = measure.crossings(time, value, level, rising=rising)
+    assert found.size >= 1
+    return found[0]
+
+
+def test_smooth_driver_keeps_levels_and_edge_times():
+    points = lane.nrz_points([1, 0, 0, 1], start=100e-12, level=0.225)
+    time = np.arange(0, 400e-12, 0.05e-12)
+    value = lane.smooth_value(points, time)
+    assert value[0] == pytest.approx(0.0, abs=1e-6)
+    assert value[np.searchsorted(time, 131e-12)] == pytest.approx(0.225, abs=1e-4)
+    assert value[np.searchsorted(time, 220e-12)] == pytest.approx(-0.225, abs=1e-4)
+    # the first edge is centred on its boundary with a 12 ps 10-90% time
+    ten = crossing(time, value, 0.1 * 0.225)
+    ninety = crossing(time, value, 0.9 * 0.225)
+    assert ninety - ten == pytest.approx(12e-12, abs=0.3e-12)
+    assert crossing(time, value, 0.1125) == pytest.approx(100e-12, abs=0.05e-12)
+    # a falling boundary at 162.5 ps crosses zero there, not at the rise
+    assert crossing(time, value, 0.0, rising=False) == pytest.approx(162.5e-12, abs=0.05e-12)
+
+
+def test_smooth_source_lines_match_the_waveform_and_sign():
+    points = lane.nrz_points([1, 1, 0, 1, 0], start=50e-12, level=0.225)
+    time = np.linspace(0, 500e-12, 2001)
+    lines = lane.smooth_source("b_drvn", "drvn_src 0", points, scale=-1.0)
+    assert lines[0].startswith("b_drvn drvn_src 0 V=")
+    assert np.allclose(source_value(lines, time), -lane.smooth_value(points, time), atol=1e-6)
+    current = lane.smooth_source("b_agg", "0 vss", lane.aggressor_points(0.0, 40), kind="I")
+    assert current[0].startswith("b_agg 0 vss I=6e-03") or current[0].startswith("b_agg 0 vss I=0.006")
+
+
+def test_smooth_waveform_refuses_bad_corners():
+    with pytest.raises(ValueError):
+        lane.ramp_terms([(0.0, 0.0), (1e-12, 0.0), (0.5e-12, 1.0)])
+    with pytest.raises(ValueError):
+        lane.ramp_terms([(0.0, 0.0), (1e-12, 0.0), (1e-12, 1.0)])
+
+
+def test_clock_phases_cross_mid_level_at_their_delays():
+    lines = lane.clock_sources()
+    time = np.arange(0, 1e-9, 0.05e-12)
+    sources = {line.split()[0]: [line] for line in lines if line.startswith("b_")}
+    value = source_value(sources["b_ic"], time)
+    rises = measure.crossings(time, value, 0.5, rising=True)
+    falls = measure.crossings(time, value, 0.5, rising=False)
+    assert rises[0] == pytest.approx(10e-12, abs=0.05e-12)
+    assert np.allclose(np.diff(rises), 125e-12, atol=0.05e-12)
+    assert falls[0] == pytest.approx(72.5e-12, abs=0.05e-12)
+    ten = crossing(time, value, 0.1)
+    assert crossing(time, value, 0.9) - ten == pytest.approx(16e-12, abs=0.3e-12)
+    assert value.max() == pytest.approx(1.0, abs=5e-4) and value.min() == pytest.approx(0.0, abs=5e-4)
+    # the period wraps where the wave is flat
+    assert np.max(np.abs(np.diff(value))) < 0.01
+    # Q lags I by a quarter period, and each complement by half a period
+    for name, lag in (("b_qc", 31.25e-12), ("b_icb", 62.5e-12), ("b_qcb", 93.75e-12)):
+        other = measure.crossings(time, source_value(sources[name], time), 0.5, rising=True)
+        assert (other[0] - rises[0]) % 125e-12 == pytest.approx(lag, abs=0.05e-12)
+
+
 def test_tie_bits_msb_first():
     lines = lane.ties("pd", 37, "vddc")
     assert lines[0] == "rtie_pd5 pd5 vddc 1k"
     assert lines[5] == "rtie_pd0 pd0 vddc 1k"
     assert lines[1] == "rtie_pd4 pd4 vss 1k"
     assert lines[3] == "rtie_pd2 pd2 vddc 1k"
+
+
+def test_interpolator_ties_follow_the_code():
+    lines = lane.pi_ties("pd", 17)
+    assert len(lines) == 18
+    assert lines[0] == "rtie_pdt15 pdt15 vss 1k"
+    assert lines[1] == "rtie_pdt14 pdt14 vddc 1k"
+    assert lines[15] == "rtie_pdt0 pdt0 vddc 1k"
+    assert lines[16:] == ["rtie_pdsi pdsi vddc 1k", "rtie_pdsq pdsq vss 1k"]
+    assert lane.pi_pins("pe").split()[0] == "pet15" and lane.pi_pins("pe").split()[-1] == "pesq"
+    with pytest.raises(ValueError):
+        lane.pi_ties("pd", 64)
 
 
 def test_mismatch_draw_is_fixed_and_scaled():
@@ -87,3 +167,64 @@ def test_table_end_allows_rounding_of_the_stop_time(tmp_path):
     assert table["time"][-1] == 2.2994e-08
     with pytest.raises(measure.MeasureError):
         lane.read_table(path, ["time", "v(a)"], stop=2.3e-08)
+
+
+# codes from the characterisation
+def sampling_tables(first=30e-12, duty=1e-12):
+    codes = np.arange(64)
+    d0 = first + codes * lane.PERIOD / 64
+    return {"d0": d0, "d1": d0 + lane.UI + duty, "e0": d0 + lane.UI / 2, "e1": d0 + 1.5 * lane.UI}
+
+
+def trim_tables(offsets):
+    return {slicer: offsets[slicer] + (np.arange(64) - 32) * 3.5e-3 for slicer in lane.SLICERS}
+
+
+def test_codes_land_on_the_eye_centre():
+    delay = 1218e-12
+    sampling = sampling_tables()
+    data, edge, miss, trims = lane.pick_codes(sampling, delay, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
+    centre = lane.DATA_START + lane.UI / 2 + delay
+    # D0 lands 2 ps early and D1 1 ps late of the centre at the best code
+    misses = [max(abs(lane.fold_ui(10e-12 + sampling[s][code] - centre)) for s in ("d0", "d1"))
+              for code in range(64)]
+    expected = min(code for code in range(64) if misses[code] <= min(misses) + 1e-15)
+    assert data == expected and edge == (expected + 16) % 64
+    assert miss <= lane.PERIOD / 128 + 1e-12
+    assert trims == dict.fromkeys(lane.SLICERS, 32)
+
+
+def test_codes_follow_the_worse_of_the_data_slicers_in_both_orders():
+    delay = 1218e-12
+    late = lane.pick_codes(sampling_tables(duty=3e-12), delay, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
+    swapped = sampling_tables(duty=3e-12)
+    swapped["d0"], swapped["d1"] = swapped["d1"] - lane.UI, swapped["d0"] + lane.UI
+    early = lane.pick_codes(swapped, delay, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
+    assert late[0] == early[0]
+    assert late[2] == pytest.approx(early[2])
+
+
+def test_trims_move_each_threshold_onto_the_residual():
+    offsets = {"d0": 2.3e-3, "d1": 13.8e-3, "e0": -0.9e-3, "e1": -5.5e-3}
+    _, _, _, trims = lane.pick_codes(sampling_tables(), 1.2e-9, trim_tables({s: -v for s, v in offsets.items()}), 13.56e-3)
+    # threshold = -offset + (code - 32) * 3.5 mV, nearest to +13.56 mV
+    for slicer, offset in offsets.items():
+        assert trims[slicer] == 32 + round((13.56e-3 + offset) / 3.5e-3)
+    assert trims["d1"] > trims["d0"] > trims["e0"] > trims["e1"] > 32
+
+
+def test_codes_refuse_missing_or_garbled_tables():
+    good = sampling_tables()
+    with pytest.raises(measure.MeasureError):
+        lane.pick_codes({k: v for k, v in good.items() if k != "e1"}, 1e-9, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
+    bad = dict(good)
+    bad["d1"] = good["d1"][:63]
+    with pytest.raises(measure.MeasureError):
+        lane.pick_codes(bad, 1e-9, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
+    bad = dict(good)
+    bad["d0"] = good["d0"].copy()
+    bad["d0"][5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        lane.pick_codes(bad, 1e-9, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
+    with pytest.raises(measure.MeasureError):
+        lane.pick_codes(good, float("nan"), trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)

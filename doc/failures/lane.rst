@@ -1,7 +1,7 @@
 Lane bench and integration
 ==========================
 
-The lane was first closed on the behavioural stand-ins of ``bench/behave``
+The lane was first closed on behavioural stand-ins of every block, since removed,
 and then taken to transistors in four swaps: the front end (rx_term,
 bias_gen, both CTLE stages and cml_gain), the slicers with their trim
 DACs, the divider, retime and demultiplexers, and last the interpolators
