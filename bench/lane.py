@@ -30,6 +30,7 @@ CTLE_CODES = (3, 3)
 TAIL_TIME = 0.7e-9
 EDGE_LAG_BITS = 2
 LANE_STEP = 1.5e-12
+FALLBACK_STEP = 1e-12
 
 MISMATCH_NAMES = [
     "dv_c1p", "dv_c1n", "dv_c2p", "dv_c2n", "dv_gp", "dv_gn", "dv_ip", "dv_in",
@@ -367,7 +368,18 @@ def run_lane(work, codes, mismatch, max_step=LANE_STEP):
     text = deck("pigeon-latch lane, PRBS7 through the channel", body,
                 f".tran {max_step:.3g} {stop:.4e} 0 {max_step:.3g}", control)
     cpu, wall = child_cpu(), clock.time()
-    _, log_text = spicerun.run(text, work, "lane")
+    try:
+        _, log_text = spicerun.run(text, work, "lane")
+    except spicerun.SimError as error:
+        # A step of 1.75 ps or more has stalled Newton iteration at a few points on
+        # some corners (time step too small); the finer step has not, so take it once.
+        if "timestep too small" not in str(error).lower() or max_step <= FALLBACK_STEP:
+            raise
+        log(f"lane transient stalled at a {max_step * 1e12:.2g} ps step, rerun at {FALLBACK_STEP * 1e12:.2g} ps")
+        max_step = FALLBACK_STEP
+        text = deck("pigeon-latch lane, PRBS7 through the channel", body,
+                    f".tran {max_step:.3g} {stop:.4e} 0 {max_step:.3g}", control)
+        _, log_text = spicerun.run(text, work, "lane")
     log(f"lane transient done in {clock.time() - wall:.0f} s, {child_cpu() - cpu:.0f} CPU s")
     table = read_table(work / "lane.dat", ["time"] + vectors, stop)
     effort = {}
@@ -376,6 +388,7 @@ def run_lane(work, codes, mismatch, max_step=LANE_STEP):
         if found is None:
             raise measure.MeasureError(f"the lane log gives no {label.lower()}")
         effort[key] = int(found.group(1))
+    effort["step_ps"] = max_step * 1e12
     return sent, table, stop, effort
 
 
@@ -443,16 +456,10 @@ def characterisation(work, mismatch, vdd):
     sys.path.insert(0, str(ROOT / "model"))
     import characterise
 
-    values, _ = spicerun.run(characterise.bias_deck(), work, "bias")
-    bias = characterise.printed(values, "bias_pi")
-    data = characterise.run_interpolator(work, "data", mismatch, vdd, bias)
-    edge = characterise.run_interpolator(work, "edge", mismatch, vdd, bias)
-    frontend = characterise.run_frontend(work, mismatch, vdd)
-    slicers = characterise.run_slicers(work, mismatch, vdd, frontend["common"])
+    found = characterise.characterise(work, mismatch, vdd)
+    frontend, slicers = found["frontend"], found["slicers"]
     pair = frontend["pairs"][(CTLE_CODES[0] << 2) | CTLE_CODES[1]]
-    sampling = {"d0": data["clk"], "d1": data["clkb"], "e0": edge["clk"], "e1": edge["clkb"]}
-    sampling = {slicer: table + slicers[slicer]["aperture"] for slicer, table in sampling.items()}
-    return {"sampling": sampling, "frontend_delay": pair["delay"], "residual": pair["output"],
+    return {"sampling": found["sampling"], "frontend_delay": pair["delay"], "residual": pair["output"],
             "common": frontend["common"], "i_crossing": characterise.I_CROSSING,
             "thresholds": {slicer: slicers[slicer]["table"] for slicer in SLICERS},
             "aperture": float(np.mean([slicers[slicer]["aperture"] for slicer in ("d0", "d1")]))}
@@ -510,6 +517,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"lane_iterations = {effort['iterations']}")
     print(f"lane_timepoints = {effort['timepoints']}")
+    print(f"lane_step_ps = {effort['step_ps']:.3g}")
     print(f"lane_seconds = {clock.time() - started:.1f}")
     print(f"lane_cpu_s = {child_cpu():.1f}")
     return 0

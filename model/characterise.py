@@ -5,6 +5,7 @@ import argparse
 import os
 import resource
 import sys
+import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -42,19 +43,27 @@ NOISE_SWEEP = "dec 10 1e6 1e11"
 NOISE_LOW = 10e6
 REFERENCE_PAIR = 0
 LOOP_PAIR = PAIRS - 1
-PAD_SWEEP = 1.5e-3
+# The pad sweep drives the CTLE into its own limit at every corner.
+PAD_SWEEP = 4e-3
 PAD_STEP = 20e-6
 HOLD_STEP = 2e-3
 TRANSFER_SPAN = 0.3
 TRANSFER_POINTS = 121
+LIMIT_WIDTH = 10e-3
+LIMIT_SLOPE = 0.1
 
 # slicers
 TRIM_POINTS = (0, 16, 48, 63, 32)
 TRIM_NOMINAL_STEP = 3.5e-3
-FIRST_STEP = 0.064
-FIRST_CYCLES = 11
-NEXT_STEP = 0.008
-NEXT_CYCLES = 9
+FIRST_STEP = 0.032
+FIRST_CYCLES = 10
+# Each later search starts from the previous threshold plus the nominal step per code.
+# The step runs from 2.7 mV at ss to 4.5 mV at ff, so a 32-code move can start 32 mV
+# from its threshold. Each later search reaches 64 mV either side and still ends on a
+# 31 uV step.
+NEXT_STEP = 0.032
+NEXT_CYCLES = 11
+INTEGRATION_EDGES = 8
 TIME_STEP = 16e-12
 TIME_CYCLES = 10
 SETTLE_CYCLES = 2
@@ -76,8 +85,11 @@ EYE_STEP = 0.25e-12
 PRBS_START = 0x5A
 
 # interpolators
-START_PERIODS = 3
-END_PERIODS = 2
+# Hold code 0 and the last code until the clock buffer's coupling has settled. After
+# 3 periods D1's code-0 edge still lay 3.9 ps (tt) to 11.5 ps (ss, wire 2) from its place.
+START_PERIODS = 12
+END_PERIODS = 8
+HOLD_SETTLED = 0.1e-12
 SUPPLY_STEP = 0.01
 TRAN_STEPS = ("10p", "9p", "7p")
 
@@ -205,23 +217,51 @@ def lone_pulse_delay(time, pulse, transfer=None):
     """Delay from a lone one's launch centre to the midpoint of its half-level crossings.
 
     The lone one sits among zeros, so the waveform is the zero level plus twice
-    the pulse. transfer, when given, maps that waveform through a limiter.
+    the pulse. transfer, when given, maps that waveform through a limiter. As
+    less of the lone one reaches into the limiter's range, its crossings close
+    in on its peak. At the lowest CTLE pair the zero level can lie so far below
+    that range that nothing of the lone one reaches it (ff), and then the delay
+    is taken at the lone one's peak, found by a parabola through the highest
+    sample and its neighbours. Returns the delay and "crossings" or "peak".
     """
     time = np.asarray(time, dtype=float)
     pulse = np.asarray(pulse, dtype=float)
+    if time.ndim != 1 or time.size < 4 or pulse.shape != time.shape:
+        raise measure.MeasureError("the lone pulse needs matching time and value arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(pulse)) and np.all(np.diff(time) > 0)):
+        raise measure.MeasureError("the lone pulse is not finite on an increasing time grid")
     level = -pulse.sum() * (time[1] - time[0]) / UI
     wave = level + 2 * pulse
-    if transfer is not None:
-        wave = transfer(wave)
-    base, peak = np.median(wave), wave.max()
-    if peak - base <= 0:
+    if wave.max() - np.median(wave) <= 0:
         raise measure.MeasureError("lone pulse has no peak")
+    if transfer is not None:
+        limited = transfer(wave)
+        if limited.max() - np.median(limited) > 0:
+            wave = limited
+        else:
+            return pulse_peak(time, wave) - UI / 2, "peak"
+    base, peak = np.median(wave), wave.max()
     half = (base + peak) / 2
     rise = measure.crossings(time, wave, half, rising=True)
     fall = measure.crossings(time, wave, half, rising=False)
     if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
         raise measure.MeasureError("lone pulse is not a single clean pulse")
-    return (rise[0] + fall[0]) / 2 - UI / 2
+    return (rise[0] + fall[0]) / 2 - UI / 2, "crossings"
+
+
+def pulse_peak(time, wave):
+    """Instant of a waveform's maximum, from a parabola through its highest sample and both neighbours."""
+    highest = np.flatnonzero(wave == wave.max())
+    if highest[-1] - highest[0] > 1:
+        raise measure.MeasureError("the pulse has no single highest sample")
+    index = int(highest[0])
+    if index == 0 or index == wave.size - 1:
+        raise measure.MeasureError("the pulse peaks at the end of its window")
+    before, at, after = wave[index - 1:index + 2]
+    curvature = before - 2 * at + after
+    if curvature >= 0:
+        raise measure.MeasureError("the pulse has a flat peak")
+    return time[index] + 0.5 * (before - after) / curvature * (time[index + 1] - time[index])
 
 
 # loop corner and noise
@@ -333,9 +373,6 @@ def frontend_deck(mismatch, vdd):
              "vhold hold 0 dc 0", "rhold hold xgain.vo 1e12", ""]
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     control += frontend_reference_control(vdd)
-    control += ["* Newton alone never converges on these blocks, so the single operating points",
-                "* start gmin stepping at once. The sweeps above need Newton for their continuation.",
-                "option noopiter"]
     for pair in range(PAIRS):
         control += frontend_pair_control(pair, vdd)
     control += [".endc", ".end", ""]
@@ -365,7 +402,11 @@ def frontend_pair_control(pair, vdd):
     lines = [f"* CTLE pair {pair}"] + set_pair(pair, vdd) + ["alter vcal dc = 0", "alter rhold = 1e12"]
 
     # settle the loop
-    lines += operating_point(tag)
+    # Newton alone never converges on the settling operating point, so it starts gmin
+    # stepping at once. The AC and noise runs' own operating points are left to try
+    # Newton first; at ss, starting them with gmin stepping fell through to source
+    # stepping and doubled the front end's CPU time for the same figures.
+    lines += ["option noopiter"] + operating_point(tag) + ["option noopiter=0"]
     if pair == LOOP_PAIR:
         lines += loop_sweep(tag)
 
@@ -610,22 +651,24 @@ def integration_time(table, vdd, segments):
     """Mean time from the clock's mid-level rise until D0's setb and resetb fall through mid-supply.
 
     Until then the input pair integrates onto the x nodes and then onto setb and
-    resetb; the PMOS latch regenerates after it. Taken over the last threshold
-    search, where the inputs sit at the threshold.
+    resetb; the PMOS latch regenerates after it. Taken over the last decisions of
+    the last threshold search, where the input lies within 8 mV of the threshold.
     """
     kind, code, first, cycles, _ = segments[-2]
     time = table["time"]
     edges = measure.crossings(time, table["v(clk_d0)"], vdd / 2, rising=True)
     middle = (table["v(xd0.setb)"] + table["v(xd0.resetb)"]) / 2
     falls = measure.crossings(time, middle, vdd / 2, rising=False)
+    end = first + cycles + 1
     delays = []
-    for edge in edges[(edges > (first + 2) * PERIOD) & (edges < (first + cycles + 1) * PERIOD)]:
+    for edge in edges[(edges > (end - INTEGRATION_EDGES) * PERIOD) & (edges < end * PERIOD)]:
         after = falls[(falls > edge) & (falls < edge + PERIOD / 2)]
         if after.size == 0:
             raise measure.MeasureError("D0's setb and resetb do not fall after a clock edge")
         delays.append(after[0] - edge)
-    if not delays:
-        raise measure.MeasureError("no clock edge in the last threshold search")
+    if len(delays) != INTEGRATION_EDGES:
+        raise measure.MeasureError(f"{len(delays)} clock edges, not {INTEGRATION_EDGES}, "
+                                   "in the last threshold search")
     return float(np.mean(delays))
 
 
@@ -805,7 +848,10 @@ def phase_table(edges, first_change, reference=I_CROSSING, period=PERIOD, codes=
     step = period / codes
     before = edges[edges < first_change]
     if before.size < 2 or before[-1] < first_change - period:
-        raise measure.MeasureError("no settled clock edge before the first code change")
+        raise measure.MeasureError("no clock edge a period before the first code change")
+    drift = before[-1] - before[-2] - period
+    if abs(drift) > HOLD_SETTLED:
+        raise measure.MeasureError(f"the clock still moves {drift * 1e12:.2f} ps a period before the sweep")
     later = edges[edges > before[-1]]
     phase = unwrap_phase(np.concatenate([before[-1:], later]) - reference, period)
     phase = phase - period * np.floor(phase[0] / period)
@@ -817,8 +863,11 @@ def phase_table(edges, first_change, reference=I_CROSSING, period=PERIOD, codes=
         raise measure.MeasureError("the sweep ends before every code shows at the clock")
     swept = phase[first:first + codes - 1]
     tail = phase[first + codes - 1:]
-    if tail.size < 1:
-        raise measure.MeasureError("no held edge after the last code")
+    if tail.size < 2:
+        raise measure.MeasureError("fewer than two held edges after the last code")
+    if abs(tail[-1] - tail[-2]) > HOLD_SETTLED:
+        raise measure.MeasureError(f"the clock still moves {(tail[-1] - tail[-2]) * 1e12:.2f} ps "
+                                   "a period at the end of the held last code")
     table = np.concatenate([[phase[0]], swept + (tail[-1] - swept[-1])])
     span = table[-1] - table[0]
     if abs(span - (codes - 1) * step) > 0.2 * period:
@@ -844,7 +893,10 @@ def supply_delay(table, sweep_table, vdd):
     edges = measure.crossings(table["time"], table["v(clk)"], vdd / 2, rising=True)
     before = edges[edges < code_change(1)]
     if before.size < 2 or before[-1] < code_change(1) - PERIOD:
-        raise measure.MeasureError("supply run has no settled clock edge")
+        raise measure.MeasureError("supply run has no clock edge a period before its end")
+    drift = before[-1] - before[-2] - PERIOD
+    if abs(drift) > HOLD_SETTLED:
+        raise measure.MeasureError(f"the supply run's clock still moves {drift * 1e12:.2f} ps a period")
     return (before[-1] - I_CROSSING - sweep_table["clk"][0] + PERIOD / 2) % PERIOD - PERIOD / 2
 
 
@@ -852,6 +904,10 @@ def supply_delay(table, sweep_table, vdd):
 def transfer_table(path, centre, span=TRANSFER_SPAN, points=TRANSFER_POINTS):
     """Gain stage output on a uniform grid of its input's deviation from the settled point.
 
+    The grid reaches span either side, or less where the CTLE ahead of the stage
+    limits first, as it does near 0.29 V at ss. The stage's input never goes beyond
+    the CTLE's own limit, and the model holds the table's end values beyond its
+    ends, so the stage must have limited at both ends of the grid.
     Returns the grid, the output and the small-signal gain at the settled point.
     """
     table = read_columns(path, ["transfer_x", "transfer_y"])
@@ -859,16 +915,27 @@ def transfer_table(path, centre, span=TRANSFER_SPAN, points=TRANSFER_POINTS):
     deviation, output = table["transfer_x"][order] - centre, table["transfer_y"][order]
     if np.any(np.diff(deviation) <= 0):
         raise measure.MeasureError("gain stage input does not move monotonically in the sweep")
-    if deviation[0] > -span or deviation[-1] < span:
-        raise measure.MeasureError("gain stage sweep does not cover the transfer span")
+    probe = 2e-3
+    if deviation[0] > -probe or deviation[-1] < probe:
+        raise measure.MeasureError("gain stage sweep does not reach both sides of the settled point")
+    gain = float(np.diff(np.interp([-probe, probe], deviation, output))[0] / (2 * probe))
+    if gain <= 1:
+        raise measure.MeasureError(f"gain stage small-signal gain {gain:.3f} is not above 1")
+
+    # span that the sweep reaches on both sides, in whole millivolts
+    reach = min(-deviation[0], deviation[-1])
+    span = min(span, np.floor(reach * 1e3 + 1e-6) / 1e3)
     grid = np.linspace(-span, span, points)
     values = np.interp(grid, deviation, output)
     if np.any(np.diff(values) <= 0):
         raise measure.MeasureError("gain stage transfer is not monotonic")
-    probe = 2e-3
-    gain = float(np.diff(np.interp([-probe, probe], deviation, output))[0] / (2 * probe))
-    if gain <= 1:
-        raise measure.MeasureError(f"gain stage small-signal gain {gain:.3f} is not above 1")
+
+    # the stage must have limited at both ends
+    ends = np.interp([-span, LIMIT_WIDTH - span, span - LIMIT_WIDTH, span], deviation, output)
+    slopes = np.array([ends[1] - ends[0], ends[3] - ends[2]]) / LIMIT_WIDTH
+    if np.any(slopes > LIMIT_SLOPE * gain):
+        raise measure.MeasureError(f"gain stage has not limited at the ends of its {span * 1e3:.0f} mV sweep "
+                                   f"(end gains {slopes[0]:.3f} and {slopes[1]:.3f})")
     return grid, values, gain
 
 
@@ -891,7 +958,7 @@ def frontend_figures(work, values, channel):
     figures = {"pairs": []}
     reference = f"p{REFERENCE_PAIR:02d}"
     grid, transfer, gain = transfer_table(work / "transfer.dat", printed(values, "ref_c0_x"))
-    figures.update(grid=grid, transfer=transfer, gain=gain)
+    figures.update(grid=grid, transfer=transfer, gain=gain, transfer_span=float(grid[-1]))
 
     def input_referred(output):
         if not transfer[0] < output < transfer[-1]:
@@ -922,13 +989,16 @@ def frontend_figures(work, values, channel):
         _, slicer = pulse_from_spectrum(freq, responses["slicer"])
         noise = read_columns(work / f"noise_{tag}.dat", ["frequency", "onoise_spectrum"])
         residual = input_referred(printed(values, f"{tag}_y"))
+        delay, found_at = lone_pulse_delay(time, slicer / gain,
+                                           lambda wave, r=residual: np.interp(wave + r, grid, transfer))
+        if found_at != "crossings":
+            log(f"CTLE pair {pair}: no lone one reaches the gain stage's transfer, delay taken at its peak")
         figures["pairs"].append({
             "ctle": ctle, "gain": slicer / gain, "vo": printed(values, f"{tag}_vo"),
             "ctle_offset": printed(values, f"{tag}_x"), "output": printed(values, f"{tag}_y"),
             "residual": residual,
             "noise": integrated_noise(noise["frequency"], noise["onoise_spectrum"]) / gain,
-            "delay": lone_pulse_delay(time, slicer / gain,
-                                      lambda wave, r=residual: np.interp(wave + r, grid, transfer))})
+            "delay": delay, "delay_at_peak": found_at == "peak"})
     figures["time"] = time
     first, last = pulse_span([entry[key] for entry in figures["pairs"] for key in ("ctle", "gain")])
     figures["span"] = (first, last)
@@ -1073,7 +1143,7 @@ def sv_rows(rows, indent="    "):
     return ",\n".join(f"{indent}'{{{sv_real(row)}}}" for row in rows)
 
 
-def params_text(label, frontend, slicers, clocks):
+def params_text(label, frontend, slicers, sampling, supply):
     """The model's parameter package; every voltage in mV and every time in ps."""
     first, last = frontend["span"]
     pulse_ctle = [entry["ctle"][first:last] * 1e3 for entry in frontend["pairs"]]
@@ -1098,7 +1168,7 @@ def params_text(label, frontend, slicers, clocks):
              "",
              "  // gain stage and offset loop",
              f"  localparam int TRANSFER_POINTS = {TRANSFER_POINTS};",
-             f"  localparam real TRANSFER_SPAN_MV = {TRANSFER_SPAN * 1e3:g};",
+             f"  localparam real TRANSFER_SPAN_MV = {frontend['transfer_span'] * 1e3:g};",
              f"  real transfer [0:TRANSFER_POINTS-1] = '{{{sv_real(frontend['transfer'] * 1e3)}}};",
              f"  localparam real GAIN_SMALL_SIGNAL = {frontend['gain']:.6g};",
              f"  real loop_settled [0:15] = '{{{sv_real([entry['vo'] * 1e3 for entry in pairs])}}};",
@@ -1117,8 +1187,8 @@ def params_text(label, frontend, slicers, clocks):
              "",
              "  // interpolators: bench I phase to each slicer's sampling instant per code",
              "  real sampling_delay [0:3][0:63] = '{",
-             sv_rows([clocks[s] * 1e12 for s in SLICERS]) + "};",
-             f"  localparam real SUPPLY_PS_PER_MV = {clocks['supply'] * 1e12:.6g};",
+             sv_rows([sampling[s] * 1e12 for s in SLICERS]) + "};",
+             f"  localparam real SUPPLY_PS_PER_MV = {supply * 1e12:.6g};",
              "",
              "  // data slicers' horizontal opening per CTLE pair, in data interpolator codes",
              f"  localparam real EYE_SIGMAS = {EYE_SIGMAS:g};",
@@ -1173,6 +1243,62 @@ def run_supply(work, mismatch, vdd, bias):
     return lane.read_table(work / "data_supply.dat", ["time", "v(clk)", "v(clkb)"], stop)
 
 
+def characterise(work, mismatch, vdd, jobs=1):
+    """Every block simulation of one corner, with up to jobs ngspice runs at once.
+
+    Returns the front end (with each CTLE pair's data eye in data interpolator
+    codes), the slicers, each slicer's 64 sampling instants after the bench I
+    phase's mid-level crossing (its clock edge plus its aperture) and the supply
+    sensitivity of the code-0 delay in s/mV.
+    """
+    def front_and_slicers():
+        frontend = run_frontend(work, mismatch, vdd)
+        log(f"front end done, slicer inputs at {frontend['common']:.3f} V, {child_cpu():.0f} CPU s so far")
+        slicers = run_slicers(work, mismatch, vdd, frontend["common"])
+        log(f"slicers done, {child_cpu():.0f} CPU s so far")
+        return frontend, slicers
+
+    # Skip the runs that have not started once one fails. A skipped run was submitted
+    # after the failed one, so its error never hides the failure.
+    failed = threading.Event()
+
+    def guarded(function, *args):
+        if failed.is_set():
+            raise measure.MeasureError("skipped after an earlier run failed")
+        try:
+            return function(*args)
+        except BaseException:
+            failed.set()
+            raise
+
+    # run the block simulations
+    values, _ = spicerun.run(bias_deck(), work, "bias")
+    bias = printed(values, "bias_pi")
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {"data": pool.submit(guarded, run_interpolator, work, "data", mismatch, vdd, bias),
+                "edge": pool.submit(guarded, run_interpolator, work, "edge", mismatch, vdd, bias),
+                "front": pool.submit(guarded, front_and_slicers),
+                "supply": pool.submit(guarded, run_supply, work, mismatch, vdd, bias)}
+        results = {name: run.result() for name, run in runs.items()}
+    frontend, slicers = results["front"]
+
+    # add each slicer's aperture to its clock edge
+    edges = {"d0": results["data"]["clk"], "d1": results["data"]["clkb"],
+             "e0": results["edge"]["clk"], "e1": results["edge"]["clkb"]}
+    sampling = {slicer: edges[slicer] + slicers[slicer]["aperture"] for slicer in SLICERS}
+    supply = supply_delay(results["supply"], results["data"], vdd) / (SUPPLY_STEP * 1e3)
+
+    # open the data eye of each pair
+    first, last = frontend["span"]
+    for entry in frontend["pairs"]:
+        entry["eye_codes"] = eye_width_codes(
+            frontend["time"][first:last], entry["gain"][first:last], frontend["grid"], frontend["transfer"],
+            entry["residual"], frontend["residual_cal"], [slicers["d0"]["table"], slicers["d1"]["table"]],
+            slicer_sigma(slicers["noise"], frontend["gain"], entry["noise"]), [sampling["d0"], sampling["d1"]])
+    log(f"data eyes done, {child_cpu():.0f} CPU s so far")
+    return {"frontend": frontend, "slicers": slicers, "sampling": sampling, "supply": supply}
+
+
 def corner_label(work, corner, wire):
     header = (work / "header.spice").read_text()
     first = header.splitlines()[0].lstrip("* ").strip() if header else ""
@@ -1198,40 +1324,12 @@ def main():
     mismatch = lane.draw_mismatch()
     log(f"run folder {work}, vdd {vdd} V, mismatch seed {lane.MISMATCH_SEED} at "
         f"{lane.MISMATCH_SIGMA * 1e3:.0f} mV sigma")
-
-    # run the block simulations
-    def front_and_slicers():
-        frontend = run_frontend(work, mismatch, vdd)
-        log(f"front end done, slicer inputs at {frontend['common']:.3f} V, {child_cpu():.0f} CPU s so far")
-        slicers = run_slicers(work, mismatch, vdd, frontend["common"])
-        log(f"slicers done, {child_cpu():.0f} CPU s so far")
-        return frontend, slicers
-
-    values, _ = spicerun.run(bias_deck(), work, "bias")
-    bias = printed(values, "bias_pi")
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        jobs = {"data": pool.submit(run_interpolator, work, "data", mismatch, vdd, bias),
-                "edge": pool.submit(run_interpolator, work, "edge", mismatch, vdd, bias),
-                "front": pool.submit(front_and_slicers),
-                "supply": pool.submit(run_supply, work, mismatch, vdd, bias)}
-        results = {name: job.result() for name, job in jobs.items()}
-    frontend, slicers = results["front"]
-    clocks = {"d0": results["data"]["clk"], "d1": results["data"]["clkb"],
-              "e0": results["edge"]["clk"], "e1": results["edge"]["clkb"]}
-    clocks = {slicer: table + slicers[slicer]["aperture"] for slicer, table in clocks.items()}
-    clocks["supply"] = supply_delay(results["supply"], results["data"], vdd) / (SUPPLY_STEP * 1e3)
-
-    # open the data eye of each pair
-    first, last = frontend["span"]
-    for entry in frontend["pairs"]:
-        entry["eye_codes"] = eye_width_codes(
-            frontend["time"][first:last], entry["gain"][first:last], frontend["grid"], frontend["transfer"],
-            entry["residual"], frontend["residual_cal"], [slicers["d0"]["table"], slicers["d1"]["table"]],
-            slicer_sigma(slicers["noise"], frontend["gain"], entry["noise"]), [clocks["d0"], clocks["d1"]])
+    found = characterise(work, mismatch, vdd, args.jobs)
+    frontend, slicers, sampling = found["frontend"], found["slicers"], found["sampling"]
 
     # write the parameter file
     label = corner_label(work, args.corner, args.wire)
-    (work / PARAMS_NAME).write_text(params_text(label, frontend, slicers, clocks))
+    (work / PARAMS_NAME).write_text(params_text(label, frontend, slicers, sampling, found["supply"]))
     log(f"parameters in {work / PARAMS_NAME}")
 
     # print the figures
@@ -1244,9 +1342,12 @@ def main():
         figures[f"ctle_offset_mv_{tag}"] = entry["ctle_offset"] * 1e3
         figures[f"loop_settled_mv_{tag}"] = entry["vo"] * 1e3
         figures[f"gain_output_offset_mv_{tag}"] = entry["output"] * 1e3
+        figures[f"residual_offset_mv_{tag}"] = entry["residual"] * 1e3
         figures[f"eye_width_codes_{tag}"] = entry["eye_codes"]
+    figures["frontend_delay_at_peak_pairs"] = sum(entry["delay_at_peak"] for entry in frontend["pairs"])
     figures["pulse_span_ps"] = (frontend["span"][1] - frontend["span"][0]) * PULSE_STEP * 1e12
     figures["gain_small_signal"] = frontend["gain"]
+    figures["transfer_span_mv"] = frontend["transfer_span"] * 1e3
     figures["gain_high_mv"] = frontend["transfer"][-1] * 1e3
     figures["gain_low_mv"] = frontend["transfer"][0] * 1e3
     figures["gain_output_offset_cal_mv"] = frontend["output_cal"] * 1e3
@@ -1255,11 +1356,9 @@ def main():
     figures["loop_sense_mv_per_v"] = frontend["sense"] * 1e3
     figures["loop_sense_cal_mv_per_v"] = frontend["sense_cal"] * 1e3
     figures["slicer_common_mode_v"] = frontend["common"]
-    steps_all = []
     for slicer in SLICERS:
         entry = slicers[slicer]
         steps = np.diff(entry["table"])
-        steps_all += list(steps)
         figures[f"raw_offset_mv_{slicer}"] = entry["thresholds"][32] * 1e3
         figures[f"trim_low_mv_{slicer}"] = entry["table"][0] * 1e3
         figures[f"trim_high_mv_{slicer}"] = entry["table"][-1] * 1e3
@@ -1267,13 +1366,13 @@ def main():
         figures[f"trim_step_max_mv_{slicer}"] = steps.max() * 1e3
         figures[f"trim_fit_residual_mv_{slicer}"] = entry["residual"] * 1e3
         figures[f"aperture_ps_{slicer}"] = entry["aperture"] * 1e12
-        figures[f"sampling_delay_code0_ps_{slicer}"] = clocks[slicer][0] * 1e12
-        ideal = clocks[slicer][0] + np.arange(CODES) * PERIOD / CODES
-        figures[f"sampling_inl_ps_{slicer}"] = np.max(np.abs(clocks[slicer] - ideal
-                                                             - np.mean(clocks[slicer] - ideal))) * 1e12
+        figures[f"sampling_delay_code0_ps_{slicer}"] = sampling[slicer][0] * 1e12
+        ideal = sampling[slicer][0] + np.arange(CODES) * PERIOD / CODES
+        figures[f"sampling_inl_ps_{slicer}"] = np.max(np.abs(sampling[slicer] - ideal
+                                                             - np.mean(sampling[slicer] - ideal))) * 1e12
     figures["slicer_noise_mv"] = slicers["noise"] * 1e3
     figures["slicer_integration_ps"] = slicers["integration_time"] * 1e12
-    figures["supply_ps_per_mv"] = clocks["supply"] * 1e12
+    figures["supply_ps_per_mv"] = found["supply"] * 1e12
     figures["char_seconds"] = clock.time() - started
     figures["char_cpu_s"] = child_cpu()
     for name, value in figures.items():

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import characterise as ch  # noqa: E402
+import lane  # noqa: E402
 import measure  # noqa: E402
 
 UI = ch.UI
@@ -38,7 +39,9 @@ def test_delay_moves_the_pulse_later():
     delay = 1e-9
     time, pulse = ch.pulse_from_spectrum(FREQ, SMOOTH * np.exp(-2j * np.pi * FREQ * delay))
     assert time[np.argmax(pulse)] == pytest.approx(delay + UI / 2, abs=2e-12)
-    assert ch.lone_pulse_delay(time, pulse) == pytest.approx(delay, abs=0.5e-12)
+    found, found_at = ch.lone_pulse_delay(time, pulse)
+    assert found == pytest.approx(delay, abs=0.5e-12)
+    assert found_at == "crossings"
 
 
 def test_pulse_needs_an_even_grid_from_zero_and_a_fall_off():
@@ -67,8 +70,97 @@ def test_span_covers_the_longer_pulse_in_either_order():
 def test_limited_lone_pulse_keeps_its_centre():
     time = np.arange(0, 4e-9, 1e-12)
     pulse = 0.3 * np.exp(-((time - 1.2e-9 - UI / 2) / 30e-12) ** 2)
-    delay = ch.lone_pulse_delay(time, pulse, lambda wave: np.tanh(wave / 0.1))
+    delay, found_at = ch.lone_pulse_delay(time, pulse, lambda wave: np.tanh(wave / 0.1))
     assert delay == pytest.approx(1.2e-9, abs=0.5e-12)
+    assert found_at == "crossings"
+
+
+def skewed_pulse(time, start=1.0e-9, rise=20e-12, fall=60e-12, height=0.3, tail=0.0):
+    """A pulse that rises faster than it falls, on a slow tail of the given area per UI."""
+    age = np.maximum(time - start, 0.0)
+    shape = height * (1 - np.exp(-age / rise)) * np.exp(-age / fall)
+    slow = tail * UI / 2e-9 * np.exp(-age / 2e-9) * (time > start)
+    return shape + slow
+
+
+def clamp(span=0.3):
+    """A limiter that is linear inside span and holds its ends beyond it, as the measured table does."""
+    grid = np.linspace(-span, span, 121)
+    return lambda wave: np.interp(wave, grid, 1.2 * grid)
+
+
+def test_hidden_lone_pulse_is_timed_at_its_peak():
+    # A wide base puts the zero level so far down that nothing of the lone one
+    # reaches the limiter; the delay is then the peak instant less half a UI.
+    time = np.arange(0, 8e-9, 1e-12)
+    pulse = 0.2 * np.exp(-((time - 1.2003e-9) / 30e-12) ** 2) + 0.05 * np.exp(-((time - 1.2003e-9) / 600e-12) ** 2)
+    level = -pulse.sum() * 1e-12 / UI
+    assert level + 2 * pulse.max() < -0.3
+    delay, found_at = ch.lone_pulse_delay(time, pulse, clamp())
+    assert found_at == "peak"
+    assert delay == pytest.approx(1.2003e-9 - UI / 2, abs=0.05e-12)
+
+
+def test_shrinking_lone_pulse_closes_in_on_its_peak():
+    # A skewed pulse's half-level midpoint lies after its peak; as less of it
+    # reaches the limiter, the limited crossings move onto the peak.
+    time = np.arange(0, 6e-9, 1e-12)
+    pulse = skewed_pulse(time, tail=0.3)
+    linear, _ = ch.lone_pulse_delay(time, pulse)
+    level = -pulse.sum() * 1e-12 / UI
+    wave = level + 2 * pulse
+    peak = ch.pulse_peak(time, wave) - UI / 2
+    assert linear - peak > 10e-12
+    span = -(wave.max() - 0.5e-3)
+    barely, found_at = ch.lone_pulse_delay(time, pulse, clamp(span))
+    assert found_at == "crossings"
+    assert barely == pytest.approx(peak, abs=1e-12)
+    hidden, found_at = ch.lone_pulse_delay(time, pulse, clamp(-(wave.max() + 1e-3)))
+    assert found_at == "peak"
+    assert hidden == pytest.approx(peak, abs=1e-15)
+
+
+def test_lone_pulse_rejects_missing_or_garbled_input():
+    time = np.arange(0, 4e-9, 1e-12)
+    pulse = 0.3 * np.exp(-((time - 1.2e-9) / 30e-12) ** 2)
+    broken = pulse.copy()
+    broken[1200] = np.nan
+    with pytest.raises(measure.MeasureError):
+        ch.lone_pulse_delay(time, broken)
+    with pytest.raises(measure.MeasureError):
+        ch.lone_pulse_delay(time, pulse[:-1])
+    with pytest.raises(measure.MeasureError):
+        ch.lone_pulse_delay(time, np.zeros(time.size))
+    with pytest.raises(measure.MeasureError):
+        ch.lone_pulse_delay(time, -pulse)
+    twin = pulse + 0.3 * np.exp(-((time - 1.5e-9) / 30e-12) ** 2)
+    with pytest.raises(measure.MeasureError):
+        ch.lone_pulse_delay(time, twin)
+
+
+def test_peak_instant_from_a_parabola():
+    time = np.arange(0, 100e-12, 1e-12)
+    for centre in (40.3e-12, 40.7e-12):
+        wave = 1 - ((time - centre) / 10e-12) ** 2
+        assert ch.pulse_peak(time, wave) == pytest.approx(centre, abs=1e-16)
+
+
+def test_peak_takes_the_higher_of_two_in_either_order():
+    time = np.arange(0, 200e-12, 1e-12)
+    low = 0.5 * np.exp(-((time - 50.2e-12) / 10e-12) ** 2)
+    high = 1.0 * np.exp(-((time - 150.4e-12) / 10e-12) ** 2)
+    assert ch.pulse_peak(time, low + high) == pytest.approx(150.4e-12, abs=0.02e-12)
+    swapped = 0.5 * np.exp(-((time - 150.4e-12) / 10e-12) ** 2) + np.exp(-((time - 50.2e-12) / 10e-12) ** 2)
+    assert ch.pulse_peak(time, swapped) == pytest.approx(50.2e-12, abs=0.02e-12)
+
+
+def test_peak_at_the_window_end_or_flat_fails():
+    time = np.arange(0, 100e-12, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        ch.pulse_peak(time, time)
+    flat = np.minimum(np.exp(-((time - 50e-12) / 10e-12) ** 2), 0.9)
+    with pytest.raises(measure.MeasureError):
+        ch.pulse_peak(time, flat)
 
 
 def test_channel_composition():
@@ -111,15 +203,41 @@ def test_slower_loop_sets_the_time_constant_in_either_order():
         ch.slowest_time_constant([])
 
 
+def limiting_sweep(tmp_path, low, high, centre=0.003, gain=3.0, name="transfer.dat"):
+    """A pad sweep, falling in the gain stage input, that reaches low and high about the settled point."""
+    x = np.linspace(high, low, 401) + centre
+    y = 0.3 * np.tanh(gain * (x - centre) / 0.3) + 0.0135
+    return write(tmp_path / name, ["i-sweep", "transfer_x", "transfer_y"], np.column_stack([np.arange(x.size), x, y]))
+
+
 def test_transfer_table_and_gain(tmp_path):
-    x = np.linspace(0.4, -0.4, 161) + 0.003
-    y = 0.3 * np.tanh(3.0 * (x - 0.003) / 0.3) + 0.0135
-    path = write(tmp_path / "transfer.dat", ["i-sweep", "transfer_x", "transfer_y"],
-                 np.column_stack([np.arange(x.size), x, y]))
-    grid, values, gain = ch.transfer_table(path, 0.003)
+    grid, values, gain = ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4), 0.003)
     assert gain == pytest.approx(3.0, rel=0.01)
     assert np.interp(0.0, grid, values) == pytest.approx(0.0135, abs=1e-4)
     assert values[-1] > values[0]
+    assert grid[0] == -0.3 and grid[-1] == 0.3 and grid.size == ch.TRANSFER_POINTS
+    assert values[-1] == pytest.approx(0.3 * np.tanh(3.0) + 0.0135, abs=1e-5)
+
+
+def test_transfer_span_stops_where_the_ctle_limits_in_either_order(tmp_path):
+    for low, high in ((-0.3104, 0.2871), (-0.2871, 0.3104)):
+        grid, values, _ = ch.transfer_table(limiting_sweep(tmp_path, low, high), 0.003)
+        assert grid[-1] == pytest.approx(0.287, abs=1e-12)
+        assert grid[0] == pytest.approx(-0.287, abs=1e-12)
+        assert values[0] == pytest.approx(-0.3 * np.tanh(3.0 * 0.287 / 0.3) + 0.0135, abs=1e-5)
+        assert values[-1] == pytest.approx(0.3 * np.tanh(3.0 * 0.287 / 0.3) + 0.0135, abs=1e-5)
+
+
+def test_transfer_needs_the_stage_limited_at_both_ends(tmp_path):
+    # At gain 1.5 the tanh stage still has a gain of 0.21 at 0.3 V, above a tenth of 1.5.
+    with pytest.raises(measure.MeasureError):
+        ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4, gain=1.5), 0.003)
+    for low, high in ((-0.4, 0.12), (-0.12, 0.4)):
+        with pytest.raises(measure.MeasureError):
+            ch.transfer_table(limiting_sweep(tmp_path, low, high), 0.003)
+    # a settled point outside the sweep
+    with pytest.raises(measure.MeasureError):
+        ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4), 0.5)
 
 
 def test_transfer_rejects_a_short_or_folded_sweep(tmp_path):
@@ -192,9 +310,43 @@ def test_search_reads_thresholds_aperture_and_integration_time():
     assert result["integration_time"] == pytest.approx(11e-12, abs=1e-12)
 
 
-def test_search_at_the_end_of_its_reach_fails():
+@pytest.mark.parametrize("step", [3.0e-3, 4.5e-3])
+def test_search_follows_a_trim_step_away_from_the_nominal(step):
+    # 32 codes from 16 to 48 put the search's start 16 to 32 mV from the threshold
+    thresholds = {s: {c: (c - 32) * step + offset for c in ch.TRIM_POINTS}
+                  for s, offset in zip(ch.SLICERS, (0.004, -0.012, 0.0, 0.021))}
+    tau = {s: ch.TIME_START for s in ch.SLICERS}
+    result = ch.search_results(search_table(thresholds, tau), 0.7)
+    for slicer in ch.SLICERS:
+        for code in ch.TRIM_POINTS:
+            assert result[slicer]["thresholds"][code] == pytest.approx(thresholds[slicer][code], abs=1e-6)
+
+
+def test_integration_time_comes_from_the_last_decisions_near_the_threshold():
     thresholds = {s: {c: (c - 32) * 3.4e-3 for c in ch.TRIM_POINTS} for s in ch.SLICERS}
-    thresholds["e1"][32] = 0.2
+    tau = {s: ch.TIME_START for s in ch.SLICERS}
+    table = search_table(thresholds, tau)
+    _, _, first, cycles, _ = ch.search_segments()[0][-2]
+    time = table["time"]
+    phase = (time - ch.CLOCK_RISE) % PERIOD
+    # far from the threshold the latch takes 20 ps, which must not count
+    early = (time > first * PERIOD) & (time < (first + cycles + 1 - ch.INTEGRATION_EDGES) * PERIOD)
+    table["v(xd0.setb)"] = np.where(early, np.where(phase < 20e-12, 0.7, 0.0), table["v(xd0.setb)"])
+    table["v(xd0.resetb)"] = table["v(xd0.setb)"]
+    assert ch.search_results(table, 0.7)["integration_time"] == pytest.approx(11e-12, abs=0.5e-12)
+
+    # a clock that stops before the search ends fails
+    late = time > (first + cycles - 2) * PERIOD
+    table["v(clk_d0)"] = np.where(late & (time < (first + cycles + 1) * PERIOD), 0.0, table["v(clk_d0)"])
+    with pytest.raises(measure.MeasureError):
+        ch.search_results(table, 0.7)
+
+
+@pytest.mark.parametrize("slicer, code, miss", [("e1", 32, 0.2), ("d0", 0, -0.07), ("d1", 0, 0.07),
+                                                ("e0", 48, -0.07)])
+def test_search_at_the_end_of_its_reach_fails(slicer, code, miss):
+    thresholds = {s: {c: (c - 32) * 3.4e-3 for c in ch.TRIM_POINTS} for s in ch.SLICERS}
+    thresholds[slicer][code] += miss
     tau = {s: ch.TIME_START for s in ch.SLICERS}
     with pytest.raises(measure.MeasureError):
         ch.search_results(search_table(thresholds, tau), 0.7)
@@ -254,6 +406,43 @@ def test_phase_table_rejects_a_sweep_that_never_moves_or_runs_at_twice_the_step(
     double = 60e-12 + np.arange(ch.CODES) * 2 * STEP
     with pytest.raises(measure.MeasureError):
         ch.phase_table(sweep_edges(double % PERIOD, 1), ch.code_change(1))
+
+
+@pytest.mark.parametrize("drift", [-0.2e-12, 0.2e-12])
+def test_phase_table_needs_settled_holds_at_both_ends(drift):
+    table = 60e-12 + np.arange(ch.CODES) * STEP
+    edges = sweep_edges(table, 1)
+    last_before = np.flatnonzero(edges < ch.code_change(1))[-1]
+
+    # code 0 still moving at the sweep's start
+    moving = edges.copy()
+    moving[last_before] += drift
+    with pytest.raises(measure.MeasureError):
+        ch.phase_table(moving, ch.code_change(1))
+
+    # the held last code still moving at the end
+    moving = edges.copy()
+    moving[-1] += drift
+    with pytest.raises(measure.MeasureError):
+        ch.phase_table(moving, ch.code_change(1))
+
+    # a drift inside the tolerance moves code 0 by exactly that much
+    moving = edges.copy()
+    moving[last_before] += drift / 5
+    found = ch.phase_table(moving, ch.code_change(1))
+    assert found[0] == pytest.approx(table[0] + drift / 5, abs=1e-16)
+    assert np.allclose(found[1:], table[1:], atol=1e-16)
+
+
+@pytest.mark.parametrize("drift", [-0.2e-12, 0.2e-12])
+def test_supply_run_needs_a_settled_clock(drift):
+    sweep = {"clk": np.array([65e-12])}
+    time = np.arange(0, ch.code_change(1), 0.1e-12)
+    # the clock's delay creeps by drift every period
+    creep = drift * np.floor((time - ch.I_CROSSING - 65e-12) / PERIOD)
+    clock = (((time - ch.I_CROSSING - 65e-12 - creep) % PERIOD) < PERIOD / 2) * 0.7
+    with pytest.raises(measure.MeasureError):
+        ch.supply_delay({"time": time, "v(clk)": clock}, sweep, 0.7)
 
 
 def test_supply_shift_keeps_its_sign():
@@ -384,3 +573,72 @@ def test_printed_value_must_be_there():
     assert ch.printed({"p00_vo": 0.4}, "P00_VO") == 0.4
     with pytest.raises(measure.MeasureError):
         ch.printed({}, "p00_vo")
+
+
+# orchestration
+def fake_blocks(monkeypatch, failing=None):
+    """Block runs replaced by known tables; failing names a run that raises."""
+    codes = np.arange(ch.CODES) * STEP
+    tables = {"data": {"clk": 10e-12 + codes, "clkb": 72e-12 + codes},
+              "edge": {"clk": 41e-12 + codes, "clkb": 103e-12 + codes}}
+    apertures = {"d0": 1e-12, "d1": 5e-12, "e0": -3e-12, "e1": 4e-12}
+    started = []
+
+    def step(name, value):
+        started.append(name)
+        if name == failing:
+            raise measure.MeasureError(f"{name} failed")
+        return value
+
+    pairs = [{"gain": trapezoid(), "residual": 0.0, "noise": 0.01, "delay": 1.2e-9 + k * 1e-12,
+              "output": 1e-3 * k} for k in range(ch.PAIRS)]
+    frontend = {"time": EYE_TIME, "span": (0, EYE_TIME.size), "pairs": pairs, "grid": EYE_GRID,
+                "transfer": 2 * EYE_GRID, "residual_cal": 0.0, "gain": 2.0, "common": 0.5}
+    slicers = {s: {"aperture": apertures[s], "table": EYE_THRESHOLDS} for s in ch.SLICERS}
+    slicers["noise"] = 0.0
+    monkeypatch.setattr(ch.spicerun, "run", lambda text, work, name: ({"bias_pi": 0.35}, ""))
+    monkeypatch.setattr(ch, "run_interpolator", lambda work, which, m, vdd, bias: step(which, tables[which]))
+    monkeypatch.setattr(ch, "run_frontend", lambda work, m, vdd: step("front", frontend))
+    monkeypatch.setattr(ch, "run_slicers", lambda work, m, vdd, common: step("slicers", slicers))
+    monkeypatch.setattr(ch, "run_supply", lambda work, m, vdd, bias: step("supply", "supply table"))
+    # the code-0 delay moves 0.8 ps earlier for the 10 mV supply step
+    monkeypatch.setattr(ch, "supply_delay", lambda table, sweep, vdd: -0.8e-12)
+    return tables, apertures, started
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_characterise_adds_each_slicer_aperture_to_its_own_clock(monkeypatch, tmp_path, jobs):
+    tables, apertures, _ = fake_blocks(monkeypatch)
+    found = ch.characterise(tmp_path, lane.draw_mismatch(), 0.7, jobs)
+    clocks = {"d0": tables["data"]["clk"], "d1": tables["data"]["clkb"],
+              "e0": tables["edge"]["clk"], "e1": tables["edge"]["clkb"]}
+    for slicer in ch.SLICERS:
+        assert np.allclose(found["sampling"][slicer], clocks[slicer] + apertures[slicer], rtol=0, atol=1e-18)
+    assert found["supply"] == pytest.approx(-0.08e-12, rel=1e-9)
+
+    # the eye samples at D0's and D1's own instants, apertures included
+    def eye(first, second):
+        return ch.eye_width_codes(EYE_TIME, trapezoid(), EYE_GRID, 2 * EYE_GRID, 0.0, 0.0,
+                                  [EYE_THRESHOLDS, EYE_THRESHOLDS], 0.02, [first, second])
+    expected = eye(clocks["d0"] + 1e-12, clocks["d1"] + 5e-12)
+    assert expected != pytest.approx(eye(clocks["d0"], clocks["d1"]), abs=0.1)
+    assert expected != pytest.approx(eye(clocks["e0"] - 3e-12, clocks["e1"] + 4e-12), abs=0.1)
+    for entry in found["frontend"]["pairs"]:
+        assert entry["eye_codes"] == pytest.approx(expected, abs=1e-12)
+
+
+def test_lane_takes_pair_15_from_the_characterisation(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch)
+    found = lane.characterisation(tmp_path, lane.draw_mismatch(), 0.7)
+    assert found["frontend_delay"] == pytest.approx(1.2e-9 + 15e-12)
+    assert found["residual"] == pytest.approx(15e-3)
+    assert found["sampling"]["d1"][0] == pytest.approx(72e-12 + 5e-12)
+    assert found["aperture"] == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("failing", ["data", "edge", "front", "slicers", "supply"])
+def test_a_failed_block_run_fails_the_characterisation(monkeypatch, tmp_path, failing):
+    _, _, started = fake_blocks(monkeypatch, failing)
+    with pytest.raises(measure.MeasureError, match=f"{failing} failed"):
+        ch.characterise(tmp_path, lane.draw_mismatch(), 0.7, 1)
+    assert started[-1] == failing

@@ -60,3 +60,61 @@ generator's nodes from their solved values but the supplies from zero.
 The bias never recovered in the 2 ns, ``nb_pi`` sat near 0.27 V instead of
 0.47 V, and ``clk_d`` stopped toggling. The supply nodes now start from
 their solved values too.
+
+Lane over its CPU budget
+------------------------
+
+A lane point cost 42 to 53 CPU-minutes against 12. A 3 ns window of the
+lane deck at tt (mismatch seed 1, 1 ps maximum step, after the 2 ns
+transient operating point) gave this profile, from ngspice's own counters:
+
+=====================================  =================================
+time points                            3,949 (0.76 ps apart on average)
+Newton iterations                      13,066 (3.3 per point)
+CPU                                    324 s, 84% of it in device loads
+cost of one iteration                  24.8 ms, about 11.5 us per device
+factor and solve                       11%
+transient operating point (2 ns)       4,404 iterations, 106 CPU s
+=====================================  =================================
+
+Every BSIM-CMG device is evaluated at every iteration, switching or not,
+so a block costs its device count: the interpolators 704 of 1,825 devices
+(39%, most in their static code register and decoder), the
+demultiplexers 672 (37%), the trim DACs 144 (8%) and everything else 305.
+
+The points were set less by truncation error than by breakpoints. Every
+corner of a PWL or PULSE source is a breakpoint, after which ngspice cuts
+the step to a tenth and the integration order to one, and the bench's
+clocks, driver and aggressor put eleven of them in each UI. A 2 ps
+maximum step with those sources saved 29% of the iterations. Loosening
+tolerances did little or harm: ``reltol`` of 2e-3 saved 3%, ``vntol``
+and ``abstol`` 2%, and ``trtol`` of 20 took 60% of the points away but
+moved the slicer input by 360 mV.
+
+Sources that step over a linear corner without a breakpoint stalled the
+transient ("time step too small") within 0.3 ns once both the supply and
+the ground bumps were in place, and so did a 4 ps step. The stall needs
+the slicers, the clock path and both bumps together, and it follows a
+fast edge by a few picoseconds; the iteration limit, a shunt resistance, a
+gyrator in place of each bump inductor and a damping resistor across it
+changed nothing. The bench sources now have tanh edges with the 10-90%
+time of the ramps they replace, and no breakpoints. With them a 1.5 ps
+step runs, and 1.75 ps and 2 ps still stall on some corners, so the lane
+bench reruns once at 1 ps if a transient stalls and prints the step it
+used.
+
+The cut, with its measured effect at tt:
+
+- the interpolator's register and decoder moved into the logic, the
+  demultiplexer's flip-flops made dynamic and the trim DAC's drivers
+  chained (1,825 to 979 devices, reviewed as cases C1 to C6 of the design
+  review);
+- smooth bench sources and a 1.5 ps maximum step (the eye and sampling
+  offset against a 1 ps run of the same point are below);
+- 16 bits of settling in place of 64 (the eye, errors and sampling offset
+  of a finished run were the same to 0.1 mV whether the compared window
+  started after 16 or 64 bits), data from 100 ps, and a 0.7 ns tail;
+- only the vectors that are read back are saved;
+- the codes come from the model's characterisation (about 60 to 75 CPU s)
+  in place of the lane bench's own slicer searches and clock decks (about
+  450 CPU s).
