@@ -111,25 +111,316 @@ Cwd1 din_1 vss {0.15f*wire}
 Cwein ein vss {0.15f*wire}
 Cweret eret vss {0.15f*wire}
 
+.csparam vsupply={vdd}
+
 .control
 set noaskquit
+let half = vsupply / 2
+
+* build the hold probe
+* Each probe is a small circuit of its own, so its short transients cost little. Both take
+* dclk from clk_buf and load it as the lane does.
+echo "building the hold probe"
+circbyline * demux4 hold probe
+circbyline .include ./header.spice
+circbyline .include ./cells.spice
+circbyline Vss vss 0 0
+circbyline Vdd vdd vss {vdd}
+circbyline Vip pin vss sin({vdd-0.15} 0.1 8g 36p)
+circbyline Vin nin vss sin({vdd-0.15} -0.1 8g 36p)
+circbyline Xbuf pin nin clk_d clk_db dclk dclkb vdd vss clk_buf
+* stand in for the slicer clocks and the other blocks on dclk and dclkb
+circbyline Nsp sp clk_d vdd vdd pmos_slvt l=20n nfin=8
+circbyline Nsn sp clk_d vss vss nmos_slvt l=20n nfin=10
+circbyline Nsbp sn clk_db vdd vdd pmos_slvt l=20n nfin=8
+circbyline Nsbn sn clk_db vss vss nmos_slvt l=20n nfin=10
+circbyline Nkp kp dclk vdd vdd pmos_lvt l=20n nfin=6
+circbyline Nkn kp dclk vss vss nmos_lvt l=20n nfin=10
+circbyline Nkbp kn dclkb vdd vdd pmos_lvt l=20n nfin=8
+circbyline Nkbn kn dclkb vss vss nmos_lvt l=20n nfin=14
+* drive d like the slicer's latch
+circbyline Vdp dp vss pwl(0 0 1n 0)
+circbyline Ndp1 dn dp vdd vdd pmos_lvt l=20n nfin=1
+circbyline Ndn1 dn dp vss vss nmos_lvt l=20n nfin=1
+circbyline Ndp2 d dn vdd vdd pmos_slvt l=20n nfin=3
+circbyline Ndn2 d dn vss vss nmos_slvt l=20n nfin=3
+circbyline Xp d dclk vss vss q3 q2 q1 q0 vdd vss demux4
+circbyline Vtin tin vss 0
+circbyline Xt1 tin tout1 vdd vss demux4_restore nf=1
+circbyline Xt2 tin tout2 vdd vss demux4_restore nf=2
+circbyline Cwsp sp vss {0.15f*wire}
+circbyline Cwsn sn vss {0.15f*wire}
+circbyline Cwkp kp vss {0.15f*wire}
+circbyline Cwkn kn vss {0.15f*wire}
+circbyline Cwdn dn vss {0.15f*wire}
+circbyline Cwd d vss {0.15f*wire}
+circbyline .end
+
+* find the trip points of the restoring inverters
+echo "sweeping the restoring inverters"
+dc vtin 0 $&vsupply 0.5m
+meas dc trip1 when v(tout1)=v(tin)
+meas dc trip2 when v(tout2)=v(tin)
+set trip1 = "$&trip1"
+set trip2 = "$&trip2"
+destroy all
+
+* find three rising edges of dclk
+echo "finding the probe clock edges"
+tran 1p 500p 0 1p
+meas tran edge0 when v(dclk)=$&half rise=1 td=100p
+meas tran edge1 when v(dclk)=$&half rise=2 td=100p
+meas tran edge2 when v(dclk)=$&half rise=3 td=100p
+set edge0 = "$&edge0"
+set edge1 = "$&edge1"
+set edge2 = "$&edge2"
+destroy all
+
+* bisect on the data step after edge 1, falling then rising
+* Edge 0 loads the opposite value, so a late capture shows at s0 before edge 2. The hold
+* time is the earliest passing step, measured from dclk at the demux4 pin. The search
+* starts 70 ps before edge 1, where the value to be sampled lasts only 10 ps and fails.
+let e0 = $edge0
+let e1 = $edge1
+let e2 = $edge2
+let holds = vector(2)
+foreach polarity 0 1
+  let v0 = vsupply * (1 - $polarity)
+  let v1 = vsupply * $polarity
+  let low = -70e-12
+  let high = 20e-12
+  let passed = 0
+  let failed = 0
+  let step = 0
+  while step < 7
+    let middle = (low + high) / 2
+    let ta = e0 + 40e-12
+    let tb = ta + 5e-12
+    let tc = e1 + middle
+    let td = tc + 5e-12
+    let stop = e2 - 2e-12
+    let at = e2 - 5e-12
+    alter @vdp[pwl] = [ 0 $&v1 $&ta $&v1 $&tb $&v0 $&tc $&v0 $&td $&v1 1n $&v1 ]
+    tran 1p $&stop 0 1p
+    meas tran level find v(xp.s0) at=$&at
+    meas tran dstep when v(d)=$&half cross=last
+    set level = "$&level"
+    set dstep = "$&dstep"
+    destroy all
+    if abs($level - v0) < 0.1 * vsupply
+      let high = middle
+      let passed = 1
+      let holds[$polarity] = $dstep - e1
+    else
+      let low = middle
+      let failed = 1
+    end
+    let step = step + 1
+  end
+  if failed = 0
+    echo "Error: the first flop never failed in the hold search"
+  end
+  if passed = 0
+    echo "Error: the first flop never passed in the hold search"
+  end
+  let shown = holds[$polarity] * 1e12
+  echo "hold time with data leaving $&v0 V: $&shown ps"
+end
+let hold0 = holds[0]
+let hold1 = holds[1]
+set hold0 = "$&hold0"
+set hold1 = "$&hold1"
+
+* build the slicer probe
+* The D0 slicer on clk_d feeds a demux4 on dclk, as in the lane, with its data step
+* half a period from the sampling edge.
+echo "building the slicer probe"
+circbyline * slicer to demux4 probe
+circbyline .include ./header.spice
+circbyline .include ./cells.spice
+circbyline Vss vss 0 0
+circbyline Vdd vdd vss {vdd}
+circbyline Vip pin vss sin({vdd-0.15} 0.1 8g 36p)
+circbyline Vin nin vss sin({vdd-0.15} -0.1 8g 36p)
+circbyline Xbuf pin nin clk_d clk_db dclk dclkb vdd vss clk_buf
+* stand in for the D1 slicer and the other blocks on dclk and dclkb
+circbyline Nsbp sn clk_db vdd vdd pmos_slvt l=20n nfin=8
+circbyline Nsbn sn clk_db vss vss nmos_slvt l=20n nfin=10
+circbyline Nkp kp dclk vdd vdd pmos_lvt l=20n nfin=6
+circbyline Nkn kp dclk vss vss nmos_lvt l=20n nfin=10
+circbyline Nkbp kn dclkb vdd vdd pmos_lvt l=20n nfin=8
+circbyline Nkbn kn dclkb vss vss nmos_lvt l=20n nfin=14
+circbyline Vpd pd vss pwl(0p {vdd} 120p {vdd} 130p {0} 370p {0} 380p {vdd} 620p {vdd} 630p {0} 745p {0} 755p {vdd} 870p {vdd} 880p {0} 1245p {0} 1255p {vdd} 1495p {vdd} 1505p {0} 1620p {0} 1630p {vdd})
+circbyline Vcm cm vss {vdd-0.185}
+circbyline Vmid mid vss {vdd/2}
+circbyline Vtrim trim vss {0.74*vdd}
+circbyline Ep inp cm pd mid 0.3
+circbyline En inn cm mid pd 0.3
+circbyline Xd0 inp inn clk_d trim trim d0p d0n vdd vss strongarm
+circbyline Xs d0p dclk vss vss q3 q2 q1 q0 vdd vss demux4
+circbyline Cwsn sn vss {0.15f*wire}
+circbyline Cwkp kp vss {0.15f*wire}
+circbyline Cwkn kn vss {0.15f*wire}
+circbyline Cwtrim trim vss {0.15f*wire}
+circbyline .end
+
+* time the slicer output from its own clock and from the demux4 clock
+echo "running the slicer probe"
+tran 1p 1.75n 0 1p
+linearize
+let ns = length(time)
+let dts = time[1] - time[0]
+let clkup = vector(20)
+let dclkup = vector(20)
+let steps = vector(20)
+let nclk = 0
+let ndclk = 0
+let nsteps = 0
+let d0p = v(d0p)
+let clkd = v(clk_d)
+let dclock = v(dclk)
+let k = 1
+while k < ns
+  if clkd[k] >= half
+    if clkd[k - 1] < half
+      let clkup[nclk] = time[k - 1] + dts * (half - clkd[k - 1]) / (clkd[k] - clkd[k - 1])
+      let nclk = nclk + 1
+    end
+  end
+  if dclock[k] >= half
+    if dclock[k - 1] < half
+      let dclkup[ndclk] = time[k - 1] + dts * (half - dclock[k - 1]) / (dclock[k] - dclock[k - 1])
+      let ndclk = ndclk + 1
+    end
+  end
+  if (d0p[k] - half) * (d0p[k - 1] - half) < 0
+    let steps[nsteps] = time[k - 1] + dts * (half - d0p[k - 1]) / (d0p[k] - d0p[k - 1])
+    let nsteps = nsteps + 1
+  end
+  let k = k + 1
+end
+
+* take each output step from the slicer clock and dclk edges before it
+let tcqmin = 1
+let tcqmax = 0
+let gapmin = 1
+let counted = 0
+let s = 0
+while s < nsteps
+  if steps[s] > 300e-12
+    let p = nclk - 1
+    while p > 0
+      if clkup[p] < steps[s]
+        break
+      end
+      let p = p - 1
+    end
+    let tcq = steps[s] - clkup[p]
+    if tcq < tcqmin
+      let tcqmin = tcq
+    end
+    if tcq > tcqmax
+      let tcqmax = tcq
+    end
+    let p = ndclk - 1
+    while p > 0
+      if dclkup[p] < steps[s]
+        break
+      end
+      let p = p - 1
+    end
+    let gap = steps[s] - dclkup[p]
+    if gap < gapmin
+      let gapmin = gap
+    end
+    let counted = counted + 1
+  end
+  let s = s + 1
+end
+if counted < 6
+  echo "Error: the slicer probe saw $&counted output steps"
+end
+
+* measure each dclk edge against the nearest slicer clock edge
+let skewmin = 1
+let skewmax = -1
+let p = 0
+while p < ndclk
+  if dclkup[p] > 300e-12
+    let nearest = 1
+    let q = 0
+    while q < nclk
+      if abs(dclkup[p] - clkup[q]) < abs(nearest)
+        let nearest = dclkup[p] - clkup[q]
+      end
+      let q = q + 1
+    end
+    if nearest < skewmin
+      let skewmin = nearest
+    end
+    if nearest > skewmax
+      let skewmax = nearest
+    end
+  end
+  let p = p + 1
+end
+
+* check that the first flop holds, before each edge, the slicer output before the last edge
+let s0 = v(xs.s0)
+let captureerrors = 0
+let checked = 0
+let p = 0
+while p < ndclk - 1
+  if dclkup[p] > 300e-12
+    let i = floor((dclkup[p] - 10e-12) / dts)
+    let want = d0p[i] gt half
+    let i = floor((dclkup[p + 1] - 5e-12) / dts)
+    let got = s0[i] gt half
+    if got <> want
+      let captureerrors = captureerrors + 1
+    end
+    let checked = checked + 1
+  end
+  let p = p + 1
+end
+set tcqmin = "$&tcqmin"
+set tcqmax = "$&tcqmax"
+set gapmin = "$&gapmin"
+set skewmin = "$&skewmin"
+set skewmax = "$&skewmax"
+set captureerrors = "$&captureerrors"
+set capturechecked = "$&checked"
+destroy all
+
+* run the bench
+* The main circuit keeps its own clock drivers. With dclk from clk_buf, which sits at its
+* trip point at the operating point, clkdiv's static toggles gave no operating point.
+setcirc 3
 save dclk dclkb c2 c4 din_0 din_1 ein eret q0_0 q1_0 q2_0 q3_0 q0_1 q1_1 q2_1 q3_1
-save xdm0.lck xdm0.tap0 xdm0.tap1 xdm0.tap2 xdm0.tap3 xdm1.lck xdm1.tap0 xdm1.tap1 xdm1.tap2 xdm1.tap3
+save xdm0.sck xdm0.lck xdm0.s0 xdm0.s1 xdm0.s2 xdm0.s3 xdm1.sck xdm1.lck xdm1.s0 xdm1.s1 xdm1.s2 xdm1.s3
+save xdm0.x0.qb xdm0.x1.qb xdm0.x2.qb xdm0.x3.qb xdm0.x4.qb xdm0.x5.qb xdm0.x6.qb xdm0.x7.qb
+save xdm1.x0.qb xdm1.x1.qb xdm1.x2.qb xdm1.x3.qb xdm1.x4.qb xdm1.x5.qb xdm1.x6.qb xdm1.x7.qb
+save xre.ck xre.qb
 save vdiv vdiv#branch vre#branch vdm0#branch vdm1#branch
 echo "running the transient"
 tran 1p 10.5n 0 1p
 linearize
 let np = length(time)
 let dt = time[1] - time[0]
-let half = v(vdiv)[0] / 2
+let half = vsupply / 2
 let tlast = time[np - 1]
 if tlast < 10.4e-9
   echo "Error: transient stopped at $&tlast"
 end
 
-* find the clock and divider edges
+* find the clock, divider and flip-flop clock edges
 echo "finding edges"
-foreach sig dclk dclkb c2 c4
+let sck0 = v(xdm0.sck)
+let sck1 = v(xdm1.sck)
+let lck0 = v(xdm0.lck)
+let lck1 = v(xdm1.lck)
+let ckre = v(xre.ck)
+foreach sig dclk dclkb c2 c4 eret sck0 sck1 lck0 lck1 ckre
   let wave = v($sig)
   let up = vector(100)
   let down = vector(100)
@@ -307,12 +598,12 @@ foreach m 0 1
     end
   end
 
-  * measure the gap between the load edge and the tap transitions
+  * measure the gap between the load edge and the shift register transitions
   let lck = v(xdm{$m}.lck)
-  let s0 = v(xdm{$m}.tap0)
-  let s1 = v(xdm{$m}.tap1)
-  let s2 = v(xdm{$m}.tap2)
-  let s3 = v(xdm{$m}.tap3)
+  let s0 = v(xdm{$m}.s0)
+  let s1 = v(xdm{$m}.s1)
+  let s2 = v(xdm{$m}.s2)
+  let s3 = v(xdm{$m}.s3)
   let j = first
   while j <= last
     let k = floor(up_c4[j] / dt)
@@ -359,17 +650,152 @@ foreach m 0 1
   end
 end
 
+* time the retime output from its clock
+let retcqmin = 1
+foreach direction up down
+  let steps = {$direction}_eret
+  let nsteps = n{$direction}_eret
+  let s = 0
+  while s < nsteps
+    let t = steps[s]
+    if t > 1e-9
+      let p = nup_dclk - 1
+      while p > 0
+        if up_dclk[p] < t
+          break
+        end
+        let p = p - 1
+      end
+      if t - up_dclk[p] < retcqmin
+        let retcqmin = t - up_dclk[p]
+      end
+    end
+    let s = s + 1
+  end
+end
+
+* find the worst level at each restoring inverter input between its clock edges
+* A window runs from just before one rising edge to just before the next. Where the
+* input switches, only the part after it settles within a tenth of the supply counts.
+echo "checking the dynamic nodes"
+let trip1 = $trip1
+let trip2 = $trip2
+let marginmin = 1
+let droopmax = 0
+foreach m 0 1 2
+  foreach f 0 1 2 3 4 5 6 7
+    let used = 1
+    if $m = 2
+      if $f > 0
+        let used = 0
+      else
+        let qb = v(xre.qb)
+        let edges = up_ckre
+        let nedges = nup_ckre
+        let trip = trip2
+      end
+    else
+      let qb = v(xdm{$m}.x{$f}.qb)
+      if $f < 4
+        let edges = up_sck{$m}
+        let nedges = nup_sck{$m}
+        let trip = trip1
+      else
+        let edges = up_lck{$m}
+        let nedges = nup_lck{$m}
+        let trip = trip2
+      end
+    end
+    if used
+      let lowest = vsupply
+      let highest = 0
+      let j = 0
+      while j < nedges - 1
+        if edges[j] > 1e-9
+          let ia = floor((edges[j] - 5e-12) / dt)
+          let ib = floor((edges[j + 1] - 5e-12) / dt)
+          let high = qb[ib] gt trip
+          let was = qb[ia] gt trip
+          if was <> high
+            while ia < ib
+              if high
+                if qb[ia] > 0.9 * vsupply
+                  break
+                end
+              else
+                if qb[ia] < 0.1 * vsupply
+                  break
+                end
+              end
+              let ia = ia + 1
+            end
+          end
+          if high
+            let level = vecmin(qb[ia, ib])
+            if level < lowest
+              let lowest = level
+            end
+          else
+            let level = vecmax(qb[ia, ib])
+            if level > highest
+              let highest = level
+            end
+          end
+        end
+        let j = j + 1
+      end
+      let margin = lowest - trip
+      if trip - highest < margin
+        let margin = trip - highest
+      end
+      if margin < marginmin
+        let marginmin = margin
+      end
+      if vsupply - lowest > droopmax
+        let droopmax = vsupply - lowest
+      end
+      if highest > droopmax
+        let droopmax = highest
+      end
+      echo "block $m flop $f: high held at $&lowest V or above, low at $&highest V or below, trip $&trip V"
+    end
+  end
+end
+
 * average the supply currents over the checked words
 let ia = floor(up_c4[first] / dt)
 let ib = floor(up_c4[last] / dt)
 let idiv = -mean(i(vdiv)[ia, ib]) * 1e6
 let ire = -mean(i(vre)[ia, ib]) * 1e6
 let idm = -(mean(i(vdm0)[ia, ib]) + mean(i(vdm1)[ia, ib])) * 1e6 / 2
+
+* combine the hold figures
+let hold = $hold0
+if $hold1 > hold
+  let hold = $hold1
+end
+let tcqmin = $tcqmin
+let tcqmax = $tcqmax
+let gapmin = $gapmin
+let skewmin = $skewmin
+let skewmax = $skewmax
+let captureerrors = $captureerrors
+let capturechecked = $capturechecked
+let holdps = hold * 1e12
 let tminps = tmin * 1e12
 let tmaxps = tmax * 1e12
 let setupps = setupmin * 1e12
-let holdps = holdmin * 1e12
+let loadholdps = holdmin * 1e12
 let nlines = nwords * 8
+let tcqminps = tcqmin * 1e12
+let tcqmaxps = tcqmax * 1e12
+let skewminps = skewmin * 1e12
+let skewmaxps = skewmax * 1e12
+let slicermarginps = (gapmin - hold) * 1e12
+let retcqps = retcqmin * 1e12
+let retimemarginps = (retcqmin - hold) * 1e12
+let marginmv = marginmin * 1000
+let droopmv = droopmax * 1000
 
 echo "divide_ok = $&divok"
 echo "demux_errors = $&errors"
@@ -379,10 +805,26 @@ echo "demux_tco_min_ps = $&tminps"
 echo "demux_tco_max_ps = $&tmaxps"
 echo "c4_lag_ps = $&lagps"
 echo "load_setup_ps = $&setupps"
-echo "load_hold_ps = $&holdps"
+echo "load_hold_ps = $&loadholdps"
+echo "slicer_tco_min_ps = $&tcqminps"
+echo "slicer_tco_max_ps = $&tcqmaxps"
+echo "driver_skew_min_ps = $&skewminps"
+echo "driver_skew_max_ps = $&skewmaxps"
+echo "flop_hold_ps = $&holdps"
+echo "slicer_capture_errors = $&captureerrors"
+echo "slicer_captures_checked = $&capturechecked"
+echo "slicer_hold_margin_ps = $&slicermarginps"
+echo "retime_tco_min_ps = $&retcqps"
+echo "retime_hold_margin_ps = $&retimemarginps"
+echo "trip_v = $&trip1"
+echo "dynamic_margin_mv = $&marginmv"
+echo "dynamic_droop_mv = $&droopmv"
 echo "clkdiv_ua = $&idiv"
 echo "retime_ua = $&ire"
 echo "demux4_ua = $&idm"
+
+* report the CPU time of this run
+shell python3 -c "import os; stat = lambda pid: open('/proc/%s/stat' % pid).read(); pid = os.getppid(); pid = pid if '(ngspice)' in stat(pid) else stat(pid).rsplit(')')[-1].split()[1]; fields = stat(pid).rsplit(')')[-1].split(); print(); print('cpu_s = %.1f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

@@ -144,5 +144,8 @@ echo offset_mv = $&offset_mv
 echo step_mv = $&step_mv
 echo range_low_mv = $&range_low_mv
 echo range_high_mv = $&range_high_mv
+
+* report the CPU time of this run
+shell python3 -c "import os; stat = lambda pid: open('/proc/%s/stat' % pid).read(); pid = os.getppid(); pid = pid if '(ngspice)' in stat(pid) else stat(pid).rsplit(')')[-1].split()[1]; fields = stat(pid).rsplit(')')[-1].split(); print(); print('cpu_s = %.1f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -42,5 +42,8 @@ let end_high_mv = diffs[0]*1000
 let common_min_v = vecmin(commons)
 let common_max_v = vecmax(commons)
 print step_min_mv step_max_mv step_mid_mv zero_mv end_low_mv end_high_mv common_min_v common_max_v
+
+* report the CPU time of this run
+shell python3 -c "import os; stat = lambda pid: open('/proc/%s/stat' % pid).read(); pid = os.getppid(); pid = pid if '(ngspice)' in stat(pid) else stat(pid).rsplit(')')[-1].split()[1]; fields = stat(pid).rsplit(')')[-1].split(); print(); print('cpu_s = %.1f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

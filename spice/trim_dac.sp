@@ -2,48 +2,34 @@
 
 .subckt trim_dac t5 t4 t3 t2 t1 t0 trp trn vddd vss
 
-* bit complements
-Nbp0 t0b t0 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
-Nbn0 t0b t0 vss vss nmos_lvt l=20n nfin=1 $ static select line
-Nbp1 t1b t1 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
-Nbn1 t1b t1 vss vss nmos_lvt l=20n nfin=1 $ static select line
-Nbp2 t2b t2 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
-Nbn2 t2b t2 vss vss nmos_lvt l=20n nfin=1 $ static select line
-Nbp3 t3b t3 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
-Nbn3 t3b t3 vss vss nmos_lvt l=20n nfin=1 $ static select line
-Nbp4 t4b t4 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
-Nbn4 t4b t4 vss vss nmos_lvt l=20n nfin=1 $ static select line
-Nbp5 t5b t5 vddd vddd pmos_lvt l=20n nfin=1 $ static select line
-Nbn5 t5b t5 vss vss nmos_lvt l=20n nfin=1 $ static select line
-
 * leg drivers
-* A leg of the trp ladder sits high when its bit is low, and the trn ladder's
-* the other way, so a higher code lowers trp, raises trn and moves the
-* slicer threshold up. At ss a leg's 5k on-resistance is 1/100 of R.
-Npp0 lp0 t0 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Npn0 lp0 t0 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnp0 ln0 t0b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnn0 ln0 t0b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Npp1 lp1 t1 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Npn1 lp1 t1 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnp1 ln1 t1b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnn1 ln1 t1b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Npp2 lp2 t2 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Npn2 lp2 t2 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnp2 ln2 t2b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnn2 ln2 t2b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Npp3 lp3 t3 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Npn3 lp3 t3 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnp3 ln3 t3b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnn3 ln3 t3b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Npp4 lp4 t4 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Npn4 lp4 t4 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnp4 ln4 t4b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnn4 ln4 t4b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Npp5 lp5 t5 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Npn5 lp5 t5 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnp5 ln5 t5b vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
-Nnn5 ln5 t5b vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+* The first inverter of a bit drives its trp leg, which sits high when the bit is low,
+* and the second inverter drives the trn leg from it, so a higher code lowers trp, raises
+* trn and moves the slicer threshold up. At ss a leg's 5k on-resistance is 1/100 of R.
+Npp0 lp0 t0 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Npn0 lp0 t0 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Nnp0 ln0 lp0 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn0 ln0 lp0 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npp1 lp1 t1 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Npn1 lp1 t1 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Nnp1 ln1 lp1 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn1 ln1 lp1 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npp2 lp2 t2 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Npn2 lp2 t2 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Nnp2 ln2 lp2 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn2 ln2 lp2 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npp3 lp3 t3 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Npn3 lp3 t3 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Nnp3 ln3 lp3 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn3 ln3 lp3 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npp4 lp4 t4 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Npn4 lp4 t4 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Nnp4 ln4 lp4 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn4 ln4 lp4 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Npp5 lp5 t5 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Npn5 lp5 t5 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100, and the trn inverter
+Nnp5 ln5 lp5 vddd vddd pmos_lvt l=20n nfin=2 $ on-resistance near R/100
+Nnn5 ln5 lp5 vss vss nmos_lvt l=20n nfin=2 $ on-resistance near R/100
 
 * trp ladder
 * Its termination goes to vddd, which adds one LSB and puts the zero of
@@ -89,12 +75,6 @@ Cpf trp vss {20f*cscale} $ holds kT/C noise near 0.5 mV
 Cnf trn vss {20f*cscale} $ matches Cpf
 
 * wire load
-Cwt0b t0b vss {0.15f*wire}
-Cwt1b t1b vss {0.15f*wire}
-Cwt2b t2b vss {0.15f*wire}
-Cwt3b t3b vss {0.15f*wire}
-Cwt4b t4b vss {0.15f*wire}
-Cwt5b t5b vss {0.15f*wire}
 Cwlp0 lp0 vss {0.15f*wire}
 Cwlp1 lp1 vss {0.15f*wire}
 Cwlp2 lp2 vss {0.15f*wire}

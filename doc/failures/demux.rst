@@ -14,6 +14,14 @@ static transmission-gate master-slave flip-flops with clocked keepers. Every
 node is driven or held, and the operating point converges with every latch at
 a rail.
 
+Later, to cut the device count, demux4 and retime went back to TSPC flip-flops,
+this time with a 100 Mohm leak to vss on every node that floats while the clock
+holds, as the interpolator's flops have. With the leaks left out, a demux4 with
+its clock held low again gave no operating point at ff (0 C). With them, the
+operating point converges at every corner and wire load. clkdiv keeps its static
+toggles, because its outputs must come in complementary pairs and c4 sets the
+load edge of every demux4.
+
 The load edge crowded the dclkb data at ss
 ------------------------------------------
 
@@ -23,13 +31,63 @@ load flip-flops took the shift register outputs directly. At tt the load edge
 came 34 ps after the data transitions of the demux4 on dclk and 21 ps before
 those of the demux4 on dclkb. Every delay stretches at ss, and at ss with
 wire = 2 the gap on the dclkb side fell to 3 ps, less than the hold time of a
-transmission-gate flip-flop. The taps to the load flip-flops now pass through
-two minimum inverters, which delays their transitions and leaves 22 to 24 ps
-before and 30 to 31 ps after the load edge at tt, and 30 ps and 20 ps at ss
-with wire = 2.
+transmission-gate flip-flop. The taps to the load flip-flops then passed
+through two minimum inverters, which delayed their transitions and left 22 to
+24 ps before and 30 to 31 ps after the load edge at tt, and 30 ps and 20 ps at
+ss with wire = 2. The TSPC demux4 that replaced it needs no tap delay, since
+its own shift register is slower. Its transitions come 21 to 37 ps before the
+load edge and 18 to 37 ps after it over the corners and wire loads.
 
 The testbench first took each word as the four bits sampled before the c4
 edge. That holds only while c4 lags dclk by less than half a period. At ss the
 lag reaches 64 ps, and the check reported 37 false line errors on the demux4
 on dclkb. The testbench now ends the word at the dclk edge that starts c4, or
 at the dclkb edge before it.
+
+Flip-flop clocks at mid-rail in the operating point
+---------------------------------------------------
+
+With dclk taken from clk_buf, the operating point of the first TSPC demux4
+failed at tt. At the operating point the self-biased stages of clk_buf hold all
+of its outputs at their trip point (0.337 V at tt), so the demux4's clock
+inverter, of the same ratio, sat at its own trip point and left every flop clock
+near mid-rail. The first inverter of the clock buffer in demux4 (2 and 4 fins)
+and in retime (1 and 3 fins) now trips low, so the flop clock sits at vddd at the
+operating point, which then converges at every corner. The low trip also brings
+the sampling edge earlier, and the divider driver still sees the same number of
+fins.
+
+The static toggles of clkdiv give no operating point with dclk at mid-rail
+either. The testbench therefore drives dclk and dclkb from its own inverters in
+its main run, and uses clk_buf only in two small probe circuits that hold no
+clkdiv.
+
+Held-high output fell through the trip point
+--------------------------------------------
+
+When a TSPC flip-flop samples a 0 twice in a row, its output node qb holds high
+into the next rising edge. The clock then opens the output stack while the
+precharged node b is still high, and qb discharges until b falls. With minimum
+devices in the b stack, qb fell to 0.26 V at tt, below the restoring inverter's
+trip point of 0.337 V, so the restored output glitched. The b stack now has
+three fins per device, b falls first, and the lowest held-high level at tt is
+0.47 V. The testbench reports the worst held level of every restoring inverter
+input against its trip point as ``dynamic_margin_mv``, which covers charge
+sharing, clock feedthrough and leakage together and must stay above a tenth of
+the supply. It is at least 102 mV (ss, wire = 2) in the runs at the four corners
+and both wire loads and at ff with 105 C and 0.665 V.
+
+Hold time of the first flip-flop
+--------------------------------
+
+The first shift flip-flop takes the slicer's latch output, which changes 12.4 ps
+(ff, wire = 1) to 22.7 ps (ss, wire = 2) after the rising edge of clk_d at the
+earliest. The divider driver lags the slicer driver by 0.7 to 1.4 ps. The TSPC
+flip-flop must hold rising data until its b node has discharged, and its hold
+time, from dclk at the demux4 pin, was 14.5 ps at tt, which left -0.7 ps of
+margin. The stronger b stack brought it to 11.2 ps, 2.5 ps of margin at tt and
+2.7 ps at ff. Two minimum inverters now delay d inside demux4, and the margin
+is at least 10.0 ps (ff, wire = 1) over the corners, wire loads and the fast
+process at 105 C. The testbench measures the hold time with clk_buf's divider
+driver and the slicer's timing with both of its drivers, and prints the margin
+as ``slicer_hold_margin_ps``.

@@ -57,3 +57,11 @@ therefore use nfin=2 inverters against a 500 kOhm R (Ron/R near 1/100), and
 the step at code 32 is within 0.1 LSB of the others at ss. With the ladder
 the offset bench reads a step of 3.42 to 3.57 mV and a range of at least
 106 mV at tt, ss and ff, and each transient takes about 2 s.
+
+Later the six complement inverters were removed. The first inverter of each bit
+(2 fins) now drives its trp leg directly and the gate of a second inverter of the
+same size, which drives the trn leg, so the DAC has 24 devices. The leg levels and
+on-resistances are those of before. At tt, ss and ff the trim DAC bench's steps
+and ends moved by 2 uV or less and its common mode by 7 uV or less, and the
+offset bench reads the same step (3.52 to 3.61 mV) and range (at least
+109.8 mV) as with the 36-device DAC.
