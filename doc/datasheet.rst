@@ -91,7 +91,7 @@ pi, each                       0.99 mA     ``bench/pi_phase.py``, tt, wire 1
 clk_buf, each                  0.16 mA     ``bench/pi_phase.py``, tt, wire 1
 strongarm, each                0.04 mA     slicer bench with the earlier string DAC
 clkdiv                         0.05 mA     ``bench/divider_demux.sp``, tt, wire 1
-demux4, each                   0.05 mA     ``bench/divider_demux.sp``, tt, wire 1
+demux4, each                   0.036 mA    ``bench/divider_demux.sp``, tt, wire 1
 =============================  ==========  =======================================
 
 The lane's energy per bit over the compared bits, all three supplies

@@ -233,7 +233,9 @@ the plan with its earlier findings, and the change. Its findings follow.
      - Serious
      - Every dynamic node gets a DC path, and the demultiplexer bench runs
        at all four corners and both wire loads.
-     - ``bench/divider_demux.sp`` at tt, ss, ss_rc and ff, wire 1 and 2.
+     - ``bench/divider_demux.sp`` converged and decoded every line at tt,
+       ss, ss_rc and ff at wire 1 and 2 and at the fast process with
+       105 C, with a 100 Mohm leak on each floating node.
    * - C3
      - Charge sharing and clock feedthrough, not leakage, pull a held
        dynamic node toward the restoring inverter's trip point (0.39 V at
@@ -241,8 +243,8 @@ the plan with its earlier findings, and the change. Its findings follow.
      - Moderate
      - The clock device sits next to the output in the last stage, and the
        criterion is the worst voltage at each restoring inverter's input.
-     - The same bench prints that voltage, also at the fast process with
-       105 C and 0.665 V.
+     - The same bench prints that voltage: at least 102 mV from the trip
+       point (ss, wire 2), also at the fast process with 105 C.
    * - C4
      - The rule against changing several control lines at once lives only
        in the logic, and a restart from code 40 to code 0 would change ten
@@ -267,4 +269,6 @@ the plan with its earlier findings, and the change. Its findings follow.
        slicer.
      - Minor
      - The hold margin is measured with real clock edges.
-     - ``bench/divider_demux.sp``.
+     - ``bench/divider_demux.sp``: at least 10.0 ps of hold margin from the
+       slicer to the first flip-flop (ff, wire 1), with a two-inverter delay
+       kept on the input.
