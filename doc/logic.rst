@@ -54,6 +54,15 @@ early (move the clock later, codes up) and one equal to the later bit votes
 late (codes down). Equal neighbours give no vote. The word's vote is up when
 early votes outnumber late ones, down in the opposite case and none on a tie.
 
+While bring-up scans the data offset (states SCAN_MOVE, SCAN_SETTLE and
+SCAN_WINDOW), ``bbpd`` takes its data bits from the checker's PRBS7 reference
+instead of the data decisions. Near the edge of the eye the data decisions are
+wrong, and a wrong decision turns the crossings on either side of it into
+wrong votes. In the logic bench such votes moved the edge clock by several
+codes, and when the scan stayed near the edge they made it slip by a whole UI.
+The reference holds the bits that were sent, so the loop keeps tracking,
+sinusoidal jitter included, wherever the data clock samples.
+
 ``cdr_loop`` holds the edge phase as 6 integer and 16 fraction bits of a code,
 wrapping modulo 64 codes. For each word with a vote v of +1, 0 or -1 it
 computes
@@ -76,6 +85,16 @@ while the edge override is set, and while the edge code differs from the
 integer part of the phase. That happens after a phase load, when the edge
 override is released, and for one word after each sign update of the edge
 interpolator.
+
+While bring-up searches (states PAIR_WAIT to SCAN_WINDOW), ``cdr_loop``
+measures its own dither. A smooth phase adds the frequency every word and
+moves 1/16 of the way toward the loop phase, so it follows a frequency offset
+but not the bang-bang dither. In every block of 8 words the loop takes the
+spread, largest less smallest, of the edge code less the smooth phase, and it
+averages the spreads with a weight of 1/64 per block. The first block of a
+search loads the average. The figure is in 1/16 code, can be read in register
+DITHER and holds when the search ends. At 200 ppm it contains the one-code
+steps that follow the frequency offset as well as the dither.
 
 Interpolator lines
 ~~~~~~~~~~~~~~~~~~
@@ -205,6 +224,12 @@ history. The error count (register ERROR_COUNT) saturates at 2^32 - 1 and is
 cleared by a write. Lock is set after 4 consecutive error-free words and lost
 after a word with 8 or more errors.
 
+The checker also keeps a PRBS7 reference, which continues the sequence from
+its own last seven bits and gives the 32 bits due in the present word. It
+takes the last seven bits of every received word without errors, so it
+follows the bit alignment of the lane, and it runs on by itself while
+bring-up scans, so that wrong words do not reach it.
+
 Bring-up
 --------
 
@@ -249,16 +274,16 @@ follow. tau is register TAU (reset 62), so 5 tau is 310 word clocks.
      - 5 tau
    * - 6
      - SCAN_MOVE
-     - steps the data offset once and waits for the data code to follow
-     - 3 per offset, one more when the edge code moved the same way and one
-       more when the data code passed a quadrant boundary
+     - steps the data offset and waits for the data code to follow
+     - one per code and 2 more, one more when the edge code moved the same
+       way and one more when the data code passed a quadrant boundary
    * - 7
      - SCAN_SETTLE
      - lets the new sampling point reach the checker
      - 8 per offset
    * - 8
      - SCAN_WINDOW
-     - counts checker errors at one offset
+     - counts the parts of 8 words without checker errors at one offset
      - 32 per offset
    * - 9
      - FINAL_WAIT
@@ -301,32 +326,56 @@ change while STATUS bit ``measuring`` is high (states CAL_TRIM, SCAN_WINDOW
 and CHECK). The loop keeps running through the whole search.
 
 The search takes the 16 CTLE pairs in order, pair index p = 4 ctle1 + ctle2.
-For each pair it starts at the centre of the widest opening found so far (0
-for the first pair) and measures one offset per 43 word clocks, stepping the
-data offset up until a window of 32 words holds at least one checker error or
-the offset reaches +31. It then walks back to one below the start and steps
-down until a window fails or the offset reaches -32. The first failing offset
-above is R (32 when none failed) and below is L (-33 when none failed). The
-opening is R - L - 1 codes wide, and its centre is (R + L) / 2 rounded down.
-When the start offset itself fails, the opening is 0 codes wide and centred
-on the start. Bring-up keeps the first of the widest pairs, sets it, waits
-5 tau, walks the data offset to its centre, and checks 1024 words. It ends in
-DONE when that check has no error and the checker is locked and no slicer
-failed calibration, otherwise in FAILED. It also ends in FAILED, without the
-check, when no pair has an opening or when no acquisition attempt locks.
+It judges one data offset per window of 32 words, in four parts of 8 words,
+and takes 43 word clocks per offset. For each pair it starts at the centre of
+the widest opening found so far (0 for the first pair) and steps the data
+offset up until a part of a window holds a checker error or the offset
+reaches +31. This is the first probe of the upper edge. Three more probes each start
+two codes below the offset where the first one ended, but not below the
+start, and step up in the same way. Each of them also ends after a clean
+window one code above that offset. A probe that ends at offset o with k clean
+parts puts the edge at o + k/4, and one that ends with a clean window at
+o + 1. The search then walks back to one below the start and probes the lower
+edge four times in the same way, stepping down, where k clean parts at o put
+the edge at o - k/4. The upper edge R and the lower edge L are the means of
+their four probes, in 1/16 code. The opening is R - L - 1 plus the dither
+figure of the loop, rounded to whole codes, and its centre is (R + L) / 2
+rounded to the nearest code, halves down. When every part fails at the start
+offset, the opening is 0 codes wide and centred on the start, and the pair
+takes no more probes.
+
+A window sees a narrower eye than the lane has, for three reasons, and the
+search corrects each of them. The data clock moves within a window by the
+bang-bang dither and, at a frequency offset, by the one-code steps that follow
+it. A window fails at the extreme of that motion, so the dither figure, which
+is the mean spread of the edge code in 8 words, is added to the opening. At
+200 ppm the bit grid also slides about 6.5 codes past the interpolator codes
+within a window, so a window that fails on any error sees the worst
+alignment. The clean parts of the last window give the share of the
+alignments at which that offset is still open. Finally, the offset where a
+single probe ends varies by about one code from probe to probe, and the four
+probes average this out.
+
+Bring-up keeps the first of the widest pairs, sets it, waits 5 tau, walks the
+data offset to its centre, and checks 1024 words. It ends in DONE when that
+check has no error and the checker is locked and no slicer failed
+calibration, otherwise in FAILED. It also ends in FAILED, without the check,
+when no pair has an opening or when no acquisition attempt locks.
 
 With CONTROL bit ``ctle_skip`` set, the search measures only the pair of
 register CTLE. With bit ``centre_skip`` set, bring-up skips the search, sets
 the pair of register CTLE after ACQUIRE, waits 5 tau and checks at the data
 offset of register DATA_OFFSET.
 
-In run 2 of the table under Verification, where the openings were 0 to 17
-codes wide, a whole bring-up took 16,187 word clocks. The longest possible
-one, with the slowest calibration, lock only at the fourth acquisition attempt
-and every pair open over all 64 offsets, is about 58,300 word clocks: 256 +
-310 + 2121 + 310 + 4096 for reset, calibration and acquisition, 16 times
-about 3116 for the search, and 310 + 53 + 8 + 1024 for the final pair and the
-check.
+In run 2 of the table under Verification, where the openings were 5 to 19
+codes wide, a whole bring-up took 28,851 word clocks, and in the logic bench
+(run 7) it took 36,737 to 38,885. The longest possible one, with the slowest
+calibration, lock only at the fourth acquisition attempt and every pair open
+over all 64 offsets, is about 75,300 word clocks: 256 + 310 + 2121 + 310 +
+4096 for reset, calibration and acquisition, 16 times about 4175 for the
+search, and 310 + 53 + 8 + 1024 for the final pair and the check. Each pair
+then takes 310 for the pair wait, 64 windows for the first probes, 6 later
+probes of at most 4 windows and the walk back to the start.
 
 Starting from a given code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -653,6 +702,12 @@ rest are read-only.
      - 21:0
      - 0x100000
      - loop phase, 6 integer and 16 fraction bits of a code
+   * - 0x21
+     - DITHER
+     - 7:0
+     - 0
+     - dither figure of the loop in 1/16 code, measured while bring-up
+       searches
 
 One unit of FREQ is 1/65536 code per word, which is 0.0149 ppm. A data rate
 200 ppm below the rate of the bench clock needs a FREQ of about +13,400, and
@@ -718,7 +773,13 @@ codes away, a seeded wandering target and a reset. Its monitor checks the line
 rules on every update apart from the encoder's assertions. ``unit_cdr_loop``
 runs the loop with both encoders, including the slew of 16 codes in 17 words
 at full speed and a phase load 34 codes away while the data code is still
-walking.
+walking. It also measures the dither figure of a still clock, of one-code
+dither and of two-code dither, which must come out at 0, at 15 to 18 and at
+30 to 36 sixteenths of a code. ``unit_prbs7_check`` checks that the reference
+matches the bits sent over words with flipped bits and an inverted word, that
+after a slip of one bit it takes the new alignment from the first word
+without errors (two words off the reference), and that while it runs on it
+keeps the old alignment (every word off).
 
 ``unit_rx_logic`` closes the loops around a behavioural lane in the
 testbench: a PRBS7 stream with a frequency offset and sinusoidal jitter, a
@@ -733,8 +794,11 @@ measures the tracking over 2000 words after bring-up in the +200 ppm and
 nearest data crossing, and the data point is the distance of the data clock
 from the eye centre, both without the lane's random noise. The data point must
 stay inside the eye less that noise (0.02 UI), and the loop must wait only for
-sign updates and never reach the step clamp. Two cases check the search for
-the pair order: a lane with D1 first where ``pair_swap`` is left at 0, which
+sign updates and never reach the step clamp. After the full search it compares
+the opening of every pair with the lane's eye less its noise of 0.02 UI on
+each side, which must agree within 2 codes, and reads the dither figure,
+which must lie between 0.5 and 3 codes. Two cases check the search for the
+pair order: a lane with D1 first where ``pair_swap`` is left at 0, which
 must end in DONE with ``pair_swap`` set after exactly one change, and a lane
 whose eye is shut, which must end in FAILED with the cause "checker not
 locked" alone after exactly three changes. Its figures come from that
@@ -754,13 +818,14 @@ logic bench.
    * - 2
      - ``unit_rx_logic`` (Icarus 13), full search at +200 ppm with 0.3 UIpp
        at 4 MHz
-     - DONE after 16,187 word clocks, pair 9 with a 17-code opening centred
-       at -3, trims within one code of the slicer offsets, no error in 2000
-       words after bring-up
+     - DONE after 28,851 word clocks, pair 9 with a 19-code opening centred
+       at -3, every opening within 1.32 codes of the lane's eye less noise,
+       dither figure 21 (1.31 codes), trims within one code of the slicer
+       offsets, no error in 2000 words after bring-up
    * - 2
      - same test, E1 offset +150 mV, ``ctle_skip``
      - E1 timed out after 40 updates at trim 63, D0, D1 and E0 done,
-       FAILED with cause calibration after 6376 word clocks
+       FAILED with cause calibration after 7248 word clocks
    * - 2
      - same test, ``centre_skip`` at -200 ppm with 0.3 UIpp at 4 MHz from
        code 50, then ``pair_swap`` on a lane with D1 first
@@ -768,23 +833,23 @@ logic bench.
        with correct trims
    * - 2
      - same test, phase loads 4 to 60 codes from lock at -200 ppm with jitter
-     - error-free for 64 words after at most 198 word clocks
+     - error-free for 64 words after at most 182 word clocks
    * - 2
      - same test, D1 first with ``pair_swap`` left at 0, then the eye shut
      - DONE after 4744 word clocks with ``pair_swap`` set after one change,
        then FAILED with the cause "checker not locked" after three changes
    * - 2
      - same test, line rules, one-step rule and 5 tau waits
-     - 0 violations over 45,356 updates with 18,848 code changes and 790
-       sign changes, no encoder assertion failed, 34 checks and 0 failures
+     - 0 violations over 58,778 updates with 26,087 code changes and 1150
+       sign changes, no encoder assertion failed, 36 checks and 0 failures
    * - 3
      - ``unit_rx_logic`` built with Verilator 5 (``--binary --timing``)
-     - output identical to run 2, about 1.2 CPU seconds against 96 in
+     - output identical to run 2, 0.6 CPU seconds for the run against 78 in
        Icarus
    * - 4
      - ``unit_bbpd``, ``unit_prbs7_check``, ``unit_cdr_loop``,
        ``unit_pi_encode``
-     - 72, 11, 28 and 21 checks, 0 failures, ``unit_pi_encode`` with 4352
+     - 72, 17, 33 and 21 checks, 0 failures, ``unit_pi_encode`` with 4352
        walks and 177,022 updates
    * - 5
      - ``tb/run_reset.py``, then with ``--simulator verilator``
@@ -793,12 +858,12 @@ logic bench.
        previous revision, which was cleared rather than set
    * - 6
      - ``tb/synth_check.sh`` (Yosys 0.69, generic gates)
-     - 6557 cells, 932 flops, 0 warnings
+     - 7887 cells, 1028 flops, 0 warnings
    * - 7
      - ``tb/run_logic.py``, the logic bench around the real-number model at
        tt, wire 1 (Verilator 5), then ``tb/run_reset.py`` (Icarus 13)
-     - ``failures = 4`` of 26 cases, ``reset_unknown_outputs = 0``,
-       ``cpu_seconds = 123.9``, as detailed under Logic bench
+     - ``failures = 0`` of 26 cases, ``reset_unknown_outputs = 0``,
+       ``cpu_seconds = 98.7``, as detailed under Logic bench
 
 The tracking figures of run 2 follow, in codes. The eye half-opening of the
 lane at pair 9 is 10.24 codes.
@@ -814,23 +879,25 @@ lane at pair 9 is 10.24 codes.
      - Boundary passages (held words)
      - Words at the step clamp
    * - +200 ppm
-     - 0.86
-     - -2.44 to 2.22
-     - -2.24 to 2.53
-     - 25
+     - 0.89
+     - -2.24 to 2.31
+     - -2.04 to 2.53
+     - 26
      - 0
    * - -200 ppm
-     - 0.87
-     - -2.44 to 2.09
-     - -2.44 to 2.29
+     - 0.89
+     - -2.73 to 2.24
+     - -2.98 to 2.44
      - 25
      - 0
 
 The step clamp never engaged, so the loop never asked for more than one code
 per word, and the slew limit cost one held word at each boundary passage.
-With the same testbench and windows of 20,000 words, the rms edge error was
-0.85 and 0.88 codes, against 0.82 and 0.83 codes on a copy of the logic in
-which a sign moved together with its unit, which breaks the line rules.
+In an earlier run of the same testbench, before the search took its present
+form, and with windows of 20,000 words, the rms edge error was 0.85 and
+0.88 codes, against 0.82 and 0.83 codes on a copy of the logic in which a sign
+moved together with its unit, which breaks the line rules. That comparison was
+not repeated.
 
 The module tests were also run on copies of the logic with a deliberate slip,
 and each slip was caught. A swapped vote sign or an edge stream shifted by one
@@ -844,7 +911,12 @@ Icarus and stopped ``unit_pi_encode`` in Verilator at the first such update.
 An encoder that sets the sign of a boundary while the code stays at its target
 fails ``unit_pi_encode``, and a data target taken from the edge target instead
 of the edge code fails the phase-load check of ``unit_cdr_loop``, where the
-two codes walked 28 steps in opposite directions.
+two codes walked 28 steps in opposite directions. A reference that also takes
+its bits from words with errors fails ``unit_prbs7_check`` at the inverted
+word and after the slip, one that ignores ``flywheel`` fails its check of the
+running reference, and a dither figure read one bit too low, so twice too
+large, fails ``unit_cdr_loop`` with 35 and 66 sixteenths for one-code and
+two-code dither.
 
 Logic bench
 ~~~~~~~~~~~
@@ -951,7 +1023,7 @@ end's through the gain stage's small-signal gain. With D0 and D1 at their own
 sampling delays per data code, a code is open when both pass, and the width is
 the longest run of open codes, averaged over the alignment of the bit grid in
 0.25 ps steps across one UI. At tt, wire 1 it ranges from 0 codes (pair 0)
-to 29.63 codes (pair 2). The eye's edges are steep, so one sigma more or less
+to 29.60 codes (pair 2). The eye's edges are steep, so one sigma more or less
 moves a width by about 0.1 code.
 
 The results of run 7 follow. Each figure comes from the model.
@@ -966,63 +1038,98 @@ The results of run 7 follow. Each figure comes from the model.
    * - ``lock_start``\ N, N = 16, 20, 28, 36, 44, 52, 60, 4
      - PASS
      - The first case settled at edge code 12, so the starts include 16 and
-       32 codes away. Lock after 0 to 269 word clocks from the loop's start
-       with D0 first (the longest from 28 and 60, 16 codes away), and 4 to
-       69 word clocks after the one change of pair order with D1 first. No
-       PRBS7 error in 5113 to 5382 words after lock, edge sampling error
-       -1.70 to 2.92 codes.
+       32 codes away. Lock after 0 to 265 word clocks from the loop's start
+       with D0 first (the longest from 60, 16 codes away), and 4 to 68 word
+       clocks after the one change of pair order with D1 first. No PRBS7
+       error in 5117 to 5382 words after lock, edge sampling error -1.81 to
+       2.80 codes.
    * - ``full_0ppm``
      - PASS
-     - DONE after 25,912 and 26,935 word clocks, trims 35, 32, 36 and 37 as
-       the model calls for, pair 2 with a 29-code opening centred at 0, no
-       error in the final check nor in 4143 words after DONE
+     - DONE after 37,223 and 38,885 word clocks, trims 35, 32, 36 and 37 as
+       the model calls for, pair 2 with a 30-code opening centred at 0, no
+       error in the final check nor in 4143 words after DONE. The openings
+       lie 0 to +1.58 and -0.53 to +1.58 codes from the model's eye, which
+       this case does not check.
    * - ``full_p200ppm``
-     - FAIL
-     - DONE after 25,201 and 26,305 word clocks at pair 2 (model eye 29.63
-       codes, the widest), no error after DONE, but the openings lie 0 to
-       -3.24 and 0 to -4.01 codes from the model's eye, more than 2 codes
-       off at 7 and 6 of the 16 pairs
+     - PASS
+     - DONE after 37,098 and 37,341 word clocks at pair 2 (model eye 29.60
+       codes, the widest) with a 30-code opening centred at 0, no error after
+       DONE, openings -0.86 to +0.91 and -0.17 to +1.00 codes from the
+       model's eye
    * - ``full_m200ppm``
-     - FAIL
-     - DONE after 25,390 and 26,281 word clocks at pair 2, no error after
-       DONE, but the openings lie 0 to -3.24 and +0.15 to -4.03 codes from
-       the model's eye, more than 2 codes off at 5 and 8 pairs
+     - PASS
+     - DONE after 36,737 and 37,508 word clocks at pair 2 with a 30-code
+       opening centred at 0, no error after DONE, openings -0.20 to +0.91
+       codes from the model's eye in both
    * - ``cal_e1_p150mv``
      - PASS
      - E1 failed after 40 updates at trim 0, the others done at 35, 32 and
-       36, FAILED with cause calibration after 6866 and 7889 word clocks
+       36, FAILED with cause calibration after 7602 and 8625 word clocks
    * - ``cal_d0_m150mv``
      - PASS
      - D0 failed after 40 updates at trim 63, the others done at 32, 36 and
-       37, FAILED with cause calibration after 6775 and 7887 word clocks
+       37, FAILED with cause calibration after 7557 and 8756 word clocks
    * - every case
      - PASS
-     - reset values, S5, S1 and C4 with 0 violations (up to 15,316 updates
+     - reset values, S5, S1 and C4 with 0 violations (up to 21,422 updates
        per case), S3 with the shortest wait 310 word clocks, D5 with the
        shortest settling 20 word clocks
 
-The eye-width check of R6 is a listed miss at both +200 and -200 ppm. The
-search counts a data offset as failing when any error falls in its window of
-32 words, so the opening it reports is the eye less the spread of the data
-clock within a window. The bench measures that spread from the model's D0
-sampling instants. It averaged 2.70 to 2.77 codes peak to peak over the
-windows of the four cases at +200 and -200 ppm, against 1.46 and 1.48 codes at
-0 ppm, from the bang-bang dither, the one-code steps that follow the frequency
-offset and the data code's sign updates at its own quadrant boundaries. At
-0 ppm, where the check is not made, the openings lie +1.15 to -2.12 codes from
-the model's eye. The choice of pair is not affected.
+The eye-width check of R6 failed at +200 and -200 ppm with the previous
+revision of the search, which took one window of 32 words per offset, ended
+each direction at the first window with an error and reported R - L - 1. With
+the present parameter file its openings lay +0.80 to -3.42 codes from the
+model's eye, and 2 to 8 of the 16 pairs missed by more than 2 codes in each
+of the four cases. A window that fails on any error finds each edge at the
+extreme of the data clock's motion within it, which the bench measured from
+the model's D0 sampling instants at 2.70 to 2.77 codes peak to peak at +200
+and -200 ppm and at 1.42 to 1.48 codes at 0 ppm.
+
+The remedies were compared with the same bench and the previous parameter
+file, whose D1 and E1 sampling delays near code 0 differed by up to 3.9 ps.
+Windows of 16, 64 or 96 words, error thresholds of 3 to 30 errors, and a
+proportional gain of 32, 16 or 8 during the search each left pairs more than
+2 codes off in at least one of the four cases. The lower gains reduced the
+motion only to about 2 codes, because at 200 ppm the one-code steps and the
+interpolators' INL remain, and 0.3 UIpp of jitter at 4 MHz needs the gain of
+64 to be tracked. Adding the dither figure to a single scan, evaluated on the
+recorded windows, left an rms spread of 0.7 to 1.0 codes and 2 to 6 misses in
+120 pairs on other seeds. Longer windows and repeated probes at the edge then
+showed that the windows there disturbed the loop. Their wrong data decisions
+made the phase detector move the edge clock by several codes, and in some
+runs the loop slipped by a whole UI, which gave openings up to 14 codes too
+small. In 48 runs of the full cases with the search described here, the
+present parameter file and other seeds, the edge clock spread more than
+6 codes within 2125 of 30,120 windows when the phase detector used the data
+decisions, in 46 of 31,645 when the votes of words with errors were dropped,
+and in none of 31,637 with the PRBS7 reference. Holding the loop from the
+first error in a window removed the disturbances as well, but it stopped the
+loop tracking sinusoidal jitter. In ``unit_rx_logic`` the openings of pairs 1
+to 3 then fell to 0 to 3 codes, and they fell the same way when the votes of
+words with errors were dropped.
+
+On 8 further runs of each of the six full cases with seeds 898 to 1021, both
+pair orders included, the openings lay -0.9 to +1.5 codes from the model's eye
+at +200 and -200 ppm (mean +0.33, rms spread 0.41) and 0 to +1.8 codes at 0 ppm
+(mean +0.67). No pair was more than 2 codes off among the 720 measured, pair 0
+left out, and no other check failed. These runs are not part of
+``tb/run_logic.py``.
 
 The bench was also run on a copy of the project with
 ``tests/faults/logic_cal_timeout.patch`` applied, which makes the calibration
 time-out compare the update count with 40 instead of 39. The slicer beyond
 the trim range then ends its search without its fail flag and bring-up ends in
 DONE, so the four calibration cases failed and the runner gave
-``failures = 8``.
+``failures = 4``, all other cases passing.
 
-The runner took 123.9 CPU seconds in run 7, of which 84.0 went to building
-the bench, and 108 to 128 CPU seconds in four earlier runs of the same cases.
+The runner took 98.7 CPU seconds in run 7, of which 69.7 went to building
+the bench, 111.2 in a repeat with the same output while the module tests ran
+beside it, and 102.5 with the planted fault.
 
 The logic has not been through the OpenROAD flow or a timing analysis. The
 longest word-clock path is expected in ``cdr_loop``, from the vote through the
 integral and proportional sums and the phase to the edge encoder's next code,
-and from there through the data target to the data lines.
+and from there through the data target to the data lines. The phase
+detector's input now also comes from the checker's reference, whose bits are
+XOR chains up to five deep from the reference register, ahead of the vote
+counts.

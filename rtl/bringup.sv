@@ -15,7 +15,10 @@ module bringup (
   // loop and data offset
   input  logic signed [5:0] data_offset,     // -32..31 codes
   input  logic              data_on_target,
+  input  logic [7:0]        dither,          // 1/16 code
   output logic              loop_run,
+  output logic              searching,       // the loop measures its dither
+  output logic              scanning,        // the phase detector takes the PRBS7 reference
   output logic              offset_write,
   output logic signed [5:0] offset_value,
 
@@ -51,7 +54,9 @@ module bringup (
   localparam logic [11:0] ACQUIRE_WORDS = 12'd1024;
   localparam logic [1:0]  ACQUIRE_TRIES = 2'd3;     // attempts after the first, alternating the pair order
   localparam logic [11:0] SETTLE_WORDS  = 12'd8;
-  localparam logic [11:0] WINDOW_WORDS  = 12'd32;
+  localparam logic [11:0] WINDOW_WORDS  = 12'd32;   // four parts of 8 words
+  localparam logic [1:0]  PROBES_LAST   = 2'd3;     // four probes of each edge
+  localparam logic [7:0]  PROBE_BACK    = 8'd2;
   localparam logic [11:0] CHECK_WORDS   = 12'd1024;
 
   typedef enum logic [3:0] {
@@ -84,7 +89,6 @@ module bringup (
   logic signed [5:0]  offset_target;
   logic               stepped;
   logic               settled;
-  logic signed [7:0]  right_fail;          // first failing offset above the start, -17..32
   logic [15:0]        window_errors;       // saturating
   logic [16:0]        window_sum;
   logic [15:0]        window_total;
@@ -94,11 +98,25 @@ module bringup (
   logic signed [5:0]  best_centre;
   logic [3:0]         best_pair;
 
+  // probes of the edges
+  logic               word_failed;
+  logic               part_failed;
+  logic [2:0]         clean_parts;         // parts of the window without errors, 0..4
+  logic [2:0]         clean_total;         // 0..4, this word included
+  logic               at_limit;            // end of the range, or of a later probe
+  logic               probe_end;
+  logic               closed;
+  logic [1:0]         probe;
+  logic signed [5:0]  first_offset;        // where the first probe of this edge ended
+  logic signed [7:0]  probe_start;
+  logic signed [8:0]  edge_quarters;       // edge found by this probe, 1/4 code, -132..128
+  logic signed [10:0] right_sum;           // four probes, so 1/16 code, -272..512
+  logic signed [10:0] left_sum;            // -528..256
+
   // record of the pair just scanned
-  logic signed [7:0]  left_edge;           // first failing offset below the start, -33..16
-  logic signed [7:0]  right_edge;
-  logic signed [7:0]  width_signed;
-  logic signed [7:0]  centre_sum;
+  logic signed [11:0] right16;             // 1/16 code
+  logic signed [11:0] left16;
+  logic signed [11:0] width16;
   logic [6:0]         width;
   logic signed [5:0]  centre;
   logic               better;
@@ -131,19 +149,57 @@ module bringup (
   assign window_total = window_sum[16] ? 16'hFFFF : window_sum[15:0];
   assign failing      = window_total != 16'd0;
 
-  // opening of the pair, none when the start offset fails
+  // count the parts of the window without errors
+  assign word_failed = word_checked && word_errors != 6'd0;
+  assign clean_total = clean_parts + {2'd0, count[2:0] == 3'd7 && !part_failed && !word_failed};
+
+  // find the edge of the probe that ends with this window
+  // A probe ends at the first offset with an error in any part of the window,
+  // and the parts without errors place the edge inside that offset. A later
+  // probe also ends after a clean window one code beyond the offset where the
+  // first probe ended, which bounds its time.
+  always @* begin
+    if (scan_up)
+      at_limit = data_offset == 6'sd31 || (probe != 2'd0 && data_offset == first_offset + 6'sd1);
+    else
+      at_limit = data_offset == -6'sd32 || (probe != 2'd0 && data_offset == first_offset - 6'sd1);
+    if (scan_up)
+      edge_quarters = {data_offset[5], data_offset, 2'd0} + {6'd0, clean_total};
+    else
+      edge_quarters = {data_offset[5], data_offset, 2'd0} - {6'd0, clean_total};
+  end
+
+  assign closed    = scan_up && probe == 2'd0 && data_offset == scan_start && clean_total == 3'd0;
+  assign probe_end = clean_total != 3'd4 || at_limit;
+
+  // start the next probe two codes inside the edge that the first probe found
   always @* begin
     if (scan_up) begin
-      right_edge = {{2{scan_start[5]}}, scan_start};
-      left_edge  = right_edge;
+      probe_start = (probe == 2'd0 ? 8'(data_offset) : 8'(first_offset)) - PROBE_BACK;
+      if (probe_start < 8'(scan_start)) probe_start = 8'(scan_start);
     end else begin
-      right_edge = right_fail;
-      left_edge  = failing ? {{2{data_offset[5]}}, data_offset} : -8'sd33;
+      probe_start = (probe == 2'd0 ? 8'(data_offset) : 8'(first_offset)) + PROBE_BACK;
+      if (probe_start > 8'(scan_start) - 8'sd1) probe_start = 8'(scan_start) - 8'sd1;
     end
-    width_signed = right_edge - left_edge - 8'sd1;
-    width        = width_signed[7] ? 7'd0 : width_signed[6:0];
-    centre_sum   = right_edge + left_edge;
-    centre       = 6'(centre_sum >>> 1);
+  end
+
+  // opening of the pair, none when every part fails at the start offset
+  // The opening between the mean edges of the four probes each way is widened
+  // by the loop's measured dither, which the windows see as a narrower eye.
+  always @* begin
+    if (closed) begin
+      right16 = {{2{scan_start[5]}}, scan_start, 4'd0};
+      left16  = right16;
+      width16 = -12'sd16;
+    end else begin
+      right16 = 12'(right_sum);
+      left16  = 12'(left_sum + 11'(edge_quarters));
+      width16 = right16 - left16 - 12'sd16 + {4'd0, dither};
+    end
+    if (width16 < 12'sd0)          width = 7'd0;
+    else if (width16 >= 12'sd1016) width = 7'd64;
+    else                           width = 7'((width16 + 12'sd8) >>> 4);
+    centre       = 6'((right16 + left16 + 12'sd15) >>> 5);
     better       = width > best_width;
     chosen_pair  = better ? pair : best_pair;
     chosen_width = better ? width : best_width;
@@ -164,8 +220,13 @@ module bringup (
       scan_start    <= '0;
       offset_target <= '0;
       stepped       <= 1'b0;
-      right_fail    <= '0;
       window_errors <= '0;
+      part_failed   <= 1'b0;
+      clean_parts   <= '0;
+      probe         <= '0;
+      first_offset  <= '0;
+      right_sum     <= '0;
+      left_sum      <= '0;
       cal_failed    <= 1'b0;
       best_width    <= '0;
       best_centre   <= '0;
@@ -262,6 +323,9 @@ module bringup (
             count      <= '0;
             scan_up    <= 1'b1;
             scan_start <= offset_target;
+            probe      <= '0;
+            right_sum  <= '0;
+            left_sum   <= '0;
           end
 
         SCAN_MOVE:
@@ -275,22 +339,35 @@ module bringup (
             state         <= SCAN_WINDOW;
             count         <= '0;
             window_errors <= '0;
+            part_failed   <= 1'b0;
+            clean_parts   <= '0;
           end
 
-        // judge one offset, then step outward or turn
+        // judge one offset, then step outward, probe again or turn
         SCAN_WINDOW:
           if (count == WINDOW_WORDS - 12'd1) begin
             count <= '0;
-            if (scan_up && !(failing && data_offset == scan_start)) begin
-              state <= SCAN_MOVE;
-              if (failing || data_offset == 6'sd31) begin
-                right_fail    <= failing ? {{2{data_offset[5]}}, data_offset} : 8'sd32;
+            if (!closed && !probe_end) begin
+              state         <= SCAN_MOVE;
+              offset_target <= scan_up ? data_offset + 6'sd1 : data_offset - 6'sd1;
+            end else if (!closed && scan_up) begin
+              state     <= SCAN_MOVE;
+              right_sum <= right_sum + 11'(edge_quarters);
+              if (probe == 2'd0) first_offset <= data_offset;
+              probe <= probe + 2'd1;
+              if (probe != PROBES_LAST) begin
+                offset_target <= 6'(probe_start);
+              end else begin
                 scan_up       <= 1'b0;
                 offset_target <= scan_start - 6'sd1;
-              end else begin
-                offset_target <= data_offset + 6'sd1;
               end
-            end else if (scan_up || failing || data_offset == -6'sd32) begin
+            end else if (!closed && probe != PROBES_LAST) begin
+              state     <= SCAN_MOVE;
+              left_sum  <= left_sum + 11'(edge_quarters);
+              if (probe == 2'd0) first_offset <= data_offset;
+              probe         <= probe + 2'd1;
+              offset_target <= 6'(probe_start);
+            end else begin
               openings[pair] <= {1'b1, 1'b0, centre, 1'b0, width};
               if (better) begin
                 best_width  <= width;
@@ -313,10 +390,12 @@ module bringup (
                 ctle1 <= chosen_pair[3:2];
                 ctle2 <= chosen_pair[1:0];
               end
-            end else begin
-              state         <= SCAN_MOVE;
-              offset_target <= data_offset - 6'sd1;
             end
+          end else if (count[2:0] == 3'd7) begin
+            clean_parts <= clean_total;
+            part_failed <= 1'b0;
+          end else if (word_failed) begin
+            part_failed <= 1'b1;
           end
 
         // settle at the chosen pair, then move to the centre
@@ -366,6 +445,8 @@ module bringup (
   assign loop_run   = state != BIAS_WAIT && state != CAL_SETTLE && state != CAL_TRIM
                       && state != CAL_RELEASE;
   assign measuring  = state == CAL_TRIM || state == SCAN_WINDOW || state == CHECK;
+  assign searching  = state == PAIR_WAIT || scanning;
+  assign scanning   = state == SCAN_MOVE || state == SCAN_SETTLE || state == SCAN_WINDOW;
   assign state_code = state;
   assign search     = {7'd0, scan_up, pair, best_pair, 2'd0, best_centre, 1'b0, best_width};
 

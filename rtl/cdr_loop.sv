@@ -18,6 +18,7 @@ module cdr_loop #(
   input  logic [5:0]         edge_override_code,
   input  logic               phase_load,
   input  logic [5:0]         phase_load_code,
+  input  logic               measure,             // bring-up searches
   output logic [15:0]        pi_d_unit,
   output logic [1:0]         pi_d_sign,           // {si, sq}
   output logic [15:0]        pi_e_unit,
@@ -27,11 +28,13 @@ module cdr_loop #(
   output logic [21:0]        phase,               // edge phase, 6 integer and 16 fraction bits of a code
   output logic signed [17:0] freq,                // 1/65536 code per word, -65535..65535
   output logic               tracking,
-  output logic               data_on_target
+  output logic               data_on_target,
+  output logic [7:0]         dither               // 1/16 code, mean spread of the edge code per 8 words
 );
 
   localparam logic signed [18:0] FREQ_LIMIT = 19'sd65535;
   localparam logic signed [19:0] STEP_LIMIT = 20'sd65536;
+  localparam logic [2:0]         BLOCK_LAST = 3'd7;
 
   logic signed [18:0] freq_sum;
   logic signed [17:0] freq_next;
@@ -42,6 +45,18 @@ module cdr_loop #(
   logic [5:0]         data_target;
   logic [5:0]         code_e_next;
   logic [5:0]         code_d_next;
+  logic [21:0]        smooth;              // phase through a low pass, same format
+  logic [13:0]        smooth_error;        // 1/256 code
+  logic signed [9:0]  excursion;           // edge code less the smooth phase, 1/16 code
+  logic signed [9:0]  excursion_high;
+  logic signed [9:0]  excursion_low;
+  logic signed [9:0]  block_high;
+  logic signed [9:0]  block_low;
+  logic [9:0]         block_spread;        // 1/16 code
+  logic [7:0]         spread;              // 1/16 code, saturating
+  logic [2:0]         block_word;
+  logic               averaging;
+  logic [13:0]        dither_sum;          // 64 times the mean spread
 
   // hold the loop while the edge code walks to the phase
   // This includes the word after a sign update at a quadrant boundary.
@@ -108,6 +123,44 @@ module cdr_loop #(
       data_on_target <= code_d_next == data_target;
       if (phase_load)    freq <= '0;
       else if (tracking) freq <= freq_next;
+    end
+
+  // measure the dither of the edge code
+  // The smooth phase takes the frequency and follows the loop phase with a
+  // time constant of 16 words, so the edge code's excursion about it holds the
+  // bang-bang dither and the code steps but not the frequency offset.
+  assign smooth_error = phase[21:8] - smooth[21:8];
+  assign excursion    = {code_e, 4'd0} - smooth[21:12];
+  assign block_high   = (block_word == 3'd0 || excursion > excursion_high) ? excursion : excursion_high;
+  assign block_low    = (block_word == 3'd0 || excursion < excursion_low) ? excursion : excursion_low;
+  assign block_spread = block_high - block_low;
+  assign spread       = block_spread[9:8] != 2'd0 ? 8'hFF : block_spread[7:0];
+  assign dither       = dither_sum[13:6];
+
+  // average the spread of each block of 8 words over about 64 blocks
+  // The first block of a measurement loads the average, so that the first
+  // pairs of the search see a settled figure.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      smooth         <= {START_CODE, 16'd0};
+      excursion_high <= '0;
+      excursion_low  <= '0;
+      block_word     <= '0;
+      averaging      <= 1'b0;
+      dither_sum     <= '0;
+    end else if (!measure) begin
+      smooth     <= phase;
+      block_word <= '0;
+      averaging  <= 1'b0;
+    end else begin
+      smooth         <= smooth + {{4{freq[17]}}, freq} + {{4{smooth_error[13]}}, smooth_error, 4'd0};
+      excursion_high <= block_high;
+      excursion_low  <= block_low;
+      block_word     <= block_word + 3'd1;
+      if (block_word == BLOCK_LAST) begin
+        averaging  <= 1'b1;
+        dither_sum <= averaging ? dither_sum + {6'd0, spread} - {6'd0, dither_sum[13:6]} : {spread, 6'd0};
+      end
     end
 
 endmodule

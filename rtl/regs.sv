@@ -48,6 +48,7 @@ module regs (
   input  logic [31:0]        check,
   input  logic [19:0]        words,
   input  logic [21:0]        phase,
+  input  logic [7:0]         dither,          // 1/16 code
   input  logic [15:0][15:0]  openings
 );
 
@@ -69,6 +70,7 @@ module regs (
   localparam logic [5:0] CHECK         = 6'h0F;
   localparam logic [5:0] OPENING       = 6'h10;  // 0x10..0x1F, one per CTLE pair
   localparam logic [5:0] PHASE         = 6'h20;
+  localparam logic [5:0] DITHER        = 6'h21;
 
   logic [31:0] read_value;
 
@@ -148,6 +150,7 @@ module regs (
       SEARCH:        read_value = search;
       CHECK:         read_value = check;
       PHASE:         read_value = {10'd0, phase};
+      DITHER:        read_value = {24'd0, dither};
       default:
         if (reg_addr[5:4] == OPENING[5:4]) read_value = {16'd0, openings[reg_addr[3:0]]};
     endcase

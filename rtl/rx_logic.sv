@@ -54,6 +54,7 @@ module rx_logic #(
   logic [7:0]         tau;
   logic               clear_errors;
 
+  logic [31:0]        detector_word;
   logic               vote_up;
   logic               vote_down;
   logic [5:0]         early_count;
@@ -63,6 +64,9 @@ module rx_logic #(
   logic signed [17:0] freq;
   logic               tracking;
   logic               data_on_target;
+  logic [7:0]         dither;
+  logic               searching;
+  logic               scanning;
   logic               offset_write;
   logic signed [5:0]  offset_value;
   logic               swap_toggle;
@@ -78,6 +82,7 @@ module rx_logic #(
   logic               word_checked;
   logic [31:0]        error_count;
   logic               prbs_lock;
+  logic [31:0]        reference_word;
 
   logic [3:0]         state_code;
   logic               measuring;
@@ -100,16 +105,21 @@ module rx_logic #(
   );
 
   // recover the clock
+  // While the search scans, the phase detector compares the edge samples with
+  // the checker's PRBS7 reference instead of the data decisions. Near the edge
+  // of the eye the wrong decisions steered the loop and could make it slip.
+  assign detector_word = scanning ? reference_word : data_word;
+
   bbpd u_bbpd (
-    .clk(word_clk), .rst_n(rst_word_n), .word_valid, .data_word, .edge_word,
+    .clk(word_clk), .rst_n(rst_word_n), .word_valid, .data_word(detector_word), .edge_word,
     .vote_up, .vote_down, .early_count, .late_count
   );
 
   cdr_loop #(.START_CODE(START_CODE)) u_loop (
     .clk(word_clk), .rst_n(rst_word_n), .run(loop_run), .vote_up, .vote_down, .kp, .ki,
     .data_offset, .data_override, .data_override_code, .edge_override, .edge_override_code,
-    .phase_load, .phase_load_code, .pi_d_unit, .pi_d_sign, .pi_e_unit, .pi_e_sign, .code_d,
-    .code_e, .phase, .freq, .tracking, .data_on_target
+    .phase_load, .phase_load_code, .measure(searching), .pi_d_unit, .pi_d_sign, .pi_e_unit,
+    .pi_e_sign, .code_d, .code_e, .phase, .freq, .tracking, .data_on_target, .dither
   );
 
   // trim the slicers
@@ -121,16 +131,17 @@ module rx_logic #(
   // check the data
   prbs7_check u_check (
     .clk(word_clk), .rst_n(rst_word_n), .word_valid, .data_word, .clear_count(clear_errors),
-    .word_errors, .word_checked, .error_count, .lock(prbs_lock)
+    .word_errors, .word_checked, .error_count, .lock(prbs_lock), .flywheel(scanning),
+    .reference_word
   );
 
   // sequence the bring-up
   bringup u_bringup (
     .clk(word_clk), .rst_n(rst_word_n), .restart, .ctle_skip, .centre_skip, .ctle_pair, .tau,
-    .data_offset, .data_on_target, .loop_run, .offset_write, .offset_value, .swap_toggle, .cal,
-    .cal_start, .cal_busy, .cal_fail, .word_errors, .word_checked, .prbs_lock, .ctle1, .ctle2,
-    .state_code, .measuring, .ready, .fault, .fault_cause, .search, .check_errors, .words,
-    .openings
+    .data_offset, .data_on_target, .dither, .loop_run, .searching, .scanning, .offset_write,
+    .offset_value, .swap_toggle, .cal, .cal_start, .cal_busy, .cal_fail, .word_errors, .word_checked,
+    .prbs_lock, .ctle1, .ctle2, .state_code, .measuring, .ready, .fault, .fault_cause, .search,
+    .check_errors, .words, .openings
   );
 
   // status words
@@ -145,7 +156,7 @@ module rx_logic #(
     .data_override, .data_override_code, .edge_override, .edge_override_code, .phase_load,
     .phase_load_code, .tau, .clear_errors, .offset_write, .offset_value, .swap_toggle, .status,
     .codes, .freq, .error_count, .trims, .cal_status({cal_steps, cal_fail, cal_done}), .search,
-    .check({16'd0, check_errors}), .words, .phase, .openings
+    .check({16'd0, check_errors}), .words, .phase, .dither, .openings
   );
 
   // lane outputs

@@ -17,6 +17,8 @@ module unit_cdr_loop;
   logic [5:0]         edge_override_code = '0;
   logic               phase_load = 1'b0;
   logic [5:0]         phase_load_code = '0;
+  logic               measure = 1'b0;
+  logic [7:0]         dither;
   logic [15:0]        pi_d_unit;
   logic [1:0]         pi_d_sign;
   logic [15:0]        pi_e_unit;
@@ -39,7 +41,9 @@ module unit_cdr_loop;
   int                 checks = 0;
   int                 step_violations = 0;
   int                 updates = 0;
-  logic               dither = 1'b0;
+  logic               alternate = 1'b0;
+  logic               pairs = 1'b0;
+  int                 vote_count = 0;
 
   cdr_loop dut (.*);
 
@@ -51,11 +55,15 @@ module unit_cdr_loop;
     return change == 6'd0 || change == 6'd1 || change == 6'd63;
   endfunction
 
-  // alternate votes
+  // alternate votes, one at a time or two at a time
   always @(negedge clk)
-    if (dither) begin
+    if (alternate) begin
       vote_up   = !vote_up;
       vote_down = !vote_up;
+    end else if (pairs) begin
+      vote_count++;
+      vote_up   = vote_count[1];
+      vote_down = !vote_count[1];
     end
 
   // every update: each final code moves at most one step, modulo 64, and
@@ -96,6 +104,13 @@ module unit_cdr_loop;
 
   task automatic words(input int count);
     repeat (count) @(negedge clk);
+  endtask
+
+  // a new measurement loads the average with its first block
+  task automatic restart_measure();
+    measure = 1'b0;
+    words(2);
+    measure = 1'b1;
   endtask
 
   initial begin
@@ -200,7 +215,7 @@ module unit_cdr_loop;
     check($sformatf("phase load clears the frequency: %0d", freq), freq == 0 && tracking);
 
     // data offset change while the edge dithers
-    dither = 1'b1;
+    alternate = 1'b1;
     data_offset = 6'sd31;
     words(80);
     check($sformatf("offset +31 while the edge dithers: code_d %0d, code_e %0d", code_d, code_e),
@@ -209,7 +224,7 @@ module unit_cdr_loop;
     words(80);
     check($sformatf("offset -32: code_d %0d, code_e %0d", code_d, code_e),
           code_d == code_e + 6'd16 && data_on_target);
-    dither = 1'b0;
+    alternate = 1'b0;
     vote_up = 1'b0;
     vote_down = 1'b0;
     data_offset = '0;
@@ -294,6 +309,54 @@ module unit_cdr_loop;
     vote_down = 1'b0;
     words(20);
     check("edge code back at the phase", code_e == phase[21:16] && tracking);
+
+    // dither figure of a still clock, of one-code and of two-code dither
+    // From half a code above a code, votes of almost one code each way move the
+    // edge code by one code every word, and two votes each way by two codes in
+    // four words, so the figure must be near 16 and 32 sixteenths of a code.
+    begin
+      logic [7:0] still;
+      logic [7:0] one_code;
+      logic [7:0] two_codes;
+      logic [7:0] held;
+      check($sformatf("dither figure %0d before any measurement", dither), dither == 8'd0);
+      phase_load_code = code_e;
+      phase_load = 1'b1;
+      words(1);
+      phase_load = 1'b0;
+      words(40);
+      measure = 1'b1;
+      words(600);
+      still = dither;
+      ki = 8'd0;
+      kp = 8'd128;
+      vote_up = 1'b1;
+      words(1);
+      kp = 8'd255;
+      alternate = 1'b1;
+      restart_measure();
+      words(600);
+      one_code = dither;
+      alternate = 1'b0;
+      pairs = 1'b1;
+      restart_measure();
+      words(600);
+      two_codes = dither;
+      pairs = 1'b0;
+      vote_up = 1'b0;
+      vote_down = 1'b0;
+      measure = 1'b0;
+      words(40);
+      held = dither;
+      kp = 8'd64;
+      ki = 8'd32;
+      check($sformatf("dither figure of a still clock: %0d sixteenths", still), still == 8'd0);
+      check($sformatf("dither figure of one-code dither: %0d sixteenths, 15 to 18 expected", one_code),
+            one_code >= 8'd15 && one_code <= 8'd18);
+      check($sformatf("dither figure of two-code dither: %0d sixteenths, 30 to 36 expected", two_codes),
+            two_codes >= 8'd30 && two_codes <= 8'd36);
+      check($sformatf("dither figure held at %0d after the measurement", held), held == two_codes);
+    end
 
     check($sformatf("step rule held over %0d updates", updates), step_violations == 0);
     if (step_violations != 0) failures++;

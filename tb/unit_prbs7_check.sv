@@ -12,6 +12,9 @@ module unit_prbs7_check;
   logic        word_checked;
   logic [31:0] error_count;
   logic        lock;
+  logic        flywheel = 1'b0;
+  logic [31:0] reference_word;
+  int          mismatches = 0;        // words whose reference differs from the bits sent
   logic [6:0]  state = 7'h5A;
   int          failures = 0;
   int          checks = 0;
@@ -30,10 +33,41 @@ module unit_prbs7_check;
     return word;
   endfunction
 
+  // one bit of x^7 + x^6 + 1, left out of the stream to make a slip
+  function automatic logic prbs_bit();
+    logic bit_out;
+    bit_out = state[6] ^ state[5];
+    state   = {state[5:0], bit_out};
+    return bit_out;
+  endfunction
+
   task automatic send(input logic [31:0] word);
     @(negedge clk);
     data_word  = word;
     word_valid = 1'b1;
+  endtask
+
+  // send words with flips on one of them, and compare the reference with the bits sent
+  task automatic run_reference(input int words, input int flip_word, input logic [31:0] flip_mask);
+    logic [31:0] sent;
+    mismatches = 0;
+    for (int n = 0; n < words; n++) begin
+      sent = prbs_word();
+      send(sent ^ (n == flip_word ? flip_mask : 32'd0));
+      #1;
+      if (reference_word !== sent) mismatches++;
+    end
+    pause();
+  endtask
+
+  task automatic expect_mismatches(input string name, input int low, input int high);
+    checks++;
+    if (mismatches >= low && mismatches <= high)
+      $display("PASS %s: %0d words off the reference", name, mismatches);
+    else begin
+      failures++;
+      $display("FAIL %s: %0d words off the reference, %0d to %0d expected", name, mismatches, low, high);
+    end
   endtask
 
   // hold the input with word_valid low until the counts settle
@@ -123,6 +157,28 @@ module unit_prbs7_check;
       $display("FAIL inverted data: errors %0d, lock %0d", error_count, lock);
     end
     run(8, -1, '0);
+    clear();
+
+    // the reference follows words without errors and ignores words with errors
+    run_reference(20, -1, '0);
+    expect_mismatches("reference after clean words", 0, 0);
+    run_reference(20, 5, 32'h0010_0400);
+    expect_mismatches("reference over a word with two flipped bits", 0, 0);
+    run_reference(20, 5, 32'hFFFF_FFFF);
+    expect_mismatches("reference over an inverted word", 0, 0);
+
+    // a slip of one bit: the reference takes the new alignment from the first
+    // word without errors, unless it runs on
+    void'(prbs_bit());
+    run_reference(20, -1, '0);
+    expect_mismatches("reference after a one-bit slip", 2, 2);
+    flywheel = 1'b1;
+    void'(prbs_bit());
+    run_reference(20, -1, '0);
+    expect_mismatches("running reference after a one-bit slip", 20, 20);
+    flywheel = 1'b0;
+    run_reference(20, 5, 32'h0000_0100);
+    expect_mismatches("reference released, then a flipped bit", 1, 1);
     clear();
 
     // saturation near the top of the count

@@ -477,7 +477,11 @@ module unit_rx_logic;
     logic [31:0] trims;
     logic [31:0] cal_status;
     logic [31:0] opening;
+    logic [31:0] dither_figure;
     logic [31:0] count;
+    real         expected_width;
+    real         worst_width;
+    int          worst_pair;
     int          waited;
     int          expected_trim;
     int          worst_lock;
@@ -504,11 +508,28 @@ module unit_rx_logic;
              ready, fault, words);
     $display("unit_rx_logic: best pair %0d, width %0d, centre %0d", search[19:16], search[6:0],
              signed6(search[13:8]));
+    reg_read_word(6'h21, dither_figure);
+    $display("unit_rx_logic: dither figure %0d sixteenths of a code", dither_figure);
+
+    // compare each opening with the lane's eye less its noise of 0.02 UI each side
+    worst_width = 0.0;
+    worst_pair = 0;
     for (int p = 0; p < 16; p++) begin
       reg_read_word(6'h10 + 6'(p), opening);
-      $display("unit_rx_logic: pair %2d  eye %.2f UI  width %2d  centre %3d", p, 2.0 * eye_half(p),
-               opening[6:0], signed6(opening[13:8]));
+      expected_width = 64.0 * (eye_half(p) - 0.02);
+      $display("unit_rx_logic: pair %2d  eye %.2f UI  less noise %5.2f codes  width %2d  centre %3d", p,
+               2.0 * eye_half(p), expected_width, opening[6:0], signed6(opening[13:8]));
+      if (real'(opening[6:0]) - expected_width > worst_width
+          || expected_width - real'(opening[6:0]) > worst_width) begin
+        worst_width = real'(opening[6:0]) - expected_width;
+        if (worst_width < 0.0) worst_width = -worst_width;
+        worst_pair = p;
+      end
     end
+    check($sformatf("every opening within 2 codes of the lane's eye less noise, worst %.2f codes at pair %0d",
+                    worst_width, worst_pair), worst_width <= 2.0);
+    check($sformatf("dither figure %0d sixteenths between 8 and 48", dither_figure),
+          dither_figure >= 32'd8 && dither_figure <= 32'd48);
     check("ready without fault", ready && !fault);
     check($sformatf("bring-up took %0d words, under 100000", words), words < 100000);
     check($sformatf("widest pair %0d is the lane's best pair %0d", search[19:16], best_pair),
