@@ -21,12 +21,14 @@ of ``signoff/pending`` is named where the covering test is not built yet.
        the interpolator, clock buffer and slicer delays and the front-end
        delay were left out.
      - Serious
-     - The lane bench measures the delay from the bench I phase to the clock
-       edge per code with real loads, the slicer's sampling instant against
-       its clock edge, and the pulse delay from the driver to the slicer
-       input at the chosen CTLE codes, and picks the data code from them.
-     - Row ``sampling_centre`` in the lane bench (every corner). The model's
-       use of these delays is pending (``block-model``).
+     - The characterisation measures the delay from the bench I phase to
+       each slicer's sampling instant per code with real loads, and the
+       pulse delay from the driver to the slicer input per CTLE code pair.
+       The model uses both, and the lane bench picks its data code from
+       them.
+     - Row ``sampling_centre`` in the lane bench (every corner). The
+       comparison of the model's eye with the transistors' is pending
+       (``model_agree_height``, ``model_agree_width``).
    * - R2
      - An unregistered 6-bit code skews at a quadrant boundary, asks for a
        far code and puts a runt on ``clk_d`` that slips the divider.
@@ -49,9 +51,9 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - The gain stage runs at about 0.3 V of I·R with a gm-C integrating
        offset loop that shares its loads, and ``cal`` shorts its input while
        the loop stays closed.
-     - Row ``offset_loop`` (deck ``bench/offset_loop.sp``) and the per-stage
-       gains of ``bench/ctle_ac.sp``. Both rows are pending in sign-off
-       until the decks are benches of the configuration.
+     - Row ``offset_loop`` (bench ``cml``, deck ``bench/offset_loop.sp``) and
+       the per-stage gains that bench ``ctle`` (``bench/ctle_ac.sp``)
+       prints.
    * - R4
      - Duty error and static skew between ``clk_d`` and ``clk_e`` take the
        timing loss to 0.50 UI.
@@ -59,8 +61,9 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - AC-coupled self-biased inverters in ``clk_buf``, equal slicer loads on
        both clocks, a separate divider driver, and a data offset set by
        bring-up.
-     - Row ``clock_duty`` (pending), and the logic bench case of R6
-       (pending).
+     - Row ``clock_duty`` (pending), and the logic bench's cases
+       ``full_p200ppm`` and ``full_m200ppm``, whose search sets the data
+       offset at the centre of the measured opening.
    * - R5
      - The sign-off run did not fit the CI time, and the lane needed 770
        bits to settle from a mid-level start.
@@ -74,7 +77,9 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - Serious
      - The loop's state is the edge phase, and the data code is the edge
        code minus 16 plus a data offset.
-     - Logic bench case at +200 and -200 ppm, pending (``block-rtl``).
+     - The logic bench's cases ``full_p200ppm`` and ``full_m200ppm`` (both
+       pair orders): every pair's opening lies within 2 codes of the model's
+       eye width for that pair, and the search picks the widest pair.
    * - R7
      - A 6-bit trim with a 3 mV cap cannot reach 90 mV.
      - Moderate
@@ -91,7 +96,7 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - The -12 dB return-loss budget was below what the pad allows.
      - Moderate
      - Budget of -11 dB against the -10 dB row.
-     - Row ``return_loss`` (deck ``bench/return_loss.sp``), pending.
+     - Row ``return_loss`` (bench ``rl``, deck ``bench/return_loss.sp``).
    * - S1
      - Nothing drives the interpolators' ``load`` pin, so a code can be
        captured while its bits change.
@@ -111,8 +116,9 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - The line order and latency are stated in the block conventions (edge
        lines lag the data by one bit pair).
      - The lane bench checks every edge sample between two equal bits at
-       that latency (``edge_errors``). The ``bbpd`` side is pending
-       (``block-rtl``).
+       that latency (``edge_errors``). ``tb/unit_bbpd.sv`` checks the
+       logic's alignment across the word boundary, and the logic bench
+       locks on the model's edge lines from eight start codes.
    * - S3
      - Slicers trimmed before the offset loop settles keep about 70 mV of
        error.
@@ -120,7 +126,10 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - The loop corner lies between 1 MHz and 10 MHz. Bring-up must wait
        five time constants after each change of ``cal`` or CTLE code, and
        the model must hold the loop's time constant.
-     - Pending (``case-offset-settle``) until bring-up and the model exist.
+     - The logic bench checks the wait after every change of ``cal`` or a
+       CTLE code in every case (shortest wait 310 word clocks against five
+       time constants of 62), and the model holds the loop's time
+       constant.
    * - S4
      - The 2 GHz boundary between the demultiplexers and the logic had no
        launch or capture edge.
@@ -136,7 +145,8 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - Serious
      - The one-step limit applies to each final interpolator code, after the
        data offset and any override, and the logic bench asserts it.
-     - Pending (``block-rtl``).
+     - ``tb/unit_cdr_loop.sv`` (a large data-offset change) and the logic
+       bench, which checks every update of every case.
 
 Trim DAC change
 ---------------
@@ -171,7 +181,8 @@ findings and their fixes follow.
        keeps one step per slicer.
      - Moderate
      - The model must take all 64 DAC outputs per corner.
-     - Pending (``block-model``).
+     - The characterisation writes 64 thresholds per slicer, and the logic
+       bench checks each trim against the model's own table.
    * - D3
      - An inverter puts its leg high for a low bit, which reverses the code
        and sends calibration to a rail.
@@ -194,7 +205,9 @@ findings and their fixes follow.
      - 20 fF on each output. Calibration must wait ten output time
        constants (about 30 ns) after a code change, and the model must
        state this noise.
-     - Pending (``block-rtl``, ``block-model``).
+     - Calibration waits 20 word clocks after each trim change, and the
+       logic bench checks it on every trim update. The model adds the
+       comparator and front-end noise that its characterisation states.
 
 Interpolator control and lean flip-flops
 ----------------------------------------
@@ -253,8 +266,9 @@ the plan with its earlier findings, and the change. Its findings follow.
      - The encoder and the model's interpolator assert the rules on every
        update, reset sets the lines of the start code, and a restart walks
        the code one step at a time.
-     - The logic's module tests and the logic bench, which run the
-       assertions on every update.
+     - ``tb/unit_pi_encode.sv`` (every code to every code) and the logic
+       bench, which counts violations of the line rules on every update of
+       every case.
    * - C5
      - An extra word at each quadrant boundary, or an extra register after
        the loop, adds 0.7 to 1.9 codes of tracking error at 200 ppm with
@@ -262,7 +276,8 @@ the plan with its earlier findings, and the change. Its findings follow.
      - Moderate
      - The encoder's line register is the loop's code register, and a sign
        changes only when the target lies beyond the boundary.
-     - The logic bench's cases at +200 and -200 ppm.
+     - ``tb/unit_rx_logic.sv`` at +200 and -200 ppm with 0.3 UIpp of 4 MHz
+       jitter, and the logic bench's cases at +200 and -200 ppm.
    * - C6
      - The dynamic flip-flop's hold time is longer than the static one's,
        and the first shift flip-flop is clocked by another driver than its
