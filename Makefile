@@ -22,9 +22,9 @@ lane: setup
 channel: setup
 	$(PYTHON) channel/make_channel.py --plot
 
-# block characterisation and the model's parameter file at one corner
+# characterisation, the logic trained on the model, jitter tolerance and estimates at one corner
 model: setup
-	$(PYTHON) model/characterise.py --corner $(CORNER) --wire $(WIRE) --dir build/model_$(CORNER)_w$(WIRE)
+	$(PYTHON) bench/model.py --corner $(CORNER) --wire $(WIRE) --dir build/model_$(CORNER)_w$(WIRE)
 
 # logic: module tests, then the bench around the model and the reset test
 logic-unit:
@@ -50,3 +50,10 @@ test: unit logic-unit signoff
 
 clean:
 	rm -rf build
+
+# loss, boost and timing budget, at ss unless CORNER is given
+BUDGET_CORNER = $(if $(filter file,$(origin CORNER)),ss,$(CORNER))
+
+.PHONY: budget
+budget: setup
+	$(PYTHON) budget/budget.py --corner $(BUDGET_CORNER) --wire $(WIRE) --dir build/budget_$(BUDGET_CORNER)_w$(WIRE)

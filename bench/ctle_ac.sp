@@ -87,5 +87,7 @@ meas ac low_hf find gc at=8e9
 meas ac low_dc find gc at=1e8
 let boost_low_db = db(low_hf/low_dc)
 print boost_low_db
+* analysis CPU seconds
+rusage time
 .endc
 .end

@@ -26,11 +26,11 @@ SETTLE_BITS = 16
 COMPARE_BITS = 254
 TAIL_BITS = 8
 DATA_START = 100e-12
-CTLE_CODES = (3, 3)
 TAIL_TIME = 0.7e-9
 EDGE_LAG_BITS = 2
 LANE_STEP = 1.5e-12
 FALLBACK_STEP = 1e-12
+CHANNEL = ROOT / "channel" / "channel_14db.sp"
 
 MISMATCH_NAMES = [
     "dv_c1p", "dv_c1n", "dv_c2p", "dv_c2n", "dv_gp", "dv_gn", "dv_ip", "dv_in",
@@ -220,8 +220,7 @@ def lane_instance(codes, mismatch, cal=0):
     return lines
 
 
-def deck(title, body, analysis, control):
-    channel = ROOT / "channel" / "channel_14db.sp"
+def deck(title, body, analysis, control, channel=CHANNEL):
     text = [title, ".include header.spice", ".include cells.spice",
             f".include {ROOT / 'spice' / 'lane.sp'}", f".include {channel}", ""]
     text += body + ["", ".options method=gear", analysis, ".control", *control, ".endc", ".end", ""]
@@ -287,15 +286,15 @@ OPTRAN = "optran 0 0 0 2p 2n 0"
 TOP_LEVEL = ("vdd", "vss", "drv", "xch.", "pad", "ctle1_", "ctle2_", "cal", "td0_", "td1_", "te0_", "te1_")
 
 
-def frontend_state(work, codes, mismatch):
+def frontend_state(work, codes, mismatch, channel=CHANNEL):
     """Operating point of the channel, supplies and front end, as starting values for the lane.
 
     Returns node voltages under the lane's names and the bump currents.
     """
     sent = measure.prbs7(8, seed=PRBS_SEED)
-    body = supply_network() + driver(sent, DATA_START) + ["xch drvp drvn padp padn channel"]
+    body = supply_network() + driver(sent, DATA_START) + [f"xch drvp drvn padp padn {channel_subckt(channel)}"]
     body += frontend(codes, mismatch)
-    text = deck("lane front-end operating point", body, "", ["op", "print all"])
+    text = deck("lane front-end operating point", body, "", ["op", "print all"], channel)
     values, _ = spicerun.run(text, work, "frontend_op")
     state, currents = {}, {}
     for name, value in values.items():
@@ -315,50 +314,49 @@ def frontend_state(work, codes, mismatch):
     return state, currents
 
 
-def fold_ui(delay):
-    """A time folded into one UI centred on zero."""
-    return ((delay + UI / 2) % UI) - UI / 2
+def channel_subckt(path):
+    """Name of the channel netlist's top subcircuit, the last one it defines."""
+    names = [line.split()[1] for line in Path(path).read_text().splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) >= 6]
+    if not names:
+        raise measure.MeasureError(f"{path}: no four-port channel subcircuit")
+    return names[-1]
 
 
-def pick_codes(sampling, frontend_delay, thresholds, residual, i_crossing=10e-12):
-    """Interpolator codes and trims from the characterisation.
+def trained_codes(found, trained):
+    """The transistor lane's codes from the logic trained on the model.
 
-    sampling holds, per slicer, the 64 sampling instants after the bench I
-    phase's mid-level crossing; thresholds holds each slicer's 64 trim
-    thresholds. The data code puts the worse of D0 and D1 nearest the eye
-    centre, the edge code lies half a UI later, and each trim moves its
-    threshold onto the front end's residual offset.
+    found is the characterisation, trained the model run's figures: both CTLE
+    codes, the four trims and the final data and edge interpolator codes.
     """
-    for slicer in SLICERS:
-        for table in (sampling.get(slicer), thresholds.get(slicer)):
-            values = np.asarray(table, dtype=float) if table is not None else np.array([])
-            if values.shape != (64,) or not np.all(np.isfinite(values)):
-                raise measure.MeasureError(f"characterisation table of {slicer} is missing or garbled")
-    if not np.isfinite(frontend_delay) or not np.isfinite(residual):
-        raise measure.MeasureError("front-end delay or residual offset is not finite")
-    centre = DATA_START + UI / 2 + frontend_delay
-    misses = np.max([np.abs(fold_ui(i_crossing + np.asarray(sampling[slicer]) - centre))
-                     for slicer in ("d0", "d1")], axis=0)
-    # codes half a period apart swap D0 and D1, so take the lower of a tie
-    data = int(np.flatnonzero(misses <= misses.min() + 1e-15)[0])
-    trims = {slicer: int(np.argmin(np.abs(np.asarray(thresholds[slicer]) - residual))) for slicer in SLICERS}
-    return data, (data + 16) % 64, float(misses[data]), trims
+    codes = {}
+    for name, top in (("ctle1", 3), ("ctle2", 3), ("code_d", 63), ("code_e", 63),
+                      *((f"trim_{slicer}", 63) for slicer in SLICERS)):
+        value = trained.get(name)
+        if value is None or not np.isfinite(value) or value != int(value) or not 0 <= value <= top:
+            raise measure.MeasureError(f"trained model gives no valid {name}: {value}")
+        codes[name] = int(value)
+    pair = (codes["ctle1"] << 2) | codes["ctle2"]
+    return {"ctle": (codes["ctle1"], codes["ctle2"]), "pair": pair, "data": codes["code_d"],
+            "edge": codes["code_e"], "trim": {slicer: codes[f"trim_{slicer}"] for slicer in SLICERS},
+            "frontend_delay": found["frontend"]["pairs"][pair]["delay"]}
 
 
-def run_lane(work, codes, mismatch, max_step=LANE_STEP):
+def run_lane(work, codes, mismatch, max_step=LANE_STEP, channel=CHANNEL):
     """The whole lane: driver, channel, supplies, aggressor, clocks and every block."""
     total = SETTLE_BITS + COMPARE_BITS + TAIL_BITS
     sent = measure.prbs7(total, seed=PRBS_SEED)
-    state, currents = frontend_state(work, codes, mismatch)
+    state, currents = frontend_state(work, codes, mismatch, channel)
     body = supply_network(currents) + clock_sources() + driver(sent, DATA_START)
-    body += ["xch drvp drvn padp padn channel"]
+    body += [f"xch drvp drvn padp padn {channel_subckt(channel)}"]
     body += ["* front end from its own operating point"]
     body += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
     body += ["* neighbouring lane on the shared ground",
              *smooth_source("b_agg", "0 vss", aggressor_points(DATA_START, total + 40), kind="I")]
     body += lane_instance(codes, mismatch)
     stop = DATA_START + total * UI + codes["frontend_delay"] + TAIL_TIME
-    vectors = (["v(xlane.sp)", "v(xlane.sn)", "v(xlane.clk_d)", "v(xlane.clk_db)", "v(c4)"]
+    vectors = (["v(xlane.sp)", "v(xlane.sn)", "v(xlane.a2p)", "v(xlane.a2n)", "v(xlane.clk_d)",
+                "v(xlane.clk_db)", "v(c4)", "v(vddc)"]
                + [f"v({line})" for line in LINES]
                + ["i(vs_vdda)", "i(vs_vddc)", "i(vs_vddd)"])
     control = [OPTRAN, "run", "rusage totiter", "rusage tranpoints",
@@ -366,7 +364,7 @@ def run_lane(work, codes, mismatch, max_step=LANE_STEP):
     # keep only what is read back, not every node at every point
     body += [".save " + " ".join(vectors)]
     text = deck("pigeon-latch lane, PRBS7 through the channel", body,
-                f".tran {max_step:.3g} {stop:.4e} 0 {max_step:.3g}", control)
+                f".tran {max_step:.3g} {stop:.4e} 0 {max_step:.3g}", control, channel)
     cpu, wall = child_cpu(), clock.time()
     try:
         _, log_text = spicerun.run(text, work, "lane")
@@ -378,7 +376,7 @@ def run_lane(work, codes, mismatch, max_step=LANE_STEP):
         log(f"lane transient stalled at a {max_step * 1e12:.2g} ps step, rerun at {FALLBACK_STEP * 1e12:.2g} ps")
         max_step = FALLBACK_STEP
         text = deck("pigeon-latch lane, PRBS7 through the channel", body,
-                    f".tran {max_step:.3g} {stop:.4e} 0 {max_step:.3g}", control)
+                    f".tran {max_step:.3g} {stop:.4e} 0 {max_step:.3g}", control, channel)
         _, log_text = spicerun.run(text, work, "lane")
     log(f"lane transient done in {clock.time() - wall:.0f} s, {child_cpu() - cpu:.0f} CPU s")
     table = read_table(work / "lane.dat", ["time"] + vectors, stop)
@@ -424,6 +422,10 @@ def evaluate(sent, table, codes, aperture_time, vdd):
     height, width, centre = measure.eye(time, diff, window, first, UI, delays)
     centres = first + np.arange(COMPARE_BITS) * UI + centre
 
+    # eye at the second CTLE's output, still linear
+    linear = table["v(xlane.a2p)"] - table["v(xlane.a2n)"]
+    ctle_height, ctle_width, _ = measure.eye(time, linear, window, first, UI, delays)
+
     # sampling instants of the data slicers
     stop = first + COMPARE_BITS * UI + centre
     offsets = {}
@@ -438,6 +440,9 @@ def evaluate(sent, table, codes, aperture_time, vdd):
     currents = [-table[f"i(vs_{domain})"] for domain in ("vdda", "vddc", "vddd")]
     energy = measure.energy_per_bit(time, currents, [vdd] * 3, start_energy,
                                     start_energy + COMPARE_BITS * UI, COMPARE_BITS)
+
+    # ripple on the clock supply at the blocks
+    ripple, ripple_hz = measure.ripple(time, table["v(vddc)"], start_energy, start_energy + COMPARE_BITS * UI)
     return {
         "errors": errors, "bits": bits, "latency_bits": latency,
         "data_first": 0 if order == ("d0", "d1") else 1,
@@ -445,24 +450,46 @@ def evaluate(sent, table, codes, aperture_time, vdd):
         "edge_lag_found": edge_best - latency,
         "eye_height_mv": height * 1e3, "eye_width_ui": width,
         "eye_centre_ps": centre * 1e12,
+        "ctle_eye_height_mv": ctle_height * 1e3, "ctle_eye_width_ui": ctle_width,
         "sampling_offset_ui": worst_offset,
         "sampling_offset_d0_ui": offsets["clk_d"], "sampling_offset_d1_ui": offsets["clk_db"],
         "energy_pj_bit": energy * 1e12,
+        "vddc_ripple_mv": ripple * 1e3, "vddc_ripple_ghz": ripple_hz * 1e-9,
     }
 
 
-def characterisation(work, mismatch, vdd):
-    """The model's block characterisation that sets the lane's codes."""
+def characterisation(work, mismatch, vdd, channel=CHANNEL, label="the lane bench's corner"):
+    """The model's block characterisation, and its parameter file written into the run folder."""
     sys.path.insert(0, str(ROOT / "model"))
     import characterise
 
-    found = characterise.characterise(work, mismatch, vdd)
-    frontend, slicers = found["frontend"], found["slicers"]
-    pair = frontend["pairs"][(CTLE_CODES[0] << 2) | CTLE_CODES[1]]
-    return {"sampling": found["sampling"], "frontend_delay": pair["delay"], "residual": pair["output"],
-            "common": frontend["common"], "i_crossing": characterise.I_CROSSING,
-            "thresholds": {slicer: slicers[slicer]["table"] for slicer in SLICERS},
-            "aperture": float(np.mean([slicers[slicer]["aperture"] for slicer in ("d0", "d1")]))}
+    found = characterise.characterise(work, mismatch, vdd, channel=channel)
+    slicers = found["slicers"]
+    params = work / characterise.PARAMS_NAME
+    params.write_text(characterise.params_text(label, found["frontend"], slicers, found["sampling"], found["supply"]))
+    found.update({"params": params, "common": found["frontend"]["common"], "i_crossing": characterise.I_CROSSING,
+                  "thresholds": {slicer: slicers[slicer]["table"] for slicer in SLICERS},
+                  "aperture": float(np.mean([slicers[slicer]["aperture"] for slicer in ("d0", "d1")]))})
+    return found
+
+
+def train_model(work, params):
+    """Build the model around the logic on the corner's parameters, and train it."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import run_model
+
+    try:
+        executable = run_model.build(work)
+        return run_model.train(executable, work, params)
+    except run_model.ModelError as error:
+        raise measure.MeasureError(f"model run failed: {error}") from error
+
+
+def error_pct(model, transistors):
+    """Model error against the transistors, in percent of the transistors' figure."""
+    if not np.isfinite(model) or not np.isfinite(transistors) or transistors <= 0:
+        raise measure.MeasureError(f"no model error for {model} against {transistors}")
+    return 100 * abs(model - transistors) / transistors
 
 
 def main():
@@ -471,48 +498,64 @@ def main():
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--wire", type=float)
     parser.add_argument("--dir", help="run folder when run outside signoff")
+    parser.add_argument("--channel", type=Path, default=CHANNEL, help="channel netlist")
     parser.add_argument("--max-step", type=float, default=LANE_STEP, help="lane transient's maximum step, s")
     args = parser.parse_args()
     started = clock.time()
+    channel = args.channel.resolve()
+    if not channel.is_file():
+        raise measure.MeasureError(f"no channel netlist {channel}")
 
     # run folder, header and cells
     work = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build" / "lane")
-    work = spicerun.prepare(work, args.corner, args.wire)
+    work = spicerun.prepare(work, args.corner, args.wire).resolve()
     header = (work / "header.spice").read_text()
     vdd = float([line for line in header.splitlines() if line.startswith(".param vdd=")][0].split("=")[1])
-    log(f"run folder {work}, vdd {vdd} V")
+    corner = f"corner {args.corner}, wire {args.wire or 1:g}" if args.corner else "the sign-off corner"
+    log(f"run folder {work}, vdd {vdd} V, channel {channel.name}")
 
     # mismatch draw
     mismatch = draw_mismatch()
     log(f"mismatch seed {MISMATCH_SEED}, {MISMATCH_SIGMA * 1e3:.0f} mV sigma on {len(mismatch)} devices")
 
-    # characterisation and codes
-    found = characterisation(work, mismatch, vdd)
-    data, edge, miss, trims = pick_codes(found["sampling"], found["frontend_delay"], found["thresholds"],
-                                         found["residual"], found["i_crossing"])
-    codes = {"ctle": CTLE_CODES, "data": data, "edge": edge, "trim": trims,
-             "frontend_delay": found["frontend_delay"]}
-    log(f"data code {data}, edge code {edge}, {miss * 1e12:.2f} ps from the eye centre, trims {trims}, "
-        f"{child_cpu():.0f} CPU s so far")
+    # characterisation
+    found = characterisation(work, mismatch, vdd, channel, f"{corner} by bench/lane.py")
+    char_cpu = child_cpu()
     print(f"char_seconds = {clock.time() - started:.1f}")
-    print(f"char_cpu_s = {child_cpu():.1f}")
+    print(f"char_cpu_s = {char_cpu:.1f}")
     for slicer in SLICERS:
         print(f"raw_offset_{slicer}_mv = {found['thresholds'][slicer][32] * 1e3:.3f}")
         print(f"trim_step_{slicer}_mv = {np.mean(np.diff(found['thresholds'][slicer][28:37])) * 1e3:.3f}")
-        print(f"trim_{slicer} = {trims[slicer]}")
     print(f"aperture_ps = {found['aperture'] * 1e12:.3f}")
-    print(f"frontend_delay_ps = {found['frontend_delay'] * 1e12:.2f}")
     print(f"slicer_common_mode_v = {found['common']:.4f}")
-    print(f"frontend_offset_mv = {found['residual'] * 1e3:.3f}")
-    print(f"code_data = {data}")
-    print(f"code_edge = {edge}")
-    print(f"code_miss_ps = {miss * 1e12:.3f}")
+
+    # codes from the logic trained on the model
+    trained = train_model(work, found["params"])
+    codes = trained_codes(found, trained)
+    log(f"logic on the model: CTLE {codes['ctle']}, data code {codes['data']}, edge code {codes['edge']}, "
+        f"trims {codes['trim']}, {child_cpu() - char_cpu:.0f} CPU s")
+    print(f"ctle1 = {codes['ctle'][0]}")
+    print(f"ctle2 = {codes['ctle'][1]}")
+    print(f"code_data = {codes['data']}")
+    print(f"code_edge = {codes['edge']}")
+    for slicer in SLICERS:
+        print(f"trim_{slicer} = {codes['trim'][slicer]}")
+    print(f"frontend_delay_ps = {codes['frontend_delay'] * 1e12:.2f}")
+    print(f"frontend_offset_mv = {found['frontend']['pairs'][codes['pair']]['output'] * 1e3:.3f}")
+    for name in ("ready_words", "lock_words", "eye_slicer_height_mv", "eye_slicer_width_ui",
+                 "eye_ctle_height_mv", "eye_ctle_width_ui"):
+        print(f"model_{name} = {trained[name]:.6g}")
+    print(f"model_cpu_s = {child_cpu() - char_cpu:.1f}")
     if not args.lane:
         return 0
 
     # whole lane
-    sent, table_lane, _, effort = run_lane(work, codes, mismatch, args.max_step)
+    sent, table_lane, _, effort = run_lane(work, codes, mismatch, args.max_step, channel)
     figures = evaluate(sent, table_lane, codes, found["aperture"], vdd)
+    figures["model_height_error_pct"] = error_pct(trained["eye_slicer_height_mv"], figures["eye_height_mv"])
+    figures["model_width_error_pct"] = error_pct(trained["eye_slicer_width_ui"], figures["eye_width_ui"])
+    figures["model_ctle_height_error_pct"] = error_pct(trained["eye_ctle_height_mv"], figures["ctle_eye_height_mv"])
+    figures["model_ctle_width_error_pct"] = error_pct(trained["eye_ctle_width_ui"], figures["ctle_eye_width_ui"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"lane_iterations = {effort['iterations']}")

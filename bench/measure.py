@@ -203,6 +203,29 @@ def energy_per_bit(time, currents, volts, start, stop, bits):
     return total / bits
 
 
+def ripple(time, value, start, stop, points=8192):
+    """Peak ripple and its strongest frequency over [start, stop].
+
+    The peak is half the span between the highest and lowest value. The
+    frequency is that of the largest bin of the spectrum of the evenly
+    resampled trace less its mean, DC excluded.
+    Returns (peak, frequency).
+    """
+    time, value = _check_trace(time, value)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("ripple window outside the trace")
+    grid = np.linspace(start, stop, points, endpoint=False)
+    samples = np.interp(grid, time, value)
+    inside = value[(time >= start) & (time <= stop)]
+    low, high = min(samples.min(), inside.min()), max(samples.max(), inside.max())
+    if high <= low:
+        raise MeasureError("ripple trace is flat")
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * np.hanning(points)))
+    spectrum[0] = 0.0
+    frequency = np.argmax(spectrum) / (stop - start)
+    return float((high - low) / 2), float(frequency)
+
+
 def edge_check(sent, edges, settle, compare, max_latency=None, latency=None):
     """Compare edge samples with the bits on either side where those are equal.
 

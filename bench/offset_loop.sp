@@ -152,5 +152,7 @@ print out_code0_mv out_code0_cal_mv out_code3_mv out_code3_cal_mv
 print cal_shift_mv
 print loop_corner_mhz loop_corner_code0_mhz loop_corner_code3_mhz loop_corner_cal_mhz
 print loop_gain_code0 loop_gain_code3 loop_gain_cal
+* analysis CPU seconds
+rusage time
 .endc
 .end

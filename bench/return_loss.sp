@@ -44,5 +44,7 @@ if rl_low > worst_db
   let worst_db = rl_low
 end
 print worst_db
+* analysis CPU seconds
+rusage time
 .endc
 .end

@@ -24,11 +24,12 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - The characterisation measures the delay from the bench I phase to
        each slicer's sampling instant per code with real loads, and the
        pulse delay from the driver to the slicer input per CTLE code pair.
-       The model uses both, and the lane bench picks its data code from
-       them.
-     - Row ``sampling_centre`` in the lane bench (every corner). The
-       comparison of the model's eye with the transistors' is pending
-       (``model_agree_height``, ``model_agree_width``).
+       The model uses both, the logic trains on the model, and the lane
+       bench runs the transistors on the codes that the logic found.
+     - Rows ``sampling_centre``, ``model_agree_height`` and
+       ``model_agree_width`` in the lane bench at every corner and wire
+       load. ``model_agree_width`` is pending: the first CTLE clips at code
+       0, which the linear model cannot follow (front-end failure notes).
    * - R2
      - An unregistered 6-bit code skews at a quadrant boundary, asks for a
        far code and puts a runt on ``clk_d`` that slips the divider.

@@ -26,7 +26,7 @@ CODES = 64
 PAIRS = 16
 SLICERS = lane.SLICERS
 I_CROSSING = 10e-12
-PARAMS_NAME = "rx_params.svh"
+PARAMS_NAME = "rx_params.txt"
 
 # driver and pulse
 DRIVER_SWING = 0.45
@@ -51,6 +51,15 @@ TRANSFER_SPAN = 0.3
 TRANSFER_POINTS = 121
 LIMIT_WIDTH = 10e-3
 LIMIT_SLOPE = 0.1
+# The chain sweep reaches 1.2 V of pad differential, far beyond any received swing,
+# because the highest pair at ss still has a tenth of its 0.64 DC gain at 0.8 V.
+CHAIN_SWEEP = 12e-3
+CHAIN_STEP = 50e-6
+CHAIN_PROBE = 2e-3
+CHAIN_SPAN = 1.5
+CHAIN_POINTS = 241
+CHAIN_OFFSET_MATCH = 1e-3
+CHAIN_DROOP = 0.1e-3
 
 # slicers
 TRIM_POINTS = (0, 16, 48, 63, 32)
@@ -328,22 +337,39 @@ def slicer_loads():
     return lines
 
 
-def channel_deck():
+def channel_subckt(channel):
+    """Name of a channel netlist's top subcircuit, the last one with four ports."""
+    path = Path(channel)
+    if not path.is_file():
+        raise measure.MeasureError(f"no board channel netlist {path}")
+    names = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        ports = [word for word in words[2:] if "=" not in word]
+        if len(words) > 1 and words[0].lower() == ".subckt" and len(ports) == 4:
+            names.append(words[1])
+    if not names:
+        raise measure.MeasureError(f"{path}: no four-port channel subcircuit")
+    return names[-1]
+
+
+def channel_deck(channel=CHANNEL, name="channel"):
     """The board channel alone, open and shorted at its far end, for its ABCD parameters."""
-    lines = ["board channel two-port", f".include {CHANNEL}", "",
+    subckt = channel_subckt(channel)
+    lines = ["board channel two-port", f".include {channel}", "",
              "* far end open", "vap sap 0 dc 0 ac 0.5", "van san 0 dc 0 ac 0.5 180",
              "vaip sap aip 0", "vain san ain 0",
-             "xcha aip ain aop aon channel", "rap aop 0 1e12", "ran aon 0 1e12", "",
+             f"xcha aip ain aop aon {subckt}", "rap aop 0 1e12", "ran aon 0 1e12", "",
              "* far end shorted", "vbp sbp 0 dc 0 ac 0.5", "vbn sbn 0 dc 0 ac 0.5 180",
              "vbip sbp bip 0", "vbin sbn bin 0",
-             "xchb bip bin bop bon channel", "vshort bop bon 0", "rbn bon 0 1e12", "",
+             f"xchb bip bin bop bon {subckt}", "vshort bop bon 0", "rbn bon 0 1e12", "",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"ac lin {FREQ_POINTS} {FREQ_STEP:g} {FREQ_STEP * FREQ_POINTS:g}",
              "let a_re = real(1/(v(aop)-v(aon)))", "let a_im = imag(1/(v(aop)-v(aon)))",
              "let c_re = real(i(vaip)/(v(aop)-v(aon)))", "let c_im = imag(i(vaip)/(v(aop)-v(aon)))",
              "let b_re = real(1/i(vshort))", "let b_im = imag(1/i(vshort))",
              "let d_re = real(i(vbip)/i(vshort))", "let d_im = imag(i(vbip)/i(vshort))",
-             "wrdata channel.dat a_re a_im b_re b_im c_re c_im d_re d_im",
+             f"wrdata {name}.dat a_re a_im b_re b_im c_re c_im d_re d_im",
              ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -419,7 +445,14 @@ def frontend_pair_control(pair, vdd):
               "let slicer_re = real(v(sp)-v(sn))", "let slicer_im = imag(v(sp)-v(sn))",
               f"wrdata pulse_{tag}.dat pad_re pad_im load_re load_im ctle_re ctle_im slicer_re slicer_im",
               f"noise v(sp,sn) vdrvp {NOISE_SWEEP}", "setplot previous",
-              f"wrdata noise_{tag}.dat onoise_spectrum", "alter rhold = 1e12"]
+              f"wrdata noise_{tag}.dat onoise_spectrum"]
+
+    # sweep the CTLE chain with the loop held
+    # The gain stage's input-side pair draws the loop's correction through the second
+    # CTLE's loads, so the chain is swept with the integrator held at its settled value.
+    lines += [f"dc ipad {-CHAIN_SWEEP:g} {CHAIN_SWEEP:g} {CHAIN_STEP:g}",
+              "let chain_x = v(padp)-v(padn)", "let chain_y = v(a2p)-v(a2n)",
+              f"wrdata chain_{tag}.dat chain_x chain_y", "alter rhold = 1e12"]
     return lines
 
 
@@ -939,6 +972,55 @@ def transfer_table(path, centre, span=TRANSFER_SPAN, points=TRANSFER_POINTS):
     return grid, values, gain
 
 
+def chain_table(path, offset, span=CHAIN_SPAN, points=CHAIN_POINTS):
+    """Static compression of the CTLE chain on a uniform grid of its linear output level.
+
+    The sweep gives the CTLE output F over the pad differential p. A linear level x
+    maps to F(x / G0) - F(0), where G0 is the slope of F at zero, taken from a quartic
+    through the five samples nearest zero. F(0) must match the settled CTLE output
+    offset, and the chain must have limited at both ends of the sweep, because the
+    table holds the sweep's end values beyond them.
+    Returns the grid, the compressed level and G0.
+    """
+    table = read_columns(path, ["chain_x", "chain_y"])
+    order = np.argsort(table["chain_x"])
+    pad, output = table["chain_x"][order], table["chain_y"][order]
+    if pad.size < 16 or np.any(np.diff(pad) <= 0):
+        raise measure.MeasureError(f"{path}: pad differential does not move monotonically in the sweep")
+    if pad[0] > -CHAIN_PROBE or pad[-1] < CHAIN_PROBE:
+        raise measure.MeasureError(f"{path}: chain sweep does not reach both sides of zero")
+
+    # Past the supply the fully limited output droops by a few microvolts, so only a
+    # fall beyond CHAIN_DROOP counts.
+    if np.any(np.diff(output) < -CHAIN_DROOP):
+        raise measure.MeasureError(f"{path}: CTLE output does not rise with the pad differential")
+
+    # slope and level at zero
+    near = np.sort(np.argsort(np.abs(pad))[:5])
+    gain = float(np.polyder(np.polyfit(pad[near], output[near], 4))[-1])
+    if not gain > 0:
+        raise measure.MeasureError(f"{path}: CTLE chain gain {gain:.3g} is not positive")
+    centre = float(np.interp(0.0, pad, output))
+    if abs(centre - offset) > CHAIN_OFFSET_MATCH:
+        raise measure.MeasureError(f"{path}: CTLE output {centre * 1e3:.2f} mV at zero input differs from the "
+                                   f"settled {offset * 1e3:.2f} mV")
+
+    # the chain must have limited at both ends
+    width = max(LIMIT_WIDTH, 4 * (pad[1] - pad[0]))
+    ends = np.interp([pad[0], pad[0] + width, pad[-1] - width, pad[-1]], pad, output)
+    slopes = np.array([ends[1] - ends[0], ends[3] - ends[2]]) / width
+    if np.any(slopes > LIMIT_SLOPE * gain):
+        raise measure.MeasureError(f"{path}: CTLE chain has not limited at the ends of its sweep "
+                                   f"(end gains {slopes[0]:.3f} and {slopes[1]:.3f} against {gain:.3f})")
+    grid = np.linspace(-span, span, points)
+    return grid, np.interp(grid / gain, pad, output) - centre, gain
+
+
+def compress(level, grid, table):
+    """The CTLE chain's compressed output for a linear level, held at the table's ends."""
+    return np.interp(level, grid, table)
+
+
 def cubic_trim(dac_difference, thresholds):
     """Threshold at every code from a cubic fit over the searched codes, and the fit's worst residual."""
     codes = np.array(sorted(thresholds))
@@ -980,29 +1062,48 @@ def frontend_figures(work, values, channel):
     figures["output_cal"] = printed(values, "ref_c1_y")
     figures["common"] = printed(values, f"{reference}_cm")
 
-    # build the pulses and noise of each pair
-    time = None
+    # settle each pair, integrate its noise and tabulate its chain compression
     for pair in range(PAIRS):
         tag = f"p{pair:02d}"
-        freq, responses = frontend_responses(channel, work / f"pulse_{tag}.dat")
+        noise = read_columns(work / f"noise_{tag}.dat", ["frequency", "onoise_spectrum"])
+        offset = printed(values, f"{tag}_x")
+        chain_grid, chain, chain_gain = chain_table(work / f"chain_{tag}.dat", offset)
+        figures["pairs"].append({
+            "vo": printed(values, f"{tag}_vo"), "ctle_offset": offset,
+            "output": printed(values, f"{tag}_y"), "residual": input_referred(printed(values, f"{tag}_y")),
+            "noise": integrated_noise(noise["frequency"], noise["onoise_spectrum"]) / gain,
+            "chain": chain, "chain_gain": chain_gain})
+        figures["chain_grid"] = chain_grid
+    add_pulses(work, figures, channel)
+    return figures
+
+
+def add_pulses(work, frontend, channel):
+    """Pulses, delays and span of every CTLE pair through one board channel.
+
+    The front end's pad load and transfers come from the AC tables that its
+    run left in work, so only the channel's own run changes them.
+    """
+    grid, transfer, gain = frontend["grid"], frontend["transfer"], frontend["gain"]
+    if len(frontend["pairs"]) != PAIRS:
+        raise measure.MeasureError(f"the front end holds {len(frontend['pairs'])} CTLE pairs, not {PAIRS}")
+    time = None
+    for pair, entry in enumerate(frontend["pairs"]):
+        freq, responses = frontend_responses(channel, work / f"pulse_p{pair:02d}.dat")
         time, ctle = pulse_from_spectrum(freq, responses["ctle"])
         _, slicer = pulse_from_spectrum(freq, responses["slicer"])
-        noise = read_columns(work / f"noise_{tag}.dat", ["frequency", "onoise_spectrum"])
-        residual = input_referred(printed(values, f"{tag}_y"))
-        delay, found_at = lone_pulse_delay(time, slicer / gain,
-                                           lambda wave, r=residual: np.interp(wave + r, grid, transfer))
+
+        # time the lone one through the chain's compression and the gain stage
+        def limited(wave, residual=entry["residual"], chain=entry["chain"]):
+            return np.interp(compress(wave, frontend["chain_grid"], chain) + residual, grid, transfer)
+
+        delay, found_at = lone_pulse_delay(time, slicer / gain, limited)
         if found_at != "crossings":
             log(f"CTLE pair {pair}: no lone one reaches the gain stage's transfer, delay taken at its peak")
-        figures["pairs"].append({
-            "ctle": ctle, "gain": slicer / gain, "vo": printed(values, f"{tag}_vo"),
-            "ctle_offset": printed(values, f"{tag}_x"), "output": printed(values, f"{tag}_y"),
-            "residual": residual,
-            "noise": integrated_noise(noise["frequency"], noise["onoise_spectrum"]) / gain,
-            "delay": delay, "delay_at_peak": found_at == "peak"})
-    figures["time"] = time
-    first, last = pulse_span([entry[key] for entry in figures["pairs"] for key in ("ctle", "gain")])
-    figures["span"] = (first, last)
-    return figures
+        entry.update(ctle=ctle, gain=slicer / gain, delay=delay, delay_at_peak=found_at == "peak")
+    frontend["time"] = time
+    frontend["span"] = pulse_span([entry[key] for entry in frontend["pairs"] for key in ("ctle", "gain")])
+    return frontend
 
 
 # data eye
@@ -1041,12 +1142,13 @@ def longest_run(flags):
 
 
 def slicer_eye(time, pulse, grid, transfer, residual, threshold, noise, sigmas=EYE_SIGMAS, step=EYE_STEP,
-               ui=UI):
+               ui=UI, chain=None):
     """Longest run of ages of the decided bit at which a slicer decides every bit of a PRBS7 period.
 
-    The run is returned as its first and last age. The slicer input is the gain stage's transfer of the pair's residual plus the linear
-    sum of the pulse, taken positive for a one and negative for a zero, over one period
-    of 127 bits repeated. A decision counts when it clears the threshold by sigmas times
+    The run is returned as its first and last age. The slicer input is the gain stage's
+    transfer of the pair's residual plus the linear sum of the pulse, taken positive for
+    a one and negative for a zero, over one period of 127 bits repeated. chain, when
+    given as a grid and a table, compresses the sum as the CTLE chain does. A decision counts when it clears the threshold by sigmas times
     the noise. The ages are scanned over one UI either side of the pulse's peak; None
     means that no age passes.
     """
@@ -1075,6 +1177,8 @@ def slicer_eye(time, pulse, grid, transfer, residual, threshold, noise, sigmas=E
     for before in range(first, last + 1):
         reach = np.interp(ages + before * ui, time, pulse, left=0.0, right=0.0)
         level += np.roll(bits, before)[:, None] * reach[None, :]
+    if chain is not None:
+        level = compress(level, *chain)
     output = np.interp(level + residual, grid, transfer)
 
     # worst margin at each age
@@ -1090,7 +1194,7 @@ def slicer_eye(time, pulse, grid, transfer, residual, threshold, noise, sigmas=E
 
 
 def eye_width_codes(time, pulse, grid, transfer, residual, cal_residual, thresholds, noise, delays,
-                    sigmas=EYE_SIGMAS, step=EYE_STEP, ui=UI):
+                    sigmas=EYE_SIGMAS, step=EYE_STEP, ui=UI, chain=None):
     """Horizontal opening of the data slicers D0 and D1 at one CTLE pair, in data interpolator codes.
 
     Each slicer's threshold is that of its trim code nearest the slicer input with cal
@@ -1119,7 +1223,7 @@ def eye_width_codes(time, pulse, grid, transfer, residual, cal_residual, thresho
     eyes = []
     for table in thresholds:
         threshold = table[np.argmin(np.abs(table - settled_cal))]
-        eye = slicer_eye(time, pulse, grid, transfer, residual, threshold, noise, sigmas, step, ui)
+        eye = slicer_eye(time, pulse, grid, transfer, residual, threshold, noise, sigmas, step, ui, chain)
         if eye is None:
             return 0.0
         eyes.append(eye)
@@ -1135,75 +1239,106 @@ def eye_width_codes(time, pulse, grid, transfer, residual, cal_residual, thresho
 
 
 # parameter file
-def sv_real(values, digits=6):
-    return ", ".join(f"{value:.{digits}g}" for value in values)
+# The pulses go into the file every other point, 2 ps apart, to 1 uV, which is
+# the model's own resolution; a 1 ps grid at six digits made the typical
+# corner's committed file 0.7 MB.
+PULSE_STRIDE = 2
 
 
-def sv_rows(rows, indent="    "):
-    return ",\n".join(f"{indent}'{{{sv_real(row)}}}" for row in rows)
+def text_values(values, digits=6):
+    return " ".join(f"{value:.{digits}g}" for value in values)
+
+
+def microvolt_values(values):
+    """Values in mV to 1 uV, without trailing zeros."""
+    text = []
+    for value in values:
+        field = f"{value:.3f}".rstrip("0").rstrip(".")
+        text.append("0" if field in ("", "-0") else field)
+    return " ".join(text)
 
 
 def params_text(label, frontend, slicers, sampling, supply):
-    """The model's parameter package; every voltage in mV and every time in ps."""
+    """The model's parameter file; every voltage in mV and every time in ps.
+
+    A scalar is one line of its name and value. An array is a line of its name
+    and dimensions, then its values with one line per row. The model reads the
+    names in this order and refuses any other.
+    """
     first, last = frontend["span"]
-    pulse_ctle = [entry["ctle"][first:last] * 1e3 for entry in frontend["pairs"]]
-    pulse_gain = [entry["gain"][first:last] * 1e3 for entry in frontend["pairs"]]
     pairs = frontend["pairs"]
-    lines = [f"// Generated by model/characterise.py at {label}",
-             "`timescale 1ps/1fs",
-             "",
-             "package rx_params;",
-             "",
-             "  // front end: pulse of one driver bit that starts at time zero",
-             f"  localparam int PULSE_POINTS = {last - first};",
-             f"  localparam real PULSE_STEP_PS = {PULSE_STEP * 1e12:g};",
-             f"  localparam real PULSE_START_PS = {frontend['time'][first] * 1e12:.6g};",
-             "  real pulse_ctle [0:15][0:PULSE_POINTS-1] = '{",
-             sv_rows(pulse_ctle) + "};",
-             "  real pulse_gain [0:15][0:PULSE_POINTS-1] = '{",
-             sv_rows(pulse_gain) + "};",
-             f"  real ctle_offset [0:15] = '{{{sv_real([entry['ctle_offset'] * 1e3 for entry in pairs])}}};",
-             f"  real frontend_noise [0:15] = '{{{sv_real([entry['noise'] * 1e3 for entry in pairs])}}};",
-             f"  real frontend_delay [0:15] = '{{{sv_real([entry['delay'] * 1e12 for entry in pairs])}}};",
-             "",
-             "  // gain stage and offset loop",
-             f"  localparam int TRANSFER_POINTS = {TRANSFER_POINTS};",
-             f"  localparam real TRANSFER_SPAN_MV = {frontend['transfer_span'] * 1e3:g};",
-             f"  real transfer [0:TRANSFER_POINTS-1] = '{{{sv_real(frontend['transfer'] * 1e3)}}};",
-             f"  localparam real GAIN_SMALL_SIGNAL = {frontend['gain']:.6g};",
-             f"  real loop_settled [0:15] = '{{{sv_real([entry['vo'] * 1e3 for entry in pairs])}}};",
-             f"  real loop_residual [0:15] = '{{{sv_real([entry['residual'] * 1e3 for entry in pairs])}}};",
-             f"  localparam real LOOP_SETTLED_CAL = {frontend['vo_cal'] * 1e3:.6g};",
-             f"  localparam real LOOP_RESIDUAL_CAL = {frontend['residual_cal'] * 1e3:.6g};",
-             f"  localparam real LOOP_SENSE = {frontend['sense']:.6g};",
-             f"  localparam real LOOP_SENSE_CAL = {frontend['sense_cal']:.6g};",
-             f"  localparam real LOOP_TAU_PS = {frontend['tau'] * 1e12:.6g};",
-             f"  localparam real LOOP_TAU_CAL_PS = {frontend['tau_cal'] * 1e12:.6g};",
-             "",
-             "  // slicers D0, D1, E0, E1: threshold per trim code and noise",
-             "  real threshold [0:3][0:63] = '{",
-             sv_rows([slicers[s]["table"] * 1e3 for s in SLICERS]) + "};",
-             f"  localparam real SLICER_NOISE_MV = {slicers['noise'] * 1e3:.6g};",
-             "",
-             "  // interpolators: bench I phase to each slicer's sampling instant per code",
-             "  real sampling_delay [0:3][0:63] = '{",
-             sv_rows([sampling[s] * 1e12 for s in SLICERS]) + "};",
-             f"  localparam real SUPPLY_PS_PER_MV = {supply * 1e12:.6g};",
-             "",
-             "  // data slicers' horizontal opening per CTLE pair, in data interpolator codes",
-             f"  localparam real EYE_SIGMAS = {EYE_SIGMAS:g};",
-             f"  real eye_width_codes [0:15] = '{{{sv_real([entry['eye_codes'] for entry in pairs])}}};",
-             "",
-             "endpackage", ""]
-    return "\n".join(lines)
+
+    def scalar(name, value):
+        return f"{name} {value:.6g}"
+
+    def vector(name, values):
+        return [f"{name} {len(values)}", text_values(values)]
+
+    def table(name, rows, write=text_values):
+        return [f"{name} {len(rows)} {len(rows[0])}"] + [write(row) for row in rows]
+
+    lines = [f"# Generated by model/characterise.py at {label}"]
+
+    # front end, pulses from time zero
+    kept = slice(first, last, PULSE_STRIDE)
+    lines += [f"PULSE_POINTS {len(range(first, last, PULSE_STRIDE))}",
+              scalar("PULSE_STEP_PS", PULSE_STRIDE * PULSE_STEP * 1e12),
+              scalar("PULSE_START_PS", frontend["time"][first] * 1e12)]
+    lines += table("pulse_ctle", [entry["ctle"][kept] * 1e3 for entry in pairs], microvolt_values)
+    lines += table("pulse_gain", [entry["gain"][kept] * 1e3 for entry in pairs], microvolt_values)
+    lines += vector("ctle_offset", [entry["ctle_offset"] * 1e3 for entry in pairs])
+    lines += vector("frontend_noise", [entry["noise"] * 1e3 for entry in pairs])
+    lines += vector("frontend_delay", [entry["delay"] * 1e12 for entry in pairs])
+    lines += [f"CHAIN_POINTS {len(frontend['chain_grid'])}",
+              scalar("CHAIN_SPAN_MV", frontend["chain_grid"][-1] * 1e3)]
+    lines += table("chain", [entry["chain"] * 1e3 for entry in pairs])
+
+    # gain stage and offset loop
+    lines += [f"TRANSFER_POINTS {len(frontend['transfer'])}",
+              scalar("TRANSFER_SPAN_MV", frontend["transfer_span"] * 1e3)]
+    lines += vector("transfer", frontend["transfer"] * 1e3)
+    lines += [scalar("GAIN_SMALL_SIGNAL", frontend["gain"])]
+    lines += vector("loop_settled", [entry["vo"] * 1e3 for entry in pairs])
+    lines += vector("loop_residual", [entry["residual"] * 1e3 for entry in pairs])
+    lines += [scalar("LOOP_SETTLED_CAL", frontend["vo_cal"] * 1e3),
+              scalar("LOOP_RESIDUAL_CAL", frontend["residual_cal"] * 1e3),
+              scalar("LOOP_SENSE", frontend["sense"]),
+              scalar("LOOP_SENSE_CAL", frontend["sense_cal"]),
+              scalar("LOOP_TAU_PS", frontend["tau"] * 1e12),
+              scalar("LOOP_TAU_CAL_PS", frontend["tau_cal"] * 1e12)]
+
+    # slicer thresholds per trim code
+    lines += table("threshold", [slicers[s]["table"] * 1e3 for s in SLICERS])
+    lines += [scalar("SLICER_NOISE_MV", slicers["noise"] * 1e3)]
+
+    # sampling instants per code
+    lines += table("sampling_delay", [sampling[s] * 1e12 for s in SLICERS])
+    lines += [scalar("SUPPLY_PS_PER_MV", supply * 1e12)]
+
+    # data eye widths in codes
+    lines += [scalar("EYE_SIGMAS", EYE_SIGMAS)]
+    lines += vector("eye_width_codes", [entry["eye_codes"] for entry in pairs])
+    return "\n".join(lines + ["end", ""])
 
 
 # runs
-def run_frontend(work, mismatch, vdd):
-    spicerun.run(channel_deck(), work, "channel")
-    channel = channel_abcd(work / "channel.dat")
+def channel_file(channel):
+    """Absolute path of a board channel netlist, which must exist."""
+    path = Path(channel).resolve()
+    if not path.is_file():
+        raise measure.MeasureError(f"no board channel netlist {path}")
+    return path
+
+
+def run_channel(work, channel, name="channel"):
+    spicerun.run(channel_deck(channel_file(channel), name), work, name)
+    return channel_abcd(work / f"{name}.dat")
+
+
+def run_frontend(work, mismatch, vdd, channel=CHANNEL):
+    abcd = run_channel(work, channel)
     values, _ = spicerun.run(frontend_deck(mismatch, vdd), work, "frontend")
-    return frontend_figures(work, values, channel)
+    return frontend_figures(work, values, abcd)
 
 
 def run_slicers(work, mismatch, vdd, common):
@@ -1243,16 +1378,19 @@ def run_supply(work, mismatch, vdd, bias):
     return lane.read_table(work / "data_supply.dat", ["time", "v(clk)", "v(clkb)"], stop)
 
 
-def characterise(work, mismatch, vdd, jobs=1):
+def characterise(work, mismatch, vdd, jobs=1, channel=CHANNEL):
     """Every block simulation of one corner, with up to jobs ngspice runs at once.
 
-    Returns the front end (with each CTLE pair's data eye in data interpolator
-    codes), the slicers, each slicer's 64 sampling instants after the bench I
-    phase's mid-level crossing (its clock edge plus its aperture) and the supply
-    sensitivity of the code-0 delay in s/mV.
+    Returns the front end through the board channel netlist `channel` (with
+    each CTLE pair's data eye in data interpolator codes), the slicers, each
+    slicer's 64 sampling instants after the bench I phase's mid-level crossing
+    (its clock edge plus its aperture) and the supply sensitivity of the code-0
+    delay in s/mV.
     """
+    channel = channel_file(channel)
+
     def front_and_slicers():
-        frontend = run_frontend(work, mismatch, vdd)
+        frontend = run_frontend(work, mismatch, vdd, channel)
         log(f"front end done, slicer inputs at {frontend['common']:.3f} V, {child_cpu():.0f} CPU s so far")
         slicers = run_slicers(work, mismatch, vdd, frontend["common"])
         log(f"slicers done, {child_cpu():.0f} CPU s so far")
@@ -1288,23 +1426,54 @@ def characterise(work, mismatch, vdd, jobs=1):
     sampling = {slicer: edges[slicer] + slicers[slicer]["aperture"] for slicer in SLICERS}
     supply = supply_delay(results["supply"], results["data"], vdd) / (SUPPLY_STEP * 1e3)
 
-    # open the data eye of each pair
+    open_eyes(frontend, slicers, sampling)
+    log(f"data eyes done, {child_cpu():.0f} CPU s so far")
+    return {"frontend": frontend, "slicers": slicers, "sampling": sampling, "supply": supply, "channel": channel}
+
+
+def open_eyes(frontend, slicers, sampling):
+    """Data eye of each CTLE pair in data interpolator codes."""
     first, last = frontend["span"]
     for entry in frontend["pairs"]:
         entry["eye_codes"] = eye_width_codes(
             frontend["time"][first:last], entry["gain"][first:last], frontend["grid"], frontend["transfer"],
             entry["residual"], frontend["residual_cal"], [slicers["d0"]["table"], slicers["d1"]["table"]],
-            slicer_sigma(slicers["noise"], frontend["gain"], entry["noise"]), [sampling["d0"], sampling["d1"]])
-    log(f"data eyes done, {child_cpu():.0f} CPU s so far")
-    return {"frontend": frontend, "slicers": slicers, "sampling": sampling, "supply": supply}
+            slicer_sigma(slicers["noise"], frontend["gain"], entry["noise"]), [sampling["d0"], sampling["d1"]],
+            chain=(frontend["chain_grid"], entry["chain"]))
+    return frontend
 
 
-def corner_label(work, corner, wire):
+def second_channel(work, found, channel):
+    """The characterised front end composed with another board channel.
+
+    Only that channel's AC run is made; the pad load and the front end's
+    transfers come from the tables that the characterisation left in work.
+    Returns a front end like the characterisation's, which is left unchanged.
+    """
+    channel = channel_file(channel)
+    frontend = dict(found["frontend"])
+    frontend["pairs"] = [dict(entry) for entry in found["frontend"]["pairs"]]
+    abcd = run_channel(work, channel, f"second_{channel.stem}")
+    add_pulses(work, frontend, abcd)
+    return open_eyes(frontend, found["slicers"], found["sampling"])
+
+
+def second_channel_params(work, found, channel, label):
+    """Parameter text of the characterised blocks on another board channel."""
+    frontend = second_channel(work, found, channel)
+    return params_text(label, frontend, found["slicers"], found["sampling"], found["supply"])
+
+
+def corner_label(work, corner, wire, channel=None):
     header = (work / "header.spice").read_text()
     first = header.splitlines()[0].lstrip("* ").strip() if header else ""
     if corner:
-        return f"corner {corner}, wire {wire if wire is not None else 1:g}"
-    return f"the sign-off corner ({first or 'unnamed'})"
+        label = f"corner {corner}, wire {wire if wire is not None else 1:g}"
+    else:
+        label = f"the sign-off corner ({first or 'unnamed'})"
+    if channel is not None and Path(channel).resolve() != CHANNEL:
+        label += f", board channel {Path(channel).name}"
+    return label
 
 
 def main():
@@ -1313,6 +1482,7 @@ def main():
     parser.add_argument("--wire", type=float)
     parser.add_argument("--dir", help="run folder when run outside signoff")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    parser.add_argument("--channel", default=str(CHANNEL), help="board channel netlist")
     args = parser.parse_args()
     started = clock.time()
 
@@ -1323,12 +1493,12 @@ def main():
     vdd = float([line for line in header.splitlines() if line.startswith(".param vdd=")][0].split("=")[1])
     mismatch = lane.draw_mismatch()
     log(f"run folder {work}, vdd {vdd} V, mismatch seed {lane.MISMATCH_SEED} at "
-        f"{lane.MISMATCH_SIGMA * 1e3:.0f} mV sigma")
-    found = characterise(work, mismatch, vdd, args.jobs)
+        f"{lane.MISMATCH_SIGMA * 1e3:.0f} mV sigma, board channel {args.channel}")
+    found = characterise(work, mismatch, vdd, args.jobs, args.channel)
     frontend, slicers, sampling = found["frontend"], found["slicers"], found["sampling"]
 
     # write the parameter file
-    label = corner_label(work, args.corner, args.wire)
+    label = corner_label(work, args.corner, args.wire, args.channel)
     (work / PARAMS_NAME).write_text(params_text(label, frontend, slicers, sampling, found["supply"]))
     log(f"parameters in {work / PARAMS_NAME}")
 
@@ -1344,6 +1514,9 @@ def main():
         figures[f"gain_output_offset_mv_{tag}"] = entry["output"] * 1e3
         figures[f"residual_offset_mv_{tag}"] = entry["residual"] * 1e3
         figures[f"eye_width_codes_{tag}"] = entry["eye_codes"]
+        figures[f"chain_gain_{tag}"] = entry["chain_gain"]
+        figures[f"chain_low_mv_{tag}"] = entry["chain"][0] * 1e3
+        figures[f"chain_high_mv_{tag}"] = entry["chain"][-1] * 1e3
     figures["frontend_delay_at_peak_pairs"] = sum(entry["delay_at_peak"] for entry in frontend["pairs"])
     figures["pulse_span_ps"] = (frontend["span"][1] - frontend["span"][0]) * PULSE_STEP * 1e12
     figures["gain_small_signal"] = frontend["gain"]

@@ -2,7 +2,8 @@
 `timescale 1ps/1fs
 
 module data_source #(
-  parameter real START_PS = -3000.0              // launch of bit 0, early enough to fill every span
+  // Bits launch at 100 ps + n UI as in the lane bench, so that codes found here suit its clocks.
+  parameter real START_PS = -2962.5              // launch of bit 0, early enough to fill every span
 ) (
   input  logic [6:0] prbs_start,                 // PRBS7 start state, not zero
   input  real        ppm,                        // bit rate is 16 Gb/s times (1 + ppm/1e6)

@@ -75,7 +75,7 @@ module gain_stage
     return segment_cal[t >= segment_start[1] ? 1 : 0];
   endfunction
 
-  // slicer input for a linear sum x at the stage input (mV)
+  // slicer input for a compressed sum x at the stage input (mV)
   // The offset is the settled residual plus the loop's distance from settling.
   // With cal asserted the stage's input is shorted, so only the offset remains.
   function real output_at(input real x, input real t);

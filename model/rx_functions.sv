@@ -19,6 +19,22 @@ package rx_functions;
     return pulse_gain[pair][index] + fraction * (pulse_gain[pair][index + 1] - pulse_gain[pair][index]);
   endfunction
 
+  // CTLE chain output deviation for a linear level (mV), held at the table's ends
+  // Both linear sums are compressed by the same table, the CTLE output's and the gain
+  // stage's input-referred one. The latter also carries the stage's own bandwidth,
+  // which in the circuit follows the limit, but compressing it keeps the slicer path
+  // consistent with the CTLE output that the eye reports.
+  function real chain_output(input logic [3:0] pair, input real level_mv);
+    real position, fraction;
+    int index;
+    position = (level_mv + CHAIN_SPAN_MV) / (2.0 * CHAIN_SPAN_MV) * (CHAIN_POINTS - 1);
+    if (position <= 0.0) return chain[pair][0];
+    if (position >= CHAIN_POINTS - 1) return chain[pair][CHAIN_POINTS - 1];
+    index = int'($floor(position));
+    fraction = position - index;
+    return chain[pair][index] + fraction * (chain[pair][index + 1] - chain[pair][index]);
+  endfunction
+
   // gain stage output for an input deviation from its settled point, limited at the ends
   function real gain_transfer(input real input_mv);
     real position, fraction;

@@ -47,6 +47,7 @@ module rx_model
   real  ripple_hz = RIPPLE_HZ;
   real  offset_mv [0:3] = '{OFFSET_D0_MV, OFFSET_D1_MV, OFFSET_E0_MV, OFFSET_E1_MV};
   bit   d1_first = D1_FIRST;
+  int   trim_held [0:3] = '{-1, -1, -1, -1};      // code held at the slicer, or -1 to follow the logic
   real  sj_phase, ripple_phase;
 
   // logic outputs
@@ -99,6 +100,10 @@ module rx_model
     if ($value$plusargs("offset_e0=%f", level)) offset_mv[2] = level;
     if ($value$plusargs("offset_e1=%f", level)) offset_mv[3] = level;
     if ($value$plusargs("d1_first=%d", number)) d1_first = number != 0;
+    if ($value$plusargs("trim_d0=%d", number)) trim_held[0] = number;
+    if ($value$plusargs("trim_d1=%d", number)) trim_held[1] = number;
+    if ($value$plusargs("trim_e0=%d", number)) trim_held[2] = number;
+    if ($value$plusargs("trim_e1=%d", number)) trim_held[3] = number;
     sj_phase = 6.283185307179586 * rx_random::uniform(rx_random::stream(seed, 1));
     ripple_phase = 6.283185307179586 * rx_random::uniform(rx_random::stream(seed, 2));
 
@@ -122,6 +127,20 @@ module rx_model
     if (offset_mv[0] != 0.0 || offset_mv[1] != 0.0 || offset_mv[2] != 0.0 || offset_mv[3] != 0.0)
       $display("rx_model: extra slicer offsets %0.1f %0.1f %0.1f %0.1f mV (D0 D1 E0 E1)",
                offset_mv[0], offset_mv[1], offset_mv[2], offset_mv[3]);
+
+    // trims held in place of the logic's
+    // The logic has no trim register, so a run that starts from trained trims
+    // holds them here and the logic's own calibration does not reach the slicers.
+    for (int s = 0; s < 4; s++)
+      if (trim_held[s] > 63)
+        $fatal(1, "rx_model: held trim %0d of slicer %0d is beyond 0..63", trim_held[s], s);
+      else if (trim_held[s] >= 0) begin
+        trim_old[s] = 6'(trim_held[s]);
+        trim_new[s] = 6'(trim_held[s]);
+      end
+    if (trim_held[0] >= 0 || trim_held[1] >= 0 || trim_held[2] >= 0 || trim_held[3] >= 0)
+      $display("rx_model: trims held at %0d %0d %0d %0d (D0 D1 E0 E1, -1 follows the logic)",
+               trim_held[0], trim_held[1], trim_held[2], trim_held[3]);
 
     // first values in force
     lines_d_old = lines_of(START_CODE - 6'd16);
@@ -176,7 +195,7 @@ module rx_model
   end
 
   task take_trim(input int slicer, input logic [5:0] trim);
-    if (!$isunknown(trim) && trim != trim_new[slicer]) begin
+    if (trim_held[slicer] < 0 && !$isunknown(trim) && trim != trim_new[slicer]) begin
       trim_old[slicer] = trim_new[slicer];
       trim_new[slicer] = trim;
       trim_change_ps[slicer] = c4_rise_ps;
@@ -217,8 +236,8 @@ module rx_model
 
   demux u_demux (.d1_first, .t_rise(t_d0), .n_rise(n_d0), .c4, .c4_rise_ps, .c4_rises, .lines);
 
-  // one sample: the span of bits reaching the instant, the front end, the gain stage,
-  // the slicer and its demultiplexer
+  // one sample: the span of bits reaching the instant, the front end and its compression,
+  // the gain stage, the slicer and its demultiplexer
   // An edge sample between two equal bits only ever matters as that bit, so it
   // takes the bit's value without the sum; with cal asserted no sum reaches the slicer.
   logic [3:0] pair;
@@ -237,7 +256,8 @@ module rx_model
       u_demux.store(slicer, u_source.span_window[nearest]);
       return;
     end
-    x = cal_in_force ? 0.0 : u_channel.sample(pair, u_source.span_window, u_source.span_age, u_source.ui_ps);
+    x = cal_in_force ? 0.0 : chain_output(pair, u_channel.sample(pair, u_source.span_window, u_source.span_age,
+                                                                 u_source.ui_ps));
     y = u_gain.output_at(x, t);
     case (slicer)
       0: decision = u_slicer_d0.decide(y, t, pair);
@@ -293,24 +313,7 @@ module rx_model
   always @(c4_rises)
     if (!locked && !lock_timeout && first_update_word >= 0 && words - first_update_word > LOCK_TIMEOUT_WORDS) begin
       lock_timeout = 1'b1;
-      $error("rx_model: no lock within %0d words of the first interpolator update", LOCK_TIMEOUT_WORDS);
+      $display("rx_model: no lock within %0d words of the first interpolator update", LOCK_TIMEOUT_WORDS);
     end
-
-  // eye at the trained pair once bring-up is ready
-  always @(posedge ready) report_eye();
-
-  task automatic report_eye();
-    real height, width;
-    logic [3:0] pair;
-    pair = pair_new;
-    u_channel.eye_waveforms(pair, loop_residual[pair]);
-    u_channel.eye(1'b1, height, width);
-    $display("model_eye_ctle_height_mv = %0.3f", height);
-    $display("model_eye_ctle_width_ui = %0.4f", width);
-    u_channel.eye(1'b0, height, width);
-    $display("model_eye_slicer_height_mv = %0.3f", height);
-    $display("model_eye_slicer_width_ui = %0.4f", width);
-    $display("model_eye_pair = %0d", pair);
-  endtask
 
 endmodule

@@ -12,8 +12,9 @@ import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
-MODEL_SOURCES = ("params_tt.svh", "rx_functions.sv", "rx_random.sv", "data_source.sv", "channel_ctle.sv",
+MODEL_SOURCES = ("rx_params.sv", "rx_functions.sv", "rx_random.sv", "data_source.sv", "channel_ctle.sv",
                  "gain_stage.sv", "slicer.sv", "interpolator.sv", "demux.sv", "rx_model.sv")
+PARAMS = ROOT / "model" / "params_tt.txt"
 ERROR_LIMIT = "+verilator+error+limit+1000000"
 RESET_CODE = 16
 LOCK_STEP = 8
@@ -83,11 +84,12 @@ def build(build_dir):
     return binary
 
 
-def run_case(binary, build_dir, name, kind, settings):
+def run_case(binary, build_dir, params, name, kind, settings):
     """Run one case; returns (failed, garbled, lock code or None)."""
     arguments = [f"+case={name}", f"+kind={kind}"] + [f"+{key}={value}" for key, value in settings.items()]
     print(f"run_logic: case {name}: {' '.join(arguments[2:])}", flush=True)
-    ran = subprocess.run([str(binary), ERROR_LIMIT] + arguments, cwd=build_dir, capture_output=True, text=True)
+    ran = subprocess.run([str(binary), ERROR_LIMIT, f"+params={params}"] + arguments, cwd=build_dir,
+                         capture_output=True, text=True)
     output = ran.stdout + ran.stderr
     (build_dir / f"{name}.log").write_text(output)
 
@@ -117,7 +119,8 @@ def run_case(binary, build_dir, name, kind, settings):
             lock_code = int(match.group(1))
         elif line == "logic_bench: done":
             done = True
-        elif line.startswith(f"logic_bench: {name} ") or "%Error" in line or "cannot run" in line:
+        elif (line.startswith(f"logic_bench: {name} ") or "%Error" in line or "%Fatal" in line
+              or "cannot run" in line):
             print(line, flush=True)
 
     # judge the run itself
@@ -165,6 +168,8 @@ def main():
     parser.add_argument("--dir", type=pathlib.Path,
                         default=pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build") / "logic_bench",
                         help="build and log folder (default: logic_bench in SIGNOFF_DIR or build)")
+    parser.add_argument("--params", type=pathlib.Path, default=PARAMS,
+                        help="parameter file of the model (default model/params_tt.txt)")
     parser.add_argument("--require-pass", action="store_true",
                         help="also exit with 1 when a case failed or an output was unknown after reset")
     args = parser.parse_args()
@@ -173,6 +178,10 @@ def main():
     for tool in ("verilator", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             cannot_run(f"{tool} is not on PATH")
+    params = args.params.resolve()
+    if not params.is_file():
+        cannot_run(f"no parameter file {params}")
+    print(f"run_logic: model parameters from {params}", flush=True)
     binary = build(args.dir.resolve())
 
     # run both pair orders, the lock starts spread around the first lock
@@ -181,7 +190,8 @@ def main():
         order = "d1first" if d1_first else "d0first"
         first = cases()[0]
         settings = dict(first[2], d1_first=d1_first)
-        failed, broken, lock_code = run_case(binary, args.dir.resolve(), f"{first[0]}_{order}", first[1], settings)
+        failed, broken, lock_code = run_case(binary, args.dir.resolve(), params, f"{first[0]}_{order}", first[1],
+                                             settings)
         results[f"{first[0]}_{order}"] = failed
         garbled |= broken
         if d1_first == 0:
@@ -189,7 +199,8 @@ def main():
             print(f"run_logic: lock starts every {LOCK_STEP} codes from edge code {base}", flush=True)
         for name, kind, settings in cases(base):
             name = f"{name}_{order}"
-            failed, broken, _ = run_case(binary, args.dir.resolve(), name, kind, dict(settings, d1_first=d1_first))
+            failed, broken, _ = run_case(binary, args.dir.resolve(), params, name, kind,
+                                         dict(settings, d1_first=d1_first))
             results[name] = failed
             garbled |= broken
 

@@ -255,6 +255,96 @@ def test_transfer_rejects_a_short_or_folded_sweep(tmp_path):
         ch.transfer_table(tmp_path / "missing.dat", 0.0)
 
 
+# CTLE chain compression
+def chain_sweep(tmp_path, reach=0.8, gain=3.2, limit=0.3, centre=0.004, step=1e-3, name="chain_p00.dat"):
+    """A pad sweep, falling as the pad current rises, whose CTLE output limits as a tanh."""
+    pad = np.linspace(reach, -reach, int(round(2 * reach / step)) + 1)
+    output = limit * np.tanh(gain * pad / limit) + centre
+    return write(tmp_path / name, ["i-sweep", "chain_x", "chain_y"], np.column_stack([np.arange(pad.size), pad, output]))
+
+
+def test_chain_table_of_a_tanh_sweep(tmp_path):
+    grid, table, gain = ch.chain_table(chain_sweep(tmp_path), 0.004)
+    assert gain == pytest.approx(3.2, rel=1e-4)
+    assert grid.size == ch.CHAIN_POINTS and grid[0] == -1.5 and grid[-1] == 1.5
+    assert np.allclose(table, 0.3 * np.tanh(grid / 0.3), rtol=0, atol=5e-6)
+    assert table[grid.size // 2] == pytest.approx(0.0, abs=1e-9)
+    assert np.interp(0.01, grid, table) == pytest.approx(0.01, rel=2e-3)
+
+
+def test_chain_table_holds_the_sweep_ends_beyond_its_reach(tmp_path):
+    # At unit gain the grid's 1.5 V needs a 1.5 V pad, beyond the sweep's 0.8 V.
+    grid, table, gain = ch.chain_table(chain_sweep(tmp_path, gain=1.0), 0.004)
+    assert gain == pytest.approx(1.0, rel=1e-4)
+    held = 0.3 * np.tanh(0.8 / 0.3)
+    assert table[-1] == pytest.approx(held, abs=1e-9) and table[0] == pytest.approx(-held, abs=1e-9)
+    assert np.interp(0.5, grid, table) == pytest.approx(0.3 * np.tanh(0.5 / 0.3), abs=2e-5)
+    assert ch.compress(np.array([-3.0, 0.0, 3.0]), grid, table) == pytest.approx([-held, 0.0, held], abs=1e-9)
+
+
+def test_chain_table_in_either_sweep_order(tmp_path):
+    falling = ch.chain_table(chain_sweep(tmp_path), 0.004)
+    path = chain_sweep(tmp_path, name="rising.dat")
+    rows = np.loadtxt(path, skiprows=1)[::-1]
+    rising = ch.chain_table(write(path, ["i-sweep", "chain_x", "chain_y"], rows), 0.004)
+    assert np.array_equal(falling[1], rising[1]) and falling[2] == rising[2]
+
+
+def test_chain_table_takes_a_small_droop_at_the_limit_but_not_a_fold(tmp_path):
+    path = chain_sweep(tmp_path)
+    rows = np.loadtxt(path, skiprows=1)
+    rows[0, 2] -= 20e-6
+    ch.chain_table(write(path, ["i-sweep", "chain_x", "chain_y"], rows), 0.004)
+    rows[0, 2] -= 200e-6
+    with pytest.raises(measure.MeasureError, match="does not rise"):
+        ch.chain_table(write(path, ["i-sweep", "chain_x", "chain_y"], rows), 0.004)
+
+
+def test_chain_table_rejects_an_unlimited_or_mismatched_sweep(tmp_path):
+    # at gain 1 and a 2 V limit the chain still has a gain of 0.93 at the sweep's end
+    with pytest.raises(measure.MeasureError, match="not limited"):
+        ch.chain_table(chain_sweep(tmp_path, gain=1.0, limit=2.0), 0.004)
+    with pytest.raises(measure.MeasureError, match="differs from the settled"):
+        ch.chain_table(chain_sweep(tmp_path), 0.006)
+    with pytest.raises(measure.MeasureError, match="both sides"):
+        ch.chain_table(chain_sweep(tmp_path, reach=0.0015, step=0.0001), 0.004)
+
+
+def test_chain_table_rejects_missing_folded_or_garbled_sweeps(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        ch.chain_table(tmp_path / "missing.dat", 0.0)
+    pad = np.linspace(-0.8, 0.8, 161)
+    folded = write(tmp_path / "folded.dat", ["i-sweep", "chain_x", "chain_y"],
+                   np.column_stack([np.arange(pad.size), pad, 0.3 * np.tanh(pad / 0.1) - 0.2 * pad]))
+    with pytest.raises(measure.MeasureError, match="does not rise"):
+        ch.chain_table(folded, 0.0)
+    inverted = write(tmp_path / "inverted.dat", ["i-sweep", "chain_x", "chain_y"],
+                     np.column_stack([np.arange(pad.size), pad, -0.3 * np.tanh(pad / 0.1)]))
+    with pytest.raises(measure.MeasureError):
+        ch.chain_table(inverted, 0.0)
+    path = chain_sweep(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        ch.chain_table(path, 0.004)
+    renamed = chain_sweep(tmp_path, name="renamed.dat")
+    renamed.write_text(renamed.read_text().replace("chain_y", "ctle_y", 1))
+    with pytest.raises(measure.MeasureError, match="no column"):
+        ch.chain_table(renamed, 0.004)
+
+
+def test_front_end_deck_sweeps_each_chain_with_the_loop_held():
+    deck = ch.frontend_deck(lane.draw_mismatch(), 0.7).splitlines()
+    for pair in range(ch.PAIRS):
+        written = deck.index(f"wrdata chain_p{pair:02d}.dat chain_x chain_y")
+        start = deck.index(f"* CTLE pair {pair}")
+        held = [index for index in range(start, written) if deck[index] == "alter rhold = 1e-3"]
+        released = [index for index in range(held[-1], written) if deck[index] == "alter rhold = 1e12"]
+        assert held and not released
+        assert deck[written - 3].startswith("dc ipad -0.012 0.012 5e-05")
+
+
 # noise
 def test_white_noise_integrates_over_band_and_window():
     freq = np.geomspace(1e6, 1e12, 61)
@@ -528,6 +618,18 @@ def test_eye_takes_the_worse_slicer_in_either_order():
     assert trapezoid_eye(0.05, thresholds=[coarse, EYE_THRESHOLDS]) == pytest.approx(narrowed, abs=0.2)
 
 
+def test_compressed_eye_narrows_as_its_known_margin():
+    # A chain that halves the level doubles the margin's share of the swing.
+    grid = np.linspace(-1.5, 1.5, 241)
+    halved = ch.eye_width_codes(EYE_TIME, trapezoid(), EYE_GRID, 2 * EYE_GRID, 0.0, 0.0, [EYE_THRESHOLDS] * 2,
+                                0.05, [EYE_CODES, EYE_CODES + UI], chain=(grid, grid / 2))
+    assert halved == pytest.approx((UI - 20e-12 * 0.5) / STEP, abs=0.2)
+    assert halved == pytest.approx(trapezoid_eye(0.1), abs=1e-9)
+    identity = ch.eye_width_codes(EYE_TIME, trapezoid(), EYE_GRID, 2 * EYE_GRID, 0.0, 0.0, [EYE_THRESHOLDS] * 2,
+                                  0.05, [EYE_CODES, EYE_CODES + UI], chain=(grid, grid.copy()))
+    assert identity == pytest.approx(trapezoid_eye(0.05), abs=1e-9)
+
+
 def test_closed_eye_is_zero_wide():
     pulse = trapezoid() + trapezoid(start=100e-12 + UI)
     assert trapezoid_eye(0.0, pulse=pulse) == 0.0
@@ -576,6 +678,9 @@ def test_printed_value_must_be_there():
 
 
 # orchestration
+CHAIN_GRID = np.linspace(-1.5, 1.5, 241)
+
+
 def fake_blocks(monkeypatch, failing=None):
     """Block runs replaced by known tables; failing names a run that raises."""
     codes = np.arange(ch.CODES) * STEP
@@ -590,15 +695,18 @@ def fake_blocks(monkeypatch, failing=None):
             raise measure.MeasureError(f"{name} failed")
         return value
 
-    pairs = [{"gain": trapezoid(), "residual": 0.0, "noise": 0.01, "delay": 1.2e-9 + k * 1e-12,
-              "output": 1e-3 * k} for k in range(ch.PAIRS)]
+    pairs = [{"gain": trapezoid(), "ctle": trapezoid(), "residual": 0.0, "noise": 0.01, "delay": 1.2e-9 + k * 1e-12,
+              "output": 1e-3 * k, "vo": 0.4, "ctle_offset": 0.0, "chain": CHAIN_GRID * (1 - 0.01 * k),
+              "chain_gain": 3.0} for k in range(ch.PAIRS)]
     frontend = {"time": EYE_TIME, "span": (0, EYE_TIME.size), "pairs": pairs, "grid": EYE_GRID,
-                "transfer": 2 * EYE_GRID, "residual_cal": 0.0, "gain": 2.0, "common": 0.5}
+                "chain_grid": CHAIN_GRID,
+                "transfer": 2 * EYE_GRID, "transfer_span": 0.3, "residual_cal": 0.0, "gain": 2.0, "common": 0.5,
+                "vo_cal": 0.4, "sense": -0.7, "sense_cal": -0.3, "tau": 30e-9, "tau_cal": 80e-9}
     slicers = {s: {"aperture": apertures[s], "table": EYE_THRESHOLDS} for s in ch.SLICERS}
     slicers["noise"] = 0.0
     monkeypatch.setattr(ch.spicerun, "run", lambda text, work, name: ({"bias_pi": 0.35}, ""))
     monkeypatch.setattr(ch, "run_interpolator", lambda work, which, m, vdd, bias: step(which, tables[which]))
-    monkeypatch.setattr(ch, "run_frontend", lambda work, m, vdd: step("front", frontend))
+    monkeypatch.setattr(ch, "run_frontend", lambda work, m, vdd, channel: step("front", dict(frontend, channel=channel)))
     monkeypatch.setattr(ch, "run_slicers", lambda work, m, vdd, common: step("slicers", slicers))
     monkeypatch.setattr(ch, "run_supply", lambda work, m, vdd, bias: step("supply", "supply table"))
     # the code-0 delay moves 0.8 ps earlier for the 10 mV supply step
@@ -617,21 +725,52 @@ def test_characterise_adds_each_slicer_aperture_to_its_own_clock(monkeypatch, tm
     assert found["supply"] == pytest.approx(-0.08e-12, rel=1e-9)
 
     # the eye samples at D0's and D1's own instants, apertures included
-    def eye(first, second):
+    def eye(first, second, chain=CHAIN_GRID):
         return ch.eye_width_codes(EYE_TIME, trapezoid(), EYE_GRID, 2 * EYE_GRID, 0.0, 0.0,
-                                  [EYE_THRESHOLDS, EYE_THRESHOLDS], 0.02, [first, second])
+                                  [EYE_THRESHOLDS, EYE_THRESHOLDS], 0.02, [first, second], chain=(CHAIN_GRID, chain))
     expected = eye(clocks["d0"] + 1e-12, clocks["d1"] + 5e-12)
     assert expected != pytest.approx(eye(clocks["d0"], clocks["d1"]), abs=0.1)
     assert expected != pytest.approx(eye(clocks["e0"] - 3e-12, clocks["e1"] + 4e-12), abs=0.1)
+
+    # each pair's eye goes through its own chain compression
     for entry in found["frontend"]["pairs"]:
-        assert entry["eye_codes"] == pytest.approx(expected, abs=1e-12)
+        assert entry["eye_codes"] == pytest.approx(eye(clocks["d0"] + 1e-12, clocks["d1"] + 5e-12, entry["chain"]),
+                                                   abs=1e-12)
+    squeezed = found["frontend"]["pairs"][15]["eye_codes"]
+    assert squeezed < expected - 0.1
 
 
-def test_lane_takes_pair_15_from_the_characterisation(monkeypatch, tmp_path):
+def params_entry(text, name):
+    """Fields of a parameter file's line for name and the value rows that follow it."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
+    assert len(found) == 1, f"{name} appears {len(found)} times"
+    fields = lines[found[0]].split()[1:]
+    if name.isupper():
+        return fields, []
+    rows = int(fields[0]) if len(fields) == 2 else 1
+    return fields, [[float(value) for value in line.split()] for line in lines[found[0] + 1:found[0] + 1 + rows]]
+
+
+def test_lane_writes_the_parameters_of_its_characterisation(monkeypatch, tmp_path):
     fake_blocks(monkeypatch)
     found = lane.characterisation(tmp_path, lane.draw_mismatch(), 0.7)
-    assert found["frontend_delay"] == pytest.approx(1.2e-9 + 15e-12)
-    assert found["residual"] == pytest.approx(15e-3)
+    text = (tmp_path / ch.PARAMS_NAME).read_text()
+    assert ch.PARAMS_NAME == "rx_params.txt"
+    assert text.splitlines()[0].startswith("# Generated by model/characterise.py at ")
+    assert text.splitlines()[-1] == "end"
+    fields, rows = params_entry(text, "frontend_delay")
+    assert fields == ["16"] and len(rows[0]) == 16
+    assert rows[0][15] == pytest.approx(1215, abs=1e-3)
+
+    # the chain table, one row per pair
+    assert params_entry(text, "CHAIN_POINTS")[0] == ["241"]
+    assert params_entry(text, "CHAIN_SPAN_MV")[0] == ["1500"]
+    fields, rows = params_entry(text, "chain")
+    assert fields == ["16", "241"] and [len(row) for row in rows] == [241] * 16
+    assert rows[0][0] == pytest.approx(-1500) and rows[15][-1] == pytest.approx(1275)
+    lines = text.splitlines()
+    assert lines.index("CHAIN_POINTS 241") == lines.index("frontend_delay 16") + 2
     assert found["sampling"]["d1"][0] == pytest.approx(72e-12 + 5e-12)
     assert found["aperture"] == pytest.approx(3e-12)
 
@@ -642,3 +781,129 @@ def test_a_failed_block_run_fails_the_characterisation(monkeypatch, tmp_path, fa
     with pytest.raises(measure.MeasureError, match=f"{failing} failed"):
         ch.characterise(tmp_path, lane.draw_mismatch(), 0.7, 1)
     assert started[-1] == failing
+
+
+def test_characterise_takes_the_channel_it_is_given(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch)
+    board = tmp_path / "board.sp"
+    board.write_text(".subckt board inp inn outp outn\n.ends\n")
+    found = ch.characterise(tmp_path, lane.draw_mismatch(), 0.7, 1, board)
+    assert found["channel"] == board.resolve()
+    assert found["frontend"]["channel"] == board.resolve()
+    assert ch.characterise(tmp_path, lane.draw_mismatch(), 0.7)["channel"] == ch.CHANNEL
+    with pytest.raises(measure.MeasureError):
+        ch.characterise(tmp_path, lane.draw_mismatch(), 0.7, 1, tmp_path / "missing.sp")
+
+
+# second board channel
+LINE_DELAYS = {"board_a.sp": 0.5e-9, "board_b.sp": 0.8e-9}
+
+
+def matched_line(delay):
+    """ABCD of a lossless 100 ohm line; into a 100 ohm pad it halves the source and delays it."""
+    theta = 2 * np.pi * FREQ[1:] * delay
+    return {"a": np.cos(theta), "b": 100j * np.sin(theta), "c": 1j * np.sin(theta) / 100, "d": np.cos(theta)}
+
+
+def channel_run(ran):
+    """A stand-in for the channel's AC run that writes the ABCD table of the netlist it includes."""
+    def run(text, work, name):
+        ran.append(name)
+        included = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+        stem = Path(included[0]).stem
+        assert f"xcha aip ain aop aon {stem}" in text and f"xchb bip bin bop bon {stem}" in text
+        abcd = matched_line(LINE_DELAYS[Path(included[0]).name])
+        columns = [FREQ[1:]] + [part(abcd[key]) for key in "abcd" for part in (np.real, np.imag)]
+        header = ["frequency"] + [f"{key}_{part}" for key in "abcd" for part in ("re", "im")]
+        write(work / f"{name}.dat", header, np.column_stack(columns))
+        return {}, ""
+    return run
+
+
+def characterised_without_channel(tmp_path):
+    """A characterisation whose front end drives a 100 ohm pad load and a smooth CTLE, no channel yet."""
+    pad = np.full(FREQ.size - 1, 0.5)
+    response = SMOOTH[1:] * pad
+    columns = [FREQ[1:], pad, 0 * pad, pad / 100, 0 * pad, response, 0 * pad, 2 * response, 0 * pad]
+    header = ["frequency", "pad_re", "pad_im", "load_re", "load_im", "ctle_re", "ctle_im", "slicer_re", "slicer_im"]
+    for pair in range(ch.PAIRS):
+        write(tmp_path / f"pulse_p{pair:02d}.dat", header, np.column_stack(columns))
+    pairs = [{"residual": 0.0, "noise": 1e-3, "ctle_offset": 1e-3 * k, "vo": 0.4, "output": 0.0,
+              "chain": CHAIN_GRID.copy(), "chain_gain": 3.0} for k in range(ch.PAIRS)]
+    frontend = {"pairs": pairs, "grid": EYE_GRID, "chain_grid": CHAIN_GRID, "transfer": 2 * EYE_GRID, "gain": 2.0, "transfer_span": 0.3,
+                "residual_cal": 0.0, "vo_cal": 0.4, "sense": -0.7, "sense_cal": -0.3, "tau": 30e-9,
+                "tau_cal": 80e-9, "common": 0.5}
+    codes = np.arange(ch.CODES) * STEP
+    sampling = {"d0": 10e-12 + codes, "d1": 72.5e-12 + codes, "e0": 41e-12 + codes, "e1": 103.5e-12 + codes}
+    slicers = {slicer: {"table": EYE_THRESHOLDS, "aperture": 0.0} for slicer in ch.SLICERS}
+    slicers["noise"] = 0.0
+    for name in LINE_DELAYS:
+        stem = name.split(".")[0]
+        (tmp_path / name).write_text(f".subckt {stem}_side a b\n.ends\n.subckt {stem} inp inn outp outn\n.ends\n")
+    return {"frontend": frontend, "slicers": slicers, "sampling": sampling, "supply": -0.08e-12}
+
+
+def test_second_channel_moves_the_pulses_by_its_extra_delay(monkeypatch, tmp_path):
+    ran = []
+    monkeypatch.setattr(ch.spicerun, "run", channel_run(ran))
+    bare = characterised_without_channel(tmp_path)
+    first = dict(bare, frontend=ch.second_channel(tmp_path, bare, tmp_path / "board_a.sp"))
+    assert "time" not in bare["frontend"] and "ctle" not in bare["frontend"]["pairs"][0]
+    second = ch.second_channel(tmp_path, first, tmp_path / "board_b.sp")
+    assert ran == ["second_board_a", "second_board_b"]
+
+    # the matched line halves the driver's bit and delays it, nothing else
+    shift = int(round(0.3e-9 / ch.PULSE_STEP))
+    for before, after in zip(first["frontend"]["pairs"], second["pairs"]):
+        assert before["ctle"].max() == pytest.approx(0.5 * ch.DRIVER_SWING, rel=0.02)
+        assert after["delay"] - before["delay"] == pytest.approx(0.3e-9, abs=0.05e-12)
+        assert np.allclose(after["ctle"][shift:], before["ctle"][:-shift], atol=1e-4)
+        assert np.allclose(after["gain"], after["ctle"], atol=1e-9)
+        assert after["eye_codes"] == pytest.approx(before["eye_codes"], abs=0.2)
+        assert after["noise"] == before["noise"] and after["residual"] == before["residual"]
+    assert second["span"][0] - first["frontend"]["span"][0] == shift
+    assert first["frontend"]["pairs"][0]["delay"] == pytest.approx(0.5e-9, abs=0.05e-12)
+
+
+def test_second_channel_parameter_text(monkeypatch, tmp_path):
+    ran = []
+    monkeypatch.setattr(ch.spicerun, "run", channel_run(ran))
+    bare = characterised_without_channel(tmp_path)
+    found = dict(bare, frontend=ch.second_channel(tmp_path, bare, tmp_path / "board_a.sp"))
+    text = ch.second_channel_params(tmp_path, found, tmp_path / "board_b.sp", "corner tt, wire 1, board_b.sp")
+    assert text.splitlines()[0] == "# Generated by model/characterise.py at corner tt, wire 1, board_b.sp"
+    start = float(params_entry(text, "PULSE_START_PS")[0][0])
+    assert start == pytest.approx(found["frontend"]["time"][found["frontend"]["span"][0]] * 1e12 + 300, abs=1e-6)
+    assert float(params_entry(text, "frontend_delay")[1][0][0]) == pytest.approx(800, abs=0.05)
+
+    # every pulse row holds the points that the file gives
+    points = int(params_entry(text, "PULSE_POINTS")[0][0])
+    for name in ("pulse_ctle", "pulse_gain"):
+        fields, rows = params_entry(text, name)
+        assert fields == ["16", str(points)]
+        assert [len(row) for row in rows] == [points] * 16
+    with pytest.raises(measure.MeasureError):
+        ch.second_channel_params(tmp_path, found, tmp_path / "missing.sp", "no channel")
+    (tmp_path / "pulse_p07.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        ch.second_channel(tmp_path, found, tmp_path / "board_b.sp")
+
+
+def test_channel_deck_takes_the_top_subcircuit():
+    assert ch.channel_subckt(ch.ROOT / "channel" / "channel_14db.sp") == "channel"
+    assert ch.channel_subckt(ch.ROOT / "channel" / "channel_17db.sp") == "channel17"
+    assert "xcha aip ain aop aon channel17" in ch.channel_deck(ch.ROOT / "channel" / "channel_17db.sp")
+
+
+def test_channel_without_a_four_port_subcircuit_fails(tmp_path):
+    board = tmp_path / "board.sp"
+    board.write_text(".subckt side a b\n.ends\n")
+    with pytest.raises(measure.MeasureError):
+        ch.channel_subckt(board)
+    with pytest.raises(measure.MeasureError):
+        ch.channel_subckt(tmp_path / "missing.sp")
+
+
+def test_pulses_are_written_to_a_microvolt():
+    assert ch.microvolt_values([12.3456, -0.0004, 1.0, -2.5, 0.0, 300.0004]) == "12.346 0 1 -2.5 0 300"
+    assert ch.microvolt_values([-0.0015]) in ("-0.001", "-0.002")

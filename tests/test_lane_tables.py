@@ -169,62 +169,53 @@ def test_table_end_allows_rounding_of_the_stop_time(tmp_path):
         lane.read_table(path, ["time", "v(a)"], stop=2.3e-08)
 
 
-# codes from the characterisation
-def sampling_tables(first=30e-12, duty=1e-12):
-    codes = np.arange(64)
-    d0 = first + codes * lane.PERIOD / 64
-    return {"d0": d0, "d1": d0 + lane.UI + duty, "e0": d0 + lane.UI / 2, "e1": d0 + 1.5 * lane.UI}
+# codes from the logic trained on the model
+def characterised(delays=None):
+    delays = delays or [1.2e-9 + pair * 1e-12 for pair in range(16)]
+    return {"frontend": {"pairs": [{"delay": delay} for delay in delays]}}
 
 
-def trim_tables(offsets):
-    return {slicer: offsets[slicer] + (np.arange(64) - 32) * 3.5e-3 for slicer in lane.SLICERS}
+def trained(**changes):
+    figures = {"ctle1": 2, "ctle2": 3, "code_d": 45, "code_e": 61, "trim_d0": 28, "trim_d1": 39,
+               "trim_e0": 31, "trim_e1": 33, "lock_words": 120.0}
+    figures.update(changes)
+    return figures
 
 
-def test_codes_land_on_the_eye_centre():
-    delay = 1218e-12
-    sampling = sampling_tables()
-    data, edge, miss, trims = lane.pick_codes(sampling, delay, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
-    centre = lane.DATA_START + lane.UI / 2 + delay
-    # D0 lands 2 ps early and D1 1 ps late of the centre at the best code
-    misses = [max(abs(lane.fold_ui(10e-12 + sampling[s][code] - centre)) for s in ("d0", "d1"))
-              for code in range(64)]
-    expected = min(code for code in range(64) if misses[code] <= min(misses) + 1e-15)
-    assert data == expected and edge == (expected + 16) % 64
-    assert miss <= lane.PERIOD / 128 + 1e-12
-    assert trims == dict.fromkeys(lane.SLICERS, 32)
+def test_trained_codes_take_the_logic_pair_and_its_delay():
+    codes = lane.trained_codes(characterised(), trained())
+    assert codes["ctle"] == (2, 3) and codes["pair"] == 11
+    assert codes["frontend_delay"] == pytest.approx(1.211e-9)
+    assert codes["data"] == 45 and codes["edge"] == 61
+    assert codes["trim"] == {"d0": 28, "d1": 39, "e0": 31, "e1": 33}
+
+    # the other stage's code, in the other order
+    codes = lane.trained_codes(characterised(), trained(ctle1=3, ctle2=2))
+    assert codes["pair"] == 14 and codes["frontend_delay"] == pytest.approx(1.214e-9)
 
 
-def test_codes_follow_the_worse_of_the_data_slicers_in_both_orders():
-    delay = 1218e-12
-    late = lane.pick_codes(sampling_tables(duty=3e-12), delay, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
-    swapped = sampling_tables(duty=3e-12)
-    swapped["d0"], swapped["d1"] = swapped["d1"] - lane.UI, swapped["d0"] + lane.UI
-    early = lane.pick_codes(swapped, delay, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
-    assert late[0] == early[0]
-    assert late[2] == pytest.approx(early[2])
-
-
-def test_trims_move_each_threshold_onto_the_residual():
-    offsets = {"d0": 2.3e-3, "d1": 13.8e-3, "e0": -0.9e-3, "e1": -5.5e-3}
-    _, _, _, trims = lane.pick_codes(sampling_tables(), 1.2e-9, trim_tables({s: -v for s, v in offsets.items()}), 13.56e-3)
-    # threshold = -offset + (code - 32) * 3.5 mV, nearest to +13.56 mV
-    for slicer, offset in offsets.items():
-        assert trims[slicer] == 32 + round((13.56e-3 + offset) / 3.5e-3)
-    assert trims["d1"] > trims["d0"] > trims["e0"] > trims["e1"] > 32
-
-
-def test_codes_refuse_missing_or_garbled_tables():
-    good = sampling_tables()
+@pytest.mark.parametrize("change", [{"ctle1": 4}, {"ctle2": -1}, {"code_d": 64}, {"code_e": 12.5},
+                                    {"trim_e1": float("nan")}, {"trim_d0": None}])
+def test_trained_codes_refuse_missing_or_garbled_figures(change):
+    figures = trained(**change)
+    if None in change.values():
+        figures.pop(next(iter(change)))
     with pytest.raises(measure.MeasureError):
-        lane.pick_codes({k: v for k, v in good.items() if k != "e1"}, 1e-9, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
-    bad = dict(good)
-    bad["d1"] = good["d1"][:63]
+        lane.trained_codes(characterised(), figures)
+
+
+def test_model_error_is_relative_to_the_transistors():
+    assert lane.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.error_pct(100.0, 110.0) == pytest.approx(100 * 10 / 110)
+    assert lane.error_pct(50.0, 100.0) == pytest.approx(50.0)
+    for model, transistors in ((float("nan"), 1.0), (1.0, 0.0), (1.0, float("inf"))):
+        with pytest.raises(measure.MeasureError):
+            lane.error_pct(model, transistors)
+
+
+def test_channel_subcircuit_is_the_last_four_port_one(tmp_path):
+    assert lane.channel_subckt(lane.ROOT / "channel" / "channel_14db.sp") == "channel"
+    assert lane.channel_subckt(lane.ROOT / "channel" / "channel_17db.sp") == "channel17"
+    empty = write(tmp_path / "empty.sp", "* nothing\n.subckt two a b\n.ends\n")
     with pytest.raises(measure.MeasureError):
-        lane.pick_codes(bad, 1e-9, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
-    bad = dict(good)
-    bad["d0"] = good["d0"].copy()
-    bad["d0"][5] = np.nan
-    with pytest.raises(measure.MeasureError):
-        lane.pick_codes(bad, 1e-9, trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
-    with pytest.raises(measure.MeasureError):
-        lane.pick_codes(good, float("nan"), trim_tables(dict.fromkeys(lane.SLICERS, 0.0)), 0.0)
+        lane.channel_subckt(empty)

@@ -206,3 +206,29 @@ def test_edge_check_rejects_short_stream():
     sent = measure.prbs7(400, seed=21)
     with pytest.raises(measure.MeasureError):
         measure.edge_check(sent, np.zeros(100, dtype=int), settle=64, compare=254)
+
+
+def test_ripple_of_a_known_sine():
+    time = np.linspace(0, 20e-9, 200001)
+    value = 0.7 + 3e-3 * np.sin(2 * np.pi * 1.25e9 * time) + 1e-3 * np.sin(2 * np.pi * 4e9 * time)
+    peak, frequency = measure.ripple(time, value, 2e-9, 18e-9)
+    assert peak == pytest.approx(4e-3, rel=0.02)
+    assert frequency == pytest.approx(1.25e9, rel=0.01)
+
+    # the larger tone wins whichever it is
+    value = 0.7 + 1e-3 * np.sin(2 * np.pi * 1.25e9 * time) + 3e-3 * np.sin(2 * np.pi * 4e9 * time)
+    assert measure.ripple(time, value, 2e-9, 18e-9)[1] == pytest.approx(4e9, rel=0.01)
+
+
+def test_ripple_rejects_bad_window_and_flat_trace():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(time, np.sin(time * 1e9), 5e-9, 12e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(time, np.sin(time * 1e9), 5e-9, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(time, np.full(time.size, 0.7), 1e-9, 9e-9)
+    garbled = np.sin(time * 1e9)
+    garbled[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(time, garbled, 1e-9, 9e-9)

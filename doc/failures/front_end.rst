@@ -84,3 +84,46 @@ input-side path carries the gain stage's own gain, which doubles from
 input-side pair, a larger output-side pair (0.45 mA) and source resistors
 on the integrator's input pair now hold both states between 1.26 and
 8.9 MHz.
+
+First CTLE clips at code 0, and the linear model misses it
+----------------------------------------------------------
+
+On the logic's codes at ``tt``, wire 1, the logic chose CTLE codes 0 and 2
+on the model, and the transistor lane then opened 0.68 UI at the slicer
+input and 0.684 UI at the second CTLE's output, where the model gave
+0.936 UI at both (``model_agree_width`` 37.6% against 20%). Front-end
+transients with ideal supplies, no slicers and no aggressor, with the
+driver scaled, found the cause. At a tenth of the driver swing the second
+CTLE's eye was 70.4 mV and 0.936 UI, a tenth of the model's height within
+2% and its width exactly. At the full swing it was 429 mV and 0.688 UI, and
+at half swing 306 mV and 0.84 UI. The supplies, the aggressor and the
+slicers' kickback moved the width by less than 0.005 UI. A DC sweep of the
+front end at those codes shows why: the first stage is flat at code 0 with
+a DC gain of 2.7, and its output limits at 429 mV, so the full input swing
+is clipped before the second stage equalises it.
+
+Three changes to the model were tried on the same transistor run, with
+the eye measured as the lane bench measures it. A static compression of the
+CTLE chain, y = F(x/G0) with F the front end's DC transfer from the pads to
+the second CTLE's output at each code pair and G0 its slope at zero, first
+tried on the model's own waveform, brought the height there to 456 mV
+against 427 mV but left the width at 0.936 UI, because a monotonic map
+cannot move a crossing. At ``ss``, wire 1, the same map took the
+slicer-input height from 450 mV to 437 mV against the transistors'
+374 mV (``model_agree_height`` 20.4% before it). The compression is now
+part of the model: the characterisation sweeps every code pair with the
+offset loop held, and the model maps every linear sum through the pair's
+table before the gain stage, which gave 417 mV at ``ss`` and 639 mV at
+``tt``. Pulses taken from a full-swing step of the transistor front end in
+place of the AC response gave 395 mV and 0.916 UI at the second CTLE's
+output and 0.996 UI at the slicer input. The clipping has memory that no
+superposition of pulses and no static map can hold, so the model needs a
+limiting stage between the two CTLEs with the second stage's response
+applied in time. The width stays out of reach of the present model, with
+the linear model's 37.6% at ``tt`` as its figure, and the row stays in
+``signoff/pending``.
+
+The circuit side is open as well: a first stage that stays linear over the
+input swing at code 0 (a fixed share of degeneration, or less DC gain)
+would let the equaliser work on an unclipped signal. At codes 3 and 3 the
+lane opened 0.736 UI at the same corner.

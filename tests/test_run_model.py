@@ -1,0 +1,481 @@
+"""Model runner tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import characterise  # noqa: E402
+import run_model  # noqa: E402
+
+TRAIN_OUTPUT = """rx_model: seed 1, PRBS7 start 90, 0.0 ppm, D0 first in each line pair
+model_bench: bring-up ended after 37501 words, ready 1, fault 0
+ready = 1
+fault = 0
+ready_words = 37501
+lock_words = 36
+loop_start_words = 1196
+swaps = 0
+errors = 0
+bits = 8192
+edge_low_codes = -1.400
+edge_high_codes = 0.725
+ctle1 = 0
+ctle2 = 2
+pair = 2
+trim_d0 = 35
+trim_d1 = 32
+trim_e0 = 36
+trim_e1 = 37
+code_d = 51
+code_e = 3
+code_d_mode = 50
+code_e_mode = 2
+data_offset = -3
+pair_swap = 0
+seed = 1
+ppm = 0.000000
+sj_hz = 4000000.000
+violations = 0
+word_clocks = 37766
+model_bench: done
+- tb/model_bench.sv:401: Verilog $finish
+"""
+
+LOCK_OUTPUT = """locked = 1
+lock_words = 44
+lock_code = 6
+loop_start_words = 878
+swaps = 0
+errors = 0
+bits = 8192
+start = 18
+violations = 0
+word_clocks = 1244
+model_bench: done
+"""
+
+
+def train_ranges():
+    return {**run_model.COMMON, **run_model.BRING_UP, **run_model.TRAIN}
+
+
+# parsing
+def test_known_output_gives_known_figures():
+    print("parsing a known train output")
+    figures = run_model.parse_output(TRAIN_OUTPUT)
+    assert figures["ready_words"] == 37501
+    assert figures["edge_low_codes"] == -1.4
+    assert figures["data_offset"] == -3
+    assert figures["code_d"] == 51 and figures["code_e"] == 3
+    assert figures["sj_hz"] == 4e6
+    assert len(figures) == 28
+    run_model.judge(figures, train_ranges())
+
+
+def test_missing_closing_line_fails():
+    print("dropping the closing line")
+    with pytest.raises(run_model.ModelError, match="closing line"):
+        run_model.parse_output(TRAIN_OUTPUT.replace("model_bench: done\n", ""))
+
+
+@pytest.mark.parametrize("line", ["code_d = 5x1", "code_d = ", "code_d =51", "Code_d = 51", "code_d = nan",
+                                  "code_d = 51 52"])
+def test_garbled_figure_line_fails(line):
+    print(f"garbling the code_d line as {line!r}")
+    with pytest.raises(run_model.ModelError, match="garbled"):
+        run_model.parse_output(TRAIN_OUTPUT.replace("code_d = 51", line))
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(run_model.ModelError, match="twice"):
+        run_model.parse_output(TRAIN_OUTPUT.replace("code_e = 3\n", "code_e = 3\ncode_e = 4\n"))
+
+
+def test_tool_error_fails():
+    print("adding a simulator error line")
+    for line in ("%Error: rtl/pi_encode.sv:104: Assertion failed", "ERROR: model/interpolator.sv:62: boom",
+                 "model_bench: cannot run: +start= must give an edge code 0..63"):
+        with pytest.raises(run_model.ModelError):
+            run_model.parse_output(line + "\n" + TRAIN_OUTPUT)
+
+
+def test_missing_figure_fails():
+    print("dropping the trim_e1 line")
+    figures = run_model.parse_output(TRAIN_OUTPUT.replace("trim_e1 = 37\n", ""))
+    with pytest.raises(run_model.ModelError, match="trim_e1"):
+        run_model.judge(figures, train_ranges())
+
+
+@pytest.mark.parametrize("name, value", [("code_d", 64), ("code_e", -1), ("trim_d1", 64), ("ctle2", 4),
+                                         ("data_offset", 32), ("pair_swap", 2), ("violations", 1)])
+def test_out_of_range_figure_fails(name, value):
+    print(f"setting {name} to {value}")
+    figures = run_model.parse_output(TRAIN_OUTPUT)
+    figures[name] = value
+    with pytest.raises(run_model.ModelError, match=name):
+        run_model.judge(figures, train_ranges())
+
+
+def test_fractional_code_fails():
+    figures = run_model.parse_output(TRAIN_OUTPUT)
+    figures["code_e"] = 3.5
+    with pytest.raises(run_model.ModelError, match="whole"):
+        run_model.judge(figures, train_ranges())
+
+
+def test_setting_not_taken_fails():
+    figures = run_model.parse_output(TRAIN_OUTPUT)
+    run_model.check_settings(figures, {"seed": 1, "ppm": 0.0, "sj_hz": 4e6, "eye_file": "train_eye.txt"})
+    with pytest.raises(run_model.ModelError, match="ppm"):
+        run_model.check_settings(figures, {"ppm": 200.0})
+
+
+# lock
+def test_lock_figures_and_limits():
+    print("judging lock outputs")
+    figures = run_model.parse_output(LOCK_OUTPUT)
+    assert run_model.check_lock(figures, 18) == 44
+    with pytest.raises(run_model.ModelError, match="start"):
+        run_model.check_lock(figures, 19)
+    unlocked = dict(figures, locked=0, lock_words=2001)
+    assert run_model.check_lock(unlocked, 18) == 2001
+    with pytest.raises(run_model.ModelError):
+        run_model.check_lock(dict(figures, locked=0), 18)
+    with pytest.raises(run_model.ModelError):
+        run_model.check_lock(dict(figures, lock_words=2001), 18)
+
+
+def test_worst_start_in_both_orders():
+    print("picking the worst lock in both orders")
+    assert run_model.worst_start({3: 10, 7: 50}) == (7, 50)
+    assert run_model.worst_start({3: 50, 7: 10}) == (3, 50)
+    assert run_model.worst_start({7: 10, 3: 50}) == (3, 50)
+    assert run_model.worst_start({5: 2001, 9: 44}) == (5, 2001)
+    assert run_model.worst_start({9: 44, 5: 2001}) == (5, 2001)
+    assert run_model.worst_start({4: 20, 6: 20}) == (4, 20)
+    with pytest.raises(run_model.ModelError):
+        run_model.worst_start({})
+
+
+def test_lock_settings_need_every_trained_value():
+    trained = {"pair": 2, "data_offset": -3, "pair_swap": 0, "trim_d0": 35, "trim_d1": 32, "trim_e0": 36,
+               "trim_e1": 37}
+    settings = run_model.lock_settings(trained)
+    assert settings == {"ctle": 2, "data_offset": -3, "pair_swap": 0, "trim_d0": 35, "trim_d1": 32,
+                        "trim_e0": 36, "trim_e1": 37}
+    del trained["trim_e0"]
+    with pytest.raises(run_model.ModelError, match="trim_e0"):
+        run_model.lock_settings(trained)
+
+
+# simulator comparison
+def test_word_comparison_counts_differences_and_gaps():
+    print("comparing word lists")
+    text = "rx_word 0 9e286081\nrx_word 1 e17c8e79\nrx_word 2 c6f626d8\nmodel_bench: done\n"
+    first = run_model.parse_words(text)
+    assert first == {0: "9e286081", 1: "e17c8e79", 2: "c6f626d8"}
+    assert run_model.count_mismatches(first, dict(first), 3) == (0, -1)
+    assert run_model.count_mismatches(first, {**first, 1: "e17c8e78"}, 3) == (1, 1)
+    assert run_model.count_mismatches(first, {0: "9e286081"}, 3) == (2, 1)
+    assert run_model.count_mismatches({0: "9e286081"}, first, 3) == (2, 1)
+    assert run_model.count_mismatches(first, first, 4) == (1, 3)
+    with pytest.raises(run_model.ModelError, match="garbled"):
+        run_model.parse_words("rx_word 3 c6f626\n")
+    with pytest.raises(run_model.ModelError, match="twice"):
+        run_model.parse_words("rx_word 0 9e286081\nrx_word 0 9e286081\n")
+
+
+# eye file
+def write_eye(path, delay_ps=1230.0, amplitude_mv=100.0, settle=64, bits=None, rows=None):
+    """Eye file of triangular pulses centred half a UI plus delay_ps after each launch."""
+    ui, step, margin = 62.5, 0.25, 8
+    sent = run_model.measure.prbs7(settle + 254 + 8, seed=0x5A)
+    compared = sent[settle:settle + 254] if bits is None else bits
+    count = (254 + 3) * 250 + 2 * margin
+    time = delay_ps - 1.5 * ui + (np.arange(count) - margin) * step
+    value = np.zeros(count)
+    for index in range(-settle, 254 + 8):
+        level = 2 * sent[settle + index] - 1
+        value += level * amplitude_mv * np.clip(1 - np.abs(time - (index + 0.5) * ui - delay_ps) / ui, 0, None)
+    lines = ["model eye waveforms, test", "pair 9", f"frontend_delay_ps {delay_ps:.4f}", "ui_ps 62.5000",
+             "step_ps 0.2500", "first_bit_ps 0.0000", f"settle_bits {settle}",
+             "bits " + "".join(str(bit) for bit in compared), f"points {count}", "time_ps ctle_mv slicer_mv"]
+    table = [f"{t:.4f} {0.5 * v:.6f} {v:.6f}" for t, v in zip(time, value)]
+    lines += table if rows is None else rows(table)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_eye_of_known_waveform(tmp_path):
+    print("measuring the eye of triangular pulses, 100 mV each")
+    write_eye(tmp_path / "eye.txt")
+    figures = run_model.eye_figures(run_model.read_eye(tmp_path / "eye.txt"))
+    assert figures["eye_pair"] == 9
+    assert figures["eye_slicer_height_mv"] == pytest.approx(200.0, abs=1.0)
+    assert figures["eye_ctle_height_mv"] == pytest.approx(100.0, abs=1.0)
+    assert figures["eye_slicer_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert figures["eye_slicer_centre_ps"] == pytest.approx(1230.0 + 31.25, abs=0.3)
+
+
+def test_eye_with_wrong_bits_fails(tmp_path):
+    sent = run_model.measure.prbs7(64 + 254, seed=0x5A)[64:]
+    write_eye(tmp_path / "eye.txt", bits=1 - sent)
+    with pytest.raises(run_model.ModelError, match="PRBS7"):
+        run_model.eye_figures(run_model.read_eye(tmp_path / "eye.txt"))
+
+
+def test_short_or_garbled_eye_file_fails(tmp_path):
+    print("truncating and garbling the eye file")
+    write_eye(tmp_path / "short.txt", rows=lambda table: table[:-1])
+    with pytest.raises(run_model.ModelError, match="rows"):
+        run_model.read_eye(tmp_path / "short.txt")
+    write_eye(tmp_path / "garbled.txt", rows=lambda table: table[:100] + ["1.0 2.0 x"] + table[101:])
+    with pytest.raises(run_model.ModelError, match="garbled"):
+        run_model.read_eye(tmp_path / "garbled.txt")
+    with pytest.raises(run_model.ModelError, match="no eye file"):
+        run_model.read_eye(tmp_path / "missing.txt")
+
+
+# runs need a parameter file
+def test_run_without_a_parameter_file_fails(tmp_path):
+    executable = tmp_path / "model_bench"
+    executable.write_text("")
+    with pytest.raises(run_model.ModelError, match="parameter file"):
+        run_model.run(executable, tmp_path, tmp_path / "missing.txt", "train")
+    with pytest.raises(run_model.ModelError, match="parameter file"):
+        run_model.train(executable, tmp_path, tmp_path / "missing.txt")
+
+
+def test_sources_hold_the_package_and_no_parameters():
+    names = [path.name for path in run_model.sources()]
+    assert names[0] == "rx_params.sv"
+    assert not any(name.endswith((".svh", ".txt")) for name in names)
+
+
+# parameter file read by the model
+PROBE = """module params_probe;
+  import rx_params::*;
+  initial begin
+    $display("PULSE_POINTS = %0d", PULSE_POINTS);
+    $display("PULSE_STEP_PS = %0.9g", PULSE_STEP_PS);
+    $display("PULSE_START_PS = %0.9g", PULSE_START_PS);
+    $display("pulse_ctle_3_5 = %0.9g", pulse_ctle[3][5]);
+    $display("pulse_ctle_15_last = %0.9g", pulse_ctle[15][PULSE_POINTS - 1]);
+    $display("pulse_gain_0_0 = %0.9g", pulse_gain[0][0]);
+    $display("ctle_offset_7 = %0.9g", ctle_offset[7]);
+    $display("frontend_noise_2 = %0.9g", frontend_noise[2]);
+    $display("frontend_delay_15 = %0.9g", frontend_delay[15]);
+    $display("CHAIN_POINTS = %0d", CHAIN_POINTS);
+    $display("chain_4_0 = %0.9g", chain[4][0]);
+    $display("chain_11_last = %0.9g", chain[11][CHAIN_POINTS - 1]);
+    $display("chain_out_2_mid = %0.9g", rx_functions::chain_output(4'd2, CHAIN_SPAN_MV / (CHAIN_POINTS - 1)));
+    $display("chain_out_15_beyond = %0.9g", rx_functions::chain_output(4'd15, -2.0 * CHAIN_SPAN_MV));
+    $display("TRANSFER_POINTS = %0d", TRANSFER_POINTS);
+    $display("transfer_last = %0.9g", transfer[TRANSFER_POINTS - 1]);
+    $display("LOOP_SENSE = %0.9g", LOOP_SENSE);
+    $display("LOOP_TAU_CAL_PS = %0.9g", LOOP_TAU_CAL_PS);
+    $display("threshold_0_1 = %0.9g", threshold[0][1]);
+    $display("threshold_3_63 = %0.9g", threshold[3][63]);
+    $display("sampling_delay_2_10 = %0.9g", sampling_delay[2][10]);
+    $display("SUPPLY_PS_PER_MV = %0.9g", SUPPLY_PS_PER_MV);
+    $display("eye_width_codes_9 = %0.9g", eye_width_codes[9]);
+    $display("probe: done");
+  end
+endmodule
+"""
+FIRST, POINTS, CHAIN_POINTS = 7, 300, 61
+SLICERS = ("d0", "d1", "e0", "e1")
+
+
+@pytest.fixture(scope="module")
+def probe(tmp_path_factory):
+    """The parameter package and a probe top, compiled by Icarus."""
+    print("compiling the parameter package with Icarus")
+    for tool in ("iverilog", "vvp"):
+        if run_model.shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    folder = tmp_path_factory.mktemp("probe")
+    (folder / "probe.sv").write_text(PROBE)
+    image = folder / "probe.vvp"
+    built = run_model.subprocess.run(["iverilog", "-g2012", "-s", "params_probe", "-o", str(image),
+                                      str(run_model.HERE / "rx_params.sv"), str(run_model.HERE / "rx_functions.sv"),
+                                      str(folder / "probe.sv")],
+                                     capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    return image
+
+
+def read_probe(image, *arguments):
+    ran = run_model.subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True)
+    output = ran.stdout + ran.stderr
+    figures = {}
+    for line in output.splitlines():
+        if " = " in line and not line.startswith("rx_params"):
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return ran.returncode, output, figures
+
+
+def known_characterisation():
+    """Blocks whose every parameter tells its own row and column."""
+    length = FIRST + POINTS + 5
+    index = np.arange(length)
+    pairs = [{"ctle": 1e-6 * (10000 * pair + index), "gain": -1e-6 * (10000 * pair + index),
+              "ctle_offset": 1e-4 * pair, "noise": 2e-4 * pair, "delay": 1.2e-9 + 1e-12 * pair, "vo": 0.4,
+              "residual": 1e-5 * pair, "eye_codes": 20.0 + pair, "chain_gain": 3.0,
+              "chain": 1e-3 * (np.arange(CHAIN_POINTS) + 1000 * pair)} for pair in range(16)]
+    frontend = {"pairs": pairs, "span": (FIRST, FIRST + POINTS), "time": 1e-9 + index * 1e-12,
+                "chain_grid": np.linspace(-1.5, 1.5, CHAIN_POINTS),
+                "transfer": 1e-3 * np.linspace(-300.0, 330.0, 121), "transfer_span": 0.3, "gain": 3.2,
+                "vo_cal": 0.395, "residual_cal": -2e-6, "sense": -0.77, "sense_cal": -0.29, "tau": 29.8e-9,
+                "tau_cal": 79.3e-9}
+    codes = np.arange(64)
+    slicers = {slicer: {"table": 1e-3 * (100 * number + codes)} for number, slicer in enumerate(SLICERS)}
+    slicers["noise"] = 1.7e-3
+    sampling = {slicer: 1e-12 * (1000 * number + codes) for number, slicer in enumerate(SLICERS)}
+    return frontend, slicers, sampling, -0.0769e-12
+
+
+def known_params(path):
+    path.write_text(characterise.params_text("the probe's known blocks", *known_characterisation()))
+    return path
+
+
+def test_model_reads_the_parameters_that_the_characterisation_writes(probe, tmp_path):
+    print("reading a parameter file of known blocks")
+    code, output, figures = read_probe(probe, f"+params={known_params(tmp_path / 'known.txt')}")
+    assert code == 0 and "probe: done" in output, output
+    # the file keeps every other pulse point
+    kept = len(range(0, POINTS, characterise.PULSE_STRIDE))
+    expected = {"PULSE_POINTS": kept, "PULSE_STEP_PS": 1.0 * characterise.PULSE_STRIDE,
+                "PULSE_START_PS": 1000.0 + FIRST,
+                "pulse_ctle_3_5": 1e-3 * (30000 + FIRST + 5 * characterise.PULSE_STRIDE),
+                "pulse_ctle_15_last": 1e-3 * (150000 + FIRST + (kept - 1) * characterise.PULSE_STRIDE),
+                "pulse_gain_0_0": -1e-3 * FIRST, "ctle_offset_7": 0.7, "frontend_noise_2": 0.4,
+                "frontend_delay_15": 1215.0, "CHAIN_POINTS": CHAIN_POINTS, "chain_4_0": 4000.0,
+                "chain_11_last": 11000.0 + CHAIN_POINTS - 1, "chain_out_2_mid": 2000.0 + (CHAIN_POINTS - 1) / 2 + 0.5,
+                "chain_out_15_beyond": 15000.0, "TRANSFER_POINTS": 121, "transfer_last": 330.0, "LOOP_SENSE": -0.77,
+                "LOOP_TAU_CAL_PS": 79300.0, "threshold_0_1": 1.0, "threshold_3_63": 363.0,
+                "sampling_delay_2_10": 2010.0, "SUPPLY_PS_PER_MV": -0.0769, "eye_width_codes_9": 29.0}
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-9, abs=1e-12), name
+
+
+def test_model_reads_the_committed_typical_parameters(probe):
+    print("reading model/params_tt.txt")
+    code, output, figures = read_probe(probe, f"+params={run_model.HERE / 'params_tt.txt'}")
+    assert code == 0 and "probe: done" in output, output
+    assert output.splitlines()[0].endswith("Generated by model/characterise.py at corner tt, wire 1")
+    assert figures["PULSE_POINTS"] == 1287 and figures["PULSE_STEP_PS"] == 2 and figures["PULSE_START_PS"] == 1057
+    assert figures["frontend_delay_15"] == pytest.approx(1218.4)
+    assert figures["CHAIN_POINTS"] == 241 and figures["chain_out_15_beyond"] == pytest.approx(-256.381)
+    assert figures["threshold_3_63"] > 90 > -90 > figures["threshold_0_1"]
+    assert figures["SUPPLY_PS_PER_MV"] == pytest.approx(-0.0769413)
+
+
+def faulty(text, fault):
+    lines = text.splitlines()
+    at = {line.split()[0]: index for index, line in enumerate(lines) if line and not line.startswith("#")
+          and line[0] not in "-0123456789"}
+    if fault == "short":
+        lines = lines[:at["pulse_gain"] + 3]
+    elif fault == "garbled":
+        lines[at["pulse_ctle"] + 2] = lines[at["pulse_ctle"] + 2].replace(" ", " 1.5x ", 1)
+    elif fault == "garbled chain":
+        lines[at["chain"] + 3] = lines[at["chain"] + 3].replace(" ", "q ", 1)
+    elif fault == "falling chain":
+        row = lines[at["chain"] + 6].split()
+        row[10] = str(float(row[9]) - 0.5)
+        lines[at["chain"] + 6] = " ".join(row)
+    elif fault == "chain row missing":
+        lines[at["chain"]] = "chain 15 " + lines[at["chain"]].split()[2]
+    elif fault == "not a number":
+        lines[at["transfer"] + 1] = lines[at["transfer"] + 1].replace(" ", " nan ", 1)
+    elif fault == "pulse beyond the maximum":
+        lines[at["PULSE_POINTS"]] = "PULSE_POINTS 4001"
+    elif fault == "transfer beyond the maximum":
+        lines[at["TRANSFER_POINTS"]] = "TRANSFER_POINTS 1025"
+    elif fault == "one row less":
+        lines[at["threshold"]] = "threshold 3 64"
+    elif fault == "renamed":
+        lines[at["LOOP_SENSE_CAL"]] = lines[at["LOOP_SENSE_CAL"]].replace("LOOP_SENSE_CAL", "LOOP_SENSE")
+    elif fault == "no end":
+        lines = lines[:-1]
+    elif fault == "text after the end":
+        lines.append("eye_width_codes 16")
+    elif fault == "no comment":
+        lines = lines[1:]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("short", "value of pulse_gain is missing"), ("garbled chain", "value of chain is missing or garbled"),
+    ("falling chain", "chain of pair 5 falls at point 10"), ("chain row missing", "chain gives 15 where 16"), ("garbled", "value of pulse_ctle is missing or garbled"),
+    ("not a number", "value of transfer is missing or garbled"), ("pulse beyond the maximum", "4001 of PULSE_POINTS"),
+    ("transfer beyond the maximum", "1025 of TRANSFER_POINTS"), ("one row less", "threshold gives 3 where 4"),
+    ("renamed", "LOOP_SENSE stands where LOOP_SENSE_CAL"), ("no end", "ends before end"),
+    ("text after the end", "follows the end line"), ("no comment", "first line is not a comment")])
+def test_faulty_parameter_file_is_fatal(probe, tmp_path, fault, message):
+    print(f"reading a parameter file with a fault: {fault}")
+    text = known_params(tmp_path / "known.txt").read_text()
+    path = tmp_path / "faulty.txt"
+    path.write_text(faulty(text, fault))
+    assert path.read_text() != text
+    code, output, _ = read_probe(probe, f"+params={path}")
+    assert code != 0
+    assert message in output and "probe: done" not in output
+
+
+def test_missing_parameter_file_is_fatal(probe, tmp_path):
+    print("running without a parameter file")
+    for arguments in ([f"+params={tmp_path / 'missing.txt'}"], []):
+        code, output, _ = read_probe(probe, *arguments)
+        assert code != 0
+        assert "rx_params:" in output and "probe: done" not in output
+
+
+# jitter tolerance when bring-up ends without ready
+JTOL_READY = """ready = 1
+fault = 0
+ready_words = 36100
+lock_words = 182
+loop_start_words = 1196
+swaps = 0
+errors = 3
+bits = 100000
+edge_low_codes = -3.46
+edge_high_codes = 2.49
+violations = 0
+word_clocks = 40000
+"""
+
+
+def jtol_with(monkeypatch, text):
+    figures = run_model.parse_output(text + "model_bench: done\n")
+    figures["cpu_seconds"] = 1.0
+    monkeypatch.setattr(run_model, "run", lambda *arguments, **settings: dict(figures))
+    return run_model.jtol(Path("model_bench"), Path("."), Path("params.txt"), 200, 0.3, 4e6, 14.7, 8e9, 100000, 2)
+
+
+def test_jtol_counts_the_errors_after_ready(monkeypatch):
+    result = jtol_with(monkeypatch, JTOL_READY)
+    assert result["errors"] == 3 and result["bits"] == 100000 and result["ready"] == 1
+
+
+def test_jtol_without_ready_counts_every_bit(monkeypatch):
+    failed = (JTOL_READY.replace("ready = 1", "ready = 0").replace("fault = 0", "fault = 1")
+              .replace("lock_words = 182", "lock_words = -1").replace("errors = 3", "errors = 0")
+              .replace("bits = 100000", "bits = 0"))
+    result = jtol_with(monkeypatch, failed)
+    assert result["errors"] == 100000 and result["bits"] == 100000 and result["ready"] == 0
+
+    # errors counted without ready are a broken run, not a figure
+    with pytest.raises(run_model.ModelError):
+        jtol_with(monkeypatch, failed.replace("errors = 0", "errors = 5"))
+
+    # with ready, a lock that never came is still refused
+    with pytest.raises(run_model.ModelError):
+        jtol_with(monkeypatch, JTOL_READY.replace("lock_words = 182", "lock_words = -1"))
