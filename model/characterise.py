@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import lane  # noqa: E402
+from estimate import longest_run  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import log  # noqa: E402
@@ -1125,20 +1126,6 @@ def slicer_sigma(slicer_noise, gain, frontend_noise):
     if not np.isfinite(sigma):
         raise measure.MeasureError("slicer noise is not finite")
     return sigma
-
-
-def longest_run(flags):
-    """Start and length of the longest run of true values, the first of equal runs."""
-    best_start, best, start, run = 0, 0, 0, 0
-    for index, flag in enumerate(list(flags) + [False]):
-        if flag:
-            start = index if run == 0 else start
-            run += 1
-        else:
-            if run > best:
-                best_start, best = start, run
-            run = 0
-    return best_start, best
 
 
 def slicer_eye(time, pulse, grid, transfer, residual, threshold, noise, sigmas=EYE_SIGMAS, step=EYE_STEP,

@@ -118,3 +118,29 @@ The cut, with its measured effect at tt:
 - the codes come from the model's characterisation (about 60 to 75 CPU s)
   in place of the lane bench's own slicer searches and clock decks (about
   450 CPU s).
+
+Whole run over its budget after the model joined
+------------------------------------------------
+
+With the model bench, the logic trained on the model inside each lane
+point and the CTLE fault on the model bench, the clean-clone run used about
+10,970 CPU s (183 CPU-minutes) and 1,993 s of wall time for ``signoff run``
+on eight cores, against 180 CPU-minutes and 30 minutes. The largest single
+share is the lane at ``ff``, wire 1, whose transient stalls at a 1.5 ps
+step and is repeated at 1 ps (1,517 CPU s against 798 to 914 s at the
+other points); it also sets the run's wall time. The model bench under the
+fault adds 1,760 CPU s and the model bench itself 1,459 s.
+
+Three attempts were recorded. First, the model reads its parameters at
+run time, so each bench builds it once, which took the model bench from
+240 to 159 CPU s at ``tt`` and saved about 10 CPU-minutes over a run with
+the fault. Second, the ``ff``, wire 1 deck of that run was repeated at
+1.5 ps with ``abstol`` 10 pA, ``vntol`` 5 uV, ``chgtol`` 1 fC, ``maxord`` 2
+and ``trtol`` 5: the first three and ``maxord`` stalled at 9.50 ns (11.50 ns
+with ``chgtol``), and ``trtol`` 5 lost the transient operating point.
+Third, the steps and the supply network were varied: maximum steps of
+1.25 ps and 1.6 ps stalled at 9.00 ns and 1.50 ns, and so did 50 fF on
+every bump node and the bump resistor moved to the board side of the
+inductor. Every stall fell about 2.9 ps after a multiple of 0.5 ns, the
+period of ``c4``, with ngspice naming ``vdda_bump``, and only a 1 ps step
+has carried that point through. The miss stays in ``signoff/pending`` as ``run-cpu``.

@@ -6,7 +6,11 @@ Data enters at two pads, is equalised by two source-degenerated CTLE stages
 and a limiting CML stage, and is sampled at half rate by four StrongARM
 slicers (two data, two edge) whose clocks come from two phase
 interpolators. Each slicer feeds a 1:4 demultiplexer, so the logic receives
-16 lines at 2 GHz.
+16 lines at 2 GHz. The logic (`rtl/`) captures the lines, runs the CDR loop,
+trims the slicers, picks the CTLE codes and checks PRBS7. A real-number
+model (`model/`) of the lane, with parameters characterised from the
+transistor blocks at each corner, lets the logic train before the
+transistor lane runs on the codes it found.
 
 ```
  bench driver ── 50 Ω ── AC cap ── RLGC ladder ── T line ── pad ── rx_term ── ctle ── ctle ── cml_gain ──┬── strongarm D0 ── demux4 ──┐
@@ -20,79 +24,128 @@ interpolators. Each slicer feeds a 1:4 demultiplexer, so the logic receives
 ## Results
 
 Every figure below comes from the schematic: the hand-written transistor
-netlists of `spice/`, simulated in ngspice with estimated wire loads. No
-layout exists. The lane figures come from the lane bench
-(`bench/lane.py --lane`) with mismatch seed 1 (12 mV sigma on every
-input-pair device), PRBS7 from a seeded generator, CTLE codes 3 and 3,
-the bump and decoupling network, and the aggressor current on the shared
-ground.
+netlists of `spice/`, simulated in ngspice with estimated wire loads, or
+from the real-number model whose parameters the same netlists give. No
+layout exists. The lane and model figures come from one
+clean-clone run of `.ci/run` (empty HOME, eight cores, SIGNOFF OPEN) on the
+state just before this table was written, with mismatch seed 1 (12 mV
+sigma on every input-pair device), PRBS7 from a seeded generator, the bump
+and decoupling network, and the aggressor current on the shared ground.
+
+### Transistor lane on the logic's codes
+
+At every corner and wire load the lane bench (`bench/lane.py --lane`)
+characterises the blocks, trains the logic on the model, and runs the
+whole transistor lane on the CTLE codes, trims and interpolator codes that
+the logic found. Each row compares 254 bits after 16 of settling. The
+model columns are model figures, the rest come from the transistors.
+
+| corner, wire | CTLE codes | data, edge code | errors | eye at slicer input | eye at CTLE output | model eye at slicer input | model error, height / width | sampling offset | energy | vddc ripple | CPU s (characterisation, model) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 0, 2 | 51, 3 | 0 of 254 | 624 mVppd, 0.680 UI | 426 mVppd, 0.684 UI | 639 mVppd, 0.936 UI | 2.5% / 37.6% | 0.057 UI | 0.378 pJ/bit | 14.7 mV | 914 (128, 58) |
+| tt, 2 | 0, 2 | 47, 63 | 0 of 254 | 628 mVppd, 0.684 UI | 425 mVppd, 0.684 UI | 639 mVppd, 0.944 UI | 1.7% / 38.0% | 0.094 UI | 0.379 pJ/bit | 14.7 mV | 852 (122, 60) |
+| ss, 1 | 0, 3 | 9, 25 | 0 of 254 | 424 mVppd, 0.840 UI | 270 mVppd, 0.856 UI | 416 mVppd, 0.896 UI | 2.0% / 6.7% | 0.064 UI | 0.375 pJ/bit | 14.5 mV | 822 (122, 56) |
+| ss, 2 | 0, 3 | 5, 21 | 0 of 254 | 423 mVppd, 0.840 UI | 270 mVppd, 0.856 UI | 416 mVppd, 0.904 UI | 1.6% / 7.6% | 0.046 UI | 0.377 pJ/bit | 14.5 mV | 798 (118, 58) |
+| ss_rc, 1 | 0, 2 | 11, 27 | 0 of 254 | 573 mVppd, 0.692 UI | 481 mVppd, 0.688 UI | 582 mVppd, 0.888 UI | 1.6% / 28.3% | 0.076 UI | 0.271 pJ/bit | 14.6 mV | 879 (114, 58) |
+| ss_rc, 2 | 0, 2 | 8, 24 | 0 of 254 | 567 mVppd, 0.692 UI | 480 mVppd, 0.692 UI | 581 mVppd, 0.888 UI | 2.5% / 28.3% | 0.042 UI | 0.275 pJ/bit | 14.6 mV | 818 (128, 55) |
+| ff, 1 | 0, 2 | 23, 39 | 0 of 254 | 703 mVppd, 0.672 UI | 509 mVppd, 0.672 UI | 735 mVppd, 0.936 UI | 4.5% / 39.3% | 0.080 UI | 0.382 pJ/bit | 14.6 mV | 1517 (148, 55) at 1 ps |
+| ff, 2 | 0, 2 | 21, 37 | 0 of 254 | 704 mVppd, 0.676 UI | 506 mVppd, 0.672 UI | 735 mVppd, 0.936 UI | 4.4% / 38.5% | 0.093 UI | 0.386 pJ/bit | 14.8 mV | 888 (134, 57) |
+
+The specification's limits: 0 errors, an eye of at least 60 mVppd and
+0.45 UI at the slow corner, a sampling offset of at most 0.1 UI, at most
+0.9 pJ/bit at the typical corner, and the model within 20% of the
+transistors on eye height and width. The width row is pending: the first
+CTLE clips the full input swing at code 0, which the model does not
+follow (front-end failure notes).
+
+### Model with the real logic
+
+The model bench (`bench/model.py`) characterises the blocks in its own run
+folder, trains the logic on the model, and runs jitter tolerance (0.3 UIpp
+of 4 MHz sinusoidal jitter at +200 and at -200 ppm, with 14.7 mV of vddc
+ripple at 8 GHz from the lane bench at `tt`, wire 1, through the
+interpolator's delay per mV), lock from all 64 interpolator codes, the
+17 dB channel, and one seeded case in Icarus and Verilator. Every figure
+in this table is a model figure. The error rate is an estimate from the
+model's statistical eye at the trained codes, with the slicer and
+front-end noise of the characterisation, 0.5 ps rms of assumed random
+jitter and 0.11 UI of assumed loop dither and untracked jitter, floored
+at 1e-30.
+
+| corner, wire | CTLE codes | trims D0 D1 E0 E1 | ready, lock (word clocks) | PRBS7 eye at slicer input | peak-distortion eye | jtol errors | log10 BER estimate | worst lock from any code | 17 dB errors | simulator mismatches | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 0, 2 | 35 32 36 37 | 37734, 36 | 639 mVppd, 0.936 UI | 649 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 18) | 0 of 100000 | 0 of 1000 words | 184 |
+| tt, 2 | 0, 2 | 35 32 36 37 | 37593, 29 | 639 mVppd, 0.944 UI | 649 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 48) | 0 of 100000 | 0 of 1000 words | 173 |
+| ss, 1 | 0, 3 | 36 32 37 38 | 38005, 8 | 416 mVppd, 0.896 UI | 424 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 47 (start 9) | 0 of 100000 | 0 of 1000 words | 206 |
+| ss, 2 | 0, 3 | 36 32 37 38 | 37760, 0 | 416 mVppd, 0.904 UI | 422 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 50 (start 6) | 0 of 100000 | 0 of 1000 words | 178 |
+| ss_rc, 1 | 0, 2 | 36 32 37 37 | 36085, 9 | 582 mVppd, 0.888 UI | 584 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 49 (start 11) | 0 of 100000 | 0 of 1000 words | 170 |
+| ss_rc, 2 | 0, 2 | 36 32 37 37 | 35585, 0 | 581 mVppd, 0.888 UI | 584 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 58 (start 8) | 0 of 100000 | 0 of 1000 words | 176 |
+| ff, 1 | 0, 2 | 35 32 36 36 | 36967, 36 | 735 mVppd, 0.936 UI | 739 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 49 (start 56) | 0 of 100000 | 0 of 1000 words | 187 |
+| ff, 2 | 0, 2 | 35 32 36 36 | 36586, 69 | 735 mVppd, 0.936 UI | 739 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 48 (start 22) | 0 of 100000 | 0 of 1000 words | 186 |
+
+### Blocks and logic
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS7 errors, tt, wire 2 | 0 of 254 bits, after 64 bits of settling | 0 | lane bench in `signoff run`, clean clone |
-| PRBS7 errors, ss and ss_rc, wire 1 and 2 | 0 of 254 bits at each | 0 | same run |
-| eye at the slicer input, ss, wire 1 / wire 2 | 322 mVppd, 0.73 UI / 322 mVppd, 0.73 UI | 60 mVppd, 0.45 UI | same run |
-| eye at the slicer input, ss_rc, wire 1 / wire 2 | 534 mVppd, 0.60 UI / 534 mVppd, 0.60 UI | 60 mVppd, 0.45 UI | same run |
-| eye at the slicer input, tt, wire 2 | 548 mVppd, 0.74 UI | | same run |
-| energy per bit, tt, wire 2 | 0.39 pJ/bit | 0.9 pJ/bit | same run |
-| sampling offset from the eye centre, tt, ss and ss_rc | 0.016 to 0.030 UI | 0.1 UI | same run |
-| edge samples between equal bits that disagree, same points | 0 of 125 at each | | same run |
-| PRBS7 errors, ff, wire 1 | 0 of 254 bits, after 64 bits of settling | 0 | lane bench, ff, wire 1 |
-| edge samples between equal bits that disagree, ff, wire 1 | 0 of 125 | | lane bench, ff, wire 1 |
-| eye at the slicer input, ff, wire 1 | 653 mVppd, 0.74 UI | | lane bench, ff, wire 1 |
-| sampling offset from the eye centre, ff, wire 1 | 0.023 UI | 0.1 UI | lane bench, ff, wire 1 |
-| energy per bit, ff, wire 1 | 0.39 pJ/bit | | lane bench, ff, wire 1 |
-| CTLE boost, both stages, code 3 / code 0 | 14.6 dB / -0.2 dB at ss | at least 11 dB / at most 4 dB | `signoff sim signoff/lane.toml ctle` |
+| logic bench, failures over 26 cases (lock from eight start codes in both pair orders, calibration with a slicer beyond the trim range, CTLE search, centring, PRBS7 at 0 and +-200 ppm) | 0 | 0 | logic bench in the same run |
+| outputs unknown after reset, Icarus | 0 | 0 | same run |
+| CTLE boost, both stages, code 3 / code 0 | 14.6 dB / -0.2 dB at ss | at least 11 dB / at most 4 dB | ctle bench in the same run |
 | 8 GHz gain at ss: CTLE 1, CTLE 2, gain stage | 1.99, 1.78, 2.04 | | same run |
-| return loss, DC to 8 GHz, worst of 32 points | -11.0 dB (ff, wire 2, R and C at +20 %) | -10 dB | `signoff sim signoff/lane.toml rl` |
-| offset shift between `cal` asserted and released | 0.044 mV at most | 3 mV | `signoff sim signoff/lane.toml cml` |
-| offset loop corner, released / with `cal` | 2.8 to 8.9 MHz / 1.3 to 3.0 MHz | | same run |
-| slicer offset after trim, seeds 1 to 3 | 1.64 mV (raw 47.1 mV) | 12 mV | `bench/slicer_seeds.py`, tt, wire 1 |
-| trim step and range | 3.11 to 3.75 mV, 101 mV | at most 4 mV, at least 90 mV | same run |
-| interpolator INL | 1.3 degrees (tt) to 6.9 degrees (ss, wire 2) | 15 degrees | `bench/pi_phase.py` at tt, ss, ss_rc and ff, no mismatch |
-| clock duty-cycle error | 0.97 ps (tt) to 3.50 ps (ss, wire 2) | 3.1 ps | same runs |
+| return loss, DC to 8 GHz, worst of 32 points | -11.0 dB (ff, wire 2, R and C at +20 %) | -10 dB | return-loss bench in the same run |
+| offset shift between `cal` asserted and released | 0.044 mV at most | 3 mV | offset-loop bench in the same run |
+| slicer offset after trim, seeds 1 to 3 | 1.64 mV (raw 47.1 mV) | 12 mV | `bench/slicer_seeds.py`, tt, wire 1, with the earlier trim DAC drivers |
+| interpolator INL | 0.90 to 5.13 degrees | 15 degrees | `bench/pi_phase.py` at tt, ss, ss_rc and ff, no mismatch |
+| clock duty-cycle error | 0.36 to 2.11 ps | 3.1 ps | same runs |
+| timing losses inside the eye | 0.27 UI | inside 0.45 UI | `make budget` at ss, wire 1 |
 
-The slow-corner eye rows are judged on the lane bench's own runs. A
-front-end run with idle slicers (driver, channel, front end and four
-slicers held in precharge, 150 bits after 64 of settling, wire 1) gave
-324 mVppd and 0.74 UI at ss and 537 mVppd and 0.62 UI at ss_rc.
-
-Until the logic and the model exist, the lane bench takes the data
-interpolator code from its characterised delays, the edge code 16 codes
-later, each trim from the measured offset and step of its slicer, and
-fixed CTLE codes of 3 and 3. `signoff/pending` says so under
-`lane-codes`.
+The slicer and interpolator rows are not yet benches of the sign-off
+configuration, and stand in `signoff/pending` with these figures.
 
 ### CPU time
 
-One lane point takes about 50 CPU-minutes for its transient and about
-9 CPU-minutes of characterisation (ff, wire 1, measured while eight points
-ran at once on eight cores: 3369 s of wall time for the transient). In the
-clean-clone `signoff run`, each lane point used 3011 to 3169 CPU seconds in
-all. The
-plan's budgets are 2 CPU-minutes of characterisation per point and
-180 CPU-minutes for a whole sign-off run, so both are exceeded, and a whole
-run takes about an hour on eight cores and would take several hours on
-two.
+The last whole run (`.ci/run` on a clean clone, eight cores, nothing else
+running) took 2208 s of wall time, of which `signoff run` took 1526 s for
+the benches and 467 s for the faults. Its CPU seconds per bench were these.
+
+| bench | CPU seconds |
+|---|---|
+| lane, each point (characterisation and model training included) | 798 to 914, and 1517 at ff wire 1, whose transient stalled at a 1.5 ps step and was repeated at 1 ps |
+| lane, characterisation alone | 114 to 148 |
+| lane, logic trained on the model | 55 to 60 |
+| model, each point | 170 to 206 (characterisation 88 to 123) |
+| logic bench and reset test | 101 |
+| ctle, return-loss and offset-loop decks, all points | 31 (ngspice analysis time) |
+| fault `logic_cal_timeout` (logic bench) | 128 |
+| fault `ctle_degeneration_cap` (model bench, eight points) | 207 to 232 each, 1760 in all |
+| whole `signoff run` | about 10,970 (183 CPU-minutes) |
+
+The plan's budgets are 12 CPU-minutes per lane point with at most 2 of
+characterisation, and 180 CPU-minutes and 30 minutes of wall time for a
+whole run on eight cores. `signoff/pending` holds the misses under
+`lane-cpu` and `run-cpu`. CPU seconds rise by about a fifth when every
+core is busy, as in this run.
 
 ## Running it
 
-You need ngspice 45, the ASAP7 kit under `PDK_ROOT`, Python 3 and the
-`signoff` command. Two commands do all the set-up and the runs:
+You need ngspice 45, the ASAP7 kit under `PDK_ROOT`, Python 3, Icarus
+Verilog, Verilator, Yosys and the `signoff` command. Two commands do all
+the set-up and the runs:
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment, then characterises the blocks and runs the whole transistor lane at the typical corner, printing its figures (`CORNER=ss WIRE=2` pick another point) |
-| `make test` | runs the unit tests, then `signoff run signoff/lane.toml` whole, then prints `signoff/pending` |
+| `make lane` | builds the Python environment, then characterises the blocks, trains the logic on the model and runs the whole transistor lane on the codes it found, at the typical corner (`CORNER=ss WIRE=2` pick another point) |
+| `make test` | runs the unit tests, the logic's module tests and synthesis check, then `signoff run signoff/lane.toml` whole, then prints `signoff/pending` |
 
-`make lane-behave` runs the same bench with the behavioural stand-ins of
-`bench/behave/` in place of every block. `make channel` regenerates the
-channel models and their plot.
-
-A block deck runs at one corner with
+Other targets run one part: `make model` (the model bench at one
+corner), `make logic` (the logic bench and the reset test), `make budget`
+(the loss, boost and timing budget, at `ss` unless `CORNER` is given) and
+`make channel` (regenerates the channel models and their plot). A block
+deck runs at one corner with
 `.venv/bin/python bench/run_deck.py bench/ctle_ac.sp --corner ss --wire 1 --dir build/ctle`,
 which writes the corner header and the cells beside the deck, as
 `signoff` does for its own runs, and prints every figure of the deck.
+The lane and model benches take `--channel channel/channel_17db.sp` to
+run another board channel.
 
 ## Sign-off
 
@@ -102,24 +155,23 @@ that failed stands in `signoff/pending` with its reason. The configuration
 is `signoff/lane.toml`, which includes `signoff/lane.limits.toml`, an exact
 copy of the specification's locked limits.
 
-A whole `signoff run` takes about an hour of wall time on eight cores,
-because its eight lane points run at once, each using 3011 to 3169 CPU
-seconds. The last whole run, on a clean clone of the state before the
-current pending list, met `prbs_tt` at wire 1 and 2 and ended SIGNOFF FAIL
-only on nine pending rows under which nothing failed. Those rows are gone
-from the current list, and the run has not been repeated on it.
-
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per leaf block, and `lane.sp` on top |
-| `bench/` | block decks, the lane bench (`lane.py`), its measurements (`measure.py`) and the behavioural stand-ins |
+| `bench/` | block decks, the lane bench (`lane.py`), the model bench (`model.py`) and the measurements (`measure.py`) |
 | `channel/` | the board channel generator and the generated 14 dB and 17 dB models |
-| `tests/` | unit tests of the measurements, the bench tables and the channel |
-| `doc/` | block conventions, the design review table, design failure notes and plots |
+| `rtl/` | the logic, one module a file |
+| `model/` | the real-number model, its characterisation, its runner and the committed typical-corner parameters |
+| `tb/` | the logic's module tests, the logic bench, the reset test and the model bench's top |
+| `budget/` | the loss, boost and timing budget |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurements, benches, model runner and budget, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, the logic's guide, block conventions, the design review table, design failure notes and plots |
 
 ## Packages
 
-The benches use numpy, and the channel generator numpy, scipy, scikit-rf
-and matplotlib, all installed from PyPI by `make setup` into `.venv`.
+The benches use numpy, and the channel generator and the budget numpy,
+scipy, scikit-rf and matplotlib, all installed from PyPI by `make setup`
+into `.venv`.
