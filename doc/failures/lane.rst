@@ -125,12 +125,13 @@ Whole run over its budget after the model joined
 With the model bench, the logic trained on the model inside each lane
 point and the CTLE fault on the model bench, a clean-clone run used about
 10,970 CPU s (183 CPU-minutes) and 1,993 s of wall time for ``signoff run``
-on eight cores, against 180 CPU-minutes and 30 minutes, and the next one
-10,470 CPU s (175 CPU-minutes) and 1,873 s. The largest single share is
-the lane at ``ff``, wire 1, whose transient stalls at a 1.5 ps step and is
-repeated at 1 ps (1,468 to 1,517 CPU s against 751 to 916 s at the other
-points); it also sets the run's wall time. The model bench under the fault
-adds 1,520 to 1,760 CPU s and the model bench itself 1,368 to 1,459 s.
+on eight cores, against 180 CPU-minutes and 30 minutes; two more runs of
+the same benches used 175 and 187 CPU-minutes and 1,873 s and 2,095 s. The
+largest single share is the lane at ``ff``, wire 1, whose transient stalls
+at a 1.5 ps step and is repeated at 1 ps (1,468 to 1,629 CPU s against 751
+to 916 s at the other points); it also sets the run's wall time. The model
+bench under the fault adds 1,520 to 1,760 CPU s and the model bench itself
+1,368 to 1,571 s.
 
 Three attempts were recorded. First, the model reads its parameters at
 run time, so each bench builds it once, which took the model bench from

@@ -26,9 +26,10 @@ transistor lane runs on the codes it found.
 Every figure below comes from the schematic: the hand-written transistor
 netlists of `spice/`, simulated in ngspice with estimated wire loads, or
 from the real-number model whose parameters the same netlists give. No
-layout exists. The lane and model figures come from one
-clean-clone run of `.ci/run` (empty HOME, eight cores, SIGNOFF OPEN) on the
-state just before this table was written, with mismatch seed 1 (12 mV
+layout exists. The lane and model figures come from the last
+clean-clone run of `.ci/run` (empty HOME, eight cores, SIGNOFF OPEN); the
+two runs before it gave the same figures apart from CPU time. Each run used
+mismatch seed 1 (12 mV
 sigma on every input-pair device), PRBS7 from a seeded generator, the bump
 and decoupling network, and the aggressor current on the shared ground.
 
@@ -42,14 +43,14 @@ model columns are model figures, the rest come from the transistors.
 
 | corner, wire | CTLE codes | data, edge code | errors | eye at slicer input | eye at CTLE output | model eye at slicer input | model error, height / width | sampling offset | energy | vddc ripple | CPU s (characterisation, model) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 0, 2 | 51, 3 | 0 of 254 | 624 mVppd, 0.680 UI | 426 mVppd, 0.684 UI | 639 mVppd, 0.936 UI | 2.5% / 37.6% | 0.057 UI | 0.378 pJ/bit | 14.7 mV | 872 (114, 52) |
-| tt, 2 | 0, 2 | 47, 63 | 0 of 254 | 628 mVppd, 0.684 UI | 425 mVppd, 0.684 UI | 639 mVppd, 0.944 UI | 1.7% / 38.0% | 0.094 UI | 0.379 pJ/bit | 14.7 mV | 856 (123, 54) |
-| ss, 1 | 0, 3 | 9, 25 | 0 of 254 | 424 mVppd, 0.840 UI | 270 mVppd, 0.856 UI | 416 mVppd, 0.896 UI | 2.0% / 6.7% | 0.064 UI | 0.375 pJ/bit | 14.5 mV | 802 (122, 57) |
-| ss, 2 | 0, 3 | 5, 21 | 0 of 254 | 423 mVppd, 0.840 UI | 270 mVppd, 0.856 UI | 416 mVppd, 0.904 UI | 1.6% / 7.6% | 0.046 UI | 0.377 pJ/bit | 14.5 mV | 751 (123, 53) |
-| ss_rc, 1 | 0, 2 | 11, 27 | 0 of 254 | 573 mVppd, 0.692 UI | 481 mVppd, 0.688 UI | 582 mVppd, 0.888 UI | 1.6% / 28.3% | 0.076 UI | 0.271 pJ/bit | 14.6 mV | 883 (120, 56) |
-| ss_rc, 2 | 0, 2 | 8, 24 | 0 of 254 | 567 mVppd, 0.692 UI | 480 mVppd, 0.692 UI | 581 mVppd, 0.888 UI | 2.5% / 28.3% | 0.042 UI | 0.275 pJ/bit | 14.6 mV | 810 (114, 51) |
-| ff, 1 | 0, 2 | 23, 39 | 0 of 254 | 703 mVppd, 0.672 UI | 509 mVppd, 0.672 UI | 735 mVppd, 0.936 UI | 4.5% / 39.3% | 0.080 UI | 0.382 pJ/bit | 14.6 mV | 1468 (132, 53) at 1 ps |
-| ff, 2 | 0, 2 | 21, 37 | 0 of 254 | 704 mVppd, 0.676 UI | 506 mVppd, 0.672 UI | 735 mVppd, 0.936 UI | 4.4% / 38.5% | 0.093 UI | 0.386 pJ/bit | 14.8 mV | 916 (138, 54) |
+| tt, 1 | 0, 2 | 51, 3 | 0 of 254 | 624 mVppd, 0.680 UI | 426 mVppd, 0.684 UI | 639 mVppd, 0.936 UI | 2.5% / 37.6% | 0.057 UI | 0.378 pJ/bit | 14.7 mV | 890 (124, 51) |
+| tt, 2 | 0, 2 | 47, 63 | 0 of 254 | 628 mVppd, 0.684 UI | 425 mVppd, 0.684 UI | 639 mVppd, 0.944 UI | 1.7% / 38.0% | 0.094 UI | 0.379 pJ/bit | 14.7 mV | 869 (123, 50) |
+| ss, 1 | 0, 3 | 9, 25 | 0 of 254 | 424 mVppd, 0.840 UI | 270 mVppd, 0.856 UI | 416 mVppd, 0.896 UI | 2.0% / 6.7% | 0.064 UI | 0.375 pJ/bit | 14.5 mV | 837 (126, 54) |
+| ss, 2 | 0, 3 | 5, 21 | 0 of 254 | 423 mVppd, 0.840 UI | 270 mVppd, 0.856 UI | 416 mVppd, 0.904 UI | 1.6% / 7.6% | 0.046 UI | 0.377 pJ/bit | 14.5 mV | 796 (125, 52) |
+| ss_rc, 1 | 0, 2 | 11, 27 | 0 of 254 | 573 mVppd, 0.692 UI | 481 mVppd, 0.688 UI | 582 mVppd, 0.888 UI | 1.6% / 28.3% | 0.076 UI | 0.271 pJ/bit | 14.6 mV | 890 (122, 50) |
+| ss_rc, 2 | 0, 2 | 8, 24 | 0 of 254 | 567 mVppd, 0.692 UI | 480 mVppd, 0.692 UI | 581 mVppd, 0.888 UI | 2.5% / 28.3% | 0.042 UI | 0.275 pJ/bit | 14.6 mV | 840 (119, 53) |
+| ff, 1 | 0, 2 | 23, 39 | 0 of 254 | 703 mVppd, 0.672 UI | 509 mVppd, 0.672 UI | 735 mVppd, 0.936 UI | 4.5% / 39.3% | 0.080 UI | 0.382 pJ/bit | 14.6 mV | 1629 (145, 52) at 1 ps |
+| ff, 2 | 0, 2 | 21, 37 | 0 of 254 | 704 mVppd, 0.676 UI | 506 mVppd, 0.672 UI | 735 mVppd, 0.936 UI | 4.4% / 38.5% | 0.093 UI | 0.386 pJ/bit | 14.8 mV | 904 (140, 53) |
 
 The specification asks for 0 errors, an eye of at least 60 mVppd and
 0.45 UI at the slow corner, a sampling offset of at most 0.1 UI, at most
@@ -74,14 +75,14 @@ at 1e-30.
 
 | corner, wire | CTLE codes | trims D0 D1 E0 E1 | ready, lock (word clocks) | PRBS7 eye at slicer input | peak-distortion eye | jtol errors | log10 BER estimate | worst lock from any code | 17 dB errors | simulator mismatches | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 0, 2 | 35 32 36 37 | 37734, 36 | 639 mVppd, 0.936 UI | 649 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 18) | 0 of 100000 | 0 of 1000 words | 178 |
-| tt, 2 | 0, 2 | 35 32 36 37 | 37593, 29 | 639 mVppd, 0.944 UI | 649 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 48) | 0 of 100000 | 0 of 1000 words | 175 |
-| ss, 1 | 0, 3 | 36 32 37 38 | 38005, 8 | 416 mVppd, 0.896 UI | 424 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 47 (start 9) | 0 of 100000 | 0 of 1000 words | 179 |
-| ss, 2 | 0, 3 | 36 32 37 38 | 37760, 0 | 416 mVppd, 0.904 UI | 422 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 50 (start 6) | 0 of 100000 | 0 of 1000 words | 172 |
-| ss_rc, 1 | 0, 2 | 36 32 37 37 | 36085, 9 | 582 mVppd, 0.888 UI | 584 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 49 (start 11) | 0 of 100000 | 0 of 1000 words | 163 |
-| ss_rc, 2 | 0, 2 | 36 32 37 37 | 35585, 0 | 581 mVppd, 0.888 UI | 584 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 58 (start 8) | 0 of 100000 | 0 of 1000 words | 152 |
-| ff, 1 | 0, 2 | 35 32 36 36 | 36967, 36 | 735 mVppd, 0.936 UI | 739 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 49 (start 56) | 0 of 100000 | 0 of 1000 words | 171 |
-| ff, 2 | 0, 2 | 35 32 36 36 | 36586, 69 | 735 mVppd, 0.936 UI | 739 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 48 (start 22) | 0 of 100000 | 0 of 1000 words | 179 |
+| tt, 1 | 0, 2 | 35 32 36 37 | 37734, 36 | 639 mVppd, 0.936 UI | 649 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 18) | 0 of 100000 | 0 of 1000 words | 189 |
+| tt, 2 | 0, 2 | 35 32 36 37 | 37593, 29 | 639 mVppd, 0.944 UI | 649 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 48) | 0 of 100000 | 0 of 1000 words | 192 |
+| ss, 1 | 0, 3 | 36 32 37 38 | 38005, 8 | 416 mVppd, 0.896 UI | 424 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 47 (start 9) | 0 of 100000 | 0 of 1000 words | 191 |
+| ss, 2 | 0, 3 | 36 32 37 38 | 37760, 0 | 416 mVppd, 0.904 UI | 422 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 50 (start 6) | 0 of 100000 | 0 of 1000 words | 192 |
+| ss_rc, 1 | 0, 2 | 36 32 37 37 | 36085, 9 | 582 mVppd, 0.888 UI | 584 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 49 (start 11) | 0 of 100000 | 0 of 1000 words | 207 |
+| ss_rc, 2 | 0, 2 | 36 32 37 37 | 35585, 0 | 581 mVppd, 0.888 UI | 584 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 58 (start 8) | 0 of 100000 | 0 of 1000 words | 180 |
+| ff, 1 | 0, 2 | 35 32 36 36 | 36967, 36 | 735 mVppd, 0.936 UI | 739 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 49 (start 56) | 0 of 100000 | 0 of 1000 words | 208 |
+| ff, 2 | 0, 2 | 35 32 36 36 | 36586, 69 | 735 mVppd, 0.936 UI | 739 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 48 (start 22) | 0 of 100000 | 0 of 1000 words | 211 |
 
 ### Blocks and logic
 
@@ -104,28 +105,27 @@ configuration, and stand in `signoff/pending` with these figures.
 ### CPU time
 
 The last whole run (`.ci/run` on a clean clone, eight cores, nothing else
-running) took 2126 s of wall time, of which `signoff run` took 1477 s for
-the benches and 396 s for the faults. Its CPU seconds per bench were these.
+running) took 2315 s of wall time, of which `signoff run` took 1638 s for
+the benches and 457 s for the faults. Its CPU seconds per bench were these.
 
 | bench | CPU seconds |
 |---|---|
-| lane, each point (characterisation and model training included) | 751 to 916, and 1468 at ff wire 1, whose transient stalled at a 1.5 ps step and was repeated at 1 ps |
-| lane, characterisation alone | 114 to 138 |
-| lane, logic trained on the model | 51 to 57 |
-| model, each point | 152 to 179 |
-| logic bench and reset test | 91 |
-| ctle, return-loss and offset-loop decks, all points | 24 (ngspice analysis time) |
-| fault `logic_cal_timeout` (logic bench) | 110 |
-| fault `ctle_degeneration_cap` (model bench, eight points) | 181 to 199 each, 1520 in all |
-| whole `signoff run` | about 10,470 (175 CPU-minutes) |
+| lane, each point (characterisation and model training included) | 796 to 904, and 1629 at ff wire 1, whose transient stalled at a 1.5 ps step and was repeated at 1 ps |
+| lane, characterisation alone | 119 to 145 |
+| lane, logic trained on the model | 50 to 54 |
+| model, each point | 180 to 211 |
+| logic bench and reset test | 103 |
+| ctle, return-loss and offset-loop decks, all points | 28 (ngspice analysis time) |
+| fault `logic_cal_timeout` (logic bench) | 123 |
+| fault `ctle_degeneration_cap` (model bench, eight points) | 214 to 232 each, 1759 in all |
+| whole `signoff run` | about 11,230 (187 CPU-minutes) |
 
 The plan's budgets are 12 CPU-minutes per lane point with at most 2 of
 characterisation, and 180 CPU-minutes and 30 minutes of wall time for a
-whole run on eight cores. The run met the CPU-minutes but took 31 minutes,
-and the lane points and their characterisation are over their own
-budgets, so `signoff/pending` holds `lane-cpu` and `run-cpu`. The run
-before it, on the same benches, used 183 CPU-minutes and 33 minutes. CPU
-seconds rise by about a fifth when every core is busy, as in these runs.
+whole run on eight cores. Three clean-clone runs of these benches used
+183, 175 and 187 CPU-minutes and 33, 31 and 35 minutes of `signoff run`,
+so `signoff/pending` holds `lane-cpu` and `run-cpu`. CPU seconds rise by
+about a fifth when every core is busy, as in these runs.
 
 ## Running it
 
