@@ -28,8 +28,9 @@ TAIL_BITS = 8
 DATA_START = 100e-12
 TAIL_TIME = 0.7e-9
 EDGE_LAG_BITS = 2
-LANE_STEP = 1.5e-12
-FALLBACK_STEP = 1e-12
+# maximum step of the lane transient, and the finer steps taken in turn if it stalls
+LANE_STEP = 2e-12
+FALLBACK_STEPS = (1.5e-12, 1e-12)
 CHANNEL = ROOT / "channel" / "channel_14db.sp"
 
 MISMATCH_NAMES = [
@@ -363,21 +364,22 @@ def run_lane(work, codes, mismatch, max_step=LANE_STEP, channel=CHANNEL):
                "set wr_singlescale", "set wr_vecnames", "wrdata lane.dat " + " ".join(vectors)]
     # keep only what is read back, not every node at every point
     body += [".save " + " ".join(vectors)]
-    text = deck("pigeon-latch lane, PRBS7 through the channel", body,
-                f".tran {max_step:.3g} {stop:.4e} 0 {max_step:.3g}", control, channel)
     cpu, wall = child_cpu(), clock.time()
-    try:
-        _, log_text = spicerun.run(text, work, "lane")
-    except spicerun.SimError as error:
-        # A step of 1.75 ps or more has stalled Newton iteration at a few points on
-        # some corners (time step too small); the finer step has not, so take it once.
-        if "timestep too small" not in str(error).lower() or max_step <= FALLBACK_STEP:
-            raise
-        log(f"lane transient stalled at a {max_step * 1e12:.2g} ps step, rerun at {FALLBACK_STEP * 1e12:.2g} ps")
-        max_step = FALLBACK_STEP
+    finer = [step for step in FALLBACK_STEPS if step < max_step]
+    while True:
         text = deck("pigeon-latch lane, PRBS7 through the channel", body,
                     f".tran {max_step:.3g} {stop:.4e} 0 {max_step:.3g}", control, channel)
-        _, log_text = spicerun.run(text, work, "lane")
+        try:
+            _, log_text = spicerun.run(text, work, "lane")
+            break
+        except spicerun.SimError as error:
+            # Newton iteration has stalled ("time step too small") at a few
+            # points with coarse steps (lane failure notes); a finer step has
+            # carried them through, so take the next one, and no step twice.
+            if "timestep too small" not in str(error).lower() or not finer:
+                raise
+            log(f"lane transient stalled at a {max_step * 1e12:.2g} ps step, rerun at {finer[0] * 1e12:.2g} ps")
+            max_step = finer.pop(0)
     log(f"lane transient done in {clock.time() - wall:.0f} s, {child_cpu() - cpu:.0f} CPU s")
     table = read_table(work / "lane.dat", ["time"] + vectors, stop)
     effort = {}

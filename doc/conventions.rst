@@ -18,7 +18,7 @@ Netlists
 - Every local net of a subcircuit carries ``{0.15f*wire}`` to ``vss``, and
   so does every net between blocks, exactly once. Most blocks load the
   output ports they drive. The outputs of ``trim_dac``, ``retime`` and
-  ``clkdiv``'s ``c2`` are loaded in ``spice/lane.sp``, and the lines and
+  ``clkdiv``'s ``c2`` and ``c2b`` are loaded in ``spice/lane.sp``, and the lines and
   ``c4`` that leave the lane are loaded by the bench with the logic's
   input load. The interpolator lines that enter the lane are driven and
   loaded by the bench as register outputs of the logic.

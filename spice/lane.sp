@@ -52,6 +52,7 @@ xdm_e1 e1r dclkb c4 c2 e1q3 e1q2 e1q1 e1q0 vddd vss demux4
 cw_e0r e0r vss {0.15f*wire}
 cw_e1r e1r vss {0.15f*wire}
 cw_c2 c2 vss {0.15f*wire}
+cw_c2b c2b vss {0.15f*wire}
 cw_trp_d0 trp_d0 vss {0.15f*wire}
 cw_trn_d0 trn_d0 vss {0.15f*wire}
 cw_trp_d1 trp_d1 vss {0.15f*wire}

@@ -145,4 +145,46 @@ Third, the steps and the supply network were varied: maximum steps of
 every bump node and the bump resistor moved to the board side of the
 inductor. Every stall fell about 2.9 ps after a multiple of 0.5 ns, the
 period of ``c4``, with ngspice naming ``vdda_bump``, and only a 1 ps step
-has carried that point through. The miss stays in ``signoff/pending`` as ``run-cpu``.
+had carried that point through. The fourth attempt found the cause, in the
+next section.
+
+Transient stalled on an unloaded divider output
+-----------------------------------------------
+
+The stall of the last section was traced in short decks of the ``ff``,
+wire 1 lane (2.2 ns after the transient operating point), which stalled
+between 0.12 and 1.9 ns with maximum steps of 1.6 and 2 ps. The linear
+solver and Newton iteration were ruled out first: Sparse and KLU, pivot
+thresholds of 0.1 and 1, an absolute pivot threshold of 1e-8 and 1e-4, an
+iteration limit of 40, device bypass off, a larger ``gmin``, 1 pF from
+``vss`` to the board and ngspice without its HSPICE compatibility mode
+all stalled at the same time point as before or at another. The node that
+ngspice names is only the first unconverged node in its order: with the
+lane's nodes numbered first it named ``padp``, so every node was
+unconverged, and the last time point took 1,414 Newton iterations.
+
+Writing every node at the stall pointed at the divider. In three of four
+stalls the node that moved most in the last step was the divide-by-2
+toggle's output, and ``c2b`` fell by 439 to 539 mV within one step.
+``c2b`` is the complement of ``c2``, which nothing outside ``clkdiv``
+uses, and it was the only net of the lane without its wire load:
+``spice/lane.sp`` loaded ``c2`` but not ``c2b``, against the rule that
+every net carries ``{0.15f*wire}`` exactly once. Its only capacitance was
+the intrinsic charge of its own driver, and from some states of that
+driver Newton iteration found no solution at any step.
+
+Fix: ``c2b`` carries its wire load in ``spice/lane.sp``, as ``c2`` does,
+and ``tests/test_netlists.py`` counts the wire loads on every net of
+every block and of the lane (it finds the missing one on the earlier
+netlist). With the load alone, the five short decks that had stalled ran
+through, and the whole ``ff``, wire 1 lane bench ran at a 2 ps maximum
+step without a stall: 0 errors in 254 bits, 703.0 mVppd and 0.672 UI at
+the slicer input and a sampling offset of 0.082 UI, against 703.3 mVppd,
+0.672 UI and 0.080 UI at 1 ps before the fix (schematic, ``make lane
+CORNER=ff``, on an otherwise idle machine). The transient took 9,713 time
+points and 450 CPU s, and the whole point 593 CPU s with its
+characterisation and the model training. The lane bench now steps at
+2 ps and falls back to 1.5 ps and then 1 ps if a transient stalls, and
+prints the step it used. Backward Euler (``maxord`` 1) at 2 ps still
+stalled a short deck, at an edge slicer's regeneration; the benches use
+Gear integration of order 2.
