@@ -31,7 +31,7 @@ logic-unit:
 	mkdir -p build/logic
 	verilator --lint-only -Wall --top-module rx_logic rtl/*.sv
 	for test in unit_bbpd unit_prbs7_check unit_cdr_loop unit_pi_encode unit_rx_logic; do \
-	  iverilog -g2012 -Wall -s $$test -o build/logic/$$test.vvp tb/$$test.sv rtl/*.sv && \
+	  iverilog -g2012 -Wall -I tb -s $$test -o build/logic/$$test.vvp tb/$$test.sv rtl/*.sv && \
 	  vvp -n build/logic/$$test.vvp || exit 1; done
 	tb/synth_check.sh
 

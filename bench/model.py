@@ -26,10 +26,10 @@ DATA_SOURCE = ROOT / "model" / "data_source.sv"
 CHAR_BUDGET_CPU_S = 120.0
 
 # ripple at the interpolators' vddc
-# The lane bench measured 14.7 mV peak, strongest at 8 GHz, at tt wire 1 on the
-# logic's codes (vddc_ripple_mv); a bench reads no other bench's output, so the
-# figure is copied here.
-VDDC_RIPPLE_MV = 14.7
+# The lane bench measured 14.81 mV peak, strongest at 8 GHz, at tt wire 1 on the
+# logic's codes with a 2 ps step (vddc_ripple_mv); a bench reads no other
+# bench's output, so the figure is copied here.
+VDDC_RIPPLE_MV = 14.8
 VDDC_RIPPLE_HZ = 8e9
 
 # jitter tolerance
@@ -119,16 +119,19 @@ def estimates(found, trained, supply_jitter):
     for slicer, age in ages.items():
         log(f"{slicer} samples {(age - centre) * 1e12:+.2f} ps from the pulse centre at data code {code}")
 
-    # Superpose at the gain stage input, where the sum is linear, then map the
-    # worst levels through the characterised transfer to the slicer input.
-    slicer_eye = estimate.pd_eye(time, entry["gain"][first:last], scan, entry["residual"], transfer)
-    ctle_eye = estimate.pd_eye(time, entry["ctle"][first:last], scan, entry["ctle_offset"])
+    # Superpose the linear pulses, then map the worst levels as the model does:
+    # through the CTLE chain's static compression, then, for the slicer input,
+    # the residual offset and the gain stage's characterised transfer.
+    chain = (frontend["chain_grid"], entry["chain"])
+    slicer_eye = estimate.pd_eye(time, entry["gain"][first:last], scan, entry["residual"], transfer, chain=chain)
+    ctle_eye = estimate.pd_eye(time, entry["ctle"][first:last], scan, entry["ctle_offset"], chain=chain)
     result = {
         "pd_eye_height_mv": 1e3 * min(estimate.pd_height(time, entry["gain"][first:last], age, entry["residual"],
-                                                         transfer) for age in ages.values()),
+                                                         transfer, chain=chain) for age in ages.values()),
         "pd_eye_width_ui": slicer_eye["width_ui"],
         "pd_ctle_eye_height_mv": 1e3 * min(estimate.pd_height(time, entry["ctle"][first:last], age,
-                                                              entry["ctle_offset"]) for age in ages.values()),
+                                                              entry["ctle_offset"], chain=chain)
+                                           for age in ages.values()),
         "pd_ctle_eye_width_ui": ctle_eye["width_ui"],
     }
     if slicer_eye["width_ui"] > 0:
@@ -144,7 +147,8 @@ def estimates(found, trained, supply_jitter):
     for slicer, age in ages.items():
         trim = code_in_range(trained[f"trim_{slicer}"], f"trim of {slicer}", 0, characterise.CODES - 1)
         found_rate = estimate.error_rate(time, entry["gain"][first:last], age, noise, RANDOM_JITTER_PS * 1e-12,
-                                         bound, slicers[slicer]["table"][trim], entry["residual"], transfer)
+                                         bound, slicers[slicer]["table"][trim], entry["residual"], transfer,
+                                         chain=chain)
         log(f"{slicer}: estimated log10 BER {found_rate['log10_ber']:.2f}, set by {found_rate['set_by']} "
             f"(PRBS7 {found_rate['log10_prbs7']:.2f}, peak distortion {found_rate['log10_pd']:.2f})")
         result[f"log10_ber_prbs7_{slicer}"] = found_rate["log10_prbs7"]

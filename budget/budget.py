@@ -15,6 +15,8 @@ import skrf
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
+import characterise  # noqa: E402
 import spicerun  # noqa: E402
 
 TABLE = ROOT / "budget" / "budget.toml"
@@ -71,27 +73,8 @@ def channel_subckt(path):
 
 def channel_deck(path):
     """Channel open and shorted at its far end for ABCD, and terminated 50 ohm per side at both ends."""
-    name = channel_subckt(path)
-    lines = [f"{name} two-port", f".include {Path(path).resolve()}", "",
-             "* far end open", "vap sap 0 dc 0 ac 0.5", "van san 0 dc 0 ac 0.5 180",
-             "vaip sap aip 0", "vain san ain 0",
-             f"xcha aip ain aop aon {name}", "rap aop 0 1e12", "ran aon 0 1e12", "",
-             "* far end shorted", "vbp sbp 0 dc 0 ac 0.5", "vbn sbn 0 dc 0 ac 0.5 180",
-             "vbip sbp bip 0", "vbin sbn bin 0",
-             f"xchb bip bin bop bon {name}", "vshort bop bon 0", "rbn bon 0 1e12", "",
-             "* 50 ohm per side at both ends", "vcp scp 0 dc 0 ac 0.5", "vcn scn 0 dc 0 ac 0.5 180",
-             "rcp scp cip 50", "rcn scn cin 50",
-             f"xchc cip cin cop con {name}", "rlp cop 0 50", "rln con 0 50", "",
-             ".control", "set wr_singlescale", "set wr_vecnames",
-             f"ac lin {FREQ_POINTS} {FREQ_STEP:g} {FREQ_STEP * FREQ_POINTS:g}",
-             "let a_re = real(1/(v(aop)-v(aon)))", "let a_im = imag(1/(v(aop)-v(aon)))",
-             "let c_re = real(i(vaip)/(v(aop)-v(aon)))", "let c_im = imag(i(vaip)/(v(aop)-v(aon)))",
-             "let b_re = real(1/i(vshort))", "let b_im = imag(1/i(vshort))",
-             "let d_re = real(i(vbip)/i(vshort))", "let d_im = imag(i(vbip)/i(vshort))",
-             "let t21_re = real(2*(v(cop)-v(con)))", "let t21_im = imag(2*(v(cop)-v(con)))",
-             "wrdata channel.dat a_re a_im b_re b_im c_re c_im d_re d_im t21_re t21_im",
-             ".endc", ".end", ""]
-    return "\n".join(lines)
+    channel_subckt(path)
+    return characterise.channel_deck(Path(path).resolve(), "channel", FREQ_POINTS, terminated=True)
 
 
 CHANNEL_COLUMNS = ["frequency"] + [f"{name}_{part}" for name in ("a", "b", "c", "d", "t21")

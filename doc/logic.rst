@@ -257,7 +257,8 @@ follow. tau is register TAU (reset 62), so 5 tau is 310 word clocks.
      - 5 tau
    * - 2
      - CAL_TRIM
-     - runs the offset calibration
+     - runs the offset calibration, or ends at once with TRIM_OVERRIDE
+       enabled
      - 53 n + 1, n at most 40
    * - 3
      - CAL_RELEASE
@@ -661,7 +662,8 @@ rest are read-only.
      - TRIM
      - 5:0, 13:8, 21:16, 29:24
      - 32 each
-     - trims of D0, D1, E0 and E1
+     - trims of D0, D1, E0 and E1 at the slicers: the calibration's, or
+       TRIM_OVERRIDE's while it is enabled
    * - 0x0D
      - CAL_STATUS
      - 3:0, 7:4
@@ -708,6 +710,18 @@ rest are read-only.
      - 0
      - dither figure of the loop in 1/16 code, measured while bring-up
        searches
+   * - 0x22
+     - TRIM_OVERRIDE
+     - 5:0, 13:8, 21:16, 29:24
+     - 0
+     - trims of D0, D1, E0 and E1 for the slicers while bit 31 is set
+   * -
+     -
+     - 31
+     - 0
+     - enable: the slicers take these trims, and bring-up starts no
+       calibration, so CAL_TRIM ends at once; cleared, the slicers take the
+       calibration's trims again
 
 One unit of FREQ is 1/65536 code per word, which is 0.0149 ppm. A data rate
 200 ppm below the rate of the bench clock needs a FREQ of about +13,400, and

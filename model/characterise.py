@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import lane  # noqa: E402
-from estimate import longest_run  # noqa: E402
+from estimate import longest_run, prbs7_bits  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import log  # noqa: E402
@@ -92,7 +92,6 @@ GATE_AREA = GATE_FLAT + 5e-12
 # data eye per pair
 EYE_SIGMAS = 1.0
 EYE_STEP = 0.25e-12
-PRBS_START = 0x5A
 
 # interpolators
 # Hold code 0 and the last code until the clock buffer's coupling has settled. After
@@ -354,8 +353,12 @@ def channel_subckt(channel):
     return names[-1]
 
 
-def channel_deck(channel=CHANNEL, name="channel"):
-    """The board channel alone, open and shorted at its far end, for its ABCD parameters."""
+def channel_deck(channel=CHANNEL, name="channel", points=FREQ_POINTS, terminated=False):
+    """The board channel alone, open and shorted at its far end, for its ABCD parameters.
+
+    terminated adds a copy between 50 ohm per side at both ends and writes its
+    transmission, twice the far-end voltage, as t21.
+    """
     subckt = channel_subckt(channel)
     lines = ["board channel two-port", f".include {channel}", "",
              "* far end open", "vap sap 0 dc 0 ac 0.5", "van san 0 dc 0 ac 0.5 180",
@@ -363,15 +366,22 @@ def channel_deck(channel=CHANNEL, name="channel"):
              f"xcha aip ain aop aon {subckt}", "rap aop 0 1e12", "ran aon 0 1e12", "",
              "* far end shorted", "vbp sbp 0 dc 0 ac 0.5", "vbn sbn 0 dc 0 ac 0.5 180",
              "vbip sbp bip 0", "vbin sbn bin 0",
-             f"xchb bip bin bop bon {subckt}", "vshort bop bon 0", "rbn bon 0 1e12", "",
-             ".control", "set wr_singlescale", "set wr_vecnames",
-             f"ac lin {FREQ_POINTS} {FREQ_STEP:g} {FREQ_STEP * FREQ_POINTS:g}",
-             "let a_re = real(1/(v(aop)-v(aon)))", "let a_im = imag(1/(v(aop)-v(aon)))",
-             "let c_re = real(i(vaip)/(v(aop)-v(aon)))", "let c_im = imag(i(vaip)/(v(aop)-v(aon)))",
-             "let b_re = real(1/i(vshort))", "let b_im = imag(1/i(vshort))",
-             "let d_re = real(i(vbip)/i(vshort))", "let d_im = imag(i(vbip)/i(vshort))",
-             f"wrdata {name}.dat a_re a_im b_re b_im c_re c_im d_re d_im",
-             ".endc", ".end", ""]
+             f"xchb bip bin bop bon {subckt}", "vshort bop bon 0", "rbn bon 0 1e12", ""]
+    written = "a_re a_im b_re b_im c_re c_im d_re d_im"
+    if terminated:
+        lines += ["* 50 ohm per side at both ends", "vcp scp 0 dc 0 ac 0.5", "vcn scn 0 dc 0 ac 0.5 180",
+                  "rcp scp cip 50", "rcn scn cin 50",
+                  f"xchc cip cin cop con {subckt}", "rlp cop 0 50", "rln con 0 50", ""]
+        written += " t21_re t21_im"
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"ac lin {points} {FREQ_STEP:g} {FREQ_STEP * points:g}",
+              "let a_re = real(1/(v(aop)-v(aon)))", "let a_im = imag(1/(v(aop)-v(aon)))",
+              "let c_re = real(i(vaip)/(v(aop)-v(aon)))", "let c_im = imag(i(vaip)/(v(aop)-v(aon)))",
+              "let b_re = real(1/i(vshort))", "let b_im = imag(1/i(vshort))",
+              "let d_re = real(i(vbip)/i(vshort))", "let d_im = imag(i(vbip)/i(vshort))"]
+    if terminated:
+        lines += ["let t21_re = real(2*(v(cop)-v(con)))", "let t21_im = imag(2*(v(cop)-v(con)))"]
+    lines += [f"wrdata {name}.dat {written}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -1108,18 +1118,6 @@ def add_pulses(work, frontend, channel):
 
 
 # data eye
-def prbs7_bits(count, start=PRBS_START):
-    """PRBS7 bits, b[n] = b[n-7] xor b[n-6], from a 7-bit start state as the model's source sends them."""
-    if not 0 < start < 128:
-        raise measure.MeasureError(f"PRBS7 start state {start} is not a nonzero 7-bit value")
-    state, bits = start, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return np.array(bits)
-
-
 def slicer_sigma(slicer_noise, gain, frontend_noise):
     """Noise at a slicer: its own and the front end's through the gain stage's small-signal gain."""
     sigma = float(np.hypot(slicer_noise, gain * frontend_noise))

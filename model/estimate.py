@@ -48,22 +48,40 @@ def pulse_table(time, pulse):
     return time, pulse
 
 
-def level_map(transfer, offset):
-    """Map from a linear level to the decision node: offset, then the transfer (grid, values) if given."""
+def level_map(transfer, offset, chain=None):
+    """Map from a linear level to the decision node.
+
+    chain (grid, values), if given, compresses the level first as the CTLE
+    chain does, held at its ends; then the offset is added and the transfer
+    (grid, values), if given, applied.
+    """
     offset = finite_number(offset, "offset")
-    if transfer is None:
-        return lambda level: np.asarray(level, dtype=float) + offset
+    compress = table_map(chain, "chain", strict=False) if chain is not None else None
+    transfer_map = table_map(transfer, "transfer", strict=True) if transfer is not None else None
+
+    def mapped(level):
+        level = np.asarray(level, dtype=float)
+        if compress is not None:
+            level = compress(level)
+        level = level + offset
+        return transfer_map(level) if transfer_map is not None else level
+    return mapped
+
+
+def table_map(table, name, strict):
+    """Interpolation in a (grid, values) table held at its ends; values rise, or with strict=False never fall."""
     try:
-        grid, values = (np.asarray(part, dtype=float) for part in transfer)
+        grid, values = (np.asarray(part, dtype=float) for part in table)
     except (TypeError, ValueError):
-        raise EstimateError("the transfer must be a grid and its values") from None
+        raise EstimateError(f"the {name} must be a grid and its values") from None
     if grid.ndim != 1 or grid.size < 2 or values.shape != grid.shape:
-        raise EstimateError("the transfer needs a grid and values of one size")
+        raise EstimateError(f"the {name} needs a grid and values of one size")
     if not (np.all(np.isfinite(grid)) and np.all(np.isfinite(values))):
-        raise EstimateError("the transfer holds a non-finite value")
-    if np.any(np.diff(grid) <= 0) or np.any(np.diff(values) <= 0):
-        raise EstimateError("the transfer does not rise over an increasing grid")
-    return lambda level: np.interp(np.asarray(level, dtype=float) + offset, grid, values)
+        raise EstimateError(f"the {name} holds a non-finite value")
+    steps = np.diff(values)
+    if np.any(np.diff(grid) <= 0) or np.any(steps < 0) or (strict and np.any(steps == 0)) or values[-1] <= values[0]:
+        raise EstimateError(f"the {name} does not rise over an increasing grid")
+    return lambda level: np.interp(level, grid, values)
 
 
 def reach(time, ages, ui):
@@ -102,9 +120,9 @@ def peak_distortion(time, pulse, ages, ui=UI):
     return worst
 
 
-def pd_height(time, pulse, age, offset=0.0, transfer=None, ui=UI):
-    """Peak-distortion eye height at one age, after the offset and the transfer."""
-    mapped = level_map(transfer, offset)
+def pd_height(time, pulse, age, offset=0.0, transfer=None, ui=UI, chain=None):
+    """Peak-distortion eye height at one age, after the chain, the offset and the transfer."""
+    mapped = level_map(transfer, offset, chain)
     worst = peak_distortion(time, pulse, age, ui)[0]
     return float(mapped(worst) - mapped(-worst))
 
@@ -123,11 +141,11 @@ def longest_run(flags):
     return best_start, best
 
 
-def pd_eye(time, pulse, ages, offset=0.0, transfer=None, threshold=0.0, ui=UI):
+def pd_eye(time, pulse, ages, offset=0.0, transfer=None, threshold=0.0, ui=UI, chain=None):
     """Peak-distortion eye over a scan of ages of the decided bit.
 
     The worst one and worst zero superpose linearly in the pulse's own domain,
-    then pass through the offset and the transfer. The eye is open at an age
+    then pass through the chain's compression, the offset and the transfer. The eye is open at an age
     when the worst one lies above the threshold and the worst zero below it.
     Returns the worst one and zero and the height at each age, the width of
     the longest open run in UI and that run's centre age.
@@ -139,7 +157,7 @@ def pd_eye(time, pulse, ages, offset=0.0, transfer=None, threshold=0.0, ui=UI):
     if step <= 0 or not np.allclose(np.diff(ages), step, rtol=1e-6, atol=0):
         raise EstimateError("the eye's ages must be evenly spaced and increasing")
     threshold = finite_number(threshold, "threshold")
-    mapped = level_map(transfer, offset)
+    mapped = level_map(transfer, offset, chain)
     worst = peak_distortion(time, pulse, ages, ui)
     one, zero = mapped(worst), mapped(-worst)
     start, length = longest_run((one > threshold) & (zero < threshold))
@@ -166,7 +184,9 @@ def gaussian_tail(x):
 
 
 def prbs7_bits(count, start=PRBS7_START):
-    """PRBS7 bits, b[n] = b[n-7] xor b[n-6]."""
+    """PRBS7 bits, b[n] = b[n-7] xor b[n-6], from a 7-bit start state as the model's source sends them."""
+    if not 0 < start < 128:
+        raise EstimateError(f"PRBS7 start state {start} is not a nonzero 7-bit value")
     state, bits = start, []
     for _ in range(count):
         bit = ((state >> 6) ^ (state >> 5)) & 1
@@ -201,7 +221,7 @@ def floored_log10(rate):
 
 
 def error_rate(time, pulse, age, noise_sigma, jitter_sigma, jitter_bound, threshold=0.0, offset=0.0,
-               transfer=None, ui=UI, step=TIMING_STEP):
+               transfer=None, ui=UI, step=TIMING_STEP, chain=None):
     """Estimated log10 bit-error rate of one slicer from a statistical eye.
 
     At each timing offset u from the decided bit's age, a bit is wrong when
@@ -210,7 +230,8 @@ def error_rate(time, pulse, age, noise_sigma, jitter_sigma, jitter_bound, thresh
     puts every one and zero at its worst. The timing offset is a Gaussian
     random jitter of jitter_sigma plus a bounded term anywhere within
     +-jitter_bound; the bound is taken at its worst. The worse of the two
-    patterns is the estimate, and each log is floored at -30.
+    patterns is the estimate, and each log is floored at -30. Levels reach the
+    decision node through the chain, the offset and the transfer, as in pd_eye.
     """
     time, pulse = pulse_table(time, pulse)
     age = finite_number(age, "age")
@@ -224,7 +245,7 @@ def error_rate(time, pulse, age, noise_sigma, jitter_sigma, jitter_bound, thresh
     step = finite_number(step, "timing step", low=1e-18)
     if jitter_sigma > 0:
         step = min(step, jitter_sigma / 8)
-    mapped = level_map(transfer, offset)
+    mapped = level_map(transfer, offset, chain)
 
     # Gaussian weights of the random jitter
     spread = int(np.ceil(JITTER_REACH * jitter_sigma / step))

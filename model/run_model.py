@@ -69,11 +69,16 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+# files that the bench top includes, from this folder
+INCLUDE_DIR = ROOT / "tb"
+INCLUDES = [INCLUDE_DIR / "register_port.svh"]
+
+
 def sources():
-    """Every source of a build."""
+    """Every compiled source of a build."""
     listed = [HERE / name for name in MODEL_SOURCES]
     listed += sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / f"{TOP}.sv"]
-    missing = [str(path) for path in listed if not path.is_file()]
+    missing = [str(path) for path in listed + INCLUDES if not path.is_file()]
     if missing or not (ROOT / "rtl" / "rx_logic.sv").is_file():
         raise ModelError(f"missing sources {missing or ['rtl/rx_logic.sv']}")
     return listed
@@ -114,9 +119,9 @@ def build(work, simulator="verilator"):
     executable = executable_of(folder, simulator)
     if simulator == "verilator":
         command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "--top-module", TOP,
-                   "-Mdir", str(folder / "obj"), "-o", TOP]
+                   "-Mdir", str(folder / "obj"), "-o", TOP, f"-I{INCLUDE_DIR}"]
     else:
-        command = ["iverilog", "-g2012", "-s", TOP, "-o", str(executable)]
+        command = ["iverilog", "-g2012", "-s", TOP, "-o", str(executable), "-I", str(INCLUDE_DIR)]
     command += [str(path) for path in listed]
     log(f"building the model bench with {simulator} in {folder}")
     before = child_cpu()
@@ -127,7 +132,7 @@ def build(work, simulator="verilator"):
         raise ModelError(f"{tool} exited with {built.returncode}:\n{tail}")
     if not executable.is_file():
         raise ModelError(f"no executable {executable} after the build")
-    (folder / DIGEST_NAME).write_text(digest(listed) + "\n")
+    (folder / DIGEST_NAME).write_text(digest(listed + INCLUDES) + "\n")
     log(f"built {executable} in {child_cpu() - before:.1f} CPU seconds")
     return executable
 
@@ -140,7 +145,7 @@ def reusable(work, simulator):
     if not executable.is_file() or not stamp.is_file():
         return None
     listed = sources()
-    return executable if stamp.read_text().strip() == digest(listed) else None
+    return executable if stamp.read_text().strip() == digest(listed + INCLUDES) else None
 
 
 def parse_output(text):

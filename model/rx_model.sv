@@ -47,7 +47,6 @@ module rx_model
   real  ripple_hz = RIPPLE_HZ;
   real  offset_mv [0:3] = '{OFFSET_D0_MV, OFFSET_D1_MV, OFFSET_E0_MV, OFFSET_E1_MV};
   bit   d1_first = D1_FIRST;
-  int   trim_held [0:3] = '{-1, -1, -1, -1};      // code held at the slicer, or -1 to follow the logic
   real  sj_phase, ripple_phase;
 
   // logic outputs
@@ -100,10 +99,6 @@ module rx_model
     if ($value$plusargs("offset_e0=%f", level)) offset_mv[2] = level;
     if ($value$plusargs("offset_e1=%f", level)) offset_mv[3] = level;
     if ($value$plusargs("d1_first=%d", number)) d1_first = number != 0;
-    if ($value$plusargs("trim_d0=%d", number)) trim_held[0] = number;
-    if ($value$plusargs("trim_d1=%d", number)) trim_held[1] = number;
-    if ($value$plusargs("trim_e0=%d", number)) trim_held[2] = number;
-    if ($value$plusargs("trim_e1=%d", number)) trim_held[3] = number;
     sj_phase = 6.283185307179586 * rx_random::uniform(rx_random::stream(seed, 1));
     ripple_phase = 6.283185307179586 * rx_random::uniform(rx_random::stream(seed, 2));
 
@@ -127,20 +122,6 @@ module rx_model
     if (offset_mv[0] != 0.0 || offset_mv[1] != 0.0 || offset_mv[2] != 0.0 || offset_mv[3] != 0.0)
       $display("rx_model: extra slicer offsets %0.1f %0.1f %0.1f %0.1f mV (D0 D1 E0 E1)",
                offset_mv[0], offset_mv[1], offset_mv[2], offset_mv[3]);
-
-    // trims held in place of the logic's
-    // The logic has no trim register, so a run that starts from trained trims
-    // holds them here and the logic's own calibration does not reach the slicers.
-    for (int s = 0; s < 4; s++)
-      if (trim_held[s] > 63)
-        $fatal(1, "rx_model: held trim %0d of slicer %0d is beyond 0..63", trim_held[s], s);
-      else if (trim_held[s] >= 0) begin
-        trim_old[s] = 6'(trim_held[s]);
-        trim_new[s] = 6'(trim_held[s]);
-      end
-    if (trim_held[0] >= 0 || trim_held[1] >= 0 || trim_held[2] >= 0 || trim_held[3] >= 0)
-      $display("rx_model: trims held at %0d %0d %0d %0d (D0 D1 E0 E1, -1 follows the logic)",
-               trim_held[0], trim_held[1], trim_held[2], trim_held[3]);
 
     // first values in force
     lines_d_old = lines_of(START_CODE - 6'd16);
@@ -195,7 +176,7 @@ module rx_model
   end
 
   task take_trim(input int slicer, input logic [5:0] trim);
-    if (trim_held[slicer] < 0 && !$isunknown(trim) && trim != trim_new[slicer]) begin
+    if (!$isunknown(trim) && trim != trim_new[slicer]) begin
       trim_old[slicer] = trim_new[slicer];
       trim_new[slicer] = trim;
       trim_change_ps[slicer] = c4_rise_ps;

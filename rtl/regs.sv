@@ -31,6 +31,8 @@ module regs (
   output logic [5:0]         phase_load_code,
   output logic [7:0]         tau,             // word clocks
   output logic               clear_errors,
+  output logic               trim_override,   // trims from the register, calibration skipped
+  output logic [23:0]        trim_override_value,  // D0 in bits 5:0, D1 11:6, E0 17:12, E1 23:18
 
   // data offset and pair order from bring-up
   input  logic               offset_write,
@@ -71,6 +73,7 @@ module regs (
   localparam logic [5:0] OPENING       = 6'h10;  // 0x10..0x1F, one per CTLE pair
   localparam logic [5:0] PHASE         = 6'h20;
   localparam logic [5:0] DITHER        = 6'h21;
+  localparam logic [5:0] TRIM_OVERRIDE = 6'h22;
 
   logic [31:0] read_value;
 
@@ -93,6 +96,8 @@ module regs (
       phase_load_code    <= '0;
       tau                <= 8'd62;
       clear_errors       <= 1'b0;
+      trim_override      <= 1'b0;
+      trim_override_value <= '0;
     end else begin
       restart      <= reg_write && reg_addr == CONTROL && reg_wdata[0];
       phase_load   <= reg_write && reg_addr == PHASE_LOAD;
@@ -118,6 +123,10 @@ module regs (
           end
           PHASE_LOAD: phase_load_code <= reg_wdata[5:0];
           TAU:        tau <= reg_wdata[7:0];
+          TRIM_OVERRIDE: begin
+            trim_override_value <= {reg_wdata[29:24], reg_wdata[21:16], reg_wdata[13:8], reg_wdata[5:0]};
+            trim_override       <= reg_wdata[31];
+          end
           default: ;
         endcase
 
@@ -151,6 +160,8 @@ module regs (
       CHECK:         read_value = check;
       PHASE:         read_value = {10'd0, phase};
       DITHER:        read_value = {24'd0, dither};
+      TRIM_OVERRIDE: read_value = {trim_override, 1'b0, trim_override_value[23:18], 2'd0, trim_override_value[17:12],
+                                   2'd0, trim_override_value[11:6], 2'd0, trim_override_value[5:0]};
       default:
         if (reg_addr[5:4] == OPENING[5:4]) read_value = {16'd0, openings[reg_addr[3:0]]};
     endcase

@@ -53,6 +53,8 @@ module rx_logic #(
   logic [5:0]         phase_load_code;
   logic [7:0]         tau;
   logic               clear_errors;
+  logic               trim_override;
+  logic [23:0]        trim_override_value;
 
   logic [31:0]        detector_word;
   logic               vote_up;
@@ -73,7 +75,8 @@ module rx_logic #(
 
   logic               cal_start;
   logic               cal_busy;
-  logic [23:0]        trims;
+  logic [23:0]        trims;          // from the calibration
+  logic [23:0]        trims_in_force; // at the slicers: the calibration's, or the register's
   logic [3:0]         cal_done;
   logic [3:0]         cal_fail;
   logic [23:0]        cal_steps;
@@ -123,8 +126,10 @@ module rx_logic #(
   );
 
   // trim the slicers
+  // With the trim override set, the calibration never starts, so bring-up
+  // leaves CAL_TRIM at once, and the register's trims reach the slicers.
   offset_cal u_cal (
-    .clk(word_clk), .rst_n(rst_word_n), .start(cal_start), .pair_swap, .data_word, .edge_word,
+    .clk(word_clk), .rst_n(rst_word_n), .start(cal_start && !trim_override), .pair_swap, .data_word, .edge_word,
     .trims, .done(cal_done), .fail(cal_fail), .steps(cal_steps), .busy(cal_busy)
   );
 
@@ -154,16 +159,17 @@ module rx_logic #(
     .clk(word_clk), .rst_n(rst_word_n), .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
     .restart, .pair_swap, .ctle_skip, .centre_skip, .ctle_pair, .kp, .ki, .data_offset,
     .data_override, .data_override_code, .edge_override, .edge_override_code, .phase_load,
-    .phase_load_code, .tau, .clear_errors, .offset_write, .offset_value, .swap_toggle, .status,
-    .codes, .freq, .error_count, .trims, .cal_status({cal_steps, cal_fail, cal_done}), .search,
+    .phase_load_code, .tau, .clear_errors, .trim_override, .trim_override_value, .offset_write, .offset_value, .swap_toggle, .status,
+    .codes, .freq, .error_count, .trims(trims_in_force), .cal_status({cal_steps, cal_fail, cal_done}), .search,
     .check({16'd0, check_errors}), .words, .phase, .dither, .openings
   );
 
   // lane outputs
-  assign trim_d0  = trims[5:0];
-  assign trim_d1  = trims[11:6];
-  assign trim_e0  = trims[17:12];
-  assign trim_e1  = trims[23:18];
+  assign trims_in_force = trim_override ? trim_override_value : trims;
+  assign trim_d0  = trims_in_force[5:0];
+  assign trim_d1  = trims_in_force[11:6];
+  assign trim_e0  = trims_in_force[17:12];
+  assign trim_e1  = trims_in_force[23:18];
   assign rx_data  = data_word;
   assign rx_valid = word_valid;
 

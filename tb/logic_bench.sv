@@ -333,21 +333,7 @@ module logic_bench;
   end
 
   // register port
-  task automatic write_register(input logic [5:0] address, input logic [31:0] value);
-    @(negedge word_clk);
-    reg_addr  = address;
-    reg_wdata = value;
-    reg_write = 1'b1;
-    @(negedge word_clk);
-    reg_write = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [5:0] address, output logic [31:0] value);
-    @(negedge word_clk);
-    reg_addr = address;
-    @(negedge word_clk);
-    value = reg_rdata;
-  endtask
+  `include "register_port.svh"
 
   // trim that the model's offset and trim table call for
   // With cal asserted and the loop settled, the slicer input is the gain

@@ -43,6 +43,7 @@ module model_bench;
   string       eye_file = "model_eye.txt";
   int          start_code = -1;
   int          ctle_pair = -1;
+  int          trim_preset [0:3] = '{-1, -1, -1, -1};  // D0 D1 E0 E1 for lock and words, 0..63
   int          data_offset = 0;
   int          pair_swap = -1;
   int          count_bits = 0;
@@ -211,21 +212,7 @@ module model_bench;
   endfunction
 
   // register port
-  task automatic write_register(input logic [5:0] address, input logic [31:0] value);
-    @(negedge word_clk);
-    reg_addr  = address;
-    reg_wdata = value;
-    reg_write = 1'b1;
-    @(negedge word_clk);
-    reg_write = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [5:0] address, output logic [31:0] value);
-    @(negedge word_clk);
-    reg_addr = address;
-    @(negedge word_clk);
-    value = reg_rdata;
-  endtask
+  `include "register_port.svh"
 
   task automatic cannot_run(input string reason);
     $fatal(1, "model_bench: cannot run: %s", reason);
@@ -257,6 +244,7 @@ module model_bench;
     int          code_d;
     int          code_e;
     int          eye_handle;
+    int          number;
 
     // read the case and its settings
     if (!$value$plusargs("case=%s", case_name)) cannot_run("no +case= given");
@@ -268,6 +256,11 @@ module model_bench;
     void'($value$plusargs("count_bits=%d", count_bits));
     void'($value$plusargs("words=%d", word_count));
     void'($value$plusargs("check_words=%d", check_words));
+    // Icarus reads a plusarg into a variable only, not into an array element.
+    if ($value$plusargs("trim_d0=%d", number)) trim_preset[0] = number;
+    if ($value$plusargs("trim_d1=%d", number)) trim_preset[1] = number;
+    if ($value$plusargs("trim_e0=%d", number)) trim_preset[2] = number;
+    if ($value$plusargs("trim_e1=%d", number)) trim_preset[3] = number;
     if (case_name != "train" && case_name != "jtol" && case_name != "lock" && case_name != "words")
       cannot_run($sformatf("unknown case %s", case_name));
     if (case_name == "lock" || case_name == "words") begin
@@ -276,6 +269,9 @@ module model_bench;
       if (!offset_given || data_offset < -32 || data_offset > 31)
         cannot_run("+data_offset= must give a data offset -32..31");
       if (pair_swap < 0 || pair_swap > 1) cannot_run("+pair_swap= must give 0 or 1");
+      for (int s = 0; s < 4; s++)
+        if (trim_preset[s] < 0 || trim_preset[s] > 63)
+          cannot_run("+trim_d0=, +trim_d1=, +trim_e0= and +trim_e1= must each give a trim 0..63");
     end
     if (case_name == "jtol" && count_bits <= 0) cannot_run("+count_bits= must give the bits to count");
     if (case_name == "words" && word_count <= 0) cannot_run("+words= must give the words to print");
@@ -293,14 +289,15 @@ module model_bench;
     repeat (8) @(posedge word_clk);
 
     // preset the trained settings during the bias wait
-    // PHASE_LOAD walks both codes to the start during the bias wait, and
-    // centre_skip leaves the search out. The logic has no register to skip
-    // the calibration, so its start is held low and CAL_TRIM ends at once.
-    // The trims in force are those that the model holds.
+    // TRIM_OVERRIDE puts the trims at the slicers and skips the calibration,
+    // so CAL_TRIM ends at once; PHASE_LOAD walks both codes to the start during
+    // the bias wait, and centre_skip leaves the search out.
     if (case_name == "lock" || case_name == "words") begin
-      force u_model.u_logic.cal_start = 1'b0;
-      $display("model_bench: start code %0d, CTLE pair %0d, data offset %0d, pair swap %0d", start_code,
-               ctle_pair, data_offset, pair_swap);
+      $display("model_bench: start code %0d, CTLE pair %0d, data offset %0d, pair swap %0d, trims %0d %0d %0d %0d",
+               start_code, ctle_pair, data_offset, pair_swap, trim_preset[0], trim_preset[1], trim_preset[2],
+               trim_preset[3]);
+      write_register(6'h22, 32'h8000_0000 | (32'(trim_preset[3]) << 24) | (32'(trim_preset[2]) << 16)
+                            | (32'(trim_preset[1]) << 8) | 32'(trim_preset[0]));
       write_register(6'h01, 32'(ctle_pair));
       write_register(6'h03, 32'(data_offset) & 32'h3F);
       write_register(6'h05, 32'(start_code));
@@ -392,10 +389,11 @@ module model_bench;
       $display("ctle = %0d", ctle_pair);
       $display("data_offset = %0d", data_offset);
       $display("pair_swap = %0d", pair_swap);
-      $display("trim_d0 = %0d", u_model.trim_held[0]);
-      $display("trim_d1 = %0d", u_model.trim_held[1]);
-      $display("trim_e0 = %0d", u_model.trim_held[2]);
-      $display("trim_e1 = %0d", u_model.trim_held[3]);
+      read_register(6'h0C, trims);
+      $display("trim_d0 = %0d", trims[5:0]);
+      $display("trim_d1 = %0d", trims[13:8]);
+      $display("trim_e0 = %0d", trims[21:16]);
+      $display("trim_e1 = %0d", trims[29:24]);
     end
 
     $display("violations = %0d", all_violations());

@@ -60,7 +60,7 @@ def build(build_dir):
     sources = [ROOT / "model" / name for name in MODEL_SOURCES]
     sources += sorted((ROOT / "rtl").glob("*.sv"))
     sources.append(HERE / "logic_bench.sv")
-    missing = [str(path) for path in sources if not path.is_file()]
+    missing = [str(path) for path in sources + [HERE / "register_port.svh"] if not path.is_file()]
     if missing or not (ROOT / "rtl" / "rx_logic.sv").is_file():
         cannot_run(f"missing sources {missing or ['rtl/rx_logic.sv']}")
     # build from nothing, so that no object of an earlier run is reused
@@ -71,7 +71,7 @@ def build(build_dir):
     print(f"run_logic: building the bench with Verilator from {len(sources)} sources", flush=True)
     before = cpu_seconds()
     command = ["verilator", "--binary", "--timing", "--top-module", "logic_bench", "-Mdir", str(objects),
-               "-o", "logic_bench"] + [str(path) for path in sources]
+               "-o", "logic_bench", f"-I{HERE}"] + [str(path) for path in sources]
     built = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (build_dir / "build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:

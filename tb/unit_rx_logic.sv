@@ -373,21 +373,7 @@ module unit_rx_logic;
 
   // register port
 
-  task automatic reg_write_word(input logic [5:0] address, input logic [31:0] value);
-    @(negedge word_clk);
-    reg_addr  = address;
-    reg_wdata = value;
-    reg_write = 1'b1;
-    @(negedge word_clk);
-    reg_write = 1'b0;
-  endtask
-
-  task automatic reg_read_word(input logic [5:0] address, output logic [31:0] value);
-    @(negedge word_clk);
-    reg_addr = address;
-    @(negedge word_clk);
-    value = reg_rdata;
-  endtask
+  `include "register_port.svh"
 
   task automatic start_lane(input real lane_ppm, input real amplitude);
     ppm          = lane_ppm;
@@ -428,7 +414,7 @@ module unit_rx_logic;
     logic [1:0] edge_sign;
     logic [1:0] data_sign;
     real        room;
-    reg_write_word(6'h0B, 0);
+    write_register(6'h0B, 0);
     tracking_samples = 0;
     edge_sum         = 0.0;
     edge_square_sum  = 0.0;
@@ -449,7 +435,7 @@ module unit_rx_logic;
       data_sign = pi_d_sign;
     end
     tracking_on = 1'b0;
-    reg_read_word(6'h0B, errors);
+    read_register(6'h0B, errors);
     room = 32.0 * (eye_half(int'({ctle1, ctle2})) - 0.02);
     $display("unit_rx_logic: tracking over %0d words: %0d errors, edge error mean %.2f, rms %.2f, min %.2f, max %.2f codes",
              count, errors, edge_sum / real'(tracking_samples),
@@ -479,6 +465,7 @@ module unit_rx_logic;
     logic [31:0] opening;
     logic [31:0] dither_figure;
     logic [31:0] count;
+    logic [31:0] value;
     real         expected_width;
     real         worst_width;
     int          worst_pair;
@@ -499,23 +486,23 @@ module unit_rx_logic;
     state_word = word_count;
     wait_end(100000, waited);
     trace_states = 1'b0;
-    reg_read_word(6'h08, status);
-    reg_read_word(6'h0E, search);
-    reg_read_word(6'h07, words);
-    reg_read_word(6'h0C, trims);
-    reg_read_word(6'h0D, cal_status);
+    read_register(6'h08, status);
+    read_register(6'h0E, search);
+    read_register(6'h07, words);
+    read_register(6'h0C, trims);
+    read_register(6'h0D, cal_status);
     $display("unit_rx_logic: state %0d, ready %0d, fault %0d, bring-up words %0d", status[3:0],
              ready, fault, words);
     $display("unit_rx_logic: best pair %0d, width %0d, centre %0d", search[19:16], search[6:0],
              signed6(search[13:8]));
-    reg_read_word(6'h21, dither_figure);
+    read_register(6'h21, dither_figure);
     $display("unit_rx_logic: dither figure %0d sixteenths of a code", dither_figure);
 
     // compare each opening with the lane's eye less its noise of 0.02 UI each side
     worst_width = 0.0;
     worst_pair = 0;
     for (int p = 0; p < 16; p++) begin
-      reg_read_word(6'h10 + 6'(p), opening);
+      read_register(6'h10 + 6'(p), opening);
       expected_width = 64.0 * (eye_half(p) - 0.02);
       $display("unit_rx_logic: pair %2d  eye %.2f UI  less noise %5.2f codes  width %2d  centre %3d", p,
                2.0 * eye_half(p), expected_width, opening[6:0], signed6(opening[13:8]));
@@ -553,12 +540,12 @@ module unit_rx_logic;
     offset_mv = '{-40.0, 9.0, 3.0, 150.0};
     trace_states = 1'b1;
     start_lane(-100.0, 0.0);
-    reg_write_word(6'h00, 32'h5);
+    write_register(6'h00, 32'h5);
     wait_end(100000, waited);
-    reg_read_word(6'h08, status);
-    reg_read_word(6'h0D, cal_status);
-    reg_read_word(6'h0C, trims);
-    reg_read_word(6'h07, words);
+    read_register(6'h08, status);
+    read_register(6'h0D, cal_status);
+    read_register(6'h0C, trims);
+    read_register(6'h07, words);
     $display("unit_rx_logic: state %0d, ready %0d, fault %0d, cause %b, words %0d", status[3:0], ready,
              fault, status[15:12], words);
     check("fault without ready", fault && !ready);
@@ -573,13 +560,13 @@ module unit_rx_logic;
     $display("unit_rx_logic: case register codes, centre at -3, -200 ppm, start at code 50");
     offset_mv = '{5.0, -5.0, 2.0, -2.0};
     start_lane(-200.0, 0.15);
-    reg_write_word(6'h01, 32'd9);
-    reg_write_word(6'h03, 32'h3D);
-    reg_write_word(6'h05, 32'd50);
-    reg_write_word(6'h00, 32'h9);
+    write_register(6'h01, 32'd9);
+    write_register(6'h03, 32'h3D);
+    write_register(6'h05, 32'd50);
+    write_register(6'h00, 32'h9);
     wait_end(100000, waited);
-    reg_read_word(6'h07, words);
-    reg_read_word(6'h08, status);
+    read_register(6'h07, words);
+    read_register(6'h08, status);
     $display("unit_rx_logic: state %0d, ready %0d, fault %0d, words %0d", status[3:0], ready, fault,
              words);
     check("ready with the search skipped", ready && !fault);
@@ -590,7 +577,7 @@ module unit_rx_logic;
     $display("unit_rx_logic: lock from start codes, -200 ppm, 0.3 UIpp at 4 MHz");
     worst_lock = 0;
     for (int distance = 4; distance < 64; distance += 4) begin
-      reg_write_word(6'h05, 32'(code_e + 6'(distance)));
+      write_register(6'h05, 32'(code_e + 6'(distance)));
       lock_words = 0;
       clean = 0;
       while (clean < 64 && lock_words < 5000) begin
@@ -605,17 +592,46 @@ module unit_rx_logic;
     end
     check($sformatf("worst lock %0d words, within 2000", worst_lock), worst_lock <= 2000);
 
+    // trims from the register: the calibration never starts, and the slicers
+    // and the TRIM register take the written trims until the override is cleared
+    $display("unit_rx_logic: case trim override, register codes, +100 ppm");
+    offset_mv = '{5.0, -5.0, 2.0, -2.0};
+    start_lane(100.0, 0.0);
+    write_register(6'h22, 32'h8000_0000 | (32'd45 << 24) | (32'd12 << 16) | (32'd33 << 8) | 32'd7);
+    write_register(6'h01, 32'd9);
+    write_register(6'h03, 32'h3D);
+    write_register(6'h00, 32'h9);
+    wait_end(100000, waited);
+    read_register(6'h08, status);
+    read_register(6'h0C, trims);
+    read_register(6'h0D, cal_status);
+    read_register(6'h22, value);
+    $display("unit_rx_logic: state %0d, ready %0d, fault %0d, trims %0d %0d %0d %0d, calibration done %b, steps %h",
+             status[3:0], ready, fault, trims[5:0], trims[13:8], trims[21:16], trims[29:24], cal_status[3:0],
+             cal_status[31:8]);
+    check("ready with the trims from the register", ready && !fault);
+    check("the slicers take the written trims, D0 first",
+          trim_d0 == 6'd7 && trim_d1 == 6'd33 && trim_e0 == 6'd12 && trim_e1 == 6'd45);
+    check("TRIM reads the trims in force", trims == {2'd0, 6'd45, 2'd0, 6'd12, 2'd0, 6'd33, 2'd0, 6'd7});
+    check("TRIM_OVERRIDE reads back as written", value == (32'h8000_0000 | (32'd45 << 24) | (32'd12 << 16)
+                                                           | (32'd33 << 8) | 32'd7));
+    check("no calibration step was taken", cal_status[3:0] == 4'd0 && cal_status[31:8] == 24'd0);
+    write_register(6'h22, 32'd0);
+    @(negedge word_clk);
+    check("the calibration's trims return when the override clears",
+          trim_d0 == 6'd32 && trim_d1 == 6'd32 && trim_e0 == 6'd32 && trim_e1 == 6'd32);
+
     // demultiplexers with D1 first
     $display("unit_rx_logic: case pair_swap, register codes, +100 ppm");
     offset_mv = '{30.0, -20.0, 10.0, -5.0};
     swapped = 1'b1;
     start_lane(100.0, 0.0);
-    reg_write_word(6'h01, 32'd9);
-    reg_write_word(6'h03, 32'h3D);
-    reg_write_word(6'h00, 32'hB);
+    write_register(6'h01, 32'd9);
+    write_register(6'h03, 32'h3D);
+    write_register(6'h00, 32'hB);
     wait_end(100000, waited);
-    reg_read_word(6'h08, status);
-    reg_read_word(6'h0C, trims);
+    read_register(6'h08, status);
+    read_register(6'h0C, trims);
     $display("unit_rx_logic: state %0d, ready %0d, fault %0d, trims %0d %0d %0d %0d", status[3:0],
              ready, fault, trims[5:0], trims[13:8], trims[21:16], trims[29:24]);
     check("ready with pair_swap on a swapped lane", ready && !fault);
@@ -627,14 +643,14 @@ module unit_rx_logic;
     offset_mv = '{-15.0, 25.0, 5.0, 12.0};
     start_lane(-100.0, 0.0);
     order_changes = 0;
-    reg_write_word(6'h01, 32'd9);
-    reg_write_word(6'h03, 32'h3D);
-    reg_write_word(6'h00, 32'h9);
+    write_register(6'h01, 32'd9);
+    write_register(6'h03, 32'h3D);
+    write_register(6'h00, 32'h9);
     wait_end(100000, waited);
-    reg_read_word(6'h08, status);
-    reg_read_word(6'h00, count);
-    reg_read_word(6'h0C, trims);
-    reg_read_word(6'h07, words);
+    read_register(6'h08, status);
+    read_register(6'h00, count);
+    read_register(6'h0C, trims);
+    read_register(6'h07, words);
     $display("unit_rx_logic: state %0d, ready %0d, fault %0d, words %0d, pair_swap %0d after %0d changes",
              status[3:0], ready, fault, words, count[1], order_changes);
     check("ready on a swapped lane without pair_swap written", ready && !fault);
@@ -650,10 +666,10 @@ module unit_rx_logic;
     eye_shut = 1'b1;
     start_lane(0.0, 0.0);
     order_changes = 0;
-    reg_write_word(6'h00, 32'h9);
+    write_register(6'h00, 32'h9);
     wait_end(100000, waited);
-    reg_read_word(6'h08, status);
-    reg_read_word(6'h0D, cal_status);
+    read_register(6'h08, status);
+    read_register(6'h0D, cal_status);
     $display("unit_rx_logic: state %0d, ready %0d, fault %0d, cause %b, %0d pair-order changes", status[3:0],
              ready, fault, status[15:12], order_changes);
     check($sformatf("fault with cause %b, checker not locked only", status[15:12]),

@@ -585,8 +585,10 @@ def test_prbs7_has_its_period_and_balance():
     assert np.array_equal(bits[:127], bits[127:])
     assert bits[:127].sum() == 64
     assert all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, 254))
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(ValueError):
         ch.prbs7_bits(10, start=0)
+    with pytest.raises(ValueError):
+        ch.prbs7_bits(10, start=128)
 
 
 def test_longest_run_in_either_order():

@@ -73,6 +73,41 @@ def test_offset_and_transfer_act_after_the_linear_sum():
     assert eye["height"][at_middle] < 3 * 0.4
 
 
+def test_chain_compresses_before_the_offset_and_transfer():
+    middle = START + UI / 2
+    pulse = stepped(0.3, post=(0.05, -0.02), pre=(0.03,))
+    at_middle = np.argmin(np.abs(scan(middle) - middle))
+    # a chain that halves every level halves the height; its order against the offset shows
+    half = (np.array([-1.0, 1.0]), np.array([-0.5, 0.5]))
+    assert estimate.pd_height(TIME, pulse, middle, chain=half) == pytest.approx(0.2)
+    assert estimate.pd_eye(TIME, pulse, scan(middle), chain=half)["height"][at_middle] == pytest.approx(0.2)
+    grid = np.linspace(-0.5, 0.5, 101)
+    limited = (grid, 0.3 * np.tanh(grid / 0.1))
+    expected = np.interp(0.1 + 0.02, grid, limited[1]) - np.interp(-0.1 + 0.02, grid, limited[1])
+    assert estimate.pd_height(TIME, pulse, middle, 0.02, limited, chain=half) == pytest.approx(expected, rel=1e-9)
+    # held at its ends: a chain that clips at 0.15 takes the worst one of 0.2 down to 0.15
+    clipped = (np.array([-1.0, -0.15, 0.15, 1.0]), np.array([-0.15, -0.15, 0.15, 0.15]))
+    assert estimate.pd_height(TIME, pulse, middle, chain=clipped) == pytest.approx(0.3)
+    # a compressed eye is no wider than the linear one, and the rate estimate sees it
+    assert estimate.pd_eye(TIME, triangle(), scan(), chain=half)["width_ui"] == pytest.approx(1.0, abs=0.01)
+    linear = estimate.error_rate(TIME, pulse, middle, 0.05, 0.0, 0.0)
+    halved = estimate.error_rate(TIME, pulse, middle, 0.05, 0.0, 0.0, chain=half)
+    assert halved["log10_ber"] > linear["log10_ber"]
+
+
+def test_chain_rejects_garbled_tables():
+    middle = START + UI / 2
+    pulse = stepped(0.3)
+    for chain in ((np.array([0.0, 1.0]), np.array([1.0, 0.0])),          # falls
+                  (np.array([1.0, 0.0]), np.array([0.0, 1.0])),          # grid runs backwards
+                  (np.array([0.0, 1.0]), np.array([0.0, np.nan])),       # not finite
+                  (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0])),     # sizes differ
+                  (np.array([0.0, 1.0]), np.array([0.5, 0.5])),          # flat
+                  "garbled"):
+        with pytest.raises(estimate.EstimateError):
+            estimate.pd_height(TIME, pulse, middle, chain=chain)
+
+
 def test_triangle_eye_is_a_ui_wide_and_narrows_with_an_offset():
     print("peak-distortion width of a triangle")
     # Sampled d from the peak, the triangle's worst one is h (1 - 2|d|/UI), so the
@@ -239,15 +274,20 @@ def test_model_figures_must_be_there_and_finite():
         bench.code_in_range(2.5, "data code", 0, 63)
 
 
-def flat_characterisation(margin=0.0703, sigma=0.01):
-    """A characterisation with an ISI-free flat pulse at every pair and D0 sampling its middle at data code 5."""
+def flat_characterisation(margin=0.0703, sigma=0.01, chain_slope=1.0):
+    """A characterisation with an ISI-free flat pulse at every pair and D0 sampling its middle at data code 5.
+
+    The CTLE chain scales every level by chain_slope (1: linear).
+    """
     codes = np.arange(64)
     step = 2 * UI / 64
     pulse = stepped(margin)
-    pairs = [{"gain": pulse, "ctle": 2 * pulse, "residual": 0.0, "ctle_offset": 0.0, "noise": 0.0, "delay": START}
-             for _ in range(16)]
+    chain_grid = np.linspace(-1.0, 1.0, 81)
+    pairs = [{"gain": pulse, "ctle": 2 * pulse, "residual": 0.0, "ctle_offset": 0.0, "noise": 0.0, "delay": START,
+              "chain": chain_slope * chain_grid} for _ in range(16)]
     grid = np.linspace(-0.3, 0.3, 121)
-    frontend = {"pairs": pairs, "time": TIME, "span": (0, TIME.size), "grid": grid, "transfer": grid, "gain": 1.0}
+    frontend = {"pairs": pairs, "time": TIME, "span": (0, TIME.size), "grid": grid, "transfer": grid, "gain": 1.0,
+                "chain_grid": chain_grid}
     thresholds = (codes - 32) * 3.5e-3
     slicers = {slicer: {"table": thresholds} for slicer in ("d0", "d1", "e0", "e1")}
     slicers["noise"] = sigma
@@ -270,6 +310,13 @@ def test_bench_estimates_at_the_trained_codes(monkeypatch, tmp_path):
     assert result["pd_eye_width_ui"] == pytest.approx(1.0, abs=0.01)
     assert result["noise_sigma_mv"] == pytest.approx(10.0)
     assert result["jitter_bound_ps"] == pytest.approx(bench.SJ_RESIDUE_UI * 62.5 + 0.2)
+
+    # a chain that halves the levels halves both peak-distortion heights and lowers the margin
+    halved, _ = flat_characterisation(chain_slope=0.5)
+    squeezed = bench.estimates(halved, trained, 0.2e-12)
+    assert squeezed["pd_eye_height_mv"] == pytest.approx(70.3, abs=0.01)
+    assert squeezed["pd_ctle_eye_height_mv"] == pytest.approx(140.6, abs=0.01)
+    assert squeezed["jtol_log10_ber"] > result["jtol_log10_ber"] + 3
 
     # a trim whose threshold lies 3.5 mV higher takes margin from the ones only
     moved = dict(trained, trim_d1=33)

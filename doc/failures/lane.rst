@@ -146,7 +146,13 @@ every bump node and the bump resistor moved to the board side of the
 inductor. Every stall fell about 2.9 ps after a multiple of 0.5 ns, the
 period of ``c4``, with ngspice naming ``vdda_bump``, and only a 1 ps step
 had carried that point through. The fourth attempt found the cause, in the
-next section.
+next section: a net without its wire load. With that load and a 2 ps step,
+a clean-clone run of ``.ci/run`` (commit "Lane: wire load on c2b") used
+8,114 CPU s in all (135 CPU-minutes, set-up and unit tests included) and
+23 minutes 47 s of wall time, of which ``signoff run`` took 882 s for the
+benches and 346 s for the faults. No lane transient stalled; each lane
+point used 586 to 688 CPU s with 76 to 101 s of characterisation, and each
+model bench 162 to 185 CPU s.
 
 Transient stalled on an unloaded divider output
 -----------------------------------------------
