@@ -152,7 +152,14 @@ a clean-clone run of ``.ci/run`` (commit "Lane: wire load on c2b") used
 23 minutes 47 s of wall time, of which ``signoff run`` took 882 s for the
 benches and 346 s for the faults. No lane transient stalled; each lane
 point used 586 to 688 CPU s with 76 to 101 s of characterisation, and each
-model bench 162 to 185 CPU s.
+model bench 162 to 185 CPU s. The next clean-clone run (commit "Trim
+override register in the logic", the same lane decks) gave the same lane
+figures but took about a fifth more CPU time for the same work: 10,296
+CPU s in all (172 CPU-minutes) and 1,101 s and 472 s of ``signoff run``,
+still within the whole run's budget, but 744 to 820 CPU s per lane point
+with 119 to 146 s of characterisation, over 12 and 2 CPU-minutes. The
+whole-run miss is mended; the lane point keeps too little margin for the
+machine's spread and stays in ``signoff/pending`` as ``lane-cpu``.
 
 Transient stalled on an unloaded divider output
 -----------------------------------------------
