@@ -721,7 +721,9 @@ rest are read-only.
      - 0
      - enable: the slicers take these trims, and bring-up starts no
        calibration, so CAL_TRIM ends at once; cleared, the slicers take the
-       calibration's trims again
+       calibration's trims again. Set it before a bring-up starts (in reset's
+       bias wait or before a restart): a calibration already running goes on
+       against the written trims
 
 One unit of FREQ is 1/65536 code per word, which is 0.0149 ppm. A data rate
 200 ppm below the rate of the bench clock needs a FREQ of about +13,400, and

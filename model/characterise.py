@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import lane  # noqa: E402
-from estimate import longest_run, prbs7_bits  # noqa: E402
+from estimate import CHAIN_DROOP, longest_run, prbs7_bits  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import log  # noqa: E402
@@ -60,7 +60,6 @@ CHAIN_PROBE = 2e-3
 CHAIN_SPAN = 1.5
 CHAIN_POINTS = 241
 CHAIN_OFFSET_MATCH = 1e-3
-CHAIN_DROOP = 0.1e-3
 
 # slicers
 TRIM_POINTS = (0, 16, 48, 63, 32)

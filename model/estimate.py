@@ -12,6 +12,9 @@ TIMING_STEP = 0.05e-12
 # the 1e-30 floor of the estimate.
 JITTER_REACH = 12.0
 PRBS7_START = 0x5A
+# Past the supply the fully limited CTLE chain droops by a few microvolts, so a
+# fall of its static compression up to this much between neighbours is accepted.
+CHAIN_DROOP = 0.1e-3
 
 
 class EstimateError(ValueError):
@@ -56,7 +59,7 @@ def level_map(transfer, offset, chain=None):
     (grid, values), if given, applied.
     """
     offset = finite_number(offset, "offset")
-    compress = table_map(chain, "chain", strict=False) if chain is not None else None
+    compress = table_map(chain, "chain", strict=False, droop=CHAIN_DROOP) if chain is not None else None
     transfer_map = table_map(transfer, "transfer", strict=True) if transfer is not None else None
 
     def mapped(level):
@@ -68,8 +71,12 @@ def level_map(transfer, offset, chain=None):
     return mapped
 
 
-def table_map(table, name, strict):
-    """Interpolation in a (grid, values) table held at its ends; values rise, or with strict=False never fall."""
+def table_map(table, name, strict, droop=0.0):
+    """Interpolation in a (grid, values) table held at its ends.
+
+    The values must rise; with strict=False they may stay level, and fall by
+    at most droop between neighbours.
+    """
     try:
         grid, values = (np.asarray(part, dtype=float) for part in table)
     except (TypeError, ValueError):
@@ -79,7 +86,8 @@ def table_map(table, name, strict):
     if not (np.all(np.isfinite(grid)) and np.all(np.isfinite(values))):
         raise EstimateError(f"the {name} holds a non-finite value")
     steps = np.diff(values)
-    if np.any(np.diff(grid) <= 0) or np.any(steps < 0) or (strict and np.any(steps == 0)) or values[-1] <= values[0]:
+    if (np.any(np.diff(grid) <= 0) or np.any(steps < -droop) or (strict and np.any(steps <= 0))
+            or values[-1] <= values[0]):
         raise EstimateError(f"the {name} does not rise over an increasing grid")
     return lambda level: np.interp(level, grid, values)
 

@@ -69,7 +69,7 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-# files that the bench top includes, from this folder
+# files that the bench top includes, from tb/
 INCLUDE_DIR = ROOT / "tb"
 INCLUDES = [INCLUDE_DIR / "register_port.svh"]
 

@@ -160,8 +160,9 @@ module regs (
       CHECK:         read_value = check;
       PHASE:         read_value = {10'd0, phase};
       DITHER:        read_value = {24'd0, dither};
-      TRIM_OVERRIDE: read_value = {trim_override, 1'b0, trim_override_value[23:18], 2'd0, trim_override_value[17:12],
-                                   2'd0, trim_override_value[11:6], 2'd0, trim_override_value[5:0]};
+      TRIM_OVERRIDE: read_value = {trim_override, 1'b0, trim_override_value[23:18],
+                                   2'd0, trim_override_value[17:12], 2'd0, trim_override_value[11:6],
+                                   2'd0, trim_override_value[5:0]};
       default:
         if (reg_addr[5:4] == OPENING[5:4]) read_value = {16'd0, openings[reg_addr[3:0]]};
     endcase

@@ -129,8 +129,8 @@ module rx_logic #(
   // With the trim override set, the calibration never starts, so bring-up
   // leaves CAL_TRIM at once, and the register's trims reach the slicers.
   offset_cal u_cal (
-    .clk(word_clk), .rst_n(rst_word_n), .start(cal_start && !trim_override), .pair_swap, .data_word, .edge_word,
-    .trims, .done(cal_done), .fail(cal_fail), .steps(cal_steps), .busy(cal_busy)
+    .clk(word_clk), .rst_n(rst_word_n), .start(cal_start && !trim_override), .pair_swap, .data_word,
+    .edge_word, .trims, .done(cal_done), .fail(cal_fail), .steps(cal_steps), .busy(cal_busy)
   );
 
   // check the data
@@ -159,9 +159,10 @@ module rx_logic #(
     .clk(word_clk), .rst_n(rst_word_n), .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
     .restart, .pair_swap, .ctle_skip, .centre_skip, .ctle_pair, .kp, .ki, .data_offset,
     .data_override, .data_override_code, .edge_override, .edge_override_code, .phase_load,
-    .phase_load_code, .tau, .clear_errors, .trim_override, .trim_override_value, .offset_write, .offset_value, .swap_toggle, .status,
-    .codes, .freq, .error_count, .trims(trims_in_force), .cal_status({cal_steps, cal_fail, cal_done}), .search,
-    .check({16'd0, check_errors}), .words, .phase, .dither, .openings
+    .phase_load_code, .tau, .clear_errors, .trim_override, .trim_override_value, .offset_write,
+    .offset_value, .swap_toggle, .status, .codes, .freq, .error_count, .trims(trims_in_force),
+    .cal_status({cal_steps, cal_fail, cal_done}), .search, .check({16'd0, check_errors}), .words,
+    .phase, .dither, .openings
   );
 
   // lane outputs

@@ -95,6 +95,13 @@ def test_chain_compresses_before_the_offset_and_transfer():
     assert halved["log10_ber"] > linear["log10_ber"]
 
 
+def test_chain_takes_a_droop_at_its_end():
+    middle = START + UI / 2
+    pulse = stepped(0.3)
+    drooping = (np.array([-1.0, -0.5, 0.5, 1.0]), np.array([-0.5 + 50e-6, -0.5, 0.5, 0.5 - 50e-6]))
+    assert estimate.pd_height(TIME, pulse, middle, chain=drooping) == pytest.approx(0.6)
+
+
 def test_chain_rejects_garbled_tables():
     middle = START + UI / 2
     pulse = stepped(0.3)
@@ -103,6 +110,7 @@ def test_chain_rejects_garbled_tables():
                   (np.array([0.0, 1.0]), np.array([0.0, np.nan])),       # not finite
                   (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0])),     # sizes differ
                   (np.array([0.0, 1.0]), np.array([0.5, 0.5])),          # flat
+                  (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 0.999])),  # falls by more than a droop
                   "garbled"):
         with pytest.raises(estimate.EstimateError):
             estimate.pd_height(TIME, pulse, middle, chain=chain)
