@@ -239,11 +239,11 @@ the plan with its earlier findings, and the change. Its findings follow.
      - The cut goes with a change of the transient's numerics (smooth
        bench sources without breakpoints, 2 ps maximum step), and the CPU
        is measured on the whole lane.
-     - The README's CPU record of the last two whole runs: with the
-       unloaded ``c2b`` net given its wire load and a 2 ps step, every lane
-       point fitted 12 CPU-minutes in one and missed by up to 14% in the
-       next, on a machine a fifth slower; ``lane-cpu`` stays pending (lane
-       failure notes).
+     - The README's CPU record of the last whole runs: with the unloaded
+       ``c2b`` net given its wire load and a 2 ps step, every lane point
+       fitted 12 CPU-minutes in the first of four runs and missed by up to
+       16% in the others, whose CPU time for the same work was higher;
+       ``lane-cpu`` stays pending (lane failure notes).
    * - C2
      - A dynamic flip-flop's floating node has no DC path, and ngspice
        found no operating point for a generic one at 0 C.

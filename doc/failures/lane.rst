@@ -157,9 +157,13 @@ override register in the logic", the same lane decks) gave the same lane
 figures but took about a fifth more CPU time for the same work: 10,296
 CPU s in all (172 CPU-minutes) and 1,101 s and 472 s of ``signoff run``,
 still within the whole run's budget, but 744 to 820 CPU s per lane point
-with 119 to 146 s of characterisation, over 12 and 2 CPU-minutes. The
-whole-run miss is mended; the lane point keeps too little margin for the
-machine's spread and stays in ``signoff/pending`` as ``lane-cpu``.
+with 119 to 146 s of characterisation, over 12 and 2 CPU-minutes. Two more
+clean-clone runs of the same lane decks used 156 and 165 CPU-minutes
+summed over the benches and faults of ``signoff run``, 24.6 and 26.0
+minutes of its wall time, and 704 to 779 and 682 to 832 CPU s per lane
+point. The whole-run miss is mended; the lane point keeps too little
+margin for the machine's spread and stays in ``signoff/pending`` as
+``lane-cpu``.
 
 Transient stalled on an unloaded divider output
 -----------------------------------------------

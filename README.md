@@ -27,9 +27,10 @@ Every figure below comes from the schematic: the hand-written transistor
 netlists of `spice/`, simulated in ngspice with estimated wire loads, or
 from the real-number model whose parameters the same netlists give. No
 layout exists. The lane and model figures come from the last
-clean-clone run of `.ci/run` (commit "Trim override register in the
-logic", empty HOME, eight cores, SIGNOFF OPEN); the run of the commit
-before it gave the same lane figures apart from CPU time. Each run used
+clean-clone run of `.ci/run` (commit "Review fixes", empty HOME, eight
+cores, SIGNOFF OPEN); the runs of the three commits before it gave the
+same lane figures apart from CPU time, and the two latest of them the same
+model figures. Each run used
 mismatch seed 1 (12 mV sigma on every input-pair device), PRBS7 from a
 seeded generator, the bump and decoupling network, and the aggressor
 current on the shared ground. The lane transient steps at 2 ps at most.
@@ -44,14 +45,14 @@ model columns are model figures, the rest come from the transistors.
 
 | corner, wire | CTLE codes | data, edge code | errors | eye at slicer input | eye at CTLE output | model eye at slicer input | model error, height / width | sampling offset | energy | vddc ripple | CPU s (characterisation, model) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 0, 2 | 51, 3 | 0 of 254 | 624 mVppd, 0.684 UI | 424 mVppd, 0.680 UI | 639 mVppd, 0.936 UI | 2.4% / 36.8% | 0.058 UI | 0.378 pJ/bit | 14.8 mV | 813 (131, 55) |
-| tt, 2 | 0, 2 | 47, 63 | 0 of 254 | 628 mVppd, 0.684 UI | 423 mVppd, 0.684 UI | 639 mVppd, 0.944 UI | 1.7% / 38.0% | 0.097 UI | 0.379 pJ/bit | 14.9 mV | 758 (133, 60) |
-| ss, 1 | 0, 3 | 9, 25 | 0 of 254 | 423 mVppd, 0.844 UI | 269 mVppd, 0.856 UI | 416 mVppd, 0.896 UI | 1.7% / 6.2% | 0.065 UI | 0.375 pJ/bit | 14.8 mV | 763 (133, 53) |
-| ss, 2 | 0, 3 | 5, 21 | 0 of 254 | 422 mVppd, 0.844 UI | 269 mVppd, 0.856 UI | 416 mVppd, 0.904 UI | 1.4% / 7.1% | 0.046 UI | 0.377 pJ/bit | 14.8 mV | 744 (129, 57) |
-| ss_rc, 1 | 0, 2 | 11, 27 | 0 of 254 | 572 mVppd, 0.692 UI | 479 mVppd, 0.692 UI | 582 mVppd, 0.888 UI | 1.7% / 28.3% | 0.075 UI | 0.271 pJ/bit | 14.8 mV | 752 (119, 57) |
-| ss_rc, 2 | 0, 2 | 8, 24 | 0 of 254 | 568 mVppd, 0.692 UI | 478 mVppd, 0.692 UI | 581 mVppd, 0.888 UI | 2.4% / 28.3% | 0.040 UI | 0.275 pJ/bit | 14.9 mV | 776 (121, 54) |
-| ff, 1 | 0, 2 | 23, 39 | 0 of 254 | 703 mVppd, 0.672 UI | 505 mVppd, 0.676 UI | 735 mVppd, 0.936 UI | 4.5% / 39.3% | 0.082 UI | 0.382 pJ/bit | 15.0 mV | 820 (146, 58) |
-| ff, 2 | 0, 2 | 21, 37 | 0 of 254 | 704 mVppd, 0.672 UI | 503 mVppd, 0.676 UI | 735 mVppd, 0.936 UI | 4.4% / 39.3% | 0.094 UI | 0.387 pJ/bit | 15.1 mV | 814 (141, 60) |
+| tt, 1 | 0, 2 | 51, 3 | 0 of 254 | 624 mVppd, 0.684 UI | 424 mVppd, 0.680 UI | 639 mVppd, 0.936 UI | 2.4% / 36.8% | 0.058 UI | 0.378 pJ/bit | 14.8 mV | 757 (107, 56) |
+| tt, 2 | 0, 2 | 47, 63 | 0 of 254 | 628 mVppd, 0.684 UI | 423 mVppd, 0.684 UI | 639 mVppd, 0.944 UI | 1.7% / 38.0% | 0.097 UI | 0.379 pJ/bit | 14.9 mV | 731 (116, 47) |
+| ss, 1 | 0, 3 | 9, 25 | 0 of 254 | 423 mVppd, 0.844 UI | 269 mVppd, 0.856 UI | 416 mVppd, 0.896 UI | 1.7% / 6.2% | 0.065 UI | 0.375 pJ/bit | 14.8 mV | 724 (123, 45) |
+| ss, 2 | 0, 3 | 5, 21 | 0 of 254 | 422 mVppd, 0.844 UI | 269 mVppd, 0.856 UI | 416 mVppd, 0.904 UI | 1.4% / 7.1% | 0.046 UI | 0.377 pJ/bit | 14.8 mV | 682 (123, 46) |
+| ss_rc, 1 | 0, 2 | 11, 27 | 0 of 254 | 572 mVppd, 0.692 UI | 479 mVppd, 0.692 UI | 582 mVppd, 0.888 UI | 1.7% / 28.3% | 0.075 UI | 0.271 pJ/bit | 14.8 mV | 740 (109, 48) |
+| ss_rc, 2 | 0, 2 | 8, 24 | 0 of 254 | 568 mVppd, 0.692 UI | 478 mVppd, 0.692 UI | 581 mVppd, 0.888 UI | 2.4% / 28.3% | 0.040 UI | 0.275 pJ/bit | 14.9 mV | 725 (112, 55) |
+| ff, 1 | 0, 2 | 23, 39 | 0 of 254 | 703 mVppd, 0.672 UI | 505 mVppd, 0.676 UI | 735 mVppd, 0.936 UI | 4.5% / 39.3% | 0.082 UI | 0.382 pJ/bit | 15.0 mV | 832 (139, 53) |
+| ff, 2 | 0, 2 | 21, 37 | 0 of 254 | 704 mVppd, 0.672 UI | 503 mVppd, 0.676 UI | 735 mVppd, 0.936 UI | 4.4% / 39.3% | 0.094 UI | 0.387 pJ/bit | 15.1 mV | 748 (133, 46) |
 
 The specification asks for 0 errors, an eye of at least 60 mVppd and
 0.45 UI at the slow corner, a sampling offset of at most 0.1 UI, at most
@@ -79,14 +80,14 @@ and the gain stage's transfer, as the model does.
 
 | corner, wire | CTLE codes | trims D0 D1 E0 E1 | ready, lock (word clocks) | PRBS7 eye at slicer input | peak-distortion eye | jtol errors | log10 BER estimate | worst lock from any code | 17 dB errors | simulator mismatches | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 0, 2 | 35 32 36 37 | 37734, 36 | 639 mVppd, 0.936 UI | 633 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 18) | 0 of 100000 | 0 of 1000 words | 207 |
-| tt, 2 | 0, 2 | 35 32 36 37 | 37593, 29 | 639 mVppd, 0.944 UI | 633 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 48) | 0 of 100000 | 0 of 1000 words | 202 |
-| ss, 1 | 0, 3 | 36 32 37 38 | 38005, 8 | 416 mVppd, 0.896 UI | 388 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 48 (start 9) | 0 of 100000 | 0 of 1000 words | 218 |
-| ss, 2 | 0, 3 | 36 32 37 38 | 37760, 0 | 416 mVppd, 0.904 UI | 387 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 51 (start 38) | 0 of 100000 | 0 of 1000 words | 201 |
-| ss_rc, 1 | 0, 2 | 36 32 37 37 | 36085, 9 | 582 mVppd, 0.888 UI | 580 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 49 (start 11) | 0 of 100000 | 0 of 1000 words | 199 |
-| ss_rc, 2 | 0, 2 | 36 32 37 37 | 35585, 0 | 581 mVppd, 0.888 UI | 580 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 58 (start 8) | 0 of 100000 | 0 of 1000 words | 200 |
-| ff, 1 | 0, 2 | 35 32 36 36 | 36967, 36 | 735 mVppd, 0.936 UI | 731 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 48 (start 24) | 0 of 100000 | 0 of 1000 words | 222 |
-| ff, 2 | 0, 2 | 35 32 36 36 | 36586, 69 | 735 mVppd, 0.936 UI | 731 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 49 (start 54) | 0 of 100000 | 0 of 1000 words | 234 |
+| tt, 1 | 0, 2 | 35 32 36 37 | 37734, 36 | 639 mVppd, 0.936 UI | 633 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 18) | 0 of 100000 | 0 of 1000 words | 237 |
+| tt, 2 | 0, 2 | 35 32 36 37 | 37593, 29 | 639 mVppd, 0.944 UI | 633 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 48) | 0 of 100000 | 0 of 1000 words | 248 |
+| ss, 1 | 0, 3 | 36 32 37 38 | 38005, 8 | 416 mVppd, 0.896 UI | 388 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 48 (start 9) | 0 of 100000 | 0 of 1000 words | 241 |
+| ss, 2 | 0, 3 | 36 32 37 38 | 37760, 0 | 416 mVppd, 0.904 UI | 387 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 51 (start 38) | 0 of 100000 | 0 of 1000 words | 244 |
+| ss_rc, 1 | 0, 2 | 36 32 37 37 | 36085, 9 | 582 mVppd, 0.888 UI | 580 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 49 (start 11) | 0 of 100000 | 0 of 1000 words | 244 |
+| ss_rc, 2 | 0, 2 | 36 32 37 37 | 35585, 0 | 581 mVppd, 0.888 UI | 580 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 58 (start 8) | 0 of 100000 | 0 of 1000 words | 227 |
+| ff, 1 | 0, 2 | 35 32 36 36 | 36967, 36 | 735 mVppd, 0.936 UI | 731 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 48 (start 24) | 0 of 100000 | 0 of 1000 words | 256 |
+| ff, 2 | 0, 2 | 35 32 36 36 | 36586, 69 | 735 mVppd, 0.936 UI | 731 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 49 (start 54) | 0 of 100000 | 0 of 1000 words | 239 |
 
 ### Blocks and logic
 
@@ -108,32 +109,33 @@ configuration, and stand in `signoff/pending` with these figures.
 
 ### CPU time
 
-The last whole run (`.ci/run` on a clean clone, eight cores, nothing else
-running) took 1840 s of wall time and 10,296 CPU s (172 CPU-minutes) by
-GNU time, set-up and unit tests included; `signoff run` took 1101 s for
-the benches and 472 s for the faults. Its CPU seconds per bench were these,
-with those of the run before it, whose lane decks were the same, in
-brackets. The same work took about a fifth more CPU time in the last run.
+The last whole run (`.ci/run` on a clean clone of commit "Review fixes",
+eight cores, nothing else running) took 1794 s of wall time and 10,166
+CPU s (169 CPU-minutes) by GNU time, set-up and unit tests included;
+`signoff run` took 1104 s for the benches and 453 s for the faults. Its
+CPU seconds per bench were these. The same benches took from about 0.8 to
+1.05 times these in the three clean-clone runs before it, which ran the
+same lane decks.
 
 | bench | CPU seconds |
 |---|---|
-| lane, each point (characterisation and model training included) | 744 to 820 (586 to 688) |
-| lane, characterisation alone | 119 to 146 (76 to 101) |
-| lane, logic trained on the model | 53 to 60 (42 to 47) |
-| model, each point | 199 to 234 (162 to 185) |
-| logic bench and reset test | 127 (83) |
-| ctle, return-loss and offset-loop decks, all points | 32 (24), ngspice analysis time |
-| fault `logic_cal_timeout` (logic bench) | 122 (101) |
-| fault `ctle_degeneration_cap` (model bench, eight points) | 203 to 242 each, 1772 in all (1300) |
-| whole `signoff run`, summed over its benches and faults | 9,977 (166 CPU-minutes; 7,874 or 131 CPU-minutes in the run before) |
+| lane, each point (characterisation and model training included) | 682 to 832 (586 to 820 over the four runs) |
+| lane, characterisation alone | 107 to 139 (76 to 148) |
+| lane, logic trained on the model | 45 to 56 |
+| model, each point | 227 to 256 |
+| logic bench and reset test | 127 |
+| ctle, return-loss and offset-loop decks, all points | 39, ngspice analysis time |
+| fault `logic_cal_timeout` (logic bench) | 132 |
+| fault `ctle_degeneration_cap` (model bench, eight points) | 181 to 239 each, 1707 in all |
+| whole `signoff run`, summed over its benches and faults | 9,879 (165 CPU-minutes; 131 to 166 over the four runs) |
 
 The plan's budgets are 12 CPU-minutes per lane point with at most 2 of
 characterisation, and 180 CPU-minutes and 30 minutes of wall time for a
-whole run on eight cores. Both runs kept the whole run within its budget:
-26 and 20 minutes of `signoff run`, 172 and 135 CPU-minutes for all of
-`.ci/run`. The lane points met 12 CPU-minutes in the earlier run and
-missed it by up to 14% in the last, so `lane-cpu` stays in
-`signoff/pending`. No lane transient stalled in either run (lane failure
+whole run on eight cores. All four runs kept the whole run within its
+budget: 20 to 26 minutes of `signoff run`, and 135 to 172 CPU-minutes for
+all of `.ci/run`. The lane points met 12 CPU-minutes in the first of them
+only, and missed by up to 16% in the others, so `lane-cpu` stays in
+`signoff/pending`. No lane transient stalled in any of them (lane failure
 notes).
 
 ## Running it
