@@ -241,8 +241,8 @@ the plan with its earlier findings, and the change. Its findings follow.
        is measured on the whole lane.
      - The README's CPU record of the last whole runs: with the unloaded
        ``c2b`` net given its wire load and a 2 ps step, every lane point
-       fitted 12 CPU-minutes in the first of four runs and missed by up to
-       16% in the others, whose CPU time for the same work was higher;
+       fitted 12 CPU-minutes in the first of five runs and missed by up to
+       28% in the others, whose CPU time for the same work was higher;
        ``lane-cpu`` stays pending (lane failure notes).
    * - C2
      - A dynamic flip-flop's floating node has no DC path, and ngspice

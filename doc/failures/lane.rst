@@ -161,9 +161,14 @@ with 119 to 146 s of characterisation, over 12 and 2 CPU-minutes. Two more
 clean-clone runs of the same lane decks used 156 and 165 CPU-minutes
 summed over the benches and faults of ``signoff run``, 24.6 and 26.0
 minutes of its wall time, and 704 to 779 and 682 to 832 CPU s per lane
-point. The whole-run miss is mended; the lane point keeps too little
-margin for the machine's spread and stays in ``signoff/pending`` as
-``lane-cpu``.
+point. A fifth run, of a commit that changed only documents, used 183
+CPU-minutes and 29 minutes of ``signoff run`` and 809 to 924 CPU s per
+lane point: the same work took from 0.72 to 0.91 times its CPU time in the
+four before it. Both budgets keep too little margin for that spread, so
+``run-cpu`` and ``lane-cpu`` stay in ``signoff/pending``; the next cuts to
+weigh are the fault's eight model benches (1,300 to 1,909 CPU s, a sixth of
+the run) and the lane's repeated characterisation (76 to 154 CPU s a
+point).
 
 Transient stalled on an unloaded divider output
 -----------------------------------------------
