@@ -27,11 +27,10 @@ Every figure below comes from the schematic: the hand-written transistor
 netlists of `spice/`, simulated in ngspice with estimated wire loads, or
 from the real-number model whose parameters the same netlists give. No
 layout exists. The lane and model figures come from the clean-clone run
-of `.ci/run` of commit c2b364a ("README, pending, failure notes and design
-review: figures and CPU of the last clean-clone run and the spread over
-four"; empty HOME, eight cores, SIGNOFF OPEN). The runs of the four commits
-before it gave the same lane figures apart from CPU time, and the three
-latest of them the same model figures. Each run used
+of `.ci/run` of commit b1a6382 ("README, pending, failure notes and design
+review: the fifth clean-clone run"; empty HOME, eight cores, SIGNOFF OPEN).
+The runs of the five commits before it gave the same lane figures apart
+from CPU time, and the four latest of them the same model figures. Each run used
 mismatch seed 1 (12 mV sigma on every input-pair device), PRBS7 from a
 seeded generator, the bump and decoupling network, and the aggressor
 current on the shared ground. The lane transient steps at 2 ps at most.
@@ -46,14 +45,14 @@ model columns are model figures, the rest come from the transistors.
 
 | corner, wire | CTLE codes | data, edge code | errors | eye at slicer input | eye at CTLE output | model eye at slicer input | model error, height / width | sampling offset | energy | vddc ripple | CPU s (characterisation, model) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 0, 2 | 51, 3 | 0 of 254 | 624 mVppd, 0.684 UI | 424 mVppd, 0.680 UI | 639 mVppd, 0.936 UI | 2.4% / 36.8% | 0.058 UI | 0.378 pJ/bit | 14.8 mV | 858 (133, 60) |
-| tt, 2 | 0, 2 | 47, 63 | 0 of 254 | 628 mVppd, 0.684 UI | 423 mVppd, 0.684 UI | 639 mVppd, 0.944 UI | 1.7% / 38.0% | 0.097 UI | 0.379 pJ/bit | 14.9 mV | 845 (134, 60) |
-| ss, 1 | 0, 3 | 9, 25 | 0 of 254 | 423 mVppd, 0.844 UI | 269 mVppd, 0.856 UI | 416 mVppd, 0.896 UI | 1.7% / 6.2% | 0.065 UI | 0.375 pJ/bit | 14.8 mV | 817 (136, 60) |
-| ss, 2 | 0, 3 | 5, 21 | 0 of 254 | 422 mVppd, 0.844 UI | 269 mVppd, 0.856 UI | 416 mVppd, 0.904 UI | 1.4% / 7.1% | 0.046 UI | 0.377 pJ/bit | 14.8 mV | 809 (135, 62) |
-| ss_rc, 1 | 0, 2 | 11, 27 | 0 of 254 | 572 mVppd, 0.692 UI | 479 mVppd, 0.692 UI | 582 mVppd, 0.888 UI | 1.7% / 28.3% | 0.075 UI | 0.271 pJ/bit | 14.8 mV | 852 (134, 60) |
-| ss_rc, 2 | 0, 2 | 8, 24 | 0 of 254 | 568 mVppd, 0.692 UI | 478 mVppd, 0.692 UI | 581 mVppd, 0.888 UI | 2.4% / 28.3% | 0.040 UI | 0.275 pJ/bit | 14.9 mV | 815 (121, 60) |
-| ff, 1 | 0, 2 | 23, 39 | 0 of 254 | 703 mVppd, 0.672 UI | 505 mVppd, 0.676 UI | 735 mVppd, 0.936 UI | 4.5% / 39.3% | 0.082 UI | 0.382 pJ/bit | 15.0 mV | 924 (154, 62) |
-| ff, 2 | 0, 2 | 21, 37 | 0 of 254 | 704 mVppd, 0.672 UI | 503 mVppd, 0.676 UI | 735 mVppd, 0.936 UI | 4.4% / 39.3% | 0.094 UI | 0.387 pJ/bit | 15.1 mV | 892 (152, 61) |
+| tt, 1 | 0, 2 | 51, 3 | 0 of 254 | 624 mVppd, 0.684 UI | 424 mVppd, 0.680 UI | 639 mVppd, 0.936 UI | 2.4% / 36.8% | 0.058 UI | 0.378 pJ/bit | 14.8 mV | 833 (128, 42) |
+| tt, 2 | 0, 2 | 47, 63 | 0 of 254 | 628 mVppd, 0.684 UI | 423 mVppd, 0.684 UI | 639 mVppd, 0.944 UI | 1.7% / 38.0% | 0.097 UI | 0.379 pJ/bit | 14.9 mV | 810 (125, 41) |
+| ss, 1 | 0, 3 | 9, 25 | 0 of 254 | 423 mVppd, 0.844 UI | 269 mVppd, 0.856 UI | 416 mVppd, 0.896 UI | 1.7% / 6.2% | 0.065 UI | 0.375 pJ/bit | 14.8 mV | 799 (126, 50) |
+| ss, 2 | 0, 3 | 5, 21 | 0 of 254 | 422 mVppd, 0.844 UI | 269 mVppd, 0.856 UI | 416 mVppd, 0.904 UI | 1.4% / 7.1% | 0.046 UI | 0.377 pJ/bit | 14.8 mV | 774 (127, 46) |
+| ss_rc, 1 | 0, 2 | 11, 27 | 0 of 254 | 572 mVppd, 0.692 UI | 479 mVppd, 0.692 UI | 582 mVppd, 0.888 UI | 1.7% / 28.3% | 0.075 UI | 0.271 pJ/bit | 14.8 mV | 808 (125, 44) |
+| ss_rc, 2 | 0, 2 | 8, 24 | 0 of 254 | 568 mVppd, 0.692 UI | 478 mVppd, 0.692 UI | 581 mVppd, 0.888 UI | 2.4% / 28.3% | 0.040 UI | 0.275 pJ/bit | 14.9 mV | 807 (124, 51) |
+| ff, 1 | 0, 2 | 23, 39 | 0 of 254 | 703 mVppd, 0.672 UI | 505 mVppd, 0.676 UI | 735 mVppd, 0.936 UI | 4.5% / 39.3% | 0.082 UI | 0.382 pJ/bit | 15.0 mV | 866 (136, 49) |
+| ff, 2 | 0, 2 | 21, 37 | 0 of 254 | 704 mVppd, 0.672 UI | 503 mVppd, 0.676 UI | 735 mVppd, 0.936 UI | 4.4% / 39.3% | 0.094 UI | 0.387 pJ/bit | 15.1 mV | 827 (139, 46) |
 
 The specification asks for 0 errors, an eye of at least 60 mVppd and
 0.45 UI at the slow corner, a sampling offset of at most 0.1 UI, at most
@@ -81,14 +80,14 @@ and the gain stage's transfer, as the model does.
 
 | corner, wire | CTLE codes | trims D0 D1 E0 E1 | ready, lock (word clocks) | PRBS7 eye at slicer input | peak-distortion eye | jtol errors | log10 BER estimate | worst lock from any code | 17 dB errors | simulator mismatches | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 0, 2 | 35 32 36 37 | 37734, 36 | 639 mVppd, 0.936 UI | 633 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 18) | 0 of 100000 | 0 of 1000 words | 240 |
-| tt, 2 | 0, 2 | 35 32 36 37 | 37593, 29 | 639 mVppd, 0.944 UI | 633 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 48) | 0 of 100000 | 0 of 1000 words | 248 |
-| ss, 1 | 0, 3 | 36 32 37 38 | 38005, 8 | 416 mVppd, 0.896 UI | 388 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 48 (start 9) | 0 of 100000 | 0 of 1000 words | 242 |
-| ss, 2 | 0, 3 | 36 32 37 38 | 37760, 0 | 416 mVppd, 0.904 UI | 387 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 51 (start 38) | 0 of 100000 | 0 of 1000 words | 243 |
+| tt, 1 | 0, 2 | 35 32 36 37 | 37734, 36 | 639 mVppd, 0.936 UI | 633 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 18) | 0 of 100000 | 0 of 1000 words | 239 |
+| tt, 2 | 0, 2 | 35 32 36 37 | 37593, 29 | 639 mVppd, 0.944 UI | 633 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 48) | 0 of 100000 | 0 of 1000 words | 242 |
+| ss, 1 | 0, 3 | 36 32 37 38 | 38005, 8 | 416 mVppd, 0.896 UI | 388 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 48 (start 9) | 0 of 100000 | 0 of 1000 words | 236 |
+| ss, 2 | 0, 3 | 36 32 37 38 | 37760, 0 | 416 mVppd, 0.904 UI | 387 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 51 (start 38) | 0 of 100000 | 0 of 1000 words | 233 |
 | ss_rc, 1 | 0, 2 | 36 32 37 37 | 36085, 9 | 582 mVppd, 0.888 UI | 580 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 49 (start 11) | 0 of 100000 | 0 of 1000 words | 244 |
 | ss_rc, 2 | 0, 2 | 36 32 37 37 | 35585, 0 | 581 mVppd, 0.888 UI | 580 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 58 (start 8) | 0 of 100000 | 0 of 1000 words | 239 |
-| ff, 1 | 0, 2 | 35 32 36 36 | 36967, 36 | 735 mVppd, 0.936 UI | 731 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 48 (start 24) | 0 of 100000 | 0 of 1000 words | 262 |
-| ff, 2 | 0, 2 | 35 32 36 36 | 36586, 69 | 735 mVppd, 0.936 UI | 731 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 49 (start 54) | 0 of 100000 | 0 of 1000 words | 264 |
+| ff, 1 | 0, 2 | 35 32 36 36 | 36967, 36 | 735 mVppd, 0.936 UI | 731 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 48 (start 24) | 0 of 100000 | 0 of 1000 words | 255 |
+| ff, 2 | 0, 2 | 35 32 36 36 | 36586, 69 | 735 mVppd, 0.936 UI | 731 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 49 (start 54) | 0 of 100000 | 0 of 1000 words | 253 |
 
 ### Blocks and logic
 
@@ -110,35 +109,35 @@ configuration, and stand in `signoff/pending` with these figures.
 
 ### CPU time
 
-The clean-clone run of commit c2b364a (eight cores, nothing else running)
-took 2022 s of wall time and 11,331 CPU s (189 CPU-minutes) by GNU time,
-set-up and unit tests included; `signoff run` took 1235 s for the benches
-and 502 s for the faults. Its CPU seconds per bench were these, with the
-range over it and the four clean-clone runs before it, which ran the same
-lane decks, in brackets. The same work took from 0.72 to 0.91 times this
-run's CPU time in the four before it.
+The clean-clone run of commit b1a6382 (eight cores, nothing else running)
+took 1983 s of wall time and 10,921 CPU s (182 CPU-minutes) by GNU time,
+set-up and unit tests included; `signoff run` took 1203 s for the benches
+and 498 s for the faults. Its CPU seconds per bench were these, with the
+range over it and the five clean-clone runs before it, which ran the same
+lane decks, in brackets. The same work took from 0.72 to 1.04 times this
+run's CPU time in the five before it.
 
 | bench | CPU seconds |
 |---|---|
-| lane, each point (characterisation and model training included) | 809 to 924 (586 to 924) |
-| lane, characterisation alone | 121 to 154 (76 to 154) |
-| lane, logic trained on the model | 60 to 62 (42 to 62) |
-| model, each point | 239 to 264 (162 to 264) |
-| logic bench and reset test | 127 (83 to 127) |
-| ctle, return-loss and offset-loop decks, all points | 40, ngspice analysis time (24 to 40) |
-| fault `logic_cal_timeout` (logic bench) | 119 (101 to 132) |
-| fault `ctle_degeneration_cap` (model bench, eight points) | 230 to 257 each, 1909 in all (1300 to 1909) |
-| whole `signoff run`, summed over its benches and faults | 10,993 (183 CPU-minutes; 131 to 183) |
+| lane, each point (characterisation and model training included) | 774 to 866 (586 to 924) |
+| lane, characterisation alone | 124 to 139 (76 to 154) |
+| lane, logic trained on the model | 41 to 51 (41 to 62) |
+| model, each point | 233 to 255 (162 to 264) |
+| logic bench and reset test | 121 (83 to 127) |
+| ctle, return-loss and offset-loop decks, all points | 38, ngspice analysis time (24 to 40) |
+| fault `logic_cal_timeout` (logic bench) | 122 (101 to 132) |
+| fault `ctle_degeneration_cap` (model bench, eight points) | 218 to 251 each, 1843 in all (1300 to 1909) |
+| whole `signoff run`, summed over its benches and faults | 10,589 (176 CPU-minutes; 131 to 183) |
 
 The plan's budgets are 12 CPU-minutes per lane point with at most 2 of
 characterisation, and 180 CPU-minutes and 30 minutes of wall time for a
-whole run on eight cores. Of the five runs, four kept the whole run within
-180 CPU-minutes and all five within 30 minutes (20 to 29 minutes of
-`signoff run`); this one used 183 CPU-minutes. The lane points met
-12 CPU-minutes in the first run only. Both budgets keep too little margin
-for the spread of the machine's speed, so `signoff/pending` holds
-`run-cpu` and `lane-cpu`. No lane transient stalled in any of the runs
-(lane failure notes).
+whole run on eight cores. Of the six runs, five kept the whole run within
+180 CPU-minutes and all six within 30 minutes (20 to 29 minutes of
+`signoff run`); the run of commit c2b364a used 183 CPU-minutes. The lane
+points met 12 CPU-minutes in the first run only. Both budgets keep too
+little margin for the spread of the machine's speed, so `signoff/pending`
+holds `run-cpu` and `lane-cpu`. No lane transient stalled in any of the
+runs (lane failure notes).
 
 ## Running it
 
