@@ -114,7 +114,7 @@ took 1983 s of wall time and 10,921 CPU s (182 CPU-minutes) by GNU time,
 set-up and unit tests included; `signoff run` took 1203 s for the benches
 and 498 s for the faults. Its CPU seconds per bench were these, with the
 range over it and the five clean-clone runs before it, which ran the same
-lane decks, in brackets. The same work took from 0.72 to 1.04 times this
+lane decks, in brackets. The same work took from 0.74 to 1.04 times this
 run's CPU time in the five before it.
 
 | bench | CPU seconds |
