@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 import resource
 import time as clock
@@ -360,7 +359,7 @@ def run_lane(work, codes, mismatch, max_step=LANE_STEP, channel=CHANNEL):
                 "v(xlane.clk_db)", "v(c4)", "v(vddc)"]
                + [f"v({line})" for line in LINES]
                + ["i(vs_vdda)", "i(vs_vddc)", "i(vs_vddd)"])
-    control = [OPTRAN, "run", "rusage totiter", "rusage tranpoints",
+    control = [OPTRAN, "run", spicerun.EFFORT_CONTROL,
                "set wr_singlescale", "set wr_vecnames", "wrdata lane.dat " + " ".join(vectors)]
     # keep only what is read back, not every node at every point
     body += [".save " + " ".join(vectors)]
@@ -382,12 +381,10 @@ def run_lane(work, codes, mismatch, max_step=LANE_STEP, channel=CHANNEL):
             max_step = finer.pop(0)
     log(f"lane transient done in {clock.time() - wall:.0f} s, {child_cpu() - cpu:.0f} CPU s")
     table = read_table(work / "lane.dat", ["time"] + vectors, stop)
-    effort = {}
-    for key, label in (("iterations", "Total iterations"), ("timepoints", "Transient timepoints")):
-        found = re.search(rf"{label}\s*=\s*(\d+)", log_text)
-        if found is None:
-            raise measure.MeasureError(f"the lane log gives no {label.lower()}")
-        effort[key] = int(found.group(1))
+    try:
+        effort = spicerun.effort(log_text)
+    except spicerun.SimError as error:
+        raise measure.MeasureError(f"lane log: {error}") from None
     effort["step_ps"] = max_step * 1e12
     return sent, table, stop, effort
 
@@ -540,6 +537,7 @@ def main():
     print(f"ctle2 = {codes['ctle'][1]}")
     print(f"code_data = {codes['data']}")
     print(f"code_edge = {codes['edge']}")
+    print(f"model_d1_first = {trained['d1_first']:.0f}")
     for slicer in SLICERS:
         print(f"trim_{slicer} = {codes['trim'][slicer]}")
     print(f"frontend_delay_ps = {codes['frontend_delay'] * 1e12:.2f}")
@@ -562,6 +560,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"lane_iterations = {effort['iterations']}")
     print(f"lane_timepoints = {effort['timepoints']}")
+    print(f"lane_equations = {effort['equations']}")
     print(f"lane_step_ps = {effort['step_ps']:.3g}")
     print(f"lane_seconds = {clock.time() - started:.1f}")
     print(f"lane_cpu_s = {child_cpu():.1f}")

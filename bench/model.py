@@ -54,7 +54,7 @@ RANDOM_JITTER_PS = 0.5
 SJ_RESIDUE_UI = 0.11
 
 TRAINED = ("ctle1", "ctle2", "pair", "trim_d0", "trim_d1", "trim_e0", "trim_e1", "code_d", "code_e",
-           "data_offset", "pair_swap", "ready_words", "lock_words", "eye_slicer_height_mv",
+           "data_offset", "pair_swap", "d1_first", "ready_words", "lock_words", "eye_slicer_height_mv",
            "eye_slicer_width_ui", "eye_ctle_height_mv", "eye_ctle_width_ui")
 
 
@@ -221,6 +221,7 @@ def main():
     figure("code_edge", trained["code_e"])
     figure("data_offset", trained["data_offset"])
     figure("pair_swap", trained["pair_swap"])
+    figure("d1_first", trained["d1_first"])
     figure("ready_words", trained["ready_words"])
     figure("train_lock_words", trained["lock_words"])
     for name in ("eye_slicer_height_mv", "eye_slicer_width_ui", "eye_ctle_height_mv", "eye_ctle_width_ui"):

@@ -89,6 +89,24 @@ def prepare(workdir, corner_name=None, wire=None, rscale=None, cscale=None, bloc
 
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#:]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+EFFORT = {"iterations": "Total iterations", "timepoints": "Transient timepoints", "equations": "Circuit Equations"}
+EFFORT_CONTROL = "rusage totiter tranpoints equations"
+
+
+def effort(text):
+    """ngspice's own counts from a log that ran EFFORT_CONTROL: Newton iterations, time points, equations.
+
+    The last report of each counts, since a log with several analyses prints them once per request.
+    """
+    counts = {}
+    for key, label in EFFORT.items():
+        found = re.findall(rf"^\s*{label}\s*=\s*(\d+)\s*$", text, flags=re.M)
+        if not found:
+            raise SimError(f"the log gives no {label.lower()}")
+        counts[key] = int(found[-1])
+    if counts["equations"] <= 0:
+        raise SimError("the log gives no circuit equations")
+    return counts
 
 
 def run(deck, workdir, name="deck", timeout_steps=None):

@@ -36,6 +36,11 @@ COMPARE_SETTINGS = {"start": 40, "ctle": 10, "data_offset": 0, "pair_swap": 0,
                     "trim_d0": 32, "trim_d1": 32, "trim_e0": 32, "trim_e1": 32}
 TRIMS = ("trim_d0", "trim_d1", "trim_e0", "trim_e1")
 
+# pair order of the lines
+# The transistor lane delivers D1 first in each line pair (the lane bench's data_first),
+# so the model runs in that order unless a case sets its own.
+D1_FIRST = 1
+
 CLOSING = "model_bench: done"
 FIGURE_START = re.compile(r"^\s*\w+\s*=")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
@@ -43,7 +48,7 @@ WORD_LINE = re.compile(r"^rx_word (\d+) ([0-9a-fxz]{8})$")
 TOOL_ERROR = re.compile(r"^(%Error|%Fatal|ERROR|FATAL|Error|Fatal)\b")
 
 # figures of each case and their ranges, None for an open end
-COMMON = {"violations": (0, 0), "word_clocks": (1, None)}
+COMMON = {"violations": (0, 0), "word_clocks": (1, None), "d1_first": (0, 1)}
 BRING_UP = {"ready": (1, 1), "fault": (0, 0), "ready_words": (1, None), "lock_words": (0, None),
             "loop_start_words": (0, None), "swaps": (0, None), "errors": (0, None), "bits": (0, None)}
 FAILED_BRING_UP = dict(BRING_UP, ready=(0, 1), fault=(0, 1), lock_words=(-1, None))
@@ -230,6 +235,7 @@ def run(executable, work, params, case, settings=None, simulator="verilator", na
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
     settings = dict(settings or {})
+    settings.setdefault("d1_first", D1_FIRST)
     arguments = [f"+case={case}"] + [f"+{key}={setting_text(value)}" for key, value in settings.items()]
     command = ([str(executable)] if simulator == "verilator" else ["vvp", "-n", str(executable)])
     command += [f"+params={params}"] + arguments

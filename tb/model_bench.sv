@@ -396,6 +396,7 @@ module model_bench;
       $display("trim_e1 = %0d", trims[29:24]);
     end
 
+    $display("d1_first = %0d", u_model.d1_first);
     $display("violations = %0d", all_violations());
     $display("word_clocks = %0d", words - release_word);
     $display("model_bench: done");

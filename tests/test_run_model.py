@@ -38,6 +38,7 @@ pair_swap = 0
 seed = 1
 ppm = 0.000000
 sj_hz = 4000000.000
+d1_first = 1
 violations = 0
 word_clocks = 37766
 model_bench: done
@@ -52,6 +53,7 @@ swaps = 0
 errors = 0
 bits = 8192
 start = 18
+d1_first = 1
 violations = 0
 word_clocks = 1244
 model_bench: done
@@ -71,7 +73,7 @@ def test_known_output_gives_known_figures():
     assert figures["data_offset"] == -3
     assert figures["code_d"] == 51 and figures["code_e"] == 3
     assert figures["sj_hz"] == 4e6
-    assert len(figures) == 28
+    assert len(figures) == 29 and figures["d1_first"] == 1
     run_model.judge(figures, train_ranges())
 
 
@@ -448,6 +450,7 @@ errors = 3
 bits = 100000
 edge_low_codes = -3.46
 edge_high_codes = 2.49
+d1_first = 1
 violations = 0
 word_clocks = 40000
 """
