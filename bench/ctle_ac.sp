@@ -29,8 +29,8 @@ cbn an padn 10n
 
 * front end chain
 xterm padp padn inp inn vcm sterm 0 rx_term
-xctle1 inp inn c1p c1n b1 b0 nb_fe sctle1 0 ctle
-xctle2 c1p c1n c2p c2n b1 b0 nb_fe sctle2 0 ctle
+xctle1 inp inn c1p c1n b1 b0 cal nb_fe sctle1 0 ctle
+xctle2 c1p c1n c2p c2n b1 b0 0 nb_fe sctle2 0 ctle
 xcml c2p c2n outp outn cal nb_fe scml 0 cml_gain
 
 * four slicer pairs per output
@@ -65,7 +65,8 @@ print vcm_v ctle1_cm_v ctle2_cm_v cml_cm_v
 * acts on the second stage's output) and a decade below the CTLE zero.
 ac dec 20 1e5 2e10
 let pad = v(padp)-v(padn)
-let g1 = mag((v(c1p)-v(c1n))/pad)
+* the first CTLE's gain from the termination taps that drive its gates
+let g1 = mag((v(c1p)-v(c1n))/(v(inp)-v(inn)))
 let g2 = mag((v(c2p)-v(c2n))/(v(c1p)-v(c1n)))
 let g3 = mag((v(outp)-v(outn))/(v(c2p)-v(c2n)))
 let gc = mag((v(c2p)-v(c2n))/pad)
@@ -87,7 +88,7 @@ meas ac low_hf find gc at=8e9
 meas ac low_dc find gc at=1e8
 let boost_low_db = db(low_hf/low_dc)
 print boost_low_db
-* analysis CPU seconds
-rusage time
+* effort counts and analysis CPU seconds
+rusage time totiter traniter tranpoints equations
 .endc
 .end

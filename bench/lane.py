@@ -264,8 +264,8 @@ def frontend(codes, mismatch):
     lines = ["* front end",
              "xterm padp padn inp inn vcm vdda vss rx_term",
              "xbias nb_fe nb_pi vdda vss bias_gen",
-             f"xctle1 inp inn a1p a1n ctle1_1 ctle1_0 nb_fe vdda vss ctle dvp={m['dv_c1p']:.6g} dvn={m['dv_c1n']:.6g}",
-             f"xctle2 a1p a1n a2p a2n ctle2_1 ctle2_0 nb_fe vdda vss ctle dvp={m['dv_c2p']:.6g} dvn={m['dv_c2n']:.6g}",
+             f"xctle1 inp inn a1p a1n ctle1_1 ctle1_0 cal nb_fe vdda vss ctle dvp={m['dv_c1p']:.6g} dvn={m['dv_c1n']:.6g}",
+             f"xctle2 a1p a1n a2p a2n ctle2_1 ctle2_0 vss nb_fe vdda vss ctle dvp={m['dv_c2p']:.6g} dvn={m['dv_c2n']:.6g}",
              f"xgain a2p a2n sp sn cal nb_fe vdda vss cml_gain dvp={m['dv_gp']:.6g} dvn={m['dv_gn']:.6g} "
              f"dvip={m['dv_ip']:.6g} dvin={m['dv_in']:.6g}",
              "rtie_cal cal vss 1k"]
@@ -356,7 +356,7 @@ def run_lane(work, codes, mismatch, max_step=LANE_STEP, channel=CHANNEL):
     body += lane_instance(codes, mismatch)
     stop = DATA_START + total * UI + codes["frontend_delay"] + TAIL_TIME
     vectors = (["v(xlane.sp)", "v(xlane.sn)", "v(xlane.a2p)", "v(xlane.a2n)", "v(xlane.clk_d)",
-                "v(xlane.clk_db)", "v(c4)", "v(vddc)"]
+                "v(xlane.clk_db)", "v(c4)", "v(vddc)", "v(vss)"]
                + [f"v({line})" for line in LINES]
                + ["i(vs_vdda)", "i(vs_vddc)", "i(vs_vddd)"])
     control = [OPTRAN, "run", spicerun.EFFORT_CONTROL,
@@ -389,7 +389,29 @@ def run_lane(work, codes, mismatch, max_step=LANE_STEP, channel=CHANNEL):
     return sent, table, stop, effort
 
 
-def evaluate(sent, table, codes, aperture_time, vdd):
+def clock_supply_ripple(table, start, model):
+    """vddc less vss away from the clock's harmonics over the compare window, beside the model's figure.
+
+    What moves the clock edges is the ripple between the clock blocks' rails
+    away from the clock's harmonics. The window of 254 bits is 127 clock
+    periods, so the harmonics fall on FFT bins.
+    """
+    for name in ("pp", "peak", "frequency"):
+        if name not in model or not np.isfinite(model[name]):
+            raise measure.MeasureError(f"the characterisation gives no vddc ripple {name}")
+    missing = [name for name in ("time", "v(vddc)", "v(vss)") if name not in table]
+    if missing:
+        raise measure.MeasureError(f"the lane table has no {', '.join(missing)}")
+    away = measure.off_harmonic_ripple(table["time"], table["v(vddc)"] - table["v(vss)"], start,
+                                       start + COMPARE_BITS * UI, PERIOD)
+    return {"vddc_ripple_off_harmonic_mvpp": away["pp"] * 1e3, "vddc_ripple_off_harmonic_mv": away["peak"] * 1e3,
+            "vddc_ripple_off_harmonic_ghz": away["frequency"] * 1e-9,
+            "model_vddc_ripple_off_harmonic_mvpp": model["pp"] * 1e3,
+            "model_vddc_ripple_off_harmonic_mv": model["peak"] * 1e3,
+            "model_vddc_ripple_off_harmonic_ghz": model["frequency"] * 1e-9}
+
+
+def evaluate(sent, table, codes, aperture_time, vdd, model_ripple):
     time = table["time"]
     level = vdd / 2
     strobes = measure.crossings(time, table["v(c4)"], level, rising=False)
@@ -442,6 +464,7 @@ def evaluate(sent, table, codes, aperture_time, vdd):
 
     # ripple on the clock supply at the blocks
     ripple, ripple_hz = measure.ripple(time, table["v(vddc)"], start_energy, start_energy + COMPARE_BITS * UI)
+    away = clock_supply_ripple(table, start_energy, model_ripple)
     return {
         "errors": errors, "bits": bits, "latency_bits": latency,
         "data_first": 0 if order == ("d0", "d1") else 1,
@@ -454,6 +477,7 @@ def evaluate(sent, table, codes, aperture_time, vdd):
         "sampling_offset_d0_ui": offsets["clk_d"], "sampling_offset_d1_ui": offsets["clk_db"],
         "energy_pj_bit": energy * 1e12,
         "vddc_ripple_mv": ripple * 1e3, "vddc_ripple_ghz": ripple_hz * 1e-9,
+        **away,
     }
 
 
@@ -527,6 +551,7 @@ def main():
         print(f"trim_step_{slicer}_mv = {np.mean(np.diff(found['thresholds'][slicer][28:37])) * 1e3:.3f}")
     print(f"aperture_ps = {found['aperture'] * 1e12:.3f}")
     print(f"slicer_common_mode_v = {found['common']:.4f}")
+    print(f"supply_ps_per_mv = {found['supply'] * 1e12:.5f}")
 
     # codes from the logic trained on the model
     trained = train_model(work, found["params"])
@@ -551,7 +576,7 @@ def main():
 
     # whole lane
     sent, table_lane, _, effort = run_lane(work, codes, mismatch, args.max_step, channel)
-    figures = evaluate(sent, table_lane, codes, found["aperture"], vdd)
+    figures = evaluate(sent, table_lane, codes, found["aperture"], vdd, found["ripple"])
     figures["model_height_error_pct"] = error_pct(trained["eye_slicer_height_mv"], figures["eye_height_mv"])
     figures["model_width_error_pct"] = error_pct(trained["eye_slicer_width_ui"], figures["eye_width_ui"])
     figures["model_ctle_height_error_pct"] = error_pct(trained["eye_ctle_height_mv"], figures["ctle_eye_height_mv"])

@@ -181,6 +181,17 @@ def sampling_offset(sample_times, eye_centres, ui):
     return abs(float(distance))
 
 
+def peak_to_peak(time, value, start, stop):
+    """Span between the highest and lowest value over [start, stop], ends interpolated."""
+    time, value = _check_trace(time, value)
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise MeasureError("peak-to-peak window outside the trace")
+    inside = value[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, value)
+    samples = np.concatenate([ends, inside])
+    return float(samples.max() - samples.min())
+
+
 def worst(values):
     """Largest magnitude of a set of named figures; returns (name, value)."""
     if not values:
@@ -224,6 +235,52 @@ def ripple(time, value, start, stop, points=8192):
     spectrum[0] = 0.0
     frequency = np.argmax(spectrum) / (stop - start)
     return float((high - low) / 2), float(frequency)
+
+
+def off_harmonic(samples, periods):
+    """An evenly sampled record less its content at the harmonics of a period, DC included.
+
+    The record must span exactly `periods` periods, so that every harmonic
+    falls on an FFT bin that is a multiple of `periods`. No window is applied,
+    because a window would spread the harmonics into their neighbours.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 4:
+        raise MeasureError("ripple record has fewer than four samples")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("ripple record holds a non-finite value")
+    if periods != int(periods) or periods < 1 or samples.size < 4 * periods:
+        raise MeasureError(f"a record of {samples.size} samples cannot hold {periods} whole periods")
+    spectrum = np.fft.rfft(samples)
+    spectrum[::int(periods)] = 0.0
+    return np.fft.irfft(spectrum, samples.size)
+
+
+def ripple_figures(waveform, duration):
+    """Peak-to-peak, peak (largest distance from zero) and strongest frequency of a zero-mean record."""
+    waveform = np.asarray(waveform, dtype=float)
+    if waveform.size < 4 or not np.all(np.isfinite(waveform)) or not duration > 0:
+        raise MeasureError("no ripple record to measure")
+    spectrum = np.abs(np.fft.rfft(waveform))
+    spectrum[0] = 0.0
+    return {"pp": float(np.ptp(waveform)), "peak": float(np.max(np.abs(waveform))),
+            "frequency": float(np.argmax(spectrum) / duration)}
+
+
+def off_harmonic_ripple(time, value, start, stop, period, points=64):
+    """Ripple over [start, stop] away from the harmonics of period, resampled at points per period.
+
+    Returns peak-to-peak, peak and the strongest frequency of what is left.
+    """
+    time, value = _check_trace(time, value)
+    if not period > 0 or stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("ripple window outside the trace")
+    periods = int(round((stop - start) / period))
+    if periods < 1 or abs((stop - start) - periods * period) > 1e-6 * period:
+        raise MeasureError(f"the ripple window holds {(stop - start) / period:.4f} periods, not a whole number")
+    grid = start + np.arange(periods * points) * (stop - start) / (periods * points)
+    samples = np.interp(grid, time, value)
+    return ripple_figures(off_harmonic(samples, periods), stop - start)
 
 
 def edge_check(sent, edges, settle, compare, max_latency=None, latency=None):

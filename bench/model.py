@@ -25,13 +25,6 @@ PARAMS_17DB = "rx_params_17db.txt"
 DATA_SOURCE = ROOT / "model" / "data_source.sv"
 CHAR_BUDGET_CPU_S = 120.0
 
-# ripple at the interpolators' vddc
-# The lane bench measured 14.81 mV peak, strongest at 8 GHz, at tt wire 1 on the
-# logic's codes with a 2 ps step (vddc_ripple_mv); a bench reads no other
-# bench's output, so the figure is copied here.
-VDDC_RIPPLE_MV = 14.8
-VDDC_RIPPLE_HZ = 8e9
-
 # jitter tolerance
 SJ_UIPP = 0.3
 SJ_HZ = 4e6
@@ -200,11 +193,22 @@ def main():
     label17 = characterise.corner_label(work, args.corner, args.wire, CHANNEL_17DB)
     params17.write_text(characterise.second_channel_params(work, found, CHANNEL_17DB, label17))
     log(f"17 dB channel parameters in {params17}")
-    supply = found["supply"]
-    supply_jitter = abs(supply) * VDDC_RIPPLE_MV
+
+    # supply-induced jitter
+    # The ripple away from the clock's harmonics goes through the worst delay
+    # per mV. The model applies it as one tone at its strongest line with the
+    # record's peak as amplitude, which bounds the record at every edge.
+    supply, ripple = found["supply"], found["ripple"]
+    ripple_mv, ripple_hz = ripple["peak"] * 1e3, ripple["frequency"]
+    supply_jitter = abs(supply) * ripple_mv
+    log(f"vddc ripple away from the clock's harmonics {ripple['pp'] * 1e3:.3f} mVpp, {ripple_mv:.3f} mV peak, "
+        f"strongest at {ripple_hz * 1e-9:.4g} GHz, through {supply * 1e12:+.4f} ps/mV ({found['supply_edge']} at "
+        f"code {found['supply_code']}, the worst of the data interpolator's codes)")
     figure("supply_ps_per_mv", supply * 1e12)
-    figure("vddc_ripple_mv", VDDC_RIPPLE_MV)
-    figure("vddc_ripple_ghz", VDDC_RIPPLE_HZ * 1e-9)
+    figure("supply_worst_code", found["supply_code"])
+    figure("vddc_ripple_off_harmonic_mvpp", ripple["pp"] * 1e3)
+    figure("vddc_ripple_off_harmonic_mv", ripple_mv)
+    figure("vddc_ripple_off_harmonic_ghz", ripple_hz * 1e-9)
     figure("supply_jitter_ps", supply_jitter * 1e12)
 
     # build and train the model
@@ -239,8 +243,8 @@ def main():
         errors, bits = 0, 0
         for ppm, seed in JTOL_RUNS:
             log(f"jitter tolerance at {ppm:+.0f} ppm, {SJ_UIPP} UIpp at {SJ_HZ * 1e-6:g} MHz, "
-                f"{VDDC_RIPPLE_MV} mV of vddc ripple at {VDDC_RIPPLE_HZ * 1e-9:g} GHz, {JTOL_BITS} bits, seed {seed}")
-            run = needed(run_model.jtol(executable, work, params, ppm, SJ_UIPP, SJ_HZ, VDDC_RIPPLE_MV, VDDC_RIPPLE_HZ,
+                f"{ripple_mv:.3f} mV of vddc ripple at {ripple_hz * 1e-9:.4g} GHz, {JTOL_BITS} bits, seed {seed}")
+            run = needed(run_model.jtol(executable, work, params, ppm, SJ_UIPP, SJ_HZ, ripple_mv, ripple_hz,
                                         JTOL_BITS, seed), ("errors", "bits", "lock_words", "ready_words"),
                          f"jitter tolerance run at {ppm:+.0f} ppm")
             if run["bits"] < JTOL_BITS:
@@ -277,7 +281,7 @@ def main():
         work17 = work / "channel17"
         work17.mkdir(exist_ok=True)
         log(f"17 dB channel at 0 ppm, {CHANNEL17_BITS} bits, seed {CHANNEL17_SEED}")
-        run = needed(run_model.jtol(executable, work17, params17, 0.0, 0.0, SJ_HZ, VDDC_RIPPLE_MV, VDDC_RIPPLE_HZ,
+        run = needed(run_model.jtol(executable, work17, params17, 0.0, 0.0, SJ_HZ, ripple_mv, ripple_hz,
                                     CHANNEL17_BITS, CHANNEL17_SEED), ("errors", "bits", "lock_words"),
                      "17 dB channel run")
         if run["bits"] < CHANNEL17_BITS:

@@ -27,8 +27,8 @@ cbn an padn 10n
 
 * front end chain with the offsets
 xterm padp padn inp inn vcm vdda 0 rx_term
-xctle1 inp inn c1p c1n b1 b0 nb_fe vdda 0 ctle dvp={dv_c1p} dvn={dv_c1n}
-xctle2 c1p c1n c2p c2n b1 b0 nb_fe vdda 0 ctle dvp={dv_c2p} dvn={dv_c2n}
+xctle1 inp inn c1p c1n b1 b0 cal nb_fe vdda 0 ctle dvp={dv_c1p} dvn={dv_c1n}
+xctle2 c1p c1n c2p c2n b1 b0 0 nb_fe vdda 0 ctle dvp={dv_c2p} dvn={dv_c2n}
 xcml c2p c2n outp outn cal nb_fe vdda 0 cml_gain dvp={dv_gp} dvn={dv_gn} dvip={dv_ip} dvin={dv_in}
 
 * four slicer pairs per output
@@ -152,7 +152,7 @@ print out_code0_mv out_code0_cal_mv out_code3_mv out_code3_cal_mv
 print cal_shift_mv
 print loop_corner_mhz loop_corner_code0_mhz loop_corner_code3_mhz loop_corner_cal_mhz
 print loop_gain_code0 loop_gain_code3 loop_gain_cal
-* analysis CPU seconds
-rusage time
+* effort counts and analysis CPU seconds
+rusage time totiter traniter tranpoints equations
 .endc
 .end

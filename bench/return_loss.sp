@@ -19,8 +19,8 @@ rsn srcn padn 50
 
 * pad and termination, with the second CTLE loading the first
 xterm padp padn inp inn vcm vdda 0 rx_term
-xctle1 inp inn c1p c1n b1 b0 nb_fe vdda 0 ctle
-xctle2 c1p c1n c2p c2n b1 b0 nb_fe vdda 0 ctle
+xctle1 inp inn c1p c1n b1 b0 0 nb_fe vdda 0 ctle
+xctle2 c1p c1n c2p c2n b1 b0 0 nb_fe vdda 0 ctle
 
 .control
 * run conditions
@@ -44,7 +44,7 @@ if rl_low > worst_db
   let worst_db = rl_low
 end
 print worst_db
-* analysis CPU seconds
-rusage time
+* effort counts and analysis CPU seconds
+rusage time totiter traniter tranpoints equations
 .endc
 .end

@@ -263,12 +263,8 @@ def check_table(table):
         raise BudgetError("budget table has no [boost] section")
     for key in ("top_db", "low_db", "gain_ctle1", "gain_ctle2", "gain_cml"):
         number(boost, key, "[boost]")
-    ripple = table.get("ripple")
-    if not isinstance(ripple, dict):
-        raise BudgetError("budget table has no [ripple] section")
-    if number(ripple, "peak_mv", "[ripple]") <= 0:
-        raise BudgetError("[ripple]: peak_mv must be positive")
-    text_field(ripple, "basis", "[ripple]")
+    if "ripple" in table:
+        raise BudgetError("budget table has a [ripple] section; each delay per mV carries its own ripple_mvpp")
     items = {}
     for entry in table.get("item", []):
         name = text_field(entry, "name", "[[item]]")
@@ -297,14 +293,16 @@ def check_table(table):
         if not figures:
             raise BudgetError(f"{where}: no figure")
         for key in figures:
-            figure_ui(run[key], ripple["peak_mv"], f"{where} {key}")
+            figure_ui(run[key], f"{where} {key}")
     return table
 
 
-def figure_values(figure, ripple_peak_mv, where):
+def figure_values(figure, where):
     """Each value of a figure in UI, with its text as recorded.
 
-    A delay per mV of supply is taken peak to peak over the stated ripple.
+    A delay per mV of supply is taken over the peak-to-peak ripple that the
+    figure carries, the vddc ripple away from the clock's harmonics of the
+    same run.
     """
     if not isinstance(figure, dict):
         raise BudgetError(f"{where}: expected {{value = ..., unit = ...}}")
@@ -314,9 +312,14 @@ def figure_values(figure, ripple_peak_mv, where):
     if not values:
         raise BudgetError(f"{where}: no value")
     checked = [number({"value": value}, "value", where) for value in values]
+    extra = [key for key in figure if key not in ("value", "unit") + (("ripple_mvpp",) if unit == "ps/mV" else ())]
+    if extra:
+        raise BudgetError(f"{where}: unknown fields {extra}")
     if unit == "ps/mV":
-        return [(abs(value) * 2 * ripple_peak_mv / UI_PS,
-                 f"{abs(value):.4g} ps/mV over {2 * ripple_peak_mv:g} mVpp") for value in checked]
+        ripple = number(figure, "ripple_mvpp", where)
+        if ripple <= 0:
+            raise BudgetError(f"{where}: ripple_mvpp must be positive")
+        return [(abs(value) * ripple / UI_PS, f"{abs(value):.4g} ps/mV over {ripple:g} mVpp") for value in checked]
     if unit not in UNITS_UI:
         raise BudgetError(f"{where}: unit {unit!r} is none of {sorted(UNITS_UI) + ['ps/mV']}")
     if any(value < 0 for value in checked):
@@ -325,9 +328,9 @@ def figure_values(figure, ripple_peak_mv, where):
     return [(value * UNITS_UI[unit], f"{value:.4g} {name}") for value in checked]
 
 
-def figure_ui(figure, ripple_peak_mv, where):
+def figure_ui(figure, where):
     """Worst of a figure's values in UI."""
-    return worst([value for value, _ in figure_values(figure, ripple_peak_mv, where)])
+    return worst([value for value, _ in figure_values(figure, where)])
 
 
 def worst(values):
@@ -342,14 +345,13 @@ def matches(run, corner, wire):
 
 def timing_items(table, corner, wire):
     """One row per timing item: the worst measured figure at the corner, or the allocation."""
-    ripple = table["ripple"]["peak_mv"]
     rows = []
     for item in table["item"]:
         name = item["name"]
         found = []
         for run in table["run"]:
             if name in run and matches(run, corner, wire):
-                found += [(value, text, run) for value, text in figure_values(run[name], ripple, name)]
+                found += [(value, text, run) for value, text in figure_values(run[name], name)]
         row = {"name": name, "title": item["title"], "allocation": float(item["allocation_ui"])}
         if found:
             pick = worst([value for value, _, _ in found])
@@ -530,8 +532,7 @@ def main():
     eye_row = row_limit(limits, "eye_width")
     if eye_row[0] != "min":
         raise BudgetError("the eye width row holds no minimum")
-    log(f"timing table {Path(args.table).name}: {len(table['run'])} runs, "
-        f"ripple {table['ripple']['peak_mv']:g} mV peak")
+    log(f"timing table {Path(args.table).name}: {len(table['run'])} runs")
 
     # run the channel
     log(f"channel .ac of {CHANNELS[args.channel].name} with {REFERENCE:g} ohm reference")

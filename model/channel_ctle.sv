@@ -76,6 +76,16 @@ module channel_ctle
     return 1e-3 * sum;
   endfunction
 
+  // data left at the gain stage input under cal (mV) for a span of bits whose newest is age_ps old
+  // The leak is taken as linear, without the chain's compression, which can only
+  // lower it at full swing. Calibration takes few samples, so the bits are summed directly.
+  function real leak(input logic [63:0] bits, input real age_ps, input real ui_ps);
+    real sum;
+    sum = 0.0;
+    for (int i = 0; i < 8 * groups; i++) sum += (bits[i] ? 1.0 : -1.0) * leak_at(age_ps + i * ui_ps);
+    return sum;
+  endfunction
+
   // eye waveforms of a PRBS7 pattern at one pair, for the lane bench's eye measurement
   // The waveform is built on a 0.25 ps grid over the bits compared, with the
   // settled offsets, no noise and no jitter, at the CTLE output after the chain's

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import lane  # noqa: E402
-from estimate import CHAIN_DROOP, longest_run, prbs7_bits  # noqa: E402
+from estimate import CHAIN_DROOP, longest_run, prbs7_bits, prbs7_levels  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import log  # noqa: E402
@@ -44,9 +44,16 @@ NOISE_SWEEP = "dec 10 1e6 1e11"
 NOISE_LOW = 10e6
 REFERENCE_PAIR = 0
 LOOP_PAIR = PAIRS - 1
-# The pad sweep drives the CTLE into its own limit at every corner.
-PAD_SWEEP = 4e-3
-PAD_STEP = 20e-6
+# bring-up calibrates at the CTLE register's reset pair, codes 2 and 2
+CAL_PAIR = 10
+# Past a muted first stage the leak takes capacitive paths that rise with frequency, and
+# its spectrum still stood at 0.8% of its peak at the top of the sweep (tt). What lies
+# beyond moves the leak by about that fraction, which a small error term can bear.
+LEAK_FALL_OFF = 0.02
+# The pad sweep reaches 1.2 V of pad differential, as the chain sweep does, because the
+# linear CTLE chain needs about 0.8 V at the pads before the gain stage limits.
+PAD_SWEEP = 12e-3
+PAD_STEP = 50e-6
 HOLD_STEP = 2e-3
 TRANSFER_SPAN = 0.3
 TRANSFER_POINTS = 121
@@ -100,6 +107,13 @@ END_PERIODS = 8
 HOLD_SETTLED = 0.1e-12
 SUPPLY_STEP = 0.01
 TRAN_STEPS = ("10p", "9p", "7p")
+
+# supply ripple
+# The aggressor's PRBS9 repeats every 511 UI and its square wave every 2 UI, so
+# together they repeat every 1022 UI, which is exactly 511 clock periods.
+RIPPLE_UI = 1022
+RIPPLE_POINTS_PER_UI = 16
+INTERPOLATORS = 2
 
 
 def child_cpu():
@@ -173,11 +187,12 @@ def source_pulse_spectrum(freq, ui=UI, edge=DRIVER_EDGE, swing=DRIVER_SWING):
     return swing * ui * np.sinc(freq * ui) * np.sinc(freq * edge) * np.exp(-1j * np.pi * freq * ui)
 
 
-def pulse_from_spectrum(freq, response, step=PULSE_STEP):
+def pulse_from_spectrum(freq, response, step=PULSE_STEP, fall_off=1e-3):
     """Pulse response on a time grid from a transfer function sampled on 0, df, 2 df, ...
 
     response is the transfer from the driver's open-circuit voltage; time zero is
-    the start of the bit. The grid spans one over df.
+    the start of the bit. The grid spans one over df. The spectrum must have
+    fallen to fall_off times its peak at the top of the sweep.
     """
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -190,7 +205,7 @@ def pulse_from_spectrum(freq, response, step=PULSE_STEP):
         raise measure.MeasureError("transfer function must start at 0 Hz on an even grid")
     spectrum = response * source_pulse_spectrum(freq)
     peak = np.abs(spectrum).max()
-    if peak <= 0 or np.abs(spectrum[-1]) > 1e-3 * peak:
+    if peak <= 0 or np.abs(spectrum[-1]) > fall_off * peak:
         raise measure.MeasureError("pulse spectrum has not fallen off at the top of the sweep")
     points = int(round(1 / (df * step)))
     if points // 2 + 1 < freq.size:
@@ -395,8 +410,8 @@ def frontend_deck(mismatch, vdd):
             "* front end",
             "xterm padp padn inp inn vcm vdda 0 rx_term",
             "xbias nb_fe nb_pi vdda 0 bias_gen",
-            f"xctle1 inp inn a1p a1n k1b1 k1b0 nb_fe vdda 0 ctle dvp={m['dv_c1p']:.6g} dvn={m['dv_c1n']:.6g}",
-            f"xctle2 a1p a1n a2p a2n k2b1 k2b0 nb_fe vdda 0 ctle dvp={m['dv_c2p']:.6g} dvn={m['dv_c2n']:.6g}",
+            f"xctle1 inp inn a1p a1n k1b1 k1b0 cal nb_fe vdda 0 ctle dvp={m['dv_c1p']:.6g} dvn={m['dv_c1n']:.6g}",
+            f"xctle2 a1p a1n a2p a2n k2b1 k2b0 0 nb_fe vdda 0 ctle dvp={m['dv_c2p']:.6g} dvn={m['dv_c2n']:.6g}",
             f"xgain a2p a2n sp sn cal nb_fe vdda 0 cml_gain dvp={m['dv_gp']:.6g} dvn={m['dv_gn']:.6g} "
             f"dvip={m['dv_ip']:.6g} dvin={m['dv_in']:.6g}", ""]
     body += slicer_loads()
@@ -433,6 +448,15 @@ def loop_sweep(name):
             "alter iout ac = 0", "alter vdrvp ac = 0.5", "alter vdrvn ac = 0.5"]
 
 
+def response_columns(name):
+    """Pad voltage, pad current and the CTLE and slicer differentials of an AC run, written to name.dat."""
+    return ["let pad_re = real(v(padp)-v(padn))", "let pad_im = imag(v(padp)-v(padn))",
+            "let load_re = real(-i(vdrvp))", "let load_im = imag(-i(vdrvp))",
+            "let ctle_re = real(v(a2p)-v(a2n))", "let ctle_im = imag(v(a2p)-v(a2n))",
+            "let slicer_re = real(v(sp)-v(sn))", "let slicer_im = imag(v(sp)-v(sn))",
+            f"wrdata {name}.dat pad_re pad_im load_re load_im ctle_re ctle_im slicer_re slicer_im"]
+
+
 def frontend_pair_control(pair, vdd):
     tag = f"p{pair:02d}"
     lines = [f"* CTLE pair {pair}"] + set_pair(pair, vdd) + ["alter vcal dc = 0", "alter rhold = 1e12"]
@@ -448,13 +472,9 @@ def frontend_pair_control(pair, vdd):
 
     # freeze the loop for the pulse and the noise
     lines += [f"alter vhold dc = ${tag}_hold", "alter rhold = 1e-3",
-              f"ac lin {FREQ_POINTS} {FREQ_STEP:g} {FREQ_STEP * FREQ_POINTS:g}",
-              "let pad_re = real(v(padp)-v(padn))", "let pad_im = imag(v(padp)-v(padn))",
-              "let load_re = real(-i(vdrvp))", "let load_im = imag(-i(vdrvp))",
-              "let ctle_re = real(v(a2p)-v(a2n))", "let ctle_im = imag(v(a2p)-v(a2n))",
-              "let slicer_re = real(v(sp)-v(sn))", "let slicer_im = imag(v(sp)-v(sn))",
-              f"wrdata pulse_{tag}.dat pad_re pad_im load_re load_im ctle_re ctle_im slicer_re slicer_im",
-              f"noise v(sp,sn) vdrvp {NOISE_SWEEP}", "setplot previous",
+              f"ac lin {FREQ_POINTS} {FREQ_STEP:g} {FREQ_STEP * FREQ_POINTS:g}"]
+    lines += response_columns(f"pulse_{tag}")
+    lines += [f"noise v(sp,sn) vdrvp {NOISE_SWEEP}", "setplot previous",
               f"wrdata noise_{tag}.dat onoise_spectrum"]
 
     # sweep the CTLE chain with the loop held
@@ -467,7 +487,17 @@ def frontend_pair_control(pair, vdd):
 
 
 def frontend_reference_control(vdd):
-    lines = ["* gain stage transfer and loop sensitivity at the reference pair"]
+    # data that reaches the slicers with cal asserted at the calibration pair, loop frozen
+    # Run it first, where the operating point starts from nothing. Placed after the
+    # reference pair's runs, it moved the first pair's starting point and cost 5% more
+    # Newton iterations at tt.
+    lines = ["* pad to slicer transfer with cal asserted"] + set_pair(CAL_PAIR, vdd)
+    lines += [f"alter vcal dc = {vdd:g}", "alter rhold = 1e12"] + operating_point("cal")
+    lines += ["alter vhold dc = $cal_hold", "alter rhold = 1e-3",
+              f"ac lin {FREQ_POINTS} {FREQ_STEP:g} {FREQ_STEP * FREQ_POINTS:g}"] + response_columns("pulse_cal")
+    lines += ["alter vcal dc = 0", "alter rhold = 1e12"]
+
+    lines += ["* gain stage transfer and loop sensitivity at the reference pair"]
     lines += set_pair(REFERENCE_PAIR, vdd)
     for cal in (0, 1):
         name = f"ref_c{cal}"
@@ -832,17 +862,13 @@ def bias_deck():
 def interpolator_deck(which, mismatch, vdd, bias, controls, supply_offset=0.0):
     """One interpolator and clock buffer with the slicer clock pins and divider inputs they drive.
 
-    The sweep holds code 0, takes one code per period up to 63 and holds 63;
-    with supply_offset the code stays 0 and the deck is as long as the start hold.
+    The sweep holds code 0, takes one code per period up to 63 and holds 63,
+    with vddc raised by supply_offset.
     """
     prefix = "dv_pd" if which == "data" else "dv_pe"
     dvi, dvq = mismatch[f"{prefix}i"], mismatch[f"{prefix}q"]
-    if supply_offset:
-        changes = [(0.0, 0)]
-        stop = START_PERIODS * PERIOD + PERIOD / 4
-    else:
-        changes = [(0.0, 0)] + [(code_change(code), code) for code in range(1, CODES)]
-        stop = code_change(CODES) + END_PERIODS * PERIOD
+    changes = [(0.0, 0)] + [(code_change(code), code) for code in range(1, CODES)]
+    stop = code_change(CODES) + END_PERIODS * PERIOD
     lines = [f"{which} interpolator sweep", ".include header.spice", ".include cells.spice", "",
              "* supplies and bias",
              f"vddc vddc 0 {{vdd+{supply_offset:g}}}", "vddd vddd 0 {vdd}",
@@ -865,8 +891,9 @@ def interpolator_deck(which, mismatch, vdd, bias, controls, supply_offset=0.0):
                   "cldk dclk 0 1f", "cldb dclkb 0 1f"]
     lines += ["* codes"] + control_sources(controls, changes, vdd)
     name = f"{which}_supply" if supply_offset else which
-    lines += [".control", f"tran 1p {stop:.5e} 0 {{max_step}}", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.dat v(clk) v(clkb)", ".endc", ".end", ""]
+    lines += [".control", f"tran 1p {stop:.5e} 0 {{max_step}}", spicerun.EFFORT_CONTROL,
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.dat v(clk) v(clkb) i(vddc)", ".endc", ".end", ""]
     return "\n".join(lines), stop
 
 
@@ -931,16 +958,100 @@ def interpolator_tables(table, vdd):
     return result
 
 
-def supply_delay(table, sweep_table, vdd):
-    """Change of the code-0 clk delay with the supply offset, at the same edge as the sweep's code 0."""
-    edges = measure.crossings(table["time"], table["v(clk)"], vdd / 2, rising=True)
-    before = edges[edges < code_change(1)]
-    if before.size < 2 or before[-1] < code_change(1) - PERIOD:
-        raise measure.MeasureError("supply run has no clock edge a period before its end")
-    drift = before[-1] - before[-2] - PERIOD
-    if abs(drift) > HOLD_SETTLED:
-        raise measure.MeasureError(f"the supply run's clock still moves {drift * 1e12:.2f} ps a period")
-    return (before[-1] - I_CROSSING - sweep_table["clk"][0] + PERIOD / 2) % PERIOD - PERIOD / 2
+def held_current(table):
+    """Current drawn from vddc over one clock period of the settled code-0 hold, on the ripple grid."""
+    end = code_change(1) - PERIOD / 2
+    points = 2 * RIPPLE_POINTS_PER_UI
+    grid = end - PERIOD + np.arange(points) * PERIOD / points
+    if grid[0] < table["time"][0] or end > table["time"][-1]:
+        raise measure.MeasureError("the sweep holds no settled period of code 0")
+    return -measure.sample_at(table["time"], table["i(vddc)"], grid)
+
+
+def supply_delay(tables, sweep_tables):
+    """Change of every code's clk and clkb delay between the nominal and the raised sweep."""
+    return {name: (tables[name] - sweep_tables[name] + PERIOD / 2) % PERIOD - PERIOD / 2 for name in ("clk", "clkb")}
+
+
+def worst_supply(delays):
+    """The largest change over both outputs and every code: (change, output, code), sign kept."""
+    if not delays:
+        raise measure.MeasureError("no supply delays to pick a worst from")
+    name, code = max(((name, int(np.argmax(np.abs(values)))) for name, values in delays.items()),
+                     key=lambda pick: abs(delays[pick[0]][pick[1]]))
+    return float(delays[name][code]), name, code
+
+
+# supply ripple
+def ripple_frequencies():
+    """Lines of the ripple's repeat, from its first to the grid's Nyquist line."""
+    lines = RIPPLE_UI * RIPPLE_POINTS_PER_UI // 2
+    return np.arange(1, lines + 1) / (RIPPLE_UI * UI)
+
+
+def ripple_deck():
+    """Transfer impedances from on-die currents to vddc less vss, through the lane's bumps and decoupling.
+
+    One copy of the network takes the aggressor's current into vss, the other
+    a block's current from vddc to vss.
+    """
+    freq = ripple_frequencies()
+    lines = ["supply network transfer impedances", ".include header.spice", "",
+             ".subckt supplies vdda vddc vddd vss", *lane.supply_network(), ".ends supplies", "",
+             "xagg agg_vdda agg_vddc agg_vddd agg_vss supplies", "iagg 0 agg_vss dc 0 ac 1",
+             "xblk blk_vdda blk_vddc blk_vddd blk_vss supplies", "iblk blk_vddc blk_vss dc 0 ac 1", "",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"ac lin {freq.size} {freq[0]:.9e} {freq[-1]:.9e}", spicerun.EFFORT_CONTROL]
+    for name in ("agg", "blk"):
+        lines += [f"let z{name}_re = real(v({name}_vddc)-v({name}_vss))",
+                  f"let z{name}_im = imag(v({name}_vddc)-v({name}_vss))"]
+    lines += ["wrdata ripple.dat zagg_re zagg_im zblk_re zblk_im", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def aggressor_current():
+    """The lane's aggressor current over its second repeat, on the ripple grid."""
+    points = lane.aggressor_points(0.0, 2 * RIPPLE_UI + 2)
+    start = RIPPLE_UI * UI
+    grid = start + np.arange(RIPPLE_UI * RIPPLE_POINTS_PER_UI) * UI / RIPPLE_POINTS_PER_UI
+    return lane.smooth_value(points, grid)
+
+
+def supply_ripple(freq, impedances, aggressor, block):
+    """vddc less vss at the interpolators over one repeat, split at the clock's harmonics.
+
+    The clock blocks' current repeats every clock period, so all of it lies
+    on the harmonics. Nothing but the harmonics is taken as synchronous.
+    Content locked to the clock at a fraction of 8 GHz, such as the divider's
+    2 and 4 GHz, still moves successive edges by different amounts, which the
+    loop does not follow, so it would stay in. The divider's current and those
+    of the front end and slicers, which return through the shared vss, are
+    not part of this sum, and the lane bench's measurement holds them.
+    Returns the ripple away from the harmonics (peak to peak, peak and its
+    strongest line) and the peak to peak of the harmonics, all in volts.
+    """
+    count = RIPPLE_UI * RIPPLE_POINTS_PER_UI
+    periods = RIPPLE_UI // 2
+    expected = ripple_frequencies()
+    if freq.size != expected.size or not np.allclose(freq, expected, rtol=1e-6):
+        raise measure.MeasureError("the transfer impedances are not on the ripple's lines")
+    aggressor = np.asarray(aggressor, dtype=float)
+    block = np.asarray(block, dtype=float)
+    if aggressor.size != count or block.size != count // periods:
+        raise measure.MeasureError("the currents are not on the ripple grid")
+
+    # every interpolator draws the held current, the edge one a quarter period later
+    shift = block.size // 4
+    drawn = np.tile(sum(np.roll(block, k * shift) for k in range(INTERPOLATORS)), periods)
+
+    # DC shifts nothing, so it is left out
+    response = np.zeros(count // 2 + 1, dtype=complex)
+    response[1:] = impedances["agg"] * np.fft.rfft(aggressor)[1:] + impedances["blk"] * np.fft.rfft(drawn)[1:]
+    ripple = np.fft.irfft(response, count)
+    away = measure.off_harmonic(ripple, periods)
+    figures = measure.ripple_figures(away, RIPPLE_UI * UI)
+    figures["harmonic_pp"] = float(np.ptp(ripple - away))
+    return figures
 
 
 # front-end figures
@@ -1113,7 +1224,37 @@ def add_pulses(work, frontend, channel):
         entry.update(ctle=ctle, gain=slicer / gain, delay=delay, delay_at_peak=found_at == "peak")
     frontend["time"] = time
     frontend["span"] = pulse_span([entry[key] for entry in frontend["pairs"] for key in ("ctle", "gain")])
+
+    # The leak is kept over the pairs' span only, since it takes their path up to the
+    # short. A leak that the front end has stopped is mostly numerical rest, and its
+    # own span could run beyond the model's tables.
+    _, frontend["cal_leak"] = cal_leak_pulse(channel, work / "pulse_cal.dat", gain)
     return frontend
+
+
+def cal_leak_pulse(channel, path, gain):
+    """Pulse of the data left at the gain stage's input with cal asserted, through the board channel.
+
+    The slicer input's pulse is referred through the stage's small-signal gain,
+    as each pair's is, so that the model takes it through the same transfer.
+    """
+    if not np.isfinite(gain) or gain <= 0:
+        raise measure.MeasureError(f"no gain stage gain to refer the cal leak through ({gain})")
+    freq, responses = frontend_responses(channel, path)
+    time, slicer = pulse_from_spectrum(freq, responses["slicer"], fall_off=LEAK_FALL_OFF)
+    return time, slicer / gain
+
+
+def cal_leak_swing(time, pulse, gain, step=EYE_STEP):
+    """Peak-to-peak at the slicers of PRBS7 through the leak's pulse, small signal, over every age of a UI."""
+    time = np.asarray(time, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    if time.ndim != 1 or time.size < 4 or pulse.shape != time.shape:
+        raise measure.MeasureError("the cal leak needs matching time and pulse arrays")
+    if not (np.all(np.isfinite(pulse)) and np.all(np.diff(time) > 0)) or not np.isfinite(gain):
+        raise measure.MeasureError("the cal leak is not finite on an increasing time grid")
+    _, levels = prbs7_levels(time, pulse, np.arange(0.0, UI, step))
+    return float(abs(gain) * np.ptp(levels))
 
 
 # data eye
@@ -1270,6 +1411,7 @@ def params_text(label, frontend, slicers, sampling, supply):
               scalar("PULSE_START_PS", frontend["time"][first] * 1e12)]
     lines += table("pulse_ctle", [entry["ctle"][kept] * 1e3 for entry in pairs], microvolt_values)
     lines += table("pulse_gain", [entry["gain"][kept] * 1e3 for entry in pairs], microvolt_values)
+    lines += [f"CAL_PAIR {CAL_PAIR}"] + vector("pulse_cal", frontend["cal_leak"][kept] * 1e3)
     lines += vector("ctle_offset", [entry["ctle_offset"] * 1e3 for entry in pairs])
     lines += vector("frontend_noise", [entry["noise"] * 1e3 for entry in pairs])
     lines += vector("frontend_delay", [entry["delay"] * 1e12 for entry in pairs])
@@ -1348,18 +1490,35 @@ def run_slicers(work, mismatch, vdd, common):
     return result
 
 
-def run_interpolator(work, which, mismatch, vdd, bias):
-    text, stop = interpolator_deck(which, mismatch, vdd, bias, interpolator_ports(work))
-    run_transient(text, work, which, TRAN_STEPS)
-    log(f"{which} interpolator done, {child_cpu():.0f} CPU s so far")
-    return interpolator_tables(lane.read_table(work / f"{which}.dat", ["time", "v(clk)", "v(clkb)"], stop), vdd)
+def run_interpolator(work, which, mismatch, vdd, bias, supply_offset=0.0):
+    """Phase tables of one interpolator's sweep, and the vddc current of its code-0 hold."""
+    name = f"{which}_supply" if supply_offset else which
+    text, stop = interpolator_deck(which, mismatch, vdd, bias, interpolator_ports(work), supply_offset)
+    _, log_text = run_transient(text, work, name, TRAN_STEPS)
+    counts = spicerun.effort(log_text)
+    log(f"{name} sweep done, {counts['timepoints']} time points, {counts['iterations']} iterations, "
+        f"{counts['equations']} equations, {child_cpu():.0f} CPU s so far")
+    table = lane.read_table(work / f"{name}.dat", ["time", "v(clk)", "v(clkb)", "i(vddc)"], stop)
+    tables = interpolator_tables(table, vdd)
+    tables["current"] = held_current(table)
+    return tables
 
 
 def run_supply(work, mismatch, vdd, bias):
-    text, stop = interpolator_deck("data", mismatch, vdd, bias, interpolator_ports(work), SUPPLY_STEP)
-    run_transient(text, work, "data_supply", TRAN_STEPS)
-    log(f"supply run done, {child_cpu():.0f} CPU s so far")
-    return lane.read_table(work / "data_supply.dat", ["time", "v(clk)", "v(clkb)"], stop)
+    return run_interpolator(work, "data", mismatch, vdd, bias, SUPPLY_STEP)
+
+
+def run_ripple(work, block):
+    """The ripple at the interpolators' supply, and the network's largest transfer impedance from vss."""
+    _, log_text = spicerun.run(ripple_deck(), work, "ripple")
+    counts = spicerun.effort(log_text)
+    log(f"supply network done, {counts['iterations']} iterations, {counts['equations']} equations")
+    table = read_columns(work / "ripple.dat", ["frequency", "zagg_re", "zagg_im", "zblk_re", "zblk_im"])
+    impedances = {name: table[f"z{name}_re"] + 1j * table[f"z{name}_im"] for name in ("agg", "blk")}
+    figures = supply_ripple(table["frequency"], impedances, aggressor_current(), block)
+    peak = int(np.argmax(np.abs(impedances["agg"])))
+    figures.update(impedance_ohm=float(np.abs(impedances["agg"][peak])), impedance_hz=float(table["frequency"][peak]))
+    return figures
 
 
 def characterise(work, mismatch, vdd, jobs=1, channel=CHANNEL):
@@ -1368,8 +1527,9 @@ def characterise(work, mismatch, vdd, jobs=1, channel=CHANNEL):
     Returns the front end through the board channel netlist `channel` (with
     each CTLE pair's data eye in data interpolator codes), the slicers, each
     slicer's 64 sampling instants after the bench I phase's mid-level crossing
-    (its clock edge plus its aperture) and the supply sensitivity of the code-0
-    delay in s/mV.
+    (its clock edge plus its aperture), the data interpolator's delay per mV of
+    vddc at every code with its worst (s/mV) and the vddc ripple away from the
+    clock's harmonics.
     """
     channel = channel_file(channel)
 
@@ -1408,11 +1568,20 @@ def characterise(work, mismatch, vdd, jobs=1, channel=CHANNEL):
     edges = {"d0": results["data"]["clk"], "d1": results["data"]["clkb"],
              "e0": results["edge"]["clk"], "e1": results["edge"]["clkb"]}
     sampling = {slicer: edges[slicer] + slicers[slicer]["aperture"] for slicer in SLICERS}
-    supply = supply_delay(results["supply"], results["data"], vdd) / (SUPPLY_STEP * 1e3)
+
+    # delay per mV at every code, and the ripple that it turns into jitter
+    per_mv = {name: delay / (SUPPLY_STEP * 1e3)
+              for name, delay in supply_delay(results["supply"], results["data"]).items()}
+    supply, supply_edge, supply_code = worst_supply(per_mv)
+    ripple = run_ripple(work, results["data"]["current"])
+    log(f"worst delay per mV {supply * 1e12:+.4f} ps/mV on {supply_edge} at code {supply_code}; vddc ripple "
+        f"away from the harmonics {ripple['pp'] * 1e3:.2f} mVpp, strongest at {ripple['frequency'] * 1e-9:.3f} GHz")
 
     open_eyes(frontend, slicers, sampling)
     log(f"data eyes done, {child_cpu():.0f} CPU s so far")
-    return {"frontend": frontend, "slicers": slicers, "sampling": sampling, "supply": supply, "channel": channel}
+    return {"frontend": frontend, "slicers": slicers, "sampling": sampling, "supply": supply,
+            "supply_codes": per_mv, "supply_edge": supply_edge, "supply_code": supply_code, "ripple": ripple,
+            "channel": channel}
 
 
 def open_eyes(frontend, slicers, sampling):
@@ -1508,6 +1677,7 @@ def main():
     figures["gain_high_mv"] = frontend["transfer"][-1] * 1e3
     figures["gain_low_mv"] = frontend["transfer"][0] * 1e3
     figures["gain_output_offset_cal_mv"] = frontend["output_cal"] * 1e3
+    figures["cal_leak_linear_mvpp"] = cal_leak_swing(frontend["time"], frontend["cal_leak"], frontend["gain"]) * 1e3
     figures["loop_tau_ns"] = frontend["tau"] * 1e9
     figures["loop_tau_cal_ns"] = frontend["tau_cal"] * 1e9
     figures["loop_sense_mv_per_v"] = frontend["sense"] * 1e3
@@ -1530,6 +1700,15 @@ def main():
     figures["slicer_noise_mv"] = slicers["noise"] * 1e3
     figures["slicer_integration_ps"] = slicers["integration_time"] * 1e12
     figures["supply_ps_per_mv"] = found["supply"] * 1e12
+    figures["supply_ps_per_mv_code"] = found["supply_code"]
+    for name in ("clk", "clkb"):
+        figures[f"supply_ps_per_mv_code0_{name}"] = found["supply_codes"][name][0] * 1e12
+    figures["vddc_ripple_off_harmonic_mvpp"] = found["ripple"]["pp"] * 1e3
+    figures["vddc_ripple_off_harmonic_mv"] = found["ripple"]["peak"] * 1e3
+    figures["vddc_ripple_off_harmonic_ghz"] = found["ripple"]["frequency"] * 1e-9
+    figures["vddc_ripple_harmonic_mvpp"] = found["ripple"]["harmonic_pp"] * 1e3
+    figures["supply_impedance_ohm"] = found["ripple"]["impedance_ohm"]
+    figures["supply_impedance_ghz"] = found["ripple"]["impedance_hz"] * 1e-9
     figures["char_seconds"] = clock.time() - started
     figures["char_cpu_s"] = child_cpu()
     for name, value in figures.items():

@@ -75,16 +75,16 @@ module gain_stage
     return segment_cal[t >= segment_start[1] ? 1 : 0];
   endfunction
 
-  // slicer input for a compressed sum x at the stage input (mV)
+  // slicer input for a sum x at the stage input (mV)
   // The offset is the settled residual plus the loop's distance from settling.
-  // With cal asserted the stage's input is shorted, so only the offset remains.
+  // With cal asserted x is only the data that leaks past the input short.
   function real output_at(input real x, input real t);
     int s;
     real offset;
     s = t >= segment_start[1] ? 1 : 0;
     offset = (segment_cal[s] ? LOOP_RESIDUAL_CAL : loop_residual[segment_pair[s]])
              + (segment_cal[s] ? LOOP_SENSE_CAL : LOOP_SENSE) * (integrator_at(s, t) - segment_target[s]);
-    return gain_transfer((segment_cal[s] ? 0.0 : x) + offset);
+    return gain_transfer(x + offset);
   endfunction
 
 endmodule

@@ -19,7 +19,7 @@ module interpolator
   input  real         change_ps,
   input  int          controls,                 // steps once the lines above are updated
 
-  // supply ripple on vddc: amplitude (mV), frequency and phase
+  // vddc ripple away from the clock's harmonics, as one tone: amplitude (mV), frequency and phase
   input  real        ripple_mv,
   input  real        ripple_hz,
   input  real        ripple_phase,
@@ -43,6 +43,9 @@ module interpolator
   logic [5:0] code_new;
 
   // sampling instant of one slicer at the code in force in one reference period
+  // Each edge takes the ripple at its own instant through the worst delay per
+  // mV over the codes, so a tone off the clock's harmonics moves every edge by
+  // a different amount.
   function real instant(input int slicer, input int n);
     real nominal;
     nominal = I_CROSSING_PS + (n + wraps) * PERIOD_PS + sampling_delay[slicer][code];

@@ -355,6 +355,11 @@ def jtol(executable, work, params, ppm, sj_uipp, sj_hz, ripple_mv, ripple_hz, bi
     """Bring-up under frequency offset, jitter and ripple, then PRBS7 errors over bits after ready."""
     if bits <= 0:
         raise ModelError("jtol needs a positive bit count")
+    # A tone on a clock harmonic meets every edge at the same phase, so it is a
+    # fixed shift that the loop takes out, never jitter.
+    harmonic = ripple_hz * 2 * UI
+    if ripple_mv != 0 and abs(harmonic - round(harmonic)) < 1e-3:
+        raise ModelError(f"a vddc ripple at {ripple_hz * 1e-9:g} GHz lies on a clock harmonic")
     settings = {"seed": seed, "ppm": float(ppm), "sj_uipp": float(sj_uipp), "sj_hz": float(sj_hz),
                 "ripple_mv": float(ripple_mv), "ripple_hz": float(ripple_hz), "count_bits": int(bits)}
     name = "jtol_" + f"{ppm:+g}ppm".replace("+", "p").replace("-", "m")

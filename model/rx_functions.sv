@@ -19,6 +19,17 @@ package rx_functions;
     return pulse_gain[pair][index] + fraction * (pulse_gain[pair][index + 1] - pulse_gain[pair][index]);
   endfunction
 
+  // data left at the gain stage input under cal by one bit at a time after its launch, linear between samples
+  function real leak_at(input real age_ps);
+    real position, fraction;
+    int index;
+    position = (age_ps - PULSE_START_PS) / PULSE_STEP_PS;
+    if (!CAL_LEAK || position < 0.0 || position >= PULSE_POINTS - 1) return 0.0;
+    index = int'($floor(position));
+    fraction = position - index;
+    return pulse_cal[index] + fraction * (pulse_cal[index + 1] - pulse_cal[index]);
+  endfunction
+
   // CTLE chain output deviation for a linear level (mV), held at the table's ends
   // Both linear sums are compressed by the same table, the CTLE output's and the gain
   // stage's input-referred one. The latter also carries the stage's own bandwidth,

@@ -11,13 +11,14 @@ module rx_model
   parameter logic [5:0] START_CODE = 6'd16,      // edge code after reset; data code is 16 lower
   parameter real SJ_UIPP = 0.0,                  // sinusoidal jitter, UI peak to peak
   parameter real SJ_HZ = 4e6,
-  parameter real RIPPLE_MV = 3.0,                // vddc ripple, peak, sets supply-induced jitter
+  parameter real RIPPLE_MV = 3.0,                // vddc ripple away from the clock's harmonics, peak
   parameter real RIPPLE_HZ = 1.1e9,
   parameter real OFFSET_D0_MV = 0.0,             // extra slicer offsets, for the beyond-range case
   parameter real OFFSET_D1_MV = 0.0,
   parameter real OFFSET_E0_MV = 0.0,
   parameter real OFFSET_E1_MV = 0.0,
   parameter bit  D1_FIRST = 1'b0,
+  parameter bit  CAL_DATA = 1'b1,               // PRBS7 at the pads while cal is asserted
   parameter int  LOCK_WORDS = 64,                // error-free words that make lock
   parameter int  LOCK_TIMEOUT_WORDS = 2000       // words after the first code update
 ) (
@@ -47,6 +48,7 @@ module rx_model
   real  ripple_hz = RIPPLE_HZ;
   real  offset_mv [0:3] = '{OFFSET_D0_MV, OFFSET_D1_MV, OFFSET_E0_MV, OFFSET_E1_MV};
   bit   d1_first = D1_FIRST;
+  bit   cal_data = CAL_DATA;
   real  sj_phase, ripple_phase;
 
   // logic outputs
@@ -99,6 +101,7 @@ module rx_model
     if ($value$plusargs("offset_e0=%f", level)) offset_mv[2] = level;
     if ($value$plusargs("offset_e1=%f", level)) offset_mv[3] = level;
     if ($value$plusargs("d1_first=%d", number)) d1_first = number != 0;
+    if ($value$plusargs("cal_data=%d", number)) cal_data = number != 0;
     sj_phase = 6.283185307179586 * rx_random::uniform(rx_random::stream(seed, 1));
     ripple_phase = 6.283185307179586 * rx_random::uniform(rx_random::stream(seed, 2));
 
@@ -116,9 +119,15 @@ module rx_model
     $display("rx_model: slicer noise, sigma %0.3f mV at each slicer", SLICER_NOISE_MV);
     $display("rx_model: sinusoidal jitter %0.3f UIpp at %0.4g Hz, sigma %0.3f ps",
              sj_uipp, sj_hz, sj_uipp * UI_PS / (2.0 * $sqrt(2.0)));
-    $display("rx_model: supply-induced jitter from %0.2f mV peak at %0.4g Hz on vddc and %0.4f ps/mV, sigma %0.3f ps",
+    $display("rx_model: supply-induced jitter from %0.2f mV peak at %0.4g Hz on vddc and the worst %0.4f ps/mV, sigma %0.3f ps",
              ripple_mv, ripple_hz, SUPPLY_PS_PER_MV,
              (SUPPLY_PS_PER_MV < 0.0 ? -SUPPLY_PS_PER_MV : SUPPLY_PS_PER_MV) * ripple_mv / $sqrt(2.0));
+    if (!cal_data)
+      $display("rx_model: the pads are idle while cal is asserted");
+    else if (!CAL_LEAK)
+      $display("rx_model: PRBS7 at the pads while cal is asserted, but the parameters hold no leak under cal");
+    else
+      $display("rx_model: PRBS7 at the pads while cal is asserted, through the leak at CTLE pair %0d", CAL_PAIR);
     if (offset_mv[0] != 0.0 || offset_mv[1] != 0.0 || offset_mv[2] != 0.0 || offset_mv[3] != 0.0)
       $display("rx_model: extra slicer offsets %0.1f %0.1f %0.1f %0.1f mV (D0 D1 E0 E1)",
                offset_mv[0], offset_mv[1], offset_mv[2], offset_mv[3]);
@@ -155,6 +164,9 @@ module rx_model
         cal_old = cal_new;
         cal_new = cal;
         cal_change_ps = c4_rise_ps;
+        if (cal && cal_data && CAL_LEAK && int'(pair_new) != CAL_PAIR)
+          $display("rx_model: cal asserted at CTLE pair %0d, where the leak of pair %0d stands in", pair_new,
+                   CAL_PAIR);
       end
       take_trim(0, trim_d0);
       take_trim(1, trim_d1);
@@ -220,7 +232,8 @@ module rx_model
   // one sample: the span of bits reaching the instant, the front end and its compression,
   // the gain stage, the slicer and its demultiplexer
   // An edge sample between two equal bits only ever matters as that bit, so it
-  // takes the bit's value without the sum; with cal asserted no sum reaches the slicer.
+  // takes the bit's value without the sum. With cal asserted only the data that
+  // leaks past the gain stage's input short reaches it, and none while the pads are idle.
   logic [3:0] pair;
   logic       cal_in_force, decision, expected;
   real        x, y, position;
@@ -237,8 +250,12 @@ module rx_model
       u_demux.store(slicer, u_source.span_window[nearest]);
       return;
     end
-    x = cal_in_force ? 0.0 : chain_output(pair, u_channel.sample(pair, u_source.span_window, u_source.span_age,
-                                                                 u_source.ui_ps));
+    if (!cal_in_force)
+      x = chain_output(pair, u_channel.sample(pair, u_source.span_window, u_source.span_age, u_source.ui_ps));
+    else if (cal_data)
+      x = u_channel.leak(u_source.span_window, u_source.span_age, u_source.ui_ps);
+    else
+      x = 0.0;
     y = u_gain.output_at(x, t);
     case (slicer)
       0: decision = u_slicer_d0.decide(y, t, pair);

@@ -14,6 +14,9 @@ package rx_params;
   real PULSE_START_PS;
   real pulse_ctle [0:15][0:PULSE_POINTS_MAX-1];
   real pulse_gain [0:15][0:PULSE_POINTS_MAX-1];
+  bit  CAL_LEAK;                                 // the file holds the data left at the slicers under cal
+  int  CAL_PAIR;                                 // 0..15, the pair of that leak
+  real pulse_cal [0:PULSE_POINTS_MAX-1];
   real ctle_offset [0:15];
   real frontend_noise [0:15];
   real frontend_delay [0:15];
@@ -77,6 +80,16 @@ package rx_params;
     return value;
   endfunction
 
+  // whether name stands next; the file is left where it was when it does not
+  function automatic bit optional_name(input string name);
+    string word;
+    int position;
+    position = $ftell(params_file);
+    if ($fscanf(params_file, "%s", word) == 1 && word == name) return 1'b1;
+    void'($fseek(params_file, position, 0));
+    return 1'b0;
+  endfunction
+
   function automatic real scalar(input string name);
     expect_name(name);
     return number(name);
@@ -118,6 +131,16 @@ package rx_params;
     header("pulse_gain", 16, PULSE_POINTS);
     for (int pair = 0; pair < 16; pair++)
       for (int i = 0; i < PULSE_POINTS; i++) pulse_gain[pair][i] = number("pulse_gain");
+
+    // data left at the gain stage input under cal, at the calibration pair
+    // A file written before the leak was characterised goes on with ctle_offset,
+    // and the model then passes no data under cal and says so.
+    CAL_LEAK = optional_name("CAL_PAIR");
+    if (CAL_LEAK) begin
+      CAL_PAIR = size("CAL_PAIR", 0, 15);
+      header("pulse_cal", 0, PULSE_POINTS);
+      for (int i = 0; i < PULSE_POINTS; i++) pulse_cal[i] = number("pulse_cal");
+    end
     header("ctle_offset", 0, 16);
     for (int pair = 0; pair < 16; pair++) ctle_offset[pair] = number("ctle_offset");
     header("frontend_noise", 0, 16);

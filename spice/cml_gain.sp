@@ -27,8 +27,8 @@ N5 outp vo ca vss nmos_slvt l=20n nfin=72 $ matches N4
 N6 ca nl vss vss nmos_lvt l=40n nfin=144 $ 18 local units
 
 * input-side auxiliary pair, 0.6 mA through the previous stage's loads
-* At the lowest CTLE code both CTLE offsets reach this input amplified about seven times,
-* which would switch the main pair fully, so most of the correction is applied here.
+* Three sigma of both CTLE offsets reaches this input as about 110 mV at ff, which would
+* switch the main pair fully, so most of the correction is applied here.
 * R22 and R23 cut its transconductance, so the loop corner moves less when cal removes this path.
 N22 inn vr d22 vss nmos_slvt l=20n nfin=96 $ low Vgs leaves the tail saturated at full steer
 R22 d22 ca2 {250*rscale}
@@ -69,7 +69,7 @@ Cvo vo vss {0.3p*cscale}
 
 * cal shorts the input pair
 N12 inp cal inn vss nmos_slvt l=20n nfin=32 $ helps only near the low end of the input range
-N13 inp calb inn vdda pmos_slvt l=20n nfin=512 $ about 20 ohm, data leak near -24 dB at ss
+N13 inp calb inn vdda pmos_slvt l=20n nfin=512 $ about 20 ohm, behind the first CTLE's mute
 N14 calb cal vdda vdda pmos_lvt l=20n nfin=4 $ static control
 N15 calb cal vss vss nmos_lvt l=20n nfin=4 $ static control
 

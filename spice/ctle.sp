@@ -1,9 +1,9 @@
 * Source-degenerated CTLE stage
 
-.subckt ctle inp inn outp outn b1 b0 nb vdda vss dvp=0 dvn=0
+.subckt ctle inp inn outp outn b1 b0 mute nb vdda vss dvp=0 dvn=0
 
 * loads
-Rlp vdda outp {270*rscale} $ output common mode about 0.22 V below vdda
+Rlp vdda outp {270*rscale} $ output common mode about 0.2 V below vdda
 Rln vdda outn {270*rscale} $ same as Rlp
 
 * input pair
@@ -21,27 +21,57 @@ N14 nl nl vss vss nmos_lvt l=40n nfin=8 $ local unit, 25 uA at 3.1 uA per fin
 N3 sp nl vss vss nmos_lvt l=40n nfin=256 $ 32 local units
 N4 sn nl vss vss nmos_lvt l=40n nfin=256 $ matches N3
 
-* degeneration, code k leaves b0*Rx + b1*Ry between the sources
-Cdeg sp sn {350f*cscale}
-Rx sp a {130*rscale}
-Ry a sn {270*rscale}
-N5 sp b0n a vss nmos_slvt l=20n nfin=640 $ about 11 ohm at tt, keeps code 0 flat
-N6 a b1n sn vss nmos_slvt l=20n nfin=640 $ same as N5
+* degeneration
+* Every code keeps the whole resistor and switches only capacitance across it.
+* A code that shorted the resistor gave a DC gain of 2.7 and clipped the input swing.
+Rdeg sp sn {400*rscale} $ DC gain near 0.8 at ss, full steering needs about 0.3 V
 
-* code inverters
-N7 b0n b0 vdda vdda pmos_lvt l=20n nfin=2 $ static control
-N8 b0n b0 vss vss nmos_lvt l=20n nfin=2 $ static control
-N9 b1n b1 vdda vdda pmos_lvt l=20n nfin=2 $ static control
-N10 b1n b1 vss vss nmos_lvt l=20n nfin=2 $ static control
+* codes 1 to 3
+CAp sp xa {90f*cscale} $ 45 fF across the sources
+CAn sn ya {90f*cscale} $ same as CAp
+NA0 xa b0 ya vss nmos_slvt l=20n nfin=128 $ either bit closes the segment
+NA1 xa b1 ya vss nmos_slvt l=20n nfin=128 $ same as NA0
+RAp xa vss {50k*rscale} $ holds the switch at vss
+RAn ya vss {50k*rscale} $ same as RAp
+
+* codes 2 and 3
+CBp sp xb {160f*cscale} $ 80 fF more
+CBn sn yb {160f*cscale} $ same as CBp
+NB0 xb b1 yb vss nmos_slvt l=20n nfin=192 $ keeps its RC under 1 ps
+RBp xb vss {50k*rscale} $ holds the switch at vss
+RBn yb vss {50k*rscale} $ same as RBp
+
+* code 3
+CCp sp xc {660f*cscale} $ 330 fF more, sets the top code's 8 GHz gain
+CCn sn yc {660f*cscale} $ same as CCp
+NC0 xc b0 mc vss nmos_slvt l=20n nfin=2048 $ in series with NC1, so only code 3 closes it
+NC1 mc b1 yc vss nmos_slvt l=20n nfin=2048 $ same as NC0
+RCp xc vss {50k*rscale} $ holds the switch at vss
+RCn yc vss {50k*rscale} $ same as RCp
+RCm mc vss {50k*rscale} $ same as RCp
+
+* mute
+* Asserted, it turns the tails off and shorts the outputs together at vdda, so no data
+* reaches the next stage during calibration.
+N19 nl mute vss vss nmos_lvt l=20n nfin=4 $ pulls the tail gates to vss
+N21 pb muten vdda vdda pmos_lvt l=20n nfin=2 $ turns N13 off
+N20 outp muten outn vdda pmos_slvt l=20n nfin=128 $ 64 ohm across the outputs at ss against the pad edges' Cgd coupling
+N7 muten mute vdda vdda pmos_lvt l=20n nfin=2 $ static control
+N8 muten mute vss vss nmos_lvt l=20n nfin=2 $ static control
 
 * wire load
 Cw1 sp vss {0.15f*wire}
 Cw2 sn vss {0.15f*wire}
-Cw3 a vss {0.15f*wire}
-Cw4 b0n vss {0.15f*wire}
-Cw5 b1n vss {0.15f*wire}
-Cw6 pb vss {0.15f*wire}
-Cw7 nl vss {0.15f*wire}
-Cw8 outp vss {0.15f*wire}
-Cw9 outn vss {0.15f*wire}
+Cw3 xa vss {0.15f*wire}
+Cw4 ya vss {0.15f*wire}
+Cw5 xb vss {0.15f*wire}
+Cw6 yb vss {0.15f*wire}
+Cw7 xc vss {0.15f*wire}
+Cw8 yc vss {0.15f*wire}
+Cw9 mc vss {0.15f*wire}
+Cw10 pb vss {0.15f*wire}
+Cw11 nl vss {0.15f*wire}
+Cw12 muten vss {0.15f*wire}
+Cw13 outp vss {0.15f*wire}
+Cw14 outn vss {0.15f*wire}
 .ends ctle

@@ -19,8 +19,9 @@ xterm padp padn inp inn vcm vdda vss rx_term
 xbias nb_fe nb_pi vdda vss bias_gen
 
 * equaliser and gain stage
-xctle1 inp inn a1p a1n ctle1_1 ctle1_0 nb_fe vdda vss ctle dvp={dv_c1p} dvn={dv_c1n}
-xctle2 a1p a1n a2p a2n ctle2_1 ctle2_0 nb_fe vdda vss ctle dvp={dv_c2p} dvn={dv_c2n}
+* cal mutes the first CTLE and shorts the gain stage's input.
+xctle1 inp inn a1p a1n ctle1_1 ctle1_0 cal nb_fe vdda vss ctle dvp={dv_c1p} dvn={dv_c1n}
+xctle2 a1p a1n a2p a2n ctle2_1 ctle2_0 vss nb_fe vdda vss ctle dvp={dv_c2p} dvn={dv_c2n}
 xgain a2p a2n sp sn cal nb_fe vdda vss cml_gain dvp={dv_gp} dvn={dv_gn} dvip={dv_ip} dvin={dv_in}
 
 * slicers and trim

@@ -6,19 +6,21 @@
 Cpadp padp vss {150f*cscale}
 Cpadn padn vss {150f*cscale}
 
-* termination
-Rtp padp vcm {50*rscale}
-Rtn padn vcm {50*rscale}
+* termination, tapped at the middle of each leg
+* The first CTLE takes its gates from the taps, so it sees half of the pad swing
+* and stays saturated at the full 450 mVppd. The pad still sees 50 ohm, and the gate
+* capacitance sits behind 25 ohm.
+Rtp1 padp inp {25*rscale}
+Rtp2 inp vcm {25*rscale}
+Rtn1 padn inn {25*rscale}
+Rtn2 inn vcm {25*rscale}
 
-* common-mode divider near 0.8 vdda
-Rcmt vdda vcm {2k*rscale}
-Rcmb vcm vss {8k*rscale}
+* common-mode divider near 0.72 vdda
+* This puts the first CTLE's gates near the second's, at the first stage's output
+* common mode. At 0.8 vdda the first pair left saturation near 420 mVppd at ff.
+Rcmt vdda vcm {2.8k*rscale}
+Rcmb vcm vss {7.2k*rscale}
 Ccm vcm vss {10p*cscale}
-
-* tie the CTLE input ports to the pads
-* A port pair cannot share a net with padp and padn, so 1 ohm stands in for the wire.
-Rip padp inp {1*rscale}
-Rin padn inn {1*rscale}
 
 * wire load
 Cw1 padp vss {0.15f*wire}

@@ -14,6 +14,7 @@ module logic_bench;
   localparam int  CAPTURE_WORDS = 2;           // decisions to the word that offset_cal counts
   localparam real WORD_PS = 2000.0;
   localparam int  COUNT_PHASE = 2;             // offset_cal counting its window
+  localparam int  CAL_PAIR_RESET = 10;         // the CTLE register's reset pair, where bring-up calibrates
 
   // model and its register port
   logic        rst_n = 1'b0;
@@ -31,7 +32,7 @@ module logic_bench;
   logic        lock_timeout;
   int          violations;
 
-  rx_model u_model (.*);
+  rx_model #(.CAL_DATA(1'b0)) u_model (.*);
 
   // case settings
   string       case_name = "";
@@ -454,8 +455,9 @@ module logic_bench;
     // from the reset itself.
     repeat (16) @(posedge u_model.c4);
     #100;
-    $display("logic_bench: case %s, kind %s, seed %0d, %0.1f ppm, %s first in each line pair", case_name,
-             kind, u_model.seed, u_model.ppm, u_model.d1_first ? "D1" : "D0");
+    $display("logic_bench: case %s, kind %s, seed %0d, %0.1f ppm, %s first in each line pair, %s while cal is asserted",
+             case_name, kind, u_model.seed, u_model.ppm, u_model.d1_first ? "D1" : "D0",
+             u_model.cal_data ? "PRBS7 at the pads" : "pads idle");
     check({u_model.pi_d_unit, u_model.pi_d_sign} === 18'h00000 && {u_model.pi_e_unit, u_model.pi_e_sign} === 18'h3FFFE
           && {u_model.trim_e1, u_model.trim_e0, u_model.trim_d1, u_model.trim_d0} === {4{6'd32}}
           && u_model.cal === 1'b0 && {u_model.ctle1, u_model.ctle2} === 4'hA && ready === 1'b0 && fault === 1'b0,
@@ -463,6 +465,14 @@ module logic_bench;
                     code_of({u_model.pi_d_unit, u_model.pi_d_sign}), code_of({u_model.pi_e_unit, u_model.pi_e_sign}),
                     u_model.trim_d0, u_model.trim_d1, u_model.trim_e0, u_model.trim_e1, u_model.cal, u_model.ctle1,
                     u_model.ctle2));
+
+    // calibrating with data needs the leak at the pair that bring-up calibrates at
+    if (u_model.cal_data)
+      check(CAL_LEAK && CAL_PAIR == CAL_PAIR_RESET,
+            CAL_LEAK ? $sformatf("PRBS7 reaches the slicers during calibration through the leak at CTLE pair %0d, calibration at pair %0d",
+                                 CAL_PAIR, CAL_PAIR_RESET)
+                     : "PRBS7 at the pads during calibration, but the parameters hold no leak under cal");
+
     rst_n = 1'b1;
     repeat (8) @(posedge word_clk);
     required_wait = 5 * int'(u_model.u_logic.tau) > required_wait ? 5 * int'(u_model.u_logic.tau)

@@ -20,6 +20,7 @@ RESET_CODE = 16
 LOCK_STEP = 8
 CHECKS = {"lock": 9, "calfail": 10, "full": 15}
 EYE_CHECKS = 2
+LEAK_CHECKS = 1
 
 CHECK_LINE = re.compile(r"^(PASS|FAIL) (\S+): (.+)$")
 VERDICT = re.compile(r"^logic_bench: case (\S+) (PASS|FAIL), (\d+) of (\d+) checks failed, (\d+) words$")
@@ -49,6 +50,7 @@ def cases(lock_code=None):
         ("full_m200ppm", "full", {"seed": 203, "ppm": -200, "eye": 1}),
         ("cal_e1_p150mv", "calfail", {"seed": 204, "offset_e1": 150}),
         ("cal_d0_m150mv", "calfail", {"seed": 205, "offset_d0": -150}),
+        ("cal_prbs7", "full", {"seed": 206, "cal_data": 1}),
     ]
     for step in range(1, 64 // LOCK_STEP):
         start = (lock_code + LOCK_STEP * step) % 64
@@ -124,7 +126,8 @@ def run_case(binary, build_dir, params, name, kind, settings):
             print(line, flush=True)
 
     # judge the run itself
-    expected = CHECKS[kind] + (EYE_CHECKS if settings.get("eye") else 0)
+    expected = (CHECKS[kind] + (EYE_CHECKS if settings.get("eye") else 0)
+                + (LEAK_CHECKS if settings.get("cal_data") else 0))
     if ran.returncode != 0:
         problems.append(f"the bench exited with {ran.returncode}")
     if not done:

@@ -56,7 +56,6 @@ def channel_table_text(matrix, s21_scale=1.0):
 
 def timing_table():
     return {"boost": {"top_db": 12.5, "low_db": 2.5, "gain_ctle1": 1.7, "gain_ctle2": 1.7, "gain_cml": 2.0},
-            "ripple": {"peak_mv": 3.0, "basis": "stated"},
             "item": [{"name": "inl_difference", "title": "INL", "allocation_ui": 0.07},
                      {"name": "duty_and_skew", "title": "duty", "allocation_ui": 0.05},
                      {"name": "cdr_dither", "title": "dither", "allocation_ui": 0.22},
@@ -64,7 +63,7 @@ def timing_table():
             "run": [{"run": "sweep ss", "corner": "ss", "wire": 1, "source": "schematic",
                      "inl_difference": {"value": 3.125, "unit": "ps"},
                      "duty_and_skew": {"value": 1.25, "unit": "ps"},
-                     "supply_induced": {"value": -0.125, "unit": "ps/mV"}},
+                     "supply_induced": {"value": -0.125, "unit": "ps/mV", "ripple_mvpp": 6.0}},
                     {"run": "logic", "corner": "any", "source": "model",
                      "cdr_dither": {"value": 6.4, "unit": "code"}}]}
 
@@ -250,14 +249,14 @@ def test_row_limits_are_read():
 
 # timing
 def test_units_convert_to_ui():
-    ripple = 3.0
-    assert budget.figure_ui({"value": 62.5, "unit": "ps"}, ripple, "t") == pytest.approx(1.0)
-    assert budget.figure_ui({"value": 32, "unit": "code"}, ripple, "t") == pytest.approx(1.0)
-    assert budget.figure_ui({"value": 180, "unit": "deg"}, ripple, "t") == pytest.approx(1.0)
-    assert budget.figure_ui({"value": 0.25, "unit": "UI"}, ripple, "t") == pytest.approx(0.25)
+    assert budget.figure_ui({"value": 62.5, "unit": "ps"}, "t") == pytest.approx(1.0)
+    assert budget.figure_ui({"value": 32, "unit": "code"}, "t") == pytest.approx(1.0)
+    assert budget.figure_ui({"value": 180, "unit": "deg"}, "t") == pytest.approx(1.0)
+    assert budget.figure_ui({"value": 0.25, "unit": "UI"}, "t") == pytest.approx(0.25)
     # 0.125 ps/mV over 6 mVpp is 0.75 ps
-    assert budget.figure_ui({"value": -0.125, "unit": "ps/mV"}, ripple, "t") == pytest.approx(0.012)
-    assert budget.figure_ui({"value": 0.125, "unit": "ps/mV"}, ripple, "t") == pytest.approx(0.012)
+    assert budget.figure_ui({"value": -0.125, "unit": "ps/mV", "ripple_mvpp": 6.0}, "t") == pytest.approx(0.012)
+    assert budget.figure_ui({"value": 0.125, "unit": "ps/mV", "ripple_mvpp": 6.0}, "t") == pytest.approx(0.012)
+    assert budget.figure_ui({"value": [0.1, -0.125], "unit": "ps/mV", "ripple_mvpp": 3.0}, "t") == pytest.approx(0.006)
 
 
 def test_timing_sum_and_margin():
@@ -328,8 +327,11 @@ def damaged(change):
 
 
 @pytest.mark.parametrize("change", [
-    lambda t: t.pop("ripple"),
-    lambda t: t["ripple"].update(peak_mv=0),
+    lambda t: t.update(ripple={"peak_mv": 14.8, "basis": "lane"}),
+    lambda t: t["run"][0]["supply_induced"].pop("ripple_mvpp"),
+    lambda t: t["run"][0]["supply_induced"].update(ripple_mvpp=0),
+    lambda t: t["run"][0]["supply_induced"].update(ripple_mvpp="3"),
+    lambda t: t["run"][0]["inl_difference"].update(ripple_mvpp=3.0),
     lambda t: t["boost"].pop("top_db"),
     lambda t: t["boost"].update(top_db="12.5"),
     lambda t: t["item"].pop(2),
@@ -346,7 +348,7 @@ def damaged(change):
     lambda t: t["run"][0]["inl_difference"].pop("value"),
     lambda t: t["run"][0].update(inl_difference=2.1),
     lambda t: t["run"][1].pop("cdr_dither"),
-], ids=["no ripple", "zero ripple", "no boost", "text boost", "no item", "unknown item", "no allocation",
+], ids=["shared ripple", "no ripple", "zero ripple", "text ripple", "ripple on ps", "no boost", "text boost", "no item", "unknown item", "no allocation",
         "no run name", "no wire", "bad source", "misspelt item", "bad unit", "text value", "negative",
         "empty list", "no value", "bare number", "no figure"])
 def test_garbled_table_entry_fails(change):

@@ -55,6 +55,17 @@ def test_pulse_needs_an_even_grid_from_zero_and_a_fall_off():
         ch.pulse_from_spectrum(FREQ, response)
 
 
+def test_pulse_fall_off_limit_can_be_eased():
+    # a spectrum that ends near 1% of its peak at the top of the sweep
+    response = np.exp(-(FREQ / 30e9) ** 2)
+    with pytest.raises(measure.MeasureError, match="fallen off"):
+        ch.pulse_from_spectrum(FREQ, response)
+    _, pulse = ch.pulse_from_spectrum(FREQ, response, fall_off=0.02)
+    assert pulse.max() == pytest.approx(ch.DRIVER_SWING, rel=0.05)
+    with pytest.raises(measure.MeasureError, match="fallen off"):
+        ch.pulse_from_spectrum(FREQ, response, fall_off=0.005)
+
+
 def test_span_covers_the_longer_pulse_in_either_order():
     short = np.zeros(1000)
     short[300:310] = 1.0
@@ -345,6 +356,17 @@ def test_front_end_deck_sweeps_each_chain_with_the_loop_held():
         assert deck[written - 3].startswith("dc ipad -0.012 0.012 5e-05")
 
 
+def test_front_end_deck_runs_the_cal_leak_at_the_calibration_pair_with_the_loop_held():
+    deck = ch.frontend_deck(lane.draw_mismatch(), 0.7).splitlines()
+    written = deck.index("wrdata pulse_cal.dat pad_re pad_im load_re load_im ctle_re ctle_im slicer_re slicer_im")
+    start = deck.index("* pad to slicer transfer with cal asserted")
+    assert deck[start + 1:start + 5] == ["alter vk1b1 dc = 0.7", "alter vk1b0 dc = 0", "alter vk2b1 dc = 0.7",
+                                         "alter vk2b0 dc = 0"]
+    assert deck[start + 5] == "alter vcal dc = 0.7" and "alter rhold = 1e-3" in deck[start:written]
+    assert deck[written + 1:written + 3] == ["alter vcal dc = 0", "alter rhold = 1e12"]
+    assert written < deck.index("* CTLE pair 0")
+
+
 # noise
 def test_white_noise_integrates_over_band_and_window():
     freq = np.geomspace(1e6, 1e12, 61)
@@ -524,24 +546,97 @@ def test_phase_table_needs_settled_holds_at_both_ends(drift):
     assert np.allclose(found[1:], table[1:], atol=1e-16)
 
 
-@pytest.mark.parametrize("drift", [-0.2e-12, 0.2e-12])
-def test_supply_run_needs_a_settled_clock(drift):
-    sweep = {"clk": np.array([65e-12])}
-    time = np.arange(0, ch.code_change(1), 0.1e-12)
-    # the clock's delay creeps by drift every period
-    creep = drift * np.floor((time - ch.I_CROSSING - 65e-12) / PERIOD)
-    clock = (((time - ch.I_CROSSING - 65e-12 - creep) % PERIOD) < PERIOD / 2) * 0.7
+def test_supply_delay_at_every_code_keeps_its_sign_across_the_wrap():
+    nominal = {"clk": 124.9e-12 - np.arange(3) * 0.1e-12, "clkb": np.array([60e-12, 61e-12, 62e-12])}
+    raised = {"clk": np.array([0.1e-12, 0.1e-12, 0.1e-12]), "clkb": np.array([59.5e-12, 61.2e-12, 61e-12])}
+    found = ch.supply_delay(raised, nominal)
+    assert found["clk"] == pytest.approx([0.2e-12, 0.3e-12, 0.4e-12], abs=1e-18)
+    assert found["clkb"] == pytest.approx([-0.5e-12, 0.2e-12, -1e-12], abs=1e-18)
+    assert ch.supply_delay(nominal, raised)["clk"] == pytest.approx([-0.2e-12, -0.3e-12, -0.4e-12], abs=1e-18)
+
+
+def test_worst_supply_takes_the_largest_change_in_either_order():
+    small, large = np.array([-0.1, -0.3, 0.05]), np.array([0.2, 0.1, -0.4])
+    assert ch.worst_supply({"clk": small, "clkb": large}) == (-0.4, "clkb", 2)
+    assert ch.worst_supply({"clk": large, "clkb": small}) == (-0.4, "clk", 2)
+    assert ch.worst_supply({"clk": np.array([0.1, 0.5]), "clkb": np.array([-0.2, 0.3])}) == (0.5, "clk", 1)
     with pytest.raises(measure.MeasureError):
-        ch.supply_delay({"time": time, "v(clk)": clock}, sweep, 0.7)
+        ch.worst_supply({})
 
 
-def test_supply_shift_keeps_its_sign():
-    sweep = {"clk": np.array([65e-12])}
-    time = np.arange(0, ch.code_change(1), 0.5e-12)
-    for shift in (-0.8e-12, 0.8e-12):
-        clock = (((time - ch.I_CROSSING - 65e-12 - shift) % PERIOD) < PERIOD / 2) * 0.7
-        table = {"time": time, "v(clk)": clock}
-        assert ch.supply_delay(table, sweep, 0.7) == pytest.approx(shift, abs=0.6e-12)
+def test_held_current_is_drawn_current_over_one_settled_period():
+    time = np.arange(0, ch.code_change(2), 0.5e-12)
+    current = -(2e-3 + 1e-3 * np.sin(2 * np.pi * time / PERIOD))
+    found = ch.held_current({"time": time, "i(vddc)": current})
+    assert found.size == 2 * ch.RIPPLE_POINTS_PER_UI
+    assert found.mean() == pytest.approx(2e-3, rel=1e-6)
+    assert np.ptp(found) == pytest.approx(2e-3, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        ch.held_current({"time": time[time < 8 * PERIOD], "i(vddc)": current[time < 8 * PERIOD]})
+
+
+def ripple_lines(*tones):
+    """Currents on the ripple grid: a sum of (amplitude, line) cosines over the repeat."""
+    count = ch.RIPPLE_UI * ch.RIPPLE_POINTS_PER_UI
+    index = np.arange(count)
+    return sum(amplitude * np.cos(2 * np.pi * line * index / count) for amplitude, line in tones)
+
+
+def test_supply_ripple_of_known_lines():
+    freq = ch.ripple_frequencies()
+    flat = np.ones(freq.size, dtype=complex)
+    harmonic = ch.RIPPLE_UI // 2
+    aggressor = 6e-3 + ripple_lines((1e-3, 7), (2e-3, harmonic))
+    quiet = np.zeros(2 * ch.RIPPLE_POINTS_PER_UI)
+    found = ch.supply_ripple(freq, {"agg": 2 * flat, "blk": 0 * flat}, aggressor, quiet)
+    assert found["peak"] == pytest.approx(2e-3, rel=1e-6)
+    assert found["pp"] == pytest.approx(4e-3, rel=1e-6)
+    assert found["frequency"] == pytest.approx(7 / (ch.RIPPLE_UI * UI), rel=1e-9)
+    assert found["harmonic_pp"] == pytest.approx(8e-3, rel=1e-6)
+
+    # the clock blocks' current repeats every period, so it only adds to the harmonics
+    index = np.arange(2 * ch.RIPPLE_POINTS_PER_UI)
+    block = 4e-3 + 1e-3 * np.cos(2 * np.pi * index / index.size)
+    found = ch.supply_ripple(freq, {"agg": 0 * flat, "blk": flat}, 0 * aggressor, block)
+    assert found["peak"] < 1e-12
+    # two interpolators a quarter period apart: |1 + exp(-j pi / 2)| = sqrt 2
+    assert found["harmonic_pp"] == pytest.approx(2e-3 * np.sqrt(2), rel=1e-6)
+
+
+def test_supply_ripple_refuses_other_grids():
+    freq = ch.ripple_frequencies()
+    flat = {"agg": np.ones(freq.size), "blk": np.ones(freq.size)}
+    aggressor = ripple_lines((1e-3, 7))
+    block = np.zeros(2 * ch.RIPPLE_POINTS_PER_UI)
+    with pytest.raises(measure.MeasureError):
+        ch.supply_ripple(freq[:-1], {name: value[:-1] for name, value in flat.items()}, aggressor, block)
+    with pytest.raises(measure.MeasureError):
+        ch.supply_ripple(freq * 1.01, flat, aggressor, block)
+    with pytest.raises(measure.MeasureError):
+        ch.supply_ripple(freq, flat, aggressor[:-16], block)
+    with pytest.raises(measure.MeasureError):
+        ch.supply_ripple(freq, flat, aggressor, block[:-1])
+
+
+def test_aggressor_current_square_and_prbs9():
+    current = ch.aggressor_current()
+    count = current.size
+    spectrum = np.fft.rfft(current) * 2 / count
+    assert current.mean() == pytest.approx(6e-3, abs=0.01e-3)
+    # the square wave's fundamental at 8 GHz, a little under 4/pi mA for its 15 ps edges
+    assert 1.1e-3 < abs(spectrum[ch.RIPPLE_UI // 2]) < 4e-3 / np.pi
+    # the PRBS9 lies between the harmonics, about 2 mA rms
+    away = measure.off_harmonic(current, ch.RIPPLE_UI // 2)
+    assert 1.8e-3 < np.sqrt(np.mean(away ** 2)) < 2.01e-3
+
+
+def test_ripple_deck_holds_the_lane_network_on_the_ripple_lines():
+    text = ch.ripple_deck()
+    for line in lane.supply_network():
+        assert line in text
+    freq = ch.ripple_frequencies()
+    assert f"ac lin {freq.size} " in text
+    assert "iagg 0 agg_vss dc 0 ac 1" in text and "iblk blk_vddc blk_vss dc 0 ac 1" in text
 
 
 def test_unit_lines_of_quadrant_codes():
@@ -686,8 +781,11 @@ CHAIN_GRID = np.linspace(-1.5, 1.5, 241)
 def fake_blocks(monkeypatch, failing=None):
     """Block runs replaced by known tables; failing names a run that raises."""
     codes = np.arange(ch.CODES) * STEP
-    tables = {"data": {"clk": 10e-12 + codes, "clkb": 72e-12 + codes},
-              "edge": {"clk": 41e-12 + codes, "clkb": 103e-12 + codes}}
+    tables = {"data": {"clk": 10e-12 + codes, "clkb": 72e-12 + codes, "current": np.full(32, 3e-3)},
+              "edge": {"clk": 41e-12 + codes, "clkb": 103e-12 + codes, "current": np.full(32, 2e-3)}}
+    # the raised sweep: clk 0.8 ps earlier at every code, clkb 1.5 ps earlier at code 20
+    bump = np.exp(-0.5 * ((np.arange(ch.CODES) - 20) / 3) ** 2)
+    tables["supply"] = {"clk": tables["data"]["clk"] - 0.8e-12, "clkb": tables["data"]["clkb"] - 0.8e-12 - 0.7e-12 * bump}
     apertures = {"d0": 1e-12, "d1": 5e-12, "e0": -3e-12, "e1": 4e-12}
     started = []
 
@@ -703,16 +801,18 @@ def fake_blocks(monkeypatch, failing=None):
     frontend = {"time": EYE_TIME, "span": (0, EYE_TIME.size), "pairs": pairs, "grid": EYE_GRID,
                 "chain_grid": CHAIN_GRID,
                 "transfer": 2 * EYE_GRID, "transfer_span": 0.3, "residual_cal": 0.0, "gain": 2.0, "common": 0.5,
-                "vo_cal": 0.4, "sense": -0.7, "sense_cal": -0.3, "tau": 30e-9, "tau_cal": 80e-9}
+                "vo_cal": 0.4, "sense": -0.7, "sense_cal": -0.3, "tau": 30e-9, "tau_cal": 80e-9,
+                "cal_leak": 0.01 * trapezoid()}
     slicers = {s: {"aperture": apertures[s], "table": EYE_THRESHOLDS} for s in ch.SLICERS}
     slicers["noise"] = 0.0
     monkeypatch.setattr(ch.spicerun, "run", lambda text, work, name: ({"bias_pi": 0.35}, ""))
     monkeypatch.setattr(ch, "run_interpolator", lambda work, which, m, vdd, bias: step(which, tables[which]))
     monkeypatch.setattr(ch, "run_frontend", lambda work, m, vdd, channel: step("front", dict(frontend, channel=channel)))
     monkeypatch.setattr(ch, "run_slicers", lambda work, m, vdd, common: step("slicers", slicers))
-    monkeypatch.setattr(ch, "run_supply", lambda work, m, vdd, bias: step("supply", "supply table"))
-    # the code-0 delay moves 0.8 ps earlier for the 10 mV supply step
-    monkeypatch.setattr(ch, "supply_delay", lambda table, sweep, vdd: -0.8e-12)
+    monkeypatch.setattr(ch, "run_supply", lambda work, m, vdd, bias: step("supply", tables["supply"]))
+    monkeypatch.setattr(ch, "run_ripple", lambda work, block: {"pp": 3e-3, "peak": 1.6e-3, "frequency": 0.8e9,
+                                                               "harmonic_pp": 9e-3, "impedance_ohm": 1.2,
+                                                               "impedance_hz": 0.8e9, "block": block})
     return tables, apertures, started
 
 
@@ -724,7 +824,10 @@ def test_characterise_adds_each_slicer_aperture_to_its_own_clock(monkeypatch, tm
               "e0": tables["edge"]["clk"], "e1": tables["edge"]["clkb"]}
     for slicer in ch.SLICERS:
         assert np.allclose(found["sampling"][slicer], clocks[slicer] + apertures[slicer], rtol=0, atol=1e-18)
-    assert found["supply"] == pytest.approx(-0.08e-12, rel=1e-9)
+    assert found["supply"] == pytest.approx(-0.15e-12, rel=1e-9)
+    assert (found["supply_edge"], found["supply_code"]) == ("clkb", 20)
+    assert found["supply_codes"]["clk"] == pytest.approx(np.full(ch.CODES, -0.08e-12), abs=1e-18)
+    assert found["ripple"]["block"] is tables["data"]["current"]
 
     # the eye samples at D0's and D1's own instants, apertures included
     def eye(first, second, chain=CHAIN_GRID):
@@ -830,6 +933,8 @@ def characterised_without_channel(tmp_path):
     header = ["frequency", "pad_re", "pad_im", "load_re", "load_im", "ctle_re", "ctle_im", "slicer_re", "slicer_im"]
     for pair in range(ch.PAIRS):
         write(tmp_path / f"pulse_p{pair:02d}.dat", header, np.column_stack(columns))
+    columns[7] = 0.05 * columns[7]
+    write(tmp_path / "pulse_cal.dat", header, np.column_stack(columns))
     pairs = [{"residual": 0.0, "noise": 1e-3, "ctle_offset": 1e-3 * k, "vo": 0.4, "output": 0.0,
               "chain": CHAIN_GRID.copy(), "chain_gain": 3.0} for k in range(ch.PAIRS)]
     frontend = {"pairs": pairs, "grid": EYE_GRID, "chain_grid": CHAIN_GRID, "transfer": 2 * EYE_GRID, "gain": 2.0, "transfer_span": 0.3,
@@ -889,6 +994,91 @@ def test_second_channel_parameter_text(monkeypatch, tmp_path):
     (tmp_path / "pulse_p07.dat").unlink()
     with pytest.raises(measure.MeasureError):
         ch.second_channel(tmp_path, found, tmp_path / "board_b.sp")
+
+
+# data left at the slicers under cal
+def leak_table(tmp_path, leak=0.1, name="pulse_cal.dat"):
+    """An AC table of a 100 ohm pad load whose slicer input follows the pad by leak, smoothly."""
+    pad = np.full(FREQ.size - 1, 0.5)
+    columns = [FREQ[1:], pad, 0 * pad, pad / 100, 0 * pad, SMOOTH[1:] * pad, 0 * pad, leak * SMOOTH[1:] * pad, 0 * pad]
+    header = ["frequency", "pad_re", "pad_im", "load_re", "load_im", "ctle_re", "ctle_im", "slicer_re", "slicer_im"]
+    return write(tmp_path / name, header, np.column_stack(columns))
+
+
+def test_cal_leak_pulse_comes_through_the_channel_and_the_gain(tmp_path):
+    print("leak of a tenth behind a matched 0.5 ns line, gain stage gain 2")
+    channel = (FREQ[1:], matched_line(0.5e-9))
+    time, pulse = ch.cal_leak_pulse(channel, leak_table(tmp_path), 2.0)
+    # the line halves the driver's bit, the leak takes a tenth and the gain is referred out
+    assert pulse.max() == pytest.approx(0.5 * 0.1 * ch.DRIVER_SWING / 2.0, rel=0.02)
+    assert time[np.argmax(pulse)] == pytest.approx(0.5e-9 + UI / 2, abs=2e-12)
+    _, inverted = ch.cal_leak_pulse(channel, leak_table(tmp_path, -0.1, "inverted.dat"), 2.0)
+    assert inverted.min() == pytest.approx(-pulse.max(), rel=1e-6)
+
+
+def test_cal_leak_pulse_takes_a_leak_that_rises_with_frequency(tmp_path):
+    print("a capacitive leak that grows to the top of the sweep")
+    path = leak_table(tmp_path)
+    lines = path.read_text().splitlines()
+    rows = [[float(value) for value in line.split()] for line in lines[1:]]
+    for row in rows:
+        row[7] *= row[0] / 40e9 / SMOOTH[int(round(row[0] / 100e6))] * np.exp(-(row[0] / 20e9) ** 2)
+    write(path, lines[0].split(), rows)
+    _, pulse = ch.cal_leak_pulse((FREQ[1:], matched_line(0.5e-9)), path, 2.0)
+    assert 0 < np.abs(pulse).max() < 0.5 * 0.1 * ch.DRIVER_SWING / 2.0
+    # the pairs' own limit refuses it
+    freq, responses = ch.frontend_responses((FREQ[1:], matched_line(0.5e-9)), path)
+    with pytest.raises(measure.MeasureError, match="fallen off"):
+        ch.pulse_from_spectrum(freq, responses["slicer"])
+
+
+def test_cal_leak_pulse_refuses_garbled_input(tmp_path):
+    print("no gain, a missing table, a non-finite value and other frequencies")
+    channel = (FREQ[1:], matched_line(0.5e-9))
+    path = leak_table(tmp_path)
+    for gain in (0.0, -2.0, np.nan):
+        with pytest.raises(measure.MeasureError):
+            ch.cal_leak_pulse(channel, path, gain)
+    with pytest.raises(measure.MeasureError):
+        ch.cal_leak_pulse(channel, tmp_path / "missing.dat", 2.0)
+    lines = path.read_text().splitlines()
+    lines[9] = lines[9].replace(lines[9].split()[7], "nan")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        ch.cal_leak_pulse(channel, garbled, 2.0)
+    with pytest.raises(measure.MeasureError):
+        ch.cal_leak_pulse((FREQ[1:] * 1.01, matched_line(0.5e-9)), path, 2.0)
+
+
+LEAK_TIME = np.arange(0, 40 * UI, 0.5e-12)
+
+
+def steps(*levels, start=100e-12, ramp=10e-12):
+    """A pulse that holds each level for one UI in turn from start, with linear ramps between them."""
+    padded = (0.0,) + levels + (0.0,)
+    corners = [(start + index * UI + side * ramp / 2, level) for index in range(len(padded) - 1)
+               for side, level in ((-1, padded[index]), (1, padded[index + 1]))]
+    return np.interp(LEAK_TIME, [time for time, _ in corners], [level for _, level in corners])
+
+
+def test_cal_leak_swing_of_known_pulses():
+    print("PRBS7 through one- and two-UI pulses, at the slicers")
+    assert ch.cal_leak_swing(LEAK_TIME, steps(2e-3), 3.0) == pytest.approx(12e-3, rel=1e-9)
+    # every pair of neighbouring bits occurs, so the taps add up at the worst
+    assert ch.cal_leak_swing(LEAK_TIME, steps(2e-3, -1e-3), 3.0) == pytest.approx(18e-3, rel=1e-9)
+    assert ch.cal_leak_swing(LEAK_TIME, steps(-1e-3, 2e-3), 3.0) == pytest.approx(18e-3, rel=1e-9)
+
+
+def test_cal_leak_swing_refuses_garbled_input():
+    print("a non-finite pulse, unequal lengths and a time axis that runs back")
+    pulse = steps(2e-3)
+    garbled = pulse.copy()
+    garbled[50] = np.nan
+    for time, value, gain in ((LEAK_TIME, garbled, 3.0), (LEAK_TIME, pulse[:-1], 3.0),
+                              (LEAK_TIME[::-1], pulse, 3.0), (LEAK_TIME, pulse, np.nan)):
+        with pytest.raises(measure.MeasureError):
+            ch.cal_leak_swing(time, value, gain)
 
 
 def test_channel_deck_takes_the_top_subcircuit():

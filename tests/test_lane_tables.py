@@ -219,3 +219,44 @@ def test_channel_subcircuit_is_the_last_four_port_one(tmp_path):
     empty = write(tmp_path / "empty.sp", "* nothing\n.subckt two a b\n.ends\n")
     with pytest.raises(measure.MeasureError):
         lane.channel_subckt(empty)
+
+
+# clock supply ripple
+MODEL_RIPPLE = {"pp": 3.05e-3, "peak": 1.69e-3, "frequency": 0.78e9}
+
+
+def supply_table(start=1e-9, step=0.5e-12):
+    """vddc with 5 mV at 8 GHz and 2 mV at 1.1 GHz on top of a vss bounce that both rails share."""
+    time = np.arange(0, start + lane.COMPARE_BITS * lane.UI + 1e-9, step)
+    bounce = 20e-3 * np.sin(2 * np.pi * 8e9 * time) + 3e-3 * np.sin(2 * np.pi * 0.9e9 * time)
+    own = 5e-3 * np.sin(2 * np.pi * 8e9 * time + 1.0) + 2e-3 * np.sin(2 * np.pi * 1.1e9 * time)
+    return {"time": time, "v(vddc)": 0.7 + bounce + own, "v(vss)": bounce}, start
+
+
+def test_clock_supply_ripple_is_vddc_less_vss_away_from_harmonics():
+    table, start = supply_table()
+    found = lane.clock_supply_ripple(table, start, MODEL_RIPPLE)
+    assert found["vddc_ripple_off_harmonic_mv"] == pytest.approx(2.0, rel=0.03)
+    assert found["vddc_ripple_off_harmonic_mvpp"] == pytest.approx(4.0, rel=0.03)
+    assert found["vddc_ripple_off_harmonic_ghz"] == pytest.approx(1.1, abs=0.07)
+    assert found["model_vddc_ripple_off_harmonic_mvpp"] == pytest.approx(3.05)
+    assert found["model_vddc_ripple_off_harmonic_mv"] == pytest.approx(1.69)
+    assert found["model_vddc_ripple_off_harmonic_ghz"] == pytest.approx(0.78)
+
+
+@pytest.mark.parametrize("damage", ["no vss", "garbled", "short", "no model", "garbled model"])
+def test_clock_supply_ripple_refuses_missing_or_garbled_input(damage):
+    table, start = supply_table()
+    model = dict(MODEL_RIPPLE)
+    if damage == "no vss":
+        del table["v(vss)"]
+    elif damage == "garbled":
+        table["v(vddc)"][1000] = np.nan
+    elif damage == "short":
+        table = {name: values[:len(values) // 2] for name, values in table.items()}
+    elif damage == "no model":
+        del model["peak"]
+    else:
+        model["pp"] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        lane.clock_supply_ripple(table, start, model)

@@ -232,3 +232,61 @@ def test_ripple_rejects_bad_window_and_flat_trace():
     garbled[10] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.ripple(time, garbled, 1e-9, 9e-9)
+
+
+# ripple away from the clock harmonics
+PERIOD = 2 * UI
+WINDOW = 127 * PERIOD
+
+
+def supply_trace(tones, start=1e-9, step=0.5e-12):
+    """0.7 V plus (amplitude, frequency) tones over the window that starts at start."""
+    time = np.arange(0, start + WINDOW + 1e-9, step)
+    value = np.full(time.size, 0.7)
+    for amplitude, frequency in tones:
+        value += amplitude * np.sin(2 * np.pi * frequency * time + 0.4)
+    return time, value, start
+
+
+def test_off_harmonic_ripple_drops_the_clock_harmonics():
+    time, value, start = supply_trace([(5e-3, 8e9), (2e-3, 16e9), (1e-3, 24e9)])
+    found = measure.off_harmonic_ripple(time, value, start, start + WINDOW, PERIOD)
+    assert found["peak"] < 2e-5 and found["pp"] < 4e-5
+
+
+def test_off_harmonic_ripple_keeps_a_tone_between_harmonics():
+    # 1.1 GHz does not fit the window, 3 bins of 63 MHz does
+    for frequency in (1.1e9, 3 / WINDOW):
+        time, value, start = supply_trace([(5e-3, 8e9), (2e-3, frequency)])
+        found = measure.off_harmonic_ripple(time, value, start, start + WINDOW, PERIOD)
+        assert found["peak"] == pytest.approx(2e-3, rel=0.03)
+        assert found["pp"] == pytest.approx(4e-3, rel=0.03)
+        assert found["frequency"] == pytest.approx(frequency, abs=1 / WINDOW)
+
+
+def test_off_harmonic_ripple_names_the_larger_tone_in_both_orders():
+    for small, large in ((1.1e9, 2.3e9), (2.3e9, 1.1e9)):
+        time, value, start = supply_trace([(1e-3, small), (3e-3, large), (6e-3, 8e9)])
+        found = measure.off_harmonic_ripple(time, value, start, start + WINDOW, PERIOD)
+        assert found["frequency"] == pytest.approx(large, abs=1 / WINDOW)
+        assert 3e-3 < found["peak"] < 4.1e-3
+
+
+def test_off_harmonic_ripple_refuses_bad_input():
+    time, value, start = supply_trace([(2e-3, 1.1e9)])
+    with pytest.raises(measure.MeasureError, match="whole number"):
+        measure.off_harmonic_ripple(time, value, start, start + WINDOW - 0.3 * PERIOD, PERIOD)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.off_harmonic_ripple(time, value, start, start + 2 * WINDOW, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.off_harmonic_ripple(time, value[:-5], start, start + WINDOW, PERIOD)
+    garbled = value.copy()
+    garbled[len(garbled) // 2] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.off_harmonic_ripple(time, garbled, start, start + WINDOW, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.off_harmonic(np.full(8, np.inf), 1)
+    with pytest.raises(measure.MeasureError):
+        measure.off_harmonic(np.zeros(10), 4)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_figures(np.zeros(10), 0.0)

@@ -266,6 +266,11 @@ PROBE = """module params_probe;
     $display("pulse_ctle_3_5 = %0.9g", pulse_ctle[3][5]);
     $display("pulse_ctle_15_last = %0.9g", pulse_ctle[15][PULSE_POINTS - 1]);
     $display("pulse_gain_0_0 = %0.9g", pulse_gain[0][0]);
+    $display("CAL_LEAK = %0d", CAL_LEAK);
+    $display("CAL_PAIR = %0d", CAL_PAIR);
+    $display("pulse_cal_0 = %0.9g", pulse_cal[0]);
+    $display("pulse_cal_last = %0.9g", pulse_cal[PULSE_POINTS - 1]);
+    $display("leak_at_1_5 = %0.9g", rx_functions::leak_at(PULSE_START_PS + 1.5 * PULSE_STEP_PS));
     $display("ctle_offset_7 = %0.9g", ctle_offset[7]);
     $display("frontend_noise_2 = %0.9g", frontend_noise[2]);
     $display("frontend_delay_15 = %0.9g", frontend_delay[15]);
@@ -332,7 +337,7 @@ def known_characterisation():
                 "chain_grid": np.linspace(-1.5, 1.5, CHAIN_POINTS),
                 "transfer": 1e-3 * np.linspace(-300.0, 330.0, 121), "transfer_span": 0.3, "gain": 3.2,
                 "vo_cal": 0.395, "residual_cal": -2e-6, "sense": -0.77, "sense_cal": -0.29, "tau": 29.8e-9,
-                "tau_cal": 79.3e-9}
+                "tau_cal": 79.3e-9, "cal_leak": 1e-6 * (500000 + index)}
     codes = np.arange(64)
     slicers = {slicer: {"table": 1e-3 * (100 * number + codes)} for number, slicer in enumerate(SLICERS)}
     slicers["noise"] = 1.7e-3
@@ -355,7 +360,10 @@ def test_model_reads_the_parameters_that_the_characterisation_writes(probe, tmp_
                 "PULSE_START_PS": 1000.0 + FIRST,
                 "pulse_ctle_3_5": 1e-3 * (30000 + FIRST + 5 * characterise.PULSE_STRIDE),
                 "pulse_ctle_15_last": 1e-3 * (150000 + FIRST + (kept - 1) * characterise.PULSE_STRIDE),
-                "pulse_gain_0_0": -1e-3 * FIRST, "ctle_offset_7": 0.7, "frontend_noise_2": 0.4,
+                "pulse_gain_0_0": -1e-3 * FIRST, "CAL_LEAK": 1, "CAL_PAIR": 10, "pulse_cal_0": 500.0 + 1e-3 * FIRST,
+                "pulse_cal_last": 500.0 + 1e-3 * (FIRST + (kept - 1) * characterise.PULSE_STRIDE),
+                "leak_at_1_5": 500.0 + 1e-3 * (FIRST + 1.5 * characterise.PULSE_STRIDE),
+                "ctle_offset_7": 0.7, "frontend_noise_2": 0.4,
                 "frontend_delay_15": 1215.0, "CHAIN_POINTS": CHAIN_POINTS, "chain_4_0": 4000.0,
                 "chain_11_last": 11000.0 + CHAIN_POINTS - 1, "chain_out_2_mid": 2000.0 + (CHAIN_POINTS - 1) / 2 + 0.5,
                 "chain_out_15_beyond": 15000.0, "TRANSFER_POINTS": 121, "transfer_last": 330.0, "LOOP_SENSE": -0.77,
@@ -376,6 +384,9 @@ def test_model_reads_the_committed_typical_parameters(probe):
     assert figures["CHAIN_POINTS"] == 241 and figures["chain_out_15_beyond"] == pytest.approx(-256.381)
     assert figures["threshold_3_63"] > 90 > -90 > figures["threshold_0_1"]
     assert figures["SUPPLY_PS_PER_MV"] == pytest.approx(-0.0769413)
+    # the committed file predates the leak under cal
+    assert figures["CAL_LEAK"] == 0 and figures["leak_at_1_5"] == 0
+    assert "pulse_cal" not in run_model.HERE.joinpath("params_tt.txt").read_text()
 
 
 def faulty(text, fault):
@@ -410,6 +421,12 @@ def faulty(text, fault):
         lines.append("eye_width_codes 16")
     elif fault == "no comment":
         lines = lines[1:]
+    elif fault == "garbled leak":
+        lines[at["pulse_cal"] + 1] = lines[at["pulse_cal"] + 1].replace(" ", " 1.5x ", 1)
+    elif fault == "leak pair beyond the pairs":
+        lines[at["CAL_PAIR"]] = "CAL_PAIR 16"
+    elif fault == "leak one point short":
+        lines[at["pulse_cal"]] = f"pulse_cal {int(lines[at['pulse_cal']].split()[1]) - 1}"
     return "\n".join(lines) + "\n"
 
 
@@ -419,7 +436,9 @@ def faulty(text, fault):
     ("not a number", "value of transfer is missing or garbled"), ("pulse beyond the maximum", "4001 of PULSE_POINTS"),
     ("transfer beyond the maximum", "1025 of TRANSFER_POINTS"), ("one row less", "threshold gives 3 where 4"),
     ("renamed", "LOOP_SENSE stands where LOOP_SENSE_CAL"), ("no end", "ends before end"),
-    ("text after the end", "follows the end line"), ("no comment", "first line is not a comment")])
+    ("text after the end", "follows the end line"), ("no comment", "first line is not a comment"),
+    ("garbled leak", "value of pulse_cal is missing or garbled"),
+    ("leak pair beyond the pairs", "16 of CAL_PAIR lies outside 0..15"), ("leak one point short", "pulse_cal gives")])
 def test_faulty_parameter_file_is_fatal(probe, tmp_path, fault, message):
     print(f"reading a parameter file with a fault: {fault}")
     text = known_params(tmp_path / "known.txt").read_text()
@@ -429,6 +448,20 @@ def test_faulty_parameter_file_is_fatal(probe, tmp_path, fault, message):
     code, output, _ = read_probe(probe, f"+params={path}")
     assert code != 0
     assert message in output and "probe: done" not in output
+
+
+def test_parameter_file_without_the_leak_reads_as_no_leak(probe, tmp_path):
+    print("reading a parameter file written before the leak under cal")
+    text = known_params(tmp_path / "known.txt").read_text()
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("CAL_PAIR "))
+    assert lines[start + 1].startswith("pulse_cal ")
+    path = tmp_path / "without.txt"
+    path.write_text("\n".join(lines[:start] + lines[start + 3:]) + "\n")
+    code, output, figures = read_probe(probe, f"+params={path}")
+    assert code == 0 and "probe: done" in output, output
+    assert figures["CAL_LEAK"] == 0 and figures["leak_at_1_5"] == 0
+    assert figures["pulse_gain_0_0"] == pytest.approx(-1e-3 * FIRST) and figures["ctle_offset_7"] == pytest.approx(0.7)
 
 
 def test_missing_parameter_file_is_fatal(probe, tmp_path):
@@ -460,12 +493,19 @@ def jtol_with(monkeypatch, text):
     figures = run_model.parse_output(text + "model_bench: done\n")
     figures["cpu_seconds"] = 1.0
     monkeypatch.setattr(run_model, "run", lambda *arguments, **settings: dict(figures))
-    return run_model.jtol(Path("model_bench"), Path("."), Path("params.txt"), 200, 0.3, 4e6, 14.7, 8e9, 100000, 2)
+    return run_model.jtol(Path("model_bench"), Path("."), Path("params.txt"), 200, 0.3, 4e6, 1.7, 0.78e9, 100000, 2)
 
 
 def test_jtol_counts_the_errors_after_ready(monkeypatch):
     result = jtol_with(monkeypatch, JTOL_READY)
     assert result["errors"] == 3 and result["bits"] == 100000 and result["ready"] == 1
+
+
+@pytest.mark.parametrize("ripple_hz", [0.0, 8e9, 16e9, 24.00001e9])
+def test_jtol_refuses_a_ripple_on_a_clock_harmonic(monkeypatch, ripple_hz):
+    monkeypatch.setattr(run_model, "run", lambda *arguments, **settings: pytest.fail("the run went ahead"))
+    with pytest.raises(run_model.ModelError, match="harmonic"):
+        run_model.jtol(Path("model_bench"), Path("."), Path("params.txt"), 200, 0.3, 4e6, 1.7, ripple_hz, 1000, 2)
 
 
 def test_jtol_without_ready_counts_every_bit(monkeypatch):

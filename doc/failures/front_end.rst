@@ -123,7 +123,92 @@ applied in time. The width stays out of reach of the present model, with
 the linear model's 37.6% at ``tt`` as its figure, and the row stays in
 ``signoff/pending``.
 
-The circuit side is open as well: a first stage that stays linear over the
-input swing at code 0 (a fixed share of degeneration, or less DC gain)
-would let the equaliser work on an unclipped signal. At codes 3 and 3 the
-lane opened 0.736 UI at the same corner.
+The circuit side was open as well, since a first stage that stays linear
+over the input swing at code 0 lets the equaliser work on an unclipped
+signal. At codes 3 and 3 the lane opened 0.736 UI at the same corner. The
+next section describes the fix.
+
+First CTLE clipped at the flat code
+-----------------------------------
+
+Code 0 shorted both degeneration resistors, so the first stage was flat
+with a DC gain of 2.7 and its output limited near 429 mV. A DC sweep of
+the chain from the pads to the second CTLE's output, with the offset loop
+held at its settled value, put the 1 dB compression input at 57 mVppd at
+``tt``, 108 mVppd at ``ss`` and 39 mVppd at ``ff`` for code pair (0, 0),
+and even pair (3, 3) compressed at 213 to 345 mVppd, all under the
+450 mVppd of the driver. More degeneration alone could not fix it. With
+the gates at 0.8 vdda and the outputs near vdda - 0.2 V, the input devices
+leave saturation near 270 mVppd at ``ss`` whatever the DC gain. The same
+gain of 2.7 left the offset loop only 7 to 16 mV of first-stage offset to
+absorb at code 0.
+
+Three changes make both stages linear over the full swing:
+
+- Every code keeps the whole 400 ohm degeneration resistor and switches
+  only capacitance across it (45 fF from code 1, 80 fF more from code 2
+  and 330 fF more at code 3). The DC gain is then 0.79 to 0.90 per stage
+  at ``ss`` and does not change with the code, so the loop sees the same
+  offsets at every code pair.
+- The first CTLE takes its gates from the midpoint of each 50 ohm
+  termination leg. This is a fixed 6 dB loss that leaves the pad at 50 ohm
+  and puts the gate capacitance behind 25 ohm.
+- The divider holds ``vcm`` near 0.72 vdda instead of 0.8 vdda, which puts
+  the first stage's gates near the second's. With the tap alone the first
+  pair still left saturation at 426 mVppd at ``ff``.
+
+While ``cal`` is asserted, a ``mute`` input on the cell turns the first
+CTLE's tails off and shorts its outputs together at vdda. The second CTLE's
+``mute`` is tied to ``vss``, so it still sets the common mode ahead of the
+gain stage, whose ``cal`` short stays in place. The first mute only pulled
+the tail gates down, which left 0.12 V on them at ``ss`` and a leak of
+-41 dB at the first stage's output. A second switch now turns the local
+PMOS copy off as well, which brings that leak to -71 dB at 100 MHz. The
+pad's edges still couple through the input pair's gate-drain capacitance.
+With a 16-fin switch across the muted outputs, the cal leak bench left
+1.74 mVppd of data at the slicer inputs at ``ss`` (codes 3 and 3, PRBS7 at
+full swing at the pads), close to the 2 mVppd that calibration allows. A
+128-fin switch takes that to 0.46 mVppd and costs the second stage 0.005
+of its 8 GHz gain.
+
+Two sizing faults were found on the way. With binary capacitor weights,
+codes 2 and 3 landed within 1 dB of each other, because the boost
+saturates with capacitance. The top segment therefore closes through two
+switches in series, one on each bit, which steps the boost evenly without
+decode logic. The switch resistance in series with the capacitance also
+costs 8 GHz gain. With a 384-fin switch on a 450 fF segment the second
+stage reached 1.70 at ``ss``, and the 2048-fin series pair of the top
+segment gives 1.79 (1.786 with the final mute switch).
+
+The figures before the change come from the ctle bench at ``ss`` and a DC
+sweep of the chain, both on the cells of commit c1f492f, and from the
+README's clean-clone run of commit b1a6382. The leak before the change is
+the small-signal figure of "Design review of the lane plan", section
+"Review of the trained lane", at codes 0 and 2, with its estimate of the
+data left at the slicers in mVppd. The figures after the change
+come from ``signoff sim signoff/lane.toml ctle rl cml fe leak`` at
+``tt``, ``ss``, ``ss_rc`` and ``ff``, both wire loads, and from an ``.ac``
+sweep of the chain per code and with ``cal`` asserted. Every figure comes
+from the schematic.
+
+======================================================  ======================  ==============================
+Figure                                                  Before                  After
+======================================================  ======================  ==============================
+compression input, worst pair, ``tt``, ``ss``, ``ff``   57, 108, 39 mVppd       733, beyond 800, 615 mVppd
+compression input, worst pair, ``ss_rc``                not run                 beyond 800 mVppd
+boost at ``ss``, code 3 and code 0                      14.6 and -0.2 dB        14.7 and -0.1 dB
+boost at ``ss``, codes 1 and 2                          not run                 5.7 and 10.4 dB
+boost at ``ss_rc``, code 3 and code 0                   not run                 18.5 and -0.8 dB
+8 GHz gain at ``ss``, CTLE 1, CTLE 2, gain stage        1.99, 1.78, 2.04        2.08, 1.79, 2.04
+return loss, worst of every corner and spread           -11.0 dB                -11.64 dB
+residual rise, three-sigma CTLE offsets                 not run                 0.28 mV at most (``ss``)
+offset shift between ``cal`` asserted and released      0.044 mV at most        0.033 mV at most
+loop corner, ``cal`` released and asserted              1.26 to 8.9 MHz         1.26 to 8.91 MHz
+pads to slicer inputs with ``cal``, 100 MHz, ``ss``     -20 dB                  -106 dB (codes 0, 3)
+data at the slicer inputs with ``cal``, PRBS7           90 to 160, estimated    0.33 to 0.70 mVppd
+======================================================  ======================  ==============================
+
+The first CTLE's 8 GHz gain is now taken from the taps that drive its
+gates, not from the pads. The compression sweep ends at 800 mVppd, so a
+pair that stays within 1 dB up to there is reported at the sweep end. The
+chain's DC transfer does not change with the wire load.
