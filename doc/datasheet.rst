@@ -12,12 +12,19 @@ Operation
 ---------
 
 The pads are terminated in 50 ohm to ``vcm``, which a divider holds at
-about 0.8 of ``vdda``. Two source-degenerated CTLE stages, each with its
-own 2-bit boost code, equalise the channel, and a limiting CML stage with
-an integrating offset loop brings the signal to about 600 mVppd at the
-slicers. Four StrongARM slicers sample at half rate: D0 and D1 on the two
+about 0.72 of ``vdda``. The first CTLE takes its gates from the midpoint
+of each termination leg, so it sees half of the pad swing. Two
+source-degenerated CTLE stages, each with its own 2-bit boost code,
+equalise the channel. Every code keeps the whole degeneration resistor and
+switches only capacitance across it, so both stages have the same DC gain
+of about 0.8 at every code and stay linear up to the full 450 mVppd input.
+A limiting CML stage with an integrating offset loop is the lane's only
+limiter and brings the signal to about 600 mVppd at the slicers. Four StrongARM slicers sample at half rate: D0 and D1 on the two
 edges of ``clk_d``, E0 and E1 on the two edges of ``clk_e``, which lags by
-half a UI. Each slicer has a 6-bit trim DAC on an auxiliary input pair.
+half a UI. Each slicer has a 6-bit trim DAC on an auxiliary input pair. While
+``cal`` is asserted the first CTLE is muted (its tails off and its
+outputs shorted) and the gain stage's input is shorted, so the slicers see
+their own offsets and no data while they are trimmed.
 Two phase interpolators of 64 codes per 8 GHz period make ``clk_d`` and
 ``clk_e`` from the bench's quadrature phases. The edge decisions are
 retimed onto the data clock, and four 1:4 demultiplexers bring every
@@ -49,7 +56,7 @@ Port                       Direction  Function
 ``qc``, ``qcb``            in         quadrature 8 GHz phase Q and its complement
 ``ctle1_1``, ``ctle1_0``   in         boost code of the first CTLE stage
 ``ctle2_1``, ``ctle2_0``   in         boost code of the second CTLE stage
-``cal``                    in         shorts the gain stage's input for trim search
+``cal``                    in         mutes the first CTLE and shorts the gain stage's input for trim search
 ``pdt15`` .. ``pdt0``      in         data interpolator unit lines
 ``pdsi``, ``pdsq``         in         data interpolator sign lines (I, Q)
 ``pet15`` .. ``pet0``      in         edge interpolator unit lines

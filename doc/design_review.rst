@@ -291,3 +291,113 @@ the plan with its earlier findings, and the change. Its findings follow.
      - ``bench/divider_demux.sp``: at least 10.0 ps of hold margin from the
        slicer to the first flip-flop (ff, wire 1), with a two-inverter delay
        kept on the input.
+
+Review of the trained lane
+--------------------------
+
+The lane trained by its logic on the model was reviewed on a clean-clone
+sign-off run, with the eyes at the slicer input and at the second CTLE's
+output read at all four corners, every front-end netlist, the logic's
+calibration, and the model's gain stage and interpolator. The plan change
+that answers findings V1 to V5 was then read against the budgets by one
+reviewer who had no part in it (W1 to W4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The logic picks ``ctle1`` = 0, where the first CTLE is flat with a
+       DC gain of 2.7 and limits near 429 mV, so the equaliser works on a
+       clipped signal. The lane's width is 0.684 UI at tt against 0.844 at
+       ss, the model's width is 28 to 39% off at six points, and the
+       offset loop has only 7 to 16 mV of first-stage range at code 0.
+     - Serious
+     - Every code keeps the whole 400 ohm degeneration resistor and
+       switches capacitance only, the first CTLE takes its gates from the
+       termination taps, and ``vcm`` moves to 0.72 vdda. The chain is
+       linear to at least 615 mVppd at the pads, and the loop absorbs
+       three sigma of both stages at every code (front-end failure notes).
+     - Rows ``fe_compression`` and ``fe_residual`` (bench ``fe``, deck
+       ``bench/front_end.sp``) at every corner and wire load, and
+       ``model_agree_width`` and ``sampling_centre`` in the lane bench.
+   * - V2
+     - ``cal`` shorts the gain stage's input through about 20 ohm and
+       leaves 90 to 160 mVppd of data at the slicers, inside which a ones
+       count stays near one half at every trim. The model passes no signal
+       under ``cal``.
+     - Serious
+     - ``cal`` also mutes the first CTLE (tails off, outputs shorted). The
+       characterisation measures the pad-to-slicer response under ``cal``
+       and the model passes the data through it.
+     - Row ``cal_leak`` (bench ``leak``, ``bench/cal_leak.py``, PRBS7 at
+       full swing at the pads, codes 2,2 and 3,3) at every corner and wire
+       load, and the logic bench's case ``cal_prbs7`` in both pair orders.
+   * - V3
+     - The model applies the vddc ripple at exactly 8 GHz once per clock
+       period, so every edge sees the same phase of it and the loop tracks
+       it out. The figure was one lane point's, copied into the model
+       bench, and the delay per mV was taken at one code.
+     - Serious
+     - The characterisation computes the ripple away from the 8 GHz
+       harmonics at its own corner from the supply network's impedance,
+       the aggressor's current and the interpolator's supply current, and
+       measures the delay per mV at every code. The model applies that
+       ripple through the worst delay per mV in jitter tolerance and in
+       the error-rate estimate, and the budget uses the same method.
+     - Rows ``model_jtol`` and ``model_jtol_ber``. The lane bench prints
+       its measured ripple away from the harmonics beside the model's
+       figure (``vddc_ripple_off_harmonic_mvpp``, ``model_vddc_ripple_off_harmonic_mvpp``).
+   * - V4
+     - No row judges the edge samples, which are the CDR's only input, and
+       the model always ran D0 first while the transistors put D1 first.
+     - Moderate
+     - A row of the project's own judges ``edge_errors``, and the model
+       runs in the transistors' pair order and prints it.
+     - Row ``edge_errors`` in the lane bench at every corner and wire
+       load. The lane bench prints ``data_first`` beside ``model_d1_first``.
+   * - V5
+     - CPU seconds of the same work vary 0.72 to 1.04 times between runs on
+       these machines, so a budget placed by rerunning CI cannot be judged.
+     - Moderate
+     - CPU is recorded once, from the clean-clone run at the end of a
+       piece of work, and a change of cost is judged by ngspice's counts.
+     - Every deck prints its time points, Newton iterations and equations,
+       and the lane and leak benches print theirs. The README records the
+       one run. ``lane-cpu`` and ``run-cpu`` stay pending on it.
+   * - W1
+     - At a DC gain of 1 the first stage runs out of headroom near
+       270 mVppd at 0.665 V whatever its degeneration.
+     - Serious
+     - The first stage sees half of the pad swing through the termination
+       taps, and ``vcm`` sits at 0.72 vdda. With the tap alone it still
+       left saturation at 426 mVppd at ff.
+     - Row ``fe_compression``.
+   * - W2
+     - A flat code that keeps its resistor fails the 11 dB boost row unless
+       the DC gain stays near 0.8 per stage at every code.
+     - Serious
+     - The DC gain is 0.79 to 0.90 per stage at ss at every code, and the
+       flat code leaves no switched capacitance across the resistor.
+     - Rows ``ctle_boost_top`` and ``ctle_boost_low`` (14.7 and -0.1 dB at
+       ss in the front-end runs of the redesign).
+   * - W3
+     - The model bench cannot take the lane's ripple, because benches share
+       no results and the network's peak impedance changes over the
+       corners.
+     - Moderate
+     - The characterisation finds the ripple at its own corner. The network
+       as the lane bench builds it peaks at 1.4 to 2.0 ohm at 0.70 to
+       0.86 GHz for current drawn from vddc, because vss is shared.
+     - The model bench's printed ripple at every corner and wire load.
+   * - W4
+     - Time points and iterations miss a change of device count.
+     - Minor
+     - The equation count is printed with them.
+     - ``bench/spicerun.py`` reads all three from every lane and leak run,
+       with tests in ``tests/test_spicerun.py``.

@@ -962,7 +962,9 @@ case failed or an output was unknown after reset.
 
 Every case runs twice, once with the model's demultiplexers delivering D0
 first and once D1 first (model plusarg ``d1_first``), and bring-up must find
-the order by itself both times. No case applies sinusoidal jitter, so tracking
+the order by itself both times. The pads are idle while ``cal`` is asserted
+except in ``cal_prbs7``, where the model passes the data through the front
+end's measured response under ``cal``. No case applies sinusoidal jitter, so tracking
 with 0.3 UIpp at 4 MHz is covered only by ``unit_rx_logic``.
 
 .. list-table::
@@ -995,6 +997,11 @@ with 0.3 UIpp at 4 MHz is covered only by ``unit_rx_logic``.
      - FAILED with the calibration cause, the slicer beyond the trim range
        failed after exactly 40 updates at the rail toward its offset, the
        other three done within one code of the model's trims
+   * - ``cal_prbs7``
+     - 0 ppm, full bring-up with PRBS7 at the pads while ``cal`` is asserted
+       (model plusarg ``cal_data``)
+     - as ``full_0ppm``, and the parameters hold the front end's measured
+       response under ``cal`` at the calibration pair
 
 Every case also makes these checks over its whole run:
 

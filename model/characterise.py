@@ -1058,10 +1058,10 @@ def supply_ripple(freq, impedances, aggressor, block):
 def transfer_table(path, centre, span=TRANSFER_SPAN, points=TRANSFER_POINTS):
     """Gain stage output on a uniform grid of its input's deviation from the settled point.
 
-    The grid reaches span either side, or less where the CTLE ahead of the stage
-    limits first, as it does near 0.29 V at ss. The stage's input never goes beyond
-    the CTLE's own limit, and the model holds the table's end values beyond its
-    ends, so the stage must have limited at both ends of the grid.
+    The grid reaches span either side, or less where the CTLE chain ahead of the
+    stage limits first. The model holds the table's end values beyond its ends, so
+    either the stage has limited there (limited_at_ends) or the table must cover
+    every level that the data brings to the stage (check_transfer_reach).
     Returns the grid, the output and the small-signal gain at the settled point.
     """
     table = read_columns(path, ["transfer_x", "transfer_y"])
@@ -1084,13 +1084,39 @@ def transfer_table(path, centre, span=TRANSFER_SPAN, points=TRANSFER_POINTS):
     if np.any(np.diff(values) <= 0):
         raise measure.MeasureError("gain stage transfer is not monotonic")
 
-    # the stage must have limited at both ends
-    ends = np.interp([-span, LIMIT_WIDTH - span, span - LIMIT_WIDTH, span], deviation, output)
-    slopes = np.array([ends[1] - ends[0], ends[3] - ends[2]]) / LIMIT_WIDTH
-    if np.any(slopes > LIMIT_SLOPE * gain):
-        raise measure.MeasureError(f"gain stage has not limited at the ends of its {span * 1e3:.0f} mV sweep "
-                                   f"(end gains {slopes[0]:.3f} and {slopes[1]:.3f})")
     return grid, values, gain
+
+
+def limited_at_ends(grid, values, gain):
+    """Whether the gain stage's slope at both ends of its table is under LIMIT_SLOPE of its gain."""
+    grid = np.asarray(grid, dtype=float)
+    values = np.asarray(values, dtype=float)
+    span = grid[-1]
+    if grid.size < 2 or values.shape != grid.shape or span <= LIMIT_WIDTH or not np.isfinite(gain) or gain <= 0:
+        raise measure.MeasureError("no gain stage table to judge its ends")
+    ends = np.interp([grid[0], grid[0] + LIMIT_WIDTH, span - LIMIT_WIDTH, span], grid, values)
+    slopes = np.array([ends[1] - ends[0], ends[3] - ends[2]]) / LIMIT_WIDTH
+    return bool(np.all(slopes <= LIMIT_SLOPE * gain))
+
+
+def check_transfer_reach(frontend, step=EYE_STEP):
+    """Require the gain stage's table to cover the PRBS7 levels at its input for every CTLE pair.
+
+    The levels are each pair's linear sum at every age of a UI, through the chain's
+    compression, plus the pair's residual offset, as the model forms them.
+    """
+    grid = frontend["grid"]
+    first, last = frontend["span"]
+    time = frontend["time"][first:last]
+    ages = time[0] + np.arange(0.0, UI, step)
+    for pair, entry in enumerate(frontend["pairs"]):
+        _, levels = prbs7_levels(time, entry["gain"][first:last], ages)
+        levels = compress(levels, frontend["chain_grid"], entry["chain"]) + entry["residual"]
+        low, high = float(levels.min()), float(levels.max())
+        if low < grid[0] or high > grid[-1]:
+            raise measure.MeasureError(
+                f"CTLE pair {pair} brings {low * 1e3:.0f} to {high * 1e3:.0f} mV to the gain stage, beyond its "
+                f"table of {grid[0] * 1e3:.0f} to {grid[-1] * 1e3:.0f} mV, where the stage has not limited")
 
 
 def chain_table(path, offset, span=CHAIN_SPAN, points=CHAIN_POINTS):
@@ -1161,7 +1187,8 @@ def frontend_figures(work, values, channel):
     figures = {"pairs": []}
     reference = f"p{REFERENCE_PAIR:02d}"
     grid, transfer, gain = transfer_table(work / "transfer.dat", printed(values, "ref_c0_x"))
-    figures.update(grid=grid, transfer=transfer, gain=gain, transfer_span=float(grid[-1]))
+    figures.update(grid=grid, transfer=transfer, gain=gain, transfer_span=float(grid[-1]),
+                   transfer_limited=limited_at_ends(grid, transfer, gain))
 
     def input_referred(output):
         if not transfer[0] < output < transfer[-1]:
@@ -1224,6 +1251,8 @@ def add_pulses(work, frontend, channel):
         entry.update(ctle=ctle, gain=slicer / gain, delay=delay, delay_at_peak=found_at == "peak")
     frontend["time"] = time
     frontend["span"] = pulse_span([entry[key] for entry in frontend["pairs"] for key in ("ctle", "gain")])
+    if not frontend["transfer_limited"]:
+        check_transfer_reach(frontend)
 
     # The leak is kept over the pairs' span only, since it takes their path up to the
     # short. A leak that the front end has stopped is mostly numerical rest, and its

@@ -239,14 +239,43 @@ def test_transfer_span_stops_where_the_ctle_limits_in_either_order(tmp_path):
         assert values[-1] == pytest.approx(0.3 * np.tanh(3.0 * 0.287 / 0.3) + 0.0135, abs=1e-5)
 
 
-def test_transfer_needs_the_stage_limited_at_both_ends(tmp_path):
+def test_stage_limited_at_both_ends_or_not(tmp_path):
+    print("a limiting stage, a soft one and one cut short on either side")
+    grid, values, gain = ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4), 0.003)
+    assert ch.limited_at_ends(grid, values, gain)
     # At gain 1.5 the tanh stage still has a gain of 0.21 at 0.3 V, above a tenth of 1.5.
-    with pytest.raises(measure.MeasureError):
-        ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4, gain=1.5), 0.003)
+    grid, values, gain = ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4, gain=1.5), 0.003)
+    assert not ch.limited_at_ends(grid, values, gain)
     for low, high in ((-0.4, 0.12), (-0.12, 0.4)):
-        with pytest.raises(measure.MeasureError):
-            ch.transfer_table(limiting_sweep(tmp_path, low, high), 0.003)
-    # a settled point outside the sweep
+        grid, values, gain = ch.transfer_table(limiting_sweep(tmp_path, low, high), 0.003)
+        assert not ch.limited_at_ends(grid, values, gain)
+    with pytest.raises(measure.MeasureError):
+        ch.limited_at_ends(grid, values[:-1], gain)
+
+
+def reach_frontend(scales, span=0.2):
+    """Stand-in front end whose pairs bring a one-UI pulse of each scale to the gain stage."""
+    time = np.arange(400) * 0.5e-12
+    pulse = np.where((time >= 50e-12) & (time < 50e-12 + ch.UI), 1.0, 0.0)
+    pairs = [{"gain": scale * pulse, "chain": CHAIN_GRID.copy(), "residual": 0.0} for scale in scales]
+    return {"grid": np.linspace(-span, span, 121), "chain_grid": CHAIN_GRID, "time": time, "span": (0, time.size),
+            "pairs": pairs}
+
+
+def test_transfer_reach_covers_the_data_or_fails():
+    print("PRBS7 through one-UI pulses of 0.1 and 0.25 V against a table of +-0.2 V, both orders")
+    ch.check_transfer_reach(reach_frontend([0.1, 0.15]))
+    for scales in ([0.1, 0.25], [0.25, 0.1]):
+        with pytest.raises(measure.MeasureError, match="beyond its table"):
+            ch.check_transfer_reach(reach_frontend(scales))
+    # an offset that pushes the levels past one end
+    frontend = reach_frontend([0.15])
+    frontend["pairs"][0]["residual"] = 0.06
+    with pytest.raises(measure.MeasureError, match="beyond its table"):
+        ch.check_transfer_reach(frontend)
+
+
+def test_transfer_rejects_a_settled_point_outside_the_sweep(tmp_path):
     with pytest.raises(measure.MeasureError):
         ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4), 0.5)
 
@@ -938,7 +967,7 @@ def characterised_without_channel(tmp_path):
     pairs = [{"residual": 0.0, "noise": 1e-3, "ctle_offset": 1e-3 * k, "vo": 0.4, "output": 0.0,
               "chain": CHAIN_GRID.copy(), "chain_gain": 3.0} for k in range(ch.PAIRS)]
     frontend = {"pairs": pairs, "grid": EYE_GRID, "chain_grid": CHAIN_GRID, "transfer": 2 * EYE_GRID, "gain": 2.0, "transfer_span": 0.3,
-                "residual_cal": 0.0, "vo_cal": 0.4, "sense": -0.7, "sense_cal": -0.3, "tau": 30e-9,
+                "transfer_limited": True, "residual_cal": 0.0, "vo_cal": 0.4, "sense": -0.7, "sense_cal": -0.3, "tau": 30e-9,
                 "tau_cal": 80e-9, "common": 0.5}
     codes = np.arange(ch.CODES) * STEP
     sampling = {"d0": 10e-12 + codes, "d1": 72.5e-12 + codes, "e0": 41e-12 + codes, "e1": 103.5e-12 + codes}
