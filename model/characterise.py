@@ -1061,7 +1061,7 @@ def transfer_table(path, centre, span=TRANSFER_SPAN, points=TRANSFER_POINTS):
     The grid reaches span either side, or less where the CTLE chain ahead of the
     stage limits first. The model holds the table's end values beyond its ends, so
     either the stage has limited there (limited_at_ends) or the table must cover
-    every level that the data brings to the stage (check_transfer_reach).
+    every level that the data brings to the stage (check_data_reach).
     Returns the grid, the output and the small-signal gain at the settled point.
     """
     table = read_columns(path, ["transfer_x", "transfer_y"])
@@ -1099,19 +1099,26 @@ def limited_at_ends(grid, values, gain):
     return bool(np.all(slopes <= LIMIT_SLOPE * gain))
 
 
-def check_transfer_reach(frontend, step=EYE_STEP):
-    """Require the gain stage's table to cover the PRBS7 levels at its input for every CTLE pair.
+def check_data_reach(frontend, step=EYE_STEP):
+    """Require the chain's and the gain stage's tables to cover the PRBS7 levels of every CTLE pair.
 
-    The levels are each pair's linear sum at every age of a UI, through the chain's
-    compression, plus the pair's residual offset, as the model forms them.
+    The levels are each pair's linear sum at every age of a UI, then through the
+    chain's compression plus the pair's residual offset, as the model forms them.
+    A table need not cover them where its block has limited at both ends.
     """
     grid = frontend["grid"]
     first, last = frontend["span"]
     time = frontend["time"][first:last]
     ages = time[0] + np.arange(0.0, UI, step)
     for pair, entry in enumerate(frontend["pairs"]):
-        _, levels = prbs7_levels(time, entry["gain"][first:last], ages)
-        levels = compress(levels, frontend["chain_grid"], entry["chain"]) + entry["residual"]
+        _, linear = prbs7_levels(time, entry["gain"][first:last], ages)
+        if np.abs(linear).max() > entry["chain_reach"]:
+            raise measure.MeasureError(
+                f"CTLE pair {pair} reaches a linear level of {np.abs(linear).max() * 1e3:.0f} mV, beyond the "
+                f"{entry['chain_reach'] * 1e3:.0f} mV that its chain sweep measured, where the chain has not limited")
+        if frontend["transfer_limited"]:
+            continue
+        levels = compress(linear, frontend["chain_grid"], entry["chain"]) + entry["residual"]
         low, high = float(levels.min()), float(levels.max())
         if low < grid[0] or high > grid[-1]:
             raise measure.MeasureError(
@@ -1125,9 +1132,10 @@ def chain_table(path, offset, span=CHAIN_SPAN, points=CHAIN_POINTS):
     The sweep gives the CTLE output F over the pad differential p. A linear level x
     maps to F(x / G0) - F(0), where G0 is the slope of F at zero, taken from a quartic
     through the five samples nearest zero. F(0) must match the settled CTLE output
-    offset, and the chain must have limited at both ends of the sweep, because the
-    table holds the sweep's end values beyond them.
-    Returns the grid, the compressed level and G0.
+    offset. The table holds the sweep's end values beyond them, which is right only
+    where the chain has limited, so the linear level that the sweep reaches is
+    returned too, infinite for a chain limited at both ends (check_data_reach).
+    Returns the grid, the compressed level, G0 and that reach.
     """
     table = read_columns(path, ["chain_x", "chain_y"])
     order = np.argsort(table["chain_x"])
@@ -1152,15 +1160,13 @@ def chain_table(path, offset, span=CHAIN_SPAN, points=CHAIN_POINTS):
         raise measure.MeasureError(f"{path}: CTLE output {centre * 1e3:.2f} mV at zero input differs from the "
                                    f"settled {offset * 1e3:.2f} mV")
 
-    # the chain must have limited at both ends
+    # reach of the measured table, unbounded where the chain has limited at both ends
     width = max(LIMIT_WIDTH, 4 * (pad[1] - pad[0]))
     ends = np.interp([pad[0], pad[0] + width, pad[-1] - width, pad[-1]], pad, output)
     slopes = np.array([ends[1] - ends[0], ends[3] - ends[2]]) / width
-    if np.any(slopes > LIMIT_SLOPE * gain):
-        raise measure.MeasureError(f"{path}: CTLE chain has not limited at the ends of its sweep "
-                                   f"(end gains {slopes[0]:.3f} and {slopes[1]:.3f} against {gain:.3f})")
+    reach = gain * min(-pad[0], pad[-1]) if np.any(slopes > LIMIT_SLOPE * gain) else np.inf
     grid = np.linspace(-span, span, points)
-    return grid, np.interp(grid / gain, pad, output) - centre, gain
+    return grid, np.interp(grid / gain, pad, output) - centre, gain, float(reach)
 
 
 def compress(level, grid, table):
@@ -1215,12 +1221,12 @@ def frontend_figures(work, values, channel):
         tag = f"p{pair:02d}"
         noise = read_columns(work / f"noise_{tag}.dat", ["frequency", "onoise_spectrum"])
         offset = printed(values, f"{tag}_x")
-        chain_grid, chain, chain_gain = chain_table(work / f"chain_{tag}.dat", offset)
+        chain_grid, chain, chain_gain, chain_reach = chain_table(work / f"chain_{tag}.dat", offset)
         figures["pairs"].append({
             "vo": printed(values, f"{tag}_vo"), "ctle_offset": offset,
             "output": printed(values, f"{tag}_y"), "residual": input_referred(printed(values, f"{tag}_y")),
             "noise": integrated_noise(noise["frequency"], noise["onoise_spectrum"]) / gain,
-            "chain": chain, "chain_gain": chain_gain})
+            "chain": chain, "chain_gain": chain_gain, "chain_reach": chain_reach})
         figures["chain_grid"] = chain_grid
     add_pulses(work, figures, channel)
     return figures
@@ -1251,8 +1257,7 @@ def add_pulses(work, frontend, channel):
         entry.update(ctle=ctle, gain=slicer / gain, delay=delay, delay_at_peak=found_at == "peak")
     frontend["time"] = time
     frontend["span"] = pulse_span([entry[key] for entry in frontend["pairs"] for key in ("ctle", "gain")])
-    if not frontend["transfer_limited"]:
-        check_transfer_reach(frontend)
+    check_data_reach(frontend)
 
     # The leak is kept over the pairs' span only, since it takes their path up to the
     # short. A leak that the front end has stopped is mostly numerical rest, and its

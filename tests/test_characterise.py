@@ -257,22 +257,41 @@ def reach_frontend(scales, span=0.2):
     """Stand-in front end whose pairs bring a one-UI pulse of each scale to the gain stage."""
     time = np.arange(400) * 0.5e-12
     pulse = np.where((time >= 50e-12) & (time < 50e-12 + ch.UI), 1.0, 0.0)
-    pairs = [{"gain": scale * pulse, "chain": CHAIN_GRID.copy(), "residual": 0.0} for scale in scales]
+    pairs = [{"gain": scale * pulse, "chain": CHAIN_GRID.copy(), "residual": 0.0, "chain_reach": np.inf}
+             for scale in scales]
     return {"grid": np.linspace(-span, span, 121), "chain_grid": CHAIN_GRID, "time": time, "span": (0, time.size),
-            "pairs": pairs}
+            "pairs": pairs, "transfer_limited": False}
 
 
 def test_transfer_reach_covers_the_data_or_fails():
     print("PRBS7 through one-UI pulses of 0.1 and 0.25 V against a table of +-0.2 V, both orders")
-    ch.check_transfer_reach(reach_frontend([0.1, 0.15]))
+    ch.check_data_reach(reach_frontend([0.1, 0.15]))
     for scales in ([0.1, 0.25], [0.25, 0.1]):
         with pytest.raises(measure.MeasureError, match="beyond its table"):
-            ch.check_transfer_reach(reach_frontend(scales))
+            ch.check_data_reach(reach_frontend(scales))
+    # a stage that limits needs no cover
+    frontend = reach_frontend([0.1, 0.25])
+    frontend["transfer_limited"] = True
+    ch.check_data_reach(frontend)
     # an offset that pushes the levels past one end
     frontend = reach_frontend([0.15])
     frontend["pairs"][0]["residual"] = 0.06
     with pytest.raises(measure.MeasureError, match="beyond its table"):
-        ch.check_transfer_reach(frontend)
+        ch.check_data_reach(frontend)
+
+
+def test_chain_reach_covers_the_data_or_fails():
+    print("PRBS7 through one-UI pulses of 0.1 and 0.25 V against a chain measured to 0.2 V, both orders")
+    for scales in ([0.1, 0.25], [0.25, 0.1]):
+        frontend = reach_frontend(scales, span=1.0)
+        for entry in frontend["pairs"]:
+            entry["chain_reach"] = 0.2
+        with pytest.raises(measure.MeasureError, match="chain sweep measured"):
+            ch.check_data_reach(frontend)
+    frontend = reach_frontend([0.1, 0.15], span=1.0)
+    for entry in frontend["pairs"]:
+        entry["chain_reach"] = 0.2
+    ch.check_data_reach(frontend)
 
 
 def test_transfer_rejects_a_settled_point_outside_the_sweep(tmp_path):
@@ -304,8 +323,8 @@ def chain_sweep(tmp_path, reach=0.8, gain=3.2, limit=0.3, centre=0.004, step=1e-
 
 
 def test_chain_table_of_a_tanh_sweep(tmp_path):
-    grid, table, gain = ch.chain_table(chain_sweep(tmp_path), 0.004)
-    assert gain == pytest.approx(3.2, rel=1e-4)
+    grid, table, gain, reach = ch.chain_table(chain_sweep(tmp_path), 0.004)
+    assert gain == pytest.approx(3.2, rel=1e-4) and reach == np.inf
     assert grid.size == ch.CHAIN_POINTS and grid[0] == -1.5 and grid[-1] == 1.5
     assert np.allclose(table, 0.3 * np.tanh(grid / 0.3), rtol=0, atol=5e-6)
     assert table[grid.size // 2] == pytest.approx(0.0, abs=1e-9)
@@ -314,8 +333,8 @@ def test_chain_table_of_a_tanh_sweep(tmp_path):
 
 def test_chain_table_holds_the_sweep_ends_beyond_its_reach(tmp_path):
     # At unit gain the grid's 1.5 V needs a 1.5 V pad, beyond the sweep's 0.8 V.
-    grid, table, gain = ch.chain_table(chain_sweep(tmp_path, gain=1.0), 0.004)
-    assert gain == pytest.approx(1.0, rel=1e-4)
+    grid, table, gain, reach = ch.chain_table(chain_sweep(tmp_path, gain=1.0), 0.004)
+    assert gain == pytest.approx(1.0, rel=1e-4) and reach == np.inf
     held = 0.3 * np.tanh(0.8 / 0.3)
     assert table[-1] == pytest.approx(held, abs=1e-9) and table[0] == pytest.approx(-held, abs=1e-9)
     assert np.interp(0.5, grid, table) == pytest.approx(0.3 * np.tanh(0.5 / 0.3), abs=2e-5)
@@ -340,10 +359,13 @@ def test_chain_table_takes_a_small_droop_at_the_limit_but_not_a_fold(tmp_path):
         ch.chain_table(write(path, ["i-sweep", "chain_x", "chain_y"], rows), 0.004)
 
 
-def test_chain_table_rejects_an_unlimited_or_mismatched_sweep(tmp_path):
-    # at gain 1 and a 2 V limit the chain still has a gain of 0.93 at the sweep's end
-    with pytest.raises(measure.MeasureError, match="not limited"):
-        ch.chain_table(chain_sweep(tmp_path, gain=1.0, limit=2.0), 0.004)
+def test_chain_table_gives_the_reach_of_an_unlimited_sweep(tmp_path):
+    print("a chain still at a gain of 0.93 at the end of its 0.8 V sweep")
+    _, _, gain, reach = ch.chain_table(chain_sweep(tmp_path, gain=1.0, limit=2.0), 0.004)
+    assert reach == pytest.approx(0.8 * gain, rel=1e-9)
+
+
+def test_chain_table_rejects_a_mismatched_sweep(tmp_path):
     with pytest.raises(measure.MeasureError, match="differs from the settled"):
         ch.chain_table(chain_sweep(tmp_path), 0.006)
     with pytest.raises(measure.MeasureError, match="both sides"):
@@ -826,7 +848,7 @@ def fake_blocks(monkeypatch, failing=None):
 
     pairs = [{"gain": trapezoid(), "ctle": trapezoid(), "residual": 0.0, "noise": 0.01, "delay": 1.2e-9 + k * 1e-12,
               "output": 1e-3 * k, "vo": 0.4, "ctle_offset": 0.0, "chain": CHAIN_GRID * (1 - 0.01 * k),
-              "chain_gain": 3.0} for k in range(ch.PAIRS)]
+              "chain_gain": 3.0, "chain_reach": np.inf} for k in range(ch.PAIRS)]
     frontend = {"time": EYE_TIME, "span": (0, EYE_TIME.size), "pairs": pairs, "grid": EYE_GRID,
                 "chain_grid": CHAIN_GRID,
                 "transfer": 2 * EYE_GRID, "transfer_span": 0.3, "residual_cal": 0.0, "gain": 2.0, "common": 0.5,
@@ -965,7 +987,7 @@ def characterised_without_channel(tmp_path):
     columns[7] = 0.05 * columns[7]
     write(tmp_path / "pulse_cal.dat", header, np.column_stack(columns))
     pairs = [{"residual": 0.0, "noise": 1e-3, "ctle_offset": 1e-3 * k, "vo": 0.4, "output": 0.0,
-              "chain": CHAIN_GRID.copy(), "chain_gain": 3.0} for k in range(ch.PAIRS)]
+              "chain": CHAIN_GRID.copy(), "chain_gain": 3.0, "chain_reach": np.inf} for k in range(ch.PAIRS)]
     frontend = {"pairs": pairs, "grid": EYE_GRID, "chain_grid": CHAIN_GRID, "transfer": 2 * EYE_GRID, "gain": 2.0, "transfer_span": 0.3,
                 "transfer_limited": True, "residual_cal": 0.0, "vo_cal": 0.4, "sense": -0.7, "sense_cal": -0.3, "tau": 30e-9,
                 "tau_cal": 80e-9, "common": 0.5}

@@ -3,7 +3,7 @@
 pigeon-latch is a 16 Gb/s NRZ receiver lane with an on-chip bang-bang CDR
 for ASAP7 at 0.7 V, designed at transistor level and simulated in ngspice.
 Data enters at two pads, is equalised by two source-degenerated CTLE stages
-and a limiting CML stage, and is sampled at half rate by four StrongARM
+that stay linear at every code, is limited by one CML stage, and is sampled at half rate by four StrongARM
 slicers (two data, two edge) whose clocks come from two phase
 interpolators. Each slicer feeds a 1:4 demultiplexer, so the logic receives
 16 lines at 2 GHz. The logic (`rtl/`) captures the lines, runs the CDR loop,
@@ -14,7 +14,7 @@ transistor lane runs on the codes it found.
 
 ```
  bench driver ── 50 Ω ── AC cap ── RLGC ladder ── T line ── pad ── rx_term ── ctle ── ctle ── cml_gain ──┬── strongarm D0 ── demux4 ──┐
- 450 mVppd, 15 ps        board stripline, 14 dB at 8 GHz       150 fF  50 Ω to vcm  code b[1:0] ×2  offset loop, cal ├── strongarm D1 ── demux4 ──┤ 16 lines
+ 450 mVppd, 15 ps        board stripline, 14 dB at 8 GHz       150 fF  tapped 50 Ω  code b[1:0] ×2  offset loop, cal ├── strongarm D1 ── demux4 ──┤ 16 lines
                                                                                                        ├── strongarm E0 ── retime ── demux4 ──┤ at 2 GHz
  bench I, Q, Ib, Qb at 8 GHz ──┬── pi (data) ── clk_buf ── clk_d, clk_db ── D0, D1                     └── strongarm E1 ── retime ── demux4 ──┤
  50 Ω, 20 ps edges             │                  └────── dclk, dclkb ── clkdiv, retime, demux4                                          │
