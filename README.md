@@ -65,16 +65,23 @@ follow (front-end failure notes).
 
 The model bench (`bench/model.py`) characterises the blocks in its own run
 folder, trains the logic on the model, and runs jitter tolerance (0.3 UIpp
-of 4 MHz sinusoidal jitter at +200 and at -200 ppm, with 14.8 mV of vddc
-ripple at 8 GHz from the lane bench at `tt`, wire 1, through the
-interpolator's delay per mV), lock from all 64 interpolator codes with the
+of 4 MHz sinusoidal jitter at +200 and at -200 ppm, with the vddc ripple
+away from the 8 GHz harmonics through the interpolator's worst delay per mV
+over its 64 codes), lock from all 64 interpolator codes with the
 trained trims preset through the logic's TRIM_OVERRIDE register, the
-17 dB channel, and one seeded case in Icarus and Verilator. Every figure
+17 dB channel, and one seeded case in Icarus and Verilator. The ripple
+comes from the characterisation at the bench's own corner: the bump and
+decoupling network's transfer impedances to on-die vddc less vss, driven
+by the aggressor's current and by the interpolator's supply current, with
+the lines at the 8 GHz harmonics removed, because those only shift the
+phase. Jitter tolerance applies it as one tone at its strongest line with
+the record's peak as amplitude. The model runs with D1 first in each line
+pair, the order that the transistor lane delivers. Every figure
 in this table is a model figure. The error rate is an estimate from the
 model's statistical eye at the trained codes, with the slicer and
 front-end noise of the characterisation, 0.5 ps rms of assumed random
-jitter and 0.11 UI of assumed loop dither and untracked jitter, floored
-at 1e-30. The peak-distortion eye superposes the linear pulses at their
+jitter, and 0.11 UI of assumed loop dither and untracked jitter plus the
+supply-induced jitter as a bound either side, floored at 1e-30. The peak-distortion eye superposes the linear pulses at their
 worst and passes the levels through the CTLE chain's static compression
 and the gain stage's transfer, as the model does.
 
