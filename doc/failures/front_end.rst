@@ -212,3 +212,19 @@ The first CTLE's 8 GHz gain is now taken from the taps that drive its
 gates, not from the pads. The compression sweep ends at 800 mVppd, so a
 pair that stays within 1 dB up to there is reported at the sweep end. The
 chain's DC transfer does not change with the wire load.
+
+Characterisation assumed a limiting chain
+-----------------------------------------
+
+The characterisation tabulates the CTLE chain's and the gain stage's DC
+transfers, and the model holds each table's end values beyond its ends.
+It therefore required both blocks to have limited at the ends of their
+sweeps. With the linear front end neither does within the old sweeps: at
+``tt`` the pad sweep of 0.4 V brought only 159 mV to the gain stage, which
+had not limited there, and at ``ss`` the chain still had 16% of its gain at
+the end of its 1.2 V sweep. The gain stage's pad sweep now reaches 1.2 V as
+the chain's does, and a table that has not limited must instead cover every
+level that PRBS7 brings to its block at every code pair, through the
+chain's compression and the pair's residual offset as the model forms
+them. The characterisation fails when a level lies beyond such a table.
+At ``ss`` the gain stage's table reaches 186 mV either side.

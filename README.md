@@ -61,6 +61,24 @@ transistors on eye height and width. The width row is pending: the first
 CTLE clips the full input swing at code 0, which the model does not
 follow (front-end failure notes).
 
+### Transistor lane on the 17 dB channel
+
+One run of the lane bench at `ss`, wire 1, on the 17 dB board channel
+(`bench/lane.py --lane --corner ss --wire 1 --channel channel/channel_17db.sp`,
+outside sign-off, commit 9fbea38) characterised the blocks through that
+channel, trained the logic on the model and ran the transistor lane on the
+codes it found. The figures of the transistors and the model are these.
+
+| figure | transistors | model |
+|---|---|---|
+| CTLE codes, data and edge code | 1, 3 and 45, 61 (found on the model) | |
+| errors | 0 of 254 bits, 0 edge errors of 126 checked | |
+| eye at slicer input | 124 mVppd, 0.764 UI | 140 mVppd, 0.808 UI (13.2% / 5.8% off) |
+| eye at the second CTLE's output | 62.7 mVppd, 0.796 UI | 70.4 mVppd, 0.832 UI (12.4% / 4.5% off) |
+| sampling offset | 0.032 UI | |
+| energy | 0.370 pJ/bit | |
+| vddc ripple away from the clock harmonics | 2.67 mVpp | 2.81 mVpp |
+
 ### Model with the real logic
 
 The model bench (`bench/model.py`) characterises the blocks in its own run
