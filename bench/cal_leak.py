@@ -152,6 +152,7 @@ def main():
         print(f"cal_leak_mvpp_{tag} = {value:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print(f"cpu_seconds = {lane.child_cpu():.1f}")
     return 0
 
 

@@ -170,6 +170,19 @@ weigh are the fault's eight model benches (1,300 to 1,909 CPU s, a sixth of
 the run) and the lane's repeated characterisation (76 to 154 CPU s a
 point).
 
+The linear front end added the front-end and cal-leak benches and a
+supply-offset sweep of every interpolator code to the characterisation.
+The clean-clone run of commit 9fbea38 used about 198 CPU-minutes summed
+over the benches and faults of ``signoff run`` and 30.3 minutes of its wall
+time, and 782 to 895 CPU s per lane point with 140 to 215 s of
+characterisation. Its lane transients took the same work as before by
+ngspice's counts (about 9,710 time points and 3545 equations), so the
+growth lies in the characterisation: the supply sweep takes 3041 time
+points where the code-0 run took 449, and the front-end deck's operating
+points at ``ss`` and ``ss_rc`` start with gmin stepping, because the bias
+generator's matrix is singular at its first Newton step. Neither is cut
+yet, and ``run-cpu`` and ``lane-cpu`` stay pending.
+
 Transient stalled on an unloaded divider output
 -----------------------------------------------
 

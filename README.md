@@ -26,13 +26,12 @@ transistor lane runs on the codes it found.
 Every figure below comes from the schematic: the hand-written transistor
 netlists of `spice/`, simulated in ngspice with estimated wire loads, or
 from the real-number model whose parameters the same netlists give. No
-layout exists. The lane and model figures come from the clean-clone run
-of `.ci/run` of commit b1a6382 ("README, pending, failure notes and design
-review: the fifth clean-clone run"; empty HOME, eight cores, SIGNOFF OPEN).
-The runs of the five commits before it gave the same lane figures apart
-from CPU time, and the four latest of them the same model figures. Each run used
-mismatch seed 1 (12 mV sigma on every input-pair device), PRBS7 from a
-seeded generator, the bump and decoupling network, and the aggressor
+layout exists. The lane, model, block and logic figures come from the
+clean-clone run of `.ci/run` of commit 9fbea38 ("Pending: the width
+agreement and the supply jitter item leave the list with the linear front
+end"; empty HOME, eight cores, SIGNOFF OPEN). Each run used mismatch seed
+1 (12 mV sigma on every input-pair device), PRBS7 from a seeded generator,
+the bump and decoupling network, and the aggressor
 current on the shared ground. The lane transient steps at 2 ps at most.
 
 ### Transistor lane on the logic's codes
@@ -43,23 +42,29 @@ whole transistor lane on the CTLE codes, trims and interpolator codes that
 the logic found. Each row compares 254 bits after 16 of settling. The
 model columns are model figures, the rest come from the transistors.
 
-| corner, wire | CTLE codes | data, edge code | errors | eye at slicer input | eye at CTLE output | model eye at slicer input | model error, height / width | sampling offset | energy | vddc ripple | CPU s (characterisation, model) |
+| corner, wire | CTLE codes | data, edge code | errors, edge errors | eye at slicer input | eye at CTLE output | model eye at slicer input | model error, height / width | sampling offset | energy | vddc ripple off the harmonics, lane / model | CPU s (characterisation, model) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 0, 2 | 51, 3 | 0 of 254 | 624 mVppd, 0.684 UI | 424 mVppd, 0.680 UI | 639 mVppd, 0.936 UI | 2.4% / 36.8% | 0.058 UI | 0.378 pJ/bit | 14.8 mV | 833 (128, 42) |
-| tt, 2 | 0, 2 | 47, 63 | 0 of 254 | 628 mVppd, 0.684 UI | 423 mVppd, 0.684 UI | 639 mVppd, 0.944 UI | 1.7% / 38.0% | 0.097 UI | 0.379 pJ/bit | 14.9 mV | 810 (125, 41) |
-| ss, 1 | 0, 3 | 9, 25 | 0 of 254 | 423 mVppd, 0.844 UI | 269 mVppd, 0.856 UI | 416 mVppd, 0.896 UI | 1.7% / 6.2% | 0.065 UI | 0.375 pJ/bit | 14.8 mV | 799 (126, 50) |
-| ss, 2 | 0, 3 | 5, 21 | 0 of 254 | 422 mVppd, 0.844 UI | 269 mVppd, 0.856 UI | 416 mVppd, 0.904 UI | 1.4% / 7.1% | 0.046 UI | 0.377 pJ/bit | 14.8 mV | 774 (127, 46) |
-| ss_rc, 1 | 0, 2 | 11, 27 | 0 of 254 | 572 mVppd, 0.692 UI | 479 mVppd, 0.692 UI | 582 mVppd, 0.888 UI | 1.7% / 28.3% | 0.075 UI | 0.271 pJ/bit | 14.8 mV | 808 (125, 44) |
-| ss_rc, 2 | 0, 2 | 8, 24 | 0 of 254 | 568 mVppd, 0.692 UI | 478 mVppd, 0.692 UI | 581 mVppd, 0.888 UI | 2.4% / 28.3% | 0.040 UI | 0.275 pJ/bit | 14.9 mV | 807 (124, 51) |
-| ff, 1 | 0, 2 | 23, 39 | 0 of 254 | 703 mVppd, 0.672 UI | 505 mVppd, 0.676 UI | 735 mVppd, 0.936 UI | 4.5% / 39.3% | 0.082 UI | 0.382 pJ/bit | 15.0 mV | 866 (136, 49) |
-| ff, 2 | 0, 2 | 21, 37 | 0 of 254 | 704 mVppd, 0.672 UI | 503 mVppd, 0.676 UI | 735 mVppd, 0.936 UI | 4.4% / 39.3% | 0.094 UI | 0.387 pJ/bit | 15.1 mV | 827 (139, 46) |
+| tt, 1 | 1, 2 | 11, 27 | 0 of 254, 0 of 126 | 347 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.888 UI | 9.5% / 3.3% | 0.074 UI | 0.379 pJ/bit | 3.05 / 3.05 mVpp | 799 (141, 54) |
+| tt, 2 | 1, 2 | 41, 57 | 0 of 254, 0 of 126 | 346 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.880 UI | 10.0% / 2.3% | 0.051 UI | 0.384 pJ/bit | 3.01 / 3.05 mVpp | 782 (140, 55) |
+| ss, 1 | 2, 2 | 5, 21 | 0 of 254, 0 of 126 | 183 mVppd, 0.844 UI | 94 mVppd, 0.872 UI | 195 mVppd, 0.848 UI | 6.3% / 0.5% | 0.028 UI | 0.372 pJ/bit | 2.63 / 2.81 mVpp | 820 (182, 54) |
+| ss, 2 | 2, 2 | 0, 15 | 0 of 254, 0 of 126 | 183 mVppd, 0.844 UI | 94 mVppd, 0.868 UI | 195 mVppd, 0.840 UI | 6.3% / 0.5% | 0.024 UI | 0.369 pJ/bit | 2.56 / 2.81 mVpp | 786 (184, 54) |
+| ss_rc, 1 | 0, 2 | 9, 25 | 0 of 254, 0 of 126 | 316 mVppd, 0.868 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 7.2% / 3.2% | 0.006 UI | 0.271 pJ/bit | 2.45 / 2.50 mVpp | 895 (215, 55) |
+| ss_rc, 2 | 0, 2 | 5, 21 | 0 of 254, 0 of 126 | 317 mVppd, 0.868 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 6.8% / 3.2% | 0.018 UI | 0.274 pJ/bit | 2.42 / 2.50 mVpp | 870 (214, 55) |
+| ff, 1 | 0, 2 | 21, 37 | 0 of 254, 0 of 126 | 381 mVppd, 0.784 UI | 102 mVppd, 0.796 UI | 444 mVppd, 0.848 UI | 16.5% / 8.2% | 0.058 UI | 0.382 pJ/bit | 3.46 / 3.70 mVpp | 855 (148, 54) |
+| ff, 2 | 1, 2 | 45, 61 | 0 of 254, 0 of 126 | 535 mVppd, 0.888 UI | 162 mVppd, 0.892 UI | 556 mVppd, 0.880 UI | 4.0% / 0.9% | 0.083 UI | 0.386 pJ/bit | 3.47 / 3.70 mVpp | 823 (147, 54) |
 
 The specification asks for 0 errors, an eye of at least 60 mVppd and
 0.45 UI at the slow corner, a sampling offset of at most 0.1 UI, at most
 0.9 pJ/bit at the typical corner, and the model within 20% of the
-transistors on eye height and width. The width row is pending: the first
-CTLE clips the full input swing at code 0, which the model does not
-follow (front-end failure notes).
+transistors on eye height and width. Every point meets them. The sampling
+offset is at most 0.083 UI (ff, wire 2), a margin of 0.017 UI to its
+limit. The model's height is furthest off at ff, wire 1 (16.5%, margin
+3.5 points), where the logic picked CTLE codes 0 and 2. The edge errors are
+judged by a row of the project's own (0 allowed), and every point put D1
+first in each line pair (`data_first` = 1), the order in which the model
+runs. The ripple column is on-die vddc less vss away from the 8 GHz
+harmonics over the compared bits, beside the model's figure for the same
+corner from its own characterisation.
 
 ### Transistor lane on the 17 dB channel
 
@@ -103,66 +108,76 @@ supply-induced jitter as a bound either side, floored at 1e-30. The peak-distort
 worst and passes the levels through the CTLE chain's static compression
 and the gain stage's transfer, as the model does.
 
-| corner, wire | CTLE codes | trims D0 D1 E0 E1 | ready, lock (word clocks) | PRBS7 eye at slicer input | peak-distortion eye | jtol errors | log10 BER estimate | worst lock from any code | 17 dB errors | simulator mismatches | CPU s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 0, 2 | 35 32 36 37 | 37734, 36 | 639 mVppd, 0.936 UI | 633 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 18) | 0 of 100000 | 0 of 1000 words | 239 |
-| tt, 2 | 0, 2 | 35 32 36 37 | 37593, 29 | 639 mVppd, 0.944 UI | 633 mVppd, 0.848 UI | 0 of 200000 | -30.0 | 44 (start 48) | 0 of 100000 | 0 of 1000 words | 242 |
-| ss, 1 | 0, 3 | 36 32 37 38 | 38005, 8 | 416 mVppd, 0.896 UI | 388 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 48 (start 9) | 0 of 100000 | 0 of 1000 words | 236 |
-| ss, 2 | 0, 3 | 36 32 37 38 | 37760, 0 | 416 mVppd, 0.904 UI | 387 mVppd, 0.836 UI | 0 of 200000 | -30.0 | 51 (start 38) | 0 of 100000 | 0 of 1000 words | 233 |
-| ss_rc, 1 | 0, 2 | 36 32 37 37 | 36085, 9 | 582 mVppd, 0.888 UI | 580 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 49 (start 11) | 0 of 100000 | 0 of 1000 words | 244 |
-| ss_rc, 2 | 0, 2 | 36 32 37 37 | 35585, 0 | 581 mVppd, 0.888 UI | 580 mVppd, 0.832 UI | 0 of 200000 | -30.0 | 58 (start 8) | 0 of 100000 | 0 of 1000 words | 239 |
-| ff, 1 | 0, 2 | 35 32 36 36 | 36967, 36 | 735 mVppd, 0.936 UI | 731 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 48 (start 24) | 0 of 100000 | 0 of 1000 words | 255 |
-| ff, 2 | 0, 2 | 35 32 36 36 | 36586, 69 | 735 mVppd, 0.936 UI | 731 mVppd, 0.844 UI | 0 of 200000 | -30.0 | 49 (start 54) | 0 of 100000 | 0 of 1000 words | 253 |
+| corner, wire | CTLE codes | trims D0 D1 E0 E1 | ready, lock (word clocks) | PRBS7 eye at slicer input | peak-distortion eye | supply-induced jitter | jtol errors | log10 BER estimate | worst lock from any code | 17 dB errors | simulator mismatches | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 1, 2 | 35 32 36 37 | 37974, 1023 | 380 mVppd, 0.888 UI | 349 mVppd, 0.816 UI | 0.15 ps (3.05 mVpp, -0.091 ps/mV) | 0 of 200000 | -30.0 | 48 (start 12) | 0 of 100000 | 0 of 1000 words | 261 (148) |
+| tt, 2 | 1, 2 | 35 32 36 37 | 37751, 1040 | 380 mVppd, 0.880 UI | 347 mVppd, 0.816 UI | 0.17 ps (3.05 mVpp, -0.101 ps/mV) | 0 of 200000 | -30.0 | 48 (start 41) | 0 of 100000 | 0 of 1000 words | 265 (151) |
+| ss, 1 | 2, 2 | 36 32 37 38 | 36783, 1028 | 195 mVppd, 0.848 UI | 183 mVppd, 0.800 UI | 0.21 ps (2.81 mVpp, -0.142 ps/mV) | 0 of 200000 | -30.0 | 44 (start 4) | 0 of 100000 | 0 of 1000 words | 299 (186) |
+| ss, 2 | 2, 2 | 36 32 37 38 | 36539, 1023 | 195 mVppd, 0.840 UI | 184 mVppd, 0.800 UI | 0.22 ps (2.81 mVpp, -0.147 ps/mV) | 0 of 200000 | -30.0 | 58 (start 31) | 0 of 100000 | 0 of 1000 words | 301 (187) |
+| ss_rc, 1 | 0, 2 | 36 32 37 37 | 37213, 1038 | 339 mVppd, 0.896 UI | 288 mVppd, 0.800 UI | 0.22 ps (2.50 mVpp, -0.161 ps/mV) | 0 of 200000 | -30.0 | 47 (start 8) | 0 of 100000 | 0 of 1000 words | 341 (227) |
+| ss_rc, 2 | 0, 2 | 36 32 37 38 | 36491, 1023 | 339 mVppd, 0.896 UI | 288 mVppd, 0.800 UI | 0.24 ps (2.50 mVpp, -0.173 ps/mV) | 0 of 200000 | -30.0 | 45 (start 36) | 0 of 100000 | 0 of 1000 words | 337 (223) |
+| ff, 1 | 0, 2 | 35 32 36 36 | 37952, 1048 | 444 mVppd, 0.848 UI | 357 mVppd, 0.736 UI | 0.31 ps (3.70 mVpp, -0.147 ps/mV) | 0 of 200000 | -30.0 | 47 (start 21) | 0 of 100000 | 0 of 1000 words | 258 (145) |
+| ff, 2 | 1, 2 | 35 32 36 36 | 37463, 1036 | 556 mVppd, 0.880 UI | 525 mVppd, 0.820 UI | 0.16 ps (3.70 mVpp, -0.075 ps/mV) | 0 of 200000 | -30.0 | 46 (start 14) | 0 of 100000 | 0 of 1000 words | 260 (144) |
+
+The lock column of the ready pair is the training case's lock time, which
+now includes the pair-order search that finds D1 first. The CPU column
+gives the characterisation in brackets.
 
 ### Blocks and logic
 
 | figure | value | limit | run |
 |---|---|---|---|
-| logic bench, failures over 26 cases (lock from eight start codes in both pair orders, calibration with a slicer beyond the trim range, CTLE search, centring, PRBS7 at 0 and +-200 ppm) | 0 | 0 | logic bench in the same run |
+| logic bench, failures over 28 cases (lock from eight start codes, calibration with a slicer beyond the trim range, calibration with PRBS7 at the pads, CTLE search, centring, PRBS7 at 0 and +-200 ppm, each in both pair orders) | 0 | 0 | logic bench in the same run |
 | outputs unknown after reset, Icarus | 0 | 0 | same run |
-| CTLE boost, both stages, code 3 / code 0 | 14.6 dB / -0.2 dB at ss | at least 11 dB / at most 4 dB | ctle bench in the same run |
-| 8 GHz gain at ss: CTLE 1, CTLE 2, gain stage | 1.99, 1.78, 2.04 | | same run |
-| return loss, DC to 8 GHz, worst of 32 points | -11.0 dB (ff, wire 2, R and C at +20 %) | -10 dB | return-loss bench in the same run |
-| offset shift between `cal` asserted and released | 0.044 mV at most | 3 mV | offset-loop bench in the same run |
-| slicer offset after trim, seeds 1 to 3 | 1.64 mV (raw 47.1 mV) | 12 mV | `bench/slicer_seeds.py`, tt, wire 1, with the earlier trim DAC drivers |
+| CTLE boost, both stages, code 3 / code 0 | 14.66 dB / -0.14 dB at ss | at least 11 dB / at most 4 dB | ctle bench in the same run (ss and ss_rc, both wire loads) |
+| 8 GHz gain at ss: CTLE 1 (from the taps), CTLE 2, gain stage | 2.08, 1.79, 2.04 | | same run |
+| return loss, DC to 8 GHz, worst of 32 points | -11.64 dB (ff, wire 2, R and C at +20 %) | -10 dB | return-loss bench in the same run |
+| offset shift between `cal` asserted and released | 0.033 mV at most | 3 mV | offset-loop bench in the same run |
+| 1 dB compression input at the pads, pads to the second CTLE, worst of 16 code pairs | 615 mVppd (ff, wire 1); 800 mVppd, the sweep's end, at ss and ss_rc | at least 450 mVppd (own row) | front-end bench in the same run |
+| rise of the loop's residual with both CTLE stages at three sigma (51 mV), codes 0,0 and 3,3 | 0.28 mV at most (ss, wire 1) | 3 mV (own row) | same bench |
+| data left at the slicer inputs under `cal`, PRBS7 at full swing at the pads, codes 2,2 and 3,3 | 0.33 to 0.70 mVppd (worst ss_rc, wire 1) | 2 mVppd (own row) | cal-leak bench in the same run |
+| slicer offset after trim, seeds 1 to 3 | 1.64 mV (raw 47.1 mV) | 12 mV | `bench/slicer_seeds.py`, tt, wire 1, with the earlier trim DAC drivers and the earlier front end |
 | interpolator INL | 0.90 to 5.13 degrees | 15 degrees | `bench/pi_phase.py` at tt, ss, ss_rc and ff, no mismatch |
 | clock duty-cycle error | 0.36 to 2.11 ps | 3.1 ps | same runs |
-| timing losses inside the eye | 0.27 UI | inside 0.45 UI | `make budget` at ss, wire 1 |
+| timing losses inside the eye | 0.220 UI, of which 0.006 UI supply-induced (0.142 ps/mV over 2.81 mVpp) | inside 0.45 UI | `make budget` at ss, wire 1, on commit 09a3407 |
 
 The slicer and interpolator rows are not yet benches of the sign-off
 configuration, and stand in `signoff/pending` with these figures.
 
 ### CPU time
 
-The clean-clone run of commit b1a6382 (eight cores, nothing else running)
-took 1983 s of wall time and 10,921 CPU s (182 CPU-minutes) by GNU time,
-set-up and unit tests included; `signoff run` took 1203 s for the benches
-and 498 s for the faults. Its CPU seconds per bench were these, with the
-range over it and the five clean-clone runs before it, which ran the same
-lane decks, in brackets. The same work took from 0.74 to 1.04 times this
-run's CPU time in the five before it.
+The clean-clone run of commit 9fbea38 took 34 min 41 s of wall time and
+12,213 CPU s (204 CPU-minutes) by GNU time, set-up and unit tests
+included, on eight cores. One lane bench outside the run (the 17 dB
+channel above) shared the machine for its first 14 minutes. `signoff run`
+took 1256 s for the benches and 560 s for the faults, 30.3 minutes in all.
+Its CPU seconds per bench were these. A change of cost is judged by
+ngspice's counts, which the lane bench prints: 9706 to 9712 time points,
+38,428 to 45,238 Newton iterations and 3545 equations per lane transient
+at a 2 ps step.
 
 | bench | CPU seconds |
 |---|---|
-| lane, each point (characterisation and model training included) | 774 to 866 (586 to 924) |
-| lane, characterisation alone | 124 to 139 (76 to 154) |
-| lane, logic trained on the model | 41 to 51 (41 to 62) |
-| model, each point | 233 to 255 (162 to 264) |
-| logic bench and reset test | 121 (83 to 127) |
-| ctle, return-loss and offset-loop decks, all points | 38, ngspice analysis time (24 to 40) |
-| fault `logic_cal_timeout` (logic bench) | 122 (101 to 132) |
-| fault `ctle_degeneration_cap` (model bench, eight points) | 218 to 251 each, 1843 in all (1300 to 1909) |
-| whole `signoff run`, summed over its benches and faults | 10,589 (176 CPU-minutes; 131 to 183) |
+| lane, each point (characterisation and model training included) | 782 to 895 |
+| lane, characterisation alone | 140 to 215 |
+| lane, logic trained on the model | 54 to 55 |
+| model, each point | 258 to 341, of which 144 to 227 characterisation |
+| logic bench and reset test | 130 |
+| front-end deck, all points | 179, ngspice analysis time |
+| ctle, return-loss and offset-loop decks, all points | 38, ngspice analysis time |
+| cal-leak bench | not printed in that run; 42 at tt, wire 1, alone, afterwards |
+| faults (logic bench once, model bench at eight points) | 2252 |
+| whole `signoff run`, summed over its benches and faults | about 11,890 (198 CPU-minutes), with the cal-leak bench at 42 a point |
 
 The plan's budgets are 12 CPU-minutes per lane point with at most 2 of
 characterisation, and 180 CPU-minutes and 30 minutes of wall time for a
-whole run on eight cores. Of the six runs, five kept the whole run within
-180 CPU-minutes and all six within 30 minutes (20 to 29 minutes of
-`signoff run`); the run of commit c2b364a used 183 CPU-minutes. The lane
-points met 12 CPU-minutes in the first run only. Both budgets keep too
-little margin for the spread of the machine's speed, so `signoff/pending`
-holds `run-cpu` and `lane-cpu`. No lane transient stalled in any of the
-runs (lane failure notes).
+whole run on eight cores. The lane points used 13 to 15 CPU-minutes, the
+characterisation 2.3 to 3.6, and the whole run 198 CPU-minutes and 30.3
+minutes, so `signoff/pending` holds `lane-cpu` and `run-cpu`. The
+characterisation grew with the supply-offset sweep of every interpolator
+code (3041 time points in place of 449 at tt) and with the slow front end
+at ss and ss_rc, where the front-end deck's operating points take gmin
+stepping. No lane transient stalled.
 
 ## Running it
 
