@@ -178,10 +178,11 @@ time, and 782 to 895 CPU s per lane point with 140 to 215 s of
 characterisation. Its lane transients took the same work as before by
 ngspice's counts (about 9,710 time points and 3545 equations), so the
 growth lies in the characterisation: the supply sweep takes 3041 time
-points where the code-0 run took 449, and the front-end deck's operating
-points at ``ss`` and ``ss_rc`` start with gmin stepping, because the bias
-generator's matrix is singular at its first Newton step. Neither is cut
-yet, and ``run-cpu`` and ``lane-cpu`` stay pending.
+points where the code-0 run took 449, and the front end's runs took about
+85 CPU s at ``ss`` against 50 at ``tt``. Every front-end operating point
+also takes gmin stepping, because the bias generator's matrix is singular
+at its first Newton step. Neither is cut yet, and ``run-cpu`` and
+``lane-cpu`` stay pending.
 
 Transient stalled on an unloaded divider output
 -----------------------------------------------

@@ -175,9 +175,8 @@ whole run on eight cores. The lane points used 13 to 15 CPU-minutes, the
 characterisation 2.3 to 3.6, and the whole run 198 CPU-minutes and 30.3
 minutes, so `signoff/pending` holds `lane-cpu` and `run-cpu`. The
 characterisation grew with the supply-offset sweep of every interpolator
-code (3041 time points in place of 449 at tt) and with the slow front end
-at ss and ss_rc, where the front-end deck's operating points take gmin
-stepping. No lane transient stalled.
+code (3041 time points in place of 449 at tt) and with the front end's
+runs, which take longer at ss and ss_rc. No lane transient stalled.
 
 ## Running it
 
