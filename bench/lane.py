@@ -508,6 +508,14 @@ def train_model(work, params):
         raise measure.MeasureError(f"model run failed: {error}") from error
 
 
+def pair_order_mismatch(data_first, d1_first):
+    """1 where the lane's pair order (data_first, 1 for D1 first) differs from the model's, else 0."""
+    orders = (data_first, d1_first)
+    if any(value not in (0, 1) for value in orders):
+        raise measure.MeasureError(f"pair orders {orders} are not 0 or 1")
+    return int(int(data_first) != int(d1_first))
+
+
 def error_pct(model, transistors):
     """Model error against the transistors, in percent of the transistors' figure."""
     if not np.isfinite(model) or not np.isfinite(transistors) or transistors <= 0:
@@ -577,6 +585,7 @@ def main():
     # whole lane
     sent, table_lane, _, effort = run_lane(work, codes, mismatch, args.max_step, channel)
     figures = evaluate(sent, table_lane, codes, found["aperture"], vdd, found["ripple"])
+    figures["pair_order_mismatch"] = pair_order_mismatch(figures["data_first"], trained["d1_first"])
     figures["model_height_error_pct"] = error_pct(trained["eye_slicer_height_mv"], figures["eye_height_mv"])
     figures["model_width_error_pct"] = error_pct(trained["eye_slicer_width_ui"], figures["eye_width_ui"])
     figures["model_ctle_height_error_pct"] = error_pct(trained["eye_ctle_height_mv"], figures["ctle_eye_height_mv"])

@@ -359,8 +359,9 @@ reviewer who had no part in it (W1 to W4).
      - Moderate
      - A row of the project's own judges ``edge_errors``, and the model
        runs in the transistors' pair order and prints it.
-     - Row ``edge_errors`` in the lane bench at every corner and wire
-       load. The lane bench prints ``data_first`` beside ``model_d1_first``.
+     - Rows ``edge_errors`` and ``pair_order`` (the lane's ``data_first``
+       against the model's ``d1_first``) in the lane bench at every corner
+       and wire load.
    * - V5
      - CPU seconds of the same work vary 0.72 to 1.04 times between runs on
        these machines, so a budget placed by rerunning CI cannot be judged.

@@ -50,8 +50,9 @@ CAL_PAIR = 10
 # its spectrum still stood at 0.8% of its peak at the top of the sweep (tt). What lies
 # beyond moves the leak by about that fraction, which a small error term can bear.
 LEAK_FALL_OFF = 0.02
-# The pad sweep reaches 1.2 V of pad differential, as the chain sweep does, because the
-# linear CTLE chain needs about 0.8 V at the pads before the gain stage limits.
+# The pad sweeps drive 12 mA into the 100 ohm termination, 0.96 to 1.44 V of pad
+# differential over rscale, far beyond the 450 mVppd driver, because the linear CTLE
+# chain is still within 1 dB at 800 mVppd at ss.
 PAD_SWEEP = 12e-3
 PAD_STEP = 50e-6
 HOLD_STEP = 2e-3
@@ -59,8 +60,6 @@ TRANSFER_SPAN = 0.3
 TRANSFER_POINTS = 121
 LIMIT_WIDTH = 10e-3
 LIMIT_SLOPE = 0.1
-# The chain sweep reaches 1.2 V of pad differential, far beyond any received swing,
-# because the highest pair at ss still has a tenth of its 0.64 DC gain at 0.8 V.
 CHAIN_SWEEP = 12e-3
 CHAIN_STEP = 50e-6
 CHAIN_PROBE = 2e-3
@@ -105,7 +104,9 @@ EYE_STEP = 0.25e-12
 START_PERIODS = 12
 END_PERIODS = 8
 HOLD_SETTLED = 0.1e-12
-SUPPLY_STEP = 0.01
+# The raised supply sweep reads each code's delay to about 0.2 ps, so a 10 mV raise
+# left 0.02 ps/mV of noise in the worst code, a quarter to a half of the figure.
+SUPPLY_STEP = 0.03
 TRAN_STEPS = ("10p", "9p", "7p")
 
 # supply ripple

@@ -125,7 +125,7 @@ module rx_model
     if (!cal_data)
       $display("rx_model: the pads are idle while cal is asserted");
     else if (!CAL_LEAK)
-      $display("rx_model: PRBS7 at the pads while cal is asserted, but the parameters hold no leak under cal");
+      $fatal(1, "rx_model: PRBS7 at the pads while cal is asserted, but the parameters hold no leak under cal");
     else
       $display("rx_model: PRBS7 at the pads while cal is asserted, through the leak at CTLE pair %0d", CAL_PAIR);
     if (offset_mv[0] != 0.0 || offset_mv[1] != 0.0 || offset_mv[2] != 0.0 || offset_mv[3] != 0.0)

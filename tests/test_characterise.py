@@ -836,7 +836,9 @@ def fake_blocks(monkeypatch, failing=None):
               "edge": {"clk": 41e-12 + codes, "clkb": 103e-12 + codes, "current": np.full(32, 2e-3)}}
     # the raised sweep: clk 0.8 ps earlier at every code, clkb 1.5 ps earlier at code 20
     bump = np.exp(-0.5 * ((np.arange(ch.CODES) - 20) / 3) ** 2)
-    tables["supply"] = {"clk": tables["data"]["clk"] - 0.8e-12, "clkb": tables["data"]["clkb"] - 0.8e-12 - 0.7e-12 * bump}
+    raised = ch.SUPPLY_STEP * 1e3
+    tables["supply"] = {"clk": tables["data"]["clk"] - 0.08e-12 * raised,
+                        "clkb": tables["data"]["clkb"] - (0.08e-12 + 0.07e-12 * bump) * raised}
     apertures = {"d0": 1e-12, "d1": 5e-12, "e0": -3e-12, "e1": 4e-12}
     started = []
 

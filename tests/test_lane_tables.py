@@ -260,3 +260,12 @@ def test_clock_supply_ripple_refuses_missing_or_garbled_input(damage):
         model["pp"] = float("nan")
     with pytest.raises(measure.MeasureError):
         lane.clock_supply_ripple(table, start, model)
+
+
+def test_pair_order_mismatch_in_both_orders():
+    print("lane and model pair orders, equal and swapped")
+    assert lane.pair_order_mismatch(1, 1.0) == 0 and lane.pair_order_mismatch(0, 0) == 0
+    assert lane.pair_order_mismatch(1, 0) == 1 and lane.pair_order_mismatch(0, 1.0) == 1
+    for garbled in ((2, 1), (1, -1), (0.5, 0), (float("nan"), 1)):
+        with pytest.raises(lane.measure.MeasureError):
+            lane.pair_order_mismatch(*garbled)
