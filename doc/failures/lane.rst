@@ -172,9 +172,9 @@ point).
 
 The linear front end added the front-end and cal-leak benches and a
 supply-offset sweep of every interpolator code to the characterisation.
-The clean-clone run of commit 9fbea38 used about 198 CPU-minutes summed
-over the benches and faults of ``signoff run`` and 30.3 minutes of its wall
-time, and 782 to 895 CPU s per lane point with 140 to 215 s of
+The clean-clone run of commit a959972 used 193 CPU-minutes summed over
+the benches and faults of ``signoff run`` and 29.5 minutes of its wall
+time, and 765 to 869 CPU s per lane point with 132 to 210 s of
 characterisation. Its lane transients took the same work as before by
 ngspice's counts (about 9,710 time points and 3545 equations), so the
 growth lies in the characterisation: the supply sweep takes 3041 time

@@ -27,9 +27,9 @@ Every figure below comes from the schematic: the hand-written transistor
 netlists of `spice/`, simulated in ngspice with estimated wire loads, or
 from the real-number model whose parameters the same netlists give. No
 layout exists. The lane, model, block and logic figures come from the
-clean-clone run of `.ci/run` of commit 9fbea38 ("Pending: the width
-agreement and the supply jitter item leave the list with the linear front
-end"; empty HOME, eight cores, SIGNOFF OPEN). Each run used mismatch seed
+clean-clone run of `.ci/run` of commit a959972 ("Committed typical-corner
+parameters from the characterisation with the 30 mV supply raise"; empty
+HOME, eight cores, SIGNOFF OPEN). Each run used mismatch seed
 1 (12 mV sigma on every input-pair device), PRBS7 from a seeded generator,
 the bump and decoupling network, and the aggressor
 current on the shared ground. The lane transient steps at 2 ps at most.
@@ -44,22 +44,24 @@ model columns are model figures, the rest come from the transistors.
 
 | corner, wire | CTLE codes | data, edge code | errors, edge errors | eye at slicer input | eye at CTLE output | model eye at slicer input | model error, height / width | sampling offset | energy | vddc ripple off the harmonics, lane / model | CPU s (characterisation, model) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 1, 2 | 11, 27 | 0 of 254, 0 of 126 | 347 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.888 UI | 9.5% / 3.3% | 0.074 UI | 0.379 pJ/bit | 3.05 / 3.05 mVpp | 799 (141, 54) |
-| tt, 2 | 1, 2 | 41, 57 | 0 of 254, 0 of 126 | 346 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.880 UI | 10.0% / 2.3% | 0.051 UI | 0.384 pJ/bit | 3.01 / 3.05 mVpp | 782 (140, 55) |
-| ss, 1 | 2, 2 | 5, 21 | 0 of 254, 0 of 126 | 183 mVppd, 0.844 UI | 94 mVppd, 0.872 UI | 195 mVppd, 0.848 UI | 6.3% / 0.5% | 0.028 UI | 0.372 pJ/bit | 2.63 / 2.81 mVpp | 820 (182, 54) |
-| ss, 2 | 2, 2 | 0, 15 | 0 of 254, 0 of 126 | 183 mVppd, 0.844 UI | 94 mVppd, 0.868 UI | 195 mVppd, 0.840 UI | 6.3% / 0.5% | 0.024 UI | 0.369 pJ/bit | 2.56 / 2.81 mVpp | 786 (184, 54) |
-| ss_rc, 1 | 0, 2 | 9, 25 | 0 of 254, 0 of 126 | 316 mVppd, 0.868 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 7.2% / 3.2% | 0.006 UI | 0.271 pJ/bit | 2.45 / 2.50 mVpp | 895 (215, 55) |
-| ss_rc, 2 | 0, 2 | 5, 21 | 0 of 254, 0 of 126 | 317 mVppd, 0.868 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 6.8% / 3.2% | 0.018 UI | 0.274 pJ/bit | 2.42 / 2.50 mVpp | 870 (214, 55) |
-| ff, 1 | 0, 2 | 21, 37 | 0 of 254, 0 of 126 | 381 mVppd, 0.784 UI | 102 mVppd, 0.796 UI | 444 mVppd, 0.848 UI | 16.5% / 8.2% | 0.058 UI | 0.382 pJ/bit | 3.46 / 3.70 mVpp | 855 (148, 54) |
-| ff, 2 | 1, 2 | 45, 61 | 0 of 254, 0 of 126 | 535 mVppd, 0.888 UI | 162 mVppd, 0.892 UI | 556 mVppd, 0.880 UI | 4.0% / 0.9% | 0.083 UI | 0.386 pJ/bit | 3.47 / 3.70 mVpp | 823 (147, 54) |
+| tt, 1 | 1, 2 | 11, 27 | 0 of 254, 0 of 126 | 347 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.888 UI | 9.5% / 3.3% | 0.074 UI | 0.379 pJ/bit | 3.05 / 3.05 mVpp | 790 (132, 56) |
+| tt, 2 | 1, 2 | 42, 58 | 0 of 254, 0 of 126 | 343 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.880 UI | 10.8% / 2.3% | 0.020 UI | 0.383 pJ/bit | 2.99 / 3.05 mVpp | 782 (136, 56) |
+| ss, 1 | 0, 3 | 11, 27 | 0 of 254, 0 of 126 | 134 mVppd, 0.764 UI | 68 mVppd, 0.792 UI | 136 mVppd, 0.768 UI | 1.5% / 0.5% | 0.011 UI | 0.373 pJ/bit | 2.57 / 2.81 mVpp | 825 (176, 55) |
+| ss, 2 | 2, 2 | 0, 15 | 0 of 254, 0 of 126 | 183 mVppd, 0.844 UI | 94 mVppd, 0.868 UI | 195 mVppd, 0.840 UI | 6.3% / 0.5% | 0.024 UI | 0.369 pJ/bit | 2.56 / 2.81 mVpp | 765 (171, 57) |
+| ss_rc, 1 | 0, 2 | 8, 24 | 0 of 254, 0 of 126 | 317 mVppd, 0.868 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 6.9% / 3.2% | 0.035 UI | 0.271 pJ/bit | 2.45 / 2.50 mVpp | 869 (207, 56) |
+| ss_rc, 2 | 0, 2 | 5, 21 | 0 of 254, 0 of 126 | 317 mVppd, 0.868 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 6.8% / 3.2% | 0.018 UI | 0.274 pJ/bit | 2.42 / 2.50 mVpp | 867 (210, 55) |
+| ff, 1 | 0, 2 | 22, 38 | 0 of 254, 0 of 126 | 376 mVppd, 0.784 UI | 101 mVppd, 0.796 UI | 444 mVppd, 0.848 UI | 18.0% / 8.2% | 0.021 UI | 0.382 pJ/bit | 3.47 / 3.70 mVpp | 842 (139, 56) |
+| ff, 2 | 0, 2 | 50, 3 | 0 of 254, 0 of 126 | 385 mVppd, 0.784 UI | 101 mVppd, 0.796 UI | 444 mVppd, 0.848 UI | 15.5% / 8.2% | 0.089 UI | 0.386 pJ/bit | 3.58 / 3.70 mVpp | 796 (140, 55) |
 
 The specification asks for 0 errors, an eye of at least 60 mVppd and
 0.45 UI at the slow corner, a sampling offset of at most 0.1 UI, at most
 0.9 pJ/bit at the typical corner, and the model within 20% of the
 transistors on eye height and width. Every point meets them. The sampling
-offset is at most 0.083 UI (ff, wire 2), a margin of 0.017 UI to its
-limit. The model's height is furthest off at ff, wire 1 (16.5%, margin
-3.5 points), where the logic picked CTLE codes 0 and 2. The edge errors are
+offset is at most 0.089 UI (ff, wire 2), a margin of 0.011 UI to its
+limit. The model's height is furthest off at ff (18.0% at wire 1 and
+15.5% at wire 2, a margin of 2 points), where the logic picked CTLE codes
+0 and 2 and the model's eye at the second CTLE's output is 20% higher
+than the transistors'. The edge errors are
 judged by a row of the project's own (0 allowed), and every point put D1
 first in each line pair (`data_first` = 1), the order in which the model
 runs. The ripple column is on-die vddc less vss away from the 8 GHz
@@ -110,14 +112,14 @@ and the gain stage's transfer, as the model does.
 
 | corner, wire | CTLE codes | trims D0 D1 E0 E1 | ready, lock (word clocks) | PRBS7 eye at slicer input | peak-distortion eye | supply-induced jitter | jtol errors | log10 BER estimate | worst lock from any code | 17 dB errors | simulator mismatches | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 1, 2 | 35 32 36 37 | 37974, 1023 | 380 mVppd, 0.888 UI | 349 mVppd, 0.816 UI | 0.15 ps (3.05 mVpp, -0.091 ps/mV) | 0 of 200000 | -30.0 | 48 (start 12) | 0 of 100000 | 0 of 1000 words | 261 (148) |
-| tt, 2 | 1, 2 | 35 32 36 37 | 37751, 1040 | 380 mVppd, 0.880 UI | 347 mVppd, 0.816 UI | 0.17 ps (3.05 mVpp, -0.101 ps/mV) | 0 of 200000 | -30.0 | 48 (start 41) | 0 of 100000 | 0 of 1000 words | 265 (151) |
-| ss, 1 | 2, 2 | 36 32 37 38 | 36783, 1028 | 195 mVppd, 0.848 UI | 183 mVppd, 0.800 UI | 0.21 ps (2.81 mVpp, -0.142 ps/mV) | 0 of 200000 | -30.0 | 44 (start 4) | 0 of 100000 | 0 of 1000 words | 299 (186) |
-| ss, 2 | 2, 2 | 36 32 37 38 | 36539, 1023 | 195 mVppd, 0.840 UI | 184 mVppd, 0.800 UI | 0.22 ps (2.81 mVpp, -0.147 ps/mV) | 0 of 200000 | -30.0 | 58 (start 31) | 0 of 100000 | 0 of 1000 words | 301 (187) |
-| ss_rc, 1 | 0, 2 | 36 32 37 37 | 37213, 1038 | 339 mVppd, 0.896 UI | 288 mVppd, 0.800 UI | 0.22 ps (2.50 mVpp, -0.161 ps/mV) | 0 of 200000 | -30.0 | 47 (start 8) | 0 of 100000 | 0 of 1000 words | 341 (227) |
-| ss_rc, 2 | 0, 2 | 36 32 37 38 | 36491, 1023 | 339 mVppd, 0.896 UI | 288 mVppd, 0.800 UI | 0.24 ps (2.50 mVpp, -0.173 ps/mV) | 0 of 200000 | -30.0 | 45 (start 36) | 0 of 100000 | 0 of 1000 words | 337 (223) |
-| ff, 1 | 0, 2 | 35 32 36 36 | 37952, 1048 | 444 mVppd, 0.848 UI | 357 mVppd, 0.736 UI | 0.31 ps (3.70 mVpp, -0.147 ps/mV) | 0 of 200000 | -30.0 | 47 (start 21) | 0 of 100000 | 0 of 1000 words | 258 (145) |
-| ff, 2 | 1, 2 | 35 32 36 36 | 37463, 1036 | 556 mVppd, 0.880 UI | 525 mVppd, 0.820 UI | 0.16 ps (3.70 mVpp, -0.075 ps/mV) | 0 of 200000 | -30.0 | 46 (start 14) | 0 of 100000 | 0 of 1000 words | 260 (144) |
+| tt, 1 | 1, 2 | 35 32 36 37 | 37620, 1025 | 380 mVppd, 0.888 UI | 349 mVppd, 0.816 UI | 0.13 ps (1.69 mV peak, -0.079 ps/mV) | 0 of 200000 | -30.0 | 48 (start 12) | 0 of 100000 | 0 of 1000 words | 238 (128) |
+| tt, 2 | 1, 2 | 35 32 36 37 | 38011, 1038 | 380 mVppd, 0.880 UI | 342 mVppd, 0.816 UI | 0.15 ps (1.69 mV peak, -0.089 ps/mV) | 0 of 200000 | -30.0 | 51 (start 9) | 0 of 100000 | 0 of 1000 words | 233 (124) |
+| ss, 1 | 0, 3 | 36 32 37 38 | 37199, 1028 | 136 mVppd, 0.768 UI | 122 mVppd, 0.724 UI | 0.19 ps (1.49 mV peak, -0.125 ps/mV) | 0 of 200000 | -30.0 | 53 (start 43) | 0 of 100000 | 0 of 1000 words | 274 (164) |
+| ss, 2 | 2, 2 | 36 32 37 38 | 36579, 1023 | 195 mVppd, 0.840 UI | 184 mVppd, 0.800 UI | 0.21 ps (1.49 mV peak, -0.138 ps/mV) | 0 of 200000 | -30.0 | 58 (start 31) | 0 of 100000 | 0 of 1000 words | 278 (170) |
+| ss_rc, 1 | 0, 2 | 36 32 37 37 | 37339, 1038 | 339 mVppd, 0.896 UI | 288 mVppd, 0.800 UI | 0.19 ps (1.37 mV peak, -0.142 ps/mV) | 0 of 200000 | -30.0 | 44 (start 8) | 0 of 100000 | 0 of 1000 words | 302 (198) |
+| ss_rc, 2 | 0, 2 | 36 32 37 38 | 36804, 1023 | 339 mVppd, 0.896 UI | 288 mVppd, 0.800 UI | 0.20 ps (1.37 mV peak, -0.150 ps/mV) | 0 of 200000 | -30.0 | 44 (start 4) | 0 of 100000 | 0 of 1000 words | 313 (203) |
+| ff, 1 | 0, 2 | 35 32 36 36 | 37062, 1038 | 444 mVppd, 0.848 UI | 360 mVppd, 0.736 UI | 0.17 ps (2.13 mV peak, -0.078 ps/mV) | 0 of 200000 | -30.0 | 48 (start 22) | 0 of 100000 | 0 of 1000 words | 237 (130) |
+| ff, 2 | 0, 2 | 35 32 36 36 | 38075, 1035 | 444 mVppd, 0.848 UI | 354 mVppd, 0.736 UI | 0.14 ps (2.13 mV peak, -0.067 ps/mV) | 0 of 200000 | -30.0 | 49 (start 52) | 0 of 100000 | 0 of 1000 words | 251 (142) |
 
 The lock column of the ready pair is the training case's lock time, which
 now includes the pair-order search that finds D1 first. The CPU column
@@ -139,41 +141,40 @@ gives the characterisation in brackets.
 | slicer offset after trim, seeds 1 to 3 | 1.64 mV (raw 47.1 mV) | 12 mV | `bench/slicer_seeds.py`, tt, wire 1, with the earlier trim DAC drivers and the earlier front end |
 | interpolator INL | 0.90 to 5.13 degrees | 15 degrees | `bench/pi_phase.py` at tt, ss, ss_rc and ff, no mismatch |
 | clock duty-cycle error | 0.36 to 2.11 ps | 3.1 ps | same runs |
-| timing losses inside the eye | 0.220 UI, of which 0.006 UI supply-induced (0.142 ps/mV over 2.81 mVpp) | inside 0.45 UI | `make budget` at ss, wire 1, on commit 09a3407 |
+| timing losses inside the eye | 0.219 UI, of which 0.006 UI supply-induced (0.125 ps/mV over 2.81 mVpp) | inside 0.45 UI | `make budget` at ss, wire 1, with the model bench figures of the same run |
 
 The slicer and interpolator rows are not yet benches of the sign-off
 configuration, and stand in `signoff/pending` with these figures.
 
 ### CPU time
 
-The clean-clone run of commit 9fbea38 took 34 min 41 s of wall time and
-12,213 CPU s (204 CPU-minutes) by GNU time, set-up and unit tests
-included, on eight cores. One lane bench outside the run (the 17 dB
-channel above) shared the machine for its first 14 minutes. `signoff run`
-took 1256 s for the benches and 560 s for the faults, 30.3 minutes in all.
-Its CPU seconds per bench were these. A change of cost is judged by
-ngspice's counts, which the lane bench prints: 9706 to 9712 time points,
-38,428 to 45,238 Newton iterations and 3545 equations per lane transient
-at a 2 ps step.
+The clean-clone run of commit a959972 took 33 min 54 s of wall time and
+11,931 CPU s (199 CPU-minutes) by GNU time, set-up and unit tests
+included, on eight cores with nothing else running. `signoff run` took
+1199 s for the benches and 569 s for the faults, 29.5 minutes in all. Its
+CPU seconds per bench were these. A change of cost is judged by ngspice's
+counts, which the lane bench prints: 9706 to 9712 time points, 38,428 to
+45,109 Newton iterations and 3545 equations per lane transient at a 2 ps
+step.
 
 | bench | CPU seconds |
 |---|---|
-| lane, each point (characterisation and model training included) | 782 to 895 |
-| lane, characterisation alone | 140 to 215 |
-| lane, logic trained on the model | 54 to 55 |
-| model, each point | 258 to 341, of which 144 to 227 characterisation |
-| logic bench and reset test | 130 |
-| front-end deck, all points | 179, ngspice analysis time |
-| ctle, return-loss and offset-loop decks, all points | 38, ngspice analysis time |
-| cal-leak bench | not printed in that run; 42 at tt, wire 1, alone, afterwards |
-| faults (logic bench once, model bench at eight points) | 2252 |
-| whole `signoff run`, summed over its benches and faults | about 11,890 (198 CPU-minutes), with the cal-leak bench at 42 a point |
+| lane, each point (characterisation and model training included) | 765 to 869 |
+| lane, characterisation alone | 132 to 210 |
+| lane, logic trained on the model | 55 to 57 |
+| model, each point | 233 to 313, of which 124 to 203 characterisation |
+| logic bench and reset test | 118 |
+| front-end deck, all points | 170, ngspice analysis time |
+| ctle, return-loss and offset-loop decks, all points | 37, ngspice analysis time |
+| cal-leak bench, each point | 34 to 39 |
+| faults (logic bench once, model bench at eight points) | 2315 |
+| whole `signoff run`, summed over its benches and faults | 11,592 (193 CPU-minutes) |
 
 The plan's budgets are 12 CPU-minutes per lane point with at most 2 of
 characterisation, and 180 CPU-minutes and 30 minutes of wall time for a
-whole run on eight cores. The lane points used 13 to 15 CPU-minutes, the
-characterisation 2.3 to 3.6, and the whole run 198 CPU-minutes and 30.3
-minutes, so `signoff/pending` holds `lane-cpu` and `run-cpu`. The
+whole run on eight cores. The lane points used 12.8 to 14.5 CPU-minutes,
+the characterisation 2.2 to 3.5, and the whole run 193 CPU-minutes in
+29.5 minutes, so `signoff/pending` holds `lane-cpu` and `run-cpu`. The
 characterisation grew with the supply-offset sweep of every interpolator
 code (3041 time points in place of 449 at tt) and with the front end's
 runs, which take longer at ss and ss_rc. No lane transient stalled.
@@ -198,7 +199,8 @@ deck runs at one corner with
 which writes the corner header and the cells beside the deck, as
 `signoff` does for its own runs, and prints every figure of the deck.
 The lane and model benches take `--channel channel/channel_17db.sp` to
-run another board channel.
+run another board channel. The cal-leak bench runs at one corner with
+`.venv/bin/python bench/cal_leak.py --corner ss --wire 1 --dir build/leak`.
 
 ## Sign-off
 
@@ -206,14 +208,18 @@ The project needs the `signoff` tool. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending` with its reason. The configuration
 is `signoff/lane.toml`, which includes `signoff/lane.limits.toml`, an exact
-copy of the specification's locked limits.
+copy of the specification's locked limits, and adds rows of the project's
+own: the front end's compression and three-sigma offset residual
+(`fe_compression`, `fe_residual`), the data left at the slicers under `cal`
+(`cal_leak`), and the lane's edge errors and pair order (`edge_errors`,
+`pair_order`).
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per leaf block, and `lane.sp` on top |
-| `bench/` | block decks, the lane bench (`lane.py`), the model bench (`model.py`) and the measurements (`measure.py`) |
+| `bench/` | block decks (the front-end deck `front_end.sp` among them), the lane bench (`lane.py`), the model bench (`model.py`), the cal-leak bench (`cal_leak.py`) and the measurements (`measure.py`) |
 | `channel/` | the board channel generator and the generated 14 dB and 17 dB models |
 | `rtl/` | the logic, one module a file |
 | `model/` | the real-number model, its characterisation, its runner and the committed typical-corner parameters |
