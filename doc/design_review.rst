@@ -28,8 +28,8 @@ of ``signoff/pending`` is named where the covering test is not built yet.
        bench runs the transistors on the codes that the logic found.
      - Rows ``sampling_centre``, ``model_agree_height`` and
        ``model_agree_width`` in the lane bench at every corner and wire
-       load. ``model_agree_width`` is pending: the first CTLE clips at code
-       0, which the linear model cannot follow (front-end failure notes).
+       load. All three are met since the front end became linear at every
+       code (case V1 below).
    * - R2
      - An unregistered 6-bit code skews at a quadrant boundary, asks for a
        far code and puts a runt on ``clk_d`` that slips the divider.

@@ -213,6 +213,15 @@ gates, not from the pads. The compression sweep ends at 800 mVppd, so a
 pair that stays within 1 dB up to there is reported at the sweep end. The
 chain's DC transfer does not change with the wire load.
 
+On the lane, the clean-clone run of commit a959972 trained the logic on
+the model and ran the transistors at every corner and wire load with no
+error. The model's width was within 0.5 to 8.2% of the transistors' and
+its height within 1.5 to 18.0% (ff, wire 1), against 28 to 39% of width at
+six points before, so ``model_agree_width`` left ``signoff/pending``. At
+``tt``, wire 1, the slicer-input eye is 347 mVppd and 0.860 UI, against
+624 mVppd and 0.684 UI with the clipping first stage. Every figure comes
+from the schematic and the model.
+
 Characterisation assumed a limiting chain
 -----------------------------------------
 
