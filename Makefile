@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: setup lane channel model logic logic-unit unit test signoff clean
+.PHONY: setup model-bin lane channel model logic logic-unit unit test signoff clean
 
 setup: $(VENV)/.done
 
@@ -15,15 +15,19 @@ $(VENV)/.done:
 	$(PYTHON) -m pip install --no-cache-dir --quiet numpy scipy scikit-rf matplotlib pytest
 	touch $@
 
+# the model around the logic, built once for every bench that finds its sources unchanged
+model-bin: setup
+	$(PYTHON) model/run_model.py --case build --dir build/model_bin
+
 # whole transistor lane at one corner
-lane: setup
+lane: setup model-bin
 	$(PYTHON) bench/lane.py --lane --corner $(CORNER) --wire $(WIRE) --dir build/lane_$(CORNER)_w$(WIRE)
 
 channel: setup
 	$(PYTHON) channel/make_channel.py --plot
 
 # characterisation, the logic trained on the model, jitter tolerance and estimates at one corner
-model: setup
+model: setup model-bin
 	$(PYTHON) bench/model.py --corner $(CORNER) --wire $(WIRE) --dir build/model_$(CORNER)_w$(WIRE)
 
 # logic: module tests, then the bench around the model and the reset test
@@ -41,7 +45,7 @@ logic: setup logic-unit
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup model-bin
 	signoff run signoff/lane.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -502,7 +502,7 @@ def train_model(work, params):
     import run_model
 
     try:
-        executable = run_model.build(work)
+        executable = run_model.model_executable(work)
         return run_model.train(executable, work, params)
     except run_model.ModelError as error:
         raise measure.MeasureError(f"model run failed: {error}") from error

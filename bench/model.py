@@ -213,7 +213,7 @@ def main():
 
     # build and train the model
     try:
-        executable = run_model.build(work)
+        executable = run_model.model_executable(work)
         trained = needed(run_model.train(executable, work, params), TRAINED, "training run")
     except (run_model.ModelError, measure.MeasureError) as error:
         raise measure.MeasureError(f"model build or training failed: {error}") from error

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
+CROSSINGS = ROOT / "bench" / "crossings.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 CARDS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
@@ -25,12 +26,14 @@ def log(message):
 
 
 def corner(name):
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    for entry in limits["corner"]:
-        if entry["name"] == name:
-            return entry
-    raise SimError(f"no corner named {name} in {LIMITS.name}")
+    """A locked corner of the limits, or one of the crossed corners run outside sign-off."""
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as handle:
+            entries = tomllib.load(handle)["corner"]
+        for entry in entries:
+            if entry["name"] == name:
+                return entry
+    raise SimError(f"no corner named {name} in {LIMITS.name} or {CROSSINGS.name}")
 
 
 def header_text(name, wire=None, rscale=None, cscale=None):

@@ -23,6 +23,7 @@ MODEL_SOURCES = ("rx_params.sv", "rx_functions.sv", "rx_random.sv", "data_source
 TOP = "model_bench"
 SIMULATORS = ("verilator", "icarus")
 DIGEST_NAME = "sources.sha256"
+PREBUILT = ROOT / "build" / "model_bin"
 
 UI = 62.5e-12
 EYE_STEP = 0.25e-12
@@ -151,6 +152,20 @@ def reusable(work, simulator):
         return None
     listed = sources()
     return executable if stamp.read_text().strip() == digest(listed + INCLUDES) else None
+
+
+def model_executable(work, simulator="verilator"):
+    """The model built by `make model-bin` when its sources are unchanged, else a fresh build in work.
+
+    The build takes about 50 CPU s and every bench of a sign-off run would repeat it
+    on the same sources, so it is made once ahead of the run. A planted fault that
+    touches a source changes the digest, and its bench builds its own.
+    """
+    prebuilt = reusable(PREBUILT, simulator)
+    if prebuilt is not None:
+        log(f"using {prebuilt}, built by make model-bin from the same sources")
+        return prebuilt
+    return build(work, simulator)
 
 
 def parse_output(text):
@@ -464,7 +479,7 @@ def compare(work, params, words, seed):
     icarus = build(work, "icarus")
     verilator = reusable(work, "verilator")
     if verilator is None:
-        verilator = build(work, "verilator")
+        verilator = model_executable(work, "verilator")
     else:
         log(f"reusing {verilator}, built from the same sources")
     settings = dict(COMPARE_SETTINGS, seed=seed, words=words)
@@ -493,7 +508,7 @@ def main():
     parser.add_argument("--params", type=pathlib.Path, default=HERE / "params_tt.txt",
                         help="parameter file of the model (default model/params_tt.txt)")
     parser.add_argument("--dir", type=pathlib.Path, default=ROOT / "build" / "model_run", help="run folder")
-    parser.add_argument("--case", choices=("all", "train", "jtol", "lock", "compare"), default="all")
+    parser.add_argument("--case", choices=("all", "train", "jtol", "lock", "compare", "build"), default="all")
     parser.add_argument("--bits", type=int, default=100000, help="bits counted in each jitter run")
     parser.add_argument("--words", type=int, default=3000, help="words compared between the simulators")
     args = parser.parse_args()
@@ -505,6 +520,10 @@ def main():
         if not args.params.is_file():
             raise ModelError(f"no parameter file {args.params}")
         executable, trained = None, None
+        if args.case == "build":
+            build(work)
+            print(f"cpu_seconds = {child_cpu() - started:.1f}", flush=True)
+            return 0
         if args.case != "compare":
             before = child_cpu()
             executable = build(work)

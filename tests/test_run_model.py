@@ -522,3 +522,36 @@ def test_jtol_without_ready_counts_every_bit(monkeypatch):
     # with ready, a lock that never came is still refused
     with pytest.raises(run_model.ModelError):
         jtol_with(monkeypatch, JTOL_READY.replace("lock_words = 182", "lock_words = -1"))
+
+
+# prebuilt model
+def fake_build(folder, text):
+    executable = run_model.executable_of(run_model.build_dir(folder, "verilator"), "verilator")
+    executable.parent.mkdir(parents=True)
+    executable.write_text("binary\n")
+    (run_model.build_dir(folder, "verilator") / run_model.DIGEST_NAME).write_text(text + "\n")
+    return executable
+
+
+def test_model_executable_takes_the_prebuilt_model(tmp_path, monkeypatch):
+    prebuilt = tmp_path / "model_bin"
+    expected = fake_build(prebuilt, run_model.digest(run_model.sources() + run_model.INCLUDES))
+    monkeypatch.setattr(run_model, "PREBUILT", prebuilt)
+    monkeypatch.setattr(run_model, "build", lambda work, simulator="verilator": pytest.fail("rebuilt"))
+    assert run_model.model_executable(tmp_path / "work") == expected
+
+
+def test_model_executable_rebuilds_on_changed_sources(tmp_path, monkeypatch):
+    prebuilt = tmp_path / "model_bin"
+    fake_build(prebuilt, "0" * 64)
+    monkeypatch.setattr(run_model, "PREBUILT", prebuilt)
+    built = []
+    monkeypatch.setattr(run_model, "build", lambda work, simulator="verilator": built.append(work) or "fresh")
+    assert run_model.model_executable(tmp_path / "work") == "fresh"
+    assert built == [tmp_path / "work"]
+
+
+def test_model_executable_builds_without_a_prebuilt_model(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_model, "PREBUILT", tmp_path / "missing")
+    monkeypatch.setattr(run_model, "build", lambda work, simulator="verilator": "fresh")
+    assert run_model.model_executable(tmp_path / "work") == "fresh"
