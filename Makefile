@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: setup model-bin lane channel model logic logic-unit unit test signoff clean
+.PHONY: setup model-bin lane channel model logic logic-unit unit test signoff crossed clean
 
 setup: $(VENV)/.done
 
@@ -51,6 +51,10 @@ signoff: setup model-bin
 	@cat signoff/pending
 
 test: unit logic-unit signoff
+
+# every block bench once at the crossed corners, outside sign-off
+crossed: setup
+	$(PYTHON) bench/crossed.py --jobs 2 --rst doc/crossings.rst
 
 clean:
 	rm -rf build
