@@ -65,3 +65,35 @@ on-resistances are those of before. At tt, ss and ff the trim DAC bench's steps
 and ends moved by 2 uV or less and its common mode by 7 uV or less, and the
 offset bench reads the same step (3.52 to 3.61 mV) and range (at least
 109.8 mV) as with the 36-device DAC.
+
+Trim range fell short at ss at the gain stage's own common mode
+---------------------------------------------------------------
+
+The first version of the sign-off slicer bench held the slicer inputs at
+vdd - 0.185 V, which is the gain stage's output common mode at ``tt``. An
+operating point of the front end at the calibration codes with ``cal``
+asserted puts it at 0.505 V at ``ss`` and 0.501 V at ``ss_rc``, 24 and 21 mV
+higher, and at 0.529 V at ``ff``, 22 mV lower. The trim pair sits at the
+DAC's centre of 0.74 vddd (0.492 V at ``ss``) and shares the tail with the
+main pair, so a higher input common mode takes tail current from the trim
+pair and shrinks the input-referred trim. At ``ss`` the trim range falls by
+about 0.5 mV for every millivolt that the common mode rises, and the fixed
+common mode had hidden that. With the inputs at 0.480 V the ``ss`` range was
+99.5 mV, and at the front end's 0.505 V it was 86.5 mV (seed 3 D0, from
+code 32 towards code 63). ``ss_rc`` read 88.5 mV, both below the 90 mV of
+the specification's row, while ``tt`` read 99.0 mV and ``ff`` 112.0 mV.
+
+The bench now takes the common mode from the front end's operating point at
+its own corner. The trim DAC's output dividers scale each ladder to 0.34 of
+its span instead of 0.31 (271 kOhm and 1719 kOhm), with the same centre.
+The ladder's R went from 500 kOhm to 455 kOhm, so the outputs' source
+resistance and settling stay as before. The DAC's span at ``tt`` went from
++216 and -209 mV to +238 and -230 mV. After the change the smallest trim
+shift is 95.0 mV at ``ss`` wire 1, 96.0 mV at ``ss`` wire 2, 97.5 mV at
+``ss_rc``, 109.0 mV at ``tt`` and 123.5 mV at ``ff``, and the worst trimmed
+offset is 2.02 mV (``tt``). The mean step from code 32 to the trimmed code
+now reaches 4.42 mV at ``ff`` wire 1, against 4.00 mV before, and 4.77 mV
+at ``ff`` wire 2, further above the plan's 4 mV step. The step
+spread follows the gap between the gain stage's common mode and the DAC's
+centre, which a fixed divider of vddd cannot track. Every figure is from
+``bench/slicer.py`` on the schematic in the working tree.
