@@ -40,8 +40,8 @@ PULSE_BEFORE = 2 * UI
 
 # front end
 LOOP_SWEEP = "dec 10 1e4 1e9"
-NOISE_SWEEP = "dec 10 1e6 1e11"
 NOISE_LOW = 10e6
+NOISE_SWEEP = f"dec 10 {NOISE_LOW:g} 1e11"
 REFERENCE_PAIR = 0
 LOOP_PAIR = PAIRS - 1
 # bring-up calibrates at the CTLE register's reset pair, codes 2 and 2
@@ -61,11 +61,20 @@ TRANSFER_POINTS = 121
 LIMIT_WIDTH = 10e-3
 LIMIT_SLOPE = 0.1
 CHAIN_SWEEP = 12e-3
-CHAIN_STEP = 50e-6
+# The chain sweeps take twice the transfer sweep's step, which moved their tables by
+# 0.07 mV at most at tt, ss and ff. The gain stage's transfer limits more sharply and
+# moved by 0.2 mV at ff at that step, so its sweep keeps 50 uA.
+CHAIN_STEP = 100e-6
 CHAIN_PROBE = 2e-3
 CHAIN_SPAN = 1.5
 CHAIN_POINTS = 241
 CHAIN_OFFSET_MATCH = 1e-3
+# The codes switch only capacitance, so the static chain is the same at every pair (16
+# sweeps agreed to 2 nV at ss and ff). It is swept at both ends of the codes, and the other
+# pairs take the reference pair's sweep against their own settled offsets. The two sweeps
+# must agree to about ngspice's own tolerance on these nodes.
+CHAIN_PAIRS = (REFERENCE_PAIR, LOOP_PAIR)
+CHAIN_CODE_MATCH = 0.5e-3
 
 # slicers
 TRIM_POINTS = (0, 16, 48, 63, 32)
@@ -345,11 +354,14 @@ def integrated_noise(freq, density, window=None, low=NOISE_LOW):
 
 # front end deck
 def slicer_loads():
-    """Gate loads of four slicer input pairs, as the project's CTLE bench places them."""
-    lines = ["* four slicer input devices per output"]
-    for index in range(4):
-        lines += [f"nlp{index} 0 sp 0 0 nmos_lvt l=20n nfin=8", f"nln{index} 0 sn 0 0 nmos_lvt l=20n nfin=8"]
-    return lines
+    """Gate loads of four slicer input pairs, each side as one device with their 32 fins.
+
+    The project's CTLE bench places four devices of 8 fins per output. One device of
+    32 fins carries the same gate charge at a quarter of the device evaluations.
+    """
+    return ["* four slicer input devices per output",
+            "nlp 0 sp 0 0 nmos_lvt l=20n nfin=32 $ four slicer inputs of 8 fins",
+            "nln 0 sn 0 0 nmos_lvt l=20n nfin=32 $ same as nlp"]
 
 
 def channel_subckt(channel):
@@ -423,12 +435,24 @@ def frontend_deck(mismatch, vdd):
              "* The loop is frozen by holding the integrator output through rhold, whose",
              "* value switches between open (1e12) and a short.",
              "vhold hold 0 dc 0", "rhold hold xgain.vo 1e12", ""]
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    # Every operating point goes straight to source stepping. Newton never converges on
+    # this deck from nothing, and the gmin stepping after it took 280 to 8,700 iterations
+    # per operating point at ss, where source stepping takes 100 to 440 at tt, ss and ff.
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option noopiter gminsteps=0"]
     control += frontend_reference_control(vdd)
     for pair in range(PAIRS):
         control += frontend_pair_control(pair, vdd)
-    control += [".endc", ".end", ""]
+    control += [spicerun.EFFORT_CONTROL, ".endc", ".end", ""]
     return "\n".join(body + control)
+
+
+def dc_sweep(source, start, stop, step):
+    """A dc sweep that starts from Newton and steps on from each point to the next.
+
+    While noopiter is set, ngspice steps up every point of a dc sweep from nothing (each
+    of 21 points in a trial at ss), so each sweep turns it off.
+    """
+    return ["option noopiter=0", f"dc {source} {start} {stop} {step}", "option noopiter"]
 
 
 def set_pair(pair, vdd):
@@ -463,11 +487,7 @@ def frontend_pair_control(pair, vdd):
     lines = [f"* CTLE pair {pair}"] + set_pair(pair, vdd) + ["alter vcal dc = 0", "alter rhold = 1e12"]
 
     # settle the loop
-    # Newton alone never converges on the settling operating point, so it starts gmin
-    # stepping at once. The AC and noise runs' own operating points are left to try
-    # Newton first; at ss, starting them with gmin stepping fell through to source
-    # stepping and doubled the front end's CPU time for the same figures.
-    lines += ["option noopiter"] + operating_point(tag) + ["option noopiter=0"]
+    lines += operating_point(tag)
     if pair == LOOP_PAIR:
         lines += loop_sweep(tag)
 
@@ -481,17 +501,15 @@ def frontend_pair_control(pair, vdd):
     # sweep the CTLE chain with the loop held
     # The gain stage's input-side pair draws the loop's correction through the second
     # CTLE's loads, so the chain is swept with the integrator held at its settled value.
-    lines += [f"dc ipad {-CHAIN_SWEEP:g} {CHAIN_SWEEP:g} {CHAIN_STEP:g}",
-              "let chain_x = v(padp)-v(padn)", "let chain_y = v(a2p)-v(a2n)",
-              f"wrdata chain_{tag}.dat chain_x chain_y", "alter rhold = 1e12"]
-    return lines
+    if pair in CHAIN_PAIRS:
+        lines += dc_sweep("ipad", f"{-CHAIN_SWEEP:g}", f"{CHAIN_SWEEP:g}", f"{CHAIN_STEP:g}")
+        lines += ["let chain_x = v(padp)-v(padn)", "let chain_y = v(a2p)-v(a2n)",
+                  f"wrdata chain_{tag}.dat chain_x chain_y"]
+    return lines + ["alter rhold = 1e12"]
 
 
 def frontend_reference_control(vdd):
     # data that reaches the slicers with cal asserted at the calibration pair, loop frozen
-    # Run it first, where the operating point starts from nothing. Placed after the
-    # reference pair's runs, it moved the first pair's starting point and cost 5% more
-    # Newton iterations at tt.
     lines = ["* pad to slicer transfer with cal asserted"] + set_pair(CAL_PAIR, vdd)
     lines += [f"alter vcal dc = {vdd:g}", "alter rhold = 1e12"] + operating_point("cal")
     lines += ["alter vhold dc = $cal_hold", "alter rhold = 1e-3",
@@ -508,15 +526,15 @@ def frontend_reference_control(vdd):
         # output offset against the frozen integrator output
         lines += [f"let hold_low = ${name}_hold - {HOLD_STEP:g}", f"let hold_high = ${name}_hold + {HOLD_STEP:g}",
                   "let hold_step = hold_high - hold_low", 'set hold_step = "$&hold_step"',
-                  "alter rhold = 1e-3", "dc vhold $&hold_low $&hold_high $&hold_step",
-                  "let offset_y = v(sp)-v(sn)", f"let {name}_dydvo = (offset_y[1]-offset_y[0])/$hold_step",
+                  "alter rhold = 1e-3"] + dc_sweep("vhold", "$&hold_low", "$&hold_high", "$&hold_step")
+        lines += ["let offset_y = v(sp)-v(sn)", f"let {name}_dydvo = (offset_y[1]-offset_y[0])/$hold_step",
                   f"print {name}_dydvo"]
 
     # sweep the transfer with the loop frozen
     lines += ["alter vcal dc = 0", "alter vdrvp ac = 0", "alter vdrvn ac = 0",
-              "alter vhold dc = $ref_c0_hold", "alter rhold = 1e-3",
-              f"dc ipad {-PAD_SWEEP:g} {PAD_SWEEP:g} {PAD_STEP:g}",
-              "let transfer_x = v(a2p)-v(a2n)", "let transfer_y = v(sp)-v(sn)",
+              "alter vhold dc = $ref_c0_hold", "alter rhold = 1e-3"]
+    lines += dc_sweep("ipad", f"{-PAD_SWEEP:g}", f"{PAD_SWEEP:g}", f"{PAD_STEP:g}")
+    lines += ["let transfer_x = v(a2p)-v(a2n)", "let transfer_y = v(sp)-v(sn)",
               "wrdata transfer.dat transfer_x transfer_y",
               "alter vdrvp ac = 0.5", "alter vdrvn ac = 0.5"]
     return lines
@@ -1170,6 +1188,29 @@ def chain_table(path, offset, span=CHAIN_SPAN, points=CHAIN_POINTS):
     return grid, np.interp(grid / gain, pad, output) - centre, gain, float(reach)
 
 
+def chain_tables(work, offsets, swept=CHAIN_PAIRS):
+    """chain_table of every CTLE pair from the sweeps of the pairs in swept.
+
+    offsets holds each pair's settled CTLE output offset. A pair without its own
+    sweep takes the reference pair's, whose centre must still match its offset.
+    Every swept pair must match the reference pair's table within CHAIN_CODE_MATCH.
+    """
+    if len(offsets) != PAIRS:
+        raise measure.MeasureError(f"{len(offsets)} settled CTLE offsets for {PAIRS} pairs")
+    if REFERENCE_PAIR not in swept:
+        raise measure.MeasureError(f"the chain sweeps leave out the reference pair {REFERENCE_PAIR}")
+    tables = {pair: chain_table(work / f"chain_p{pair:02d}.dat", offsets[pair]) for pair in swept}
+    reference = tables[REFERENCE_PAIR]
+    for pair, table in tables.items():
+        worst = float(np.max(np.abs(table[1] - reference[1])))
+        if worst > CHAIN_CODE_MATCH:
+            raise measure.MeasureError(
+                f"CTLE pair {pair}'s chain differs from pair {REFERENCE_PAIR}'s by {worst * 1e3:.2f} mV, so "
+                f"the codes move the static chain and every pair needs its own sweep")
+    shared = work / f"chain_p{REFERENCE_PAIR:02d}.dat"
+    return [tables[pair] if pair in tables else chain_table(shared, offsets[pair]) for pair in range(PAIRS)]
+
+
 def compress(level, grid, table):
     """The CTLE chain's compressed output for a linear level, held at the table's ends."""
     return np.interp(level, grid, table)
@@ -1218,11 +1259,13 @@ def frontend_figures(work, values, channel):
     figures["common"] = printed(values, f"{reference}_cm")
 
     # settle each pair, integrate its noise and tabulate its chain compression
+    offsets = [printed(values, f"p{pair:02d}_x") for pair in range(PAIRS)]
+    chains = chain_tables(work, offsets)
     for pair in range(PAIRS):
         tag = f"p{pair:02d}"
         noise = read_columns(work / f"noise_{tag}.dat", ["frequency", "onoise_spectrum"])
-        offset = printed(values, f"{tag}_x")
-        chain_grid, chain, chain_gain, chain_reach = chain_table(work / f"chain_{tag}.dat", offset)
+        offset = offsets[pair]
+        chain_grid, chain, chain_gain, chain_reach = chains[pair]
         figures["pairs"].append({
             "vo": printed(values, f"{tag}_vo"), "ctle_offset": offset,
             "output": printed(values, f"{tag}_y"), "residual": input_referred(printed(values, f"{tag}_y")),
@@ -1498,7 +1541,10 @@ def run_channel(work, channel, name="channel"):
 
 def run_frontend(work, mismatch, vdd, channel=CHANNEL):
     abcd = run_channel(work, channel)
-    values, _ = spicerun.run(frontend_deck(mismatch, vdd), work, "frontend")
+    values, log_text = spicerun.run(frontend_deck(mismatch, vdd), work, "frontend")
+    counts = spicerun.effort(log_text)
+    log(f"front-end deck done, {counts['iterations']} iterations, {counts['equations']} equations, "
+        f"{child_cpu():.0f} CPU s so far")
     return frontend_figures(work, values, abcd)
 
 

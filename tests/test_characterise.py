@@ -396,15 +396,135 @@ def test_chain_table_rejects_missing_folded_or_garbled_sweeps(tmp_path):
         ch.chain_table(renamed, 0.004)
 
 
-def test_front_end_deck_sweeps_each_chain_with_the_loop_held():
+def test_front_end_deck_sweeps_the_chain_at_both_ends_of_the_codes_with_the_loop_held():
+    print("chain sweeps at", ch.CHAIN_PAIRS, "with the loop held")
     deck = ch.frontend_deck(lane.draw_mismatch(), 0.7).splitlines()
+    assert ch.CHAIN_PAIRS == (0, ch.PAIRS - 1)
     for pair in range(ch.PAIRS):
-        written = deck.index(f"wrdata chain_p{pair:02d}.dat chain_x chain_y")
         start = deck.index(f"* CTLE pair {pair}")
+        end = deck.index(f"* CTLE pair {pair + 1}") if pair + 1 < ch.PAIRS else len(deck)
+        sweeps = [index for index in range(start, end) if deck[index].startswith("dc ")]
+        if pair not in ch.CHAIN_PAIRS:
+            assert not sweeps and f"wrdata chain_p{pair:02d}.dat chain_x chain_y" not in deck
+            continue
+        written = deck.index(f"wrdata chain_p{pair:02d}.dat chain_x chain_y")
         held = [index for index in range(start, written) if deck[index] == "alter rhold = 1e-3"]
         released = [index for index in range(held[-1], written) if deck[index] == "alter rhold = 1e12"]
         assert held and not released
-        assert deck[written - 3].startswith("dc ipad -0.012 0.012 5e-05")
+        assert [deck[index] for index in sweeps] == ["dc ipad -0.012 0.012 0.0001"]
+        assert sweeps[0] < written
+
+
+def test_front_end_operating_points_step_their_sources_and_the_sweeps_start_from_newton():
+    deck = ch.frontend_deck(lane.draw_mismatch(), 0.7).splitlines()
+    control = deck[deck.index(".control"):]
+    assert control[3] == "option noopiter gminsteps=0"
+    stepped, kinds = None, []
+    for line in control:
+        if line.startswith("option noopiter"):
+            stepped = line != "option noopiter=0"
+        word = line.split(" ", 1)[0]
+        if word in ("op", "ac", "noise", "dc"):
+            kinds.append(word)
+            assert stepped is (word != "dc"), line
+    print("analyses:", {word: kinds.count(word) for word in set(kinds)})
+    assert kinds.count("op") == 3 + ch.PAIRS and kinds.count("noise") == ch.PAIRS
+    assert kinds.count("ac") == 1 + ch.PAIRS + 3 and kinds.count("dc") == 3 + len(ch.CHAIN_PAIRS)
+    assert control[-3:] == [ch.spicerun.EFFORT_CONTROL, ".endc", ".end"]
+
+
+def test_slicer_loads_carry_four_inputs_of_8_fins_on_each_output():
+    loads = [line.split() for line in ch.slicer_loads() if line.lower().startswith("n")]
+    fins = {}
+    for words in loads:
+        drain, gate, source, bulk, model = words[1:6]
+        assert (drain, source, bulk, model) == ("0", "0", "0", "nmos_lvt") and "l=20n" in words
+        fins[gate] = fins.get(gate, 0) + int([word for word in words if word.startswith("nfin=")][0][5:])
+    assert fins == {"sp": 4 * 8, "sn": 4 * 8}
+
+
+def test_noise_sweep_starts_where_its_integral_does():
+    kind, per_decade, start, stop = ch.NOISE_SWEEP.split()
+    assert kind == "dec" and float(start) == ch.NOISE_LOW
+    decades = np.log10(float(stop) / float(start))
+    freq = float(start) * 10 ** (np.arange(int(round(decades * int(per_decade))) + 1) / int(per_decade))
+    assert ch.integrated_noise(freq, np.full(freq.size, 8e-9)) == pytest.approx(
+        8e-9 * np.sqrt(float(stop) - ch.NOISE_LOW), rel=0.01)
+    with pytest.raises(measure.MeasureError, match="lower limit"):
+        ch.integrated_noise(freq * 1.01, np.full(freq.size, 8e-9))
+
+
+@pytest.mark.parametrize("factor, within", [(1, True), (2, False)])
+def test_chain_step_keeps_a_limiting_chain_within_20_uv(tmp_path, factor, within):
+    # pad steps through 120 ohm, the termination at its largest rscale
+    step = factor * ch.CHAIN_STEP * 120
+    print(f"a tanh chain of gain 0.46 limiting at 250 mV, swept in {step * 1e3:.0f} mV steps")
+    pad = np.arange(-1.44, 1.44 + step / 2, step)
+    path = write(tmp_path / "chain_p00.dat", ["i-sweep", "chain_x", "chain_y"],
+                 np.column_stack([np.arange(pad.size), pad, 0.25 * np.tanh(0.46 * pad / 0.25) + 0.004]))
+    grid, table, gain, _ = ch.chain_table(path, 0.004)
+    inside = np.abs(grid) <= 0.46 * 1.44
+    error = np.max(np.abs(table - 0.25 * np.tanh(grid / 0.25))[inside])
+    assert gain == pytest.approx(0.46, rel=1e-4)
+    assert bool(error < 20e-6) == within and error < 60e-6
+
+
+def chain_pairs(tmp_path, gains=None, limits=None):
+    """Tanh chain sweeps of the swept pairs, each pair's own gain and limit."""
+    for pair in ch.CHAIN_PAIRS:
+        chain_sweep(tmp_path, gain=(gains or {}).get(pair, 3.2), limit=(limits or {}).get(pair, 0.3),
+                    name=f"chain_p{pair:02d}.dat")
+    return tmp_path
+
+
+def test_unswept_pairs_take_the_reference_chain_against_their_own_offsets(tmp_path):
+    tables = ch.chain_tables(chain_pairs(tmp_path), [0.004] * ch.PAIRS)
+    assert len(tables) == ch.PAIRS
+    reference = ch.chain_table(tmp_path / "chain_p00.dat", 0.004)
+    for table in tables:
+        assert np.array_equal(table[0], reference[0]) and np.array_equal(table[1], reference[1])
+        assert table[2] == reference[2] == pytest.approx(3.2, rel=1e-4)
+    assert np.allclose(tables[7][1], 0.3 * np.tanh(tables[7][0] / 0.3), rtol=0, atol=5e-6)
+    offsets = [0.004] * ch.PAIRS
+    offsets[7] = 0.004 + 2 * ch.CHAIN_OFFSET_MATCH
+    with pytest.raises(measure.MeasureError, match="differs from the settled"):
+        ch.chain_tables(tmp_path, offsets)
+
+
+@pytest.mark.parametrize("limit", [0.29, 0.31])
+def test_a_code_that_moves_the_chain_fails_in_either_direction(tmp_path, limit):
+    print(f"the last pair limits at {limit * 1e3:.0f} mV against 300 mV")
+    with pytest.raises(measure.MeasureError, match=f"CTLE pair {ch.LOOP_PAIR}'s chain differs"):
+        ch.chain_tables(chain_pairs(tmp_path, limits={ch.LOOP_PAIR: limit}), [0.004] * ch.PAIRS)
+    print("and by 0.1 mV at most, within the match")
+    tables = ch.chain_tables(chain_pairs(tmp_path, limits={ch.LOOP_PAIR: 0.3 + (limit - 0.3) / 100}),
+                             [0.004] * ch.PAIRS)
+    assert 0 < np.max(np.abs(tables[ch.LOOP_PAIR][1] - tables[0][1])) <= 1e-4
+    assert np.array_equal(tables[5][1], tables[0][1])
+
+
+def test_chain_tables_refuse_missing_sweeps_or_offsets(tmp_path):
+    chain_pairs(tmp_path)
+    with pytest.raises(measure.MeasureError, match="15 settled CTLE offsets"):
+        ch.chain_tables(tmp_path, [0.004] * (ch.PAIRS - 1))
+    with pytest.raises(measure.MeasureError, match="reference pair"):
+        ch.chain_tables(tmp_path, [0.004] * ch.PAIRS, swept=(ch.LOOP_PAIR,))
+    (tmp_path / f"chain_p{ch.LOOP_PAIR:02d}.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="missing simulation table"):
+        ch.chain_tables(tmp_path, [0.004] * ch.PAIRS)
+
+
+def test_front_end_run_reports_its_counts_or_fails(monkeypatch, tmp_path, capsys):
+    counts = "Total iterations = 16021\nTransient timepoints = 0\nCircuit Equations = 239\n"
+    monkeypatch.setattr(ch, "run_channel", lambda work, channel: "abcd")
+    monkeypatch.setattr(ch, "frontend_figures", lambda work, values, abcd: {"values": values, "abcd": abcd})
+    monkeypatch.setattr(ch.spicerun, "run", lambda text, work, name: ({"p00_x": 0.004}, counts))
+    found = ch.run_frontend(tmp_path, lane.draw_mismatch(), 0.7)
+    assert found == {"values": {"p00_x": 0.004}, "abcd": "abcd"}
+    assert "front-end deck done, 16021 iterations, 239 equations" in capsys.readouterr().err
+    monkeypatch.setattr(ch.spicerun, "run", lambda text, work, name: ({}, counts.replace("16021", "many")))
+    with pytest.raises(ch.spicerun.SimError):
+        ch.run_frontend(tmp_path, lane.draw_mismatch(), 0.7)
 
 
 def test_front_end_deck_runs_the_cal_leak_at_the_calibration_pair_with_the_loop_held():

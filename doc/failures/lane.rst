@@ -180,9 +180,25 @@ ngspice's counts (about 9,710 time points and 3545 equations), so the
 growth lies in the characterisation: the supply sweep takes 3041 time
 points where the code-0 run took 449, and the front end's runs took about
 85 CPU s at ``ss`` against 50 at ``tt``. Every front-end operating point
-also takes gmin stepping, because the bias generator's matrix is singular
-at its first Newton step. Neither is cut yet, and ``run-cpu`` and
-``lane-cpu`` stay pending.
+also took gmin stepping, because Newton iteration from nothing diverges
+(ngspice reports a NaN at the driver and at the bias generator's reference
+node), and gmin stepping took 280 to 8,700 iterations per operating point
+at ``ss``.
+
+The front-end deck now goes straight to source stepping at every
+operating point (100 to 440 iterations each) and starts its DC sweeps from
+Newton. The CTLE chain is swept at the two end code pairs only, at a
+100 uA step, because the codes switch only capacitance and the 16 earlier
+sweeps agreed to 2 nV at ``ss`` and ``ff``; the characterisation fails if
+the two end pairs differ by more than 0.5 mV. One 32-fin gate load per
+side stands for the four slicers. The deck went from 112,155 to 16,131
+Newton iterations at ``ss`` (60,883 to 17,484 at ``tt``), and the
+characterisation from 179 to 109 CPU s at ``ss``, 125 to 109 s at ``tt``
+and 158 to 117 s at ``ff``. Every entry of the parameter file stayed
+within 0.5% or 0.1 mV, and the model bench at ``ff``, wire 1, trained the
+same codes with the same eye (444.1 mVppd, 0.848 UI), all from
+``model/characterise.py`` and ``bench/model.py`` runs on the schematic in
+the working tree.
 
 Transient stalled on an unloaded divider output
 -----------------------------------------------
