@@ -67,9 +67,9 @@ foreach c1 0 1 2 3
     alter vk2b0 dc = v20
 
     * settle the loop, then hold it
-    * Newton alone does not find the settled point, so gmin stepping starts at once.
+    * Newton alone diverges from nothing, so source stepping starts at once.
     alter rhold = 1e12
-    option noopiter
+    option noopiter gminsteps=0
     op
     option noopiter=0
     let settled = v(xgain.vo)
@@ -138,7 +138,7 @@ foreach code 0 3
     alter @n.xctle1.n2[delvtrand] = minus1
     alter @n.xctle2.n1[delvtrand] = half2
     alter @n.xctle2.n2[delvtrand] = minus2
-    option noopiter
+    option noopiter gminsteps=0
     op
     option noopiter=0
     let residual = 1000*(v(sp)-v(sn))
