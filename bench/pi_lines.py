@@ -9,11 +9,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pi
 import pi_code
-import pi_phase
 import spicerun
+from measure import crossings
 
-PERIOD = pi_phase.PERIOD
+PERIOD = pi.PERIOD
+LINE_EDGE = 20e-12
 SKEW = 20e-12
 SLOTS = 4
 HOLD = 3 * PERIOD
@@ -21,6 +23,63 @@ START = 12 * PERIOD
 PASSAGES = {"b16": ("15_16", "16_15"), "b32": ("31_32", "32_31"),
             "b48": ("47_48", "48_47"), "b0": ("63_0", "0_63")}
 SIGN_SLOTS = {"b16": "16", "b32": "32", "b48": "48", "b0": "0"}
+
+
+def line_sources(updates, high, suffix=""):
+    """PWL sources of the 18 lines from (time, state) updates, each change a ramp of
+    LINE_EDGE. A line may change again as soon as its last ramp ends."""
+    names = pi_code.LINE_NAMES
+    levels = dict(zip(names, pi_code.levels(updates[0][1], 1)))
+    points = {name: [(0.0, levels[name])] for name in names}
+    for time, state in updates[1:]:
+        for name, level in zip(names, pi_code.levels(state, 1)):
+            if level == levels[name]:
+                continue
+            last = points[name][-1][0]
+            if time < last - 1e-15:
+                raise ValueError(f"line {name} changes at {time:.4e} before its last ramp ends")
+            if time > last + 1e-15:
+                points[name].append((time, levels[name]))
+            points[name].append((time + LINE_EDGE, level))
+            levels[name] = level
+    lines = []
+    for name in names:
+        body = " ".join(f"{time:.5e} {high * level:.6g}" for time, level in points[name])
+        lines.append(f"V{name}{suffix} {name}{suffix}s 0 pwl({body})")
+    return lines
+
+
+def update_figures(rises, falls, start, stop):
+    """Phase step and transient of a clock around one update at start, the next at stop.
+
+    For rising and falling edges apart, the phase before is that of the last edge
+    before start and the phase after that of the last edge before stop. The
+    excursion is the largest distance of an edge in between outside the range of
+    those two phases. The period error is the largest distance of a period, from
+    the last edge before start on, outside one clock period plus the range
+    between zero and the measured step, and a period off by more than half a clock
+    period counts as a lost or extra cycle. The shortest pulse is the shortest high
+    or low time that ends after start.
+    """
+    result = {"excursion": 0.0, "period_error": 0.0, "bad_cycles": 0}
+    for sense, edges in (("rise", rises), ("fall", falls)):
+        edges = np.asarray(edges)
+        earlier = edges[edges < start]
+        inside = edges[(edges >= start) & (edges < stop)]
+        if len(earlier) == 0 or len(inside) < 2:
+            raise pi.BenchError(f"too few clock edges around the update at {start:.4e}")
+        before = float(pi.phase_delay(earlier[-1]))
+        after = before + float(pi.folded(pi.phase_delay(inside[-1]) - before))
+        shifts = [before + float(pi.folded(pi.phase_delay(edge) - before)) for edge in inside]
+        periods = np.diff(np.append(earlier[-1], inside)) - PERIOD
+        result["excursion"] = max(result["excursion"], max(pi.outside(shift, before, after) for shift in shifts))
+        result["period_error"] = max(result["period_error"],
+                                     max(pi.outside(period, 0.0, after - before) for period in periods))
+        if sense == "rise":
+            result["step"] = after - before
+            result["bad_cycles"] = int(np.sum(np.abs(periods) > PERIOD / 2))
+    result["min_pulse"] = pi.shortest_pulse(rises, falls, start, stop)
+    return result
 
 
 def boundary(last):
@@ -92,7 +151,7 @@ def instance(name, updates, vdd):
         lines.append(f"R{node}_{name} {phase} {node}_{name} 50")
     lines += [f"Ibias_{name} vdda nb_{name} {{50u/rscale}}",
               f"Nbias_{name} nb_{name} nb_{name} 0 0 nmos_lvt l=40n nfin=4"]
-    lines += pi_phase.line_sources(updates, vdd, f"_{name}")
+    lines += line_sources(updates, vdd, f"_{name}")
     for line in pi_code.LINE_NAMES:
         lines.append(f"R{line}_{name} {line}_{name}s {line}_{name} 1k")
         lines.append(f"Cw_{line}_{name} {line}_{name} 0 {{0.15f*wire}}")
@@ -151,11 +210,11 @@ def read_lines(path, names):
 
 def nearest_crossing(time, differential, moment):
     """Signed time from a moment to the nearest zero crossing of the output."""
-    crossings = np.concatenate([pi_phase.crossings(time, differential, 0.0, True),
-                                pi_phase.crossings(time, differential, 0.0, False)])
-    if len(crossings) == 0:
+    found = np.concatenate([crossings(time, differential, 0.0, True),
+                            crossings(time, differential, 0.0, False)])
+    if len(found) == 0:
         raise RuntimeError("the interpolator output never crosses")
-    return crossings[np.argmin(np.abs(crossings - moment))] - moment
+    return found[np.argmin(np.abs(found - moment))] - moment
 
 
 def measure(time, waves, times, stop, level):
@@ -163,16 +222,16 @@ def measure(time, waves, times, stop, level):
     bounds = list(times) + [stop]
     rows = []
     for name, (clk, c4, differential) in waves.items():
-        rises = pi_phase.crossings(time, clk, level, True)
-        falls = pi_phase.crossings(time, clk, level, False)
-        c4_rises = pi_phase.crossings(time, c4, level, True)
+        rises = crossings(time, clk, level, True)
+        falls = crossings(time, clk, level, False)
+        c4_rises = crossings(time, c4, level, True)
         if len(c4_rises) == 0 or c4_rises[-1] < stop - 5 * PERIOD:
             raise RuntimeError(f"the divider of case {name} stops toggling")
         for index, moment in enumerate(times):
-            row = pi_phase.update_figures(rises, falls, moment, bounds[index + 1])
+            row = update_figures(rises, falls, moment, bounds[index + 1])
             row.update(case=name, slot=index % SLOTS, time=moment,
-                       slips=pi_phase.divider_slips(c4_rises, moment, bounds[index + 1]),
-                       alignment=nearest_crossing(time, differential, moment + pi_phase.LINE_EDGE / 2))
+                       slips=pi.divider_slips(c4_rises, rises, moment, bounds[index + 1]),
+                       alignment=nearest_crossing(time, differential, moment + LINE_EDGE / 2))
             rows.append(row)
     return rows
 

@@ -5,8 +5,12 @@
 * Couple the interpolator output
 * The feedback resistors hold each inverter input at its own trip point, so every crossing
 * of the output lands on the average of the input and the duty cycle stays near 50%.
-Ccp inp ap {20f*cscale}
-Ccn inn an {20f*cscale}
+* The interpolator's output level moves by a few mV at each code step, and each input
+* takes it as a step that moves the clock's edges apart until the coupling recovers. The
+* coupling capacitors are 6 fF, so that recovery is over within three periods at ss; at
+* 20 fF it took six, and a duty cycle read three periods after a step was 1 ps off.
+Ccp inp ap {6f*cscale}
+Ccn inn an {6f*cscale}
 Rfp bp ap {40k*rscale}
 Rfn bn an {40k*rscale}
 

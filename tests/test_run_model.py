@@ -383,7 +383,7 @@ def test_model_reads_the_committed_typical_parameters(probe):
     assert figures["frontend_delay_15"] == pytest.approx(1221.48)
     assert figures["CHAIN_POINTS"] == 241 and figures["chain_out_15_beyond"] == pytest.approx(-251.238)
     assert figures["threshold_3_63"] > 90 > -90 > figures["threshold_0_1"]
-    assert figures["SUPPLY_PS_PER_MV"] == pytest.approx(-0.0793717)
+    assert figures["SUPPLY_PS_PER_MV"] == pytest.approx(-0.0918532)
     # the leak under cal, at the calibration pair
     assert figures["CAL_LEAK"] == 1 and figures["CAL_PAIR"] == 10
     assert figures["leak_at_1_5"] == pytest.approx(-2.720435e-07, rel=1e-4)

@@ -48,3 +48,43 @@ gmin stepping had failed. The bench now skips the stepping and takes its
 operating point from ngspice's transient operating point run for 0.5 ns at
 1 ps steps (``optran 0 0 0 1p 0.5n 0``), which converges at every corner
 that was run.
+
+Duty cycle read before the buffer had recovered
+-----------------------------------------------
+
+The first interpolator bench held each code for three periods and read the
+duty cycle in the third. At ``ss``, wire 2 it gave 3.50 ps, above the
+specification's 3.1 ps. The duty cycle at a held code was not the cause.
+The interpolator's units are mirrors of ``l=40n`` devices, and their current
+depends on their drain voltage, which sits lower on the pair that carries
+more units. At ``ss``, wire 2 the unit drains were at 117 mV with all units
+on one pair and at 160 mV with eight on each, and the interpolator drew
+937 uA at code 0 against 1061 uA at code 8 (phase dividers included). Its
+output level therefore moves by a few mV at every code step, by up to
+7 mV where an empty pair takes its first unit. Each input of ``clk_buf`` is
+AC-coupled on its own, so it takes such a step as an offset that moves the
+rising and falling crossings apart until the self-bias recovers. With the
+20 fF coupling capacitors the recovery took six periods at ``ss``, wire 2.
+A sweep that held every code for eight periods, with the bench's circuit
+and loads, found a worst duty error of 2.29 ps (``clk_db``, code 52) and an
+INL of 5.8 degrees, and three periods after each one-code step the duty
+error was still up to 1.2 ps larger than that, which is the figure that
+the first bench read.
+
+The coupling capacitors are now 6 fF. The input keeps 96% of the
+interpolator's swing, against 100% before, the recovery is within 0.13 ps
+three periods after a step, and the buffer's current is unchanged at 94 uA
+at ``ss``, wire 2. The same eight-period sweep now gives a worst duty error
+of 2.06 ps and an INL of 5.4 degrees there.
+
+The interpolator bench (``bench/pi.py``) holds each code for four periods,
+reads it in the last one, and fails when an edge still moves by more than
+0.4 ps from the period before. With the 20 fF capacitors it refused the
+sweep already at ``tt``, wire 1, where an edge still moved 3.0 ps a period
+at code 1. With 6 fF it reads, at ``ss``, wire 2, a duty error of 2.05 ps,
+an INL of 5.14 degrees and a smallest step of 3.84 degrees. At ``ff``,
+wire 1, where both circuits pass, the duty error went from 1.90 to 1.70 ps,
+the INL from 6.12 to 5.85 degrees, the smallest step from 2.47 to 1.95
+degrees (within the bench's resolution of about 0.2 ps on each edge) and
+the data buffer's current from 101 to 104 uA. Every figure here comes from
+the schematic, in runs of the working tree.
