@@ -94,8 +94,8 @@ Block                          Current     Run
 bias_gen and vcm divider       0.30 mA     ``bench/ctle_ac.sp``, tt
 ctle, first and second stage   3.25 mA     ``bench/ctle_ac.sp``, tt
 cml_gain with offset loop      2.53 mA     ``bench/ctle_ac.sp``, tt
-pi, each                       0.99 mA     ``bench/pi_phase.py``, tt, wire 1
-clk_buf, each                  0.16 mA     ``bench/pi_phase.py``, tt, wire 1
+pi, each                       1.00 mA     ``bench/pi.py``, tt, wire 1
+clk_buf, each                  0.09 mA     ``bench/pi.py``, tt, wire 1
 strongarm, each                0.04 mA     slicer bench with the earlier string DAC
 clkdiv                         0.05 mA     ``bench/divider_demux.sp``, tt, wire 1
 demux4, each                   0.036 mA    ``bench/divider_demux.sp``, tt, wire 1
@@ -103,6 +103,39 @@ demux4, each                   0.036 mA    ``bench/divider_demux.sp``, tt, wire 
 
 The lane's energy per bit over the compared bits, all three supplies
 included, is given in the README for each run.
+
+Margins at both wire loads
+--------------------------
+
+Nothing analog is drawn on ASAP7, so every row is run with the 0.15 fF
+wire load of each local net (wire 1) and with twice that load (wire 2),
+which stands in for layout. The table gives, for every row of the
+specification and of the project's own configuration, the worst figure at
+each load with the corner where it falls, the margin to the limit at the
+worse of the two, and whether the figure comes from the schematic, the
+model or both. A reported row has no limit. The flow rows are not built
+yet and are left out.
+
+.. include:: margins.rst
+
+Crossed corners
+---------------
+
+The locked corners pair slow process with low supply and fast process
+with high supply. Each block bench was also run once, outside sign-off
+(``make crossed``), at four crossings that the specification's ranges
+allow: slow process at 0 C and 0.735 V (``ss_cold_high``), fast process
+at 105 C and 0.665 V (``ff_hot_low``), slow process with every resistor
+and capacitor at 0.8 (``ss_rc_low``) and fast process with both at 1.2
+(``ff_rc_high``). The passive crossings keep the temperature and supply of
+the locked corner of the same process, where the front end, the slicers
+and the interpolators are at their weakest (ss, 105 C, 0.665 V) or
+strongest (ff, 0 C, 0.735 V). The crossings are defined in
+``bench/crossings.toml``, and each runs at wire 1. The demultiplexer deck
+has no row of its own, so it is judged by whether it divides and delivers
+every word.
+
+.. include:: crossings.rst
 
 Changes from the 5 Gb/s design
 ------------------------------

@@ -39,12 +39,14 @@ of ``signoff/pending`` is named where the covering test is not built yet.
        into the logic (case C1 below): the interpolator takes 16 unit lines
        and two sign lines, the logic changes at most one line per update,
        and a sign only while its pair carries no units.
-     - ``bench/pi_lines.py`` at tt and ss, wire 1: one-line updates across
-       all eight boundary passages and mid-quadrant, swept over an 8 GHz
-       period, lose no cycle and slip no divider, while a binary-style jump
-       from 31 to 32 with bits 20 ps apart loses 4 to 5 cycles and slips the
-       divider 4 to 10 times. Rows ``pi_code_step`` and ``pi_divider`` are
-       pending until that bench joins the configuration.
+     - Rows ``pi_code_step`` and ``pi_divider`` in the interpolator bench
+       (``pi``, ``bench/pi.py``) at every corner and wire load: the data
+       interpolator walks every code up and down with one line per update,
+       an update every period and a seventh so that updates land at seven
+       points of the output, with the real divider attached.
+       ``bench/pi_lines.py`` keeps the rule-breaking cases: a binary-style
+       jump from 31 to 32 with bits 20 ps apart loses 4 to 5 cycles and
+       slips the divider 4 to 10 times.
    * - R3
      - A gain stage at 0.15 V of I·R neither limits nor amplifies, and a
        passive offset loop leaves 7 to 30 mV of CTLE offset at the slicers.
@@ -62,7 +64,8 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - AC-coupled self-biased inverters in ``clk_buf``, equal slicer loads on
        both clocks, a separate divider driver, and a data offset set by
        bring-up.
-     - Row ``clock_duty`` (pending), and the logic bench's cases
+     - Row ``clock_duty`` (bench ``pi``, both clocks over 64 codes, lane
+       seed), and the logic bench's cases
        ``full_p200ppm`` and ``full_m200ppm``, whose search sets the data
        offset at the centre of the measured opening.
    * - R5
@@ -86,13 +89,17 @@ of ``signoff/pending`` is named where the covering test is not built yet.
      - Moderate
      - A 3.5 mV nominal step, at most 4 mV, and at least 90 mV of range at
        every corner.
-     - Row ``slicer_trim_range``, pending until the slicer bench is part of
-       the configuration. The lane bench prints each slicer's step.
+     - Row ``slicer_trim_range`` in the slicer bench (``slicer``,
+       ``bench/slicer.py``, 12 seeded samples) at every corner and wire
+       load. The trim DAC was widened when that bench found the range short
+       at ss at the gain stage's own common mode (slicer failure notes).
+       The plan's 4 mV step is exceeded at ff (``plan-trim_step``).
    * - R8
      - 20 ps bench edges give 10 to 27 degrees of interpolator INL.
      - Moderate
      - The interpolator slows its phases to 40 ps or more at the unit pairs.
-     - Rows ``pi_inl`` and ``pi_monotonic``, pending.
+     - Rows ``pi_inl`` and ``pi_monotonic`` in the interpolator bench, both
+       clocks and both edges' outputs, every corner and wire load.
    * - R9
      - The -12 dB return-loss budget was below what the pad allows.
      - Moderate
@@ -176,7 +183,7 @@ findings and their fixes follow.
        1/100).
      - ``bench/slicer_offset.sp`` (step from codes 28 and 36 around 32,
        3.42 to 3.57 mV at tt, ss and ff), and the step per slicer that the
-       lane bench prints. Row ``slicer_trim_range`` is pending.
+       lane bench prints. Row ``slicer_trim_range`` in the slicer bench.
    * - D2
      - Codes found on the model are off by the DNL at code 32 if the model
        keeps one step per slicer.
@@ -291,6 +298,62 @@ the plan with its earlier findings, and the change. Its findings follow.
      - ``bench/divider_demux.sp``: at least 10.0 ps of hold margin from the
        slicer to the first flip-flop (ff, wire 1), with a two-inverter delay
        kept on the input.
+
+Review of the first lane
+------------------------
+
+The first lane that landed was reviewed on a clean-clone sign-off run,
+with every block's netlist and the typical lane's waveforms read and trial
+decks for its CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A lane point costs 42 to 48 CPU-minutes against 12, so the whole run
+       cannot finish in CI's time on two cores.
+     - Serious
+     - The CPU cut recorded in the lane failure notes: fewer devices
+       (interpolator register and decoder moved into the logic, dynamic
+       demultiplexer flip-flops, chained trim DAC drivers), smooth bench
+       sources at a 2 ps step, 16 bits of settling, the codes from the
+       model's characterisation, and the characterisation's own cuts.
+     - The README's CPU record of each clean-clone run, and ``lane-cpu``
+       and ``run-cpu`` in ``signoff/pending`` while a point or the whole
+       run is over its budget.
+   * - L2
+     - The slicer-input eye height is set by the limiter, so the height row
+       cannot show a loss of equalisation.
+     - Moderate
+     - The lane and the model also measure the eye at the second CTLE's
+       output, where the signal is linear.
+     - The lane bench prints both eyes for the transistors and the model
+       at every corner and wire load (README, lane table).
+   * - L3
+     - The lane runs on codes that the bench computed, so nothing shows that
+       the logic can find them.
+     - Serious
+     - The lane runs on the codes that the logic found on the model at the
+       same corner.
+     - Rows ``sampling_centre``, ``model_agree_height``,
+       ``model_agree_width`` and ``pair_order`` in the lane bench.
+   * - L4
+     - ``clock_duty`` misses at ss, wire 2 (3.50 ps against 3.1 ps in a
+       block run without mismatch).
+     - Moderate
+     - The clock buffer's coupling capacitors went from 20 fF to 6 fF, so
+       the buffer recovers within three periods from the interpolator's
+       level step at each code change (clock failure notes). The earlier
+       figure was read three periods after a step, before that recovery.
+     - Row ``clock_duty`` in the interpolator bench (``pi``,
+       ``bench/pi.py``) at every corner and wire load, with the lane's
+       mismatch seed and each code held four periods.
 
 Review of the trained lane
 --------------------------
