@@ -992,8 +992,10 @@ with 0.3 UIpp at 4 MHz is covered only by ``unit_rx_logic``.
      - as ``full_0ppm``, and every measured pair's opening within 2 codes of
        the model's eye width, and a chosen pair whose model eye is within
        1 code of the widest
-   * - ``cal_e1_p150mv``, ``cal_d0_m150mv``
-     - 0 ppm, +150 mV on E1 or -150 mV on D0, search at the register pair
+   * - ``cal_e1_p200mv``, ``cal_d0_m200mv``
+     - 0 ppm, +200 mV on E1 or -200 mV on D0, beyond the trim range of
+       the committed typical parameters (ends at -141 mV on E1 and +121 mV
+       on D0), search at the register pair
      - FAILED with the calibration cause, the slicer beyond the trim range
        failed after exactly 40 updates at the rail toward its offset, the
        other three done within one code of the model's trims
@@ -1049,7 +1051,10 @@ the longest run of open codes, averaged over the alignment of the bit grid in
 to 29.60 codes (pair 2). The eye's edges are steep, so one sigma more or less
 moves a width by about 0.1 code.
 
-The results of run 7 follow. Each figure comes from the model.
+The results of run 7 follow. Each figure comes from the model. The two
+calibration-failure rows come from a later run of ``tb/run_logic.py`` on the
+typical parameters of the widened trim DAC, whose range brought a 150 mV
+offset on E1 back within reach, so those cases now set 200 mV.
 
 .. list-table::
    :header-rows: 1
@@ -1084,14 +1089,14 @@ The results of run 7 follow. Each figure comes from the model.
      - DONE after 36,737 and 37,508 word clocks at pair 2 with a 30-code
        opening centred at 0, no error after DONE, openings -0.20 to +0.91
        codes from the model's eye in both
-   * - ``cal_e1_p150mv``
+   * - ``cal_e1_p200mv``
      - PASS
      - E1 failed after 40 updates at trim 0, the others done at 35, 32 and
-       36, FAILED with cause calibration after 7602 and 8625 word clocks
-   * - ``cal_d0_m150mv``
+       36, FAILED with cause calibration after 7788 and 8672 word clocks
+   * - ``cal_d0_m200mv``
      - PASS
      - D0 failed after 40 updates at trim 63, the others done at 32, 36 and
-       37, FAILED with cause calibration after 7557 and 8756 word clocks
+       37, FAILED with cause calibration after 7603 and 8493 word clocks
    * - every case
      - PASS
      - reset values, S5, S1 and C4 with 0 violations (up to 21,422 updates

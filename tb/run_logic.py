@@ -48,8 +48,11 @@ def cases(lock_code=None):
         ("full_0ppm", "full", {"seed": 201, "ppm": 0}),
         ("full_p200ppm", "full", {"seed": 202, "ppm": 200, "eye": 1}),
         ("full_m200ppm", "full", {"seed": 203, "ppm": -200, "eye": 1}),
-        ("cal_e1_p150mv", "calfail", {"seed": 204, "offset_e1": 150}),
-        ("cal_d0_m150mv", "calfail", {"seed": 205, "offset_d0": -150}),
+        # The offsets lie beyond the trim range of the committed typical parameters, whose
+        # ends reach -141 mV (E1, code 0) and +121 mV (D0, code 63). At 150 mV the widened
+        # trim DAC brought E1 back within reach of the gain stage's residual under cal.
+        ("cal_e1_p200mv", "calfail", {"seed": 204, "offset_e1": 200}),
+        ("cal_d0_m200mv", "calfail", {"seed": 205, "offset_d0": -200}),
         ("cal_prbs7", "full", {"seed": 206, "cal_data": 1}),
     ]
     for step in range(1, 64 // LOCK_STEP):

@@ -199,8 +199,14 @@ deck runs at one corner with
 which writes the corner header and the cells beside the deck, as
 `signoff` does for its own runs, and prints every figure of the deck.
 The lane and model benches take `--channel channel/channel_17db.sp` to
-run another board channel. The cal-leak bench runs at one corner with
-`.venv/bin/python bench/cal_leak.py --corner ss --wire 1 --dir build/leak`.
+run another board channel. The cal-leak, slicer and interpolator benches run at one corner with
+`.venv/bin/python bench/slicer.py --corner ss --wire 1 --dir build/slicer`
+(likewise `bench/cal_leak.py` and `bench/pi.py`). `make crossed` runs every
+block bench once at the crossed corners of `bench/crossings.toml`, outside
+sign-off, and writes the datasheet's table of them. `make model-bin`
+builds the model around the logic once, and every bench that finds the
+model's sources unchanged uses that build (`make lane`, `make model` and
+`make test` make it first).
 
 ## Sign-off
 
@@ -219,7 +225,7 @@ own: the front end's compression and three-sigma offset residual
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per leaf block, and `lane.sp` on top |
-| `bench/` | block decks (the front-end deck `front_end.sp` among them), the lane bench (`lane.py`), the model bench (`model.py`), the cal-leak bench (`cal_leak.py`) and the measurements (`measure.py`) |
+| `bench/` | block decks (the front-end deck `front_end.sp` among them), the lane bench (`lane.py`), the model bench (`model.py`), the cal-leak, slicer and interpolator benches (`cal_leak.py`, `slicer.py`, `pi.py`), the crossed corners (`crossings.toml`, `crossed.py`) and the measurements (`measure.py`) |
 | `channel/` | the board channel generator and the generated 14 dB and 17 dB models |
 | `rtl/` | the logic, one module a file |
 | `model/` | the real-number model, its characterisation, its runner and the committed typical-corner parameters |
@@ -227,7 +233,7 @@ own: the front end's compression and three-sigma offset residual
 | `budget/` | the loss, boost and timing budget |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, benches, model runner and budget, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet, the logic's guide, block conventions, the design review table, design failure notes and plots |
+| `doc/` | the datasheet with its generated margin and crossed-corner tables (`margins.py` writes the first from a sign-off run), the logic's guide, block conventions, the design review table, design failure notes and plots |
 
 ## Packages
 
