@@ -333,19 +333,11 @@ def bias_deck():
 
 
 def run_transient(text, work, name, steps):
-    """Run a deck whose maximum step is {max_step}, at the next step after a stall."""
-    for index, step in enumerate(steps):
-        try:
-            _, log_text = spicerun.run(text.replace("{max_step}", step), work, name)
-        except spicerun.SimError as error:
-            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
-                raise
-            log(f"{name}: time step too small at a {step} maximum step, rerun at {steps[index + 1]}")
-            continue
-        counts = spicerun.effort(log_text)
-        counts["step"] = step
-        return counts
-    raise BenchError(f"{name}: no maximum step given")
+    """Run a deck whose maximum step is {max_step}, and return its counts and the step used."""
+    _, log_text, step = spicerun.run_stepped(text, work, name, steps)
+    counts = spicerun.effort(log_text)
+    counts["step"] = step
+    return counts
 
 
 # edges

@@ -176,14 +176,8 @@ def deck(title, instances, mismatches, common, search, table):
 
 def run_transient(text, work, name, steps=MAX_STEPS):
     """Run a deck at its first maximum step, and at the next if ngspice stalls."""
-    for index, step in enumerate(steps):
-        try:
-            return spicerun.run(text.replace("{max_step}", step), work, name)
-        except spicerun.SimError as error:
-            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
-                raise
-            log(f"{name}: timestep too small at a {step} maximum step, repeating at {steps[index + 1]}")
-    raise spicerun.SimError(f"{name}: no maximum step given")
+    values, log_text, _ = spicerun.run_stepped(text, work, name, steps)
+    return values, log_text
 
 
 # read-back

@@ -146,3 +146,22 @@ def run(deck, workdir, name="deck", timeout_steps=None):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values, text
+
+
+def run_stepped(deck, workdir, name, steps):
+    """Run a transient deck whose maximum step is the placeholder {max_step}, and return
+    (values, log text, step used).
+
+    ngspice can stall on one BSIM-CMG evaluation and abort with "timestep too
+    small"; a slightly different maximum step moves the time points past it, so
+    the run is repeated with the next step before it counts as failed.
+    """
+    for index, step in enumerate(steps):
+        try:
+            values, text = run(deck.replace("{max_step}", step), workdir, name)
+            return values, text, step
+        except SimError as error:
+            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+                raise
+            log(f"{name}: timestep too small at a {step} maximum step, repeating at {steps[index + 1]}")
+    raise SimError(f"{name}: no maximum step given")

@@ -163,20 +163,9 @@ def read_columns(path, names):
 
 
 def run_transient(text, work, name, steps):
-    """Run a transient deck whose maximum step is the placeholder {max_step}.
-
-    ngspice can stall on one BSIM-CMG evaluation and abort with "timestep too
-    small"; a slightly different maximum step moves the time points past it, so
-    the run is repeated with the next step before it counts as failed.
-    """
-    for index, step in enumerate(steps):
-        try:
-            return spicerun.run(text.replace("{max_step}", step), work, name)
-        except spicerun.SimError as error:
-            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
-                raise
-            log(f"{name}: timestep too small at a {step} maximum step, repeating with {steps[index + 1]}")
-    raise spicerun.SimError(f"{name}: no maximum step given")
+    """Run a transient deck at its first maximum step, and at the next after a stall."""
+    values, log_text, _ = spicerun.run_stepped(text, work, name, steps)
+    return values, log_text
 
 
 def printed(values, name):

@@ -38,3 +38,37 @@ def test_operating_point_log_has_no_time_points():
 def test_missing_or_garbled_counts_fail(text):
     with pytest.raises(spicerun.SimError):
         spicerun.effort(text)
+
+
+def test_run_stepped_repeats_a_stalled_run_at_the_next_step(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_run(deck, workdir, name):
+        seen.append(deck.split()[-1])
+        if len(seen) < 3:
+            raise spicerun.SimError("doAnalyses: TRAN:  Timestep too small")
+        return {"x": 1.0}, "log"
+
+    monkeypatch.setattr(spicerun, "run", fake_run)
+    assert spicerun.run_stepped("tran 1p 1n 0 {max_step}", tmp_path, "deck", ("3p", "2p", "1p")) == ({"x": 1.0}, "log", "1p")
+    assert seen == ["3p", "2p", "1p"]
+
+
+def test_run_stepped_raises_on_the_last_stall_and_on_other_errors(monkeypatch, tmp_path):
+    def stalled(deck, workdir, name):
+        raise spicerun.SimError("Timestep too small")
+
+    monkeypatch.setattr(spicerun, "run", stalled)
+    with pytest.raises(spicerun.SimError):
+        spicerun.run_stepped("tran {max_step}", tmp_path, "deck", ("2p", "1p"))
+
+    calls = []
+
+    def broken(deck, workdir, name):
+        calls.append(deck)
+        raise spicerun.SimError("Error: unknown subckt")
+
+    monkeypatch.setattr(spicerun, "run", broken)
+    with pytest.raises(spicerun.SimError):
+        spicerun.run_stepped("tran {max_step}", tmp_path, "deck", ("2p", "1p"))
+    assert len(calls) == 1
