@@ -137,6 +137,13 @@ every word.
 
 .. include:: crossings.rst
 
+No block stopped working or missed a row at any crossing. The tightest
+figures are the return loss at ``ff_rc_high`` (-11.64 dB, the same as the
+locked ``ff`` corner with R and C at +20%) and the trim range at
+``ss_rc_low`` (95.0 mV, the same as ``ss``, because the slicer bench's
+thresholds do not depend on capacitance). The crossed corners therefore
+add no row to the configuration.
+
 Changes from the 5 Gb/s design
 ------------------------------
 

@@ -200,6 +200,21 @@ same codes with the same eye (444.1 mVppd, 0.848 UI), all from
 ``model/characterise.py`` and ``bench/model.py`` runs on the schematic in
 the working tree.
 
+The slicer and interpolator benches joined the configuration with two
+more cuts. The model around the logic is built once by ``make model-bin``
+before the run, and every bench that finds the model's sources unchanged
+uses that build, which saves the 50 CPU s of a Verilator build in each of
+the 24 lane and model benches of a run (a planted fault that touches a
+model source changes the digest and builds its own). With the front-end
+deck's cut above and ``bench/front_end.sp`` taking source stepping for its
+loop's operating points (38.6 to 9.1 CPU s at ``ss`` with the residuals
+within 1 uV), the clean-clone run of commit 5785c0e used 9,241 CPU s
+(154 CPU-minutes) summed over the benches and faults of ``signoff run``
+and 26.6 minutes of its wall time, with lane points of 541 to 597 CPU s
+and characterisations of 72 to 79 CPU s, inside every budget, and the
+slicer and interpolator benches at 52 to 68 and 154 to 302 CPU s a point.
+``lane-cpu`` and ``run-cpu`` left ``signoff/pending``.
+
 Transient stalled on an unloaded divider output
 -----------------------------------------------
 
