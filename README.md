@@ -29,7 +29,9 @@ from the real-number model whose parameters the same netlists give. No
 layout exists. The lane, model, block and logic figures come from the
 clean-clone run of `.ci/run` of commit 535a1c8 ("One stepped transient
 runner for the characterisation, slicer and interpolator benches"; empty
-HOME, eight cores, SIGNOFF OPEN). Each run used mismatch seed
+HOME, eight cores, SIGNOFF OPEN). Every bench figure of that run equals the
+one of the earlier clean-clone run of commit 5785c0e, which the CPU
+columns and the CPU section below come from. Each run used mismatch seed
 1 (12 mV sigma on every input-pair device), PRBS7 from a seeded generator,
 the bump and decoupling network, and the aggressor
 current on the shared ground. The lane transient steps at 2 ps at most.
