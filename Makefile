@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: setup model-bin lane channel model logic logic-unit unit test signoff crossed clean
+.PHONY: setup model-bin lane channel model logic logic-unit unit test signoff crossed flow plots clean
 
 setup: $(VENV)/.done
 
@@ -51,6 +51,31 @@ signoff: setup model-bin
 	@cat signoff/pending
 
 test: unit logic-unit signoff
+
+# the logic through the stock OpenROAD flow, timed at the slow and fast Liberty corners
+flow: setup
+	$(PYTHON) bench/flow.py --dir build/flow
+
+# release plots from one lane run at ss, wire 1, one logic bench case and the flow's layout
+PYTHON_EXE ?= python3
+PLOT_RUN := build/plots/lane_ss_w1
+PLOT_TRACE := build/plots/logic/full_0ppm_d1first.trace
+
+plots: setup $(PLOT_RUN)/lane.out build/flow/flow/results/asap7/rx_logic/base/6_final.gds
+	$(PYTHON) doc/plots/eyes.py --run $(PLOT_RUN) --output doc/plots/eyes_ss.png
+	$(PYTHON) doc/plots/bathtub.py --run $(PLOT_RUN) --output doc/plots/bathtub.png
+	$(PYTHON) tb/run_logic.py --dir build/plots/logic --trace full_0ppm_d1first $(PLOT_TRACE)
+	$(PYTHON) doc/plots/training.py --trace $(PLOT_TRACE) --output doc/plots/training.png
+	$(PYTHON_EXE) doc/plots/layout.py --run build/flow --output doc/plots/layout.png
+
+# the lane bench's figures are kept beside its run, so delete the folder to run it again
+$(PLOT_RUN)/lane.out: | setup
+	mkdir -p $(PLOT_RUN)
+	$(PYTHON) bench/lane.py --lane --corner ss --wire 1 --dir $(PLOT_RUN) > $@.part
+	mv $@.part $@
+
+build/flow/flow/results/asap7/rx_logic/base/6_final.gds:
+	$(MAKE) flow
 
 # every block bench once at the crossed corners, outside sign-off
 crossed: setup

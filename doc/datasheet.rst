@@ -70,6 +70,84 @@ Port                       Direction  Function
 ``vss``                    ground     shared by every block
 =========================  =========  ===============================================
 
+Logic ports
+-----------
+
+The logic (top module ``rx_logic``) sits beside the lane in the ASIC's
+core supply. It takes ``c4`` and the 16 demultiplexer lines, and drives
+every control line of the lane. The lane logic guide gives each port in
+full.
+
+=========================================================  =========  ======================================================
+Port                                                       Direction  Function
+=========================================================  =========  ======================================================
+``c4``                                                     in         2 GHz line clock from the lane
+``rst_n``                                                  in         asynchronous reset, active low
+``lines[15:0]``                                            in         demultiplexer lines, ``lines[4s + q]`` for slicer s (D0, D1, E0, E1)
+``word_clk``                                               out        ``c4`` divided by 4, the logic's 500 MHz clock
+``ctle1[1:0]``, ``ctle2[1:0]``                             out        CTLE boost codes
+``cal``                                                    out        calibration mode of the front end
+``trim_d0``, ``trim_d1``, ``trim_e0``, ``trim_e1``         out        6-bit trim codes, 32 is zero
+``pi_d_unit[15:0]``, ``pi_d_sign[1:0]``                    out        data interpolator lines
+``pi_e_unit[15:0]``, ``pi_e_sign[1:0]``                    out        edge interpolator lines
+``code_d``, ``code_e``                                     out        codes that the interpolator lines stand for
+``rx_data[31:0]``, ``rx_valid``                            out        recovered data word, d[0] earliest in bit 0
+``reg_addr[5:0]``, ``reg_write``, ``reg_wdata[31:0]``      in         register port, synchronous to ``word_clk``
+``reg_rdata[31:0]``                                        out        registered read data
+``ready``, ``fault``                                       out        bring-up ended in DONE or in FAILED
+=========================================================  =========  ======================================================
+
+Registers
+---------
+
+The register port is synchronous to ``word_clk``. Addresses 0x00 to 0x06
+and 0x22 can be written, and the rest are read-only. The lane logic guide
+gives every field and reset value.
+
+=============  ===============  ================================================================
+Address        Name             Contents
+=============  ===============  ================================================================
+0x00           CONTROL          restart, pair order, search skips
+0x01           CTLE             CTLE pair for calibration, acquisition and the skips
+0x02           GAIN             loop gains ``kp`` and ``ki``
+0x03           DATA_OFFSET      signed data offset, set by bring-up
+0x04           CODE_OVERRIDE    data and edge code overrides
+0x05           PHASE_LOAD       loads the loop phase and clears the frequency
+0x06           TAU              offset-loop time constant in word clocks
+0x07           WORDS            word clocks from reset or restart to DONE or FAILED
+0x08           STATUS           bring-up state, flags, vote counts, CTLE codes
+0x09           CODES            data code, edge code and loop phase
+0x0A           FREQ             loop frequency
+0x0B           ERROR_COUNT      PRBS7 errors since the last clear
+0x0C           TRIM             trims at the slicers
+0x0D           CAL_STATUS       calibration done and fail flags, steps per slicer
+0x0E           SEARCH           best CTLE pair, its width and centre
+0x0F           CHECK            errors of the final check
+0x10 to 0x1F   OPENING          width and centre of the opening of each CTLE pair
+0x20           PHASE            loop phase with its fraction
+0x21           DITHER           the loop's measured dither
+0x22           TRIM_OVERRIDE    trims for the slicers, with an enable
+=============  ===============  ================================================================
+
+Bring-up
+--------
+
+Bring-up starts by itself when reset is released, and again from the bias
+wait when CONTROL is written with the restart bit. It waits for the bias,
+asserts ``cal`` and trims each slicer to the code whose threshold lies
+nearest zero, releases ``cal``, starts the loop and lets it lock (finding
+the demultiplexers' pair order on the way), then searches the 16 CTLE
+pairs with the loop running. For each pair it steps the data offset each
+way until the PRBS7 checker sees errors and keeps the pair with the widest
+opening. It then sets that pair, moves the data offset to the centre of
+the opening, and counts checker errors over 1024 word clocks. ``ready``
+rises if the check passes and every slicer calibrated, and ``fault``
+rises otherwise. Every change of ``cal`` or of a CTLE code is followed by
+a wait of 5 tau (310 word clocks) for the offset loop. On the model, a
+bring-up takes 36,600 to 38,000 word clocks (73 to 76 us) at every
+corner (model bench, clean-clone run of 535a1c8), and the lane logic
+guide gives each state and its length.
+
 Operating conditions
 --------------------
 

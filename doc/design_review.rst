@@ -146,7 +146,12 @@ of ``signoff/pending`` is named where the covering test is not built yet.
        falling edge. The flow's input delays must come from the measured
        clock-to-output range of ``demux4``.
      - The lane bench samples every line on the falling edge of ``c4``. The
-       flow constraint is pending (``block-flow``).
+       flow's constraints (``flow/constraint.sdc``) give the lines input
+       delays of 22.8 to 55.5 ps after the rising edge of ``c4``, the
+       clock-to-output range of ``demux4`` from the divider and demux deck
+       at tt, ss, ss_rc and ff at both wire loads, and the flow bench's rows
+       ``flow_setup`` and ``flow_hold`` judge the routed logic with them at
+       the slow and fast Liberty corners.
    * - S5
      - A change of data offset moves the data code many steps in one
        update and can glitch ``clk_d``.

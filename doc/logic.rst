@@ -17,7 +17,9 @@ Clocks and reset
 
 Two clocks run in the logic. ``c4`` (2 GHz) comes from the lane, and
 ``word_clk`` (500 MHz) is bit 1 of a 2-bit counter on the rising edge of
-``c4``, so one word clock spans four ``c4`` cycles.
+``c4``, so one word clock spans four ``c4`` cycles. The counter bit leaves
+through an AND gate with the synchronised reset, which holds the word clock
+low in reset and gives the flow's generated clock a gate of its own.
 
 ``rst_n`` is asserted asynchronously. It is synchronised to ``c4`` by two
 flops. The word-clock reset comes from a ``c4`` flop that the ``c4`` reset
@@ -26,7 +28,9 @@ flops take it inverted. The flop is set rather than cleared so that its first
 assertion is an edge even in a two-state simulator such as Verilator, where
 every flop starts at zero and a reset held low from time zero never falls.
 The word clock stands still during reset, so the word-domain flops depend on
-that edge. Every flop of the design has a reset, so every output is known as
+that edge. Every flop of the design has a reset except the 16 line samples
+on the falling edge of ``c4``, which the kit has no resettable flop for, and
+which no output sees before they are refreshed, so every output is known as
 soon as ``rst_n`` falls. When ``rst_n`` is low from time zero, the outputs take
 their reset values at the first rising edge of ``c4``, in Icarus and in
 Verilator alike, without any option for the initial values.
@@ -35,7 +39,11 @@ Capture
 ~~~~~~~
 
 ``rx_capture`` samples the 16 lines on the falling edge of ``c4`` and collects
-four ``c4`` cycles, the earliest in the low bits. Within one ``c4`` cycle the
+four ``c4`` cycles, the earliest in the low bits. The half period from the
+falling edge to the rising-edge flops has room for little but a flop at the
+slow corner, so the samples are stored inverted (the kit's flops have only an
+inverted output), take no reset, and enter a shift register that needs no
+select. Within one ``c4`` cycle the
 data decisions are placed in the order D0 q0, D1 q0, D0 q1, D1 q1 and so on to
 D1 q3, and the edge decisions in the same order with E0 and E1. With
 ``pair_swap`` set, D1 and E1 come first in each pair. The word then holds 32
@@ -67,18 +75,25 @@ sinusoidal jitter included, wherever the data clock samples.
 wrapping modulo 64 codes. For each word with a vote v of +1, 0 or -1 it
 computes
 
-- ``freq = freq + v * ki``, saturated at +-65535,
 - ``step = v * kp * 256 + freq``, clamped at +-65536 (one code),
+- ``freq = freq + v * ki``, saturated at +-65535,
 - ``phase = phase + step``.
 
-All three are in units of 1/65536 code. The clamp keeps the integer part of
+All three are in units of 1/65536 code. The step takes the frequency as it
+stood before the word's vote, which keeps the integral adder out of the path
+from the vote to the interpolator lines. The clamp keeps the integer part of
 the phase within one code of its last value. The edge target is that integer
 part, or the edge override. The data target is the edge code that the edge
 lines will stand for after the same update, minus 16, plus the signed data
 offset, modulo 64, or the data override. Because the data target follows the
 edge code and not the edge target, both interpolators walk the same way after
 a phase load, and the data clock does not slip a whole period against the
-edge clock.
+edge clock. The edge encoder's own step is known late in the word clock, so
+the data encoder judges the three targets that the step can give (one code
+below, the same, one code above) and the step selects among them at the end.
+Each encoder keeps its code in a register beside its lines, so no line count
+lies in that path, and in simulation an assertion checks on every update that
+the register and the lines stand for the same code.
 
 The loop holds its phase and frequency while bring-up has not yet started it,
 while the edge override is set, and while the edge code differs from the
@@ -481,9 +496,8 @@ Ports
 
 ``ready`` and ``fault`` are never high together. A slicer that failed
 calibration makes bring-up end in FAILED even when the final check passed.
-All outputs are registered except ``code_d`` and ``code_e``, which are decoded
-from the line registers. ``word_clk`` comes from a ``c4`` flop, and every
-other output belongs to the ``word_clk`` domain.
+All outputs are registered. ``word_clk`` comes from a ``c4`` flop through a
+gate, and every other output belongs to the ``word_clk`` domain.
 
 Registers
 ---------

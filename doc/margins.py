@@ -24,6 +24,8 @@ def source(figure):
         return "model"
     if bench == "logic":
         return "logic on the model"
+    if bench == "flow":
+        return "layout of the logic"
     if bench == "lane" and name.startswith("model_"):
         return "model against schematic"
     return "schematic"
@@ -134,7 +136,7 @@ def main():
         config = tomllib.load(handle)
     with open(ROOT / config["include"], "rb") as handle:
         limits = tomllib.load(handle)
-    rows = [row for row in limits.get("spec", []) + config.get("spec", []) if not row["figure"].startswith("flow.")]
+    rows = limits.get("spec", []) + config.get("spec", [])
 
     # tabulate
     print(f"[margins] reading {args.values}", file=sys.stderr)

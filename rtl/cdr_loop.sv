@@ -39,12 +39,20 @@ module cdr_loop #(
   logic signed [18:0] freq_sum;
   logic signed [17:0] freq_next;
   logic signed [19:0] step_sum;
-  logic signed [19:0] step;
+  logic signed [19:0] step;                // 1/65536 code, -65536..65536
   logic [21:0]        phase_next;
   logic [5:0]         edge_target;
-  logic [5:0]         data_target;
+  logic [5:0]         data_base;           // data target before the edge code's own step
+  logic               edge_up;
+  logic               edge_down;
+  logic               data_landing;
+  /* verilator lint_off UNUSEDSIGNAL */
   logic [5:0]         code_e_next;
   logic [5:0]         code_d_next;
+  logic               edge_landing;
+  logic               data_up;
+  logic               data_down;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [21:0]        smooth;              // phase through a low pass, same format
   logic [13:0]        smooth_error;        // 1/256 code
   logic signed [9:0]  excursion;           // edge code less the smooth phase, 1/16 code
@@ -75,9 +83,10 @@ module cdr_loop #(
   // proportional path plus integral, at most one code per word
   // The clamp keeps the integer part of the phase within one step of the
   // edge code, so the edge code reaches the phase in the same word, or one
-  // word later after a sign update.
+  // word later after a sign update. The step takes the frequency before this
+  // vote, so the integral adder stays out of the path to the lines.
   always @* begin
-    step_sum = {{2{freq_next[17]}}, freq_next};
+    step_sum = {{2{freq[17]}}, freq};
     if (vote_up)   step_sum = step_sum + $signed({4'd0, kp, 8'd0});
     if (vote_down) step_sum = step_sum - $signed({4'd0, kp, 8'd0});
     if (step_sum > STEP_LIMIT)       step = STEP_LIMIT;
@@ -97,19 +106,22 @@ module cdr_loop #(
   assign edge_target = edge_override ? edge_override_code : phase_next[21:16];
 
   pi_encode #(.START_CODE(START_CODE)) u_edge (
-    .clk, .rst_n, .target(edge_target), .unit(pi_e_unit), .sign(pi_e_sign), .code(code_e),
-    .code_next(code_e_next)
+    .clk, .rst_n, .target(edge_target), .target_up(1'b0), .target_down(1'b0), .unit(pi_e_unit),
+    .sign(pi_e_sign), .code(code_e), .code_next(code_e_next), .step_up(edge_up),
+    .step_down(edge_down), .on_target(edge_landing)
   );
 
   // data lines after offset and override
   // The data target follows the edge code that the lines will stand for, not
   // the edge target, so both interpolators walk the same way after a phase
-  // load, and the data clock does not slip a whole period against the edge clock.
-  assign data_target = data_override ? data_override_code : code_e_next - 6'd16 + data_offset;
+  // load, and the data clock does not slip a whole period against the edge
+  // clock. The edge code's step reaches the data encoder as a late select.
+  assign data_base = data_override ? data_override_code : code_e - 6'd16 + data_offset;
 
   pi_encode #(.START_CODE(START_CODE - 6'd16)) u_data (
-    .clk, .rst_n, .target(data_target), .unit(pi_d_unit), .sign(pi_d_sign), .code(code_d),
-    .code_next(code_d_next)
+    .clk, .rst_n, .target(data_base), .target_up(!data_override && edge_up),
+    .target_down(!data_override && edge_down), .unit(pi_d_unit), .sign(pi_d_sign), .code(code_d),
+    .code_next(code_d_next), .step_up(data_up), .step_down(data_down), .on_target(data_landing)
   );
 
   // loop state
@@ -120,7 +132,7 @@ module cdr_loop #(
       data_on_target <= 1'b1;
     end else begin
       phase          <= phase_next;
-      data_on_target <= code_d_next == data_target;
+      data_on_target <= data_landing;
       if (phase_load)    freq <= '0;
       else if (tracking) freq <= freq_next;
     end

@@ -13,8 +13,9 @@ module rx_capture (
   output logic        word_valid
 );
 
+  logic [15:0] line_sample_n;       // the lines at the falling edge, inverted
   logic [15:0] line_sample;
-  logic [47:0] staging;             // c4 cycles 0..2 of the word being assembled
+  logic [47:0] staging;             // the last three c4 cycles, the oldest in bits 15:0
   logic [63:0] raw_word;            // four c4 cycles, cycle 0 in bits 15:0
   logic [1:0]  count;
   logic [31:0] data_order;
@@ -22,9 +23,14 @@ module rx_capture (
   logic        hold_word;           // word-clock reset, asserted high
 
   // capture on the falling edge
-  always_ff @(negedge c4 or negedge rst_c4_n)
-    if (!rst_c4_n) line_sample <= '0;
-    else           line_sample <= lines;
+  // The half period to the rising-edge flops leaves room for little but a
+  // flop at the slow corner. The samples therefore take no reset, which the
+  // kit has only on its rising-edge flops, and are stored inverted, because
+  // the kit's flops have only an inverted output.
+  always_ff @(negedge c4)
+    line_sample_n <= ~lines;
+
+  assign line_sample = ~line_sample_n;
 
   // assemble four c4 cycles, divide by four
   // raw_word changes on the edge where the word clock falls, so the word
@@ -35,16 +41,15 @@ module rx_capture (
       staging  <= '0;
       raw_word <= '0;
     end else begin
-      count <= count + 2'd1;
-      case (count)
-        2'd0: staging[15:0]  <= line_sample;
-        2'd1: staging[31:16] <= line_sample;
-        2'd2: staging[47:32] <= line_sample;
-        2'd3: raw_word       <= {line_sample, staging};
-      endcase
+      count   <= count + 2'd1;
+      staging <= {line_sample, staging[47:16]};
+      if (count == 2'd3) raw_word <= {line_sample, staging};
     end
 
-  assign word_clk = count[1];
+  // leave the divider through a gate
+  // The gate holds the word clock low in reset, and gives the flow's generated
+  // clock a pin of its own, which clock-tree repair leaves in place.
+  assign word_clk = count[1] & rst_c4_n;
 
   // release the word-clock reset where the word clock falls
   // The flop is set, not cleared, by the c4 reset, so its first assertion is

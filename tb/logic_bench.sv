@@ -333,6 +333,33 @@ module logic_bench;
     trims_before     = trims_now;
   end
 
+  // training trace
+  // With +trace_file=NAME one line is written per word clock, sampled with
+  // the other monitors 2 ps after the edge. Without it nothing is opened.
+  string       trace_name = "";
+  int          trace_handle = 0;
+
+  initial begin
+    if ($value$plusargs("trace_file=%s", trace_name)) begin
+      trace_handle = $fopen(trace_name, "w");
+      if (trace_handle == 0) begin
+        $display("logic_bench: cannot run: cannot open trace file %s", trace_name);
+        $finish;
+      end
+      $fdisplay(trace_handle, "word code_d code_e ctle1 ctle2 word_errors error_count state");
+    end
+  end
+
+  always @(posedge word_clk) begin
+    #2;
+    if (trace_handle != 0)
+      $fdisplay(trace_handle, "%0d %0d %0d %0d %0d %0d %0d %0d", words, u_model.code_d, u_model.code_e,
+                u_model.ctle1, u_model.ctle2, u_model.u_logic.word_errors, u_model.u_logic.error_count,
+                u_model.u_logic.state_code);
+  end
+
+  final if (trace_handle != 0) $fclose(trace_handle);
+
   // register port
   `include "register_port.svh"
 

@@ -151,6 +151,34 @@ def run_case(binary, build_dir, params, name, kind, settings):
     return failed > 0 or bool(problems), bool(problems), lock_code
 
 
+def traced_case(name):
+    """Kind and settings of a case named with its pair order, the lock starts spread from the reset code."""
+    found = {f"{case}_{order}": (kind, dict(settings, d1_first=d1_first))
+             for d1_first, order in ((0, "d0first"), (1, "d1first"))
+             for case, kind, settings in cases() + cases(RESET_CODE)}
+    if name not in found:
+        cannot_run(f"no case {name}; the cases are {', '.join(sorted(found))}")
+    return found[name]
+
+
+def trace_case(binary, build_dir, params, name, path):
+    """Run one case alone with its training trace written to path; returns the exit code."""
+    kind, settings = traced_case(name)
+
+    # never take a trace left by an earlier run
+    path = path.resolve()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.unlink(missing_ok=True)
+    failed, garbled, _ = run_case(binary, build_dir, params, name, kind, dict(settings, trace_file=path))
+    lines = path.read_text().splitlines() if path.is_file() else []
+    print(f"run_logic: trace of {name} in {path}, {max(len(lines) - 1, 0)} word clocks", flush=True)
+    print(f"cpu_seconds = {cpu_seconds():.1f}", flush=True)
+    if garbled or len(lines) < 2:
+        print("run_logic: cannot run: the case's output or its trace was missing or garbled", flush=True)
+        return 2
+    return 1 if failed else 0
+
+
 def run_reset():
     print("run_logic: reset test in Icarus", flush=True)
     ran = subprocess.run([sys.executable, str(HERE / "run_reset.py")], cwd=ROOT, capture_output=True, text=True)
@@ -178,6 +206,8 @@ def main():
                         help="parameter file of the model (default model/params_tt.txt)")
     parser.add_argument("--require-pass", action="store_true",
                         help="also exit with 1 when a case failed or an output was unknown after reset")
+    parser.add_argument("--trace", nargs=2, metavar=("CASE", "FILE"),
+                        help="run only CASE (for example full_0ppm_d1first) and write its training trace to FILE")
     args = parser.parse_args()
 
     # find the tools
@@ -188,7 +218,11 @@ def main():
     if not params.is_file():
         cannot_run(f"no parameter file {params}")
     print(f"run_logic: model parameters from {params}", flush=True)
+    if args.trace:
+        traced_case(args.trace[0])
     binary = build(args.dir.resolve())
+    if args.trace:
+        sys.exit(trace_case(binary, args.dir.resolve(), params, args.trace[0], pathlib.Path(args.trace[1])))
 
     # run both pair orders, the lock starts spread around the first lock
     results, garbled = {}, False

@@ -6,10 +6,15 @@ module unit_pi_encode;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic [5:0]  target = 6'd16;
+  logic        target_up = 1'b0;
+  logic        target_down = 1'b0;
   logic [15:0] unit;
   logic [1:0]  sign;
   logic [5:0]  code;
   logic [5:0]  code_next;
+  logic        step_up;
+  logic        step_down;
+  logic        on_target;
 
   pi_encode #(.START_CODE(6'd16)) dut (.*);
 
@@ -79,6 +84,7 @@ module unit_pi_encode;
   logic [1:0]  sign_before;
   logic [5:0]  target_update;
   logic [5:0]  code_promised;
+  logic [2:0]  flags_promised;          // {step_up, step_down, on_target}
   int          updates = 0;
   int          line_changes = 0;
   int          sign_changes = 0;
@@ -92,8 +98,9 @@ module unit_pi_encode;
 
   // take the target and the next code that the update uses
   always @(posedge clk) begin
-    target_update = target;
-    code_promised = code_next;
+    target_update  = target + (target_up ? 6'd1 : 6'd0) - (target_down ? 6'd1 : 6'd0);
+    code_promised  = code_next;
+    flags_promised = {step_up, step_down, on_target};
   end
 
   // every update: one line at most, signs only on empty pairs toward the target
@@ -116,6 +123,10 @@ module unit_pi_encode;
       if (new_code < 0) violation($sformatf("lines %b %b stand for no single code", unit, sign));
       if (new_code != int'(code)) violation($sformatf("code output %0d, lines stand for %0d", code, new_code));
       if (code != code_promised) violation($sformatf("code %0d, next code was %0d", code, code_promised));
+      if (flags_promised != {new_code == (old_code + 1) % 64, new_code == (old_code + 63) % 64,
+                             code == target_update})
+        violation($sformatf("flags up, down, on target %b for code %0d to %0d with target %0d",
+                            flags_promised, old_code, new_code, target_update));
       if (changed > 1) violation($sformatf("%0d lines changed, code %0d to %0d", changed, old_code, new_code));
       if (sign[1] != sign_before[1] && (unit_before != 16'hFFFF || unit != 16'hFFFF))
         violation($sformatf("si changed with units on I, code %0d to %0d", old_code, new_code));
@@ -319,6 +330,33 @@ module unit_pi_encode;
       words(40);
       check($sformatf("wandering target, 20000 words: code %0d at target %0d", code, target),
             code == target && code_next == target);
+    end
+
+    // a wandering target with a late step of one code either way, seeded
+    begin
+      logic [31:0] state;
+      int          centre;
+      int          late_steps;
+      state = 32'h5EED_C0DE;
+      centre = int'(code);
+      late_steps = 0;
+      for (int n = 0; n < 20000; n++) begin
+        state ^= state << 13;
+        state ^= state >> 17;
+        state ^= state << 5;
+        centre = (centre + int'(state % 3) - 1 + 64) % 64;
+        target = 6'((centre + int'(state[15:8]) % 5 - 2 + 64) % 64);
+        target_up = state[20:19] == 2'd1;
+        target_down = state[20:19] == 2'd2;
+        if (target_up || target_down) late_steps++;
+        words(1);
+      end
+      target_up = 1'b0;
+      target_down = 1'b0;
+      target = 6'(centre);
+      words(40);
+      check($sformatf("wandering target with %0d late steps: code %0d at target %0d", late_steps, code,
+                      target), code == target && code_next == target && on_target && late_steps > 5000);
     end
 
     // reset puts the start lines back at once

@@ -304,7 +304,8 @@ module unit_rx_logic;
 
   // take the targets that the next update uses
   always @(negedge c4) begin
-    target_d_before = dut.u_loop.u_data.target;
+    target_d_before = dut.u_loop.u_data.target + (dut.u_loop.u_data.target_up ? 6'd1 : 6'd0)
+                      - (dut.u_loop.u_data.target_down ? 6'd1 : 6'd0);
     target_e_before = dut.u_loop.u_edge.target;
   end
 

@@ -59,6 +59,7 @@ def test_source_names_the_model_rows():
     assert margins.source("lane.model_height_error_pct") == "model against schematic"
     assert margins.source("lane.eye_height_mv") == "schematic"
     assert margins.source("logic.failures") == "logic on the model"
+    assert margins.source("flow.setup_slack_ns") == "layout of the logic"
 
 
 def test_read_values_refuses_missing_and_garbled_input(tmp_path):
