@@ -222,6 +222,60 @@ locked ``ff`` corner with R and C at +20%) and the trim range at
 thresholds do not depend on capacitance). The crossed corners therefore
 add no row to the configuration.
 
+Plots
+-----
+
+Each plot is drawn by a committed script in ``doc/plots/`` from a
+simulation, and its caption names the run.
+
+.. image:: plots/channel_loss.png
+   :width: 480px
+
+Insertion loss of the 14 dB and 17 dB board channels, each as the
+target and as the fitted RLGC model (``channel/make_channel.py --plot``).
+
+.. image:: plots/eyes_ss.png
+   :width: 640px
+
+{EYES_CAPTION}
+
+.. image:: plots/bathtub.png
+   :width: 480px
+
+{BATHTUB_CAPTION}
+
+.. image:: plots/training.png
+   :width: 600px
+
+{TRAINING_CAPTION}
+
+Logic timing and layout
+-----------------------
+
+The logic goes through the kit's stock OpenROAD flow (``flow/flow.sh``, run
+by the flow bench ``bench/flow.py``) on the ASAP7 platform. Yosys reads
+the SystemVerilog with its built-in ``read_slang`` and maps it on the slow
+Liberty corner (0.63 V, 100 C). The flow repairs timing at the slow and
+the fast corner (0.77 V) together, with hold repaired 10 ps past zero, and
+the flow bench then times the routed layout with its extracted parasitics
+at each corner alone, with a derate of 5% on every delay, early and late.
+``c4`` is constrained at its own 2 GHz and the word clock at 500 MHz,
+divided by four from it. The demultiplexer lines launch on the rising
+edge of ``c4`` and the logic captures them on its falling edge, and their
+input delays (22.8 to 55.5 ps) are the clock-to-output range of ``demux4``
+from the divider and demux deck at tt, ss, ss_rc and ff at both wire
+loads. The register port and the data outputs are given a third of the
+word period each side, and the CTLE codes, ``cal`` and the trims, which
+change only while bring-up waits hundreds of words, are false paths.
+
+.. include:: flow.rst
+
+.. image:: plots/layout.png
+   :width: 320px
+
+The routed logic, drawn from the final GDS of the same flow run by
+``doc/plots/layout.py``.
+
 Changes from the 5 Gb/s design
 ------------------------------
 
