@@ -471,3 +471,25 @@ def test_scripts_exit_with_a_message(tmp_path, script, arguments):
     assert ran.returncode == 1
     assert "cannot draw" in ran.stderr
     assert not (tmp_path / "out.png").exists()
+
+
+# routed layout picture
+
+def test_layout_without_a_gds_fails(tmp_path, monkeypatch, capsys):
+    import layout
+    monkeypatch.setattr(sys, "argv", ["layout.py", "--run", str(tmp_path), "--output", str(tmp_path / "x.png")])
+    assert layout.main() == 1
+    assert "no final GDS" in capsys.readouterr().err
+    assert not (tmp_path / "x.png").exists()
+
+
+def test_layout_without_the_flow_fails(tmp_path, monkeypatch, capsys):
+    import layout
+    gds = tmp_path / layout.GDS
+    gds.parent.mkdir(parents=True)
+    gds.write_bytes(b"not empty")
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    monkeypatch.setattr(sys, "argv", ["layout.py", "--run", str(tmp_path), "--output", str(tmp_path / "x.png")])
+    assert layout.main() == 1
+    assert "FLOW_HOME" in capsys.readouterr().err
+    assert not (tmp_path / "x.png").exists()

@@ -12,6 +12,8 @@ from pathlib import Path
 
 GDS = Path("flow/results/asap7/rx_logic/base/6_final.gds")
 LAYERS = Path("platforms/asap7/KLayout/asap7.lyp")
+ROUTED = {"M1": 0x9090c0, "M2": 0x2060e0, "M3": 0xd03030, "M4": 0x20a040, "M5": 0xe09000, "M6": 0x9030c0,
+          "M7": 0x108080}
 
 
 def main():
@@ -41,6 +43,26 @@ def main():
     view.load_layout(str(gds), True)
     view.load_layer_props(str(layers))
     view.max_hier()
+
+    # show the routing metals alone
+    # The front-end layers of every cell cover the picture in hatching.
+    shown = 0
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current()
+        words = properties.name.split()
+        visible = len(words) >= 2 and words[-2] in ROUTED and words[-1] == "drawing"
+        properties.visible = visible
+        if visible:
+            properties.fill_color = ROUTED[words[-2]]
+            properties.frame_color = ROUTED[words[-2]]
+            properties.dither_pattern = 0
+        shown += visible
+        view.set_layer_properties(layer, properties)
+        layer.next()
+    if shown == 0:
+        print("layout: cannot draw: no routing layer found in the layer properties", file=sys.stderr)
+        return 1
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
