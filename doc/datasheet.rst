@@ -163,7 +163,8 @@ Results
 -------
 
 The README holds the table of measured figures, each with the run that
-made it. Every figure comes from the schematic. The supply currents of the
+made it. Every analog figure comes from the schematic or from the model,
+and the logic's timing comes from its routed layout. The supply currents of the
 blocks at the typical corner, from their own benches, are these.
 
 =============================  ==========  =======================================
@@ -191,8 +192,9 @@ which stands in for layout. The table gives, for every row of the
 specification and of the project's own configuration, the worst figure at
 each load with the corner where it falls, the margin to the limit at the
 worse of the two, and whether the figure comes from the schematic, the
-model or both. A reported row has no limit. The flow rows are not built
-yet and are left out.
+model or both. A reported row has no limit. The logic's rows run once,
+with no wire load of the analog kind: the logic bench on the model, and
+the flow rows on the routed layout of the logic.
 
 .. include:: margins.rst
 
@@ -237,17 +239,37 @@ target and as the fitted RLGC model (``channel/make_channel.py --plot``).
 .. image:: plots/eyes_ss.png
    :width: 640px
 
-{EYES_CAPTION}
+Differential slicer input, v(xlane.sp) less v(xlane.sn), folded over two
+UI on the 254 compared bits at ss, wire 1. Left, the transistor lane
+(schematic): 134.4 mVppd and 0.764 UI, 0 errors in 254 bits, on CTLE codes
+0 and 3 and data code 12 that the logic found on the model. Right, the
+model's eye from the training run inside the same bench run: 136.0 mVppd
+and 0.768 UI. Run: ``bench/lane.py --lane --corner ss --wire 1`` by hand on
+the tree of 9bc1439, drawn by ``doc/plots/eyes.py``.
 
 .. image:: plots/bathtub.png
    :width: 480px
 
-{BATHTUB_CAPTION}
+Model estimate of log10 BER for the data slicers D0 and D1 against the
+sampling offset from the peak-distortion eye's centre, at ss, wire 1, from
+the parameters characterised in the same lane bench run and the model
+bench's assumptions: 3.77 mV rms of noise at the slicer, 0.5 ps rms of
+random jitter and 7.07 ps of bounded jitter either side, floored at 1e-30.
+The rate stays below 1e-12 from -0.16 to +0.16 UI (D0) and from -0.17 to
++0.17 UI (D1). The dots are the trained sampling points. It is an
+estimate from the model, not a count of errors. Drawn by
+``doc/plots/bathtub.py``.
 
 .. image:: plots/training.png
    :width: 600px
 
-{TRAINING_CAPTION}
+Bring-up of the logic bench case ``full_0ppm_d1first`` on the model with
+the typical corner's committed parameters: interpolator codes, CTLE codes,
+PRBS7 errors per word counted by the logic's own checker, and the
+bring-up state, against word clocks. Bring-up reached DONE at word clock
+38,063 on CTLE codes 1 and 2, data code 13 and edge code 29. Run:
+``tb/run_logic.py --trace full_0ppm_d1first`` by hand on the tree of
+9bc1439, drawn by ``doc/plots/training.py``.
 
 Logic timing and layout
 -----------------------

@@ -188,6 +188,28 @@ module unit_pi_encode;
     end
   endtask
 
+  // walk the target around a drifting centre for 20000 words, with late steps when asked
+  task automatic wander(input logic [31:0] seed, input bit late, output int late_steps);
+    logic [31:0] state;
+    int          centre;
+    state = seed;
+    centre = int'(code);
+    late_steps = 0;
+    for (int n = 0; n < 20000; n++) begin
+      state ^= state << 13;
+      state ^= state >> 17;
+      state ^= state << 5;
+      centre = (centre + int'(state % 3) - 1 + 64) % 64;
+      target = 6'((centre + int'(state[15:8]) % 5 - 2 + 64) % 64);
+      target_up = late && state[20:19] == 2'd1;
+      target_down = late && state[20:19] == 2'd2;
+      if (target_up || target_down) late_steps++;
+      words(1);
+    end
+    target_up = 1'b0;
+    target_down = 1'b0;
+  endtask
+
   // count the boundaries strictly inside a short-way walk
   function automatic int inner_boundaries(input int from, input int distance);
     int count;
@@ -313,47 +335,14 @@ module unit_pi_encode;
                     sweep_walks, sweep_updates, longest, sweep_misses),
           sweep_walks == 68 * 64 && sweep_misses == 0 && longest == 34);
 
-    // a wandering target, seeded
+    // a wandering target, seeded, then with a late step of one code either way
     begin
-      logic [31:0] state;
-      int          centre;
-      state = 32'hC0DE_5EED;
-      centre = int'(code);
-      for (int n = 0; n < 20000; n++) begin
-        state ^= state << 13;
-        state ^= state >> 17;
-        state ^= state << 5;
-        centre = (centre + int'(state % 3) - 1 + 64) % 64;
-        target = 6'((centre + int'(state[15:8]) % 5 - 2 + 64) % 64);
-        words(1);
-      end
+      int late_steps;
+      wander(32'hC0DE_5EED, 1'b0, late_steps);
       words(40);
       check($sformatf("wandering target, 20000 words: code %0d at target %0d", code, target),
             code == target && code_next == target);
-    end
-
-    // a wandering target with a late step of one code either way, seeded
-    begin
-      logic [31:0] state;
-      int          centre;
-      int          late_steps;
-      state = 32'h5EED_C0DE;
-      centre = int'(code);
-      late_steps = 0;
-      for (int n = 0; n < 20000; n++) begin
-        state ^= state << 13;
-        state ^= state >> 17;
-        state ^= state << 5;
-        centre = (centre + int'(state % 3) - 1 + 64) % 64;
-        target = 6'((centre + int'(state[15:8]) % 5 - 2 + 64) % 64);
-        target_up = state[20:19] == 2'd1;
-        target_down = state[20:19] == 2'd2;
-        if (target_up || target_down) late_steps++;
-        words(1);
-      end
-      target_up = 1'b0;
-      target_down = 1'b0;
-      target = 6'(centre);
+      wander(32'h5EED_C0DE, 1'b1, late_steps);
       words(40);
       check($sformatf("wandering target with %0d late steps: code %0d at target %0d", late_steps, code,
                       target), code == target && code_next == target && on_target && late_steps > 5000);

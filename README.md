@@ -222,16 +222,21 @@ stalled.
 ## Running it
 
 You need ngspice 45, the ASAP7 kit under `PDK_ROOT`, Python 3, Icarus
-Verilog, Verilator, Yosys and the `signoff` command. Two commands do all
-the set-up and the runs:
+Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME`, and the `signoff` command. Two commands do all the set-up and
+the runs:
 
 | command | what it does |
 |---|---|
 | `make lane` | builds the Python environment, then characterises the blocks, trains the logic on the model and runs the whole transistor lane on the codes it found, at the typical corner (`CORNER=ss WIRE=2` pick another point) |
-| `make test` | runs the unit tests, the logic's module tests and synthesis check, then `signoff run signoff/lane.toml` whole, then prints `signoff/pending` |
+| `make test` | runs the unit tests, the logic's module tests and synthesis check, then `signoff run signoff/lane.toml` whole (the logic's flow included), then prints `signoff/pending` |
 
 Other targets run one part: `make model` (the model bench at one
-corner), `make logic` (the logic bench and the reset test), `make budget`
+corner), `make logic` (the logic bench and the reset test), `make flow`
+(the logic through the stock OpenROAD flow and its timing at the slow and
+fast corners, into `build/flow`), `make plots` (the datasheet's plots
+from a lane run at ss, wire 1, a logic bench case and the flow's layout),
+`make budget`
 (the loss, boost and timing budget, at `ss` unless `CORNER` is given) and
 `make channel` (regenerates the channel models and their plot). A block
 deck runs at one corner with
@@ -258,7 +263,11 @@ copy of the specification's locked limits, and adds rows of the project's
 own: the front end's compression and three-sigma offset residual
 (`fe_compression`, `fe_residual`), the data left at the slicers under `cal`
 (`cal_leak`), and the lane's edge errors and pair order (`edge_errors`,
-`pair_order`).
+`pair_order`). The flow bench (`bench/flow.py`) runs `flow/flow.sh`, which
+takes the logic through the stock flow and times the routed layout at the
+slow and fast Liberty corners alone with a 5% derate, and prints the worst
+setup and hold slack and the router's violations for the rows
+`flow_setup`, `flow_hold` and `flow_route`.
 
 ## Layout of the project
 
@@ -268,12 +277,13 @@ own: the front end's compression and three-sigma offset residual
 | `bench/` | block decks (the front-end deck `front_end.sp` among them), the lane bench (`lane.py`), the model bench (`model.py`), the cal-leak, slicer and interpolator benches (`cal_leak.py`, `slicer.py`, `pi.py`), the crossed corners (`crossings.toml`, `crossed.py`) and the measurements (`measure.py`) |
 | `channel/` | the board channel generator and the generated 14 dB and 17 dB models |
 | `rtl/` | the logic, one module a file |
+| `flow/` | the logic's OpenROAD flow: its settings, constraints, script and timing script |
 | `model/` | the real-number model, its characterisation, its runner and the committed typical-corner parameters |
 | `tb/` | the logic's module tests, the logic bench, the reset test and the model bench's top |
 | `budget/` | the loss, boost and timing budget |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, benches, model runner and budget, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet with its generated margin and crossed-corner tables (`margins.py` writes the first from a sign-off run), the logic's guide, block conventions, the design review table, design failure notes and plots |
+| `doc/` | the datasheet with its generated margin and crossed-corner tables (`margins.py` writes the first from a sign-off run), the logic's guide, block conventions, the design review table, design failure notes, and the plots with the scripts that draw them (`doc/plots/`) |
 
 ## Packages
 
