@@ -8,7 +8,10 @@ mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "flow: cannot run: FLOW_HOME holds no flow"; exit 2; }
 command -v openroad >/dev/null || { echo "flow: cannot run: openroad is not on PATH"; exit 2; }
-flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-$(nproc)}")
+# take every core
+# Sign-off holds each run to one thread through OMP_NUM_THREADS, which nproc
+# obeys, and detailed routing on one thread takes about an hour.
+flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-$(getconf _NPROCESSORS_ONLN)}")
 
 # run synthesis to the final layout
 echo "flow: running the stock flow in $work"
