@@ -290,7 +290,31 @@ loads. The register port and the data outputs are given a third of the
 word period each side, and the CTLE codes, ``cal`` and the trims, which
 change only while bring-up waits hundreds of words, are false paths.
 
-.. include:: flow.rst
+The routed figures below come from the flow bench in the clean-clone run
+of ``.ci/run`` of commit eb6ea20 (the same figures as a run by hand on two
+threads of the tree before it). Each corner was timed with only its own
+Liberty loaded.
+
+=====================================  ===============  ===============  ==========
+Figure                                 slow (0.63 V)    fast (0.77 V)    Limit
+=====================================  ===============  ===============  ==========
+setup slack, ``c4`` paths              17.5 ps          147.5 ps         0
+setup slack, word clock paths          92.4 ps          1063.0 ps        0
+recovery slack, reset trees            39.0 ps          293.8 ps         0
+hold slack, ``c4`` paths               62.3 ps          25.7 ps          0
+hold slack, word clock paths           77.3 ps          35.7 ps          0
+removal slack, reset trees             161.0 ps         67.8 ps          0
+detailed-route violations              0                                 0
+=====================================  ===============  ===============  ==========
+
+The tightest setup path runs from the divider's count to the enables of
+the 64 ``raw_word`` flops, and the tightest hold path is a ``c4`` path at
+the fast corner. The layout holds 10,953 cells (1,049 resettable flops, 16
+falling-edge flops without reset, 1,051 tie cells for the unused set and
+reset pins), 1,383 um2 of cell area on a 57.2 um square die at 49%
+utilisation. The flow took 4,951 CPU s in that run (18 minutes of wall
+time on eight threads), of which detailed routing took 3,810 CPU s and
+global routing with its pin access 495 CPU s.
 
 .. image:: plots/layout.png
    :width: 320px
@@ -334,5 +358,15 @@ Slicer trim
 Limits and open items
 ---------------------
 
-Every row that is not met yet, and every part that is not built, is listed
-in ``signoff/pending`` with its reason.
+Every row of the specification is met at every corner and wire load in
+the clean-clone run of eb6ea20, the flow rows on the routed logic
+included. Three items of the project's own stay open in
+``signoff/pending``, each with its reason. The divider and demultiplexer
+deck's measurements, whose clock-to-output figures set the flow's input
+delays, have no known-answer tests yet. The trim step near code 32
+reaches 4.77 mV at ff, wire 2, above the plan's 4 mV, although the
+specification's rows on the trimmed offset and the trim range are met.
+The whole sign-off run exceeds the plan's 180 CPU-minutes, because the
+logic's flow costs about 82 CPU-minutes a run and runs twice (the flow
+bench and the layout fault). A release with ``signoff run --release`` is
+not cut while these stand.

@@ -7,7 +7,9 @@ that stay linear at every code, is limited by one CML stage, and is sampled at h
 slicers (two data, two edge) whose clocks come from two phase
 interpolators. Each slicer feeds a 1:4 demultiplexer, so the logic receives
 16 lines at 2 GHz. The logic (`rtl/`) captures the lines, runs the CDR loop,
-trims the slicers, picks the CTLE codes and checks PRBS7. A real-number
+trims the slicers, picks the CTLE codes and checks PRBS7, and goes through
+the kit's stock OpenROAD flow (`flow/`) to a routed layout timed at the
+slow and fast corners. A real-number
 model (`model/`) of the lane, with parameters characterised from the
 transistor blocks at each corner, lets the logic train before the
 transistor lane runs on the codes it found.
@@ -21,17 +23,41 @@ transistor lane runs on the codes it found.
                                └── pi (edge) ── clk_buf ── clk_e, clk_eb ── E0, E1                          c4 (2 GHz word clock) ◄──────┘
 ```
 
+## Results at a glance
+
+The worst figure of each group of rows over every corner and both wire
+loads, from the clean-clone run of `.ci/run` of commit eb6ea20 (the
+datasheet's margin table gives every row). Transistor figures come from the
+schematic with estimated wire loads, model figures from the real-number
+model characterised from it, and the logic's timing from its routed
+layout.
+
+| figure | worst | limit | where | from |
+|---|---|---|---|---|
+| PRBS7 errors, transistor lane, 254 bits at each of 8 points | 0 (every point), 0 edge errors | 0 | every corner and wire load | schematic |
+| eye at the slicer input, slow corner | 134.4 mVppd, 0.764 UI | at least 60 mVppd, 0.45 UI | ss, wire 1 | schematic |
+| energy per bit | 0.384 pJ/bit | at most 0.9 | tt, wire 2 | schematic |
+| model against transistors, eye height / width | 17.9% / 8.2% | at most 20% | ff, wire 1 | model against schematic |
+| sampling position from the eye centre | 0.091 UI | at most 0.1 UI | tt, wire 2 | schematic |
+| return loss to 8 GHz | -11.64 dB | at most -10 dB | ff, R and C at +20%, wire 2 | schematic |
+| CTLE boost, code 3 / code 0 | 14.66 / -0.14 dB | at least 11 / at most 4 dB | ss | schematic |
+| slicer offset after trim, trim range | 2.02 mV, 95.0 mV | at most 12 mV, at least 90 mV | tt, ss (wire 1) | schematic |
+| interpolator INL, duty error, code-step error | 5.85 deg, 2.05 ps, 2.93 ps | 15 deg, 3.1 ps, 5.9 ps | ff wire 1, ss wire 2, ss wire 2 | schematic |
+| jitter tolerance errors, BER estimate | 0 of 200,000 bits, 1e-30 (floor) | 0, at most 1e-12 | every corner and wire load | model (the rate is an estimate) |
+| logic bench failures, unknown outputs after reset | 0 of 28 cases, 0 | 0, 0 | typical parameters | logic on the model |
+| setup / hold slack of the routed logic, 5% derate | 17.5 ps (slow) / 25.8 ps (fast) | at least 0 | ASAP7 slow and fast Liberty | layout of the logic |
+| detailed-route violations | 0 | 0 | | layout of the logic |
+
 ## Results
 
 Every figure below comes from the schematic: the hand-written transistor
 netlists of `spice/`, simulated in ngspice with estimated wire loads, or
 from the real-number model whose parameters the same netlists give. No
-layout exists. The lane, model, block and logic figures come from the
-clean-clone run of `.ci/run` of commit 535a1c8 ("One stepped transient
-runner for the characterisation, slicer and interpolator benches"; empty
-HOME, eight cores, SIGNOFF OPEN). Every bench figure of that run equals the
-one of the earlier clean-clone run of commit 5785c0e, which the CPU
-columns and the CPU section below come from. Each run used mismatch seed
+analog layout exists; the logic's routed layout is described in the
+datasheet. The lane, model, block, logic and flow figures come from the
+clean-clone run of `.ci/run` of commit eb6ea20 ("Flow on every core under
+sign-off, which holds nproc to one thread"; empty HOME, eight cores), and
+so do the CPU columns and the CPU section below. Each run used mismatch seed
 1 (12 mV sigma on every input-pair device), PRBS7 from a seeded generator,
 the bump and decoupling network, and the aggressor
 current on the shared ground. The lane transient steps at 2 ps at most.
@@ -46,24 +72,25 @@ model columns are model figures, the rest come from the transistors.
 
 | corner, wire | CTLE codes | data, edge code | errors, edge errors | eye at slicer input | eye at CTLE output | model eye at slicer input | model error, height / width | sampling offset | energy | vddc ripple off the harmonics, lane / model | CPU s (characterisation, model) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 1, 2 | 14, 30 | 0 of 254, 0 of 126 | 346 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.888 UI | 10.0% / 3.3% | 0.053 UI | 0.376 pJ/bit | 2.98 / 3.05 mVpp | 586 (79, 4) |
-| tt, 2 | 1, 2 | 10, 26 | 0 of 254, 0 of 126 | 350 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.880 UI | 8.8% / 2.3% | 0.091 UI | 0.384 pJ/bit | 2.96 / 3.05 mVpp | 577 (74, 3) |
-| ss, 1 | 0, 3 | 12, 28 | 0 of 254, 0 of 126 | 134 mVppd, 0.764 UI | 68 mVppd, 0.792 UI | 136 mVppd, 0.768 UI | 1.2% / 0.5% | 0.038 UI | 0.372 pJ/bit | 2.64 / 2.81 mVpp | 551 (79, 3) |
-| ss, 2 | 2, 2 | 1, 17 | 0 of 254, 0 of 126 | 183 mVppd, 0.844 UI | 94 mVppd, 0.868 UI | 195 mVppd, 0.840 UI | 6.1% / 0.5% | 0.043 UI | 0.370 pJ/bit | 2.58 / 2.81 mVpp | 541 (77, 4) |
-| ss_rc, 1 | 0, 2 | 42, 58 | 0 of 254, 0 of 126 | 317 mVppd, 0.872 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 6.8% / 2.8% | 0.035 UI | 0.271 pJ/bit | 2.46 / 2.50 mVpp | 590 (78, 3) |
-| ss_rc, 2 | 0, 2 | 6, 21 | 0 of 254, 0 of 126 | 316 mVppd, 0.868 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 7.1% / 3.2% | 0.013 UI | 0.274 pJ/bit | 2.43 / 2.50 mVpp | 568 (73, 4) |
-| ff, 1 | 0, 2 | 23, 40 | 0 of 254, 0 of 126 | 383 mVppd, 0.784 UI | 102 mVppd, 0.796 UI | 444 mVppd, 0.848 UI | 16.0% / 8.2% | 0.072 UI | 0.382 pJ/bit | 3.47 / 3.70 mVpp | 597 (79, 3) |
-| ff, 2 | 0, 2 | 53, 5 | 0 of 254, 0 of 126 | 383 mVppd, 0.788 UI | 102 mVppd, 0.796 UI | 444 mVppd, 0.848 UI | 15.9% / 7.6% | 0.072 UI | 0.387 pJ/bit | 3.60 / 3.70 mVpp | 582 (72, 4) |
+| tt, 1 | 1, 2 | 13, 29 | 0 of 254, 0 of 126 | 349 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.888 UI | 9.0% / 3.3% | 0.084 UI | 0.377 pJ/bit | 2.98 / 3.05 mVpp | 578 (92, 5) |
+| tt, 2 | 1, 2 | 10, 26 | 0 of 254, 0 of 126 | 350 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.880 UI | 8.8% / 2.3% | 0.091 UI | 0.384 pJ/bit | 2.96 / 3.05 mVpp | 598 (87, 5) |
+| ss, 1 | 0, 3 | 12, 28 | 0 of 254, 0 of 126 | 134 mVppd, 0.764 UI | 68 mVppd, 0.792 UI | 136 mVppd, 0.768 UI | 1.2% / 0.5% | 0.038 UI | 0.372 pJ/bit | 2.64 / 2.81 mVpp | 553 (79, 4) |
+| ss, 2 | 2, 2 | 2, 18 | 0 of 254, 0 of 126 | 183 mVppd, 0.844 UI | 94 mVppd, 0.868 UI | 195 mVppd, 0.840 UI | 6.3% / 0.5% | 0.007 UI | 0.372 pJ/bit | 2.57 / 2.81 mVpp | 536 (88, 4) |
+| ss_rc, 1 | 0, 2 | 41, 57 | 0 of 254, 0 of 126 | 320 mVppd, 0.868 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 6.0% / 3.2% | 0.063 UI | 0.271 pJ/bit | 2.48 / 2.50 mVpp | 579 (83, 4) |
+| ss_rc, 2 | 0, 2 | 4, 20 | 0 of 254, 0 of 126 | 319 mVppd, 0.868 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 6.1% / 3.2% | 0.068 UI | 0.273 pJ/bit | 2.44 / 2.50 mVpp | 586 (88, 4) |
+| ff, 1 | 0, 2 | 24, 40 | 0 of 254, 0 of 126 | 377 mVppd, 0.784 UI | 101 mVppd, 0.796 UI | 444 mVppd, 0.848 UI | 17.9% / 8.2% | 0.029 UI | 0.382 pJ/bit | 3.57 / 3.70 mVpp | 597 (84, 4) |
+| ff, 2 | 2, 0 | 53, 5 | 0 of 254, 0 of 126 | 368 mVppd, 0.780 UI | 98 mVppd, 0.788 UI | 433 mVppd, 0.832 UI | 17.6% / 6.7% | 0.057 UI | 0.387 pJ/bit | 3.60 / 3.70 mVpp | 605 (80, 3) |
 
 The specification asks for 0 errors, an eye of at least 60 mVppd and
 0.45 UI at the slow corner, a sampling offset of at most 0.1 UI, at most
 0.9 pJ/bit at the typical corner, and the model within 20% of the
 transistors on eye height and width. Every point meets them. The sampling
 offset is at most 0.091 UI (tt, wire 2), a margin of 0.009 UI to its
-limit. The model's height is furthest off at ff (16.0% at wire 1 and
-15.9% at wire 2, a margin of 4 points), where the logic picked CTLE codes
-0 and 2 and the model's eye at the second CTLE's output is 20% higher
-than the transistors'. The edge errors are
+limit. The model's height is furthest off at ff (17.9% at wire 1 and
+17.6% at wire 2, a margin of 2.1 points), where the model's eye at the
+second CTLE's output is about 20% higher than the transistors'. The trained
+codes differ from those of the run of 535a1c8 at some points, because the
+logic's loop changed for timing (logic failure notes). The edge errors are
 judged by a row of the project's own (0 allowed), and every point put D1
 first in each line pair (`data_first` = 1), the order in which the model
 runs. The ripple column is on-die vddc less vss away from the 8 GHz
@@ -114,14 +141,14 @@ and the gain stage's transfer, as the model does.
 
 | corner, wire | CTLE codes | trims D0 D1 E0 E1 | ready, lock (word clocks) | PRBS7 eye at slicer input | peak-distortion eye | supply-induced jitter | jtol errors | log10 BER estimate | worst lock from any code | 17 dB errors | simulator mismatches | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 1, 2 | 35 32 36 36 | 37360, 1064 | 380 mVppd, 0.888 UI | 347 mVppd, 0.816 UI | 0.15 ps (1.69 mV peak, -0.092 ps/mV) | 0 of 200000 | -30.0 | 49 (start 14) | 0 of 100000 | 0 of 1000 words | 142 (80) |
-| tt, 2 | 1, 2 | 35 32 36 36 | 37855, 1069 | 380 mVppd, 0.880 UI | 349 mVppd, 0.816 UI | 0.27 ps (1.69 mV peak, -0.159 ps/mV) | 0 of 200000 | -30.0 | 47 (start 10) | 0 of 100000 | 0 of 1000 words | 156 (92) |
-| ss, 1 | 0, 3 | 36 32 37 37 | 37073, 1038 | 136 mVppd, 0.768 UI | 123 mVppd, 0.724 UI | 0.20 ps (1.49 mV peak, -0.132 ps/mV) | 0 of 200000 | -30.0 | 50 (start 12) | 0 of 100000 | 0 of 1000 words | 145 (86) |
-| ss, 2 | 2, 2 | 36 32 37 37 | 36572, 1023 | 195 mVppd, 0.840 UI | 188 mVppd, 0.800 UI | 0.20 ps (1.49 mV peak, -0.135 ps/mV) | 0 of 200000 | -30.0 | 49 (start 34) | 0 of 100000 | 0 of 1000 words | 143 (88) |
-| ss_rc, 1 | 0, 2 | 35 32 36 37 | 36792, 1034 | 339 mVppd, 0.896 UI | 289 mVppd, 0.800 UI | 0.20 ps (1.37 mV peak, -0.145 ps/mV) | 0 of 200000 | -30.0 | 44 (start 9) | 0 of 100000 | 0 of 1000 words | 147 (84) |
-| ss_rc, 2 | 0, 2 | 35 32 36 37 | 37022, 1023 | 339 mVppd, 0.896 UI | 288 mVppd, 0.800 UI | 0.23 ps (1.37 mV peak, -0.166 ps/mV) | 0 of 200000 | -30.0 | 64 (start 4) | 0 of 100000 | 0 of 1000 words | 137 (83) |
-| ff, 1 | 0, 2 | 35 32 35 36 | 38010, 1014 | 444 mVppd, 0.848 UI | 358 mVppd, 0.736 UI | 0.18 ps (2.13 mV peak, -0.083 ps/mV) | 0 of 200000 | -30.0 | 53 (start 24) | 0 of 100000 | 0 of 1000 words | 142 (88) |
-| ff, 2 | 0, 2 | 35 32 35 36 | 37298, 1037 | 444 mVppd, 0.848 UI | 358 mVppd, 0.736 UI | 0.16 ps (2.13 mV peak, -0.076 ps/mV) | 0 of 200000 | -30.0 | 48 (start 22) | 0 of 100000 | 0 of 1000 words | 127 (80) |
+| tt, 1 | 1, 2 | 35 32 36 36 | 37748, 1070 | 380 mVppd, 0.888 UI | 349 mVppd, 0.816 UI | 0.15 ps (1.69 mV peak, -0.092 ps/mV) | 0 of 200000 | -30.0 | 49 (start 14) | 0 of 100000 | 0 of 1000 words | 106 (67) |
+| tt, 2 | 1, 2 | 35 32 36 36 | 37578, 1043 | 380 mVppd, 0.880 UI | 349 mVppd, 0.816 UI | 0.27 ps (1.69 mV peak, -0.159 ps/mV) | 0 of 200000 | -30.0 | 47 (start 10) | 0 of 100000 | 0 of 1000 words | 107 (68) |
+| ss, 1 | 0, 3 | 36 32 37 37 | 37939, 1041 | 136 mVppd, 0.768 UI | 123 mVppd, 0.724 UI | 0.20 ps (1.49 mV peak, -0.132 ps/mV) | 0 of 200000 | -30.0 | 50 (start 12) | 0 of 100000 | 0 of 1000 words | 106 (63) |
+| ss, 2 | 2, 2 | 36 32 37 37 | 36935, 1023 | 195 mVppd, 0.840 UI | 185 mVppd, 0.800 UI | 0.20 ps (1.49 mV peak, -0.135 ps/mV) | 0 of 200000 | -30.0 | 49 (start 34) | 0 of 100000 | 0 of 1000 words | 104 (63) |
+| ss_rc, 1 | 0, 2 | 35 32 36 37 | 37227, 1036 | 339 mVppd, 0.896 UI | 287 mVppd, 0.800 UI | 0.20 ps (1.37 mV peak, -0.145 ps/mV) | 0 of 200000 | -30.0 | 44 (start 9) | 0 of 100000 | 0 of 1000 words | 105 (63) |
+| ss_rc, 2 | 0, 2 | 35 32 36 37 | 36820, 1023 | 339 mVppd, 0.896 UI | 286 mVppd, 0.800 UI | 0.23 ps (1.37 mV peak, -0.166 ps/mV) | 0 of 200000 | -30.0 | 48 (start 5) | 0 of 100000 | 0 of 1000 words | 103 (61) |
+| ff, 1 | 0, 2 | 35 32 35 36 | 37445, 1015 | 444 mVppd, 0.848 UI | 358 mVppd, 0.736 UI | 0.18 ps (2.13 mV peak, -0.083 ps/mV) | 0 of 200000 | -30.0 | 49 (start 55) | 0 of 100000 | 0 of 1000 words | 104 (62) |
+| ff, 2 | 2, 0 | 35 32 35 36 | 37202, 1023 | 433 mVppd, 0.832 UI | 347 mVppd, 0.720 UI | 0.16 ps (2.13 mV peak, -0.076 ps/mV) | 0 of 200000 | -30.0 | 48 (start 21) | 0 of 100000 | 0 of 1000 words | 122 (70) |
 
 The lock column of the ready pair is the training case's lock time, which
 now includes the pair-order search that finds D1 first. The CPU column
@@ -133,6 +160,8 @@ gives the characterisation in brackets.
 |---|---|---|---|
 | logic bench, failures over 28 cases (lock from eight start codes, calibration with a slicer beyond the trim range, calibration with PRBS7 at the pads, CTLE search, centring, PRBS7 at 0 and +-200 ppm, each in both pair orders) | 0 | 0 | logic bench in the same run |
 | outputs unknown after reset, Icarus | 0 | 0 | same run |
+| worst setup / hold slack of the routed logic, each Liberty corner alone, 5% derate | 17.5 ps (slow, `c4` paths) / 25.8 ps (fast, `c4` paths) | at least 0 | flow bench in the same run (datasheet, "Logic timing and layout") |
+| detailed-route violations of the logic's stock flow | 0 | 0 | same bench |
 | CTLE boost, both stages, code 3 / code 0 | 14.66 dB / -0.14 dB at ss | at least 11 dB / at most 4 dB | ctle bench in the same run (ss and ss_rc, both wire loads) |
 | 8 GHz gain at ss: CTLE 1 (from the taps), CTLE 2, gain stage | 2.08, 1.79, 2.04 | | same run |
 | return loss, DC to 8 GHz, worst of 32 points | -11.64 dB (ff, wire 2, R and C at +20 %) | -10 dB | return-loss bench in the same run |
