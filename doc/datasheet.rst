@@ -144,8 +144,8 @@ the opening, and counts checker errors over 1024 word clocks. ``ready``
 rises if the check passes and every slicer calibrated, and ``fault``
 rises otherwise. Every change of ``cal`` or of a CTLE code is followed by
 a wait of 5 tau (310 word clocks) for the offset loop. On the model, a
-bring-up takes 36,600 to 38,000 word clocks (73 to 76 us) at every
-corner (model bench, clean-clone run of 535a1c8), and the lane logic
+bring-up takes 36,800 to 37,900 word clocks (74 to 76 us) at every
+corner and wire load (model bench, clean-clone run of eb6ea20), and the lane logic
 guide gives each state and its length.
 
 Operating conditions
