@@ -210,43 +210,37 @@ stalled at a 10 ps step and were repeated at 7 ps.
 
 ### CPU time
 
-CPU time is recorded from the clean-clone run of commit 5785c0e, the last
-run that had the machine to itself (one logic bench of about 100 CPU s ran
-beside its faults). It differs from the final commit only in the logic
-bench's two calibration-failure cases, which failed there at 150 mV, and
-in a shared transient runner. The final run of 535a1c8 overlapped another
-run for its first 19 minutes, so its times are not placed against the
-budget. The run of 5785c0e took 30 min 57 s of wall time and 9,585 CPU s
-(160 CPU-minutes) by GNU time, set-up and unit tests included, on eight
-cores. `signoff run` took 1065 s for the benches and 529 s for the faults,
-26.6 minutes in all. Its CPU seconds per bench were these. A change of
-cost is judged by ngspice's counts, which the benches print: 9706 to 9712
-time points, 38,504 to 45,362 Newton iterations and 3545 equations per
-lane transient at a 2 ps step.
+CPU time is recorded from the clean-clone run of commit eb6ea20, which had
+the machine to itself. It took 1 h 12 min of wall time and 21,122 CPU s
+(352 CPU-minutes) by GNU time, set-up and unit tests included, on eight
+cores. `signoff run` took 2074 s for the benches and 2006 s for the
+faults, 68 minutes in all, and the logic's flow set both lengths. Its CPU
+seconds per bench were these. A change of cost is judged by ngspice's
+counts, which the benches print: 9706 to 9712 time points, 38,536 to
+45,143 Newton iterations and 3545 equations per lane transient at a 2 ps
+step.
 
 | bench | CPU seconds |
 |---|---|
-| lane, each point (characterisation and model training included) | 541 to 597 |
-| lane, characterisation alone | 72 to 79 |
-| lane, logic trained on the prebuilt model | 3 to 4 |
-| model, each point | 127 to 156, of which 80 to 92 characterisation |
-| slicer bench, each point | 52 to 68 |
-| interpolator bench, each point | 154 to 176, and 302 at ff, wire 1, whose sweeps were repeated at a 7 ps step |
-| cal-leak bench, each point | 28 to 34 |
-| logic bench and reset test | 93 |
-| front-end deck, all points | 73, ngspice analysis time |
-| ctle, return-loss and offset-loop decks, all points | 26, ngspice analysis time |
-| faults (logic bench once, model bench at eight points, return-loss deck at 32 points) | 1153 |
-| whole `signoff run`, summed over its benches and faults | 9,241 (154 CPU-minutes) |
+| lane, each point (characterisation and model training included) | 536 to 605 |
+| lane, characterisation alone | 79 to 92 |
+| model, each point | 103 to 122, of which 61 to 70 characterisation |
+| slicer bench, each point | 57 to 66 |
+| interpolator bench, each point | 168 to 184, and 281 at ff, wire 1, whose sweeps were repeated at a 7 ps step |
+| cal-leak bench, each point | 25 to 33 |
+| logic bench and reset test | 95 |
+| flow bench, once (detailed routing 3,810, global routing with pin access 495) | 4,951 |
+| front-end, ctle, return-loss and offset-loop decks, all points | 117, ngspice analysis time |
+| faults: layout fault (the whole flow again, with its hold repair) | 6,544 |
+| faults: CTLE fault (model bench at eight points), logic fault and termination fault | 1,319 |
+| whole `signoff run`, summed over its benches and faults | 15,808 (263 CPU-minutes) |
 
 The plan's budgets are 12 CPU-minutes per lane point with at most 2 of
-characterisation, and 180 CPU-minutes and 30 minutes of wall time for a
-whole run on eight cores. Every lane point fits (9.0 to 10.0 CPU-minutes,
-1.2 to 1.3 of characterisation), and so does the whole run (154
-CPU-minutes in 26.6 minutes), so `lane-cpu` and `run-cpu` have left
-`signoff/pending`. The cuts that made room for the slicer and
-interpolator benches are in the lane failure notes. No lane transient
-stalled.
+characterisation, and 180 CPU-minutes for a whole run. Every lane point
+fits (8.9 to 10.1 CPU-minutes, 1.3 to 1.5 of characterisation). The whole
+run does not: the logic's flow runs twice, once in its bench and once in
+the layout fault, and the two cost 11,495 CPU s. `run-cpu` stands in
+`signoff/pending` with that figure. No lane transient stalled.
 
 ## Running it
 
