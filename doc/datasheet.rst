@@ -366,7 +366,7 @@ deck's measurements, whose clock-to-output figures set the flow's input
 delays, have no known-answer tests yet. The trim step near code 32
 reaches 4.77 mV at ff, wire 2, above the plan's 4 mV, although the
 specification's rows on the trimmed offset and the trim range are met.
-The whole sign-off run took 263 CPU-minutes against the plan's 180,
+The whole sign-off run took 346 CPU-minutes against the plan's 180,
 because the logic's flow costs about 82 CPU-minutes a run and runs twice
 (the flow bench and the layout fault). A release with ``signoff run --release`` is
 not cut while these stand.

@@ -233,14 +233,15 @@ step.
 | front-end, ctle, return-loss and offset-loop decks, all points | 117, ngspice analysis time |
 | faults: layout fault (the whole flow again, with its hold repair) | 6,544 |
 | faults: CTLE fault (model bench at eight points), logic fault and termination fault | 1,319 |
-| whole `signoff run`, summed over its benches and faults | 15,808 (263 CPU-minutes) |
+| whole `signoff run`, summed over its benches and faults | 20,759 (346 CPU-minutes) |
 
 The plan's budgets are 12 CPU-minutes per lane point with at most 2 of
 characterisation, and 180 CPU-minutes for a whole run. Every lane point
 fits (8.9 to 10.1 CPU-minutes, 1.3 to 1.5 of characterisation). The whole
 run does not: the logic's flow runs twice, once in its bench and once in
-the layout fault, and the two cost 11,495 CPU s. `run-cpu` stands in
-`signoff/pending` with that figure. No lane transient stalled.
+the layout fault, and the two cost 11,495 CPU s, while the rest of the
+run costs 9,264 CPU s (154 CPU-minutes), as in the run before the flow.
+`run-cpu` stands in `signoff/pending` with that figure. No lane transient stalled.
 
 ## Running it
 
