@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "lane.toml"
 WIRE = re.compile(r"\bwire=(\d+)\b")
+NO_CORNER = "one run at no SPICE corner"
 
 
 class MarginError(RuntimeError):
@@ -106,8 +107,8 @@ def table(rows, values):
             else:
                 cells.append("no wire load" if None in split else "not measured")
         if not worst_points:
-            where, value = worst(split[None], bound)
-            worst_points.append((where, value))
+            _, value = worst(split[None], bound)
+            worst_points.append((NO_CORNER, value))
             cells[0] = f"{value:.4g}"
         where, value = worst(worst_points, bound)
         left = margin(value, bound)

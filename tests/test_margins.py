@@ -71,3 +71,12 @@ def test_read_values_refuses_missing_and_garbled_input(tmp_path):
     bad.write_text("name,value\npi_inl,4\n")
     with pytest.raises(margins.MarginError):
         margins.read_values(bad)
+
+
+def test_rows_without_a_wire_load_name_no_corner():
+    rows = [{"name": "flow_setup", "figure": "flow.setup_slack_ns", "min": 0}]
+    values = {"flow_setup": [("tt", 0.5), ("tt", -0.25)]}
+    line = margins.table(rows, values)[0]
+    assert line[2] == "-0.25"
+    assert line[5] == margins.NO_CORNER
+    assert line[6] == "layout of the logic"
