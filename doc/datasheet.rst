@@ -165,7 +165,11 @@ Results
 The README holds the table of measured figures, each with the run that
 made it. Every analog figure comes from the schematic or from the model,
 and the logic's timing comes from its routed layout. The supply currents of the
-blocks at the typical corner, from their own benches, are these.
+blocks at the typical corner, from their own benches, are these. All are
+schematic figures. The interpolator and clock-buffer currents come from the
+clean-clone run of eb6ea20. The others come from runs of their decks by hand
+on earlier trees, and their circuits have not changed since, but the exact
+commits of those runs were not recorded.
 
 =============================  ==========  =======================================
 Block                          Current     Run
@@ -211,7 +215,9 @@ and capacitor at 0.8 (``ss_rc_low``) and fast process with both at 1.2
 the locked corner of the same process, where the front end, the slicers
 and the interpolators are at their weakest (ss, 105 C, 0.665 V) or
 strongest (ff, 0 C, 0.735 V). The crossings are defined in
-``bench/crossings.toml``, and each runs at wire 1. The demultiplexer deck
+``bench/crossings.toml``, and each runs at wire 1. The table comes from one
+``make crossed`` on the working tree of 462afb4 (schematic); no block circuit
+has changed since, and the logic changes after it touch no block bench. The demultiplexer deck
 has no row of its own, so it is judged by whether it divides and delivers
 every word.
 
