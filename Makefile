@@ -10,9 +10,9 @@ WIRE ?= 1
 
 setup: $(VENV)/.done
 
-$(VENV)/.done:
+$(VENV)/.done: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PYTHON) -m pip install --no-cache-dir --quiet numpy scipy scikit-rf matplotlib pytest
+	$(PYTHON) -m pip install --no-cache-dir --quiet --requirement requirements.txt
 	touch $@
 
 # the model around the logic, built once for every bench that finds its sources unchanged

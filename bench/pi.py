@@ -357,7 +357,10 @@ def crossings(time, value, level, rising):
 
     A clock edge spans only two or three time points at a 10 ps step, and a line
     through the two points around the crossing missed it by up to 0.9 ps in the high
-    time, so each crossing is taken from the cubic through the four points around it.
+    time, so each crossing is taken from the cubic through the four points around it,
+    solved by bisection inside the bracketing step. Where the cubic stays within
+    CURVED of the line at the linear crossing, the line is kept, so rounding noise on
+    a straight edge cannot move the result.
     """
     linear = measure.crossings(time, value, level, rising)
     above = value > level
@@ -367,12 +370,52 @@ def crossings(time, value, level, rising):
         if point < 1 or point + 2 >= time.size:
             continue
         near = slice(point - 1, point + 3)
-        poly = np.polynomial.Polynomial.fit(time[near] - guess, value[near] - level, 3)
-        roots = [root.real for root in poly.roots() if abs(root.imag) < 1e-18]
-        inside = [root for root in roots if time[point] - guess <= root <= time[point + 1] - guess]
-        if len(inside) == 1:
-            refined[count] = guess + inside[0]
+        refined[count] = cubic_crossing(time[near], value[near] - level, guess)
     return refined
+
+
+# largest departure of the cubic from the line, as a fraction of the step's swing
+CURVED = 1e-6
+BISECTIONS = 60
+
+
+def cubic_crossing(times, values, guess):
+    """Zero of the cubic through four points, inside the step between the middle two.
+
+    The cubic is written in Lagrange form on times in picoseconds from the first
+    point. It passes through the middle two samples exactly, which bracket the
+    zero, so bisection cannot leave the step.
+    """
+    nodes = (np.asarray(times, dtype=float) - times[0]) * 1e12
+    values = np.asarray(values, dtype=float)
+
+    def cubic(at):
+        total = 0.0
+        for k in range(4):
+            others = np.delete(nodes, k)
+            total += values[k] * np.prod((at - others) / (nodes[k] - others))
+        return total
+
+    low, high = nodes[1], nodes[2]
+    at_low, at_high = values[1], values[2]
+    if at_low == 0.0:
+        return float(times[1])
+    line = (guess - times[0]) * 1e12
+    if abs(cubic(line)) <= CURVED * abs(at_high - at_low):
+        return float(guess)
+
+    # keep the end whose sign matches the lower end
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        at_middle = cubic(middle)
+        if at_middle == 0.0:
+            low = high = middle
+            break
+        if (at_middle < 0.0) == (at_low < 0.0):
+            low, at_low = middle, at_middle
+        else:
+            high = middle
+    return float(times[0] + 0.5 * (low + high) * 1e-12)
 
 
 def edges_of(table, node, level):

@@ -202,6 +202,42 @@ def test_cubic_crossing_of_a_coarsely_sampled_edge():
     assert pi.crossings(time, np.minimum(value, 0.4), 0.5, True).size == 0
 
 
+def test_crossings_of_straight_edges_on_shifted_grids():
+    print("measuring straight edges on shifted sample grids")
+    for shift in (0.0, 0.1, 0.25, 0.5, 0.73, 0.999):
+        table = table_of([("clk", np.array([40e-12, 165e-12]), np.array([102.5e-12, 227.5e-12]))])
+        time = table["time"] + shift * 0.25e-12
+        wave = table["v(clk)"]
+        rises = pi.crossings(time, wave, 0.35, True)
+        falls = pi.crossings(time, wave, 0.35, False)
+        assert rises == pytest.approx(np.array([40e-12, 165e-12]) + shift * 0.25e-12, abs=0.02e-12)
+        assert falls == pytest.approx(np.array([102.5e-12, 227.5e-12]) + shift * 0.25e-12, abs=0.02e-12)
+
+
+def test_crossing_where_the_level_lands_on_a_sample():
+    print("measuring a level that lands on a sample")
+    time = np.arange(0.0, 80e-12, 2e-12)
+    value = np.clip((time - 30e-12) / 20e-12, 0.0, 1.0) * 0.7
+    level = value[20]
+    assert pi.crossings(time, value, level, True) == pytest.approx([40e-12], abs=0.02e-12)
+    assert pi.crossings(time, 0.7 - value, 0.7 - level, False) == pytest.approx([40e-12], abs=0.02e-12)
+    assert pi.crossings(time[::-1].max() - time[::-1], value[::-1], level, False) == pytest.approx(
+        [time.max() - 40e-12], abs=0.02e-12)
+
+
+def test_crossing_of_a_curved_edge_with_a_known_answer():
+    print("measuring a tanh edge on a coarse grid")
+    for shift in (0.0, 0.3, 0.6, 0.9):
+        time = np.arange(0.0, 200e-12, 4e-12) + shift * 4e-12
+        value = 0.35 + 0.35 * np.tanh((time - 97e-12) / 12e-12)
+        exact = 97e-12 + 12e-12 * np.arctanh(0.1 / 0.35)
+        rise = pi.crossings(time, value, 0.45, True)
+        assert rise.size == 1
+        assert abs(pi.measure.crossings(time, value, 0.45, True)[0] - exact) > 0.03e-12
+        assert rise[0] == pytest.approx(exact, abs=0.02e-12)
+        assert pi.crossings(time, 0.7 - value, 0.25, False)[0] == pytest.approx(exact, abs=0.02e-12)
+
+
 def test_one_edge_takes_the_first_edge_from_the_window():
     edges = np.array([10e-12, 135e-12, 260e-12])
     assert pi.one_edge(edges, 100e-12, 225e-12, "x") == pytest.approx(135e-12)
