@@ -470,3 +470,21 @@ reviewer who had no part in it (W1 to W4).
      - The equation count is printed with them.
      - ``bench/spicerun.py`` reads all three from every lane and leak run,
        with tests in ``tests/test_spicerun.py``.
+   * - K1
+     - The interpolator bench's edge times follow the installed numpy. A
+       clean clone failed its unit tests with numpy 2.5.5 (steps of 1.906
+       and 2.000 ps where 1.953 ps is right) and passed with 2.4.6. Each
+       crossing came from the roots of a cubic fitted through four
+       samples, kept by a test on the imaginary part. On a straight edge the
+       cubic and square terms are rounding noise, so the root that was kept,
+       and where it lay, followed the library's floating-point path.
+     - Serious
+     - The cubic through the four samples is solved by bisection inside
+       the bracketing step, where it passes through both samples exactly,
+       and the linear crossing is kept where the cubic departs from the line
+       by less than a millionth of the step's swing. ``make setup`` installs
+       the exact versions in ``requirements.txt``.
+     - ``tests/test_pi.py``: square waves on grids shifted by fractions of
+       a step, a level that lands on a sample, and a tanh edge whose
+       crossing is known, each to 0.02 ps. The file passes with numpy
+       2.4.6 and 2.5.5 alike on Python 3.13.5.
