@@ -312,5 +312,8 @@ setup and hold slack and the router's violations for the rows
 ## Packages
 
 The benches use numpy, and the channel generator and the budget numpy,
-scipy, scikit-rf and matplotlib, all installed from PyPI by `make setup`
-into `.venv`.
+scipy, scikit-rf and matplotlib. `make setup` installs them from PyPI into
+`.venv` at the exact versions of `requirements.txt` (numpy 2.5.5, scipy
+1.18.1, scikit-rf 2.3.0, matplotlib 3.11.2 and pytest 9.2.0, with the
+packages that they pull in), the versions of the recorded clean-clone run,
+so a fresh machine computes with the same numerics.
