@@ -56,6 +56,11 @@ test: unit logic-unit signoff
 flow: setup
 	$(PYTHON) bench/flow.py --dir build/flow
 
+# the hold-multicycle slip in a copy of the tree through the whole flow, outside sign-off
+.PHONY: layout-hold-fault
+layout-hold-fault: setup
+	$(PYTHON) tests/faults/layout_hold_fault.py --dir build/flow_fault_hold
+
 # release plots from one lane run at ss, wire 1, one logic bench case and the flow's layout
 PYTHON_EXE ?= python3
 PLOT_RUN := build/plots/lane_ss_w1
