@@ -117,15 +117,18 @@ def main():
     # run the flow bench on the copy
     log(f"running the flow bench in {run}")
     start = time.monotonic()
-    bench = subprocess.run([sys.executable, "bench/flow.py", "--dir", str(run)], cwd=tree,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    lines = []
+    with subprocess.Popen([sys.executable, "bench/flow.py", "--dir", str(run)], cwd=tree, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as bench:
+        for line in bench.stdout:
+            print(line, end="", flush=True)
+            lines.append(line)
     wall = time.monotonic() - start
-    print(bench.stdout, end="", flush=True)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"flow bench exit {bench.returncode}, {usage.ru_utime + usage.ru_stime:.0f} CPU s, {wall / 60:.1f} min wall")
 
     # judge the run
-    caught, rule, seen = verdict(bench.returncode, bench.stdout, run)
+    caught, rule, seen = verdict(bench.returncode, "".join(lines), run)
     log(f"{seen}")
     if not caught:
         log(f"not caught: {rule}")
