@@ -1,12 +1,16 @@
-"""Flow bench report reading"""
+"""Flow bench report reading and the hold-slip verdict"""
 
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+FAULTS = Path(__file__).resolve().parent / "faults"
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+sys.path.insert(0, str(FAULTS))
 import flow  # noqa: E402
+import layout_hold_fault  # noqa: E402
 
 CLEAN_CHECKS = "timing: checks\nStartpoint: a\n"
 
@@ -109,3 +113,81 @@ def test_main_without_a_timing_log_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["flow.py", "--dir", str(tmp_path), "--reuse"])
     with pytest.raises(flow.FlowError, match="timing_fast"):
         flow.main()
+
+
+# the hold-multicycle slip run outside sign-off
+STOP_LINES = ("make[1]: *** [Makefile:453: do-{stage}] Error 1\n"
+              "make: *** [Makefile:453: /run/flow/results/asap7/rx_logic/base/{stage}.odb] Error 2\n")
+
+
+def stopped_run(tmp_path, stage, stage_log="[ERROR RSZ-0060] Max buffer count reached.\n"):
+    run = tmp_path / "run"
+    logs = run / layout_hold_fault.LOGS
+    logs.mkdir(parents=True)
+    (run / "flow" / "flow.log").write_text("Running cts.tcl\n" + STOP_LINES.format(stage=stage))
+    if stage_log is not None:
+        (logs / f"{stage}.log").write_text("repair_timing -hold_margin 10\n" + stage_log)
+    return run
+
+
+@pytest.mark.parametrize("hold, caught", [("-0.01200", True), ("0.02580", False), ("0.00000", False)])
+def test_hold_fault_judges_the_slack(tmp_path, hold, caught):
+    output = f"setup_slack_ns = 0.01750\nhold_slack_ns = {hold}\nroute_violations = 0\n"
+    judged = layout_hold_fault.verdict(0, output, tmp_path)
+    assert judged[0] is caught
+    assert judged[1] == ("flow_hold below 0" if caught else "flow_hold at or above 0")
+    assert layout_hold_fault.hold_slack(output) == float(hold)
+
+
+@pytest.mark.parametrize("output", [
+    "setup_slack_ns = 0.01750\n",
+    "hold_slack_ns = -0.01\nhold_slack_ns = -0.01\n",
+    "hold_slack_ns = nan\n",
+    "hold_slack_ns = -0,012\n",
+    "hold_slack_ns = -inf\n",
+])
+def test_hold_fault_missing_or_garbled_slack_fails(tmp_path, output):
+    with pytest.raises(layout_hold_fault.FaultError):
+        layout_hold_fault.verdict(0, output, tmp_path)
+
+
+def test_hold_fault_stop_on_hold_repair_is_a_catch(tmp_path):
+    run = stopped_run(tmp_path, "4_1_cts")
+    caught, rule, seen = layout_hold_fault.verdict(1, "[flow] failed: the flow script failed\n", run)
+    assert (caught, rule) == (True, "the flow stopped on hold repair")
+    assert seen == "4_1_cts: [ERROR RSZ-0060] Max buffer count reached."
+
+
+def test_hold_fault_names_the_stage_of_the_file_target():
+    text = STOP_LINES.format(stage="5_1_grt")
+    assert layout_hold_fault.stopped_stage(text) == "5_1_grt"
+
+
+@pytest.mark.parametrize("stage, stage_log, match", [
+    ("3_1_place_gp_skip_io", "[ERROR GPL-0301] Utilization 534.642 % exceeds 100%.\n", "without hold repair"),
+    ("4_1_cts", "[ERROR CTS-0001] no clock nets\n", "without a resizer error"),
+    ("5_1_grt", None, "left no"),
+])
+def test_hold_fault_other_stops_fail(tmp_path, stage, stage_log, match):
+    run = stopped_run(tmp_path, stage, stage_log)
+    with pytest.raises(layout_hold_fault.FaultError, match=match):
+        layout_hold_fault.verdict(1, "", run)
+
+
+def test_hold_fault_without_a_flow_log_fails(tmp_path):
+    with pytest.raises(layout_hold_fault.FaultError, match="flow.log"):
+        layout_hold_fault.verdict(1, "", tmp_path / "run")
+    (tmp_path / "run" / "flow").mkdir(parents=True)
+    (tmp_path / "run" / "flow" / "flow.log").write_text("flow: the stock flow failed\n")
+    with pytest.raises(layout_hold_fault.FaultError, match="no failed stage"):
+        layout_hold_fault.verdict(1, "", tmp_path / "run")
+
+
+@pytest.mark.parametrize("patch", ["layout_core_utilization.patch", "layout_hold_multicycle.patch"])
+def test_layout_patches_apply_to_the_tree(patch):
+    print(f"applying {patch} without writing")
+    text = (FAULTS / patch).read_text()
+    assert text.startswith("# Deliberate test bug for sign-off, not a fix:")
+    checked = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "--input", str(FAULTS / patch)],
+                             cwd=layout_hold_fault.ROOT, capture_output=True, text=True)
+    assert checked.returncode == 0, checked.stdout + checked.stderr
