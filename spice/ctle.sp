@@ -26,26 +26,39 @@ N4 sn nl vss vss nmos_lvt l=40n nfin=256 $ matches N3
 * A code that shorted the resistor gave a DC gain of 2.7 and clipped the input swing.
 Rdeg sp sn {400*rscale} $ DC gain near 0.8 at ss, full steering needs about 0.3 V
 
+* code buffers
+* Drive the switch gates from the cell's own rails. Behind the logic's output cells (about
+* 1 kohm) an off switch's gate is left free at 8 GHz, and its gate capacitance couples the
+* open segment in.
+N31 b1n b1 vss vss nmos_lvt l=20n nfin=2 $ light load on the code pin
+N32 b1n b1 vdda vdda pmos_lvt l=20n nfin=2 $ light load on the code pin
+N33 g1 b1n vss vss nmos_lvt l=20n nfin=128 $ about 40 ohm at tt against 45 fF of off gates
+N34 g1 b1n vdda vdda pmos_lvt l=20n nfin=192 $ matches N33's on-resistance
+N35 b0n b0 vss vss nmos_lvt l=20n nfin=2 $ light load on the code pin
+N36 b0n b0 vdda vdda pmos_lvt l=20n nfin=2 $ light load on the code pin
+N37 g0 b0n vss vss nmos_lvt l=20n nfin=128 $ about 40 ohm at tt against 50 fF of off gates
+N38 g0 b0n vdda vdda pmos_lvt l=20n nfin=192 $ matches N37's on-resistance
+
 * codes 1 to 3
 CAp sp xa {90f*cscale} $ 45 fF across the sources
 CAn sn ya {90f*cscale} $ same as CAp
-NA0 xa b0 ya vss nmos_slvt l=20n nfin=128 $ either bit closes the segment
-NA1 xa b1 ya vss nmos_slvt l=20n nfin=128 $ same as NA0
+NA0 xa g0 ya vss nmos_slvt l=20n nfin=128 $ either bit closes the segment
+NA1 xa g1 ya vss nmos_slvt l=20n nfin=128 $ same as NA0
 RAp xa vss {50k*rscale} $ holds the switch at vss
 RAn ya vss {50k*rscale} $ same as RAp
 
 * codes 2 and 3
 CBp sp xb {160f*cscale} $ 80 fF more
 CBn sn yb {160f*cscale} $ same as CBp
-NB0 xb b1 yb vss nmos_slvt l=20n nfin=192 $ keeps its RC under 1 ps
+NB0 xb g1 yb vss nmos_slvt l=20n nfin=192 $ keeps its RC under 1 ps
 RBp xb vss {50k*rscale} $ holds the switch at vss
 RBn yb vss {50k*rscale} $ same as RBp
 
 * code 3
 CCp sp xc {660f*cscale} $ 330 fF more, sets the top code's 8 GHz gain
 CCn sn yc {660f*cscale} $ same as CCp
-NC0 xc b0 mc vss nmos_slvt l=20n nfin=2048 $ in series with NC1, so only code 3 closes it
-NC1 mc b1 yc vss nmos_slvt l=20n nfin=2048 $ same as NC0
+NC0 xc g0 mc vss nmos_slvt l=20n nfin=2048 $ in series with NC1, so only code 3 closes it
+NC1 mc g1 yc vss nmos_slvt l=20n nfin=2048 $ same as NC0
 RCp xc vss {50k*rscale} $ holds the switch at vss
 RCn yc vss {50k*rscale} $ same as RCp
 RCm mc vss {50k*rscale} $ same as RCp
@@ -74,4 +87,8 @@ Cw11 nl vss {0.15f*wire}
 Cw12 muten vss {0.15f*wire}
 Cw13 outp vss {0.15f*wire}
 Cw14 outn vss {0.15f*wire}
+Cw15 b1n vss {0.15f*wire}
+Cw16 g1 vss {0.15f*wire}
+Cw17 b0n vss {0.15f*wire}
+Cw18 g0 vss {0.15f*wire}
 .ends ctle
