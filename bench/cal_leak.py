@@ -94,6 +94,7 @@ def deck(pair, mismatch, instances, bits):
     body += lane.driver(bits, DATA_START)
     body += ["* AC coupling", "cbp drvp padp 10n", "cbn drvn padn 10n", "",
              "* front end as the lane connects it"] + instances + [""]
+    # tie the codes and cal through the lane's 1 kohm, which stands for the logic's output cells
     body += ["* codes and cal"] + lane.ties("ctle1_", first, "vdda", 2) + lane.ties("ctle2_", second, "vdda", 2)
     body += ["rtie_cal cal vdda 1k", "", "* four slicer pairs per output"]
     body += [f"nl{side}{index} 0 s{side} 0 0 nmos_lvt l=20n nfin=8" for side in "pn" for index in range(1, 5)]

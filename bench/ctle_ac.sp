@@ -17,6 +17,12 @@ vscml vdda scml 0
 xbias nb_fe nb_pi sbias 0 bias_gen
 vb1 b1 0 {vdd}
 vb0 b0 0 {vdd}
+* Each stage's code pins are tied through 1 kohm, as the lane ties them for the
+* logic's output cells; the two sources set the level of both stages' ties.
+rk1b1 b1 k1b1 1k
+rk1b0 b0 k1b0 1k
+rk2b1 b1 k2b1 1k
+rk2b0 b0 k2b0 1k
 vcal cal 0 0
 
 * differential source, 50 ohm per side, AC coupled as on the board
@@ -29,8 +35,8 @@ cbn an padn 10n
 
 * front end chain
 xterm padp padn inp inn vcm sterm 0 rx_term
-xctle1 inp inn c1p c1n b1 b0 cal nb_fe sctle1 0 ctle
-xctle2 c1p c1n c2p c2n b1 b0 0 nb_fe sctle2 0 ctle
+xctle1 inp inn c1p c1n k1b1 k1b0 cal nb_fe sctle1 0 ctle
+xctle2 c1p c1n c2p c2n k2b1 k2b0 0 nb_fe sctle2 0 ctle
 xcml c2p c2n outp outn cal nb_fe scml 0 cml_gain
 
 * four slicer pairs per output

@@ -12,10 +12,15 @@ front end compression and offset residual
 * supply, bias and controls
 vdda vdda 0 {vdd}
 xbias nb_fe nb_pi vdda 0 bias_gen
-vk1b1 k1b1 0 0
-vk1b0 k1b0 0 0
-vk2b1 k2b1 0 0
-vk2b0 k2b0 0 0
+vk1b1 k1s1 0 0
+vk1b0 k1s0 0 0
+vk2b1 k2s1 0 0
+vk2b0 k2s0 0 0
+* code pins tied through 1 kohm, as the lane ties them for the logic's output cells
+rk1b1 k1s1 k1b1 1k
+rk1b0 k1s0 k1b0 1k
+rk2b1 k2s1 k2b1 1k
+rk2b0 k2s0 k2b0 1k
 vcal cal 0 0
 
 * differential pad voltage, zero through every operating point

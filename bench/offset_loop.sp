@@ -15,6 +15,12 @@ vdda vdda 0 {vdd}
 xbias nb_fe nb_pi vdda 0 bias_gen
 vb1 b1 0 0
 vb0 b0 0 0
+* Each stage's code pins are tied through 1 kohm, as the lane ties them for the
+* logic's output cells; the two sources set the level of both stages' ties.
+rk1b1 b1 k1b1 1k
+rk1b0 b0 k1b0 1k
+rk2b1 b1 k2b1 1k
+rk2b0 b0 k2b0 1k
 vcal cal 0 0
 
 * zero differential input through 50 ohm per side, AC coupled
@@ -27,8 +33,8 @@ cbn an padn 10n
 
 * front end chain with the offsets
 xterm padp padn inp inn vcm vdda 0 rx_term
-xctle1 inp inn c1p c1n b1 b0 cal nb_fe vdda 0 ctle dvp={dv_c1p} dvn={dv_c1n}
-xctle2 c1p c1n c2p c2n b1 b0 0 nb_fe vdda 0 ctle dvp={dv_c2p} dvn={dv_c2n}
+xctle1 inp inn c1p c1n k1b1 k1b0 cal nb_fe vdda 0 ctle dvp={dv_c1p} dvn={dv_c1n}
+xctle2 c1p c1n c2p c2n k2b1 k2b0 0 nb_fe vdda 0 ctle dvp={dv_c2p} dvn={dv_c2n}
 xcml c2p c2n outp outn cal nb_fe vdda 0 cml_gain dvp={dv_gp} dvn={dv_gn} dvip={dv_ip} dvin={dv_in}
 
 * four slicer pairs per output

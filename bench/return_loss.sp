@@ -10,6 +10,12 @@ vdda vdda 0 {vdd}
 xbias nb_fe nb_pi vdda 0 bias_gen
 vb1 b1 0 {vdd}
 vb0 b0 0 {vdd}
+* Each stage's code pins are tied through 1 kohm, as the lane ties them for the
+* logic's output cells; the two sources set the level of both stages' ties.
+rk1b1 b1 k1b1 1k
+rk1b0 b0 k1b0 1k
+rk2b1 b1 k2b1 1k
+rk2b0 b0 k2b0 1k
 
 * 100 ohm differential port, returned to vcm so the operating point is undisturbed
 vsp srcp vcm dc 0 ac 0.5
@@ -19,8 +25,8 @@ rsn srcn padn 50
 
 * pad and termination, with the second CTLE loading the first
 xterm padp padn inp inn vcm vdda 0 rx_term
-xctle1 inp inn c1p c1n b1 b0 0 nb_fe vdda 0 ctle
-xctle2 c1p c1n c2p c2n b1 b0 0 nb_fe vdda 0 ctle
+xctle1 inp inn c1p c1n k1b1 k1b0 0 nb_fe vdda 0 ctle
+xctle2 c1p c1n c2p c2n k2b1 k2b0 0 nb_fe vdda 0 ctle
 
 .control
 * run conditions

@@ -417,7 +417,10 @@ def frontend_deck(mismatch, vdd):
             f"xgain a2p a2n sp sn cal nb_fe vdda 0 cml_gain dvp={m['dv_gp']:.6g} dvn={m['dv_gn']:.6g} "
             f"dvip={m['dv_ip']:.6g} dvin={m['dv_in']:.6g}", ""]
     body += slicer_loads()
-    body += ["", "* controls", "vk1b1 k1b1 0 0", "vk1b0 k1b0 0 0", "vk2b1 k2b1 0 0", "vk2b0 k2b0 0 0",
+    # Each code pin is tied through 1 kohm, as the lane ties it for the logic's output
+    # cells, and each source sets its tie's level.
+    body += ["", "* controls", "vk1b1 k1s1 0 0", "vk1b0 k1s0 0 0", "vk2b1 k2s1 0 0", "vk2b0 k2s0 0 0",
+             "rk1b1 k1s1 k1b1 1k", "rk1b0 k1s0 k1b0 1k", "rk2b1 k2s1 k2b1 1k", "rk2b0 k2s0 k2b0 1k",
              "vcal cal 0 0", "",
              "* pad current for the transfer sweep, output current for the loop corner",
              "ipad padp padn dc 0", "iout sp sn dc 0 ac 0", "",
