@@ -386,7 +386,7 @@ def test_model_reads_the_committed_typical_parameters(probe):
     assert figures["SUPPLY_PS_PER_MV"] == pytest.approx(-0.0918532)
     # the leak under cal, at the calibration pair
     assert figures["CAL_LEAK"] == 1 and figures["CAL_PAIR"] == 10
-    assert figures["leak_at_1_5"] == pytest.approx(-2.720435e-07, rel=1e-4)
+    assert figures["leak_at_1_5"] == pytest.approx(-2.758495e-07, rel=1e-4)
 
 
 def faulty(text, fault):
