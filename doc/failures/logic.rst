@@ -59,3 +59,34 @@ once with XOR2 and XNOR2 cells held out of synthesis. The same repair run
 alone on the same placement finished. The flow now places by wire length
 (``GPL_TIMING_DRIVEN`` off) and repairs timing after placement and after
 the clock tree.
+
+Layout fault cost a second flow
+-------------------------------
+
+The layout fault planted a hold multicycle of 1 on the c4 to word-clock
+crossing. Row ``flow_hold`` sees that slip only after the clock tree, the
+hold repair and detailed routing, so sign-off ran the whole flow twice,
+once in the flow bench and once in the fault. In the clean-clone run of
+``.ci/run`` of commit eb6ea20 the flow bench took 4,951 CPU s and the fault
+6,544 CPU s, of the 20,759 CPU s (346 CPU-minutes) of the whole
+``signoff run``. The plan's budget is 180 CPU-minutes.
+
+The fault now writes the core utilization as 450 for 45. The floorplan
+then gives 1,319 um² of cells a core of 276 um², and global placement
+stops at its first step (``3_1_place_gp_skip_io``) with GPL-0301,
+utilization 534.6% above 100%. The flow bench fails, and row ``flow_route``
+fails with it. Run as ``bench/flow.py`` on commit 3791424 with the patch
+applied and ``FLOW_CORES=2``, the bench stopped after 74 CPU s (71 s of
+wall time, by GNU time), against the 6,544 CPU s of the old fault.
+
+Without the second flow, the run of eb6ea20 would have cost about
+14,290 CPU s (238 CPU-minutes). This figure is worked out from the CPU
+record and was not run. The flow bench alone still keeps the whole run
+over the plan's budget.
+
+The hold-multicycle slip is kept and runs outside sign-off with
+``make layout-hold-fault``. The target plants it in a copy of the tree
+under ``build/``, runs the flow bench there, and counts the slip as caught
+when ``flow_hold`` is below 0, or when the flow stops with a resizer error
+in a stage that repairs hold (clock tree or global route). Any other
+result fails the target.
