@@ -238,3 +238,87 @@ level that PRBS7 brings to its block at every code pair, through the
 chain's compression and the pair's residual offset as the model forms
 them. The characterisation fails when a level lies beyond such a table.
 At ``ss`` the gain stage's table reaches 186 mV either side.
+
+Code switches hung on the code pins
+-----------------------------------
+
+The gates of the CTLE's capacitor switches hung straight on the code pins.
+The lane ties those pins through 1 kohm, which stands for the logic's
+output cells, while the block benches and the model's characterisation
+drove them from ideal sources. Behind 1 kohm the 43 to 50 fF of switch
+gates on each pin (``ff``) are free at 8 GHz, so an off switch's gate capacitance
+couples its open segment in, mostly through the 2048-fin series pair of
+the top segment. The transistors then peaked less than the model, and the
+model's eye at the second CTLE's output was about 20% higher than the
+lane's at ``ff``. That was the whole of the model's 17.9% height error
+there.
+
+Each code bit now passes through two inverters inside the cell, on
+``vdda``. The first has 2 fins per device, so the pin sees a light load.
+The second drives the switch gates with about 40 ohm at ``tt`` (128 NMOS
+and 192 PMOS fins), which holds an off gate at ``vss`` at 8 GHz. That is 8
+devices per stage and 16 for the lane, whose transient now has 3585
+equations against 3545. Every bench that sets the codes now ties the pins
+through 1 kohm as the lane does.
+
+The eye comparison runs the front end alone, as ``frontend()`` of the lane
+bench connects it, with its supply network, the bench driver, the 14 dB
+channel, the aggressor and the lane's mismatch seed, wire 1, PRBS7 over
+254 compared bits. It drives the code pins either through the lane's
+1 kohm ties or from ideal sources, referred to ``vss`` unless the table says
+ground. "Before" is the cells of commit 3791424 and "after" those of
+commit f7f335e. Every figure comes from the schematic.
+
+============================================  =================================  =================================
+Second CTLE's output eye                      Before                             After
+============================================  =================================  =================================
+``ff``, codes 0 and 2, ideal drive            120.4 mVppd, 0.852 UI              119.7 mVppd, 0.852 UI
+``ff``, codes 0 and 2, ideal drive to ground  118.2 mVppd, 0.832 UI              119.6 mVppd, 0.852 UI
+``ff``, codes 0 and 2, 1 kohm ties            100.8 mVppd, 0.804 UI              119.9 mVppd, 0.852 UI
+``tt``, codes 1 and 2, ideal drive            132.2 mVppd, 0.868 UI (ground)     131.8 mVppd, 0.884 UI
+``tt``, codes 1 and 2, 1 kohm ties            120.5 mVppd, 0.876 UI              131.8 mVppd, 0.884 UI
+============================================  =================================  =================================
+
+The lane bench (``make lane``) at wire 1 on commit 40f056b gives the
+figures below, against the README's clean-clone run of commit eb6ea20,
+whose CTLE cell was the one before the change. The logic found the same
+CTLE codes as before (0 and 2 at ``ff``, 1 and 2 at ``tt``). The transistor
+eyes come from the schematic and the model's from the model characterised
+from it. The model's eye at the second CTLE's output before the change comes
+from the model bench (``bench/model.py``) at wire 1 on commit 3791424,
+whose logic found the same codes.
+
+======================================  ==================  ==================  ==================  ==================
+Lane figure                             ``ff`` before       ``ff`` after        ``tt`` before       ``tt`` after
+======================================  ==================  ==================  ==================  ==================
+errors of 254, edge errors of 126       0, 0                0, 0                0, 0                0, 0
+eye at the slicer input, mVppd          377                 430.6               349                 374.8
+eye at the slicer input, UI             0.784               0.832               0.860               0.868
+second CTLE's output eye, mVppd         101                 120.2               121                 132.8
+second CTLE's output eye, UI            0.796               0.840               0.872               0.880
+model's eye there, mVppd                121.6               120.9               134.0               135.8
+model error, height / width             17.9% / 8.2%        2.8% / 1.9%         9.0% / 3.3%         2.6% / 1.4%
+sampling offset, UI                     0.029               0.010               0.084               0.060
+energy, pJ/bit                          0.382               0.383               0.377               0.377
+time points                             9706 to 9712        9711                9706 to 9712        9706
+Newton iterations                       38,536 to 45,143    45,183              38,536 to 45,143    43,432
+equations                               3545                3585                3545                3585
+======================================  ==================  ==================  ==================  ==================
+
+The counts before are the range over the eight points of that run.
+
+The block benches on commit 40f056b, run at one corner each with
+``bench/run_deck.py`` and ``bench/cal_leak.py``, give the figures below.
+Only the lowest code's boost moved, by 0.08 dB.
+
+================================================  ==================  ==================
+Block figure                                      Before              After
+================================================  ==================  ==================
+boost at ``ss``, wire 1, code 3 and code 0        14.66, -0.14 dB     14.66, -0.06 dB
+boost at ``ss_rc``, wire 1, code 3 and code 0     18.5, -0.8 dB       18.51, -0.71 dB
+8 GHz gain at ``ss``, CTLE 1, CTLE 2, gain stage  2.08, 1.79, 2.04    2.08, 1.79, 2.04
+return loss, ``ff``, wire 2, R and C at +20%      -11.64 dB           -11.64 dB
+offset shift, ``cal`` asserted and released       0.033 mV            0.033 mV
+residual rise, three-sigma CTLE offsets, ``ss``   0.28 mV             0.28 mV
+data under ``cal``, ``ss_rc``, wire 1             0.70 mVppd          0.71 mVppd
+================================================  ==================  ==================
