@@ -488,3 +488,22 @@ reviewer who had no part in it (W1 to W4).
        a step, a level that lands on a sample, and a tanh edge whose
        crossing is known, each to 0.02 ps. The file passes with numpy
        2.4.6 and 2.5.5 alike on Python 3.13.5.
+   * - K6
+     - The CTLE's code switches hung straight on the code pins. The lane
+       ties the pins through 1 kohm, as the logic's output cells drive them,
+       while the boost bench, the front-end benches and the model's
+       characterisation drove them from ideal sources. With the front end
+       alone at ff, codes 0 and 2, the second CTLE's eye read 120.4 mVppd,
+       0.852 UI with ideal drive and 100.8 mVppd, 0.804 UI through 1 kohm,
+       which was the whole of the model's 17.9% height error at ff.
+     - Serious
+     - Two inverters on ``vdda`` inside the cell buffer each code bit, the
+       second driving the switch gates with about 40 ohm, so an off gate
+       holds at ``vss`` at 8 GHz. Every bench that sets the codes ties the
+       pins through 1 kohm as the lane does. The two drives now agree
+       within 0.25% at ff (119.7 and 119.9 mVppd), and the model's height
+       error is 2.8% at ff and 2.6% at tt (lane bench at wire 1).
+     - Rows ``model_agree_height`` and ``model_agree_width`` at every
+       corner and wire load, and the boost rows in the ``ctle`` bench,
+       whose deck ties the codes as the lane does. The eye comparison at
+       both drives is in the front-end failure notes.
