@@ -23,6 +23,11 @@ model-bin: setup
 lane: setup model-bin
 	$(PYTHON) bench/lane.py --lane --corner $(CORNER) --wire $(WIRE) --dir build/lane_$(CORNER)_w$(WIRE)
 
+# second CTLE's eye with the code pins tied through 1 kohm and driven ideally, ff, codes 0 and 2
+.PHONY: ctle-drive
+ctle-drive: setup
+	$(PYTHON) bench/ctle_drive.py --corner ff --wire 1 --codes 0 2 --dir build/ctle_drive_ff_w1
+
 channel: setup
 	$(PYTHON) channel/make_channel.py --plot
 
