@@ -505,5 +505,8 @@ reviewer who had no part in it (W1 to W4).
        error is 2.8% at ff and 2.6% at tt (lane bench at wire 1).
      - Rows ``model_agree_height`` and ``model_agree_width`` at every
        corner and wire load, and the boost rows in the ``ctle`` bench,
-       whose deck ties the codes as the lane does. The eye comparison at
-       both drives is in the front-end failure notes.
+       whose deck ties the codes as the lane does. ``make ctle-drive``
+       (``bench/ctle_drive.py``, outside sign-off) runs the front end alone
+       at ff, wire 1, codes 0 and 2 with both drives and fails beyond 2%;
+       on the tree of ee26def it gave 119.9 and 119.7 mVppd (0.21%) and
+       0.852 UI at both.
