@@ -75,14 +75,14 @@ The fault now writes the core utilization as 450 for 45. The floorplan
 then gives 1,319 um² of cells a core of 276 um², and global placement
 stops at its first step (``3_1_place_gp_skip_io``) with GPL-0301,
 utilization 534.6% above 100%. The flow bench fails, and row ``flow_route``
-fails with it. Run as ``bench/flow.py`` on commit 3791424 with the patch
-applied and ``FLOW_CORES=2``, the bench stopped after 74 CPU s (71 s of
+fails with it. Run as ``bench/flow.py`` on commit d8be7ef with the patch
+applied and ``FLOW_CORES=2``, the bench stopped after 67 CPU s (65 s of
 wall time, by GNU time), against the 6,544 CPU s of the old fault.
 
-Without the second flow, the run of eb6ea20 would have cost about
-14,290 CPU s (238 CPU-minutes). This figure is worked out from the CPU
-record and was not run. The flow bench alone still keeps the whole run
-over the plan's budget.
+With the new fault in place of the old, the run of eb6ea20 would have
+cost about 14,280 CPU s (238 CPU-minutes). This figure is worked out from
+the CPU record and was not run. The flow bench alone still keeps the whole
+run over the plan's budget.
 
 The hold-multicycle slip is kept and runs outside sign-off with
 ``make layout-hold-fault``. The target plants it in a copy of the tree
