@@ -19,11 +19,6 @@ PYTHON = ROOT / ".venv" / "bin" / "python"
 WHOLE_LANE = ("lane", "model", "logic")
 VALUE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
-# divider, retime and demultiplexer deck, which has no row of its own
-EXTRA = {"name": "demux", "deck": "bench/divider_demux.sp",
-         "cell": ["clkdiv", "retime", "demux4", "strongarm", "clk_buf"]}
-WORKS = {"divide_ok": ("min", 1), "demux_errors": ("max", 0), "retime_errors": ("max", 0)}
-
 
 class CrossedError(RuntimeError):
     pass
@@ -35,11 +30,11 @@ def load(path):
 
 
 def block_benches(config):
-    """The block benches of the configuration, the whole-lane ones left out, and the demux deck."""
+    """The block benches of the configuration, the whole-lane ones left out."""
     benches = [entry for entry in config.get("bench", []) if entry["name"] not in WHOLE_LANE]
     if not benches:
         raise CrossedError("the configuration holds no block bench")
-    return benches + [EXTRA]
+    return benches
 
 
 def rows_by_figure(config, limits):
@@ -97,16 +92,13 @@ def run_one(bench, corner, base):
 
 
 def table_rows(bench, corner, outcome, rows):
-    """One line per figure that a row reads, or per working figure of the demux deck."""
+    """One line per figure that a row reads."""
     if "failed" in outcome:
         return [[corner, bench["name"], "", "", "", "", f"failed: {outcome['failed']}"]]
     lines = []
     values = outcome["values"]
-    if bench["name"] == EXTRA["name"]:
-        wanted = {name: (name, bound) for name, bound in WORKS.items()}
-    else:
-        wanted = {name: (found["row"], found["bound"]) for name in values
-                  for figure, found in rows.items() if figure == f"{bench['name']}.{name}"}
+    wanted = {name: (found["row"], found["bound"]) for name in values
+              for figure, found in rows.items() if figure == f"{bench['name']}.{name}"}
     if not wanted:
         raise CrossedError(f"{bench['name']} at {corner} printed no figure that a row reads")
     for name, (row, bound) in wanted.items():

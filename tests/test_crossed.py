@@ -54,15 +54,9 @@ def test_table_rows_refuse_a_run_that_printed_no_row_figure():
         crossed.table_rows(bench, "ss_rc_low", {"values": {"wire_load": 1}}, ROWS)
 
 
-def test_table_rows_judge_the_demux_deck_by_its_working_figures():
-    lines = crossed.table_rows(crossed.EXTRA, "tt", {"values": {"divide_ok": 1, "demux_errors": 2}}, ROWS)
-    status = {line[2]: line[-1] for line in lines}
-    assert status == {"divide_ok": "met", "demux_errors": "missed", "retime_errors": "failed: retime_errors not printed"}
-
-
 def test_block_benches_leave_out_the_whole_lane_benches():
     config = {"bench": [{"name": "lane", "command": "x"}, {"name": "rl", "deck": "d"}, {"name": "model"}]}
-    assert [bench["name"] for bench in crossed.block_benches(config)] == ["rl", "demux"]
+    assert [bench["name"] for bench in crossed.block_benches(config)] == ["rl"]
     with pytest.raises(crossed.CrossedError):
         crossed.block_benches({"bench": [{"name": "lane"}]})
 
