@@ -90,3 +90,11 @@ under ``build/``, runs the flow bench there, and counts the slip as caught
 when ``flow_hold`` is below 0, or when the flow stops with a resizer error
 in a stage that repairs hold (clock tree or global route). Any other
 result fails the target.
+
+Its one run, on commit 0904aa7 with ``FLOW_CORES=2``, caught the slip:
+the routed layout's hold slack was -243.4 ps at the slow corner and
+-124.3 ps at the fast corner, with setup slack of 11.9 and 147.4 ps and no
+route violation. The flow's hold repair does not reach a check that
+looks three ``c4`` periods back against the wrong word-clock edge. The
+run took 2,732 CPU s by GNU time (of which detailed routing 1,632) and
+25 minutes 49 seconds of wall time, the layout of the logic.
