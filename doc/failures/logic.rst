@@ -94,7 +94,5 @@ result fails the target.
 Its one run, on commit 0904aa7 with ``FLOW_CORES=2``, caught the slip:
 the routed layout's hold slack was -243.4 ps at the slow corner and
 -124.3 ps at the fast corner, with setup slack of 11.9 and 147.4 ps and no
-route violation. The flow's hold repair does not reach a check that
-looks three ``c4`` periods back against the wrong word-clock edge. The
-run took 2,732 CPU s by GNU time (of which detailed routing 1,632) and
-25 minutes 49 seconds of wall time, the layout of the logic.
+route violation. The run took 2,732 CPU s by GNU time (of which detailed routing 1,632) and
+25 minutes 49 seconds of wall time. The figures are those of the layout of the logic.
