@@ -244,8 +244,10 @@ def sweep_deck(mismatch, instances, stop=SWEEP_STOP, step=SWEEP_STEP):
     body += slicer_loads("clk_d") + slicer_loads("clk_db")
     body += clock_loads("dclk", "vddd") + clock_loads("dclkb", "vddd")
     body += ["* demux4 input on each retime output",
-             "nrp0 k_e0r e0r vddd vddd pmos_lvt l=20n nfin=1 $ demux4 N9", "nrn0 k_e0r e0r vss vss nmos_lvt l=20n nfin=1 $ demux4 N10",
-             "nrp1 k_e1r e1r vddd vddd pmos_lvt l=20n nfin=1 $ demux4 N9", "nrn1 k_e1r e1r vss vss nmos_lvt l=20n nfin=1 $ demux4 N10",
+             "nrp0 k_e0r e0r vddd vddd pmos_lvt l=20n nfin=1 $ demux4 N9",
+             "nrn0 k_e0r e0r vss vss nmos_lvt l=20n nfin=1 $ demux4 N10",
+             "nrp1 k_e1r e1r vddd vddd pmos_lvt l=20n nfin=1 $ demux4 N9",
+             "nrn1 k_e1r e1r vss vss nmos_lvt l=20n nfin=1 $ demux4 N10",
              "cw_k_e0r k_e0r vss {0.15f*wire}", "cw_k_e1r k_e1r vss {0.15f*wire}", ""]
     return "\n".join(body + analysis(sweep_vectors(), stop, step, "sweep.dat"))
 
@@ -270,10 +272,14 @@ def probe_deck(stop=None, step=PROBE_STEP):
             "ncp1 clk ck0 vddd vddd pmos_lvt l=20n nfin=6 $ clk_buf Nsp",
             "ncn1 clk ck0 vss vss nmos_lvt l=20n nfin=6 $ clk_buf Ndp",
             "* the flops' clocks as in demux4 and retime",
-            "nsp sckb clk vddd vddd pmos_lvt l=20n nfin=2 $ demux4 N1", "nsn sckb clk vss vss nmos_lvt l=20n nfin=4 $ demux4 N2",
-            "nsgp sck sckb vddd vddd pmos_lvt l=20n nfin=3 $ demux4 N3", "nsgn sck sckb vss vss nmos_lvt l=20n nfin=3 $ demux4 N4",
-            "nlp lckb clk vddd vddd pmos_lvt l=20n nfin=3 $ demux4 N5", "nln lckb clk vss vss nmos_lvt l=20n nfin=3 $ demux4 N6",
-            "nlgp lck lckb vddd vddd pmos_lvt l=20n nfin=3 $ demux4 N7", "nlgn lck lckb vss vss nmos_lvt l=20n nfin=3 $ demux4 N8",
+            "nsp sckb clk vddd vddd pmos_lvt l=20n nfin=2 $ demux4 N1",
+            "nsn sckb clk vss vss nmos_lvt l=20n nfin=4 $ demux4 N2",
+            "nsgp sck sckb vddd vddd pmos_lvt l=20n nfin=3 $ demux4 N3",
+            "nsgn sck sckb vss vss nmos_lvt l=20n nfin=3 $ demux4 N4",
+            "nlp lckb clk vddd vddd pmos_lvt l=20n nfin=3 $ demux4 N5",
+            "nln lckb clk vss vss nmos_lvt l=20n nfin=3 $ demux4 N6",
+            "nlgp lck lckb vddd vddd pmos_lvt l=20n nfin=3 $ demux4 N7",
+            "nlgn lck lckb vss vss nmos_lvt l=20n nfin=3 $ demux4 N8",
             "* data through an inverter as a flop output drives it",
             *lane.smooth_source("b_dt", "dsrc 0", points, scale=1.0),
             "e_dt dscaled 0 dsrc 0 {vdd}", "r_dt dscaled dpre 1k",
@@ -292,7 +298,8 @@ def probe_deck(stop=None, step=PROBE_STEP):
     vectors = ["v(d)", "v(sck)", "v(lck)", "v(xre.ck)", "v(qs)", "v(ql)", "v(qr)"]
     control = [".options method=gear", ".control", "dc vtin 0 0.75 0.5m",
                "set wr_singlescale", "set wr_vecnames", "wrdata trip.dat v(tout)", "destroy all",
-               f"tran {step:.3g} {stop:.4e} 0 {step:.3g}", spicerun.EFFORT_CONTROL, "wrdata probe.dat " + " ".join(vectors),
+               f"tran {step:.3g} {stop:.4e} 0 {step:.3g}", spicerun.EFFORT_CONTROL,
+               "wrdata probe.dat " + " ".join(vectors),
                ".endc", ".end", ""]
     return "\n".join(body + control)
 
@@ -468,8 +475,8 @@ def probe_captures(time, data, clock, output, level, read=PROBE_READ, first=PROB
     """Lead of each data change against the clock edge nearest it, its direction, and whether the output took it.
 
     The output follows the data. After edge k it should equal the data read
-    just after the change (taken) or just before it (kept). An output within a
-    fifth of mid-rail of mid-rail counts as undecided.
+    just after the change (taken) or just before it (kept). An output within
+    20% of the mid level counts as undecided.
     """
     edges = rising(time, clock, level)
     changes = transitions(time, data, level)
@@ -647,7 +654,8 @@ def probe(work, vdd):
     """Setup and hold times of the shift, load and retime flops, and the restoring inverter's trip point."""
     stop = (PROBE_CYCLES + PROBE_FIRST + 1) * PERIOD
     names = ["v(d)", "v(sck)", "v(lck)", "v(xre.ck)", "v(qs)", "v(ql)", "v(qr)"]
-    table, counts = run_deck(lambda step: probe_deck(stop, step), PROBE_STEP, work, "probe", "probe.dat", names, stop)
+    table, counts = run_deck(lambda step: probe_deck(stop, step), PROBE_STEP, work, "probe", "probe.dat",
+                             names, stop)
     sweep = np.loadtxt(work / "trip.dat", skiprows=1, ndmin=2)
     if sweep.shape[1] != 2:
         raise measure.MeasureError("the trip sweep table has no two columns")
@@ -663,7 +671,8 @@ def handoff(work, mismatch, instances, times, vdd):
     """The handoff at offset 0: division, words, pair order, clock-to-output, flop margins and dynamic nodes."""
     level = vdd / 2
     names = main_vectors()
-    table, counts = run_deck(lambda step: main_deck(mismatch, instances, step=step), MAIN_STEP, work, "handoff", "handoff.dat", names, MAIN_STOP)
+    table, counts = run_deck(lambda step: main_deck(mismatch, instances, step=step), MAIN_STEP, work,
+                             "handoff", "handoff.dat", names, MAIN_STOP)
     time = table["time"]
     up = {name: rising(time, table[f"v({name})"], level) for name in ("dclk", "dclkb", "c4", "c2", "clk_d")}
     late = {name: edges[edges > SETTLE] for name, edges in up.items()}
@@ -691,7 +700,8 @@ def handoff(work, mismatch, instances, times, vdd):
         if slicer in ("d0", "e0"):
             errors[slicer] = word_errors(time, lines, table[sources[slicer]], level, up["dclk"], ends["dclk"], strobes)
         else:
-            errors[slicer] = word_errors(time, lines, table[sources[slicer]], level, up["dclkb"], ends["first"], strobes)
+            errors[slicer] = word_errors(time, lines, table[sources[slicer]], level, up["dclkb"], ends["first"],
+                                         strobes)
             errors[f"{slicer}_second"] = word_errors(time, lines, table[sources[slicer]], level, up["dclkb"],
                                                      ends["second"], strobes)
     figures["demux_errors"] = sum(errors[slicer] for slicer in SLICERS)
@@ -752,7 +762,8 @@ def handoff(work, mismatch, instances, times, vdd):
 def sweep(work, mismatch, instances, times, vdd):
     """Edge decisions over data offsets -32 to +31: their pairs and the retime's margins."""
     names = sweep_vectors()
-    table, counts = run_deck(lambda step: sweep_deck(mismatch, instances, step=step), SWEEP_STEP, work, "sweep", "sweep.dat", names, SWEEP_STOP)
+    table, counts = run_deck(lambda step: sweep_deck(mismatch, instances, step=step), SWEEP_STEP, work,
+                             "sweep", "sweep.dat", names, SWEEP_STOP)
     period = PERIOD - CODE
     lag = edge_lag(SWEEP_START_OFFSET)
     results, rows = {}, []
@@ -761,7 +772,8 @@ def sweep(work, mismatch, instances, times, vdd):
         records = edge_filing(table["time"], table[data_clock], table[clock], table[f"v({RETIMES[slicer]}.ck)"],
                               table[f"v({slicer}p)"], table[f"v({slicer}r)"], vdd / 2, offset_of)
         records = [record for record in records if OFFSETS[0] - 0.5 <= record["offset"] <= OFFSETS[1] + 0.5]
-        if min(record["offset"] for record in records) > OFFSETS[0] or max(record["offset"] for record in records) < OFFSETS[1]:
+        reached = [record["offset"] for record in records]
+        if min(reached) > OFFSETS[0] or max(reached) < OFFSETS[1]:
             raise measure.MeasureError(f"the sweep of {slicer} does not span offsets {OFFSETS[0]} to {OFFSETS[1]}")
         results[slicer] = window(records, {rise: (setup * 1e12, hold * 1e12)
                                            for rise, (setup, hold) in times["retime"].items()})
@@ -800,8 +812,9 @@ def main():
     log("probing the flops")
     times, probe_counts = probe(work, vdd)
     for flop in ("shift", "load", "retime"):
-        log(f"{flop} flop, setup and hold for rising data " + "{:.1f} and {:.1f} ps, falling {:.1f} and {:.1f} ps".format(
-            *(value * 1e12 for rise in (True, False) for value in times[flop][rise])))
+        values = [value * 1e12 for rise in (True, False) for value in times[flop][rise]]
+        log(f"{flop} flop, setup and hold for rising data {values[0]:.1f} and {values[1]:.1f} ps, "
+            f"falling {values[2]:.1f} and {values[3]:.1f} ps")
     log("running the handoff")
     figures, main_counts = handoff(work, mismatch, instances, times, vdd)
     log("sweeping the edge clock")

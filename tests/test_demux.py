@@ -16,15 +16,6 @@ VDD = 0.7
 LEVEL = VDD / 2
 
 
-def square(time, edges, start_high=False):
-    """A rail-to-rail wave that toggles at each of the given instants, with 2 ps ramps."""
-    wave = np.full(time.shape, VDD if start_high else 0.0)
-    for edge in edges:
-        ramp = np.clip((time - edge) / (2 * PS) + 0.5, 0.0, 1.0)
-        wave = wave + (VDD - 2 * wave) * ramp * (wave == wave)
-    return wave
-
-
 def toggles(time, edges, start_high=False):
     level = np.full(time.shape, 1.0 if start_high else 0.0)
     for edge in edges:
