@@ -346,14 +346,15 @@ It judges one data offset per window of 32 words, in four parts of 8 words,
 and takes 43 word clocks per offset. For each pair it starts at the centre of
 the widest opening found so far (0 for the first pair) and steps the data
 offset up until a part of a window holds a checker error or the offset
-reaches +31. This is the first probe of the upper edge. Three more probes each start
+reaches +14. This is the first probe of the upper edge. Three more probes each start
 two codes below the offset where the first one ended, but not below the
 start, and step up in the same way. Each of them also ends after a clean
 window one code above that offset. A probe that ends at offset o with k clean
 parts puts the edge at o + k/4, and one that ends with a clean window at
 o + 1. The search then walks back to one below the start and probes the lower
-edge four times in the same way, stepping down, where k clean parts at o put
-the edge at o - k/4. The upper edge R and the lower edge L are the means of
+edge four times in the same way, stepping down to -22 at most, where k clean
+parts at o put the edge at o - k/4. The range from -22 to +14 keeps the edge
+decisions inside the retime window (below). The upper edge R and the lower edge L are the means of
 their four probes, in 1/16 code. The opening is R - L - 1 plus the dither
 figure of the loop, rounded to whole codes, and its centre is (R + L) / 2
 rounded to the nearest code, halves down. When every part fails at the start
@@ -387,11 +388,73 @@ In run 2 of the table under Verification, where the openings were 5 to 19
 codes wide, a whole bring-up took 28,851 word clocks, and in the logic bench
 (run 7) it took 36,737 to 38,885. The longest possible one, with the slowest
 calibration, lock only at the fourth acquisition attempt and every pair open
-over all 64 offsets, is about 75,300 word clocks: 256 + 310 + 2121 + 310 +
-4096 for reset, calibration and acquisition, 16 times about 4175 for the
-search, and 310 + 53 + 8 + 1024 for the final pair and the check. Each pair
-then takes 310 for the pair wait, 64 windows for the first probes, 6 later
-probes of at most 4 windows and the walk back to the start.
+over the whole range of the search, is about 56,000 word clocks: 256 + 310 +
+2121 + 310 + 4096 for reset, calibration and acquisition, 16 times about 2970
+for the search, and 310 + 53 + 8 + 1024 for the final pair and the check.
+Each pair then takes 310 for the pair wait, 37 windows for the first probes,
+6 later probes of at most 4 windows and the walk back to the start.
+
+Retime window
+~~~~~~~~~~~~~
+
+Each edge decision reaches the logic through a ``retime`` on the data clock, so
+the data pair that it is filed under depends on where the edge slicer's output
+changes against the ``dclk`` edges. A data offset o puts the edge clock
+16 - o codes after the data clock, 1.95 ps a code. Up to o = +16 the edge
+sample follows the data sample of its pair, and from +17 on it comes before
+it. The model files each edge decision under the latest data sample before
+it, so from +17 on it files the decision one pair earlier. The transistors
+file it as at offset 0 for longer, until the slicer's output change crosses
+the ``dclk`` edge at the retime.
+
+The divider and demultiplexer bench (``bench/demux.py``) measures this with
+both edge slicers, their trim DACs at code 32, on a real ``clk_e`` from the
+edge ``clk_buf``, and both retimes on ``dclk`` and ``dclkb`` from the data
+``clk_buf``, on the lane's supplies with the aggressor. Its edge clock runs
+one code a period fast, so each edge decision meets the next offset, and E0
+sweeps the whole codes from -32 to +31 while E1 takes the half codes between.
+The decisions have full swing and alternate, so that each retime output names
+the decision it holds. The table gives the first offset above 0 at which a
+decision is no longer filed as at offset 0 (rising decisions are then filed
+one pair earlier, and falling ones are lost), and the window around offset 0
+in which every decision of both slicers is filed as at offset 0 with at least
+10 ps of setup and of hold at the retime, after the retime flop's own setup
+and hold time for that data direction. No decision changes pair below 0 down
+to -32. All figures are schematic figures from the runs of the working tree of
+d8be7ef, ``.venv/bin/python bench/demux.py --corner C --wire W``.
+
+======  =========  ==========================  ================
+corner  wire       pair changes from (E0, E1)  window
+======  =========  ==========================  ================
+tt      1          +21, +20.5                  -32 to +15
+tt      2          +21, +22.5                  -28.5 to +17
+ss      1          +23, +22.5                  -28.5 to +18.5
+ss      2          +23, +22.5                  -24 to +19
+ss_rc   1          +21, +22.5                  -30 to +16.5
+ss_rc   2          +23, +22.5                  -24.5 to +18.5
+ff      1          +21, +20.5                  -32 to +16.5
+ff      2          +21, +20.5                  -32 to +16.5
+======  =========  ==========================  ================
+
+The hold margin is least at the top of the window and shrinks by about 2 ps a
+code above it, to between -0.9 and 5.4 ps at the last offset filed as at
+offset 0. A margin below 0 on a decision that was still taken means that the
+probe's hold time, taken with another data edge, is a little pessimistic
+there. The setup margin is least at the bottom, where the edge sample lies
+1.5 UI after the data sample. The window's narrowest ends are -24 (ss,
+wire 2) and +15 (tt, wire 1).
+
+The search therefore steps the data offset only from -22 to +14
+(``SCAN_BOTTOM`` and ``SCAN_TOP`` in ``bringup``), inside the window at every
+corner, and the model is unchanged: over that range it files every edge
+decision as the transistors do. The data eye lies between -16 and +16, where
+the data clock meets the crossings, and the widest opening in the logic bench,
+29 codes centred on 0 against a model eye of 27.9 codes, differs from the
+model's eye no more than the narrower ones do. The rows ``retime_window_low`` and ``retime_window_high`` fail
+when the window no longer covers the range. A decision of a small input, as
+at a crossing in the lane, reaches the retime later than these full-swing
+decisions, which widens the hold side and narrows the setup side, and the
+bottom of the range lies 2 codes inside the window for that reason.
 
 Starting from a given code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -15,13 +15,16 @@ set_multicycle_path 3 -hold -start -from [get_clocks c4] -to [get_clocks word_cl
 
 # the demultiplexer lines
 # Each demux4 launches its lines on the rising edge of c4 and the logic
-# captures them on the falling edge. The delays are the clock-to-output range
-# of demux4 after the rising edge of c4 at its pin, from the divider and demux
-# deck (bench/divider_demux.sp, demux_tco_min_ps and demux_tco_max_ps) at tt,
-# ss, ss_rc and ff, wire 1 and 2: least 22.8 ps at ff wire 1, most 55.5 ps at
-# ss wire 2.
-set demux_tco_min 22.8
-set demux_tco_max 55.5
+# captures them on the falling edge. The delays bound the clock-to-output
+# range of demux4 after the rising edge of c4 at its pins, measured by the
+# divider and demultiplexer bench (bench/demux.py, demux_tco_min_ps and
+# demux_tco_max_ps) on the lane's supplies at tt, ss, ss_rc and ff, wire 1
+# and 2: least 27.2 ps at ff wire 1, most 73.0 ps at ss wire 2, in the runs
+# that the demultiplexer failure notes name. The minimum is set 2.2 ps below
+# the least figure and the maximum 4 ps above the most, and the rows
+# demux_tco_min and demux_tco_max hold the bench inside them.
+set demux_tco_min 25.0
+set demux_tco_max 77.0
 set_input_delay -clock c4 -min $demux_tco_min [get_ports {lines[*]}]
 set_input_delay -clock c4 -max $demux_tco_max [get_ports {lines[*]}]
 

@@ -57,6 +57,11 @@ module bringup (
   localparam logic [11:0] WINDOW_WORDS  = 12'd32;   // four parts of 8 words
   localparam logic [1:0]  PROBES_LAST   = 2'd3;     // four probes of each edge
   localparam logic [7:0]  PROBE_BACK    = 8'd2;
+  // The retime files edge decisions as at offset 0, with 10 ps of setup and hold, only
+  // from -24 to +15 at every corner (logic guide, "Retime window"), so the search stays
+  // inside with a margin.
+  localparam logic signed [5:0] SCAN_TOP    = 6'sd14;
+  localparam logic signed [5:0] SCAN_BOTTOM = -6'sd22;
   localparam logic [11:0] CHECK_WORDS   = 12'd1024;
 
   typedef enum logic [3:0] {
@@ -160,9 +165,9 @@ module bringup (
   // first probe ended, which bounds its time.
   always @* begin
     if (scan_up)
-      at_limit = data_offset == 6'sd31 || (probe != 2'd0 && data_offset == first_offset + 6'sd1);
+      at_limit = data_offset >= SCAN_TOP || (probe != 2'd0 && data_offset == first_offset + 6'sd1);
     else
-      at_limit = data_offset == -6'sd32 || (probe != 2'd0 && data_offset == first_offset - 6'sd1);
+      at_limit = data_offset <= SCAN_BOTTOM || (probe != 2'd0 && data_offset == first_offset - 6'sd1);
     if (scan_up)
       edge_quarters = {data_offset[5], data_offset, 2'd0} + {6'd0, clean_total};
     else

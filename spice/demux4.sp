@@ -41,7 +41,7 @@ Cz z vss {0.15f*wire}
 Cqb qb vss {0.15f*wire}
 .ends demux4_flop
 
-.subckt demux4 d clk c4 c2 q3 q2 q1 q0 vddd vss
+.subckt demux4 d clk c4 c2 q3 q2 q1 q0 vddd vss lf=3
 
 * buffer the shift clock
 * The first inverter trips low. At the operating point clk_buf holds dclk at its own trip
@@ -53,8 +53,11 @@ N3 sck sckb vddd vddd pmos_lvt l=20n nfin=3 $ four flops, 24 fins
 N4 sck sckb vss vss nmos_lvt l=20n nfin=3 $ matches N3
 
 * buffer the load clock
-N5 lckb c4 vddd vddd pmos_lvt l=20n nfin=3 $ six fins on c4, which sits at a rail at the operating point
-N6 lckb c4 vss vss nmos_lvt l=20n nfin=3 $ matches N5
+* A demux4 that shifts on dclk takes lf=1. Its shift register changes just before the
+* load edge, and the weaker first stage moves that edge later, into the half period
+* that its hold side has to spare.
+N5 lckb c4 vddd vddd pmos_lvt l=20n nfin={lf} $ three fins, or one to delay the load edge
+N6 lckb c4 vss vss nmos_lvt l=20n nfin={lf} $ matches N5
 N7 lck lckb vddd vddd pmos_lvt l=20n nfin=3 $ same as N3
 N8 lck lckb vss vss nmos_lvt l=20n nfin=3 $ matches N7
 

@@ -44,9 +44,10 @@ xbufe pep pen clk_e clk_eb dclk_e dclkb_e vddc vss clk_buf
 xdiv dclk dclkb c4 c4b c2 c2b vddc vss clkdiv
 xre0 e0p dclk e0r vddd vss retime
 xre1 e1p dclkb e1r vddd vss retime
-xdm_d0 d0p dclk c4 c2 d0q3 d0q2 d0q1 d0q0 vddd vss demux4
+* The demultiplexers on dclk load their words later than those on dclkb (demux failure notes).
+xdm_d0 d0p dclk c4 c2 d0q3 d0q2 d0q1 d0q0 vddd vss demux4 lf=1
 xdm_d1 d1p dclkb c4 c2 d1q3 d1q2 d1q1 d1q0 vddd vss demux4
-xdm_e0 e0r dclk c4 c2 e0q3 e0q2 e0q1 e0q0 vddd vss demux4
+xdm_e0 e0r dclk c4 c2 e0q3 e0q2 e0q1 e0q0 vddd vss demux4 lf=1
 xdm_e1 e1r dclkb c4 c2 e1q3 e1q2 e1q1 e1q0 vddd vss demux4
 
 * nets whose driver leaves them unloaded

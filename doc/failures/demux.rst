@@ -91,3 +91,58 @@ is at least 10.0 ps (ff, wire = 1) over the corners, wire loads and the fast
 process at 105 C. The testbench measures the hold time with clk_buf's divider
 driver and the slicer's timing with both of its drivers, and prints the margin
 as ``slicer_hold_margin_ps``.
+
+The load setup margin fell under 10 ps on the lane's supplies
+-------------------------------------------------------------
+
+The first divider and demultiplexer deck gave each block its own ideal supply,
+drove the retime from a fixed-phase source, loaded each line with 1 fF and
+measured the load edge against the shift register's changes without the flop's
+own setup and hold time. Its figures (18 ps before and 36 ps after the load edge
+at ss, wire 2) set the flow's input delays, though the deck stood outside
+sign-off. The bench that replaced it (``bench/demux.py``) takes the blocks and
+their wiring from ``spice/lane.sp``, feeds them through the lane's bumps and
+decoupling with the aggressor on ``vss``, drives the slicers from streams
+behind 260 ohm, loads the lines as the lane bench does, and subtracts the setup
+and hold time that a probe measures on each flop for rising and for falling
+data. Over the corners a TSPC flop needs falling data 8 to 26 ps before its
+clock edge, since node a rises through two series PMOS devices, and rising data
+only within 5 ps of it.
+
+With those times, the load flops of the two demux4 that shift on ``dclk`` had
+9.3 ps of setup margin at tt, wire 2, 8.2 ps at ss_rc, wire 2, and 8.3 ps at ff,
+wire 2, while their hold side had 70 ps and more. Their shift register changes
+one clock-to-output after a ``dclk`` edge, and ``c4`` follows the same edge
+through the divider, so both move with the corner. The demux4 on ``dclkb`` had
+14.7 ps of hold margin at ss, wire 2, where ``c4`` rises 3.2 ps after the
+``dclkb`` edge at the pins, and every word held D1 first at every corner.
+
+The first inverter of the load clock buffer in ``demux4`` is now a parameter,
+``lf``, and the two demux4 on ``dclk`` take 1 fin instead of 3. The weaker
+stage moves their load edge 5 to 7 ps later, into the hold side that they have
+to spare, and leaves the demux4 on ``dclkb`` as they were. The least setup
+margin is now 13.0 ps (ff, wire 2) and the least hold margin 15.6 ps (ss,
+wire 2). The lines of the two demux4 on ``dclk`` change that much later, and
+the clock-to-output range over the corners and wire loads became 27.2 to
+73.0 ps, against the 22.8 to 55.5 ps that the flow assumed. The flow's input
+delays are now 25 and 77 ps, which the rows ``demux_tco_min`` and
+``demux_tco_max`` hold. The figures come from the runs of the working tree of
+d8be7ef, ``.venv/bin/python bench/demux.py --corner C --wire W`` at tt, ss,
+ss_rc and ff, wire 1 and 2. The flow was not rerun with the new delays.
+
+The model filed edge decisions one pair early above offset +16
+----------------------------------------------------------------
+
+A data offset o puts the edge clock 16 - o codes after the data clock, so from
+o = +17 the edge sample comes before the data sample of its pair, and the
+model, which files each edge decision under the latest data sample before it,
+files it one pair earlier. The transistors file it as at offset 0 until the edge
+slicer's output change crosses the ``dclk`` edge at the retime, at +20.5 to
++23 over the corners, and the retime's hold margin falls under 10 ps from +15
+(tt, wire 1) upward. At the bottom, the setup margin falls under 10 ps below
+-24 (ss, wire 2). The CTLE search stepped the data offset from -32 to +31, so
+its last windows near the upper edge could see the model and the transistors
+disagree. It now steps only from -22 to +14, inside the window at every corner
+(logic guide, "Retime window"), and the rows ``retime_window_low`` and
+``retime_window_high`` hold the window to that range. The logic's module tests
+and the logic bench (28 cases) pass with the narrower range.
