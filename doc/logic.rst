@@ -447,7 +447,9 @@ wire 2) and +15 (tt, wire 1).
 The search therefore steps the data offset only from -22 to +14
 (``SCAN_BOTTOM`` and ``SCAN_TOP`` in ``bringup``), inside the window at every
 corner, and the model is unchanged: over that range it files every edge
-decision as the transistors do. The data eye lies between -16 and +16, where
+decision as the transistors do. Inside the range the retime's least hold
+margin is 13.6 ps (tt, wire 1, E0 at +14) and its least setup margin 16.1 ps
+(ss, wire 2, E1 at -21.5). The data eye lies between -16 and +16, where
 the data clock meets the crossings, and the widest opening in the logic bench,
 29 codes centred on 0 against a model eye of 27.9 codes, differs from the
 model's eye no more than the narrower ones do. The rows ``retime_window_low`` and ``retime_window_high`` fail
