@@ -210,8 +210,8 @@ def divider_pin(node):
 def real_divider(letter):
     """clkdiv with the load clocks of four demux4 and the logic on its outputs."""
     return [f"xdiv_{letter} dclk_{letter} dclkb_{letter} c4 c4b c2 c2b vdiv_{letter} 0 clkdiv",
-            "nlcp lck c4 vddd vddd pmos_lvt l=20n nfin=12 $ N5 of four demux4",
-            "nlcn lck c4 0 0 nmos_lvt l=20n nfin=12 $ N6 of four demux4",
+            "nlcp lck c4 vddd vddd pmos_lvt l=20n nfin=8 $ N5 of four demux4, two of them at lf=1",
+            "nlcn lck c4 0 0 nmos_lvt l=20n nfin=8 $ N6 of four demux4, two of them at lf=1",
             "nlcgp vddd lck vddd vddd pmos_lvt l=20n nfin=12 $ N7 of four demux4",
             "nlcgn 0 lck 0 0 nmos_lvt l=20n nfin=12 $ N8 of four demux4",
             "cw_lck lck 0 {4*0.15f*wire}",
