@@ -147,9 +147,11 @@ of ``signoff/pending`` is named where the covering test is not built yet.
        clock-to-output range of ``demux4``.
      - The lane bench samples every line on the falling edge of ``c4``. The
        flow's constraints (``flow/constraint.sdc``) give the lines input
-       delays of 22.8 to 55.5 ps after the rising edge of ``c4``, the
-       clock-to-output range of ``demux4`` from the divider and demux deck
-       at tt, ss, ss_rc and ff at both wire loads, and the flow bench's rows
+       delays of 25 to 77 ps after the rising edge of ``c4``, around the
+       clock-to-output range of ``demux4`` from the handoff bench
+       (``bench/demux.py``) at tt, ss, ss_rc and ff at both wire loads, whose
+       rows ``demux_tco_min`` and ``demux_tco_max`` hold that range inside
+       the constraints, and the flow bench's rows
        ``flow_setup`` and ``flow_hold`` judge the routed logic with them at
        the slow and fast Liberty corners.
    * - S5
@@ -262,9 +264,10 @@ the plan with its earlier findings, and the change. Its findings follow.
      - Serious
      - Every dynamic node gets a DC path, and the demultiplexer bench runs
        at all four corners and both wire loads.
-     - ``bench/divider_demux.sp`` converged and decoded every line at tt,
-       ss, ss_rc and ff at wire 1 and 2 and at the fast process with
-       105 C, with a 100 Mohm leak on each floating node.
+     - The handoff bench (``bench/demux.py``) converges and decodes every
+       line at every corner and wire load (row ``demux_words``), and at the
+       crossed corners of ``make crossed``, the fast process at 105 C
+       among them, with a 100 Mohm leak on each floating node.
    * - C3
      - Charge sharing and clock feedthrough, not leakage, pull a held
        dynamic node toward the restoring inverter's trip point (0.39 V at
@@ -300,9 +303,10 @@ the plan with its earlier findings, and the change. Its findings follow.
        slicer.
      - Minor
      - The hold margin is measured with real clock edges.
-     - ``bench/divider_demux.sp``: at least 10.0 ps of hold margin from the
-       slicer to the first flip-flop (ff, wire 1), with a two-inverter delay
-       kept on the input.
+     - The handoff bench prints the hold margin from each slicer to its
+       first flip-flop with real clock edges (``first_hold_margin_ps``, at
+       least 14.1 ps at ff, wire 1, on the tree of d8be7ef), with a
+       two-inverter delay kept on the input.
 
 Review of the first lane
 ------------------------
@@ -510,3 +514,30 @@ reviewer who had no part in it (W1 to W4).
        at ff, wire 1, codes 0 and 2 with both drives and fails beyond 2%;
        on the tree of ee26def it gave 119.9 and 119.7 mVppd (0.21%) and
        0.852 UI at both.
+   * - K3
+     - D1's demultiplexer shifts on ``dclkb`` but loads its word on ``c4``
+       from ``dclk``, and at ss, wire 2 ``c4`` rose 1.8 ps after the
+       ``dclkb`` edge at the pins, in a deck that gave each block an ideal
+       supply and was not in sign-off, though the flow's input delays came
+       from it. The edge clock moves against ``dclk`` by 1.95 ps per code of
+       data offset, and no bench measured where an edge decision changes
+       the data pair that it is filed under. The model files each edge
+       decision under the latest data sample, with no window.
+     - Moderate
+     - The handoff bench (``bench/demux.py``) runs in sign-off on the
+       lane's bump network with the aggressor, a real edge slicer and a
+       real ``clk_e``. It found the load setup margin of the two
+       demultiplexers on ``dclk`` at 8.2 to 9.3 ps at wire 2, so their
+       first load-clock inverter is now one fin (``lf=1``), which moves the
+       load edge 5 to 7 ps later. Decisions change pair from offset +20.5
+       to +23 and never below 0, so the CTLE search now steps the offset
+       from -22 to +14, inside the window at every corner, where the model
+       and the transistors file every decision alike.
+     - Rows ``demux_load_setup`` and ``demux_load_hold`` (at least 10 ps,
+       D1 and E1 against ``dclkb`` included), ``demux_tco_min`` and
+       ``demux_tco_max`` (inside the constraints' 25 to 77 ps), and
+       ``retime_window_low`` and ``retime_window_high`` (the window covers
+       the search's -22 to +14), with ``demux_words``, ``demux_retime``,
+       ``demux_divide`` and ``demux_pair_order``, at every corner and wire
+       load. The demultiplexer failure notes and the logic guide's section
+       on the retime window give the figures.
