@@ -18,6 +18,8 @@ source-degenerated CTLE stages, each with its own 2-bit boost code,
 equalise the channel. Every code keeps the whole degeneration resistor and
 switches only capacitance across it, so both stages have the same DC gain
 of about 0.8 at every code and stay linear up to the full 450 mVppd input.
+Each code bit is buffered by two inverters inside the stage, so the
+stage's response does not depend on the drive of its code pins.
 A limiting CML stage with an integrating offset loop is the lane's only
 limiter and brings the signal to about 600 mVppd at the slicers. Four StrongARM slicers sample at half rate: D0 and D1 on the two
 edges of ``clk_d``, E0 and E1 on the two edges of ``clk_e``, which lags by
@@ -43,7 +45,10 @@ The demultiplexer lines change after the rising edge of ``c4`` and you
 capture them on its falling edge. ``q0`` of a demultiplexer holds the
 earliest of its four decisions. The edge lines lag the data lines by one
 bit pair, so an edge decision belongs to the data decisions one pair
-earlier in the stream.
+earlier in the stream. That holds while the data offset lies inside the
+retime window, which covers -24 to +15 codes at every corner and wire
+load, and the CTLE search keeps the offset from -22 to +14 (the logic
+guide, section "Retime window").
 
 Ports
 -----
@@ -180,10 +185,16 @@ cml_gain with offset loop      2.53 mA     ``bench/ctle_ac.sp``, tt
 pi, each                       1.00 mA     ``bench/pi.py``, tt, wire 1
 clk_buf, each                  0.09 mA     ``bench/pi.py``, tt, wire 1
 strongarm, each                0.04 mA     slicer bench with the earlier string DAC
-clkdiv                         0.05 mA     ``bench/divider_demux.sp``, tt, wire 1
-demux4, each                   0.036 mA    ``bench/divider_demux.sp``, tt, wire 1
+clkdiv                         0.05 mA     earlier divider and demux deck, tt, wire 1
+demux4, each                   0.036 mA    earlier divider and demux deck, tt, wire 1
 =============================  ==========  =======================================
 
+The divider and demultiplexer currents come from an earlier deck that fed
+each block from its own supply. The handoff bench that replaced it feeds
+them from the lane's shared supplies and does not separate them, and two of
+the four demultiplexers have since had their first load-clock inverter cut
+from three fins to one. The CTLE current was measured before each stage
+gained its eight code-buffer devices, which draw no static current.
 The lane's energy per bit over the compared bits, all three supplies
 included, is given in the README for each run.
 
@@ -290,9 +301,11 @@ at each corner alone, with a derate of 5% on every delay, early and late.
 ``c4`` is constrained at its own 2 GHz and the word clock at 500 MHz,
 divided by four from it. The demultiplexer lines launch on the rising
 edge of ``c4`` and the logic captures them on its falling edge, and their
-input delays (22.8 to 55.5 ps) are the clock-to-output range of ``demux4``
-from the divider and demux deck at tt, ss, ss_rc and ff at both wire
-loads. The register port and the data outputs are given a third of the
+input delays (25 to 77 ps) lie 2.2 ps below and 4 ps above the
+clock-to-output range of ``demux4`` from the handoff bench
+(``bench/demux.py``) at tt, ss, ss_rc and ff at both wire loads, 27.2 to
+73.0 ps on the working tree of d8be7ef. The rows ``demux_tco_min`` and
+``demux_tco_max`` fail if that range leaves the constraints. The register port and the data outputs are given a third of the
 word period each side, and the CTLE codes, ``cal`` and the trims, which
 change only while bring-up waits hundreds of words, are false paths.
 
