@@ -261,16 +261,21 @@ corner), `make logic` (the logic bench and the reset test), `make flow`
 fast corners, into `build/flow`), `make plots` (the datasheet's plots
 from a lane run at ss, wire 1, a logic bench case and the flow's layout),
 `make budget`
-(the loss, boost and timing budget, at `ss` unless `CORNER` is given) and
-`make channel` (regenerates the channel models and their plot). A block
+(the loss, boost and timing budget, at `ss` unless `CORNER` is given),
+`make channel` (regenerates the channel models and their plot),
+`make ctle-drive` (the second CTLE's eye at ff, codes 0 and 2, with the code
+pins tied through 1 kohm as the lane ties them and driven ideally, failing
+beyond 2% apart) and `make layout-hold-fault` (plants the hold-multicycle
+slip of the constraints in a copy of the tree under `build/`, runs the
+whole flow there and judges whether the hold row catches it). A block
 deck runs at one corner with
 `.venv/bin/python bench/run_deck.py bench/ctle_ac.sp --corner ss --wire 1 --dir build/ctle`,
 which writes the corner header and the cells beside the deck, as
 `signoff` does for its own runs, and prints every figure of the deck.
 The lane and model benches take `--channel channel/channel_17db.sp` to
-run another board channel. The cal-leak, slicer and interpolator benches run at one corner with
+run another board channel. The cal-leak, slicer, interpolator and handoff benches run at one corner with
 `.venv/bin/python bench/slicer.py --corner ss --wire 1 --dir build/slicer`
-(likewise `bench/cal_leak.py` and `bench/pi.py`). `make crossed` runs every
+(likewise `bench/cal_leak.py`, `bench/pi.py` and `bench/demux.py`). `make crossed` runs every
 block bench once at the crossed corners of `bench/crossings.toml`, outside
 sign-off, and writes the datasheet's table of them. `make model-bin`
 builds the model around the logic once, and every bench that finds the
@@ -286,8 +291,19 @@ is `signoff/lane.toml`, which includes `signoff/lane.limits.toml`, an exact
 copy of the specification's locked limits, and adds rows of the project's
 own: the front end's compression and three-sigma offset residual
 (`fe_compression`, `fe_residual`), the data left at the slicers under `cal`
-(`cal_leak`), and the lane's edge errors and pair order (`edge_errors`,
-`pair_order`). The flow bench (`bench/flow.py`) runs `flow/flow.sh`, which
+(`cal_leak`), the lane's edge errors and pair order (`edge_errors`,
+`pair_order`), and the handoff from the slicers to the logic in the
+handoff bench (`bench/demux.py`): words, retime, divider and pair order
+(`demux_words`, `demux_retime`, `demux_divide`, `demux_pair_order`), the
+load setup and hold margins inside each `demux4` (`demux_load_setup`,
+`demux_load_hold`, at least 10 ps), the clock-to-output range held inside
+the flow's input delays (`demux_tco_min`, `demux_tco_max`), and the retime
+window held around the CTLE search's offsets (`retime_window_low`,
+`retime_window_high`). The four planted faults are a slicer calibration
+without its time-out (logic bench), the CTLE's degeneration capacitors cut
+(model bench), the split termination legs at 50 ohm each (return-loss
+bench) and the core utilization of the logic's floorplan written as 450
+for 45, which stops the flow at global placement (flow bench). The flow bench (`bench/flow.py`) runs `flow/flow.sh`, which
 takes the logic through the stock flow and times the routed layout at the
 slow and fast Liberty corners alone with a 5% derate, and prints the worst
 setup and hold slack and the router's violations for the rows
@@ -298,7 +314,7 @@ setup and hold slack and the router's violations for the rows
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per leaf block, and `lane.sp` on top |
-| `bench/` | block decks (the front-end deck `front_end.sp` among them), the lane bench (`lane.py`), the model bench (`model.py`), the cal-leak, slicer and interpolator benches (`cal_leak.py`, `slicer.py`, `pi.py`), the crossed corners (`crossings.toml`, `crossed.py`) and the measurements (`measure.py`) |
+| `bench/` | block decks (the front-end deck `front_end.sp` among them), the lane bench (`lane.py`), the model bench (`model.py`), the cal-leak, slicer, interpolator and handoff benches (`cal_leak.py`, `slicer.py`, `pi.py`, `demux.py`), the CTLE drive comparison (`ctle_drive.py`), the flow bench (`flow.py`), the crossed corners (`crossings.toml`, `crossed.py`) and the measurements (`measure.py`) |
 | `channel/` | the board channel generator and the generated 14 dB and 17 dB models |
 | `rtl/` | the logic, one module a file |
 | `flow/` | the logic's OpenROAD flow: its settings, constraints, script and timing script |
