@@ -299,8 +299,9 @@ load setup and hold margins inside each `demux4` (`demux_load_setup`,
 `demux_load_hold`, at least 10 ps), the clock-to-output range held inside
 the flow's input delays (`demux_tco_min`, `demux_tco_max`), and the retime
 window held around the CTLE search's offsets (`retime_window_low`,
-`retime_window_high`). The four planted faults are a slicer calibration
-without its time-out (logic bench), the CTLE's degeneration capacitors cut
+`retime_window_high`). The four planted faults are an off-by-one in the
+slicer calibration's time-out that leaves a failed slicer unflagged (logic
+bench), the CTLE's degeneration capacitors cut
 (model bench), the split termination legs at 50 ohm each (return-loss
 bench) and the core utilization of the logic's floorplan written as 450
 for 45, which stops the flow at global placement (flow bench). The flow bench (`bench/flow.py`) runs `flow/flow.sh`, which
