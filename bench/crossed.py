@@ -30,8 +30,9 @@ def load(path):
 
 
 def block_benches(config):
-    """The block benches of the configuration, the whole-lane ones left out."""
-    benches = [entry for entry in config.get("bench", []) if entry["name"] not in WHOLE_LANE]
+    """The block benches of the configuration, the whole-lane ones and those without corners left out."""
+    benches = [entry for entry in config.get("bench", [])
+               if entry["name"] not in WHOLE_LANE and "no_corners" not in entry]
     if not benches:
         raise CrossedError("the configuration holds no block bench")
     return benches

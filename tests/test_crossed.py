@@ -55,7 +55,8 @@ def test_table_rows_refuse_a_run_that_printed_no_row_figure():
 
 
 def test_block_benches_leave_out_the_whole_lane_benches():
-    config = {"bench": [{"name": "lane", "command": "x"}, {"name": "rl", "deck": "d"}, {"name": "model"}]}
+    config = {"bench": [{"name": "lane", "command": "x"}, {"name": "rl", "deck": "d"}, {"name": "model"},
+                        {"name": "flow", "command": "y", "no_corners": "one run"}]}
     assert [bench["name"] for bench in crossed.block_benches(config)] == ["rl"]
     with pytest.raises(crossed.CrossedError):
         crossed.block_benches({"bench": [{"name": "lane"}]})
