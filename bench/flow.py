@@ -14,11 +14,15 @@ SCRIPT = ROOT / "flow" / "flow.sh"
 CORNERS = ("slow", "fast")
 RESULTS = Path("results/asap7/rx_logic/base")
 ROUTE_LOG = Path("logs/asap7/rx_logic/base/5_2_route.log")
+FLOORPLAN_LOG = Path("logs/asap7/rx_logic/base/2_1_floorplan.log")
+CONFIG = ROOT / "flow" / "config.mk"
 
 FIGURE_LINE = re.compile(r"^timing: corner (\S+) setup_slack_ps (\S+) hold_slack_ps (\S+)$")
 VIOLATIONS = re.compile(r"Number of violations = (\S+?)\.?$")
 CHECK_WARNING = re.compile(r"^Warning: There (?:is|are) \d+ ")
 ROUTE_DONE = "Complete detail routing."
+UTILIZATION = re.compile(r"^Design area (\S+) um\^2 (\S+)% utilization\.$")
+DENSITY = re.compile(r"^export\s+PLACE_DENSITY\s*=\s*(\S+)\s*$")
 
 
 class FlowError(Exception):
@@ -80,6 +84,30 @@ def route_violations(text):
     return int(value)
 
 
+def utilization(text):
+    """Core utilization in percent that the floorplan reports last."""
+    found = [UTILIZATION.match(line.strip()) for line in text.splitlines()]
+    found = [match for match in found if match]
+    if not found:
+        raise FlowError("the floorplan log gives no design area and utilization")
+    value = number(found[-1].group(2), "core utilization")
+    if value <= 0:
+        raise FlowError(f"core utilization: {value} is not a percentage")
+    return value
+
+
+def place_density(text):
+    """Target density of global placement in the flow's settings."""
+    found = [DENSITY.match(line) for line in text.splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise FlowError(f"{len(found)} PLACE_DENSITY settings in the flow's settings, one expected")
+    value = number(found[0].group(1), "placement density")
+    if not 0 < value <= 1:
+        raise FlowError(f"placement density {value} outside 0 to 1")
+    return value
+
+
 def read(path):
     if not path.is_file():
         raise FlowError(f"no {path}")
@@ -100,6 +128,23 @@ def main():
     if not folder:
         raise FlowError("give --dir or run under signoff")
     work = Path(folder).resolve() / "flow"
+
+    # check the floorplan before placement
+    # Global placement cannot spread cells that fill more of the core than its
+    # target density, so a floorplan past it is reported and not placed.
+    if not args.reuse:
+        log(f"running {SCRIPT.relative_to(ROOT)} to the floorplan in {work}")
+        if subprocess.run(["bash", str(SCRIPT), str(work), "floorplan"], cwd=ROOT).returncode != 0:
+            raise FlowError("the flow script failed in synthesis or the floorplan")
+    used = utilization(read(work / FLOORPLAN_LOG))
+    density = place_density(read(CONFIG))
+    print(f"core_utilization_pct = {used:g}")
+    if used > 100 * density:
+        log(f"the floorplan fills {used:g}% of the core, over the placement density of {100 * density:g}%, "
+            "so the layout is not placed, routed or timed")
+        print(f"cpu_seconds = {child_cpu():.1f}")
+        return 0
+    log(f"the floorplan fills {used:g}% of the core, within the placement density of {100 * density:g}%")
 
     # run the flow and the timing
     if not args.reuse:

@@ -4,6 +4,7 @@ set -euo pipefail
 
 here="$(cd "$(dirname "$0")" && pwd)"
 work="${1:?give a work folder}"
+stage="${2:-all}"
 mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "flow: cannot run: FLOW_HOME holds no flow"; exit 2; }
@@ -12,6 +13,15 @@ command -v openroad >/dev/null || { echo "flow: cannot run: openroad is not on P
 # Sign-off holds each run to one thread through OMP_NUM_THREADS, which nproc
 # obeys, and detailed routing on one thread takes about an hour.
 flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-$(getconf _NPROCESSORS_ONLN)}")
+
+# run synthesis and the floorplan alone when asked
+if [ "$stage" = floorplan ]; then
+  echo "flow: running synthesis and the floorplan in $work"
+  "${flow[@]}" floorplan > "$work/floorplan.log" 2>&1 || { tail -n 30 "$work/floorplan.log"; echo "flow: the floorplan failed"; exit 1; }
+  echo "flow: floorplan done"
+  exit 0
+fi
+[ "$stage" = all ] || { echo "flow: unknown stage $stage"; exit 2; }
 
 # run synthesis to the final layout
 echo "flow: running the stock flow in $work"

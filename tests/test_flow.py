@@ -91,9 +91,56 @@ def test_read_missing_file_fails(tmp_path):
         flow.read(tmp_path / "timing_slow.log")
 
 
+def floorplan_log(*percents):
+    lines = [f"Design area {13.19 * percent:.0f} um^2 {percent}% utilization." for percent in percents]
+    return "\n".join(["[INFO IFP-0001] Added 200 rows of 1000 site asap7sc7p5t."] + lines) + "\n"
+
+
+def test_utilization_takes_the_last_report():
+    print("reading floorplan utilization")
+    assert flow.utilization(floorplan_log(47, 48)) == 48
+    assert flow.utilization(floorplan_log(478, 47)) == 47
+    assert flow.utilization(floorplan_log(47, 478)) == 478
+
+
+@pytest.mark.parametrize("text", ["", "Design area 1319 um^2 x% utilization.\n",
+                                  "Design area 1319 um^2 0% utilization.\n", "utilization 47%\n"])
+def test_utilization_missing_or_garbled_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.utilization(text)
+
+
+def test_place_density_of_the_settings():
+    assert flow.place_density(flow.CONFIG.read_text()) == pytest.approx(0.60)
+    assert flow.place_density("export PLACE_DENSITY   = 0.45\n") == pytest.approx(0.45)
+    for text in ("", "export PLACE_DENSITY = 0.6\nexport PLACE_DENSITY = 0.7\n",
+                 "export PLACE_DENSITY = high\n", "export PLACE_DENSITY = 60\n"):
+        with pytest.raises(flow.FlowError):
+            flow.place_density(text)
+
+
+def test_main_stops_before_placement_on_a_full_floorplan(tmp_path, capsys, monkeypatch):
+    print("stopping on a floorplan too small for its cells")
+    work = tmp_path / "flow"
+    (work / flow.FLOORPLAN_LOG).parent.mkdir(parents=True)
+    (work / flow.FLOORPLAN_LOG).write_text(floorplan_log(478))
+    monkeypatch.setattr(sys, "argv", ["flow.py", "--dir", str(tmp_path), "--reuse"])
+    assert flow.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["core_utilization_pct"] == "478"
+    assert "setup_slack_ns" not in printed and "route_violations" not in printed
+
+
+def test_main_without_a_floorplan_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["flow.py", "--dir", str(tmp_path), "--reuse"])
+    with pytest.raises(flow.FlowError, match="2_1_floorplan"):
+        flow.main()
+
+
 def test_main_reads_a_finished_flow(tmp_path, capsys, monkeypatch):
     work = tmp_path / "flow"
     (work / flow.ROUTE_LOG).parent.mkdir(parents=True)
+    (work / flow.FLOORPLAN_LOG).write_text(floorplan_log(47))
     (work / flow.ROUTE_LOG).write_text(route_log(5, 0))
     (work / "timing_slow.log").write_text(timing_log("slow", "-8.00", "40.00"))
     (work / "timing_fast.log").write_text(timing_log("fast", "300.00", "6.00"))
@@ -103,11 +150,13 @@ def test_main_reads_a_finished_flow(tmp_path, capsys, monkeypatch):
     assert printed["setup_slack_ns"] == "-0.00800"
     assert printed["hold_slack_ns"] == "0.00600"
     assert printed["route_violations"] == "0"
+    assert printed["core_utilization_pct"] == "47"
 
 
 def test_main_without_a_timing_log_fails(tmp_path, monkeypatch):
     work = tmp_path / "flow"
     (work / flow.ROUTE_LOG).parent.mkdir(parents=True)
+    (work / flow.FLOORPLAN_LOG).write_text(floorplan_log(47))
     (work / flow.ROUTE_LOG).write_text(route_log(0))
     (work / "timing_slow.log").write_text(timing_log("slow"))
     monkeypatch.setattr(sys, "argv", ["flow.py", "--dir", str(tmp_path), "--reuse"])

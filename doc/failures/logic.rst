@@ -72,12 +72,17 @@ once in the flow bench and once in the fault. In the clean-clone run of
 ``signoff run``. The plan's budget is 180 CPU-minutes.
 
 The fault now writes the core utilization as 450 for 45. The floorplan
-then gives 1,319 um² of cells a core of 276 um², and global placement
-stops at its first step (``3_1_place_gp_skip_io``) with GPL-0301,
-utilization 534.6% above 100%. The flow bench fails, and row ``flow_route``
-fails with it. Run as ``bench/flow.py`` on commit d8be7ef with the patch
-applied and ``FLOW_CORES=2``, the bench stopped after 67 CPU s (65 s of
-wall time, by GNU time), against the 6,544 CPU s of the old fault.
+then gives 1,319 um² of cells a core of 276 um², and the stock flow's
+global placement stops at its first step (``3_1_place_gp_skip_io``) with
+GPL-0301, utilization 534.6% above 100%. A bench that stops with the flow
+is no catch for sign-off, which counts a failed run as a crash, so the
+flow bench now runs synthesis and the floorplan first, prints the
+floorplan's core utilization for row ``flow_utilization`` (at most 60%,
+the target density of global placement), and does not place a floorplan
+past that density. The clean tree's floorplan fills 47% of its core. With
+the patch applied to a copy of the working tree of 7921c35, the bench read
+476% and stopped after 82 CPU s (80 s of wall time, ``FLOW_CORES=2``),
+against the 6,544 CPU s of the old fault.
 
 With the new fault in place of the old, the run of eb6ea20 would have
 cost about 14,280 CPU s (238 CPU-minutes). This figure is worked out from
