@@ -304,11 +304,16 @@ slicer calibration's time-out that leaves a failed slicer unflagged (logic
 bench), the CTLE's degeneration capacitors cut
 (model bench), the split termination legs at 50 ohm each (return-loss
 bench) and the core utilization of the logic's floorplan written as 450
-for 45, which stops the flow at global placement (flow bench). The flow bench (`bench/flow.py`) runs `flow/flow.sh`, which
-takes the logic through the stock flow and times the routed layout at the
-slow and fast Liberty corners alone with a 5% derate, and prints the worst
-setup and hold slack and the router's violations for the rows
-`flow_setup`, `flow_hold` and `flow_route`.
+for 45 (flow bench, row `flow_utilization`).
+
+The flow bench (`bench/flow.py`) runs `flow/flow.sh` to the floorplan
+first and prints the floorplan's core utilization for the row
+`flow_utilization` (at most 60%, the target density of global placement).
+A floorplan past that density is not placed. Otherwise the script takes the
+logic through the rest of the stock flow and times the routed layout at
+the slow and fast Liberty corners alone with a 5% derate, and the bench
+prints the worst setup and hold slack and the router's violations for the
+rows `flow_setup`, `flow_hold` and `flow_route`.
 
 ## Layout of the project
 
