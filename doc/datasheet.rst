@@ -227,19 +227,20 @@ the locked corner of the same process, where the front end, the slicers
 and the interpolators are at their weakest (ss, 105 C, 0.665 V) or
 strongest (ff, 0 C, 0.735 V). The crossings are defined in
 ``bench/crossings.toml``, and each runs at wire 1. The table comes from one
-``make crossed`` on the working tree of 462afb4 (schematic); no block circuit
-has changed since, and the logic changes after it touch no block bench. The demultiplexer deck
-has no row of its own, so it is judged by whether it divides and delivers
-every word.
+``make crossed`` on the working tree of dab3ba4 (schematic), with the CTLE's
+code buffers, the handoff bench and its rows. The flow bench runs at no
+SPICE corner and is left out.
 
 .. include:: crossings.rst
 
 No block stopped working or missed a row at any crossing. The tightest
-figures are the return loss at ``ff_rc_high`` (-11.64 dB, the same as the
-locked ``ff`` corner with R and C at +20%) and the trim range at
-``ss_rc_low`` (95.0 mV, the same as ``ss``, because the slicer bench's
-thresholds do not depend on capacitance). The crossed corners therefore
-add no row to the configuration.
+figures are the chain's compression input at ``ff_hot_low`` (457.1 mVppd
+against 450), the return loss at ``ff_rc_high`` (-11.64 dB, the same as the
+locked ``ff`` corner with R and C at +20%), the trim range at ``ss_rc_low``
+(95.0 mV, the same as ``ss``, because the slicer bench's thresholds do not
+depend on capacitance) and the retime window's top at ``ff_rc_high``
+(+16.5 against the search's +14). The crossed corners therefore add no row
+to the configuration.
 
 Plots
 -----
