@@ -238,7 +238,7 @@ figures are the chain's compression input at ``ff_hot_low`` (457.1 mVppd
 against 450), the return loss at ``ff_rc_high`` (-11.64 dB, the same as the
 locked ``ff`` corner with R and C at +20%), the trim range at ``ss_rc_low``
 (95.0 mV, the same as ``ss``, because the slicer bench's thresholds do not
-depend on capacitance) and the retime window's top at ``ff_rc_high``
+depend on capacitance) and the retime window's top at ``ss_cold_high``, ``ff_hot_low`` and ``ff_rc_high``
 (+16.5 against the search's +14). The crossed corners therefore add no row
 to the configuration.
 
