@@ -128,7 +128,9 @@ the clock-to-output range over the corners and wire loads became 27.2 to
 delays are now 25 and 77 ps, which the rows ``demux_tco_min`` and
 ``demux_tco_max`` hold. The figures come from the runs of the working tree of
 d8be7ef, ``.venv/bin/python bench/demux.py --corner C --wire W`` at tt, ss,
-ss_rc and ff, wire 1 and 2. The flow was not rerun with the new delays.
+ss_rc and ff, wire 1 and 2. The flow bench run by hand with the new delays on
+the tree of 34beeb6 met timing with 35.0 ps of setup slack (slow) and 26.3 ps
+of hold slack (fast) and no route violation, on the layout of the logic.
 
 The model filed edge decisions one pair early above offset +16
 ----------------------------------------------------------------
