@@ -285,9 +285,10 @@ Bring-up of the logic bench case ``full_0ppm_d1first`` on the model with
 the typical corner's committed parameters: interpolator codes, CTLE codes,
 PRBS7 errors per word counted by the logic's own checker, and the
 bring-up state, against word clocks. Bring-up reached DONE at word clock
-38,063 on CTLE codes 1 and 2, data code 13 and edge code 29. Run:
+37,619 on CTLE codes 2 and 1, data code 45 and edge code 61. Run:
 ``tb/run_logic.py --trace full_0ppm_d1first`` by hand on the tree of
-9bc1439, drawn by ``doc/plots/training.py``.
+a1ad70f, with the CTLE search's offsets from -22 to +14, drawn by
+``doc/plots/training.py``.
 
 Logic timing and layout
 -----------------------
