@@ -26,7 +26,7 @@ transistor lane runs on the codes it found.
 ## Results at a glance
 
 The worst figure of each group of rows over every corner and both wire
-loads, from the clean-clone run of `.ci/run` of commit eb6ea20 (the
+loads, from the clean-clone run of `.ci/run` of commit 125fec2 (the
 datasheet's margin table gives every row). Transistor figures come from the
 schematic with estimated wire loads, model figures from the real-number
 model characterised from it, and the logic's timing from its routed
@@ -35,17 +35,18 @@ layout.
 | figure | worst | limit | where | from |
 |---|---|---|---|---|
 | PRBS7 errors, transistor lane, 254 bits at each of 8 points | 0 (every point), 0 edge errors | 0 | every corner and wire load | schematic |
-| eye at the slicer input, slow corner | 134.4 mVppd, 0.764 UI | at least 60 mVppd, 0.45 UI | ss, wire 1 | schematic |
-| energy per bit | 0.384 pJ/bit | at most 0.9 | tt, wire 2 | schematic |
-| model against transistors, eye height / width | 17.9% / 8.2% | at most 20% | ff, wire 1 | model against schematic |
-| sampling position from the eye centre | 0.091 UI | at most 0.1 UI | tt, wire 2 | schematic |
+| eye at the slicer input, slow corner | 134.1 mVppd, 0.764 UI | at least 60 mVppd, 0.45 UI | ss, wire 1 | schematic |
+| energy per bit | 0.383 pJ/bit | at most 0.9 | tt, wire 2 | schematic |
+| model against transistors, eye height / width | 3.3% / 1.9% | at most 20% | ss_rc wire 2 / ff | model against schematic |
+| sampling position from the eye centre | 0.060 UI | at most 0.1 UI | tt, wire 1 | schematic |
 | return loss to 8 GHz | -11.64 dB | at most -10 dB | ff, R and C at +20%, wire 2 | schematic |
-| CTLE boost, code 3 / code 0 | 14.66 / -0.14 dB | at least 11 / at most 4 dB | ss | schematic |
+| CTLE boost, code 3 / code 0 | 14.66 / -0.06 dB | at least 11 / at most 4 dB | ss | schematic |
 | slicer offset after trim, trim range | 2.02 mV, 95.0 mV | at most 12 mV, at least 90 mV | tt, ss (wire 1) | schematic |
 | interpolator INL, duty error, code-step error | 5.85 deg, 2.05 ps, 2.93 ps | 15 deg, 3.1 ps, 5.9 ps | ff wire 1, ss wire 2, ss wire 2 | schematic |
+| demultiplexer load setup / hold margin | 13.0 / 15.6 ps | at least 10 ps (own rows) | ff wire 2 / ss wire 2 | schematic |
 | jitter tolerance errors, BER estimate | 0 of 200,000 bits, 1e-30 (floor) | 0, at most 1e-12 | every corner and wire load | model (the rate is an estimate) |
 | logic bench failures, unknown outputs after reset | 0 of 28 cases, 0 | 0, 0 | typical parameters | logic on the model |
-| setup / hold slack of the routed logic, 5% derate | 17.5 ps (slow) / 25.8 ps (fast) | at least 0 | ASAP7 slow and fast Liberty | layout of the logic |
+| setup / hold slack of the routed logic, 5% derate | 35.0 ps (slow) / 26.3 ps (fast) | at least 0 | ASAP7 slow and fast Liberty | layout of the logic |
 | detailed-route violations | 0 | 0 | | layout of the logic |
 
 ## Results
@@ -54,10 +55,10 @@ Every figure below comes from the schematic: the hand-written transistor
 netlists of `spice/`, simulated in ngspice with estimated wire loads, or
 from the real-number model whose parameters the same netlists give. No
 analog layout exists; the logic's routed layout is described in the
-datasheet. The lane, model, block, logic and flow figures come from the
-clean-clone run of `.ci/run` of commit eb6ea20 ("Flow on every core under
-sign-off, which holds nproc to one thread"; empty HOME, eight cores), and
-so do the CPU columns and the CPU section below. Each run used mismatch seed
+datasheet. The lane, model, block, handoff, logic and flow figures come
+from the clean-clone run of `.ci/run` of commit 125fec2 (empty HOME, eight
+cores, SIGNOFF PASS), and so do the CPU columns and the CPU section below.
+Each run used mismatch seed
 1 (12 mV sigma on every input-pair device), PRBS7 from a seeded generator,
 the bump and decoupling network, and the aggressor
 current on the shared ground. The lane transient steps at 2 ps at most.
@@ -72,25 +73,25 @@ model columns are model figures, the rest come from the transistors.
 
 | corner, wire | CTLE codes | data, edge code | errors, edge errors | eye at slicer input | eye at CTLE output | model eye at slicer input | model error, height / width | sampling offset | energy | vddc ripple off the harmonics, lane / model | CPU s (characterisation, model) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 1, 2 | 13, 29 | 0 of 254, 0 of 126 | 349 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.888 UI | 9.0% / 3.3% | 0.084 UI | 0.377 pJ/bit | 2.98 / 3.05 mVpp | 578 (92, 5) |
-| tt, 2 | 1, 2 | 10, 26 | 0 of 254, 0 of 126 | 350 mVppd, 0.860 UI | 121 mVppd, 0.872 UI | 380 mVppd, 0.880 UI | 8.8% / 2.3% | 0.091 UI | 0.384 pJ/bit | 2.96 / 3.05 mVpp | 598 (87, 5) |
-| ss, 1 | 0, 3 | 12, 28 | 0 of 254, 0 of 126 | 134 mVppd, 0.764 UI | 68 mVppd, 0.792 UI | 136 mVppd, 0.768 UI | 1.2% / 0.5% | 0.038 UI | 0.372 pJ/bit | 2.64 / 2.81 mVpp | 553 (79, 4) |
-| ss, 2 | 2, 2 | 2, 18 | 0 of 254, 0 of 126 | 183 mVppd, 0.844 UI | 94 mVppd, 0.868 UI | 195 mVppd, 0.840 UI | 6.3% / 0.5% | 0.007 UI | 0.372 pJ/bit | 2.57 / 2.81 mVpp | 536 (88, 4) |
-| ss_rc, 1 | 0, 2 | 41, 57 | 0 of 254, 0 of 126 | 320 mVppd, 0.868 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 6.0% / 3.2% | 0.063 UI | 0.271 pJ/bit | 2.48 / 2.50 mVpp | 579 (83, 4) |
-| ss_rc, 2 | 0, 2 | 4, 20 | 0 of 254, 0 of 126 | 319 mVppd, 0.868 UI | 113 mVppd, 0.884 UI | 339 mVppd, 0.896 UI | 6.1% / 3.2% | 0.068 UI | 0.273 pJ/bit | 2.44 / 2.50 mVpp | 586 (88, 4) |
-| ff, 1 | 0, 2 | 24, 40 | 0 of 254, 0 of 126 | 377 mVppd, 0.784 UI | 101 mVppd, 0.796 UI | 444 mVppd, 0.848 UI | 17.9% / 8.2% | 0.029 UI | 0.382 pJ/bit | 3.57 / 3.70 mVpp | 597 (84, 4) |
-| ff, 2 | 2, 0 | 53, 5 | 0 of 254, 0 of 126 | 368 mVppd, 0.780 UI | 98 mVppd, 0.788 UI | 433 mVppd, 0.832 UI | 17.6% / 6.7% | 0.057 UI | 0.387 pJ/bit | 3.60 / 3.70 mVpp | 605 (80, 3) |
+| tt, 1 | 1, 2 | 13, 29 | 0 of 254, 0 of 126 | 375 mVppd, 0.868 UI | 133 mVppd, 0.880 UI | 385 mVppd, 0.880 UI | 2.6% / 1.4% | 0.060 UI | 0.377 pJ/bit | 2.98 / 3.05 mVpp | 369 (44, 2) |
+| tt, 2 | 1, 2 | 11, 27 | 0 of 254, 0 of 126 | 372 mVppd, 0.868 UI | 133 mVppd, 0.880 UI | 385 mVppd, 0.872 UI | 3.2% / 0.5% | 0.036 UI | 0.383 pJ/bit | 2.96 / 3.05 mVpp | 336 (44, 2) |
+| ss, 1 | 0, 3 | 12, 28 | 0 of 254, 0 of 126 | 134 mVppd, 0.764 UI | 68 mVppd, 0.800 UI | 137 mVppd, 0.768 UI | 2.0% / 0.5% | 0.030 UI | 0.372 pJ/bit | 2.63 / 2.81 mVpp | 342 (45, 2) |
+| ss, 2 | 2, 2 | 1, 17 | 0 of 254, 0 of 126 | 192 mVppd, 0.828 UI | 99 mVppd, 0.848 UI | 196 mVppd, 0.840 UI | 2.1% / 1.4% | 0.043 UI | 0.370 pJ/bit | 2.58 / 2.81 mVpp | 316 (46, 2) |
+| ss_rc, 1 | 0, 2 | 41, 57 | 0 of 254, 0 of 126 | 331 mVppd, 0.884 UI | 118 mVppd, 0.896 UI | 338 mVppd, 0.888 UI | 2.2% / 0.5% | 0.046 UI | 0.271 pJ/bit | 2.48 / 2.50 mVpp | 332 (45, 2) |
+| ss_rc, 2 | 2, 0 | 5, 21 | 0 of 254, 0 of 126 | 328 mVppd, 0.888 UI | 118 mVppd, 0.900 UI | 339 mVppd, 0.896 UI | 3.3% / 0.9% | 0.005 UI | 0.274 pJ/bit | 2.43 / 2.50 mVpp | 362 (46, 2) |
+| ff, 1 | 0, 2 | 56, 8 | 0 of 254, 0 of 126 | 431 mVppd, 0.832 UI | 120 mVppd, 0.840 UI | 443 mVppd, 0.848 UI | 2.8% / 1.9% | 0.010 UI | 0.382 pJ/bit | 3.59 / 3.70 mVpp | 380 (44, 2) |
+| ff, 2 | 0, 2 | 21, 37 | 0 of 254, 0 of 126 | 436 mVppd, 0.832 UI | 121 mVppd, 0.844 UI | 443 mVppd, 0.848 UI | 1.6% / 1.9% | 0.055 UI | 0.387 pJ/bit | 3.46 / 3.70 mVpp | 351 (48, 2) |
 
 The specification asks for 0 errors, an eye of at least 60 mVppd and
 0.45 UI at the slow corner, a sampling offset of at most 0.1 UI, at most
 0.9 pJ/bit at the typical corner, and the model within 20% of the
 transistors on eye height and width. Every point meets them. The sampling
-offset is at most 0.091 UI (tt, wire 2), a margin of 0.009 UI to its
-limit. The model's height is furthest off at ff (17.9% at wire 1 and
-17.6% at wire 2, a margin of 2.1 points), where the model's eye at the
-second CTLE's output is about 20% higher than the transistors'. The trained
-codes differ from those of the run of 535a1c8 at some points, because the
-logic's loop changed for timing (logic failure notes). The edge errors are
+offset is at most 0.060 UI (tt, wire 1). The model's height is at most
+3.3% off (ss_rc, wire 2) and its width at most 1.9% (ff). Before the CTLE
+buffered its code bits, the model's height was 17.9% off at ff, wire 1,
+because the lane's 1 kohm code ties left the code switches' gates free at
+8 GHz (front-end failure notes). The CPU column gives each point's total
+with its characterisation and model training in brackets. The edge errors are
 judged by a row of the project's own (0 allowed), and every point put D1
 first in each line pair (`data_first` = 1), the order in which the model
 runs. The ripple column is on-die vddc less vss away from the 8 GHz
@@ -101,7 +102,8 @@ corner from its own characterisation.
 
 One run of the lane bench at `ss`, wire 1, on the 17 dB board channel
 (`bench/lane.py --lane --corner ss --wire 1 --channel channel/channel_17db.sp`,
-outside sign-off, commit 9fbea38) characterised the blocks through that
+outside sign-off, commit 9fbea38, before the CTLE buffered its code bits and
+not rerun since) characterised the blocks through that
 channel, trained the logic on the model and ran the transistor lane on the
 codes it found. The figures of the transistors and the model are these.
 
@@ -141,14 +143,14 @@ and the gain stage's transfer, as the model does.
 
 | corner, wire | CTLE codes | trims D0 D1 E0 E1 | ready, lock (word clocks) | PRBS7 eye at slicer input | peak-distortion eye | supply-induced jitter | jtol errors | log10 BER estimate | worst lock from any code | 17 dB errors | simulator mismatches | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 1, 2 | 35 32 36 36 | 37748, 1070 | 380 mVppd, 0.888 UI | 349 mVppd, 0.816 UI | 0.15 ps (1.69 mV peak, -0.092 ps/mV) | 0 of 200000 | -30.0 | 49 (start 14) | 0 of 100000 | 0 of 1000 words | 106 (67) |
-| tt, 2 | 1, 2 | 35 32 36 36 | 37578, 1043 | 380 mVppd, 0.880 UI | 349 mVppd, 0.816 UI | 0.27 ps (1.69 mV peak, -0.159 ps/mV) | 0 of 200000 | -30.0 | 47 (start 10) | 0 of 100000 | 0 of 1000 words | 107 (68) |
-| ss, 1 | 0, 3 | 36 32 37 37 | 37939, 1041 | 136 mVppd, 0.768 UI | 123 mVppd, 0.724 UI | 0.20 ps (1.49 mV peak, -0.132 ps/mV) | 0 of 200000 | -30.0 | 50 (start 12) | 0 of 100000 | 0 of 1000 words | 106 (63) |
-| ss, 2 | 2, 2 | 36 32 37 37 | 36935, 1023 | 195 mVppd, 0.840 UI | 185 mVppd, 0.800 UI | 0.20 ps (1.49 mV peak, -0.135 ps/mV) | 0 of 200000 | -30.0 | 49 (start 34) | 0 of 100000 | 0 of 1000 words | 104 (63) |
-| ss_rc, 1 | 0, 2 | 35 32 36 37 | 37227, 1036 | 339 mVppd, 0.896 UI | 287 mVppd, 0.800 UI | 0.20 ps (1.37 mV peak, -0.145 ps/mV) | 0 of 200000 | -30.0 | 44 (start 9) | 0 of 100000 | 0 of 1000 words | 105 (63) |
-| ss_rc, 2 | 0, 2 | 35 32 36 37 | 36820, 1023 | 339 mVppd, 0.896 UI | 286 mVppd, 0.800 UI | 0.23 ps (1.37 mV peak, -0.166 ps/mV) | 0 of 200000 | -30.0 | 48 (start 5) | 0 of 100000 | 0 of 1000 words | 103 (61) |
-| ff, 1 | 0, 2 | 35 32 35 36 | 37445, 1015 | 444 mVppd, 0.848 UI | 358 mVppd, 0.736 UI | 0.18 ps (2.13 mV peak, -0.083 ps/mV) | 0 of 200000 | -30.0 | 49 (start 55) | 0 of 100000 | 0 of 1000 words | 104 (62) |
-| ff, 2 | 2, 0 | 35 32 35 36 | 37202, 1023 | 433 mVppd, 0.832 UI | 347 mVppd, 0.720 UI | 0.16 ps (2.13 mV peak, -0.076 ps/mV) | 0 of 200000 | -30.0 | 48 (start 21) | 0 of 100000 | 0 of 1000 words | 122 (70) |
+| tt, 1 | 1, 2 | 35 32 36 36 | 37742, 1063 | 385 mVppd, 0.880 UI | 355 mVppd, 0.812 UI | 0.15 ps (1.69 mV peak, -0.092 ps/mV) | 0 of 200000 | -30.0 | 50 (start 14) | 0 of 100000 | 0 of 1000 words | 74 (45) |
+| tt, 2 | 1, 2 | 35 32 36 36 | 37581, 1026 | 385 mVppd, 0.872 UI | 352 mVppd, 0.812 UI | 0.27 ps (1.69 mV peak, -0.159 ps/mV) | 0 of 200000 | -30.0 | 53 (start 11) | 0 of 100000 | 0 of 1000 words | 77 (48) |
+| ss, 1 | 0, 3 | 36 32 37 37 | 36661, 1041 | 137 mVppd, 0.768 UI | 123 mVppd, 0.724 UI | 0.20 ps (1.49 mV peak, -0.132 ps/mV) | 0 of 200000 | -30.0 | 50 (start 12) | 0 of 100000 | 0 of 1000 words | 74 (46) |
+| ss, 2 | 2, 2 | 36 32 37 37 | 37880, 1023 | 196 mVppd, 0.840 UI | 186 mVppd, 0.804 UI | 0.20 ps (1.49 mV peak, -0.135 ps/mV) | 0 of 200000 | -30.0 | 52 (start 34) | 0 of 100000 | 0 of 1000 words | 76 (48) |
+| ss_rc, 1 | 0, 2 | 35 32 36 37 | 37146, 1064 | 338 mVppd, 0.888 UI | 286 mVppd, 0.800 UI | 0.20 ps (1.37 mV peak, -0.145 ps/mV) | 0 of 200000 | -30.0 | 44 (start 9) | 0 of 100000 | 0 of 1000 words | 78 (51) |
+| ss_rc, 2 | 2, 0 | 35 32 36 37 | 36646, 1023 | 339 mVppd, 0.896 UI | 288 mVppd, 0.800 UI | 0.23 ps (1.37 mV peak, -0.166 ps/mV) | 0 of 200000 | -30.0 | 45 (start 5) | 0 of 100000 | 0 of 1000 words | 81 (53) |
+| ff, 1 | 0, 2 | 35 32 35 36 | 37744, 1022 | 443 mVppd, 0.848 UI | 357 mVppd, 0.732 UI | 0.18 ps (2.13 mV peak, -0.083 ps/mV) | 0 of 200000 | -30.0 | 47 (start 23) | 0 of 100000 | 0 of 1000 words | 85 (54) |
+| ff, 2 | 0, 2 | 35 32 35 36 | 37459, 1066 | 443 mVppd, 0.848 UI | 356 mVppd, 0.736 UI | 0.16 ps (2.13 mV peak, -0.076 ps/mV) | 0 of 200000 | -30.0 | 47 (start 21) | 0 of 100000 | 0 of 1000 words | 75 (50) |
 
 The lock column of the ready pair is the training case's lock time, which
 now includes the pair-order search that finds D1 first. The CPU column
@@ -160,16 +162,18 @@ gives the characterisation in brackets.
 |---|---|---|---|
 | logic bench, failures over 28 cases (lock from eight start codes, calibration with a slicer beyond the trim range, calibration with PRBS7 at the pads, CTLE search, centring, PRBS7 at 0 and +-200 ppm, each in both pair orders) | 0 | 0 | logic bench in the same run |
 | outputs unknown after reset, Icarus | 0 | 0 | same run |
-| worst setup / hold slack of the routed logic, each Liberty corner alone, 5% derate | 17.5 ps (slow, `c4` paths) / 25.8 ps (fast, `c4` paths) | at least 0 | flow bench in the same run (datasheet, "Logic timing and layout") |
+| worst setup / hold slack of the routed logic, each Liberty corner alone, 5% derate | 35.0 ps (slow, `c4` paths) / 26.3 ps (fast, `c4` paths) | at least 0 | flow bench in the same run (datasheet, "Logic timing and layout") |
 | detailed-route violations of the logic's stock flow | 0 | 0 | same bench |
-| CTLE boost, both stages, code 3 / code 0 | 14.66 dB / -0.14 dB at ss | at least 11 dB / at most 4 dB | ctle bench in the same run (ss and ss_rc, both wire loads) |
+| core utilization of the logic's floorplan | 47% | at most 60% (own row) | same bench |
+| CTLE boost, both stages, code 3 / code 0 | 14.66 dB / -0.06 dB at ss | at least 11 dB / at most 4 dB | ctle bench in the same run (ss and ss_rc, both wire loads) |
+| second CTLE's eye with the code pins tied through 1 kohm and driven ideally, ff, codes 0 and 2 | 119.9 and 119.7 mVppd (0.21%), 0.852 UI at both | within 2% | `make ctle-drive` by hand on the tree of ee26def |
 | 8 GHz gain at ss: CTLE 1 (from the taps), CTLE 2, gain stage | 2.08, 1.79, 2.04 | | same run |
 | return loss, DC to 8 GHz, worst of 32 points | -11.64 dB (ff, wire 2, R and C at +20 %) | -10 dB | return-loss bench in the same run |
-| offset shift between `cal` asserted and released | 0.033 mV at most | 3 mV | offset-loop bench in the same run |
+| offset shift between `cal` asserted and released | 0.033 mV at most (ss) | 3 mV | offset-loop bench in the same run |
 | 1 dB compression input at the pads, pads to the second CTLE, worst of 16 code pairs | 615 mVppd (ff, wire 1); 800 mVppd, the sweep's end, at ss and ss_rc | at least 450 mVppd (own row) | front-end bench in the same run |
 | rise of the loop's residual with both CTLE stages at three sigma (51 mV), codes 0,0 and 3,3 | 0.28 mV at most (ss, wire 1) | 3 mV (own row) | same bench |
-| data left at the slicer inputs under `cal`, PRBS7 at full swing at the pads, codes 2,2 and 3,3 | 0.33 to 0.70 mVppd (worst ss_rc, wire 1) | 2 mVppd (own row) | cal-leak bench in the same run |
-| timing losses inside the eye | 0.219 UI, of which 0.006 UI supply-induced (0.125 ps/mV over 2.81 mVpp) | inside 0.45 UI | `make budget` at ss, wire 1, with the model bench figures of the clean-clone run of a959972, before the interpolator bench and the clock buffer's change (not rerun) |
+| data left at the slicer inputs under `cal`, PRBS7 at full swing at the pads, codes 2,2 and 3,3 | 0.33 to 0.71 mVppd (worst ss_rc, wire 1) | 2 mVppd (own row) | cal-leak bench in the same run |
+| timing losses inside the eye | 0.219 UI, of which 0.006 UI supply-induced (0.125 ps/mV over 2.81 mVpp) | inside 0.45 UI | `make budget` at ss, wire 1, with the model bench figures of the clean-clone run of a959972, before the interpolator bench, the clock buffer's change and the CTLE's code buffers (not rerun) |
 
 ### Slicers and interpolators
 
@@ -190,14 +194,14 @@ offset and delay per mV are reported.
 []
 | corner, wire | slicer raw / trimmed offset | trim range | trim step near 32 | INL | smallest step | duty error | code-step error, divider slips | delay per mV of vddc | CPU s (slicer, pi) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 46.7 / 2.02 mV | 109.0 mV | 3.52 to 4.15 mV | 3.23 deg | 3.05 deg | 0.89 ps | 1.76 ps, 0 | -0.104 ps/mV | 61, 171 |
-| tt, 2 | 46.7 / 2.02 mV | 110.5 mV | 3.49 to 4.31 mV | 3.02 deg | 3.19 deg | 0.63 ps | 2.01 ps, 0 | -0.110 ps/mV | 58, 171 |
-| ss, 1 | 47.3 / 1.71 mV | 95.0 mV | 2.72 to 3.57 mV | 5.06 deg | 3.93 deg | 1.98 ps | 2.59 ps, 0 | -0.132 ps/mV | 52, 158 |
-| ss, 2 | 47.3 / 1.78 mV | 96.0 mV | 2.95 to 3.62 mV | 5.14 deg | 3.84 deg | 2.05 ps | 2.93 ps, 0 | -0.136 ps/mV | 57, 154 |
-| ss_rc, 1 | 47.3 / 1.69 mV | 97.5 mV | 3.03 to 3.72 mV | 2.86 deg | 4.24 deg | 1.27 ps | 2.18 ps, 0 | -0.152 ps/mV | 60, 159 |
-| ss_rc, 2 | 47.3 / 1.73 mV | 97.0 mV | 3.18 to 3.66 mV | 4.47 deg | 3.58 deg | 1.24 ps | 2.34 ps, 0 | -0.166 ps/mV | 68, 176 |
-| ff, 1 | 46.7 / 1.61 mV | 123.5 mV | 3.86 to 4.42 mV | 5.85 deg | 1.95 deg | 1.70 ps | 1.32 ps, 0 | -0.074 ps/mV | 59, 302 |
-| ff, 2 | 46.7 / 1.67 mV | 123.0 mV | 3.98 to 4.77 mV | 5.13 deg | 2.95 deg | 1.45 ps | 1.26 ps, 0 | -0.092 ps/mV | 58, 159 |
+| tt, 1 | 46.7 / 2.02 mV | 109.0 mV | 3.52 to 4.15 mV | 3.23 deg | 3.05 deg | 0.89 ps | 1.76 ps, 0 | -0.104 ps/mV | 40, 90 |
+| tt, 2 | 46.7 / 2.02 mV | 110.5 mV | 3.49 to 4.31 mV | 3.02 deg | 3.19 deg | 0.63 ps | 2.01 ps, 0 | -0.110 ps/mV | 39, 89 |
+| ss, 1 | 47.3 / 1.71 mV | 95.0 mV | 2.72 to 3.57 mV | 5.06 deg | 3.93 deg | 1.98 ps | 2.59 ps, 0 | -0.132 ps/mV | 34, 84 |
+| ss, 2 | 47.3 / 1.78 mV | 96.0 mV | 2.95 to 3.62 mV | 5.14 deg | 3.84 deg | 2.05 ps | 2.93 ps, 0 | -0.136 ps/mV | 38, 83 |
+| ss_rc, 1 | 47.3 / 1.69 mV | 97.5 mV | 3.03 to 3.72 mV | 2.86 deg | 4.24 deg | 1.27 ps | 2.18 ps, 0 | -0.152 ps/mV | 38, 87 |
+| ss_rc, 2 | 47.3 / 1.73 mV | 97.0 mV | 3.18 to 3.66 mV | 4.47 deg | 3.58 deg | 1.24 ps | 2.34 ps, 0 | -0.166 ps/mV | 35, 88 |
+| ff, 1 | 46.7 / 1.61 mV | 123.5 mV | 3.86 to 4.42 mV | 5.85 deg | 1.95 deg | 1.70 ps | 1.32 ps, 0 | -0.074 ps/mV | 36, 169 |
+| ff, 2 | 46.7 / 1.67 mV | 123.0 mV | 3.98 to 4.77 mV | 5.13 deg | 2.95 deg | 1.45 ps | 1.26 ps, 0 | -0.092 ps/mV | 32, 94 |
 
 Every point meets every row. The smallest trim range is 95.0 mV (ss,
 wire 1, seed 3 D0 toward code 63), a margin of 5 mV, after the trim DAC was
@@ -205,43 +209,79 @@ widened (slicer failure notes). The duty error is at most 2.05 ps (ss,
 wire 2), with the clock buffer's coupling capacitors at 6 fF (clock failure
 notes). The trim step near code 32 reaches 4.77 mV at ff, wire 2, above
 the plan's 4 mV, which stands in `signoff/pending` as `plan-trim_step`.
-The interpolator bench at ff, wire 1 took 302 CPU s because its sweeps
-stalled at a 10 ps step and were repeated at 7 ps.
+The interpolator bench at ff, wire 1 took 169 CPU s because its sweeps
+stalled at a 10 ps step and were repeated at 7 ps, and its walk at 4 ps.
+
+### Handoff to the logic
+
+The handoff bench (`bench/demux.py`) runs the four slicers with their trim
+DACs at code 32, both clock buffers, the divider, both retimes and the four
+demultiplexers as `spice/lane.sp` wires them, on the lane's bump and
+decoupling network with the aggressor on `vss`. The slicers take data
+streams of 300 mVppd through 260 ohm and the clock buffers take the bench
+phases through 50 ohm with 20 ps edges. A probe measures the setup and hold
+time of each kind of flop for rising and falling data. The handoff runs
+5 ns and reads every word after the bumps settle, and a sweep moves the
+edge clock one code a period against the data clock over data offsets
+-32 to +31 (E0 on whole codes, E1 on half codes). The margins are taken
+after each flop's own setup or hold time. Every point divides, delivers
+every word, retimes every edge decision and puts D1 first.
+
+| corner, wire | clock-to-output after c4 | load setup / hold margin | c4 after the dclk edge | retime window | pair changes from (E0, E1) | first flop hold margin | dynamic node margin | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 35.4 to 42.4 ps | 20.8 / 28.4 ps | 43.0 ps | -32 to +15 | +21, +20.5 | 16.4 ps | 162 mV | 81 |
+| tt, 2 | 41.6 to 52.4 ps | 15.3 / 26.5 ps | 48.9 ps | -28.5 to +17 | +21, +22.5 | 23.0 ps | 145 mV | 85 |
+| ss, 1 | 47.8 to 57.8 ps | 29.8 / 15.7 ps | 57.6 ps | -28.5 to +18.5 | +23, +22.5 | 21.3 ps | 136 mV | 80 |
+| ss, 2 | 56.8 to 73.0 ps | 17.2 / 15.6 ps | 66.2 ps | -24 to +19 | +23, +22.5 | 29.9 ps | 125 mV | 75 |
+| ss_rc, 1 | 44.2 to 53.3 ps | 23.4 / 22.4 ps | 52.4 ps | -30 to +16.5 | +21, +22.5 | 18.6 ps | 145 mV | 80 |
+| ss_rc, 2 | 52.2 to 66.6 ps | 15.5 / 19.7 ps | 60.5 ps | -24.5 to +18.5 | +23, +22.5 | 26.9 ps | 130 mV | 83 |
+| ff, 1 | 27.2 to 33.1 ps | 18.9 / 33.7 ps | 34.7 ps | -32 to +16.5 | +21, +20.5 | 14.1 ps | 186 mV | 90 |
+| ff, 2 | 32.1 to 40.4 ps | 13.0 / 35.6 ps | 38.8 ps | -32 to +16.5 | +21, +20.5 | 16.8 ps | 165 mV | 83 |
+
+The rows of the project's own hold the load setup and hold margins at
+10 ps at least, the clock-to-output range inside the flow's input delays
+(25 to 77 ps), and the retime window around the CTLE search's data offsets
+(-22 to +14). The tightest are the load setup margin at ff, wire 2
+(13.0 ps), the clock-to-output's least at ff, wire 1 (27.2 ps against 25),
+and the window's top at tt, wire 1 (+15 against +14). The probe at ff,
+wire 1 stalled at a 2 ps step and was repeated at 1 ps.
 
 ### CPU time
 
-CPU time is recorded from the clean-clone run of commit eb6ea20, which had
-the machine to itself. It took 1 h 12 min of wall time and 21,122 CPU s
-(352 CPU-minutes) by GNU time, set-up and unit tests included, on eight
-cores. `signoff run` took 2074 s for the benches and 2006 s for the
-faults, 68 minutes in all, and the logic's flow set both lengths. Its CPU
-seconds per bench were these. A change of cost is judged by ngspice's
-counts, which the benches print: 9706 to 9712 time points, 38,536 to
-45,143 Newton iterations and 3545 equations per lane transient at a 2 ps
-step.
+CPU time is recorded from the clean-clone run of commit 125fec2, which had
+the machine to itself. It took 28 min 39 s of wall time and 8,516 CPU s
+(142 CPU-minutes) by GNU time, set-up and unit tests included, on eight
+cores. `signoff run` took 1307 s for the benches and 275 s for the
+faults, 26 minutes in all. Its CPU seconds per bench were these. A change
+of cost is judged by ngspice's counts, which the benches print: 9706 to
+9712 time points, 38,565 to 45,363 Newton iterations and 3585 equations per
+lane transient at a 2 ps step.
 
 | bench | CPU seconds |
 |---|---|
-| lane, each point (characterisation and model training included) | 536 to 605 |
-| lane, characterisation alone | 79 to 92 |
-| model, each point | 103 to 122, of which 61 to 70 characterisation |
-| slicer bench, each point | 57 to 66 |
-| interpolator bench, each point | 168 to 184, and 281 at ff, wire 1, whose sweeps were repeated at a 7 ps step |
-| cal-leak bench, each point | 25 to 33 |
-| logic bench and reset test | 95 |
-| flow bench, once (detailed routing 3,810, global routing with pin access 495) | 4,951 |
-| front-end, ctle, return-loss and offset-loop decks, all points | 117, ngspice analysis time |
-| faults: layout fault (the whole flow again, with its hold repair) | 6,544 |
-| faults: CTLE fault (model bench at eight points), logic fault and termination fault | 1,319 |
-| whole `signoff run`, summed over its benches and faults | 20,759 (346 CPU-minutes) |
+| lane, each point (characterisation and model training included) | 316 to 380 |
+| lane, characterisation alone | 44 to 48 |
+| model, each point | 74 to 85, of which 45 to 54 characterisation |
+| slicer bench, each point | 32 to 40 |
+| interpolator bench, each point | 83 to 94, and 169 at ff, wire 1, whose sweeps were repeated at a smaller step |
+| handoff bench, each point | 75 to 90 |
+| cal-leak bench, each point | 19 to 25 |
+| logic bench and reset test | 63 |
+| flow bench, once, on four threads (detailed routing 1,490, global routing 268) | 2,120 |
+| front-end, ctle, return-loss and offset-loop decks, all points | 81, ngspice analysis time |
+| faults: layout fault (synthesis and the floorplan) | 77 |
+| faults: CTLE fault (model bench at eight points), logic fault and termination fault | 624, the last as analysis time |
+| whole `signoff run`, summed over its benches and faults | 8,272 (138 CPU-minutes) |
 
 The plan's budgets are 12 CPU-minutes per lane point with at most 2 of
 characterisation, and 180 CPU-minutes for a whole run. Every lane point
-fits (8.9 to 10.1 CPU-minutes, 1.3 to 1.5 of characterisation). The whole
-run does not: the logic's flow runs twice, once in its bench and once in
-the layout fault, and the two cost 11,495 CPU s, while the rest of the
-run costs 9,264 CPU s (154 CPU-minutes), as in the run before the flow.
-`run-cpu` stands in `signoff/pending` with that figure. No lane transient stalled.
+fits (5.3 to 6.3 CPU-minutes, 0.7 to 0.8 of characterisation), and so does
+the whole run (138 CPU-minutes). The run of eb6ea20 cost 346 CPU-minutes,
+because its layout fault ran the whole flow a second time (6,544 CPU s)
+and its flow bench cost 4,951 CPU s on eight threads against 2,120 on four
+here. Its lane points cost 536 to 605 CPU s with the same time points and
+iterations and 40 fewer equations, as the same work varies between runs on
+these machines. No lane transient stalled.
 
 ## Running it
 
