@@ -149,8 +149,8 @@ the opening, and counts checker errors over 1024 word clocks. ``ready``
 rises if the check passes and every slicer calibrated, and ``fault``
 rises otherwise. Every change of ``cal`` or of a CTLE code is followed by
 a wait of 5 tau (310 word clocks) for the offset loop. On the model, a
-bring-up takes 36,800 to 37,900 word clocks (74 to 76 us) at every
-corner and wire load (model bench, clean-clone run of eb6ea20), and the lane logic
+bring-up takes 36,600 to 37,900 word clocks (73 to 76 us) at every
+corner and wire load (model bench, clean-clone run of 125fec2), and the lane logic
 guide gives each state and its length.
 
 Operating conditions
@@ -172,9 +172,8 @@ made it. Every analog figure comes from the schematic or from the model,
 and the logic's timing comes from its routed layout. The supply currents of the
 blocks at the typical corner, from their own benches, are these. All are
 schematic figures. The interpolator and clock-buffer currents come from the
-clean-clone run of eb6ea20. The others come from runs of their decks by hand
-on earlier trees, and their circuits have not changed since, but the exact
-commits of those runs were not recorded.
+clean-clone run of 125fec2. The others come from runs of their decks by hand
+on earlier trees, whose exact commits were not recorded.
 
 =============================  ==========  =======================================
 Block                          Current     Run
@@ -183,7 +182,7 @@ bias_gen and vcm divider       0.30 mA     ``bench/ctle_ac.sp``, tt
 ctle, first and second stage   3.25 mA     ``bench/ctle_ac.sp``, tt
 cml_gain with offset loop      2.53 mA     ``bench/ctle_ac.sp``, tt
 pi, each                       1.00 mA     ``bench/pi.py``, tt, wire 1
-clk_buf, each                  0.09 mA     ``bench/pi.py``, tt, wire 1
+clk_buf, each                  0.085 mA    ``bench/pi.py``, tt, wire 1
 strongarm, each                0.04 mA     slicer bench with the earlier string DAC
 clkdiv                         0.05 mA     earlier divider and demux deck, tt, wire 1
 demux4, each                   0.036 mA    earlier divider and demux deck, tt, wire 1
@@ -259,11 +258,11 @@ target and as the fitted RLGC model (``channel/make_channel.py --plot``).
 
 Differential slicer input, v(xlane.sp) less v(xlane.sn), folded over two
 UI on the 254 compared bits at ss, wire 1. Left, the transistor lane
-(schematic): 134.4 mVppd and 0.764 UI, 0 errors in 254 bits, on CTLE codes
+(schematic): 134.1 mVppd and 0.764 UI, 0 errors in 254 bits, on CTLE codes
 0 and 3 and data code 12 that the logic found on the model. Right, the
-model's eye from the training run inside the same bench run: 136.0 mVppd
-and 0.768 UI. Run: ``bench/lane.py --lane --corner ss --wire 1`` by hand on
-the tree of 9bc1439, drawn by ``doc/plots/eyes.py``.
+model's eye from the training run inside the same bench run: 136.8 mVppd
+and 0.768 UI. Run: the lane bench at ss, wire 1 in the clean-clone run of
+125fec2, drawn by ``doc/plots/eyes.py``.
 
 .. image:: plots/bathtub.png
    :width: 480px
@@ -273,7 +272,7 @@ sampling offset from the peak-distortion eye's centre, at ss, wire 1, from
 the parameters characterised in the same lane bench run and the model
 bench's assumptions: 3.77 mV rms of noise at the slicer, 0.5 ps rms of
 random jitter and 7.07 ps of bounded jitter either side, floored at 1e-30.
-The rate stays below 1e-12 from -0.16 to +0.16 UI (D0) and from -0.17 to
+The rate stays below 1e-12 from -0.16 to +0.17 UI (D0) and from -0.17 to
 +0.17 UI (D1). The dots are the trained sampling points. It is an
 estimate from the model, not a count of errors. Drawn by
 ``doc/plots/bathtub.py``.
@@ -311,37 +310,40 @@ clock-to-output range of ``demux4`` from the handoff bench
 word period each side, and the CTLE codes, ``cal`` and the trims, which
 change only while bring-up waits hundreds of words, are false paths.
 
-The routed figures below come from the flow bench in the clean-clone run
-of ``.ci/run`` of commit eb6ea20 (the same figures as a run by hand on two
-threads of the tree before it). Each corner was timed with only its own
-Liberty loaded.
+Before placement the flow bench reads the floorplan's core utilization,
+which must stay at most 60%, the target density of global placement (row
+``flow_utilization``). A floorplan past it is not placed. The routed
+figures below come from the flow bench in the clean-clone run of
+``.ci/run`` of commit 125fec2 (the same figures as a run by hand of the
+flow bench on four threads on the tree of 34beeb6, with the same logic and
+constraints). Each corner was timed with only its own Liberty loaded.
 
 =====================================  ===============  ===============  ==========
 Figure                                 slow (0.63 V)    fast (0.77 V)    Limit
 =====================================  ===============  ===============  ==========
-setup slack, ``c4`` paths              17.5 ps          147.5 ps         0
-setup slack, word clock paths          92.4 ps          1063.0 ps        0
-recovery slack, reset trees            39.0 ps          293.8 ps         0
-hold slack, ``c4`` paths               62.3 ps          25.7 ps          0
-hold slack, word clock paths           77.3 ps          35.7 ps          0
-removal slack, reset trees             161.0 ps         67.8 ps          0
+setup slack, ``c4`` paths              35.0 ps          145.6 ps         0
+setup slack, word clock paths          56.2 ps          1070.1 ps        0
+recovery slack, reset trees            85.3 ps          319.5 ps         0
+hold slack, ``c4`` paths               62.9 ps          26.3 ps          0
+hold slack, word clock paths           71.4 ps          31.8 ps          0
+removal slack, reset trees             184.1 ps         78.7 ps          0
 detailed-route violations              0                                 0
+core utilization of the floorplan      47%                               60%
 =====================================  ===============  ===============  ==========
 
-The tightest setup path runs from the divider's count to the enables of
-the 64 ``raw_word`` flops, and the tightest hold path is a ``c4`` path at
-the fast corner. The layout holds 10,953 cells (1,049 resettable flops, 16
-falling-edge flops without reset, 1,051 tie cells for the unused set and
-reset pins), 1,383 um2 of cell area on a 57.2 um square die at 49%
-utilisation. The flow took 4,951 CPU s in that run (18 minutes of wall
-time on eight threads), of which detailed routing took 3,810 CPU s and
-global routing with its pin access 495 CPU s.
+The tightest setup path is a ``c4`` path launched on its falling edge at
+the slow corner, and the tightest hold path a ``c4`` path at the fast
+corner. Besides fill, the layout holds 11,356 cells (1,065 flops, 1,051
+tie cells for the unused set and reset pins, 587 tap cells), 1,370 um2 of
+cell area on a 56.9 um square die at 49% utilisation. The flow took
+2,120 CPU s in that run on four threads, of which detailed routing took
+1,490 CPU s (6 minutes 39 seconds of wall time) and global routing 268 CPU s.
 
 .. image:: plots/layout.png
    :width: 320px
 
-The routed logic, drawn from the final GDS of the same flow run by
-``doc/plots/layout.py``.
+The routed logic, drawn from the final GDS of the same flow run (the
+clean-clone run of 125fec2) by ``doc/plots/layout.py``.
 
 Changes from the 5 Gb/s design
 ------------------------------
@@ -379,15 +381,11 @@ Slicer trim
 Limits and open items
 ---------------------
 
-Every row of the specification is met at every corner and wire load in
-the clean-clone run of eb6ea20, the flow rows on the routed logic
-included. Three items of the project's own stay open in
-``signoff/pending``, each with its reason. The divider and demultiplexer
-deck's measurements, whose clock-to-output figures set the flow's input
-delays, have no known-answer tests yet. The trim step near code 32
-reaches 4.77 mV at ff, wire 2, above the plan's 4 mV, although the
-specification's rows on the trimmed offset and the trim range are met.
-The whole sign-off run took 346 CPU-minutes against the plan's 180,
-because the logic's flow costs about 82 CPU-minutes a run and runs twice
-(the flow bench and the layout fault). A release with ``signoff run --release`` is
-not cut while these stand.
+Every row of the specification and of the project's own configuration is
+met at every corner and wire load in the clean-clone run of 125fec2 (SIGNOFF
+PASS), the flow rows on the routed logic included, and the four planted
+faults are caught. One item of the project's own stays open in
+``signoff/pending``. The trim step near code 32 reaches 4.77 mV at ff,
+wire 2, above the plan's 4 mV, although the specification's rows on the
+trimmed offset and the trim range are met. ``signoff run --release`` has not
+been run.
