@@ -339,6 +339,14 @@ cell area on a 56.9 um square die at 49% utilisation. The flow took
 2,120 CPU s in that run on four threads, of which detailed routing took
 1,490 CPU s (6 minutes 39 seconds of wall time) and global routing 268 CPU s.
 
+The layout fault of sign-off writes the core utilization as 450 for 45,
+and the flow bench stops on its floorplan (476%). A slip in the
+constraints, the hold multicycle of the ``c4`` to word-clock crossing
+written as 1, needs the whole flow to show, so it runs outside sign-off
+with ``make layout-hold-fault``. Its one run, on commit 0904aa7 before the
+last logic change, gave a hold slack of -243.4 ps at the slow corner and
+-124.3 ps at the fast corner on the routed layout, so the slip is caught.
+
 .. image:: plots/layout.png
    :width: 320px
 
