@@ -51,7 +51,7 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup model-bin
-	signoff run signoff/lane.toml
+	signoff run signoff/lane.toml --release
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -93,7 +93,9 @@ of ``signoff/pending`` is named where the covering test is not built yet.
        ``bench/slicer.py``, 12 seeded samples) at every corner and wire
        load. The trim DAC was widened when that bench found the range short
        at ss at the gain stage's own common mode (slicer failure notes).
-       The plan's 4 mV step is exceeded at ff (``plan-trim_step``).
+       The plan's 4 mV step is exceeded at tt and ff. The row
+       ``slicer_trim_step`` holds it at every corner and stands out of
+       reach after three recorded attempts (slicer failure notes).
    * - R8
      - 20 ps bench edges give 10 to 27 degrees of interpolator INL.
      - Moderate

@@ -97,3 +97,33 @@ at ``ff`` wire 2, further above the plan's 4 mV step. The step
 spread follows the gap between the gain stage's common mode and the DAC's
 centre, which a fixed divider of vddd cannot track. Every figure is from
 ``bench/slicer.py`` on the schematic in the working tree.
+
+Trim step above the plan's 4 mV
+-------------------------------
+
+The largest mean step from code 32 to the trimmed code reaches 4.77 mV at
+``ff``, wire 2 (4.31 mV at ``tt``), above the plan's 4 mV, while the smallest
+range is 95.0 mV at ``ss``, wire 1. A 4 mV step with 90 mV of range over 31
+codes allows the largest step to exceed the smallest mean step of the range
+by a ratio of 1.38; the committed design gives 1.55.
+
+Two reference runs of ``bench/slicer.py`` at wire 2 on the committed schematic
+(working tree of 0eb0b1f) set the input common mode with ``--common`` instead
+of taking the gain stage's. With the inputs at the DAC's centre at both
+corners, the range at ``ss`` is 102.5 mV and the steps at ``ff`` are 3.67 to
+4.28 mV, a ratio of 1.29. With the inputs 30 mV below the centre the ratio
+is 1.35. The step therefore needs the trim pair's gate common mode within a
+few millivolts of the main pair's at every corner. What remains at zero gap
+is the supply's 10.5% on the DAC's span and the spread over the seeds, which
+comes from the 12 mV sigma between the two pairs' mean thresholds acting
+through the same gap.
+
+Three attempts are recorded in the notes "Trim step: DAC centred on the
+slicer inputs", "Trim step: common-mode DAC with a lift to vddd" and "Trim
+step: trim pair at the main pair's size". The best ratio found is 1.41, with
+about 88 mV of range at a 4 mV step. A centring servo would need an input
+pair whose own offset, at the mismatch draw's 12 mV sigma, is as large as the
+gap that it removes. A gain stage whose output common mode follows the supply
+would close the gap with the committed DAC, but moves rows of the gain stage
+that are signed off. The row ``slicer_trim_step`` holds the plan's bar, is
+printed at every run and stands in ``signoff/pending`` as out of reach.

@@ -42,6 +42,7 @@ layout.
 | return loss to 8 GHz | -11.64 dB | at most -10 dB | ff, R and C at +20%, wire 2 | schematic |
 | CTLE boost, code 3 / code 0 | 14.66 / -0.06 dB | at least 11 / at most 4 dB | ss | schematic |
 | slicer offset after trim, trim range | 2.02 mV, 95.0 mV | at most 12 mV, at least 90 mV | tt, ss (wire 1) | schematic |
+| trim step near code 32 (the plan's bar, out of reach) | 4.77 mV | at most 4 mV (own row) | ff, wire 2 | schematic |
 | interpolator INL, duty error, code-step error | 5.85 deg, 2.05 ps, 2.93 ps | 15 deg, 3.1 ps, 5.9 ps | ff wire 1, ss wire 2, ss wire 2 | schematic |
 | demultiplexer load setup / hold margin | 13.0 / 15.6 ps | at least 10 ps (own rows) | ff wire 2 / ss wire 2 | schematic |
 | jitter tolerance errors, BER estimate | 0 of 200,000 bits, 1e-30 (floor) | 0, at most 1e-12 | every corner and wire load | model (the rate is an estimate) |
@@ -208,7 +209,9 @@ wire 1, seed 3 D0 toward code 63), a margin of 5 mV, after the trim DAC was
 widened (slicer failure notes). The duty error is at most 2.05 ps (ss,
 wire 2), with the clock buffer's coupling capacitors at 6 fF (clock failure
 notes). The trim step near code 32 reaches 4.77 mV at ff, wire 2, above
-the plan's 4 mV, which stands in `signoff/pending` as `plan-trim_step`.
+the plan's 4 mV. The row `slicer_trim_step` holds that bar and stands in
+`signoff/pending` as out of reach, after three recorded attempts to centre
+the trim DAC on the gain stage's common mode (slicer failure notes).
 The interpolator bench at ff, wire 1 took 169 CPU s because its sweeps
 stalled at a 10 ps step and were repeated at 7 ps, and its walk at 4 ps.
 
@@ -293,7 +296,7 @@ the runs:
 | command | what it does |
 |---|---|
 | `make lane` | builds the Python environment, then characterises the blocks, trains the logic on the model and runs the whole transistor lane on the codes it found, at the typical corner (`CORNER=ss WIRE=2` pick another point) |
-| `make test` | runs the unit tests, the logic's module tests and synthesis check, then `signoff run signoff/lane.toml` whole (the logic's flow included), then prints `signoff/pending` |
+| `make test` | runs the unit tests, the logic's module tests and synthesis check, then `signoff run signoff/lane.toml --release` whole (the logic's flow included), then prints `signoff/pending` |
 
 Other targets run one part: `make model` (the model bench at one
 corner), `make logic` (the logic bench and the reset test), `make flow`
@@ -326,13 +329,17 @@ model's sources unchanged uses that build (`make lane`, `make model` and
 
 The project needs the `signoff` tool. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending` with its reason. The configuration
+that failed stands in `signoff/pending` with its reason. `make test` runs
+it with `--release`, which lets nothing stay open except a row recorded as
+out of reach with three attempts. One row is, `slicer_trim_step`, so the
+release run ends in `SIGNOFF OPEN`. The configuration
 is `signoff/lane.toml`, which includes `signoff/lane.limits.toml`, an exact
 copy of the specification's locked limits, and adds rows of the project's
 own: the front end's compression and three-sigma offset residual
 (`fe_compression`, `fe_residual`), the data left at the slicers under `cal`
 (`cal_leak`), the lane's edge errors and pair order (`edge_errors`,
-`pair_order`), and the handoff from the slicers to the logic in the
+`pair_order`), the plan's trim step (`slicer_trim_step`, at most 4 mV,
+out of reach), and the handoff from the slicers to the logic in the
 handoff bench (`bench/demux.py`): words, retime, divider and pair order
 (`demux_words`, `demux_retime`, `demux_divide`, `demux_pair_order`), the
 load setup and hold margins inside each `demux4` (`demux_load_setup`,
