@@ -150,7 +150,7 @@ rises if the check passes and every slicer calibrated, and ``fault``
 rises otherwise. Every change of ``cal`` or of a CTLE code is followed by
 a wait of 5 tau (310 word clocks) for the offset loop. On the model, a
 bring-up takes 36,600 to 37,900 word clocks (73 to 76 us) at every
-corner and wire load (model bench, clean-clone run of 125fec2), and the lane logic
+corner and wire load (model bench, clean-clone run of ed7d547), and the lane logic
 guide gives each state and its length.
 
 Operating conditions
@@ -208,7 +208,9 @@ each load with the corner where it falls, the margin to the limit at the
 worse of the two, and whether the figure comes from the schematic, the
 model or both. A reported row has no limit. The logic's rows run once,
 with no wire load of the analog kind: the logic bench on the model, and
-the flow rows on the routed layout of the logic.
+the flow rows on the routed layout of the logic. The table comes from the
+clean-clone run of ``.ci/run`` of commit ed7d547. The one negative margin
+is the plan's trim step, ``slicer_trim_step``, which stands out of reach.
 
 .. include:: margins.rst
 
@@ -314,9 +316,9 @@ Before placement the flow bench reads the floorplan's core utilization,
 which must stay at most 60%, the target density of global placement (row
 ``flow_utilization``). A floorplan past it is not placed. The routed
 figures below come from the flow bench in the clean-clone run of
-``.ci/run`` of commit 125fec2 (the same figures as a run by hand of the
-flow bench on four threads on the tree of 34beeb6, with the same logic and
-constraints). Each corner was timed with only its own Liberty loaded.
+``.ci/run`` of commit ed7d547 (the same figures as the run of 125fec2 and
+as a run by hand of the flow bench on four threads on the tree of 34beeb6,
+with the same logic and constraints). Each corner was timed with only its own Liberty loaded.
 
 =====================================  ===============  ===============  ==========
 Figure                                 slow (0.63 V)    fast (0.77 V)    Limit
@@ -389,11 +391,16 @@ Slicer trim
 Limits and open items
 ---------------------
 
-Every row of the specification and of the project's own configuration is
-met at every corner and wire load in the clean-clone run of 125fec2 (SIGNOFF
-PASS), the flow rows on the routed logic included, and the four planted
-faults are caught. One item of the project's own stays open in
-``signoff/pending``. The trim step near code 32 reaches 4.77 mV at ff,
-wire 2, above the plan's 4 mV, although the specification's rows on the
-trimmed offset and the trim range are met. ``signoff run --release`` has not
-been run.
+Every row of the specification is met at every corner and wire load in
+the clean-clone run of ``.ci/run`` of commit ed7d547, which runs
+``signoff run --release``, the flow rows on the routed logic included, and
+the four planted faults are caught. One row of the project's own is not.
+The plan's trim step near code 32 (row ``slicer_trim_step``, at most 4 mV)
+reaches 4.15 and 4.31 mV at tt and 4.42 and 4.77 mV at ff (wire 1 and 2),
+although the specification's rows on the trimmed offset and the trim range
+are met. The step follows the gap between the gain stage's output common
+mode and the trim DAC's centre. Three attempts to centre the DAC on the
+slicer inputs, each recorded in the slicer failure notes, did not bring
+the step under 4 mV with 90 mV of range at ss, so the row stands in
+``signoff/pending`` as out of reach and the release run ends in
+``SIGNOFF OPEN``, with every other check passed.

@@ -26,7 +26,7 @@ transistor lane runs on the codes it found.
 ## Results at a glance
 
 The worst figure of each group of rows over every corner and both wire
-loads, from the clean-clone run of `.ci/run` of commit 125fec2 (the
+loads, from the clean-clone run of `.ci/run` of commit ed7d547 (the
 datasheet's margin table gives every row). Transistor figures come from the
 schematic with estimated wire loads, model figures from the real-number
 model characterised from it, and the logic's timing from its routed
@@ -57,8 +57,8 @@ netlists of `spice/`, simulated in ngspice with estimated wire loads, or
 from the real-number model whose parameters the same netlists give. No
 analog layout exists; the logic's routed layout is described in the
 datasheet. The lane, model, block, handoff, logic and flow figures come
-from the clean-clone run of `.ci/run` of commit 125fec2 (empty HOME, eight
-cores, SIGNOFF PASS), and so do the CPU columns and the CPU section below.
+from the clean-clone run of `.ci/run` of commit ed7d547 (empty HOME, eight
+cores, SIGNOFF OPEN with the one row out of reach), and so does the CPU section below.
 Each run used mismatch seed
 1 (12 mV sigma on every input-pair device), PRBS7 from a seeded generator,
 the bump and decoupling network, and the aggressor
@@ -74,14 +74,14 @@ model columns are model figures, the rest come from the transistors.
 
 | corner, wire | CTLE codes | data, edge code | errors, edge errors | eye at slicer input | eye at CTLE output | model eye at slicer input | model error, height / width | sampling offset | energy | vddc ripple off the harmonics, lane / model | CPU s (characterisation, model) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 1, 2 | 13, 29 | 0 of 254, 0 of 126 | 375 mVppd, 0.868 UI | 133 mVppd, 0.880 UI | 385 mVppd, 0.880 UI | 2.6% / 1.4% | 0.060 UI | 0.377 pJ/bit | 2.98 / 3.05 mVpp | 369 (44, 2) |
-| tt, 2 | 1, 2 | 11, 27 | 0 of 254, 0 of 126 | 372 mVppd, 0.868 UI | 133 mVppd, 0.880 UI | 385 mVppd, 0.872 UI | 3.2% / 0.5% | 0.036 UI | 0.383 pJ/bit | 2.96 / 3.05 mVpp | 336 (44, 2) |
-| ss, 1 | 0, 3 | 12, 28 | 0 of 254, 0 of 126 | 134 mVppd, 0.764 UI | 68 mVppd, 0.800 UI | 137 mVppd, 0.768 UI | 2.0% / 0.5% | 0.030 UI | 0.372 pJ/bit | 2.63 / 2.81 mVpp | 342 (45, 2) |
-| ss, 2 | 2, 2 | 1, 17 | 0 of 254, 0 of 126 | 192 mVppd, 0.828 UI | 99 mVppd, 0.848 UI | 196 mVppd, 0.840 UI | 2.1% / 1.4% | 0.043 UI | 0.370 pJ/bit | 2.58 / 2.81 mVpp | 316 (46, 2) |
-| ss_rc, 1 | 0, 2 | 41, 57 | 0 of 254, 0 of 126 | 331 mVppd, 0.884 UI | 118 mVppd, 0.896 UI | 338 mVppd, 0.888 UI | 2.2% / 0.5% | 0.046 UI | 0.271 pJ/bit | 2.48 / 2.50 mVpp | 332 (45, 2) |
-| ss_rc, 2 | 2, 0 | 5, 21 | 0 of 254, 0 of 126 | 328 mVppd, 0.888 UI | 118 mVppd, 0.900 UI | 339 mVppd, 0.896 UI | 3.3% / 0.9% | 0.005 UI | 0.274 pJ/bit | 2.43 / 2.50 mVpp | 362 (46, 2) |
-| ff, 1 | 0, 2 | 56, 8 | 0 of 254, 0 of 126 | 431 mVppd, 0.832 UI | 120 mVppd, 0.840 UI | 443 mVppd, 0.848 UI | 2.8% / 1.9% | 0.010 UI | 0.382 pJ/bit | 3.59 / 3.70 mVpp | 380 (44, 2) |
-| ff, 2 | 0, 2 | 21, 37 | 0 of 254, 0 of 126 | 436 mVppd, 0.832 UI | 121 mVppd, 0.844 UI | 443 mVppd, 0.848 UI | 1.6% / 1.9% | 0.055 UI | 0.387 pJ/bit | 3.46 / 3.70 mVpp | 351 (48, 2) |
+| tt, 1 | 1, 2 | 13, 29 | 0 of 254, 0 of 126 | 375 mVppd, 0.868 UI | 133 mVppd, 0.880 UI | 385 mVppd, 0.880 UI | 2.6% / 1.4% | 0.060 UI | 0.377 pJ/bit | 2.98 / 3.05 mVpp | 354 (48, 3) |
+| tt, 2 | 1, 2 | 11, 27 | 0 of 254, 0 of 126 | 372 mVppd, 0.868 UI | 133 mVppd, 0.880 UI | 385 mVppd, 0.872 UI | 3.2% / 0.5% | 0.036 UI | 0.383 pJ/bit | 2.96 / 3.05 mVpp | 342 (49, 2) |
+| ss, 1 | 0, 3 | 12, 28 | 0 of 254, 0 of 126 | 134 mVppd, 0.764 UI | 68 mVppd, 0.800 UI | 137 mVppd, 0.768 UI | 2.0% / 0.5% | 0.030 UI | 0.372 pJ/bit | 2.63 / 2.81 mVpp | 331 (56, 2) |
+| ss, 2 | 2, 2 | 1, 17 | 0 of 254, 0 of 126 | 192 mVppd, 0.828 UI | 99 mVppd, 0.848 UI | 196 mVppd, 0.840 UI | 2.1% / 1.4% | 0.043 UI | 0.370 pJ/bit | 2.58 / 2.81 mVpp | 300 (50, 3) |
+| ss_rc, 1 | 0, 2 | 41, 57 | 0 of 254, 0 of 126 | 331 mVppd, 0.884 UI | 118 mVppd, 0.896 UI | 338 mVppd, 0.888 UI | 2.2% / 0.5% | 0.046 UI | 0.271 pJ/bit | 2.48 / 2.50 mVpp | 342 (48, 2) |
+| ss_rc, 2 | 2, 0 | 5, 21 | 0 of 254, 0 of 126 | 328 mVppd, 0.888 UI | 118 mVppd, 0.900 UI | 339 mVppd, 0.896 UI | 3.3% / 0.9% | 0.005 UI | 0.274 pJ/bit | 2.43 / 2.50 mVpp | 335 (47, 3) |
+| ff, 1 | 0, 2 | 56, 8 | 0 of 254, 0 of 126 | 431 mVppd, 0.832 UI | 120 mVppd, 0.840 UI | 443 mVppd, 0.848 UI | 2.8% / 1.9% | 0.010 UI | 0.382 pJ/bit | 3.59 / 3.70 mVpp | 339 (50, 2) |
+| ff, 2 | 0, 2 | 21, 37 | 0 of 254, 0 of 126 | 436 mVppd, 0.832 UI | 121 mVppd, 0.844 UI | 443 mVppd, 0.848 UI | 1.6% / 1.9% | 0.055 UI | 0.387 pJ/bit | 3.46 / 3.70 mVpp | 336 (49, 2) |
 
 The specification asks for 0 errors, an eye of at least 60 mVppd and
 0.45 UI at the slow corner, a sampling offset of at most 0.1 UI, at most
@@ -144,14 +144,14 @@ and the gain stage's transfer, as the model does.
 
 | corner, wire | CTLE codes | trims D0 D1 E0 E1 | ready, lock (word clocks) | PRBS7 eye at slicer input | peak-distortion eye | supply-induced jitter | jtol errors | log10 BER estimate | worst lock from any code | 17 dB errors | simulator mismatches | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 1, 2 | 35 32 36 36 | 37742, 1063 | 385 mVppd, 0.880 UI | 355 mVppd, 0.812 UI | 0.15 ps (1.69 mV peak, -0.092 ps/mV) | 0 of 200000 | -30.0 | 50 (start 14) | 0 of 100000 | 0 of 1000 words | 74 (45) |
-| tt, 2 | 1, 2 | 35 32 36 36 | 37581, 1026 | 385 mVppd, 0.872 UI | 352 mVppd, 0.812 UI | 0.27 ps (1.69 mV peak, -0.159 ps/mV) | 0 of 200000 | -30.0 | 53 (start 11) | 0 of 100000 | 0 of 1000 words | 77 (48) |
-| ss, 1 | 0, 3 | 36 32 37 37 | 36661, 1041 | 137 mVppd, 0.768 UI | 123 mVppd, 0.724 UI | 0.20 ps (1.49 mV peak, -0.132 ps/mV) | 0 of 200000 | -30.0 | 50 (start 12) | 0 of 100000 | 0 of 1000 words | 74 (46) |
-| ss, 2 | 2, 2 | 36 32 37 37 | 37880, 1023 | 196 mVppd, 0.840 UI | 186 mVppd, 0.804 UI | 0.20 ps (1.49 mV peak, -0.135 ps/mV) | 0 of 200000 | -30.0 | 52 (start 34) | 0 of 100000 | 0 of 1000 words | 76 (48) |
-| ss_rc, 1 | 0, 2 | 35 32 36 37 | 37146, 1064 | 338 mVppd, 0.888 UI | 286 mVppd, 0.800 UI | 0.20 ps (1.37 mV peak, -0.145 ps/mV) | 0 of 200000 | -30.0 | 44 (start 9) | 0 of 100000 | 0 of 1000 words | 78 (51) |
-| ss_rc, 2 | 2, 0 | 35 32 36 37 | 36646, 1023 | 339 mVppd, 0.896 UI | 288 mVppd, 0.800 UI | 0.23 ps (1.37 mV peak, -0.166 ps/mV) | 0 of 200000 | -30.0 | 45 (start 5) | 0 of 100000 | 0 of 1000 words | 81 (53) |
-| ff, 1 | 0, 2 | 35 32 35 36 | 37744, 1022 | 443 mVppd, 0.848 UI | 357 mVppd, 0.732 UI | 0.18 ps (2.13 mV peak, -0.083 ps/mV) | 0 of 200000 | -30.0 | 47 (start 23) | 0 of 100000 | 0 of 1000 words | 85 (54) |
-| ff, 2 | 0, 2 | 35 32 35 36 | 37459, 1066 | 443 mVppd, 0.848 UI | 356 mVppd, 0.736 UI | 0.16 ps (2.13 mV peak, -0.076 ps/mV) | 0 of 200000 | -30.0 | 47 (start 21) | 0 of 100000 | 0 of 1000 words | 75 (50) |
+| tt, 1 | 1, 2 | 35 32 36 36 | 37742, 1063 | 385 mVppd, 0.880 UI | 355 mVppd, 0.812 UI | 0.15 ps (1.69 mV peak, -0.092 ps/mV) | 0 of 200000 | -30.0 | 50 (start 14) | 0 of 100000 | 0 of 1000 words | 64 (41) |
+| tt, 2 | 1, 2 | 35 32 36 36 | 37581, 1026 | 385 mVppd, 0.872 UI | 352 mVppd, 0.812 UI | 0.27 ps (1.69 mV peak, -0.159 ps/mV) | 0 of 200000 | -30.0 | 53 (start 11) | 0 of 100000 | 0 of 1000 words | 68 (45) |
+| ss, 1 | 0, 3 | 36 32 37 37 | 36661, 1041 | 137 mVppd, 0.768 UI | 123 mVppd, 0.724 UI | 0.20 ps (1.49 mV peak, -0.132 ps/mV) | 0 of 200000 | -30.0 | 50 (start 12) | 0 of 100000 | 0 of 1000 words | 64 (41) |
+| ss, 2 | 2, 2 | 36 32 37 37 | 37880, 1023 | 196 mVppd, 0.840 UI | 186 mVppd, 0.804 UI | 0.20 ps (1.49 mV peak, -0.135 ps/mV) | 0 of 200000 | -30.0 | 52 (start 34) | 0 of 100000 | 0 of 1000 words | 63 (40) |
+| ss_rc, 1 | 0, 2 | 35 32 36 37 | 37146, 1064 | 338 mVppd, 0.888 UI | 286 mVppd, 0.800 UI | 0.20 ps (1.37 mV peak, -0.145 ps/mV) | 0 of 200000 | -30.0 | 44 (start 9) | 0 of 100000 | 0 of 1000 words | 64 (41) |
+| ss_rc, 2 | 2, 0 | 35 32 36 37 | 36646, 1023 | 339 mVppd, 0.896 UI | 288 mVppd, 0.800 UI | 0.23 ps (1.37 mV peak, -0.166 ps/mV) | 0 of 200000 | -30.0 | 45 (start 5) | 0 of 100000 | 0 of 1000 words | 66 (42) |
+| ff, 1 | 0, 2 | 35 32 35 36 | 37744, 1022 | 443 mVppd, 0.848 UI | 357 mVppd, 0.732 UI | 0.18 ps (2.13 mV peak, -0.083 ps/mV) | 0 of 200000 | -30.0 | 47 (start 23) | 0 of 100000 | 0 of 1000 words | 66 (43) |
+| ff, 2 | 0, 2 | 35 32 35 36 | 37459, 1066 | 443 mVppd, 0.848 UI | 356 mVppd, 0.736 UI | 0.16 ps (2.13 mV peak, -0.076 ps/mV) | 0 of 200000 | -30.0 | 47 (start 21) | 0 of 100000 | 0 of 1000 words | 63 (41) |
 
 The lock column of the ready pair is the training case's lock time, which
 now includes the pair-order search that finds D1 first. The CPU column
@@ -195,14 +195,14 @@ offset and delay per mV are reported.
 []
 | corner, wire | slicer raw / trimmed offset | trim range | trim step near 32 | INL | smallest step | duty error | code-step error, divider slips | delay per mV of vddc | CPU s (slicer, pi) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 46.7 / 2.02 mV | 109.0 mV | 3.52 to 4.15 mV | 3.23 deg | 3.05 deg | 0.89 ps | 1.76 ps, 0 | -0.104 ps/mV | 40, 90 |
-| tt, 2 | 46.7 / 2.02 mV | 110.5 mV | 3.49 to 4.31 mV | 3.02 deg | 3.19 deg | 0.63 ps | 2.01 ps, 0 | -0.110 ps/mV | 39, 89 |
-| ss, 1 | 47.3 / 1.71 mV | 95.0 mV | 2.72 to 3.57 mV | 5.06 deg | 3.93 deg | 1.98 ps | 2.59 ps, 0 | -0.132 ps/mV | 34, 84 |
-| ss, 2 | 47.3 / 1.78 mV | 96.0 mV | 2.95 to 3.62 mV | 5.14 deg | 3.84 deg | 2.05 ps | 2.93 ps, 0 | -0.136 ps/mV | 38, 83 |
-| ss_rc, 1 | 47.3 / 1.69 mV | 97.5 mV | 3.03 to 3.72 mV | 2.86 deg | 4.24 deg | 1.27 ps | 2.18 ps, 0 | -0.152 ps/mV | 38, 87 |
-| ss_rc, 2 | 47.3 / 1.73 mV | 97.0 mV | 3.18 to 3.66 mV | 4.47 deg | 3.58 deg | 1.24 ps | 2.34 ps, 0 | -0.166 ps/mV | 35, 88 |
-| ff, 1 | 46.7 / 1.61 mV | 123.5 mV | 3.86 to 4.42 mV | 5.85 deg | 1.95 deg | 1.70 ps | 1.32 ps, 0 | -0.074 ps/mV | 36, 169 |
-| ff, 2 | 46.7 / 1.67 mV | 123.0 mV | 3.98 to 4.77 mV | 5.13 deg | 2.95 deg | 1.45 ps | 1.26 ps, 0 | -0.092 ps/mV | 32, 94 |
+| tt, 1 | 46.7 / 2.02 mV | 109.0 mV | 3.52 to 4.15 mV | 3.23 deg | 3.05 deg | 0.89 ps | 1.76 ps, 0 | -0.104 ps/mV | 32, 86 |
+| tt, 2 | 46.7 / 2.02 mV | 110.5 mV | 3.49 to 4.31 mV | 3.02 deg | 3.19 deg | 0.63 ps | 2.01 ps, 0 | -0.110 ps/mV | 32, 86 |
+| ss, 1 | 47.3 / 1.71 mV | 95.0 mV | 2.72 to 3.57 mV | 5.06 deg | 3.93 deg | 1.98 ps | 2.59 ps, 0 | -0.132 ps/mV | 40, 78 |
+| ss, 2 | 47.3 / 1.78 mV | 96.0 mV | 2.95 to 3.62 mV | 5.14 deg | 3.84 deg | 2.05 ps | 2.93 ps, 0 | -0.136 ps/mV | 31, 87 |
+| ss_rc, 1 | 47.3 / 1.69 mV | 97.5 mV | 3.03 to 3.72 mV | 2.86 deg | 4.24 deg | 1.27 ps | 2.18 ps, 0 | -0.152 ps/mV | 35, 81 |
+| ss_rc, 2 | 47.3 / 1.73 mV | 97.0 mV | 3.18 to 3.66 mV | 4.47 deg | 3.58 deg | 1.24 ps | 2.34 ps, 0 | -0.166 ps/mV | 35, 81 |
+| ff, 1 | 46.7 / 1.61 mV | 123.5 mV | 3.86 to 4.42 mV | 5.85 deg | 1.95 deg | 1.70 ps | 1.32 ps, 0 | -0.074 ps/mV | 35, 146 |
+| ff, 2 | 46.7 / 1.67 mV | 123.0 mV | 3.98 to 4.77 mV | 5.13 deg | 2.95 deg | 1.45 ps | 1.26 ps, 0 | -0.092 ps/mV | 35, 83 |
 
 Every point meets every row. The smallest trim range is 95.0 mV (ss,
 wire 1, seed 3 D0 toward code 63), a margin of 5 mV, after the trim DAC was
@@ -212,8 +212,8 @@ notes). The trim step near code 32 reaches 4.77 mV at ff, wire 2, above
 the plan's 4 mV. The row `slicer_trim_step` holds that bar and stands in
 `signoff/pending` as out of reach, after three recorded attempts to centre
 the trim DAC on the gain stage's common mode (slicer failure notes).
-The interpolator bench at ff, wire 1 took 169 CPU s because its sweeps
-stalled at a 10 ps step and were repeated at 7 ps, and its walk at 4 ps.
+The interpolator bench at ff, wire 1 took 146 CPU s because its sweeps
+and supply run stalled at a 10 ps step and were repeated at 7 ps, and its walk at 4 ps.
 
 ### Handoff to the logic
 
@@ -232,14 +232,14 @@ every word, retimes every edge decision and puts D1 first.
 
 | corner, wire | clock-to-output after c4 | load setup / hold margin | c4 after the dclk edge | retime window | pair changes from (E0, E1) | first flop hold margin | dynamic node margin | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1 | 35.4 to 42.4 ps | 20.8 / 28.4 ps | 43.0 ps | -32 to +15 | +21, +20.5 | 16.4 ps | 162 mV | 81 |
-| tt, 2 | 41.6 to 52.4 ps | 15.3 / 26.5 ps | 48.9 ps | -28.5 to +17 | +21, +22.5 | 23.0 ps | 145 mV | 85 |
-| ss, 1 | 47.8 to 57.8 ps | 29.8 / 15.7 ps | 57.6 ps | -28.5 to +18.5 | +23, +22.5 | 21.3 ps | 136 mV | 80 |
-| ss, 2 | 56.8 to 73.0 ps | 17.2 / 15.6 ps | 66.2 ps | -24 to +19 | +23, +22.5 | 29.9 ps | 125 mV | 75 |
-| ss_rc, 1 | 44.2 to 53.3 ps | 23.4 / 22.4 ps | 52.4 ps | -30 to +16.5 | +21, +22.5 | 18.6 ps | 145 mV | 80 |
-| ss_rc, 2 | 52.2 to 66.6 ps | 15.5 / 19.7 ps | 60.5 ps | -24.5 to +18.5 | +23, +22.5 | 26.9 ps | 130 mV | 83 |
-| ff, 1 | 27.2 to 33.1 ps | 18.9 / 33.7 ps | 34.7 ps | -32 to +16.5 | +21, +20.5 | 14.1 ps | 186 mV | 90 |
-| ff, 2 | 32.1 to 40.4 ps | 13.0 / 35.6 ps | 38.8 ps | -32 to +16.5 | +21, +20.5 | 16.8 ps | 165 mV | 83 |
+| tt, 1 | 35.4 to 42.4 ps | 20.8 / 28.4 ps | 43.0 ps | -32 to +15 | +21, +20.5 | 16.4 ps | 162 mV | 64 |
+| tt, 2 | 41.6 to 52.4 ps | 15.3 / 26.5 ps | 48.9 ps | -28.5 to +17 | +21, +22.5 | 23.0 ps | 145 mV | 65 |
+| ss, 1 | 47.8 to 57.8 ps | 29.8 / 15.7 ps | 57.6 ps | -28.5 to +18.5 | +23, +22.5 | 21.3 ps | 136 mV | 63 |
+| ss, 2 | 56.8 to 73.0 ps | 17.2 / 15.6 ps | 66.2 ps | -24 to +19 | +23, +22.5 | 29.9 ps | 125 mV | 61 |
+| ss_rc, 1 | 44.2 to 53.3 ps | 23.4 / 22.4 ps | 52.4 ps | -30 to +16.5 | +21, +22.5 | 18.6 ps | 145 mV | 65 |
+| ss_rc, 2 | 52.2 to 66.6 ps | 15.5 / 19.7 ps | 60.5 ps | -24.5 to +18.5 | +23, +22.5 | 26.9 ps | 130 mV | 64 |
+| ff, 1 | 27.2 to 33.1 ps | 18.9 / 33.7 ps | 34.7 ps | -32 to +16.5 | +21, +20.5 | 14.1 ps | 186 mV | 73 |
+| ff, 2 | 32.1 to 40.4 ps | 13.0 / 35.6 ps | 38.8 ps | -32 to +16.5 | +21, +20.5 | 16.8 ps | 165 mV | 62 |
 
 The rows of the project's own hold the load setup and hold margins at
 10 ps at least, the clock-to-output range inside the flow's input delays
@@ -251,40 +251,37 @@ wire 1 stalled at a 2 ps step and was repeated at 1 ps.
 
 ### CPU time
 
-CPU time is recorded from the clean-clone run of commit 125fec2, which had
-the machine to itself. It took 28 min 39 s of wall time and 8,516 CPU s
-(142 CPU-minutes) by GNU time, set-up and unit tests included, on eight
-cores. `signoff run` took 1307 s for the benches and 275 s for the
-faults, 26 minutes in all. Its CPU seconds per bench were these. A change
-of cost is judged by ngspice's counts, which the benches print: 9706 to
-9712 time points, 38,565 to 45,363 Newton iterations and 3585 equations per
-lane transient at a 2 ps step.
+CPU time is recorded from the clean-clone run of commit ed7d547, which had
+the machine to itself. It took 27 min 38 s of wall time and 7,974 CPU s
+(133 CPU-minutes) by GNU time, set-up and unit tests included, on eight
+cores. `signoff run --release` took 1250 s for the benches and 266 s for
+the faults, 25 minutes in all. Its CPU seconds per bench were these. A
+change of cost is judged by ngspice's counts, which the benches print: 9707
+to 9712 time points, 38,565 to 45,363 Newton iterations and 3585 equations
+per lane transient at a 2 ps step.
 
 | bench | CPU seconds |
 |---|---|
-| lane, each point (characterisation and model training included) | 316 to 380 |
-| lane, characterisation alone | 44 to 48 |
-| model, each point | 74 to 85, of which 45 to 54 characterisation |
-| slicer bench, each point | 32 to 40 |
-| interpolator bench, each point | 83 to 94, and 169 at ff, wire 1, whose sweeps were repeated at a smaller step |
-| handoff bench, each point | 75 to 90 |
-| cal-leak bench, each point | 19 to 25 |
-| logic bench and reset test | 63 |
-| flow bench, once, on four threads (detailed routing 1,490, global routing 268) | 2,120 |
-| front-end, ctle, return-loss and offset-loop decks, all points | 81, ngspice analysis time |
-| faults: layout fault (synthesis and the floorplan) | 77 |
-| faults: CTLE fault (model bench at eight points), logic fault and termination fault | 624, the last as analysis time |
-| whole `signoff run`, summed over its benches and faults | 8,272 (138 CPU-minutes) |
+| lane, each point (characterisation and model training included) | 300 to 354 |
+| lane, characterisation alone | 47 to 56 |
+| model, each point | 63 to 68, of which 40 to 45 characterisation |
+| slicer bench, each point | 31 to 40 |
+| interpolator bench, each point | 78 to 87, and 146 at ff, wire 1, whose sweeps were repeated at a smaller step |
+| handoff bench, each point | 61 to 73 |
+| cal-leak bench, each point | 17 to 19 |
+| logic bench and reset test | 50 |
+| flow bench, once, on four threads | 2,109 |
+| front-end, ctle, return-loss and offset-loop decks, all points | 77, ngspice analysis time |
+| faults: layout fault (synthesis and the floorplan) | 57 |
+| faults: CTLE fault (model bench at eight points), logic fault and termination fault | 581, the last as analysis time |
+| whole `signoff run`, summed over its benches and faults | 7,735 (129 CPU-minutes) |
 
 The plan's budgets are 12 CPU-minutes per lane point with at most 2 of
 characterisation, and 180 CPU-minutes for a whole run. Every lane point
-fits (5.3 to 6.3 CPU-minutes, 0.7 to 0.8 of characterisation), and so does
-the whole run (138 CPU-minutes). The run of eb6ea20 cost 346 CPU-minutes,
-because its layout fault ran the whole flow a second time (6,544 CPU s)
-and its flow bench cost 4,951 CPU s on eight threads against 2,120 on four
-here. Its lane points cost 536 to 605 CPU s with the same time points and
-iterations and 40 fewer equations, as the same work varies between runs on
-these machines. No lane transient stalled.
+fits (5.0 to 5.9 CPU-minutes, 0.8 to 0.9 of characterisation), and so does
+the whole run (129 CPU-minutes). The run of 125fec2, with the same design,
+cost 138 CPU-minutes, as the same work varies between runs on these
+machines. No lane transient stalled.
 
 ## Running it
 
