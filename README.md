@@ -256,7 +256,7 @@ the machine to itself. It took 27 min 38 s of wall time and 7,974 CPU s
 (133 CPU-minutes) by GNU time, set-up and unit tests included, on eight
 cores. `signoff run --release` took 1250 s for the benches and 266 s for
 the faults, 25 minutes in all. Its CPU seconds per bench were these. A
-change of cost is judged by ngspice's counts, which the benches print: 9707
+change of cost is judged by ngspice's counts, which the benches print: 9706
 to 9712 time points, 38,565 to 45,363 Newton iterations and 3585 equations
 per lane transient at a 2 ps step.
 
