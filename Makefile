@@ -23,6 +23,23 @@ model-bin: setup
 lane: setup model-bin
 	$(PYTHON) bench/lane.py --lane --corner $(CORNER) --wire $(WIRE) --dir build/lane_$(CORNER)_w$(WIRE)
 
+# whole transistor lane at one corner with another mismatch draw, given as SEED
+.PHONY: lane-seed
+lane-seed: setup model-bin
+	@test -n "$(SEED)" || { echo "lane-seed needs SEED, the mismatch draw"; exit 1; }
+	$(PYTHON) bench/lane.py --lane --corner $(CORNER) --wire $(WIRE) --seed $(SEED) --dir build/lane_$(CORNER)_w$(WIRE)_seed$(SEED)
+
+# lock on transistors at ss, wire 1, from codes half a UI off, and its plot beside the model
+.PHONY: lock
+LOCK_RUN := build/lock_ss_w1
+
+lock: setup model-bin
+	mkdir -p build
+	$(PYTHON) bench/lock.py --corner ss --wire 1 --dir $(LOCK_RUN) > $(LOCK_RUN).out; status=$$?; \
+	  cat $(LOCK_RUN).out; exit $$status
+	$(PYTHON) doc/plots/lock.py --lane-trace $(LOCK_RUN)/loop_trace.txt --model-trace $(LOCK_RUN)/model_lock_trace.txt \
+	  --title "ss, wire 1" --output doc/plots/lock_ss.png
+
 # second CTLE's eye with the code pins tied through 1 kohm and driven ideally, ff, codes 0 and 2
 .PHONY: ctle-drive
 ctle-drive: setup

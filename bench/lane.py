@@ -3,7 +3,10 @@
 import argparse
 import os
 import sys
+import re
 import resource
+import shutil
+import subprocess
 import time as clock
 from pathlib import Path
 
@@ -31,6 +34,26 @@ EDGE_LAG_BITS = 2
 LANE_STEP = 2e-12
 FALLBACK_STEPS = (1.5e-12, 1e-12)
 CHANNEL = ROOT / "channel" / "channel_14db.sp"
+# data against the bench clocks, so that the loop tracks a frequency offset
+DATA_PPM = 200.0
+DATA_UI = UI / (1 + DATA_PPM * 1e-6)
+CODE_STEP = PERIOD / 64
+RESET_RELEASE = 20e-12
+LOGIC_SOURCES = ["reset_sync", "rx_capture", "bbpd", "cdr_loop", "pi_encode", "prbs7_check"]
+# INVx1_ASAP7_75t_R drives every interpolator line in the routed logic. Its
+# Liberty tables (RVT, 10 ps input slew) give the drive as the mean of the
+# rise and fall delay slopes between 5.76 and 11.52 fF over ln 2, and the
+# edge as the mean 10-90% transition at 0.72 fF, here as a 0-100% ramp. The
+# lines change one clock-to-output of DFFHQNx1_ASAP7_75t_R (5 ps slew, 0.72 fF)
+# after the word clock.
+LINE_DRIVE = {"tt": (5.17e3, 11.0e-12, 47e-12), "ss": (8.09e3, 15.5e-12, 69e-12),
+              "ff": (3.55e3, 8.8e-12, 34e-12)}
+TRACE_NAME = "loop_trace.txt"
+LANE_VECTORS = (["v(xlane.sp)", "v(xlane.sn)", "v(xlane.a2p)", "v(xlane.a2n)", "v(xlane.clk_d)", "v(xlane.clk_db)",
+                 "v(c4)", "v(vddc)", "v(vss)"]
+                + [f"v({slicer}q{bit})" for slicer in ("d0", "d1", "e0", "e1") for bit in range(4)]
+                + ["i(vs_vdda)", "i(vs_vddc)", "i(vs_vddd)"])
+TRACE_COLUMNS = ["word", "time_ps", "code_d", "code_e", "up", "down", "early", "late", "lock", "errors", "freq"]
 
 MISMATCH_NAMES = [
     "dv_c1p", "dv_c1n", "dv_c2p", "dv_c2n", "dv_gp", "dv_gn", "dv_ip", "dv_in",
@@ -78,18 +101,18 @@ def ties(prefix, code, supply, width=6):
     return lines
 
 
-def nrz_points(bits, start, level, edge=15e-12, rest=0.0):
+def nrz_points(bits, start, level, edge=15e-12, rest=0.0, ui=UI):
     """PWL corners of an NRZ pattern with linear edges centred on the boundaries."""
     points = [(0.0, rest)]
     previous = rest
     for index, bit in enumerate(bits):
         value = level if bit else -level
-        boundary = start + index * UI
+        boundary = start + index * ui
         if value != previous:
             points.append((boundary - edge / 2, previous))
             points.append((boundary + edge / 2, value))
         previous = value
-    points.append((start + len(bits) * UI + 1e-9, previous))
+    points.append((start + len(bits) * ui + 1e-9, previous))
     return points
 
 
@@ -188,9 +211,9 @@ def clock_sources():
     return lines
 
 
-def driver(bits, start):
+def driver(bits, start, ui=UI):
     """450 mVppd into a matched load: 225 mV open-circuit per side behind 50 ohm."""
-    points = nrz_points(bits, start, 0.225)
+    points = nrz_points(bits, start, 0.225, ui=ui)
     return ["* bench driver",
             *smooth_source("b_drvp", "drvp_src 0", points),
             *smooth_source("b_drvn", "drvn_src 0", points, scale=-1.0),
@@ -198,7 +221,81 @@ def driver(bits, start):
             "r_drvn drvn_src drvn 50"]
 
 
-def lane_instance(codes, mismatch, cal=0):
+def logic_process(header):
+    """tt, ss or ff from the model card that a deck header includes."""
+    match = re.search(r"^\.include\s+\S*7nm_(TT|SS|FF)\.pm\s*$", header, flags=re.M | re.I)
+    if not match:
+        raise measure.MeasureError("the deck header includes no tt, ss or ff model card")
+    return match.group(1).lower()
+
+
+def loop_start(codes):
+    """Both interpolators' start codes and the line levels of those codes, in the loop's output order."""
+    data = (codes["edge"] - 16 + codes["data_offset"]) % 64
+    if data != codes["data"]:
+        raise measure.MeasureError(f"data code {codes['data']} is not edge code {codes['edge']} less 16 plus "
+                                   f"the data offset {codes['data_offset']}")
+    levels = []
+    for code in (codes["data"], codes["edge"]):
+        units, signs = pi_code.lines_of(code)
+        levels += list(units) + list(signs)
+    return levels
+
+
+def build_loop(work, codes):
+    """Compile the co-simulation top with the trained codes into the run folder."""
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise measure.MeasureError("no iverilog on the path for the loop logic")
+    levels = loop_start(codes)
+    start_lines = "".join(str(level) for level in levels)
+    params = {"EDGE_START": codes["edge"], "DATA_START": codes["data"], "DATA_OFFSET": codes["data_offset"],
+              "PAIR_SWAP": codes["pair_swap"], "START_LINES": f"36'b{start_lines}"}
+    command = [iverilog, "-g2012", "-s", "lane_loop", "-o", str(work / "lane_loop")]
+    command += [f"-Plane_loop.{name}={value}" for name, value in params.items()]
+    command += [str(ROOT / "tb" / "lane_loop.sv")] + [str(ROOT / "rtl" / f"{name}.sv") for name in LOGIC_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"iverilog failed on the loop logic: {result.stderr.strip()[:400]}")
+    return levels
+
+
+def loop_logic(levels, vdd, process):
+    """The loop logic in the deck: input bridges, the co-simulated logic, and line drivers.
+
+    The lines start at the trained codes' levels and the logic sends each
+    line's change from them, so that the operating point, which the logic
+    does not take part in, already has the interpolators at their codes.
+    """
+    if process not in LINE_DRIVE:
+        raise measure.MeasureError(f"no line drive for process {process}")
+    drive, ramp, delay = LINE_DRIVE[process]
+    inputs = ["rst_n", "c4"] + [f"{slicer}q{bit}" for slicer in reversed(SLICERS) for bit in (3, 2, 1, 0)]
+    outputs = pi_pins("pd").split() + pi_pins("pe").split()
+    if len(outputs) != len(levels):
+        raise measure.MeasureError("line levels and interpolator pins differ in number")
+    lines = ["* loop logic through d_cosim, reset released at the start",
+             *smooth_source("b_rst", "rst_n 0", [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + 10e-12, vdd)]),
+             "a_loop_in [" + " ".join(inputs) + "] [" + " ".join(f"dg_{name}" for name in inputs) + "] loop_in",
+             f".model loop_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1e-12 "
+             "fall_delay=1e-12)",
+             "a_loop [" + " ".join(f"dg_{name}" for name in inputs) + "] ["
+             + " ".join(f"dg_{name}" for name in outputs) + "] loop",
+             f'.model loop d_cosim simulation="ivlng" sim_args=["lane_loop"] delay={delay:.3g}',
+             "a_loop_out [" + " ".join(f"dg_{name}" for name in outputs) + "] ["
+             + " ".join(f"lv_{name}" for name in outputs) + "] loop_out",
+             f".model loop_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={ramp:.3g} t_fall={ramp:.3g})",
+             f"* line drivers, INVx1_ASAP7_75t_R at {process}: {drive / 1e3:.2f} kohm, {ramp * 1e12:.1f} ps ramp, "
+             f"{delay * 1e12:.0f} ps after the word clock"]
+    for name, level in zip(outputs, levels):
+        swing = f"(1-v(lv_{name}))" if level else f"v(lv_{name})"
+        lines += [f"b_line_{name} {name}_drv vss V=(v(vddc)-v(vss))*{swing}",
+                  f"r_line_{name} {name}_drv {name} {drive:.4g}",
+                  f"c_line_{name} {name} vss {{0.15f*wire}}"]
+    return lines
+
+
+def lane_instance(codes, mismatch, cal=0, loop=None):
     pins = ["padp padn ic icb qc qcb", "ctle1_1 ctle1_0 ctle2_1 ctle2_0 cal",
             pi_pins("pd"), pi_pins("pe")]
     for slicer in SLICERS:
@@ -211,7 +308,10 @@ def lane_instance(codes, mismatch, cal=0):
     lines += ["* static controls"]
     lines += ties("ctle1_", ctle1, "vdda", 2) + ties("ctle2_", ctle2, "vdda", 2)
     lines.append(f"rtie_cal cal {'vdda' if cal else 'vss'} 1k")
-    lines += pi_ties("pd", codes["data"]) + pi_ties("pe", codes["edge"])
+    if loop is None:
+        lines += pi_ties("pd", codes["data"]) + pi_ties("pe", codes["edge"])
+    else:
+        lines += loop
     for slicer in SLICERS:
         lines += ties(f"t{slicer}_", codes["trim"][slicer], "vddd")
     lines += ["* logic input load on the lines and the word clock"]
@@ -336,40 +436,60 @@ def trained_codes(found, trained):
         if value is None or not np.isfinite(value) or value != int(value) or not 0 <= value <= top:
             raise measure.MeasureError(f"trained model gives no valid {name}: {value}")
         codes[name] = int(value)
+    for name, low, high in (("data_offset", -32, 31), ("pair_swap", 0, 1), ("code_d_mode", 0, 63)):
+        value = trained.get(name)
+        if value is None or not np.isfinite(value) or value != int(value) or not low <= value <= high:
+            raise measure.MeasureError(f"trained model gives no valid {name}: {value}")
+        codes[name] = int(value)
     pair = (codes["ctle1"] << 2) | codes["ctle2"]
     return {"ctle": (codes["ctle1"], codes["ctle2"]), "pair": pair, "data": codes["code_d"],
+            "data_offset": codes["data_offset"], "pair_swap": codes["pair_swap"],
+            "model_data": codes["code_d_mode"],
             "edge": codes["code_e"], "trim": {slicer: codes[f"trim_{slicer}"] for slicer in SLICERS},
             "frontend_delay": found["frontend"]["pairs"][pair]["delay"]}
 
 
-def run_lane(work, codes, mismatch, max_step=LANE_STEP, channel=CHANNEL):
-    """The whole lane: driver, channel, supplies, aggressor, clocks and every block."""
-    total = SETTLE_BITS + COMPARE_BITS + TAIL_BITS
+def run_lane(work, codes, mismatch, vdd, process, max_step=LANE_STEP, channel=CHANNEL, compare_bits=COMPARE_BITS,
+             vectors=None):
+    """The whole lane: driver, channel, supplies, aggressor, clocks, every block and the loop logic.
+
+    codes hold the interpolators' start codes, and vectors what is written
+    back, by default every vector that evaluate reads.
+    """
+    total = SETTLE_BITS + compare_bits + TAIL_BITS
     sent = measure.prbs7(total, seed=PRBS_SEED)
     state, currents = frontend_state(work, codes, mismatch, channel)
-    body = supply_network(currents) + clock_sources() + driver(sent, DATA_START)
+    levels = build_loop(work, codes)
+    body = supply_network(currents) + clock_sources() + driver(sent, DATA_START, DATA_UI)
     body += [f"xch drvp drvn padp padn {channel_subckt(channel)}"]
     body += ["* front end from its own operating point"]
     body += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
     body += ["* neighbouring lane on the shared ground",
              *smooth_source("b_agg", "0 vss", aggressor_points(DATA_START, total + 40), kind="I")]
-    body += lane_instance(codes, mismatch)
-    stop = DATA_START + total * UI + codes["frontend_delay"] + TAIL_TIME
-    vectors = (["v(xlane.sp)", "v(xlane.sn)", "v(xlane.a2p)", "v(xlane.a2n)", "v(xlane.clk_d)",
-                "v(xlane.clk_db)", "v(c4)", "v(vddc)", "v(vss)"]
-               + [f"v({line})" for line in LINES]
-               + ["i(vs_vdda)", "i(vs_vddc)", "i(vs_vddd)"])
-    control = [OPTRAN, "run", spicerun.EFFORT_CONTROL,
+    body += lane_instance(codes, mismatch, loop=loop_logic(levels, vdd, process))
+    # take the operating point in one pass
+    # The bridges' outputs change once the analog solution is in, and the
+    # second pass that follows from the last solution finds no operating point
+    # with the flip-flops at mid level. The logic takes its reset at time 0.
+    body += [".options noopalter"]
+    stop = DATA_START + total * DATA_UI + codes["frontend_delay"] + TAIL_TIME
+    vectors = vectors or LANE_VECTORS
+    # keep the default truncation tolerance, which ngspice lowers to 1 for
+    # XSPICE devices unless xtrtol is set
+    control = ["set xtrtol=7", OPTRAN, "run", spicerun.EFFORT_CONTROL,
                "set wr_singlescale", "set wr_vecnames", "wrdata lane.dat " + " ".join(vectors)]
     # keep only what is read back, not every node at every point
     body += [".save " + " ".join(vectors)]
     cpu, wall = child_cpu(), clock.time()
     finer = [step for step in FALLBACK_STEPS if step < max_step]
     while True:
+        (work / TRACE_NAME).unlink(missing_ok=True)
         text = deck("pigeon-latch lane, PRBS7 through the channel", body,
                     f".tran {max_step:.3g} {stop:.4e} 0 {max_step:.3g}", control, channel)
         try:
-            _, log_text = spicerun.run(text, work, "lane")
+            # keep each step's deck and log apart, so that a stall can be read after the retry
+            name = "lane" if max_step == LANE_STEP else f"lane_{max_step * 1e12:.2g}ps".replace(".", "p")
+            _, log_text = spicerun.run(text, work, name)
             break
         except spicerun.SimError as error:
             # Newton iteration has stalled ("time step too small") at a few
@@ -386,7 +506,76 @@ def run_lane(work, codes, mismatch, max_step=LANE_STEP, channel=CHANNEL):
     except spicerun.SimError as error:
         raise measure.MeasureError(f"lane log: {error}") from None
     effort["step_ps"] = max_step * 1e12
-    return sent, table, stop, effort
+    trace = read_trace(work / TRACE_NAME)
+    return sent, table, stop, effort, trace
+
+
+def read_trace(path):
+    """The loop logic's trace: one row per word clock, as arrays under TRACE_COLUMNS.
+
+    A missing file, a start mismatch, a garbled row or a trace without rows raises.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"missing loop trace {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("lane_loop trace") or lines[1].split() != TRACE_COLUMNS:
+        raise measure.MeasureError(f"{path}: no loop trace header")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        if line.startswith("start mismatch"):
+            raise measure.MeasureError(f"{path}: the logic did not start at the trained codes ({line})")
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != len(TRACE_COLUMNS) or not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"{path}: line {number} is not a trace row: {line!r}")
+        rows.append(values)
+    if not rows:
+        raise measure.MeasureError(f"{path}: the logic traced no word clock")
+    data = np.array(rows)
+    trace = {name: data[:, index] for index, name in enumerate(TRACE_COLUMNS)}
+    if np.any(np.diff(trace["word"]) != 1) or np.any(np.diff(trace["time_ps"]) <= 0):
+        raise measure.MeasureError(f"{path}: word clocks are not in order")
+    for name in ("code_d", "code_e"):
+        if np.any((trace[name] < 0) | (trace[name] > 63)):
+            raise measure.MeasureError(f"{path}: {name} outside 0..63")
+    return trace
+
+
+def loop_figures(trace, codes, data_instants, window, model_code):
+    """Codes, updates and votes of the loop over the compared bits, and the model's agreement.
+
+    data_instants are the data clock edges that sample the compared bits, and
+    window the first and last of them. The data code is referred back to the
+    data's phase at its start, since at DATA_PPM the data moves earlier
+    against the bench clocks. The model trained at 0 ppm.
+    """
+    time = trace["time_ps"] * 1e-12
+    data = measure.unwrap_codes(measure.code_in_force(time, trace["code_d"], codes["data"], data_instants),
+                                codes["data"])
+    first, last = window
+    inside = (time >= first) & (time <= last)
+    edge = measure.unwrap_codes(np.concatenate([[codes["edge"]], trace["code_e"]]), codes["edge"])
+    edge_in = measure.unwrap_codes(measure.code_in_force(time, trace["code_e"], codes["edge"],
+                                                         np.concatenate([[first], time[inside]])), codes["edge"])
+    referred = data + (data_instants - DATA_START) * DATA_PPM * 1e-6 / CODE_STEP
+    early, late = trace["early"][inside].sum(), trace["late"][inside].sum()
+    if early + late == 0:
+        raise measure.MeasureError("the phase detector voted on no crossing over the compared bits")
+    agreement = float(measure.unwrap_codes(referred.mean(), model_code) - model_code)
+    return {"loop_words": int(inside.sum()),
+            "loop_updates": int(np.count_nonzero(np.diff(edge)[inside])),
+            "code_data_mean": float(data.mean()), "code_data_low": float(data.min()),
+            "code_data_high": float(data.max()),
+            "code_edge_low": float(edge_in.min()), "code_edge_high": float(edge_in.max()),
+            "code_data_referred_mean": float(referred.mean()),
+            "model_code_data": float(model_code), "model_phase_error_codes": abs(agreement),
+            "model_phase_signed_codes": agreement,
+            "votes_early": int(early), "votes_late": int(late), "votes_early_share": float(early / (early + late)),
+            "loop_freq_end": float(trace["freq"][-1]), "prbs_lock_end": int(trace["lock"][-1])}
 
 
 def clock_supply_ripple(table, start, model):
@@ -411,7 +600,7 @@ def clock_supply_ripple(table, start, model):
             "model_vddc_ripple_off_harmonic_ghz": model["frequency"] * 1e-9}
 
 
-def evaluate(sent, table, codes, aperture_time, vdd, model_ripple):
+def evaluate(sent, table, codes, aperture_time, vdd, model_ripple, trace, thresholds):
     time = table["time"]
     level = vdd / 2
     strobes = measure.crossings(time, table["v(c4)"], level, rising=False)
@@ -434,33 +623,40 @@ def evaluate(sent, table, codes, aperture_time, vdd, model_ripple):
         sent, edges, SETTLE_BITS, COMPARE_BITS - 1, latency=latency + EDGE_LAG_BITS)
     _, _, edge_best = measure.edge_check(sent, edges, SETTLE_BITS, COMPARE_BITS - 1)
 
-    # eye at the slicer input
+    # eye at the slicer input, about 0 V and about each data slicer's trimmed threshold
     diff = table["v(xlane.sp)"] - table["v(xlane.sn)"]
-    first = DATA_START + SETTLE_BITS * UI
+    first = DATA_START + SETTLE_BITS * DATA_UI
     window = sent[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]
     guess = codes["frontend_delay"]
     delays = np.arange(guess - 1.5 * UI, guess + 1.5 * UI, 0.25e-12)
-    height, width, centre = measure.eye(time, diff, window, first, UI, delays)
-    centres = first + np.arange(COMPARE_BITS) * UI + centre
+    height, width, centre = measure.eye(time, diff, window, first, DATA_UI, delays)
+    centres = first + np.arange(COMPARE_BITS) * DATA_UI + centre
+    trimmed = {}
+    for slicer in ("d0", "d1"):
+        trimmed[slicer] = measure.eye(time, diff, window, first, DATA_UI, delays, threshold=thresholds[slicer])
 
     # eye at the second CTLE's output, still linear
     linear = table["v(xlane.a2p)"] - table["v(xlane.a2n)"]
-    ctle_height, ctle_width, _ = measure.eye(time, linear, window, first, UI, delays)
+    ctle_height, ctle_width, _ = measure.eye(time, linear, window, first, DATA_UI, delays)
 
-    # sampling instants of the data slicers
-    stop = first + COMPARE_BITS * UI + centre
-    offsets = {}
+    # sampling instants of the data slicers against the eye centres
+    instants, positions = [], {}
     for name in ("clk_d", "clk_db"):
-        edges_at = measure.crossings(time, table[f"v(xlane.{name})"], level, rising=True)
-        edges_at = edges_at[(edges_at > first) & (edges_at < stop)] + aperture_time
-        offsets[name] = measure.sampling_offset(edges_at, centres, UI)
-    worst_clock, worst_offset = measure.worst(offsets)
+        edges_at = measure.crossings(time, table[f"v(xlane.{name})"], level, rising=True) + aperture_time
+        edges_at = edges_at[(edges_at > centres[0] - DATA_UI / 2) & (edges_at < centres[-1] + DATA_UI / 2)]
+        positions[name] = measure.sampling_positions(edges_at, centres, DATA_UI)
+        instants.append(edges_at)
+    offsets = {name: float(np.mean(value)) for name, value in positions.items()}
+    _, worst_mean = measure.worst(offsets)
+    _, worst_edge = measure.worst({name: value[np.argmax(np.abs(value))] for name, value in positions.items()})
+    instants = np.sort(np.concatenate(instants))
+    loop = loop_figures(trace, codes, instants, (instants[0], instants[-1]), codes["model_data"])
 
     # energy of the three IP supplies
     start_energy = first + centre
     currents = [-table[f"i(vs_{domain})"] for domain in ("vdda", "vddc", "vddd")]
     energy = measure.energy_per_bit(time, currents, [vdd] * 3, start_energy,
-                                    start_energy + COMPARE_BITS * UI, COMPARE_BITS)
+                                    start_energy + COMPARE_BITS * DATA_UI, COMPARE_BITS)
 
     # ripple on the clock supply at the blocks
     ripple, ripple_hz = measure.ripple(time, table["v(vddc)"], start_energy, start_energy + COMPARE_BITS * UI)
@@ -473,8 +669,12 @@ def evaluate(sent, table, codes, aperture_time, vdd, model_ripple):
         "eye_height_mv": height * 1e3, "eye_width_ui": width,
         "eye_centre_ps": centre * 1e12,
         "ctle_eye_height_mv": ctle_height * 1e3, "ctle_eye_width_ui": ctle_width,
-        "sampling_offset_ui": worst_offset,
-        "sampling_offset_d0_ui": offsets["clk_d"], "sampling_offset_d1_ui": offsets["clk_db"],
+        "eye_height_d0_trimmed_mv": trimmed["d0"][0] * 1e3, "eye_width_d0_trimmed_ui": trimmed["d0"][1],
+        "eye_height_d1_trimmed_mv": trimmed["d1"][0] * 1e3, "eye_width_d1_trimmed_ui": trimmed["d1"][1],
+        "threshold_d0_mv": thresholds["d0"] * 1e3, "threshold_d1_mv": thresholds["d1"] * 1e3,
+        "sampling_offset_ui": abs(worst_mean), "sampling_mean_worst_ui": worst_mean,
+        "sampling_mean_d0_ui": offsets["clk_d"], "sampling_mean_d1_ui": offsets["clk_db"],
+        "sampling_edge_worst_ui": worst_edge, **loop,
         "energy_pj_bit": energy * 1e12,
         "vddc_ripple_mv": ripple * 1e3, "vddc_ripple_ghz": ripple_hz * 1e-9,
         **away,
@@ -531,6 +731,7 @@ def main():
     parser.add_argument("--dir", help="run folder when run outside signoff")
     parser.add_argument("--channel", type=Path, default=CHANNEL, help="channel netlist")
     parser.add_argument("--max-step", type=float, default=LANE_STEP, help="lane transient's maximum step, s")
+    parser.add_argument("--seed", type=int, default=MISMATCH_SEED, help="mismatch draw")
     args = parser.parse_args()
     started = clock.time()
     channel = args.channel.resolve()
@@ -546,8 +747,9 @@ def main():
     log(f"run folder {work}, vdd {vdd} V, channel {channel.name}")
 
     # mismatch draw
-    mismatch = draw_mismatch()
-    log(f"mismatch seed {MISMATCH_SEED}, {MISMATCH_SIGMA * 1e3:.0f} mV sigma on {len(mismatch)} devices")
+    mismatch = draw_mismatch(args.seed)
+    log(f"mismatch seed {args.seed}, {MISMATCH_SIGMA * 1e3:.0f} mV sigma on {len(mismatch)} devices")
+    print(f"mismatch_seed = {args.seed}")
 
     # characterisation
     found = characterisation(work, mismatch, vdd, channel, f"{corner} by bench/lane.py")
@@ -570,6 +772,9 @@ def main():
     print(f"ctle2 = {codes['ctle'][1]}")
     print(f"code_data = {codes['data']}")
     print(f"code_edge = {codes['edge']}")
+    print(f"data_offset = {codes['data_offset']}")
+    print(f"pair_swap = {codes['pair_swap']}")
+    print(f"model_code_data_mode = {codes['model_data']}")
     print(f"model_d1_first = {trained['d1_first']:.0f}")
     for slicer in SLICERS:
         print(f"trim_{slicer} = {codes['trim'][slicer]}")
@@ -583,8 +788,10 @@ def main():
         return 0
 
     # whole lane
-    sent, table_lane, _, effort = run_lane(work, codes, mismatch, args.max_step, channel)
-    figures = evaluate(sent, table_lane, codes, found["aperture"], vdd, found["ripple"])
+    sent, table_lane, _, effort, trace = run_lane(work, codes, mismatch, vdd, logic_process(header),
+                                                  args.max_step, channel)
+    thresholds = {slicer: float(found["thresholds"][slicer][codes["trim"][slicer]]) for slicer in ("d0", "d1")}
+    figures = evaluate(sent, table_lane, codes, found["aperture"], vdd, found["ripple"], trace, thresholds)
     figures["pair_order_mismatch"] = pair_order_mismatch(figures["data_first"], trained["d1_first"])
     figures["model_height_error_pct"] = error_pct(trained["eye_slicer_height_mv"], figures["eye_height_mv"])
     figures["model_width_error_pct"] = error_pct(trained["eye_slicer_width_ui"], figures["eye_width_ui"])

@@ -181,6 +181,52 @@ def sampling_offset(sample_times, eye_centres, ui):
     return abs(float(distance))
 
 
+def sampling_positions(sample_times, eye_centres, ui):
+    """Signed distance in UI from each sampling instant to its nearest eye centre, positive when late.
+
+    The centres must be increasing, and every instant must lie within half
+    a UI of the first and last centre.
+    """
+    sample_times = np.asarray(sample_times, dtype=float)
+    centres = np.asarray(eye_centres, dtype=float)
+    if sample_times.size == 0 or centres.size < 2:
+        raise MeasureError("no sampling instants or too few eye centres")
+    if not np.all(np.isfinite(sample_times)) or not np.all(np.isfinite(centres)) or not ui > 0:
+        raise MeasureError("sampling instants, eye centres and UI must be finite")
+    if np.any(np.diff(centres) <= 0):
+        raise MeasureError("eye centres are not increasing")
+    if sample_times.min() < centres[0] - ui / 2 or sample_times.max() > centres[-1] + ui / 2:
+        raise MeasureError("sampling instant beyond the eye centres")
+    right = np.clip(np.searchsorted(centres, sample_times), 1, centres.size - 1)
+    before, after = centres[right - 1], centres[right]
+    nearest = np.where(sample_times - before <= after - sample_times, before, after)
+    return (sample_times - nearest) / ui
+
+
+def code_in_force(change_times, codes, start_code, times):
+    """The code that a register holds at each time, from the times it took each value.
+
+    Before the first change the register holds start_code.
+    """
+    change_times = np.asarray(change_times, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if change_times.shape != codes.shape or change_times.ndim != 1:
+        raise MeasureError("code times and codes differ in length")
+    if np.any(np.diff(change_times) < 0):
+        raise MeasureError("code times run backwards")
+    if codes.size == 0:
+        return np.full(times.shape, float(start_code))
+    index = np.searchsorted(change_times, times, side="right") - 1
+    return np.where(index < 0, float(start_code), codes[np.maximum(index, 0)])
+
+
+def unwrap_codes(codes, reference, period=64):
+    """Codes of a circular interpolator taken within half a turn of reference."""
+    codes = np.asarray(codes, dtype=float)
+    return reference + (codes - reference + period / 2) % period - period / 2
+
+
 def peak_to_peak(time, value, start, stop):
     """Span between the highest and lowest value over [start, stop], ends interpolated."""
     time, value = _check_trace(time, value)

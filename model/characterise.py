@@ -50,13 +50,18 @@ CAL_PAIR = 10
 # its spectrum still stood at 0.8% of its peak at the top of the sweep (tt). What lies
 # beyond moves the leak by about that fraction, which a small error term can bear.
 LEAK_FALL_OFF = 0.02
-# The pad sweeps drive 12 mA into the 100 ohm termination, 0.96 to 1.44 V of pad
+# The chain sweeps drive 12 mA into the 100 ohm termination, 0.96 to 1.44 V of pad
 # differential over rscale, far beyond the 450 mVppd driver, because the linear CTLE
-# chain is still within 1 dB at 800 mVppd at ss.
-PAD_SWEEP = 12e-3
+# chain is still within 1 dB at 800 mVppd at ss. The model holds a chain table's end
+# value for larger levels. The transfer sweep drives 3 mA more, so that its reach lies
+# past those end values by the chain's remaining slope (0.6 to 11 mV at tt, ss and ff).
+# With equal sweeps the held end value fell up to 83 uV beyond the reach (ss, mismatch seed 3).
+PAD_SWEEP = 15e-3
 PAD_STEP = 50e-6
 HOLD_STEP = 2e-3
-TRANSFER_SPAN = 0.3
+# The offset loop can settle the stage's input about 50 mV off the middle of the
+# chain's range, and the far side then reached 326 mV (ff).
+TRANSFER_SPAN = 0.4
 TRANSFER_POINTS = 121
 LIMIT_WIDTH = 10e-3
 LIMIT_SLOPE = 0.1
@@ -1069,11 +1074,16 @@ def supply_ripple(freq, impedances, aggressor, block):
 def transfer_table(path, centre, span=TRANSFER_SPAN, points=TRANSFER_POINTS):
     """Gain stage output on a uniform grid of its input's deviation from the settled point.
 
-    The grid reaches span either side, or less where the CTLE chain ahead of the
-    stage limits first. The model holds the table's end values beyond its ends, so
-    either the stage has limited there (limited_at_ends) or the table must cover
-    every level that the data brings to the stage (check_data_reach).
-    Returns the grid, the output and the small-signal gain at the settled point.
+    The CTLE chain ends the sweep first, and the offset loop settles the stage's
+    input away from the middle of the chain's range, so the two sides reach
+    unequal distances. The grid runs to the farther side, rounded up to a whole
+    millivolt and at most span, and past the nearer side the table holds the
+    sweep's end value, as the model holds any table beyond its ends. Either the
+    stage has limited at both measured ends (limited_at_ends) or the measured
+    reach must cover every level that the data brings to the stage
+    (check_data_reach).
+    Returns the grid, the output, the small-signal gain at the settled point and
+    the measured reach as its lowest and highest deviation.
     """
     table = read_columns(path, ["transfer_x", "transfer_y"])
     order = np.argsort(table["transfer_x"])
@@ -1087,25 +1097,31 @@ def transfer_table(path, centre, span=TRANSFER_SPAN, points=TRANSFER_POINTS):
     if gain <= 1:
         raise measure.MeasureError(f"gain stage small-signal gain {gain:.3f} is not above 1")
 
-    # span that the sweep reaches on both sides, in whole millivolts
-    reach = min(-deviation[0], deviation[-1])
-    span = min(span, np.floor(reach * 1e3 + 1e-6) / 1e3)
-    grid = np.linspace(-span, span, points)
+    # measured reach, and a grid out to the farther side
+    low, high = max(float(deviation[0]), -span), min(float(deviation[-1]), span)
+    end = min(span, np.ceil(max(-low, high) * 1e3) / 1e3)
+    grid = np.linspace(-end, end, points)
     values = np.interp(grid, deviation, output)
-    if np.any(np.diff(values) <= 0):
+    measured = (grid >= low) & (grid <= high)
+    if np.any(np.diff(values[measured]) <= 0):
         raise measure.MeasureError("gain stage transfer is not monotonic")
 
-    return grid, values, gain
+    return grid, values, gain, (low, high)
 
 
-def limited_at_ends(grid, values, gain):
-    """Whether the gain stage's slope at both ends of its table is under LIMIT_SLOPE of its gain."""
+def limited_at_ends(grid, values, gain, reach):
+    """Whether the gain stage's slope at both measured ends is under LIMIT_SLOPE of its gain.
+
+    reach holds the lowest and highest measured deviation. The slopes are taken
+    there and not at the grid's ends, because past the nearer side the table is flat.
+    """
     grid = np.asarray(grid, dtype=float)
     values = np.asarray(values, dtype=float)
-    span = grid[-1]
-    if grid.size < 2 or values.shape != grid.shape or span <= LIMIT_WIDTH or not np.isfinite(gain) or gain <= 0:
+    low, high = reach
+    if (grid.size < 2 or values.shape != grid.shape or not np.isfinite(gain) or gain <= 0
+            or not grid[0] <= low < -LIMIT_WIDTH or not LIMIT_WIDTH < high <= grid[-1]):
         raise measure.MeasureError("no gain stage table to judge its ends")
-    ends = np.interp([grid[0], grid[0] + LIMIT_WIDTH, span - LIMIT_WIDTH, span], grid, values)
+    ends = np.interp([low, low + LIMIT_WIDTH, high - LIMIT_WIDTH, high], grid, values)
     slopes = np.array([ends[1] - ends[0], ends[3] - ends[2]]) / LIMIT_WIDTH
     return bool(np.all(slopes <= LIMIT_SLOPE * gain))
 
@@ -1117,7 +1133,7 @@ def check_data_reach(frontend, step=EYE_STEP):
     chain's compression plus the pair's residual offset, as the model forms them.
     A table need not cover them where its block has limited at both ends.
     """
-    grid = frontend["grid"]
+    low, high = frontend["transfer_reach"]
     first, last = frontend["span"]
     time = frontend["time"][first:last]
     ages = time[0] + np.arange(0.0, UI, step)
@@ -1130,11 +1146,11 @@ def check_data_reach(frontend, step=EYE_STEP):
         if frontend["transfer_limited"]:
             continue
         levels = compress(linear, frontend["chain_grid"], entry["chain"]) + entry["residual"]
-        low, high = float(levels.min()), float(levels.max())
-        if low < grid[0] or high > grid[-1]:
+        if levels.min() < low or levels.max() > high:
             raise measure.MeasureError(
-                f"CTLE pair {pair} brings {low * 1e3:.0f} to {high * 1e3:.0f} mV to the gain stage, beyond its "
-                f"table of {grid[0] * 1e3:.0f} to {grid[-1] * 1e3:.0f} mV, where the stage has not limited")
+                f"CTLE pair {pair} brings {levels.min() * 1e3:.1f} to {levels.max() * 1e3:.1f} mV to the gain "
+                f"stage, beyond the {low * 1e3:.1f} to {high * 1e3:.1f} mV that its transfer sweep measured, "
+                f"where the stage has not limited")
 
 
 def chain_table(path, offset, span=CHAIN_SPAN, points=CHAIN_POINTS):
@@ -1226,14 +1242,15 @@ def frontend_figures(work, values, channel):
     """Pulses, gain stage, offset loop and noise of the front end."""
     figures = {"pairs": []}
     reference = f"p{REFERENCE_PAIR:02d}"
-    grid, transfer, gain = transfer_table(work / "transfer.dat", printed(values, "ref_c0_x"))
-    figures.update(grid=grid, transfer=transfer, gain=gain, transfer_span=float(grid[-1]),
-                   transfer_limited=limited_at_ends(grid, transfer, gain))
+    grid, transfer, gain, reach = transfer_table(work / "transfer.dat", printed(values, "ref_c0_x"))
+    figures.update(grid=grid, transfer=transfer, gain=gain, transfer_span=float(grid[-1]), transfer_reach=reach,
+                   transfer_limited=limited_at_ends(grid, transfer, gain, reach))
+    measured = (grid >= reach[0]) & (grid <= reach[1])
 
     def input_referred(output):
-        if not transfer[0] < output < transfer[-1]:
-            raise measure.MeasureError("settled gain stage output lies outside its transfer")
-        return float(np.interp(output, transfer, grid))
+        if not transfer[measured][0] < output < transfer[measured][-1]:
+            raise measure.MeasureError("settled gain stage output lies outside its measured transfer")
+        return float(np.interp(output, transfer[measured], grid[measured]))
 
     # time the offset loop
     corners = {}
@@ -1747,6 +1764,8 @@ def main():
     figures["pulse_span_ps"] = (frontend["span"][1] - frontend["span"][0]) * PULSE_STEP * 1e12
     figures["gain_small_signal"] = frontend["gain"]
     figures["transfer_span_mv"] = frontend["transfer_span"] * 1e3
+    figures["transfer_low_mv"] = frontend["transfer_reach"][0] * 1e3
+    figures["transfer_high_mv"] = frontend["transfer_reach"][1] * 1e3
     figures["gain_high_mv"] = frontend["transfer"][-1] * 1e3
     figures["gain_low_mv"] = frontend["transfer"][0] * 1e3
     figures["gain_output_offset_cal_mv"] = frontend["output_cal"] * 1e3

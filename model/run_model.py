@@ -59,7 +59,14 @@ TRAIN = {"ctle1": (0, 3), "ctle2": (0, 3), "pair": (0, 15), "trim_d0": (0, 63), 
 LOCK = {"start": (0, 63), "locked": (0, 1), "lock_words": (0, UNLOCKED_WORDS), "lock_code": (-1, 63),
         "loop_start_words": (0, None), "swaps": (0, None), "errors": (0, None), "bits": (0, None)}
 WORDS = {"words_printed": (0, None)}
-INTEGER_FIGURES = set(COMMON) | set(BRING_UP) | set(TRAIN) | set(LOCK) | set(WORDS)
+LOCK_TRACED = {"ppm_from_loop": (1, 1), "trace_rows": (1, None)}
+INTEGER_FIGURES = set(COMMON) | set(BRING_UP) | set(TRAIN) | set(LOCK) | set(WORDS) | set(LOCK_TRACED)
+
+# per-word trace of the lock case
+LOCK_TRACE_TITLE = "model_bench lock trace"
+LOCK_TRACE_COLUMNS = ("word", "code_d", "code_e", "errors", "edge_error", "lock", "early", "late")
+LOCK_TRACE_RANGES = {"code_d": (0, 63), "code_e": (0, 63), "errors": (0, 32), "edge_error": (-16, 16),
+                     "lock": (0, 1), "early": (0, 32), "late": (0, 32)}
 
 
 class ModelError(Exception):
@@ -458,6 +465,81 @@ def lock_sweep(executable, work, params, trained, starts=range(64)):
         f"without lock {unlocked}, {errors} errors in {bits} bits after lock")
     return {"lock_words": words, "worst_start": start, "per_start": per_start, "unlocked": unlocked,
             "errors": errors, "bits": bits, "cpu_seconds": used}
+
+
+def read_lock_trace(path):
+    """Columns of a lock trace, one row per word clock from the loop's start, as numpy arrays."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"no lock trace {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or not lines[0].startswith(LOCK_TRACE_TITLE) or tuple(lines[1].split()) != LOCK_TRACE_COLUMNS:
+        raise ModelError(f"{path}: no lock trace header")
+
+    # every row whole and finite
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(LOCK_TRACE_COLUMNS) or not all(math.isfinite(value) for value in values):
+            raise ModelError(f"{path}: line {number} is not a trace row: {line!r}")
+        rows.append(values)
+    if not rows:
+        raise ModelError(f"{path}: the bench traced no word clock")
+    table = np.array(rows)
+    trace = {name: table[:, column] for column, name in enumerate(LOCK_TRACE_COLUMNS)}
+
+    # words in order from 1, codes and counts whole and in range, lock held once declared
+    if not np.array_equal(trace["word"], np.arange(1, len(rows) + 1)):
+        raise ModelError(f"{path}: word clocks are not in order from 1")
+    for name, (low, high) in LOCK_TRACE_RANGES.items():
+        if np.any((trace[name] < low) | (trace[name] > high)):
+            raise ModelError(f"{path}: {name} leaves {low}..{high}")
+    for name in LOCK_TRACE_COLUMNS:
+        if name != "edge_error":
+            if np.any(trace[name] != np.round(trace[name])):
+                raise ModelError(f"{path}: {name} is not a whole number in every row")
+            trace[name] = trace[name].astype(int)
+    if np.any(np.diff(trace["lock"]) < 0):
+        raise ModelError(f"{path}: lock falls after it was declared")
+    return trace
+
+
+def lock_trace(executable, work, params, trained, start, ppm, trace_name, seed):
+    """Lock from one start code with the offset applied from the loop's start, and its per-word trace.
+
+    The data runs on the 16 Gb/s grid until the loop starts, as in the
+    transistor lane, so the start code still stands where it was put.
+    Returns the lock figures and the trace.
+    """
+    if not trace_name or pathlib.Path(trace_name).name != trace_name or any(char.isspace() for char in trace_name):
+        raise ModelError(f"the trace name {trace_name!r} is not a plain file name")
+    settings = dict(lock_settings(trained), seed=seed, start=start, ppm=float(ppm), ppm_from_loop=1,
+                    trace=trace_name)
+    name = f"lock_trace_start{start:02d}_" + f"{ppm:+g}ppm".replace("+", "p").replace("-", "m")
+
+    # never take a trace left by an earlier run
+    work = pathlib.Path(work)
+    path = work / trace_name
+    path.unlink(missing_ok=True)
+    figures = run(executable, work, params, "lock", settings, name=name)
+    try:
+        check_lock(figures, start)
+        judge(figures, LOCK_TRACED)
+        trace = read_lock_trace(path)
+        if trace["word"].size != figures["trace_rows"]:
+            raise ModelError(f"{trace['word'].size} trace rows where the bench wrote {figures['trace_rows']:g}")
+        if trace["lock"][-1] != figures["locked"]:
+            raise ModelError(f"the trace ends with lock {trace['lock'][-1]}, the figures give locked "
+                             f"{figures['locked']:g}")
+    except ModelError as error:
+        raise ModelError(f"{name}: {error}") from None
+    log(f"{name}: lock after {figures['lock_words']:g} words (locked {figures['locked']:g}), codes from "
+        f"{trace['code_d'][0]} and {trace['code_e'][0]} to {trace['code_d'][-1]} and {trace['code_e'][-1]} over "
+        f"{trace['word'].size} word clocks")
+    return figures, trace
 
 
 def count_mismatches(first, second, words):

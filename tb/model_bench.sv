@@ -50,6 +50,10 @@ module model_bench;
   int          word_count = 0;
   int          check_words = 256;
   bit          offset_given = 1'b0;
+  int          ppm_from_loop = 0;
+  string       trace_file = "";
+  int          trace_handle = 0;
+  int          trace_rows = 0;
 
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
@@ -79,7 +83,7 @@ module model_bench;
     real reach, error_ps, best_ps;
     int  nearest;
     reach = u_model.t_e0 - frontend_delay[u_model.pair_new];
-    nearest = int'($floor((reach - u_model.u_source.START_PS) / u_model.u_source.ui_ps + 0.5));
+    nearest = int'($floor(u_model.u_source.grid_position(reach) + 0.5));
     best_ps = 1e9;
     for (int k = nearest - 1; k <= nearest + 1; k++)
       if (k >= 0 && k <= u_model.u_source.newest && u_model.u_source.newest - k < 64) begin
@@ -168,7 +172,16 @@ module model_bench;
         edge_range_on = 1'b1;
       end
       primed = 1'b1;
-    end
+
+      // trace the word from the loop's start
+      if (trace_handle != 0 && loop_started) begin
+        trace_rows++;
+        $fdisplay(trace_handle, "%0d %0d %0d %0d %0.3f %0d %0d %0d", words - loop_word + 1, u_model.code_d,
+                  u_model.code_e, errors, edge_error, lock_word >= 0, u_model.u_logic.early_count,
+                  u_model.u_logic.late_count);
+      end
+    end else if (trace_handle != 0 && loop_started)
+      cannot_run($sformatf("no valid word at word clock %0d of the trace", words - loop_word + 1));
     edge_worst = 0.0;
   end
 
@@ -185,11 +198,14 @@ module model_bench;
 
   always @(posedge word_clk) begin
     logic [35:0] lines_now;
+    real         edge_ps;
+    edge_ps = $realtime;
     #2;
     lines_now = {u_model.pi_d_unit, u_model.pi_d_sign, u_model.pi_e_unit, u_model.pi_e_sign};
     if (!loop_started && int'(u_model.u_logic.state_code) == ACQUIRE) begin
       loop_started = 1'b1;
       loop_word = words;
+      if (ppm_from_loop != 0) u_model.u_source.release_offset(edge_ps);
     end
     if (loop_started && first_update_word < 0 && lines_now !== lines_before) first_update_word = words;
     lines_before = lines_now;
@@ -256,6 +272,8 @@ module model_bench;
     void'($value$plusargs("count_bits=%d", count_bits));
     void'($value$plusargs("words=%d", word_count));
     void'($value$plusargs("check_words=%d", check_words));
+    void'($value$plusargs("ppm_from_loop=%d", ppm_from_loop));
+    void'($value$plusargs("trace=%s", trace_file));
     // Icarus reads a plusarg into a variable only, not into an array element.
     if ($value$plusargs("trim_d0=%d", number)) trim_preset[0] = number;
     if ($value$plusargs("trim_d1=%d", number)) trim_preset[1] = number;
@@ -276,6 +294,13 @@ module model_bench;
     if (case_name == "jtol" && count_bits <= 0) cannot_run("+count_bits= must give the bits to count");
     if (case_name == "words" && word_count <= 0) cannot_run("+words= must give the words to print");
     if (check_words < 0) cannot_run("+check_words= must not be negative");
+    if (ppm_from_loop < 0 || ppm_from_loop > 1) cannot_run("+ppm_from_loop= must give 0 or 1");
+    if ((ppm_from_loop != 0 || trace_file != "") && case_name != "lock")
+      cannot_run("+ppm_from_loop= and +trace= belong to the lock case");
+
+    // hold the data at 16 Gb/s until the loop starts
+    // The source sends its first bit at the first sampling instant, after time zero.
+    if (ppm_from_loop != 0) u_model.u_source.hold_offset();
 
     // hold reset, then release it
     printing = case_name == "words";
@@ -284,6 +309,15 @@ module model_bench;
     $display("model_bench: case %s, seed %0d, %0.1f ppm, %0.3f UIpp at %0.4g Hz, ripple %0.2f mV at %0.4g Hz",
              case_name, u_model.seed, u_model.ppm, u_model.sj_uipp, u_model.sj_hz, u_model.ripple_mv,
              u_model.ripple_hz);
+
+    // open the trace
+    if (trace_file != "") begin
+      trace_handle = $fopen(trace_file, "w");
+      if (trace_handle == 0) cannot_run($sformatf("cannot open %s", trace_file));
+      $fdisplay(trace_handle, "model_bench lock trace, seed %0d, start %0d, %0.1f ppm from the %s", u_model.seed,
+                start_code, u_model.ppm, ppm_from_loop != 0 ? "loop's start" : "first bit");
+      $fdisplay(trace_handle, "word code_d code_e errors edge_error lock early late");
+    end
     rst_n = 1'b1;
     release_word = words;
     repeat (8) @(posedge word_clk);
@@ -369,6 +403,12 @@ module model_bench;
       $display("bits = %0d", 32 * counted_words);
       $display("edge_low_codes = %0.3f", edge_low);
       $display("edge_high_codes = %0.3f", edge_high);
+      if (ppm_from_loop != 0) $display("ppm_from_loop = %0d", ppm_from_loop);
+      if (trace_handle != 0) begin
+        $fclose(trace_handle);
+        trace_handle = 0;
+        $display("trace_rows = %0d", trace_rows);
+      end
     end else begin
       // print a number of received words
       while (printed < word_count && words - release_word < word_count + 64) @(posedge word_clk);

@@ -222,52 +222,77 @@ def limiting_sweep(tmp_path, low, high, centre=0.003, gain=3.0, name="transfer.d
 
 
 def test_transfer_table_and_gain(tmp_path):
-    grid, values, gain = ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4), 0.003)
+    print("a stage of gain 3 swept 0.5 V either side, cut at the 0.4 V span")
+    grid, values, gain, reach = ch.transfer_table(limiting_sweep(tmp_path, -0.5, 0.5), 0.003)
     assert gain == pytest.approx(3.0, rel=0.01)
     assert np.interp(0.0, grid, values) == pytest.approx(0.0135, abs=1e-4)
     assert values[-1] > values[0]
-    assert grid[0] == -0.3 and grid[-1] == 0.3 and grid.size == ch.TRANSFER_POINTS
-    assert values[-1] == pytest.approx(0.3 * np.tanh(3.0) + 0.0135, abs=1e-5)
+    assert grid[0] == -0.4 and grid[-1] == 0.4 and grid.size == ch.TRANSFER_POINTS
+    assert reach == (-0.4, 0.4)
+    assert values[-1] == pytest.approx(0.3 * np.tanh(4.0) + 0.0135, abs=1e-5)
 
 
-def test_transfer_span_stops_where_the_ctle_limits_in_either_order(tmp_path):
-    for low, high in ((-0.3104, 0.2871), (-0.2871, 0.3104)):
-        grid, values, _ = ch.transfer_table(limiting_sweep(tmp_path, low, high), 0.003)
-        assert grid[-1] == pytest.approx(0.287, abs=1e-12)
-        assert grid[0] == pytest.approx(-0.287, abs=1e-12)
-        assert values[0] == pytest.approx(-0.3 * np.tanh(3.0 * 0.287 / 0.3) + 0.0135, abs=1e-5)
-        assert values[-1] == pytest.approx(0.3 * np.tanh(3.0 * 0.287 / 0.3) + 0.0135, abs=1e-5)
+@pytest.mark.parametrize("low, high", [(-0.3104, 0.2871), (-0.2871, 0.3104)])
+def test_offset_settled_point_keeps_both_measured_reaches(tmp_path, low, high):
+    print(f"sweep reaching {low} and {high} V about the settled point")
+    grid, values, gain, reach = ch.transfer_table(limiting_sweep(tmp_path, low, high), 0.003)
+    assert grid[-1] == pytest.approx(0.311, abs=1e-12) and grid[0] == -grid[-1]
+    assert reach == pytest.approx((low, high), abs=1e-12)
+
+    # measured on both sides out to each reach
+    for level in (low, low / 2, high / 2, high):
+        assert np.interp(level, grid, values) == pytest.approx(0.3 * np.tanh(3.0 * level / 0.3) + 0.0135, abs=2e-4)
+
+    # held at the sweep's end past the nearer side only
+    near = high if high < -low else low
+    outside = grid > near if near > 0 else grid < near
+    assert outside.sum() == 5
+    held = 0.3 * np.tanh(3.0 * near / 0.3) + 0.0135
+    assert values[outside] == pytest.approx(np.full(5, held), abs=1e-9)
+    assert np.all(np.diff(values[~outside]) > 0)
 
 
-def test_stage_limited_at_both_ends_or_not(tmp_path):
+def test_stage_limited_at_both_measured_ends_or_not(tmp_path):
     print("a limiting stage, a soft one and one cut short on either side")
-    grid, values, gain = ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4), 0.003)
-    assert ch.limited_at_ends(grid, values, gain)
-    # At gain 1.5 the tanh stage still has a gain of 0.21 at 0.3 V, above a tenth of 1.5.
-    grid, values, gain = ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4, gain=1.5), 0.003)
-    assert not ch.limited_at_ends(grid, values, gain)
+    grid, values, gain, reach = ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4), 0.003)
+    assert ch.limited_at_ends(grid, values, gain, reach)
+    # At gain 1.5 the tanh stage's slope is still 0.28 at 0.3 V, above a tenth of its
+    # gain, though only 0.11 at 0.4 V, so this sweep stops at 0.3 V.
+    grid, values, gain, reach = ch.transfer_table(limiting_sweep(tmp_path, -0.3, 0.3, gain=1.5), 0.003)
+    assert not ch.limited_at_ends(grid, values, gain, reach)
+
+    # The table is flat past 0.12 V, but the stage has not limited there.
     for low, high in ((-0.4, 0.12), (-0.12, 0.4)):
-        grid, values, gain = ch.transfer_table(limiting_sweep(tmp_path, low, high), 0.003)
-        assert not ch.limited_at_ends(grid, values, gain)
+        grid, values, gain, reach = ch.transfer_table(limiting_sweep(tmp_path, low, high), 0.003)
+        assert grid[-1] == pytest.approx(0.4)
+        assert not ch.limited_at_ends(grid, values, gain, reach)
+        assert ch.limited_at_ends(grid, values, gain, (grid[0], grid[-1]))
+
+    # no table or a reach outside it
     with pytest.raises(measure.MeasureError):
-        ch.limited_at_ends(grid, values[:-1], gain)
+        ch.limited_at_ends(grid, values[:-1], gain, reach)
+    with pytest.raises(measure.MeasureError):
+        ch.limited_at_ends(grid, values, gain, (-0.5, 0.4))
+    with pytest.raises(measure.MeasureError):
+        ch.limited_at_ends(grid, values, gain, (-0.4, 0.005))
 
 
-def reach_frontend(scales, span=0.2):
+def reach_frontend(scales, span=0.2, reach=None):
     """Stand-in front end whose pairs bring a one-UI pulse of each scale to the gain stage."""
     time = np.arange(400) * 0.5e-12
     pulse = np.where((time >= 50e-12) & (time < 50e-12 + ch.UI), 1.0, 0.0)
     pairs = [{"gain": scale * pulse, "chain": CHAIN_GRID.copy(), "residual": 0.0, "chain_reach": np.inf}
              for scale in scales]
     return {"grid": np.linspace(-span, span, 121), "chain_grid": CHAIN_GRID, "time": time, "span": (0, time.size),
-            "pairs": pairs, "transfer_limited": False}
+            "pairs": pairs, "transfer_limited": False, "transfer_reach": reach or (-span, span)}
 
 
 def test_transfer_reach_covers_the_data_or_fails():
     print("PRBS7 through one-UI pulses of 0.1 and 0.25 V against a table of +-0.2 V, both orders")
     ch.check_data_reach(reach_frontend([0.1, 0.15]))
     for scales in ([0.1, 0.25], [0.25, 0.1]):
-        with pytest.raises(measure.MeasureError, match="beyond its table"):
+        with pytest.raises(measure.MeasureError, match="-250.0 to 250.0 mV to the gain stage, beyond the "
+                                                       "-200.0 to 200.0 mV that its transfer sweep measured"):
             ch.check_data_reach(reach_frontend(scales))
     # a stage that limits needs no cover
     frontend = reach_frontend([0.1, 0.25])
@@ -276,7 +301,33 @@ def test_transfer_reach_covers_the_data_or_fails():
     # an offset that pushes the levels past one end
     frontend = reach_frontend([0.15])
     frontend["pairs"][0]["residual"] = 0.06
-    with pytest.raises(measure.MeasureError, match="beyond its table"):
+    with pytest.raises(measure.MeasureError, match="beyond the"):
+        ch.check_data_reach(frontend)
+
+
+def test_unequal_reaches_cover_offset_levels_on_their_own_side():
+    print("levels pushed low or high by a residual, against a reach of -0.25 to 0.12 V, both orders")
+    reach = (-0.25, 0.12)
+
+    # Levels of -0.2 to 0 V lie inside, though past the nearer reach's mirror.
+    frontend = reach_frontend([0.1, 0.05], span=0.25, reach=reach)
+    frontend["pairs"][0]["residual"] = -0.1
+    ch.check_data_reach(frontend)
+
+    # each end, with the worse pair first or last
+    for residual, scale, message in ((-0.1, 0.16, "-260.0 to 60.0 mV"), (0.03, 0.1, "-70.0 to 130.0 mV")):
+        for order in (1, -1):
+            frontend = reach_frontend([scale, 0.05][::order], span=0.25, reach=reach)
+            frontend["pairs"][0 if order == 1 else 1]["residual"] = residual
+            with pytest.raises(measure.MeasureError, match=f"brings {message} to the gain stage, beyond the "
+                                                            "-250.0 to 120.0 mV"):
+                ch.check_data_reach(frontend)
+
+    # A level exactly at the reach is covered, and one a microvolt past it is not.
+    frontend = reach_frontend([0.12], span=0.25, reach=reach)
+    ch.check_data_reach(frontend)
+    frontend["pairs"][0]["residual"] = 1e-6
+    with pytest.raises(measure.MeasureError, match="beyond the"):
         ch.check_data_reach(frontend)
 
 
@@ -297,6 +348,24 @@ def test_chain_reach_covers_the_data_or_fails():
 def test_transfer_rejects_a_settled_point_outside_the_sweep(tmp_path):
     with pytest.raises(measure.MeasureError):
         ch.transfer_table(limiting_sweep(tmp_path, -0.4, 0.4), 0.5)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_transfer_rejects_a_missing_or_garbled_file(tmp_path):
+    print("transfer tables that are missing, garbled, short of a column or of a value")
+    good = limiting_sweep(tmp_path, -0.4, 0.4).read_text().splitlines()
+    with pytest.raises(measure.MeasureError, match="missing simulation table"):
+        ch.transfer_table(tmp_path / "none.dat", 0.003)
+    garbled = good[:100] + [good[100].replace("e", "x", 1)] + good[101:]
+    cases = {"garbled.dat": ("\n".join(garbled), "unreadable"),
+             "empty.dat": (good[0] + "\n", "header and columns differ"),
+             "renamed.dat": ("\n".join([good[0].replace("transfer_y", "slicer_y")] + good[1:]), "no column"),
+             "short.dat": ("\n".join(good[:1] + [" ".join(line.split()[:2]) for line in good[1:]]), "differ"),
+             "nan.dat": ("\n".join(good[:50] + [good[50].rsplit(" ", 1)[0] + " nan"] + good[51:]), "non-finite")}
+    for name, (text, message) in cases.items():
+        (tmp_path / name).write_text(text + "\n")
+        with pytest.raises(measure.MeasureError, match=message):
+            ch.transfer_table(tmp_path / name, 0.003)
 
 
 def test_transfer_rejects_a_short_or_folded_sweep(tmp_path):
@@ -413,6 +482,17 @@ def test_front_end_deck_sweeps_the_chain_at_both_ends_of_the_codes_with_the_loop
         assert held and not released
         assert [deck[index] for index in sweeps] == ["dc ipad -0.012 0.012 0.0001"]
         assert sweeps[0] < written
+
+
+def test_transfer_sweep_runs_past_the_chain_sweeps_with_the_loop_held():
+    deck = ch.frontend_deck(lane.draw_mismatch(), 0.7).splitlines()
+    written = deck.index("wrdata transfer.dat transfer_x transfer_y")
+    start = deck.index("* gain stage transfer and loop sensitivity at the reference pair")
+    sweeps = [deck[index] for index in range(start, written) if deck[index].startswith("dc ipad")]
+    holds = [deck[index] for index in range(start, written) if deck[index].startswith("alter rhold")]
+    print("transfer sweep:", sweeps)
+    assert sweeps == ["dc ipad -0.015 0.015 5e-05"] and holds[-1] == "alter rhold = 1e-3"
+    assert "dc ipad -0.012 0.012 0.0001" in deck
 
 
 def test_front_end_operating_points_step_their_sources_and_the_sweeps_start_from_newton():
@@ -1112,7 +1192,7 @@ def characterised_without_channel(tmp_path):
               "chain": CHAIN_GRID.copy(), "chain_gain": 3.0, "chain_reach": np.inf} for k in range(ch.PAIRS)]
     frontend = {"pairs": pairs, "grid": EYE_GRID, "chain_grid": CHAIN_GRID, "transfer": 2 * EYE_GRID, "gain": 2.0, "transfer_span": 0.3,
                 "transfer_limited": True, "residual_cal": 0.0, "vo_cal": 0.4, "sense": -0.7, "sense_cal": -0.3, "tau": 30e-9,
-                "tau_cal": 80e-9, "common": 0.5}
+                "tau_cal": 80e-9, "common": 0.5, "transfer_reach": (-0.3, 0.3)}
     codes = np.arange(ch.CODES) * STEP
     sampling = {"d0": 10e-12 + codes, "d1": 72.5e-12 + codes, "e0": 41e-12 + codes, "e1": 103.5e-12 + codes}
     slicers = {slicer: {"table": EYE_THRESHOLDS, "aperture": 0.0} for slicer in ch.SLICERS}

@@ -177,7 +177,8 @@ def characterised(delays=None):
 
 def trained(**changes):
     figures = {"ctle1": 2, "ctle2": 3, "code_d": 45, "code_e": 61, "trim_d0": 28, "trim_d1": 39,
-               "trim_e0": 31, "trim_e1": 33, "lock_words": 120.0}
+               "trim_e0": 31, "trim_e1": 33, "lock_words": 120.0, "data_offset": 0, "pair_swap": 1,
+               "code_d_mode": 44}
     figures.update(changes)
     return figures
 
@@ -188,6 +189,7 @@ def test_trained_codes_take_the_logic_pair_and_its_delay():
     assert codes["frontend_delay"] == pytest.approx(1.211e-9)
     assert codes["data"] == 45 and codes["edge"] == 61
     assert codes["trim"] == {"d0": 28, "d1": 39, "e0": 31, "e1": 33}
+    assert codes["data_offset"] == 0 and codes["pair_swap"] == 1 and codes["model_data"] == 44
 
     # the other stage's code, in the other order
     codes = lane.trained_codes(characterised(), trained(ctle1=3, ctle2=2))
@@ -195,7 +197,8 @@ def test_trained_codes_take_the_logic_pair_and_its_delay():
 
 
 @pytest.mark.parametrize("change", [{"ctle1": 4}, {"ctle2": -1}, {"code_d": 64}, {"code_e": 12.5},
-                                    {"trim_e1": float("nan")}, {"trim_d0": None}])
+                                    {"trim_e1": float("nan")}, {"trim_d0": None}, {"data_offset": 32},
+                                    {"pair_swap": 2}, {"code_d_mode": None}])
 def test_trained_codes_refuse_missing_or_garbled_figures(change):
     figures = trained(**change)
     if None in change.values():
@@ -269,3 +272,121 @@ def test_pair_order_mismatch_in_both_orders():
     for garbled in ((2, 1), (1, -1), (0.5, 0), (float("nan"), 1)):
         with pytest.raises(lane.measure.MeasureError):
             lane.pair_order_mismatch(*garbled)
+
+
+# loop logic in the deck
+def loop_codes(edge=61, data=45, offset=0):
+    return {"edge": edge, "data": data, "data_offset": offset, "pair_swap": 0}
+
+
+def test_loop_start_levels_follow_both_codes():
+    levels = lane.loop_start(loop_codes(edge=17, data=1))
+    assert len(levels) == 36
+    # code 1: one unit on Q in quadrant 0, both signs low
+    assert levels[:18] == [0] * 15 + [1] + [0, 0]
+    # code 17: quadrant 1, 15 units on Q, I negative
+    assert levels[18:] == [0] + [1] * 15 + [1, 0]
+    # the data code wraps below zero
+    assert lane.loop_start(loop_codes(edge=10, data=59, offset=1))[:18] == list(lane.pi_code.lines_of(59)[0]) + [0, 1]
+    with pytest.raises(measure.MeasureError):
+        lane.loop_start(loop_codes(edge=17, data=2))
+
+
+def test_loop_logic_drives_each_line_from_its_start_level():
+    levels = lane.loop_start(loop_codes(edge=17, data=1))
+    lines = lane.loop_logic(levels, 0.7, "ss")
+    text = "\n".join(lines)
+    assert "a_loop_in [rst_n c4 e1q3 e1q2 e1q1 e1q0 e0q3" in text and "d0q1 d0q0] [dg_rst_n" in text
+    assert "] [dg_pdt15 dg_pdt14" in text and "dg_pesi dg_pesq] loop" in text
+    assert "in_low=0.35 in_high=0.35" in text
+    assert "b_line_pdt15 pdt15_drv vss V=(v(vddc)-v(vss))*v(lv_pdt15)" in lines
+    assert "b_line_pdt0 pdt0_drv vss V=(v(vddc)-v(vss))*(1-v(lv_pdt0))" in lines
+    assert "b_line_pesi pesi_drv vss V=(v(vddc)-v(vss))*(1-v(lv_pesi))" in lines
+    assert "r_line_pdt0 pdt0_drv pdt0 8090" in lines
+    assert "t_rise=1.55e-11" in text and "delay=6.9e-11" in text
+    with pytest.raises(measure.MeasureError):
+        lane.loop_logic(levels, 0.7, "nokit")
+    with pytest.raises(measure.MeasureError):
+        lane.loop_logic(levels[:-1], 0.7, "tt")
+
+
+def test_logic_process_comes_from_the_model_card():
+    assert lane.logic_process(".include /opt/pdk/asap7/models/ngspice/7nm_SS.pm\n.temp 25\n") == "ss"
+    assert lane.logic_process("* x\n.include /a/7nm_FF.pm\n") == "ff"
+    with pytest.raises(measure.MeasureError):
+        lane.logic_process(".include /a/nokit_TT.lib\n")
+
+
+TRACE_HEAD = "lane_loop trace, edge start 40, data start 24\n" + " ".join(lane.TRACE_COLUMNS) + "\n"
+
+
+def test_trace_reads_rows(tmp_path):
+    path = write(tmp_path / "t.txt", TRACE_HEAD + "1 1706.2 24 40 0 0 0 0 0 0 0\n2 3706.2 23 39 0 1 3 9 1 0 -32\n")
+    trace = lane.read_trace(path)
+    assert list(trace["code_e"]) == [40, 39] and list(trace["freq"]) == [0, -32]
+    assert trace["time_ps"][1] == pytest.approx(3706.2)
+
+
+@pytest.mark.parametrize("body", [
+    "",
+    "start mismatch: codes 24 40, lines 000000001\n1 1706.2 24 40 0 0 0 0 0 0 0\n",
+    "1 1706.2 24 40 0 0 0 0 0 0\n",
+    "1 1706.2 24 forty 0 0 0 0 0 0 0\n",
+    "1 1706.2 24 64 0 0 0 0 0 0 0\n",
+    "2 1706.2 24 40 0 0 0 0 0 0 0\n1 3706.2 24 40 0 0 0 0 0 0 0\n",
+])
+def test_trace_refuses_empty_mismatched_or_garbled(tmp_path, body):
+    with pytest.raises(measure.MeasureError):
+        lane.read_trace(write(tmp_path / "t.txt", TRACE_HEAD + body))
+
+
+def test_trace_missing_or_headless_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        lane.read_trace(tmp_path / "none.txt")
+    with pytest.raises(measure.MeasureError):
+        lane.read_trace(write(tmp_path / "t.txt", "1 1706.2 24 40 0 0 0 0 0 0 0\n"))
+
+
+def loop_trace(codes_d, codes_e, early=5, late=3, start=2e-9):
+    count = len(codes_d)
+    return {"word": np.arange(1, count + 1, dtype=float), "time_ps": (start + 2e-9 * np.arange(count)) * 1e12,
+            "code_d": np.array(codes_d, dtype=float), "code_e": np.array(codes_e, dtype=float),
+            "early": np.full(count, early, dtype=float), "late": np.full(count, late, dtype=float),
+            "freq": np.zeros(count), "lock": np.ones(count)}
+
+
+def test_loop_figures_refer_the_data_code_to_the_data_phase():
+    codes = {"data": 24, "edge": 40}
+    # the data code steps down one code a word from 4 ns, as a loop that follows early data
+    trace = loop_trace([24, 23, 22, 21], [40, 39, 38, 37])
+    instants = np.arange(1e-9, 9e-9, 62.5e-12)
+    figures = lane.loop_figures(trace, codes, instants, (instants[0], instants[-1]), 22)
+    held = lane.measure.code_in_force(trace["time_ps"] * 1e-12, trace["code_d"], 24, instants)
+    drift = (instants - lane.DATA_START) * lane.DATA_PPM * 1e-6 / lane.CODE_STEP
+    assert figures["code_data_mean"] == pytest.approx(held.mean())
+    assert figures["code_data_low"] == 21 and figures["code_data_high"] == 24
+    assert figures["code_edge_low"] == 37 and figures["code_edge_high"] == 40
+    assert figures["code_data_referred_mean"] == pytest.approx((held + drift).mean())
+    assert figures["model_phase_signed_codes"] == pytest.approx((held + drift).mean() - 22)
+    assert figures["model_phase_error_codes"] == pytest.approx(abs((held + drift).mean() - 22))
+    assert figures["loop_updates"] == 3 and figures["loop_words"] == 4
+    assert figures["votes_early"] == 20 and figures["votes_early_share"] == pytest.approx(5 / 8)
+
+
+def test_loop_figures_take_codes_across_the_wrap():
+    codes = {"data": 63, "edge": 15}
+    trace = loop_trace([0, 1, 1, 1], [16, 17, 17, 17])
+    instants = np.arange(1e-9, 9e-9, 62.5e-12)
+    figures = lane.loop_figures(trace, codes, instants, (instants[0], instants[-1]), 0)
+    assert 63 < figures["code_data_mean"] < 65 and figures["code_data_high"] == 65
+    # a model code on the far side of the wrap is as close
+    again = lane.loop_figures(trace, codes, instants, (instants[0], instants[-1]), 63)
+    assert figures["model_phase_signed_codes"] > 0
+    assert again["model_phase_signed_codes"] == pytest.approx(figures["model_phase_signed_codes"] + 1)
+
+
+def test_loop_figures_without_votes_fail():
+    trace = loop_trace([24, 24], [40, 40], early=0, late=0)
+    instants = np.arange(1e-9, 5e-9, 62.5e-12)
+    with pytest.raises(measure.MeasureError):
+        lane.loop_figures(trace, {"data": 24, "edge": 40}, instants, (instants[0], instants[-1]), 24)

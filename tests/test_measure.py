@@ -290,3 +290,45 @@ def test_off_harmonic_ripple_refuses_bad_input():
         measure.off_harmonic(np.zeros(10), 4)
     with pytest.raises(measure.MeasureError):
         measure.ripple_figures(np.zeros(10), 0.0)
+
+
+def test_sampling_positions_are_signed_to_the_nearest_centre():
+    ui = 62.5e-12
+    centres = 1e-9 + np.arange(20) * ui
+    late = measure.sampling_positions(centres[2:8] + 0.1 * ui, centres, ui)
+    assert np.allclose(late, 0.1)
+    early = measure.sampling_positions(centres[2:8] - 0.2 * ui, centres, ui)
+    assert np.allclose(early, -0.2)
+    # beyond half a UI the next centre is the nearest
+    assert measure.sampling_positions([centres[3] + 0.7 * ui], centres, ui)[0] == pytest.approx(-0.3)
+    assert measure.sampling_positions([centres[0] - 0.4 * ui], centres, ui)[0] == pytest.approx(-0.4)
+
+
+def test_sampling_positions_refuse_bad_input():
+    ui = 62.5e-12
+    centres = 1e-9 + np.arange(20) * ui
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_positions([], centres, ui)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_positions([centres[-1] + ui], centres, ui)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_positions([centres[3]], centres[::-1], ui)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_positions([float("nan")], centres, ui)
+
+
+def test_code_in_force_holds_each_value_until_the_next():
+    times = np.array([1.0, 2.0, 3.0])
+    codes = np.array([10, 12, 11])
+    held = measure.code_in_force(times, codes, 9, [0.5, 1.0, 1.5, 2.5, 3.5])
+    assert list(held) == [9, 10, 10, 12, 11]
+    assert list(measure.code_in_force([], [], 7, [0.0, 5.0])) == [7, 7]
+    with pytest.raises(measure.MeasureError):
+        measure.code_in_force([2.0, 1.0], [1, 2], 0, [1.5])
+    with pytest.raises(measure.MeasureError):
+        measure.code_in_force([1.0, 2.0], [1], 0, [1.5])
+
+
+def test_codes_unwrap_within_half_a_turn():
+    assert list(measure.unwrap_codes([63, 0, 1, 31], 0)) == [-1, 0, 1, 31]
+    assert list(measure.unwrap_codes([0, 62], 63)) == [64, 62]

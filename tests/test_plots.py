@@ -1,5 +1,6 @@
 """Release plot tests"""
 
+import importlib.util
 import math
 import subprocess
 import sys
@@ -24,6 +25,11 @@ import lane  # noqa: E402
 import measure  # noqa: E402
 import model as model_bench  # noqa: E402
 import run_model  # noqa: E402
+
+# The lock plot shares its module name with the transistor lock bench, so it is loaded from its path.
+_spec = importlib.util.spec_from_file_location("lock_plot", ROOT / "doc" / "plots" / "lock.py")
+lock = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(lock)
 
 UI = lane.UI
 PARAMS_TT = ROOT / "model" / "params_tt.txt"
@@ -303,8 +309,8 @@ DELAY = 1000e-12
 LEVEL = 0.1
 
 
-def nrz(bits, start, time, level=LEVEL):
-    return lane.smooth_value(lane.nrz_points(bits, start, level), time)
+def nrz(bits, start, time, level=LEVEL, ui=UI):
+    return lane.smooth_value(lane.nrz_points(bits, start, level, ui=ui), time)
 
 
 def lane_run(tmp_path):
@@ -314,7 +320,8 @@ def lane_run(tmp_path):
     write(run / "header.spice", "* ss wire=1\n.param vdd=0.665\n")
     sent = measure.prbs7(lane.SETTLE_BITS + lane.COMPARE_BITS + lane.TAIL_BITS, seed=lane.PRBS_SEED)
     time = np.arange(0, lane.DATA_START + sent.size * UI + DELAY + 0.5e-9, 1e-12)
-    diff = nrz(sent, lane.DATA_START + DELAY, time)
+    # the lane's data runs DATA_PPM fast against the bench clocks
+    diff = nrz(sent, lane.DATA_START + DELAY, time, ui=lane.DATA_UI)
     np.savetxt(run / "lane.dat", np.column_stack([time, 0.5 + diff / 2, 0.5 - diff / 2]),
                header=" time v(xlane.sp) v(xlane.sn)", comments="")
 
@@ -450,6 +457,63 @@ def test_traced_case_is_found_by_its_full_name():
         run_logic.traced_case("full_0ppm")
 
 
+# lock trace
+LANE_TRACE = "\n".join(["lane_loop trace, edge start 45, data start 29, data offset 0, pair swap 1, kp 64, ki 32",
+                        "word time_ps code_d code_e up down early late lock errors freq",
+                        "1 4100.0 29 45 0 1 3 9 0 32 0", "2 6100.0 28 44 0 1 2 11 0 7 -1",
+                        "3 8100.0 27 43 0 1 1 10 1 0 -2", "4 10100.0 26 42 1 0 8 2 1 0 -2",
+                        "5 12100.0 26 42 0 0 6 6 1 0 -2"]) + "\n"
+MODEL_TRACE = "\n".join(["model_bench lock trace, seed 345, start 45, 200.0 ppm from the loop's start",
+                         "word code_d code_e errors edge_error lock early late", "1 29 45 6 14.709 0 2 9",
+                         "2 29 45 0 14.100 0 1 12", "3 28 44 0 12.900 0 0 10", "4 27 43 0 11.000 0 1 11",
+                         "5 0 63 0 0.400 1 6 5", "6 63 62 0 -0.200 1 5 6"]) + "\n"
+
+
+def lock_traces(tmp_path, lane_text=LANE_TRACE, model_text=MODEL_TRACE):
+    return ["--lane-trace", str(write(tmp_path / "loop_trace.txt", lane_text)), "--model-trace",
+            str(write(tmp_path / "model.trace", model_text)), "--output", str(tmp_path / "lock.png")]
+
+
+def test_lock_plot_of_two_traces_is_written(tmp_path):
+    from PIL import Image
+
+    assert lock.main(lock_traces(tmp_path) + ["--title", "Lock at ss, wire 1"]) == 0
+    with Image.open(tmp_path / "lock.png") as image:
+        assert image.size == (800, 450)
+
+
+def test_first_lock_word_of_each_trace(tmp_path):
+    assert lock.first_lock(lock.lane_trace(write(tmp_path / "loop_trace.txt", LANE_TRACE))) == 3
+    assert lock.first_lock(lock.model_trace(write(tmp_path / "model.trace", MODEL_TRACE))) == 5
+    assert lock.first_lock({"word": np.array([1, 2]), "lock": np.array([0, 0])}) is None
+    with pytest.raises(PlotError, match="other than 0 and 1"):
+        lock.first_lock({"word": np.array([1, 2]), "lock": np.array([0, 2])})
+
+
+@pytest.mark.parametrize("which, old, new", [("lane", "3 8100.0 27 43", "3 8100.0 27 x"),
+                                             ("lane", "2 6100.0", "4 6100.0"), ("lane", "28 44 0 1", "28 64 0 1"),
+                                             ("lane", "word time_ps", "word time"),
+                                             ("model", "3 28 44 0 12.900 0 0 10", "3 28 44 0 12.900 0 0"),
+                                             ("model", "4 27 43", "5 27 43"), ("model", "late\n1", "late\n")])
+def test_lock_plot_of_a_garbled_trace_fails(tmp_path, which, old, new):
+    text = {"lane": LANE_TRACE, "model": MODEL_TRACE}[which]
+    assert old in text
+    garbled = {f"{which}_text": text.replace(old, new)}
+    with pytest.raises(PlotError):
+        lock.main(lock_traces(tmp_path, **garbled))
+    assert not (tmp_path / "lock.png").exists()
+
+
+def test_lock_plot_of_a_missing_or_empty_trace_fails(tmp_path):
+    arguments = lock_traces(tmp_path)
+    (tmp_path / "model.trace").unlink()
+    with pytest.raises(PlotError, match="no lock trace"):
+        lock.main(arguments)
+    with pytest.raises(PlotError, match="traced no word clock"):
+        lock.main(lock_traces(tmp_path, lane_text="\n".join(LANE_TRACE.splitlines()[:2]) + "\n"))
+    assert not (tmp_path / "lock.png").exists()
+
+
 # scripts on missing inputs
 def test_scripts_fail_on_a_missing_run_folder(tmp_path):
     for script in (eyes, bathtub):
@@ -464,7 +528,9 @@ def test_scripts_fail_on_a_missing_run_folder(tmp_path):
 
 
 @pytest.mark.parametrize("script, arguments", [("eyes.py", ["--run", "none"]), ("bathtub.py", ["--run", "none"]),
-                                               ("training.py", ["--trace", "none.trace"])])
+                                               ("training.py", ["--trace", "none.trace"]),
+                                               ("lock.py", ["--lane-trace", "none.txt", "--model-trace",
+                                                            "none.trace"])])
 def test_scripts_exit_with_a_message(tmp_path, script, arguments):
     ran = subprocess.run([sys.executable, str(ROOT / "doc" / "plots" / script), *arguments, "--output",
                           str(tmp_path / "out.png")], cwd=tmp_path, capture_output=True, text=True)

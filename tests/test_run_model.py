@@ -173,6 +173,105 @@ def test_lock_settings_need_every_trained_value():
         run_model.lock_settings(trained)
 
 
+# lock trace
+LOCK_TRACE = """model_bench lock trace, seed 345, start 45, 200.0 ppm from the loop's start
+word code_d code_e errors edge_error lock early late
+1 29 45 6 14.709 0 3 9
+2 29 45 0 -3.250 0 0 12
+3 28 44 0 13.487 1 10 2
+4 0 63 32 0.000 1 0 0
+"""
+
+
+def test_lock_trace_of_known_rows(tmp_path):
+    print("reading a known lock trace")
+    path = tmp_path / "lock.trace"
+    path.write_text(LOCK_TRACE)
+    trace = run_model.read_lock_trace(path)
+    assert trace["word"].tolist() == [1, 2, 3, 4]
+    assert trace["code_d"].tolist() == [29, 29, 28, 0]
+    assert trace["code_e"].tolist() == [45, 45, 44, 63]
+    assert trace["errors"].tolist() == [6, 0, 0, 32]
+    assert trace["edge_error"].tolist() == [14.709, -3.25, 13.487, 0.0]
+    assert trace["lock"].tolist() == [0, 0, 1, 1]
+    assert trace["early"].tolist() == [3, 0, 10, 0] and trace["late"].tolist() == [9, 12, 2, 0]
+
+
+def test_missing_lock_trace_fails(tmp_path):
+    with pytest.raises(run_model.ModelError, match="no lock trace"):
+        run_model.read_lock_trace(tmp_path / "lock.trace")
+
+
+@pytest.mark.parametrize("old, new", [("-3.250", "-3.25O"), ("2 29 45 0 -3.250 0 0 12", "2 29 45 0"),
+                                      ("-3.250", "nan"), ("2 29 45", "3 29 45"),
+                                      ("2 29 45 0 -3.250 0 0 12\n", ""), ("3 28 44", "3 28 64"),
+                                      ("4 0 63 32", "4 0 63 33"), ("4 0 63 32 0.000 1", "4 0 63 32 0.000 0"), ("3 28 44 0 13.487 1 10 2", "3 28 44 0 13.487 1 10 33"),
+                                      ("3 28 44 0", "3 28.5 44 0"), ("14.709", "17.000"),
+                                      ("word code_d code_e", "word code_e code_d"), ("lock early late", "lock late early"),
+                                      ("model_bench lock trace", "lane_loop trace")])
+def test_garbled_lock_trace_fails(tmp_path, old, new):
+    print(f"garbling the lock trace: {old!r} as {new!r}")
+    path = tmp_path / "lock.trace"
+    path.write_text(LOCK_TRACE.replace(old, new))
+    with pytest.raises(run_model.ModelError):
+        run_model.read_lock_trace(path)
+
+
+@pytest.mark.parametrize("rows", [2, 1, 0])
+def test_empty_lock_trace_fails(tmp_path, rows):
+    path = tmp_path / "lock.trace"
+    path.write_text("".join(LOCK_TRACE.splitlines(keepends=True)[:rows]))
+    with pytest.raises(run_model.ModelError):
+        run_model.read_lock_trace(path)
+
+
+TRACED_LOCK = LOCK_OUTPUT.replace("start = 18", "start = 45\nppm = 200.000000\nppm_from_loop = 1\ntrace_rows = 4")
+TRAINED = {"pair": 6, "data_offset": 0, "pair_swap": 1, "trim_d0": 35, "trim_d1": 32, "trim_e0": 36, "trim_e1": 36}
+
+
+def traced_with(monkeypatch, tmp_path, output, trace=LOCK_TRACE):
+    def fake_run(executable, work, params, case, settings, simulator="verilator", name=None):
+        assert case == "lock" and settings["ppm_from_loop"] == 1 and settings["start"] == 45
+        assert not (work / settings["trace"]).exists()
+        if trace is not None:
+            (work / settings["trace"]).write_text(trace)
+        figures = run_model.parse_output(output)
+        run_model.check_settings(figures, settings)
+        return figures
+
+    (tmp_path / "lock.trace").write_text("left by an earlier run\n")
+    monkeypatch.setattr(run_model, "run", fake_run)
+    return run_model.lock_trace(Path("model_bench"), tmp_path, Path("params.txt"), TRAINED, 45, 200.0,
+                                "lock.trace", 345)
+
+
+def test_lock_trace_gives_figures_and_rows(monkeypatch, tmp_path):
+    figures, trace = traced_with(monkeypatch, tmp_path, TRACED_LOCK)
+    assert figures["lock_words"] == 44 and figures["ppm"] == 200
+    assert trace["code_e"].tolist() == [45, 45, 44, 63]
+
+
+@pytest.mark.parametrize("old, new", [("trace_rows = 4", "trace_rows = 5"), ("ppm_from_loop = 1\n", ""),
+                                      ("locked = 1", "locked = 0"), ("start = 45", "start = 46"),
+                                      ("ppm = 200.000000", "ppm = 0.000000")])
+def test_lock_trace_unlike_its_figures_fails(monkeypatch, tmp_path, old, new):
+    print(f"changing the lock figures: {old!r} as {new!r}")
+    with pytest.raises(run_model.ModelError):
+        traced_with(monkeypatch, tmp_path, TRACED_LOCK.replace(old, new))
+
+
+def test_lock_trace_that_was_not_written_fails(monkeypatch, tmp_path):
+    with pytest.raises(run_model.ModelError, match="no lock trace"):
+        traced_with(monkeypatch, tmp_path, TRACED_LOCK, trace=None)
+
+
+def test_lock_trace_needs_a_plain_file_name(monkeypatch, tmp_path):
+    monkeypatch.setattr(run_model, "run", lambda *arguments, **settings: pytest.fail("the run went ahead"))
+    for name in ("", "sub/lock.trace", "lock trace.txt"):
+        with pytest.raises(run_model.ModelError, match="plain file name"):
+            run_model.lock_trace(Path("model_bench"), tmp_path, Path("params.txt"), TRAINED, 45, 200.0, name, 345)
+
+
 # simulator comparison
 def test_word_comparison_counts_differences_and_gaps():
     print("comparing word lists")

@@ -322,3 +322,86 @@ offset shift, ``cal`` asserted and released       0.033 mV            0.033 mV
 residual rise, three-sigma CTLE offsets, ``ss``   0.28 mV             0.28 mV
 data under ``cal``, ``ss_rc``, wire 1             0.70 mVppd          0.71 mVppd
 ================================================  ==================  ==================
+
+Gain stage table cut to its nearer side
+---------------------------------------
+
+With mismatch seed 3 at ``tt``, wire 1, the characterisation stopped with
+"CTLE pair 15 brings -257 to 184 mV to the gain stage, beyond its table of
+-201 to 201 mV, where the stage has not limited". Of seeds 1 to 6 at that
+corner only seed 3 stopped, and the same seed passed at ``ss`` and ``ff``.
+
+The gain stage's transfer is swept from the pads, so the CTLE chain ends the
+sweep at its own DC limits, which were -261 and +228 mV at the second CTLE's
+output for that draw. The offset loop nulls the stage's output and left its
+input at +26.6 mV. Measured from that point the sweep reached -288 mV on one
+side and +201.5 mV on the other, and the table was cut to 201 mV on both.
+Pair 15's levels lay inside the sweep but outside the cut table. The data
+cannot go further than the sweep did, because the model takes every level
+through the chain's static table, which holds the chain sweep's end values.
+The reach was therefore lost to the settled offset and not to peaking beyond
+the chain's DC limit. A wider pad sweep moves the nearer side by little,
+because the chain has limited there (1.5 mV for 3 mA more at seed 3).
+
+The table now keeps the reach of each side. Its grid runs to the farther
+side, and past the nearer side it holds the sweep's end value, as the model
+holds any table beyond its ends. The stage's limiting is judged at the two
+measured ends, and the data's levels are checked against them. Two more
+changes close the edges of that argument:
+
+- The transfer sweep drives 15 mA of pad current where the chain sweeps
+  drive 12 mA. With equal sweeps a level held at the chain's end value
+  could lie up to 83 uV beyond the measured reach (``ss``, seed 3), which
+  would stop the characterisation for any pair that drives the chain into
+  its limit. The transfer's ends now lie 0.6 to 11 mV beyond the chain's
+  end values.
+- The table may run to 0.4 V instead of 0.3 V, because its far side reached
+  326 mV at ``ff`` (seed 3).
+
+Every pair's levels lie within the chain's end values whatever the settled
+offset, so the table covers an offset of any size until its far side
+reaches 0.4 V. The farthest side seen was 326 mV.
+
+The runs are ``bench/lane.py`` at wire 1 without ``--lane``, which
+characterises the blocks and trains the logic on the model. The table before
+the change for seeds 7, 9 and 10 at ``tt`` and seed 6 at ``ff`` comes from
+the old code applied to the part of the new sweep within 12 mA, which gives
+seed 3's stop word for word. The last column gives how far the chain's end
+values lie inside the measured reach on each side.
+
+==============  ===================  ===================  ============  ===================  ============
+Corner, seed    Table before         Reach after          Stage         Pair 15's levels     Chain ends
+                                                          limited                            inside
+==============  ===================  ===================  ============  ===================  ============
+``tt``, 1       -245 to 245 mV       -254.9 to 249.7 mV   yes           -225.5 to 221.1 mV   3.7, 3.8 mV
+``tt``, 3       stopped at 201 mV    -293.6 to 203.0 mV   yes           -257.5 to 184.5 mV   5.6, 1.5 mV
+``tt``, 6       -239 to 239 mV       -243.9 to 273.8 mV   yes           -213.7 to 234.4 mV   4.1, 5.7 mV
+``tt``, 7       -249 to 249 mV       -253.0 to 253.5 mV   yes           -225.6 to 225.6 mV   3.3, 3.5 mV
+``tt``, 9       -227 to 227 mV       -229.9 to 276.3 mV   yes           -208.1 to 244.2 mV   2.4, 3.8 mV
+``tt``, 10      -242 to 242 mV       -245.0 to 258.5 mV   yes           -222.7 to 233.1 mV   2.4, 2.7 mV
+``ss``, 3       -154 to 154 mV       -229.0 to 158.8 mV   no            -149.2 to 117.7 mV   10.9, 4.2 mV
+``ss``, 6       -180 to 180 mV       -188.9 to 211.6 mV   no            -131.3 to 140.0 mV   8.2, 10.9 mV
+``ff``, 3       -225 to 225 mV       -326.0 to 226.3 mV   yes           -298.6 to 213.0 mV   2.8, 0.6 mV
+``ff``, 6       -272 to 272 mV       -274.4 to 306.4 mV   yes           -250.5 to 277.6 mV   2.0, 2.7 mV
+==============  ===================  ===================  ============  ===================  ============
+
+At seed 1 the model's figures moved as below. The table's grid now runs
+to 255 mV, so its points moved and the slicer-input eye gained 0.1 mV. The
+data and edge codes are the last codes of the logic's bang-bang loop, whose
+most frequent codes were 14 and 30 in both runs. Trained with model noise
+seeds 2 to 4 on either parameter file, the last data code fell on 14, 15 or
+46 (one UI on), so the move from 13 to 15 is the loop's dither and not a
+shift of the eye. The other corners and seeds moved the same way, by one
+code and by at most 0.06 mV of eye height.
+
+==========================================  =====================  =====================
+Seed 1, ``tt``, wire 1                      Before                 After
+==========================================  =====================  =====================
+gain stage table                            -245 to 245 mV         -255 to 255 mV
+model's eye at the slicer input             384.523 mV, 0.880 UI   384.619 mV, 0.880 UI
+model's eye at the second CTLE's output     135.817 mV, 0.888 UI   135.817 mV, 0.888 UI
+CTLE codes                                  1, 2                   1, 2
+data and edge codes                         13, 29                 15, 31
+ready, lock (words)                         37,742, 1,063          37,838, 1,063
+front-end deck, Newton iterations           16,843                 17,199
+==========================================  =====================  =====================

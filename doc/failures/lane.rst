@@ -255,3 +255,36 @@ characterisation and the model training. The lane bench now steps at
 prints the step it used. Backward Euler (``maxord`` 1) at 2 ps still
 stalled a short deck, at an edge slicer's regeneration; the benches use
 Gear integration of order 2.
+
+Closed loop lost its operating point
+------------------------------------
+
+With the loop logic in the deck through ``d_cosim``, the transient
+operating point ran twice and the second run ended with every node at NaN
+and a time step too small, at 2, 1.5 and 1 ps alike. XSPICE alternates
+analog and event solutions until no event output changes. The bridges'
+outputs change once the first analog solution is in, and the next pass
+falls back on a fresh transient operating point from the last solution,
+which finds none with the flip-flops at mid level. The lane deck now sets
+``noopalter``, so the operating point is taken in one pass. The logic
+takes its reset at time 0 and its lines start at the trained codes, so
+nothing depends on a second pass. A 2.5 ns and a 9 ns window of the tt
+deck with the logic and with the old ties beside it gave the same time
+points (1,258 and 4,513 against 4,509) and Newton iterations within 0.7%.
+
+Closed loop hung at a code step
+-------------------------------
+
+The first whole tt run with the loop closed stopped advancing at
+14.01 ns, one word clock after a code step, and spun in the Icarus shim
+of ``d_cosim`` for many minutes. The logic then sent all 36 interpolator
+lines through one output port, and the shim passes a port of at most
+32 bits. A line change above the 32nd bit was lost (the data line of the
+code step at 8 ns), and one in the upper bits of the first word sent the
+shim's bit scan into a loop that never ends. A 30 ns deck with the logic
+alone and pulse sources on its inputs hung the same way. The co-simulation
+top now sends the data and edge lines through two ports of 18 bits, and
+the same deck ran to its end in 3.4 CPU seconds. The lines now also
+change one clock-to-output of the logic's DFFHQNx1 flops (34 to 69 ps)
+after the word clock rather than ``d_cosim``'s 1 ps, as the routed
+logic's lines would.

@@ -51,17 +51,17 @@ def transistor_eye(run, figures):
     # same window and scan as the bench's evaluate()
     sent = measure.prbs7(lane.SETTLE_BITS + lane.COMPARE_BITS + lane.TAIL_BITS, seed=lane.PRBS_SEED)
     window = sent[lane.SETTLE_BITS:lane.SETTLE_BITS + lane.COMPARE_BITS]
-    first = lane.DATA_START + lane.SETTLE_BITS * UI
+    first = lane.DATA_START + lane.SETTLE_BITS * lane.DATA_UI
     guess = figures["frontend_delay_ps"] * 1e-12
     delays = np.arange(guess - 1.5 * UI, guess + 1.5 * UI, 0.25e-12)
-    height, width, centre = measure.eye(time, diff, window, first, UI, delays)
+    height, width, centre = measure.eye(time, diff, window, first, lane.DATA_UI, delays)
     found = {"eye_height_mv": height * 1e3, "eye_width_ui": width, "eye_centre_ps": centre * 1e12}
     for name, tolerance in TOLERANCE.items():
         plot_inputs.check_close(name, found[name], figures[name], tolerance)
 
-    centres = first + np.arange(lane.COMPARE_BITS) * UI + centre
+    centres = first + np.arange(lane.COMPARE_BITS) * lane.DATA_UI + centre
     low_one, high_zero = plot_inputs.inner_levels(time, diff, window, centres)
-    return {"pieces": plot_inputs.fold(time, diff * 1e3, centres), "low_one": low_one * 1e3,
+    return {"pieces": plot_inputs.fold(time, diff * 1e3, centres, lane.DATA_UI), "low_one": low_one * 1e3,
             "high_zero": high_zero * 1e3, "height": figures["eye_height_mv"], "width": figures["eye_width_ui"],
             "bits": window.size}
 
