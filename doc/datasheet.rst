@@ -197,6 +197,72 @@ gained its eight code-buffer devices, which draw no static current.
 The lane's energy per bit over the compared bits, all three supplies
 included, is given in the README for each run.
 
+Lane bench with the loop closed
+-------------------------------
+
+The lane bench (``bench/lane.py --lane``) runs the whole transistor lane
+with the CDR loop closed. The deck holds the logic's own capture, phase
+detector, loop filter, interpolator encoders and PRBS7 checker from
+``rtl/``, unchanged, in a small co-simulation top (``tb/lane_loop.sv``)
+that ngspice runs through ``d_cosim`` and Icarus Verilog. The bring-up
+cannot run on transistors, since its bias wait alone is 512 ns, so the
+top loads the trained settings at reset: the edge code and data offset
+that the logic found on the model, the data code that follows from them,
+and the pair order. The loop tracks from the first word clock after
+reset, which comes 2 ns into the run, before the first compared bit
+reaches the slicers.
+
+The bridges are these. The 16 demultiplexer lines, ``c4`` and the reset
+enter the logic through ``adc_bridge`` at half the supply, 1 ps after
+they cross. The 36 interpolator lines leave through ``dac_bridge`` and
+swing between ``vss`` and ``vddc`` as the logic's output cells would
+drive them. Each is a 0-100% ramp of the INVx1 cell's Liberty transition
+at 0.72 fF, behind the cell's drive resistance from its delay slope
+(5.17, 8.09 and 3.55 kohm at tt, ss and ff), into 0.15 fF per wire load.
+The lines change one clock-to-output of the DFFHQNx1 flop (47, 69 and
+34 ps) after the word clock. ``ss_rc`` takes the ss figures.
+
+The data runs at +200 ppm against the bench clocks, so the loop tracks a
+frequency offset over the compared bits, about 1.8 codes. The bench
+compares 254 bits after 16 of settling. Beside the errors and the eyes it
+prints these loop figures.
+
+=================================  =============================================================
+Figure                             Meaning
+=================================  =============================================================
+``sampling_offset_ui``             mean position of the data clocks' sampling instants from the
+                                   nearest eye centre, the worse of the two clocks, row
+                                   ``sampling_centre``
+``sampling_edge_worst_ui``         the single sampling instant farthest from its eye centre
+``code_data_low``, ``_high``       data code range over the compared bits
+``loop_updates``                   edge code steps over the compared bits
+``votes_early_share``              share of the edge samples that took the bit before the
+                                   crossing, over the compared bits
+``model_phase_error_codes``        mean data code, referred to the data's phase at its first
+                                   bit, against the data code that the logic settled on over
+                                   the model's training, row ``model_agree_phase``
+``eye_width_d0_trimmed_ui``        slicer-input eye about D0's trimmed threshold (likewise the
+                                   height, and D1), beside the judged eye about 0 V
+=================================  =============================================================
+
+The logic's trace of every word clock (codes, votes, checker lock and
+errors) is written to ``loop_trace.txt`` in the run folder. The bench
+fails if the logic did not start at the trained codes, if the trace is
+missing or garbled, or if the phase detector voted on no crossing.
+
+Lock on transistors
+-------------------
+
+``make lock`` runs the lane at ss, wire 1 with both interpolators started
+16 codes (0.5 UI) from the trained codes and the data at +200 ppm, for
+128 word clocks, and the model from the same start with the same offset
+applied from the loop's start. The loop has settled at the first word
+of 16 in which the PRBS7 checker stays locked with no bit wrong, between
+10% and 90% of the edge samples fall early, and the edge code, referred to
+the data's phase, spans at most 3 codes. The errors after lock are the
+bench's own comparison of every bit that reaches the slicers after that
+word. The README records the run.
+
 Margins at both wire loads
 --------------------------
 

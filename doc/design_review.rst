@@ -543,3 +543,45 @@ reviewer who had no part in it (W1 to W4).
        ``demux_divide`` and ``demux_pair_order``, at every corner and wire
        load. The demultiplexer failure notes and the logic guide's section
        on the retime window give the figures.
+   * - K2
+     - The loop was never closed on transistors. The lane tied each
+       interpolator line to a supply through 1 kohm at the code that the
+       logic found on the model, so no code step, dither, sign change or
+       frequency offset met data on transistors. ``edge_errors`` counts
+       only edge samples between equal bits, where there is no crossing,
+       so it could not see an edge clock off the crossing, and the balance
+       of early and late edge samples, which sets the real loop's lock
+       point, was measured nowhere.
+     - Serious
+     - The lane deck holds the product's capture, phase detector, loop
+       filter, interpolator encoders and PRBS7 checker, unchanged, through
+       ``d_cosim`` and Icarus (``tb/lane_loop.sv``). They start from the
+       trained edge code, data offset and pair order at reset, and track
+       from the first word clock. The lines swing between ``vss`` and
+       ``vddc`` through the drive, edge and clock-to-output of the
+       routed logic's cells at the corner. Every lane point runs with the
+       loop closed and the data at +200 ppm against the bench clocks. The
+       bench prints the early and late edge samples, the code range and
+       the number of updates. A lock run (``make lock``) starts both
+       interpolators 16 codes from the trained codes at ss, wire 1, with
+       the model beside it from the same start and frequency offset. In
+       the runs of the tree of 98e42fe by hand at all eight points, the
+       transistors' mean data code lay 0.13 to 1.18 codes from the
+       model's, with 0 errors.
+     - The lane rows at every corner and wire load from the closed-loop
+       run, the project's row ``model_agree_phase`` (at most 2 codes), and
+       the lock run recorded in the README.
+   * - K4
+     - ``sampling_centre`` was judged at a static code, 0.091 UI at tt,
+       wire 2 against 0.1 UI, while the running loop dithers by at least
+       one code (0.031 UI) either way.
+     - Moderate
+     - ``sampling_centre`` takes the mean position of each data clock's
+       sampling instants against the nearest eye centre over the compared
+       bits, with the loop closed, and the worse of the two clocks. The
+       bench prints the worst single edge and the data code's range beside
+       it, and the budget's dither item holds each point's code range
+       (1 or 2 codes in the runs of 98e42fe, against the model's
+       5.42 codes that set the item).
+     - Row ``sampling_centre`` from the closed-loop run at every corner
+       and wire load, and the budget's ``cdr_dither`` item.

@@ -1106,6 +1106,13 @@ def transfer_table(path, centre, span=TRANSFER_SPAN, points=TRANSFER_POINTS):
     if np.any(np.diff(values[measured]) <= 0):
         raise measure.MeasureError("gain stage transfer is not monotonic")
 
+    # hold the outermost grid values inside the reach
+    # Once limited, the stage's output droops a little at the very end of the
+    # sweep (0.2 mV at ff), and holding the sweep's last sample would make the
+    # table fall there.
+    values[grid > high] = values[measured][-1]
+    values[grid < low] = values[measured][0]
+
     return grid, values, gain, (low, high)
 
 

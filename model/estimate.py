@@ -60,7 +60,9 @@ def level_map(transfer, offset, chain=None):
     """
     offset = finite_number(offset, "offset")
     compress = table_map(chain, "chain", strict=False, droop=CHAIN_DROOP) if chain is not None else None
-    transfer_map = table_map(transfer, "transfer", strict=True) if transfer is not None else None
+    # The transfer holds its last measured value past the nearer side's reach
+    # of the sweep (characterise.transfer_table), so it may stay level there.
+    transfer_map = table_map(transfer, "transfer", strict=False) if transfer is not None else None
 
     def mapped(level):
         level = np.asarray(level, dtype=float)
@@ -86,9 +88,12 @@ def table_map(table, name, strict, droop=0.0):
     if not (np.all(np.isfinite(grid)) and np.all(np.isfinite(values))):
         raise EstimateError(f"the {name} holds a non-finite value")
     steps = np.diff(values)
-    if (np.any(np.diff(grid) <= 0) or np.any(steps < -droop) or (strict and np.any(steps <= 0))
-            or values[-1] <= values[0]):
-        raise EstimateError(f"the {name} does not rise over an increasing grid")
+    if np.any(np.diff(grid) <= 0):
+        raise EstimateError(f"the {name}'s grid does not increase")
+    falls = np.nonzero((steps < -droop) | ((steps <= 0) if strict else False))[0]
+    if falls.size or values[-1] <= values[0]:
+        where = f" at {grid[falls[0]]:.4g}" if falls.size else ""
+        raise EstimateError(f"the {name} does not rise over an increasing grid{where}")
     return lambda level: np.interp(level, grid, values)
 
 

@@ -243,13 +243,26 @@ def test_offset_settled_point_keeps_both_measured_reaches(tmp_path, low, high):
     for level in (low, low / 2, high / 2, high):
         assert np.interp(level, grid, values) == pytest.approx(0.3 * np.tanh(3.0 * level / 0.3) + 0.0135, abs=2e-4)
 
-    # held at the sweep's end past the nearer side only
+    # held past the nearer side only, at the outermost grid value inside the reach
     near = high if high < -low else low
     outside = grid > near if near > 0 else grid < near
     assert outside.sum() == 5
-    held = 0.3 * np.tanh(3.0 * near / 0.3) + 0.0135
-    assert values[outside] == pytest.approx(np.full(5, held), abs=1e-9)
-    assert np.all(np.diff(values[~outside]) > 0)
+    inside = values[~outside][-1] if near > 0 else values[~outside][0]
+    assert values[outside] == pytest.approx(np.full(5, inside), abs=1e-12)
+    assert abs(inside - (0.3 * np.tanh(3.0 * near / 0.3) + 0.0135)) < 0.3 * 3.0 * (grid[1] - grid[0]) * 0.1
+    assert np.all(np.diff(values[(grid >= low) & (grid <= high)]) > 0)
+
+
+def test_droop_at_the_sweep_end_leaves_the_table_rising(tmp_path):
+    print("a limited stage whose output droops 0.2 mV over the last sweep step")
+    x = np.linspace(0.29, -0.31, 401) + 0.003
+    y = 0.3 * np.tanh(3.0 * (x - 0.003) / 0.3) + 0.0135
+    y[0] -= 2e-4
+    path = write(tmp_path / "transfer.dat", ["i-sweep", "transfer_x", "transfer_y"],
+                 np.column_stack([np.arange(x.size), x, y]))
+    grid, values, gain, reach = ch.transfer_table(path, 0.003)
+    assert np.all(np.diff(values) >= 0) and values[-1] > values[0]
+    assert reach == pytest.approx((-0.31, 0.29), abs=1e-12)
 
 
 def test_stage_limited_at_both_measured_ends_or_not(tmp_path):

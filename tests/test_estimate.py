@@ -336,3 +336,14 @@ def test_bench_estimates_at_the_trained_codes(monkeypatch, tmp_path):
         bench.estimates(found, dict(trained, ctle2=2), 0.2e-12)
     with pytest.raises(measure.MeasureError):
         bench.estimates(found, dict(trained, code_d=64), 0.2e-12)
+
+
+def test_transfer_held_level_past_its_reach_maps_levels():
+    grid = np.linspace(-0.3, 0.3, 7)
+    held = np.minimum(grid, 0.1)
+    mapped = estimate.level_map((grid, held), 0.0)
+    assert mapped(np.array([-0.2, 0.05, 0.25])) == pytest.approx([-0.2, 0.05, 0.1])
+    with pytest.raises(estimate.EstimateError):
+        estimate.level_map((grid, np.full(grid.size, 0.1)), 0.0)
+    with pytest.raises(estimate.EstimateError):
+        estimate.level_map((grid, np.where(grid > 0.2, 0.0, grid)), 0.0)

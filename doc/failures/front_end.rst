@@ -405,3 +405,16 @@ data and edge codes                         13, 29                 15, 31
 ready, lock (words)                         37,742, 1,063          37,838, 1,063
 front-end deck, Newton iterations           16,843                 17,199
 ==========================================  =====================  =====================
+
+Held table end fell at the fast corner
+--------------------------------------
+
+With the table held past the nearer side, the model bench at ``ff``,
+wire 1 stopped in its estimates: "the transfer does not rise over an
+increasing grid at 0.2793". Once limited, the gain stage's output droops
+by a fraction of a millivolt over the last step of the sweep, and the
+table held the sweep's last sample, below the grid value just inside the
+reach. Past each side's reach the table now holds the outermost grid
+value inside it, so it never falls, and the estimates accept a table
+that stays level at its ends. The check that the transfer rises inside
+the reach is unchanged.

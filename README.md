@@ -99,6 +99,34 @@ runs. The ripple column is on-die vddc less vss away from the 8 GHz
 harmonics over the compared bits, beside the model's figure for the same
 corner from its own characterisation.
 
+### Lane at other mismatch draws
+
+`make lane-seed CORNER=ss WIRE=1 SEED=3` runs the lane bench at one corner
+with another mismatch draw (12 mV sigma on every input-pair device), into
+`build/lane_ss_w1_seed3`. Two draws at ss, wire 1, with the loop closed,
+gave these figures (schematic, run by hand on the tree of 98e42fe). Seed 3
+is the draw whose second CTLE's output brought levels beyond the gain
+stage's table at tt before the table took each side's own reach
+(front-end failure notes).
+
+| figure | seed 3 | seed 6 | seed 1 (the lane's) |
+|---|---|---|---|
+| CTLE codes, data and edge code at reset | 0, 3 and 12, 28 | 0, 3 and 13, 29 | 0, 3 and 12, 28 |
+| errors, edge errors | 0 of 254, 0 of 126 | 0 of 254, 0 of 126 | 0 of 254, 0 of 126 |
+| front end's offset at the slicer input | 21.9 mV | 10.3 mV | 13.7 mV |
+| eye at slicer input, about 0 V | 129.9 mVppd, 0.680 UI | 132.4 mVppd, 0.800 UI | 133.9 mVppd, 0.764 UI |
+| eye about D0 / D1 trimmed threshold | 0.876 / 0.868 UI (23.0 / 21.9 mV) | 0.880 / 0.872 UI (8.8 / 8.4 mV) | 0.888 / 0.872 UI (15.3 / 13.0 mV) |
+| eye at the second CTLE's output, about 0 V | 66.4 mVppd, 0.356 UI | 67.2 mVppd, 0.808 UI | 67.9 mVppd, 0.800 UI |
+| model eye at slicer input, error height / width | 132.6 mVppd, 0.704 UI, 2.0% / 3.5% | 135.6 mVppd, 0.800 UI, 2.4% / 0.0% | 136.8 mVppd, 0.768 UI, 2.1% / 0.5% |
+| sampling position, mean / worst edge | -0.013 / -0.034 UI | +0.007 / +0.035 UI | -0.006 / -0.027 UI |
+| data codes over the compared bits, transistors' mean less the model's | 11 to 12, +0.91 codes | 11 to 13, +1.15 codes | 11 to 12, +0.91 codes |
+| CPU s (characterisation, model) | 425 (57, 36) | 390 (56, 4) | 596 (95, 4) |
+
+With seed 3 the front end leaves 21.9 mV at the slicer input, and the eye
+measured about 0 V is 0.680 UI wide where the slicers, trimmed onto that
+offset, see 0.868 UI or more. The judged eye stays the one about 0 V, and
+both meet the specification's 0.45 UI.
+
 ### Transistor lane on the 17 dB channel
 
 One run of the lane bench at `ss`, wire 1, on the 17 dB board channel
@@ -303,6 +331,10 @@ from a lane run at ss, wire 1, a logic bench case and the flow's layout),
 `make budget`
 (the loss, boost and timing budget, at `ss` unless `CORNER` is given),
 `make channel` (regenerates the channel models and their plot),
+`make lane-seed CORNER=ss WIRE=1 SEED=3` (the lane bench with another
+mismatch draw), `make lock` (the lock run on transistors at ss, wire 1,
+from codes half a UI off, beside the model, and its plot
+`doc/plots/lock_ss.png`),
 `make ctle-drive` (the second CTLE's eye at ff, codes 0 and 2, with the code
 pins tied through 1 kohm as the lane ties them and driven ideally, failing
 beyond 2% apart) and `make layout-hold-fault` (plants the hold-multicycle
