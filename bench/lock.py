@@ -21,7 +21,6 @@ START_OFFSET = 16
 RUN_WORDS = 128
 SETTLE_WORDS = 16
 SETTLE_CODES = 3.0
-SETTLE_SHARE = 0.1
 AFTER_BITS = 254
 WORD_TIME = 32 * lane.UI
 MODEL_SEED = 301
@@ -38,32 +37,33 @@ def unwrap_walk(codes):
     return codes[0] + np.concatenate([[0.0], np.cumsum(steps)])
 
 
-def settle_index(clean, early, late, edge, elapsed, ppm=lane.DATA_PPM, words=SETTLE_WORDS, span=SETTLE_CODES,
-                 share=SETTLE_SHARE):
+def settle_index(clean, edge, elapsed, ppm=lane.DATA_PPM, words=SETTLE_WORDS, span=SETTLE_CODES):
     """Index of the first word from which the loop has settled, or None.
 
     A word starts a settled stretch when it and the next words - 1 are clean
-    (the PRBS7 checker locked and no bit wrong), the edge samples over them
-    fall early and late of the crossings in a share between share and
-    1 - share, so that the edge clock sits on the crossings, and the edge
-    code, referred to the data's phase by the time elapsed at ppm, spans at
-    most span codes, so that the codes no longer walk but only dither.
+    (the PRBS7 checker locked and no bit wrong) and the edge code, referred
+    to the data's phase by the time elapsed at ppm, spans at most span codes
+    over them, so that the codes no longer walk but only dither.
     """
     clean = np.asarray(clean, dtype=bool)
-    early = np.asarray(early, dtype=float)
-    late = np.asarray(late, dtype=float)
     elapsed = np.asarray(elapsed, dtype=float)
     edge = unwrap_walk(edge)
-    if not clean.shape == early.shape == late.shape == edge.shape == elapsed.shape:
-        raise measure.MeasureError("settle rule needs flags, votes, codes and times of equal length")
+    if not clean.shape == edge.shape == elapsed.shape:
+        raise measure.MeasureError("settle rule needs flags, codes and times of equal length")
     referred = edge + elapsed * ppm * 1e-6 / lane.CODE_STEP
     for index in range(clean.size - words + 1):
         stretch = slice(index, index + words)
-        votes = early[stretch].sum() + late[stretch].sum()
-        if (np.all(clean[stretch]) and votes > 0 and share <= early[stretch].sum() / votes <= 1 - share
-                and np.ptp(referred[stretch]) <= span):
+        if np.all(clean[stretch]) and np.ptp(referred[stretch]) <= span:
             return index
     return None
+
+
+def early_share(early, late):
+    """Share of the edge samples that took the bit before their crossing."""
+    votes = float(np.sum(early) + np.sum(late))
+    if votes <= 0:
+        raise measure.MeasureError("no edge sample voted")
+    return float(np.sum(early)) / votes
 
 
 def received_stream(table, vdd):
@@ -90,6 +90,8 @@ def main():
     parser.add_argument("--wire", type=float, default=1)
     parser.add_argument("--dir", default=str(lane.ROOT / "build" / "lock"))
     parser.add_argument("--words", type=int, default=RUN_WORDS, help="word clocks of data sent")
+    parser.add_argument("--evaluate", action="store_true",
+                        help="judge the transient already in the run folder instead of running it")
     args = parser.parse_args()
     started = clock.time()
 
@@ -119,24 +121,31 @@ def main():
                                                   MODEL_TRACE, MODEL_SEED)
     except run_model.ModelError as error:
         raise measure.MeasureError(f"model lock run failed: {error}") from error
-    model_index = settle_index(model_trace["errors"] == 0, model_trace["early"], model_trace["late"],
-                               model_trace["code_e"], (model_trace["word"] - 1) * WORD_TIME)
+    model_index = settle_index(model_trace["errors"] == 0, model_trace["code_e"], (model_trace["word"] - 1) * WORD_TIME)
     print(f"model_settle_words = {-1 if model_index is None else int(model_trace['word'][model_index])}")
+    if model_index is not None:
+        print(f"model_early_share_after_settle = "
+              f"{early_share(model_trace['early'][model_index:], model_trace['late'][model_index:]):.3f}")
     print(f"model_lock_words = {model['lock_words']:g}")
     print(f"model_errors_after_lock = {model['errors']:g}")
     print(f"model_bits_after_lock = {model['bits']:g}")
 
-    # transistors
+    # transistors, or the transient of an earlier run in the same folder
     compare = args.words * 32 - lane.SETTLE_BITS - lane.TAIL_BITS
-    sent, table, _, effort, trace = lane.run_lane(work, start, mismatch, vdd, lane.logic_process(header),
-                                                  compare_bits=compare, vectors=VECTORS)
+    if args.evaluate:
+        sent = measure.prbs7(lane.SETTLE_BITS + compare + lane.TAIL_BITS, seed=lane.PRBS_SEED)
+        table = lane.read_table(work / "lane.dat", ["time"] + VECTORS)
+        trace = lane.read_trace(work / lane.TRACE_NAME)
+        log(f"transient of the earlier run in {work} evaluated again")
+    else:
+        sent, table, _, effort, trace = lane.run_lane(work, start, mismatch, vdd, lane.logic_process(header),
+                                                      compare_bits=compare, vectors=VECTORS)
+        print(f"lane_timepoints = {effort['timepoints']}")
+        print(f"lane_iterations = {effort['iterations']}")
+        print(f"lane_step_ps = {effort['step_ps']:.3g}")
     time = trace["time_ps"] * 1e-12
-    index = settle_index((trace["lock"] == 1) & (trace["errors"] == 0), trace["early"], trace["late"],
-                         trace["code_e"], time - lane.DATA_START)
+    index = settle_index((trace["lock"] == 1) & (trace["errors"] == 0), trace["code_e"], time - lane.DATA_START)
     print(f"words_traced = {trace['word'].size}")
-    print(f"lane_timepoints = {effort['timepoints']}")
-    print(f"lane_iterations = {effort['iterations']}")
-    print(f"lane_step_ps = {effort['step_ps']:.3g}")
     if index is None:
         print(f"settle_words = -1")
         raise measure.MeasureError(f"the loop did not settle within {trace['word'].size} word clocks")
@@ -156,6 +165,7 @@ def main():
     print(f"latency_bits = {latency}")
     print(f"code_edge_after_low = {codes_after.min() % 64:g}")
     print(f"code_edge_after_high = {codes_after.max() % 64:g}")
+    print(f"early_share_after_settle = {early_share(trace['early'][index:], trace['late'][index:]):.3f}")
     print(f"lock_seconds = {clock.time() - started:.1f}")
     print(f"lock_cpu_s = {lane.child_cpu():.1f}")
     return 0

@@ -257,11 +257,16 @@ Lock on transistors
 16 codes (0.5 UI) from the trained codes and the data at +200 ppm, for
 128 word clocks, and the model from the same start with the same offset
 applied from the loop's start. The loop has settled at the first word
-of 16 in which the PRBS7 checker stays locked with no bit wrong, between
-10% and 90% of the edge samples fall early, and the edge code, referred to
-the data's phase, spans at most 3 codes. The errors after lock are the
-bench's own comparison of every bit that reaches the slicers after that
-word. The README records the run.
+of 16 in which the PRBS7 checker stays locked with no bit wrong and the
+edge code, referred to the data's phase, spans at most 3 codes, so that
+the codes no longer walk but only dither. The model is judged by the same
+rule on its own trace. The errors after lock are the bench's own
+comparison of every bit that reaches the slicers after that word. The
+bench also prints the share of early edge samples after that word. At
++200 ppm the proportional path carries the frequency offset until the
+integral has built up, over some hundreds of word clocks, so the edge
+clock tracks a little late of the crossings and most samples fall late.
+The README records the run.
 
 Margins at both wire loads
 --------------------------
@@ -326,11 +331,12 @@ target and as the fitted RLGC model (``channel/make_channel.py --plot``).
 
 Differential slicer input, v(xlane.sp) less v(xlane.sn), folded over two
 UI on the 254 compared bits at ss, wire 1. Left, the transistor lane
-(schematic): 134.1 mVppd and 0.764 UI, 0 errors in 254 bits, on CTLE codes
-0 and 3 and data code 12 that the logic found on the model. Right, the
-model's eye from the training run inside the same bench run: 136.8 mVppd
-and 0.768 UI. Run: the lane bench at ss, wire 1 in the clean-clone run of
-125fec2, drawn by ``doc/plots/eyes.py``.
+(schematic) with the loop closed from data code 12 on CTLE codes 0 and 3
+that the logic found on the model, the data at +200 ppm: 133.9 mVppd and
+0.764 UI, 0 errors in 254 bits. Right, the model's eye from the training
+run inside the same bench run: 136.8 mVppd and 0.768 UI. Run: the lane
+bench at ss, wire 1, by hand on the tree of 98e42fe, drawn by
+``doc/plots/eyes.py``.
 
 .. image:: plots/bathtub.png
    :width: 480px

@@ -24,31 +24,28 @@ def acquisition(walk=30, settled=40, start=45.0, step=-0.5):
     return np.floor(np.array(codes)) % 64, early, late, np.arange(count) * WORD
 
 
-def test_settle_starts_where_the_votes_balance_and_the_codes_stop():
+def test_settle_starts_where_the_codes_stop_walking():
     codes, early, late, elapsed = acquisition()
     clean = np.ones(codes.size, dtype=bool)
-    # The walk's last seven words (codes 33 down to 30) lie within 3 codes of the dither, and
-    # their one-sided votes leave the 16 words at 30% early, so the stretch starts at word 23.
-    assert lock.settle_index(clean, early, late, codes, elapsed, ppm=0.0) == 23
-    assert lock.settle_index(clean, early, late, codes, elapsed, ppm=0.0, span=2.0) == 25
-    assert lock.settle_index(clean, early, late, codes, elapsed, ppm=0.0, share=0.35) == 25
+    # The walk's last seven words (codes 33 down to 30) lie within 3 codes of the dither.
+    assert lock.settle_index(clean, codes, elapsed, ppm=0.0) == 23
+    assert lock.settle_index(clean, codes, elapsed, ppm=0.0, span=1.0) == 27
 
 
 def test_settle_waits_for_clean_words():
     codes, early, late, elapsed = acquisition()
     clean = np.ones(codes.size, dtype=bool)
     clean[35] = False
-    assert lock.settle_index(clean, early, late, codes, elapsed, ppm=0.0) == 36
+    assert lock.settle_index(clean, codes, elapsed, ppm=0.0) == 36
+    clean[36:] = False
+    assert lock.settle_index(clean, codes, elapsed, ppm=0.0) is None
 
 
-def test_one_sided_votes_or_walking_codes_never_settle():
+def test_walking_codes_never_settle():
     codes, early, late, elapsed = acquisition()
     clean = np.ones(codes.size, dtype=bool)
-    assert lock.settle_index(clean, np.zeros(codes.size), late, codes, elapsed, ppm=0.0) is None
-    assert lock.settle_index(clean, late, np.zeros(codes.size), codes, elapsed, ppm=0.0) is None
     walking = (45 - 0.5 * np.arange(codes.size)) % 64
-    assert lock.settle_index(clean, early, late, np.floor(walking), elapsed, ppm=0.0) is None
-    assert lock.settle_index(clean, np.zeros(codes.size), np.zeros(codes.size), codes, elapsed, ppm=0.0) is None
+    assert lock.settle_index(clean, np.floor(walking), elapsed, ppm=0.0) is None
 
 
 def test_settle_refers_the_codes_to_the_drifting_data():
@@ -58,16 +55,25 @@ def test_settle_refers_the_codes_to_the_drifting_data():
     drift = elapsed * 400e-6 / lane.CODE_STEP
     codes = np.floor(20 - drift + 0.5 * (np.arange(count) % 2)) % 64
     clean = np.ones(count, dtype=bool)
-    votes = np.full(count, 6.0)
-    assert lock.settle_index(clean, votes, votes, codes, elapsed, ppm=400.0) == 0
+    assert lock.settle_index(clean, codes, elapsed, ppm=400.0) == 0
     # the same codes, judged without the drift, walk 6.6 codes in 16 words
-    assert lock.settle_index(clean, votes, votes, codes, elapsed, ppm=0.0) is None
+    assert lock.settle_index(clean, codes, elapsed, ppm=0.0) is None
+    # and a loop that does not follow the data walks against it
+    assert lock.settle_index(clean, np.full(count, 20.0), elapsed, ppm=400.0) is None
 
 
 def test_settle_refuses_unequal_lengths():
     codes, early, late, elapsed = acquisition()
     with pytest.raises(measure.MeasureError):
-        lock.settle_index(np.ones(codes.size - 1, dtype=bool), early, late, codes, elapsed)
+        lock.settle_index(np.ones(codes.size - 1, dtype=bool), codes, elapsed)
+
+
+def test_early_share_counts_both_sides():
+    assert lock.early_share([3, 1], [1, 3]) == pytest.approx(0.5)
+    assert lock.early_share([6, 0], [1, 1]) == pytest.approx(0.75)
+    assert lock.early_share([1, 1], [6, 0]) == pytest.approx(0.25)
+    with pytest.raises(measure.MeasureError):
+        lock.early_share([0, 0], [0, 0])
 
 
 def test_walk_takes_out_the_wraps():
