@@ -280,7 +280,8 @@ worse of the two, and whether the figure comes from the schematic, the
 model or both. A reported row has no limit. The logic's rows run once,
 with no wire load of the analog kind: the logic bench on the model, and
 the flow rows on the routed layout of the logic. The table comes from the
-clean-clone run of ``.ci/run`` of commit ed7d547. The one negative margin
+clean-clone run of ``.ci/run`` of commit 7aa03df, in which every lane point
+ran with the loop closed. The one negative margin
 is the plan's trim step, ``slicer_trim_step``, which stands out of reach.
 
 .. include:: margins.rst
@@ -350,6 +351,23 @@ The rate stays below 1e-12 from -0.16 to +0.17 UI (D0) and from -0.17 to
 +0.17 UI (D1). The dots are the trained sampling points. It is an
 estimate from the model, not a count of errors. Drawn by
 ``doc/plots/bathtub.py``.
+
+.. image:: plots/lock_ss.png
+   :width: 640px
+
+Lock on transistors at ss, wire 1 (``make lock``): data and edge codes
+against word clocks from the loop's start, both interpolators started
+16 codes past the trained codes 12 and 28, the data at +200 ppm. Solid,
+the transistor lane (schematic) with the logic's loop closed through
+``d_cosim``; dashed, the model from the same start with the offset applied
+from the loop's start. The lower panel gives the PRBS7 errors per word.
+The grey lines mark the logic's checker lock on the transistors (word 26)
+and the model bench's own lock, 64 clean words with E0 within 4 codes of
+the crossings (word 96). By the lock bench's common rule the transistors
+settled at word 43 and the model at 39, with 0 errors after. Run: the
+transient of ``make lock`` on the tree that became 98e42fe, judged by
+``bench/lock.py --evaluate`` on the tree of 7aa03df, drawn by
+``doc/plots/lock.py``.
 
 .. image:: plots/training.png
    :width: 600px
@@ -464,7 +482,7 @@ Limits and open items
 ---------------------
 
 Every row of the specification is met at every corner and wire load in
-the clean-clone run of ``.ci/run`` of commit ed7d547, which runs
+the clean-clone run of ``.ci/run`` of commit 7aa03df, which runs
 ``signoff run --release``, the flow rows on the routed logic included, and
 the four planted faults are caught. One row of the project's own is not.
 The plan's trim step near code 32 (row ``slicer_trim_step``, at most 4 mV)
@@ -476,3 +494,17 @@ slicer inputs, each recorded in the slicer failure notes, did not bring
 the step under 4 mV with 90 mV of range at ss, so the row stands in
 ``signoff/pending`` as out of reach and the release run ends in
 ``SIGNOFF OPEN``, with every other check passed.
+
+Two figures outside the rows are open. The clean-clone run of 7aa03df
+cost 272 CPU-minutes against the plan's 180 for a whole run, while it
+shared the machine with the lock run. Every bench cost about twice its
+figure of the run of ed7d547 (133 CPU-minutes), and the lane transient's
+ngspice counts did not change, so the next clean-clone run records the
+figure again. The characterisation also stops at tt, wire 1 for mismatch
+draw 8 (not the lane's), with "loop sweep does not show a high-pass
+corner": with ``cal`` asserted the offset loop's integrator output sits
+at 1.08 mV, so the loop is railed and its sweep is flat. The front end
+has no fix for it yet. Draws 1, 3, 6, 7, 9 and 10 pass the
+characterisation at tt with the present gain-stage table (2, 4 and 5 were
+run only before it changed, and passed), and draws 3 and 6 run the whole
+lane at ss without an error (README).

@@ -232,8 +232,9 @@ sweeps. With the linear front end neither does within the old sweeps: at
 ``tt`` the pad sweep of 0.4 V brought only 159 mV to the gain stage, which
 had not limited there, and at ``ss`` the chain still had 16% of its gain at
 the end of its sweep (0.96 V of pad differential). The gain stage's pad
-sweep now drives the same 12 mA as the chain's (0.96 to 1.44 V over the
-resistor spread), and a table that has not limited must instead cover every
+sweep then drove the same 12 mA as the chain's (0.96 to 1.44 V over the
+resistor spread), and 15 mA since the table took each side's own reach
+(below), and a table that has not limited must instead cover every
 level that PRBS7 brings to its block at every code pair, through the
 chain's compression and the pair's residual offset as the model forms
 them. The characterisation fails when a level lies beyond such a table.

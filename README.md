@@ -26,7 +26,7 @@ transistor lane runs on the codes it found.
 ## Results at a glance
 
 The worst figure of each group of rows over every corner and both wire
-loads, from the clean-clone run of `.ci/run` of commit ed7d547 (the
+loads, from the clean-clone run of `.ci/run` of commit 7aa03df (the
 datasheet's margin table gives every row). Transistor figures come from the
 schematic with estimated wire loads, model figures from the real-number
 model characterised from it, and the logic's timing from its routed
@@ -34,11 +34,12 @@ layout.
 
 | figure | worst | limit | where | from |
 |---|---|---|---|---|
-| PRBS7 errors, transistor lane, 254 bits at each of 8 points | 0 (every point), 0 edge errors | 0 | every corner and wire load | schematic |
-| eye at the slicer input, slow corner | 134.1 mVppd, 0.764 UI | at least 60 mVppd, 0.45 UI | ss, wire 1 | schematic |
+| PRBS7 errors, transistor lane with the loop closed, +200 ppm, 254 bits at each of 8 points | 0 (every point), 0 edge errors | 0 | every corner and wire load | schematic |
+| eye at the slicer input, slow corner | 133.9 mVppd, 0.764 UI | at least 60 mVppd, 0.45 UI | ss, wire 1 | schematic |
 | energy per bit | 0.383 pJ/bit | at most 0.9 | tt, wire 2 | schematic |
-| model against transistors, eye height / width | 3.3% / 1.9% | at most 20% | ss_rc wire 2 / ff | model against schematic |
-| sampling position from the eye centre | 0.060 UI | at most 0.1 UI | tt, wire 1 | schematic |
+| model against transistors, eye height / width | 3.3% / 1.9% | at most 20% | tt wire 2 / ff | model against schematic |
+| sampling position from the eye centre, mean over the compared bits with the loop closed | 0.021 UI (worst single edge 0.055 UI) | at most 0.1 UI | ff, wire 2 (wire 1) | schematic |
+| transistors' mean data code against the model's | 1.18 codes | at most 2 codes (own row) | tt, wire 2 | schematic against model |
 | return loss to 8 GHz | -11.64 dB | at most -10 dB | ff, R and C at +20%, wire 2 | schematic |
 | CTLE boost, code 3 / code 0 | 14.66 / -0.06 dB | at least 11 / at most 4 dB | ss | schematic |
 | slicer offset after trim, trim range | 2.02 mV, 95.0 mV | at most 12 mV, at least 90 mV | tt, ss (wire 1) | schematic |
@@ -56,48 +57,71 @@ Every figure below comes from the schematic: the hand-written transistor
 netlists of `spice/`, simulated in ngspice with estimated wire loads, or
 from the real-number model whose parameters the same netlists give. No
 analog layout exists; the logic's routed layout is described in the
-datasheet. The lane, model, block, handoff, logic and flow figures come
-from the clean-clone run of `.ci/run` of commit ed7d547 (empty HOME, eight
-cores, SIGNOFF OPEN with the one row out of reach), and so does the CPU section below.
+datasheet. The lane figures come from the clean-clone run of `.ci/run` of
+commit 7aa03df (empty HOME, eight cores, SIGNOFF OPEN with the one row out
+of reach), and so does the CPU section below. The model, block, handoff,
+logic and flow tables come from the clean-clone run of ed7d547. The run of
+7aa03df gave the same figure for every row of the configuration outside
+the lane bench (the datasheet's margin table), but the model bench's
+tables moved a little with the gain stage's table (front-end failure
+notes): at tt, wire 1, bring-up took 37,838 word clocks instead of 37,742
+and the peak-distortion eye read 348 mVppd instead of 355. Its other
+columns in the table below are from ed7d547.
 Each run used mismatch seed
 1 (12 mV sigma on every input-pair device), PRBS7 from a seeded generator,
 the bump and decoupling network, and the aggressor
 current on the shared ground. The lane transient steps at 2 ps at most.
 
-### Transistor lane on the logic's codes
+### Transistor lane with the loop closed
 
 At every corner and wire load the lane bench (`bench/lane.py --lane`)
 characterises the blocks, trains the logic on the model, and runs the
-whole transistor lane on the CTLE codes, trims and interpolator codes that
-the logic found. Each row compares 254 bits after 16 of settling. The
-model columns are model figures, the rest come from the transistors.
+whole transistor lane on the CTLE codes and trims that the logic found,
+with the CDR loop closed. The logic's own loop modules run in the deck
+through `d_cosim` from the trained edge code, data offset and pair order,
+and the data runs at +200 ppm against the bench clocks. Each row compares
+254 bits after 16 of settling. The model columns are model figures, the
+rest come from the transistors. The datasheet's section on the closed-loop
+bench gives the bridges and the loop figures.
 
-| corner, wire | CTLE codes | data, edge code | errors, edge errors | eye at slicer input | eye at CTLE output | model eye at slicer input | model error, height / width | sampling offset | energy | vddc ripple off the harmonics, lane / model | CPU s (characterisation, model) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 1, 2 | 13, 29 | 0 of 254, 0 of 126 | 375 mVppd, 0.868 UI | 133 mVppd, 0.880 UI | 385 mVppd, 0.880 UI | 2.6% / 1.4% | 0.060 UI | 0.377 pJ/bit | 2.98 / 3.05 mVpp | 354 (48, 3) |
-| tt, 2 | 1, 2 | 11, 27 | 0 of 254, 0 of 126 | 372 mVppd, 0.868 UI | 133 mVppd, 0.880 UI | 385 mVppd, 0.872 UI | 3.2% / 0.5% | 0.036 UI | 0.383 pJ/bit | 2.96 / 3.05 mVpp | 342 (49, 2) |
-| ss, 1 | 0, 3 | 12, 28 | 0 of 254, 0 of 126 | 134 mVppd, 0.764 UI | 68 mVppd, 0.800 UI | 137 mVppd, 0.768 UI | 2.0% / 0.5% | 0.030 UI | 0.372 pJ/bit | 2.63 / 2.81 mVpp | 331 (56, 2) |
-| ss, 2 | 2, 2 | 1, 17 | 0 of 254, 0 of 126 | 192 mVppd, 0.828 UI | 99 mVppd, 0.848 UI | 196 mVppd, 0.840 UI | 2.1% / 1.4% | 0.043 UI | 0.370 pJ/bit | 2.58 / 2.81 mVpp | 300 (50, 3) |
-| ss_rc, 1 | 0, 2 | 41, 57 | 0 of 254, 0 of 126 | 331 mVppd, 0.884 UI | 118 mVppd, 0.896 UI | 338 mVppd, 0.888 UI | 2.2% / 0.5% | 0.046 UI | 0.271 pJ/bit | 2.48 / 2.50 mVpp | 342 (48, 2) |
-| ss_rc, 2 | 2, 0 | 5, 21 | 0 of 254, 0 of 126 | 328 mVppd, 0.888 UI | 118 mVppd, 0.900 UI | 339 mVppd, 0.896 UI | 3.3% / 0.9% | 0.005 UI | 0.274 pJ/bit | 2.43 / 2.50 mVpp | 335 (47, 3) |
-| ff, 1 | 0, 2 | 56, 8 | 0 of 254, 0 of 126 | 431 mVppd, 0.832 UI | 120 mVppd, 0.840 UI | 443 mVppd, 0.848 UI | 2.8% / 1.9% | 0.010 UI | 0.382 pJ/bit | 3.59 / 3.70 mVpp | 339 (50, 2) |
-| ff, 2 | 0, 2 | 21, 37 | 0 of 254, 0 of 126 | 436 mVppd, 0.832 UI | 121 mVppd, 0.844 UI | 443 mVppd, 0.848 UI | 1.6% / 1.9% | 0.055 UI | 0.387 pJ/bit | 3.46 / 3.70 mVpp | 336 (49, 2) |
+| corner, wire | CTLE codes | data, edge code at reset | data codes over the compared bits, updates | errors, edge errors | eye at slicer input | eye about D0 / D1 trimmed threshold | eye at CTLE output | model eye at slicer input | model error, height / width | sampling position, mean / worst edge | model's data code, transistors' mean less it | early edge samples | energy | CPU s (characterisation, model) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 1, 2 | 15, 31 | 13 to 15, 2 | 0 of 254, 0 of 126 | 374 mVppd, 0.868 UI | 0.896 / 0.896 UI | 133 mVppd, 0.880 UI | 385 mVppd, 0.880 UI | 2.8% / 1.4% | +0.005 / +0.027 UI | 14, +1.13 codes | 19% | 0.376 pJ/bit | 611 (77, 4) |
+| tt, 2 | 1, 2 | 11, 27 | 11 to 12, 3 | 0 of 254, 0 of 126 | 372 mVppd, 0.868 UI | 0.896 / 0.896 UI | 133 mVppd, 0.880 UI | 385 mVppd, 0.872 UI | 3.3% / 0.4% | -0.003 / +0.046 UI | 11, +1.18 codes | 56% | 0.383 pJ/bit | 581 (77, 4) |
+| ss, 1 | 0, 3 | 12, 28 | 11 to 12, 1 | 0 of 254, 0 of 126 | 134 mVppd, 0.764 UI | 0.888 / 0.872 UI | 68 mVppd, 0.800 UI | 137 mVppd, 0.768 UI | 2.1% / 0.5% | -0.006 / -0.027 UI | 12, +0.91 codes | 45% | 0.372 pJ/bit | 564 (73, 4) |
+| ss, 2 | 2, 2 | 2, 18 | 0 to 2, 3 | 0 of 254, 0 of 126 | 191 mVppd, 0.828 UI | 0.904 / 0.900 UI | 99 mVppd, 0.848 UI | 196 mVppd, 0.840 UI | 2.2% / 1.4% | +0.007 / +0.039 UI | 2, +0.39 codes | 31% | 0.371 pJ/bit | 558 (81, 4) |
+| ss_rc, 1 | 0, 2 | 41, 57 | 41 to 42, 1 | 0 of 254, 0 of 126 | 330 mVppd, 0.884 UI | 0.924 / 0.928 UI | 118 mVppd, 0.896 UI | 338 mVppd, 0.888 UI | 2.5% / 0.4% | -0.010 / -0.043 UI | 42, +0.30 codes | 75% | 0.271 pJ/bit | 606 (79, 4) |
+| ss_rc, 2 | 2, 0 | 5, 21 | 3 to 5, 2 | 0 of 254, 0 of 126 | 328 mVppd, 0.888 UI | 0.932 / 0.932 UI | 118 mVppd, 0.900 UI | 339 mVppd, 0.896 UI | 3.2% / 0.9% | +0.009 / +0.030 UI | 4, +1.14 codes | 19% | 0.273 pJ/bit | 588 (76, 3) |
+| ff, 1 | 0, 2 | 56, 8 | 54 to 56, 2 | 0 of 254, 0 of 126 | 432 mVppd, 0.832 UI | 0.872 / 0.868 UI | 120 mVppd, 0.840 UI | 442 mVppd, 0.848 UI | 2.3% / 1.9% | -0.019 / -0.055 UI | 56, +0.13 codes | 37% | 0.382 pJ/bit | 642 (77, 3) |
+| ff, 2 | 0, 2 | 21, 37 | 21 to 22, 3 | 0 of 254, 0 of 126 | 431 mVppd, 0.832 UI | 0.872 / 0.864 UI | 120 mVppd, 0.844 UI | 442 mVppd, 0.848 UI | 2.6% / 1.9% | -0.021 / -0.052 UI | 22, +0.18 codes | 63% | 0.386 pJ/bit | 611 (77, 4) |
 
 The specification asks for 0 errors, an eye of at least 60 mVppd and
 0.45 UI at the slow corner, a sampling offset of at most 0.1 UI, at most
 0.9 pJ/bit at the typical corner, and the model within 20% of the
 transistors on eye height and width. Every point meets them. The sampling
-offset is at most 0.060 UI (tt, wire 1). The model's height is at most
-3.3% off (ss_rc, wire 2) and its width at most 1.9% (ff). Before the CTLE
-buffered its code bits, the model's height was 17.9% off at ff, wire 1,
-because the lane's 1 kohm code ties left the code switches' gates free at
-8 GHz (front-end failure notes). The CPU column gives each point's total
-with its characterisation and model training in brackets. The edge errors are
-judged by a row of the project's own (0 allowed), and every point put D1
-first in each line pair (`data_first` = 1), the order in which the model
-runs. The ripple column is on-die vddc less vss away from the 8 GHz
-harmonics over the compared bits, beside the model's figure for the same
-corner from its own characterisation.
+position is the mean, over the compared bits, of each data clock's
+sampling instants from the nearest eye centre with the loop running. It
+is at most 0.021 UI (ff, wire 2), and the worst single edge, 0.055 UI
+(ff, wire 1), stands beside it. With the codes tied, before the loop was
+closed, the same figure read up to 0.091 UI (design review, case K4). The
+project's own row `model_agree_phase` holds the transistors' mean data
+code, referred to the data's phase at its first bit, within 2 codes of the
+data code that the logic settled on over the model's training. It is at
+most 1.18 codes (tt, wire 2), with the transistors later than the model at
+every point. Over the 254 bits the data code spans 1 or 2 codes and the
+loop steps 1 to 3 times, following the data's 1.8 codes of drift. The
+early edge samples are the share of the edge samples over the compared
+bits that took the bit before their crossing, between 19% and 75%. The
+eye about each data slicer's trimmed threshold is the eye that the
+slicers use; the judged eye is taken about 0 V. The model's height is at
+most 3.3% off (tt and ss_rc, wire 2) and its width at most 1.9% (ff). The
+CPU column gives each point's total with its characterisation and model
+training in brackets, with the lock run sharing the machine. The edge
+errors are judged by a row of the project's own (0 allowed), and every
+point put D1 first in each line pair (`data_first` = 1), the order in
+which the model runs. The lane transient took 9,711 to 9,718 time points
+and 38,678 to 45,549 Newton iterations at a 2 ps step, as it did with the
+codes tied (9,706 to 9,712 and 38,565 to 45,363).
 
 ### Lane at other mismatch draws
 
@@ -125,7 +149,44 @@ stage's table at tt before the table took each side's own reach
 With seed 3 the front end leaves 21.9 mV at the slicer input, and the eye
 measured about 0 V is 0.680 UI wide where the slicers, trimmed onto that
 offset, see 0.868 UI or more. The judged eye stays the one about 0 V, and
-both meet the specification's 0.45 UI.
+both meet the specification's 0.45 UI. Draw 8 stops the characterisation at
+tt, wire 1, because its offsets rail the offset loop with `cal` asserted
+(datasheet, limits and open items).
+
+### Lock on transistors
+
+`make lock` runs the lane at `ss`, wire 1 with the loop closed from both
+interpolators 16 codes (0.5 UI) past the trained codes, the data at
++200 ppm against the bench clocks, for 128 word clocks, and the model from
+the same start with the same offset from the loop's start. The datasheet's
+section on the lock run gives the rule for a settled loop, which is the
+same for both. The transient came from `make lock` on the tree that became
+98e42fe, and `bench/lock.py --evaluate` judged it again on the tree of
+7aa03df with the same figures. Transistor figures are schematic, the
+model's are model figures.
+
+| figure | transistors | model |
+|---|---|---|
+| trained data and edge codes, start codes | 12, 28 and 28, 44 | the same |
+| settled from word clock | 43 (86.1 ns) | 39 |
+| PRBS7 checker locked from word clock | 26 | |
+| errors after settling | 0 of 2,731 bits | 0 of 8,192 bits after the model bench's own lock |
+| edge samples early of their crossing after settling | 29.6% | 32.1% |
+| CPU | 7,292 s, with 129,121 time points and 520,756 Newton iterations over 256 ns | under 1 s |
+
+Both loops first held near the start, where the edge clock sits at the
+eye centre and the edge samples give no direction, then walked later,
+against the data's drift, and then followed the drift down at 0.2 codes a
+word. The transistors settled four word clocks after the model. Word clock by
+word clock, the transistors' edge code lay 4 codes below to 1 code above
+the model's over the run, and within 3 codes after settling. At +200 ppm the
+proportional path carries the frequency offset until the integral has
+built up, so after settling the edge clock tracks a little late of the
+crossings and most edge samples fall late. The run shared the machine
+with the clean-clone run of 7aa03df and other lane runs, so its CPU figure
+is high against the lane points'.
+
+![Lock at ss, wire 1](doc/plots/lock_ss.png)
 
 ### Transistor lane on the 17 dB channel
 
@@ -279,37 +340,41 @@ wire 1 stalled at a 2 ps step and was repeated at 1 ps.
 
 ### CPU time
 
-CPU time is recorded from the clean-clone run of commit ed7d547, which had
-the machine to itself. It took 27 min 38 s of wall time and 7,974 CPU s
-(133 CPU-minutes) by GNU time, set-up and unit tests included, on eight
-cores. `signoff run --release` took 1250 s for the benches and 266 s for
-the faults, 25 minutes in all. Its CPU seconds per bench were these. A
-change of cost is judged by ngspice's counts, which the benches print: 9706
-to 9712 time points, 38,565 to 45,363 Newton iterations and 3585 equations
-per lane transient at a 2 ps step.
+CPU time is recorded from the clean-clone run of commit 7aa03df. That run
+shared the machine with the transient of the lock run below (one ngspice
+process throughout). It took 58 min 39 s of wall time and 16,295 CPU s
+(272 CPU-minutes) by GNU time, set-up and unit tests included, on eight
+cores. `signoff run --release` took 2764 s for the benches and 496 s for
+the faults. Its CPU seconds per bench were these, beside the run of
+ed7d547, which had the machine to itself and ran the lane with the codes
+tied.
 
-| bench | CPU seconds |
-|---|---|
-| lane, each point (characterisation and model training included) | 300 to 354 |
-| lane, characterisation alone | 47 to 56 |
-| model, each point | 63 to 68, of which 40 to 45 characterisation |
-| slicer bench, each point | 31 to 40 |
-| interpolator bench, each point | 78 to 87, and 146 at ff, wire 1, whose sweeps were repeated at a smaller step |
-| handoff bench, each point | 61 to 73 |
-| cal-leak bench, each point | 17 to 19 |
-| logic bench and reset test | 50 |
-| flow bench, once, on four threads | 2,109 |
-| front-end, ctle, return-loss and offset-loop decks, all points | 77, ngspice analysis time |
-| faults: layout fault (synthesis and the floorplan) | 57 |
-| faults: CTLE fault (model bench at eight points), logic fault and termination fault | 581, the last as analysis time |
-| whole `signoff run`, summed over its benches and faults | 7,735 (129 CPU-minutes) |
+| bench | CPU seconds, 7aa03df | CPU seconds, ed7d547 |
+|---|---|---|
+| lane, each point (characterisation and model training included) | 558 to 642 | 300 to 354 |
+| lane, characterisation alone | 73 to 81 | 47 to 56 |
+| model, each point | 135 to 156 | 63 to 68 |
+| slicer bench, each point | 53 to 62 | 31 to 40 |
+| interpolator bench, each point | 179 to 343 | 78 to 146 |
+| handoff bench, each point | 135 to 162 | 61 to 73 |
+| cal-leak bench, each point | 37 to 48 | 17 to 19 |
+| logic bench and reset test | 127 | 50 |
+| flow bench, once, on four threads | 4,602 | 2,109 |
 
-The plan's budgets are 12 CPU-minutes per lane point with at most 2 of
-characterisation, and 180 CPU-minutes for a whole run. Every lane point
-fits (5.0 to 5.9 CPU-minutes, 0.8 to 0.9 of characterisation), and so does
-the whole run (129 CPU-minutes). The run of 125fec2, with the same design,
-cost 138 CPU-minutes, as the same work varies between runs on these
-machines. No lane transient stalled.
+Every bench cost about twice what it cost in the run of ed7d547, the flow
+and slicer benches included, whose work did not change, so the load on the
+machine set most of the rise. A change of cost is judged by ngspice's
+counts, which the benches print. The lane transient with the loop closed
+took 9,711 to 9,718 time points, 38,678 to 45,549 Newton iterations and
+3,731 equations at a 2 ps step, against 9,706 to 9,712, 38,565 to 45,363
+and 3,585 with the codes tied. A 9 ns window of the tt deck run beside the
+same deck with the codes tied gave 4,513 and 4,509 time points and 212 and
+209 CPU s, so the loop logic adds no measurable cost. The plan's budgets
+are 12 CPU-minutes per lane point with at most 2 of characterisation, and
+180 CPU-minutes for a whole run. In this recorded run every lane point
+fits (9.3 to 10.7 CPU-minutes, 1.2 to 1.4 of characterisation), and the
+whole run does not (272 CPU-minutes against 180). The run of ed7d547 took
+133. No lane transient stalled.
 
 ## Running it
 
