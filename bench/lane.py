@@ -81,13 +81,6 @@ def bits_of(code, width=6):
     return [(code >> bit) & 1 for bit in reversed(range(width))]
 
 
-def pi_ties(prefix, code):
-    """Tie resistors that hold an interpolator's unit and sign lines at a code."""
-    units, signs = pi_code.lines_of(code)
-    names = [f"{prefix}t{k}" for k in range(pi_code.UNITS - 1, -1, -1)] + [f"{prefix}si", f"{prefix}sq"]
-    return [f"rtie_{name} {name} {'vddc' if level else 'vss'} 1k" for name, level in zip(names, units + signs)]
-
-
 def pi_pins(prefix):
     return " ".join([f"{prefix}t{k}" for k in range(pi_code.UNITS - 1, -1, -1)] + [f"{prefix}si", f"{prefix}sq"])
 
@@ -295,7 +288,7 @@ def loop_logic(levels, vdd, process):
     return lines
 
 
-def lane_instance(codes, mismatch, cal=0, loop=None):
+def lane_instance(codes, mismatch, loop, cal=0):
     pins = ["padp padn ic icb qc qcb", "ctle1_1 ctle1_0 ctle2_1 ctle2_0 cal",
             pi_pins("pd"), pi_pins("pe")]
     for slicer in SLICERS:
@@ -308,10 +301,7 @@ def lane_instance(codes, mismatch, cal=0, loop=None):
     lines += ["* static controls"]
     lines += ties("ctle1_", ctle1, "vdda", 2) + ties("ctle2_", ctle2, "vdda", 2)
     lines.append(f"rtie_cal cal {'vdda' if cal else 'vss'} 1k")
-    if loop is None:
-        lines += pi_ties("pd", codes["data"]) + pi_ties("pe", codes["edge"])
-    else:
-        lines += loop
+    lines += loop
     for slicer in SLICERS:
         lines += ties(f"t{slicer}_", codes["trim"][slicer], "vddd")
     lines += ["* logic input load on the lines and the word clock"]
@@ -600,15 +590,19 @@ def clock_supply_ripple(table, start, model):
             "model_vddc_ripple_off_harmonic_ghz": model["frequency"] * 1e-9}
 
 
+def slicer_streams(table, vdd, slicers=SLICERS):
+    """Each slicer's decisions in time order, from its four lines at every falling c4 edge."""
+    time = table["time"]
+    strobes = measure.crossings(time, table["v(c4)"], vdd / 2, rising=False)
+    strobes = strobes[strobes < time[-1] - 10e-12]
+    return {slicer: measure.words_to_stream([table[f"v({slicer}q{bit})"] for bit in range(4)], vdd / 2, time,
+                                            strobes) for slicer in slicers}
+
+
 def evaluate(sent, table, codes, aperture_time, vdd, model_ripple, trace, thresholds):
     time = table["time"]
     level = vdd / 2
-    strobes = measure.crossings(time, table["v(c4)"], level, rising=False)
-    strobes = strobes[strobes < time[-1] - 10e-12]
-    streams = {}
-    for slicer in SLICERS:
-        lines = [table[f"v({slicer}q{bit})"] for bit in range(4)]
-        streams[slicer] = measure.words_to_stream(lines, level, time, strobes)
+    streams = slicer_streams(table, vdd)
 
     # data bits in both interleaving orders
     results = {}

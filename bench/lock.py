@@ -67,14 +67,8 @@ def early_share(early, late):
 
 
 def received_stream(table, vdd):
-    """Data bits in both pair orders, from the lines at every falling c4 edge."""
-    time = table["time"]
-    strobes = measure.crossings(time, table["v(c4)"], vdd / 2, rising=False)
-    strobes = strobes[strobes < time[-1] - 10e-12]
-    streams = {}
-    for slicer in ("d0", "d1"):
-        lines = [table[f"v({slicer}q{bit})"] for bit in range(4)]
-        streams[slicer] = measure.words_to_stream(lines, vdd / 2, time, strobes)
+    """Data bits in both pair orders."""
+    streams = lane.slicer_streams(table, vdd, ("d0", "d1"))
     return {order: measure.interleave(streams[order[0]], streams[order[1]]) for order in (("d0", "d1"), ("d1", "d0"))}
 
 

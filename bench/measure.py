@@ -166,21 +166,6 @@ def eye(time, value, bits, first_bit_time, ui, delays, threshold=0.0):
     return height, best_length * step / ui, float(centre_delay)
 
 
-def sampling_offset(sample_times, eye_centres, ui):
-    """Distance in UI between the mean sampling phase and the eye centre.
-
-    sample_times are the slicer's sampling instants and eye_centres the
-    times of eye centres; both are reduced modulo ui.
-    """
-    sample_times = np.asarray(sample_times, dtype=float)
-    if sample_times.size == 0:
-        raise MeasureError("no sampling instants")
-    phase = np.angle(np.mean(np.exp(2j * np.pi * sample_times / ui)))
-    centre = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(eye_centres, dtype=float) / ui)))
-    distance = np.angle(np.exp(1j * (phase - centre))) / (2 * np.pi)
-    return abs(float(distance))
-
-
 def sampling_positions(sample_times, eye_centres, ui):
     """Signed distance in UI from each sampling instant to its nearest eye centre, positive when late.
 

@@ -140,16 +140,9 @@ def test_tie_bits_msb_first():
     assert lines[3] == "rtie_pd2 pd2 vddc 1k"
 
 
-def test_interpolator_ties_follow_the_code():
-    lines = lane.pi_ties("pd", 17)
-    assert len(lines) == 18
-    assert lines[0] == "rtie_pdt15 pdt15 vss 1k"
-    assert lines[1] == "rtie_pdt14 pdt14 vddc 1k"
-    assert lines[15] == "rtie_pdt0 pdt0 vddc 1k"
-    assert lines[16:] == ["rtie_pdsi pdsi vddc 1k", "rtie_pdsq pdsq vss 1k"]
-    assert lane.pi_pins("pe").split()[0] == "pet15" and lane.pi_pins("pe").split()[-1] == "pesq"
-    with pytest.raises(ValueError):
-        lane.pi_ties("pd", 64)
+def test_interpolator_pins_run_units_then_signs():
+    pins = lane.pi_pins("pe").split()
+    assert pins[0] == "pet15" and pins[15] == "pet0" and pins[16:] == ["pesi", "pesq"]
 
 
 def test_mismatch_draw_is_fixed_and_scaled():

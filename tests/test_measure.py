@@ -147,20 +147,7 @@ def test_eye_rejects_bad_input():
         measure.eye(time, value, bits, 100e-12, UI, np.arange(0, 60e-12, 1e-12) + 1e-6)
 
 
-# sampling offset and worst pick
-def test_sampling_offset_known_distance():
-    centres = 100e-12 + np.arange(50) * UI
-    samples = centres + 10e-12
-    assert measure.sampling_offset(samples, centres, UI) == pytest.approx(0.16, abs=1e-6)
-    assert measure.sampling_offset(centres - 5e-12, centres, UI) == pytest.approx(0.08, abs=1e-6)
-
-
-def test_sampling_offset_wraps_around_the_ui():
-    centres = np.arange(50) * UI + 2e-12
-    samples = np.arange(50) * UI + UI - 2e-12
-    assert measure.sampling_offset(samples, centres, UI) == pytest.approx(0.064, abs=1e-6)
-
-
+# worst pick
 def test_worst_in_both_orders():
     assert measure.worst({"d0": 0.05, "d1": -0.12}) == ("d1", -0.12)
     assert measure.worst({"d1": -0.12, "d0": 0.05}) == ("d1", -0.12)
