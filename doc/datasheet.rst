@@ -27,6 +27,9 @@ half a UI. Each slicer has a 6-bit trim DAC on an auxiliary input pair. While
 ``cal`` is asserted the first CTLE is muted (its tails off and its
 outputs shorted) and the gain stage's input is shorted, so the slicers see
 their own offsets and no data while they are trimmed.
+The trims also take in the front end's offset at the slicer inputs. They
+cancel the offset that the data sees only while the offset loop stays
+within its range with ``cal`` asserted (Limits and open items).
 Two phase interpolators of 64 codes per 8 GHz period make ``clk_d`` and
 ``clk_e`` from the bench's quadrature phases. The edge decisions are
 retimed onto the data clock, and four 1:4 demultiplexers bring every
@@ -504,7 +507,12 @@ figure again. The characterisation also stops at tt, wire 1 for mismatch
 draw 8 (not the lane's), with "loop sweep does not show a high-pass
 corner": with ``cal`` asserted the offset loop's integrator output sits
 at 1.08 mV, so the loop is railed and its sweep is flat. The front end
-has no fix for it yet. Draws 1, 3, 6, 7, 9 and 10 pass the
-characterisation at tt with the present gain-stage table (2, 4 and 5 were
-run only before it changed, and passed), and draws 3 and 6 run the whole
-lane at ss without an error (README).
+has no fix for it yet. On a part with such offsets calibration still ends
+without a fail flag in ``CAL_STATUS``, but it trims the slicers onto the
+offset that the railed loop leaves at their inputs under ``cal``. That
+offset is gone once ``cal`` is released and the loop returns to its
+range, so the trims do not cancel the offset that the data sees. Draws
+1, 3, 6, 7, 9 and 10 pass the characterisation at tt with the present
+gain-stage table (2, 4 and 5 were run only before it changed, and
+passed), and draws 3 and 6 run the whole lane at ss without an error
+(README).

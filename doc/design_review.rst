@@ -585,3 +585,9 @@ reviewer who had no part in it (W1 to W4).
        5.42 codes that set the item).
      - Row ``sampling_centre`` from the closed-loop run at every corner
        and wire load, and the budget's ``cdr_dither`` item.
+   * - N1
+     - With the offset loop railed under ``cal``, calibration trims the
+       slicers onto an offset that releasing ``cal`` removes, unflagged.
+     - Moderate
+     - None in the circuit yet; the datasheet states it.
+     - No test or run yet.

@@ -150,8 +150,10 @@ With seed 3 the front end leaves 21.9 mV at the slicer input, and the eye
 measured about 0 V is 0.680 UI wide where the slicers, trimmed onto that
 offset, see 0.868 UI or more. The judged eye stays the one about 0 V, and
 both meet the specification's 0.45 UI. Draw 8 stops the characterisation at
-tt, wire 1, because its offsets rail the offset loop with `cal` asserted
-(datasheet, limits and open items).
+tt, wire 1, because its offsets rail the offset loop with `cal` asserted.
+On a part with such offsets calibration raises no fail flag but trims the
+slicers onto an offset that is gone once `cal` is released, so the trims
+miss the offset that the data sees (datasheet, limits and open items).
 
 ### Lock on transistors
 
