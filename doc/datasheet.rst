@@ -498,21 +498,21 @@ the step under 4 mV with 90 mV of range at ss, so the row stands in
 ``signoff/pending`` as out of reach and the release run ends in
 ``SIGNOFF OPEN``, with every other check passed.
 
-Two figures outside the rows are open. The clean-clone run of 7aa03df
-cost 272 CPU-minutes against the plan's 180 for a whole run, while it
-shared the machine with the lock run. Every bench cost about twice its
-figure of the run of ed7d547 (133 CPU-minutes), and the lane transient's
-ngspice counts did not change, so the next clean-clone run records the
-figure again. The characterisation also stops at tt, wire 1 for mismatch
-draw 8 (not the lane's), with "loop sweep does not show a high-pass
-corner": with ``cal`` asserted the offset loop's integrator output sits
-at 1.08 mV, so the loop is railed and its sweep is flat. The front end
-has no fix for it yet. On a part with such offsets calibration still ends
-without a fail flag in ``CAL_STATUS``, but it trims the slicers onto the
-offset that the railed loop leaves at their inputs under ``cal``. That
-offset is gone once ``cal`` is released and the loop returns to its
-range, so the trims do not cancel the offset that the data sees. Draws
-1, 3, 6, 7, 9 and 10 pass the characterisation at tt with the present
-gain-stage table (2, 4 and 5 were run only before it changed, and
+Two figures outside the rows are open. The clean-clone run on the tree of
+7cdf4a9, alone on the machine, cost 241 CPU-minutes against the plan's 180
+for a whole run (README, CPU time). Its flow and slicer benches, whose
+work has not changed since the run of ed7d547 (133 CPU-minutes), cost 1.5
+to 1.8 times their figures there, and the lane transient's ngspice counts
+are those of the run of 7aa03df. The characterisation also stops at tt,
+wire 1 for mismatch draw 8 (not the lane's), with "loop sweep does not
+show a high-pass corner": with ``cal`` asserted the offset loop's
+integrator output sits at 1.08 mV, so the loop is railed and its sweep is
+flat. The front end has no fix for it yet. On a part with such offsets
+calibration still ends without a fail flag in ``CAL_STATUS``, but it trims
+the slicers onto the offset that the railed loop leaves at their inputs
+under ``cal``. That offset is gone once ``cal`` is released and the loop
+returns to its range, so the trims do not cancel the offset that the data
+sees. Draws 1, 3, 6, 7, 9 and 10 pass the characterisation at tt with the
+present gain-stage table (2, 4 and 5 were run only before it changed, and
 passed), and draws 3 and 6 run the whole lane at ss without an error
 (README).

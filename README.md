@@ -59,18 +59,18 @@ from the real-number model whose parameters the same netlists give. No
 analog layout exists; the logic's routed layout is described in the
 datasheet. The lane figures come from the clean-clone run of `.ci/run` of
 commit 7aa03df (empty HOME, eight cores, SIGNOFF OPEN with the one row out
-of reach), and so does the CPU section below. The model, block, handoff,
-logic and flow tables come from the clean-clone run of ed7d547. The run of
-7aa03df gave the same figure for every row of the configuration outside
-the lane bench (the datasheet's margin table), but the model bench's
-tables moved a little with the gain stage's table (front-end failure
-notes): at tt, wire 1, bring-up took 37,838 word clocks instead of 37,742
-and the peak-distortion eye read 348 mVppd instead of 355. Its other
-columns in the table below are from ed7d547.
-Each run used mismatch seed
-1 (12 mV sigma on every input-pair device), PRBS7 from a seeded generator,
-the bump and decoupling network, and the aggressor
-current on the shared ground. The lane transient steps at 2 ps at most.
+of reach). The CPU section below comes from the clean-clone run on the
+tree of 7cdf4a9, which gave every row the same figure. The model, block,
+handoff, logic and flow tables come from the clean-clone run of ed7d547.
+The run of 7aa03df gave the same figure for every row of the configuration
+outside the lane bench (the datasheet's margin table), but the model
+bench's tables moved a little with the gain stage's table (front-end
+failure notes): at tt, wire 1, bring-up took 37,838 word clocks instead of
+37,742 and the peak-distortion eye read 348 mVppd instead of 355. Its
+other columns in the table below are from ed7d547. Each run used mismatch
+seed 1 (12 mV sigma on every input-pair device), PRBS7 from a seeded
+generator, the bump and decoupling network, and the aggressor current on
+the shared ground. The lane transient steps at 2 ps at most.
 
 ### Transistor lane with the loop closed
 
@@ -342,41 +342,42 @@ wire 1 stalled at a 2 ps step and was repeated at 1 ps.
 
 ### CPU time
 
-CPU time is recorded from the clean-clone run of commit 7aa03df. That run
-shared the machine with the transient of the lock run below (one ngspice
-process throughout). It took 58 min 39 s of wall time and 16,295 CPU s
-(272 CPU-minutes) by GNU time, set-up and unit tests included, on eight
-cores. `signoff run --release` took 2764 s for the benches and 496 s for
-the faults. Its CPU seconds per bench were these, beside the run of
-ed7d547, which had the machine to itself and ran the lane with the codes
-tied.
+CPU time is recorded from the clean-clone run of `.ci/run` on the tree
+of commit 7cdf4a9. It had the machine to itself and gave every row of the
+margin table the same figure as the run of 7aa03df. It took 48 min 37 s
+of wall time and 14,458 CPU s (241 CPU-minutes) by GNU time, set-up and
+unit tests included, on eight cores. `signoff run --release` took 2,270 s
+for the benches and 424 s for the faults. Its CPU seconds per bench were
+these, beside the run of 7aa03df, which shared the machine with the lock
+run's transient, and the run of ed7d547, which had the machine to itself
+and ran the lane with the codes tied.
 
-| bench | CPU seconds, 7aa03df | CPU seconds, ed7d547 |
-|---|---|---|
-| lane, each point (characterisation and model training included) | 558 to 642 | 300 to 354 |
-| lane, characterisation alone | 73 to 81 | 47 to 56 |
-| model, each point | 135 to 156 | 63 to 68 |
-| slicer bench, each point | 53 to 62 | 31 to 40 |
-| interpolator bench, each point | 179 to 343 | 78 to 146 |
-| handoff bench, each point | 135 to 162 | 61 to 73 |
-| cal-leak bench, each point | 37 to 48 | 17 to 19 |
-| logic bench and reset test | 127 | 50 |
-| flow bench, once, on four threads | 4,602 | 2,109 |
+| bench | CPU seconds, 7cdf4a9 | CPU seconds, 7aa03df | CPU seconds, ed7d547 |
+|---|---|---|---|
+| lane, each point (characterisation and model training included) | 550 to 630 | 558 to 642 | 300 to 354 |
+| lane, characterisation alone | 71 to 91 | 73 to 81 | 47 to 56 |
+| model, each point | 124 to 146 | 135 to 156 | 63 to 68 |
+| slicer bench, each point | 48 to 61 | 53 to 62 | 31 to 40 |
+| interpolator bench, each point | 158 to 309 | 179 to 343 | 78 to 146 |
+| handoff bench, each point | 110 to 140 | 135 to 162 | 61 to 73 |
+| cal-leak bench, each point | 27 to 34 | 37 to 48 | 17 to 19 |
+| logic bench and reset test | 102 | 127 | 50 |
+| flow bench, once, on four threads | 3,728 | 4,602 | 2,109 |
 
-Every bench cost about twice what it cost in the run of ed7d547, the flow
-and slicer benches included, whose work did not change, so the load on the
-machine set most of the rise. A change of cost is judged by ngspice's
-counts, which the benches print. The lane transient with the loop closed
-took 9,711 to 9,718 time points, 38,678 to 45,549 Newton iterations and
-3,731 equations at a 2 ps step, against 9,706 to 9,712, 38,565 to 45,363
-and 3,585 with the codes tied. A 9 ns window of the tt deck run beside the
-same deck with the codes tied gave 4,513 and 4,509 time points and 212 and
-209 CPU s, so the loop logic adds no measurable cost. The plan's budgets
-are 12 CPU-minutes per lane point with at most 2 of characterisation, and
-180 CPU-minutes for a whole run. In this recorded run every lane point
-fits (9.3 to 10.7 CPU-minutes, 1.2 to 1.4 of characterisation), and the
-whole run does not (272 CPU-minutes against 180). The run of ed7d547 took
-133. No lane transient stalled.
+The flow and slicer benches, whose work has not changed since ed7d547,
+cost 1.5 to 1.8 times their figures of that run, so the machine set much
+of the rise. A change of cost is judged by ngspice's counts, which the
+benches print. The lane transient with the loop closed took 9,711 to
+9,718 time points, 38,678 to 45,549 Newton iterations and 3,731 equations
+at a 2 ps step in the runs of 7cdf4a9 and 7aa03df alike, against 9,706 to
+9,712, 38,565 to 45,363 and 3,585 with the codes tied. A 9 ns window of
+the tt deck run beside the same deck with the codes tied gave 4,513 and
+4,509 time points and 212 and 209 CPU s, so the loop logic adds no
+measurable cost. The plan's budgets are 12 CPU-minutes per lane point
+with at most 2 of characterisation, and 180 CPU-minutes for a whole run.
+In the recorded run every lane point fits (9.2 to 10.5 CPU-minutes, 1.2
+to 1.5 of characterisation), and the whole run does not (241 CPU-minutes
+against 180). The run of ed7d547 took 133. No lane transient stalled.
 
 ## Running it
 
